@@ -1,0 +1,52 @@
+# Kit Liberty header tests
+source [file join [file dirname [info script]] common.tcl]
+
+set good [slurp [file join $cases header_tt.lib]]
+
+proc header_of {text} {
+    return [ovenwire::header::check [ovenwire::header::parse $text] test]
+}
+
+test header-1 {thresholds are read for each edge} {
+    set header [header_of $good]
+    lmap key {output_threshold_pct_rise output_threshold_pct_fall slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall} {
+        dict get $header $key
+    }
+} {55.0 45.0 20.0 80.0}
+
+test header-2 {the operating condition is read} {
+    dict get [header_of $good] operating_conditions
+} {name PVT_0P7V_25C process 1.0 temperature 25.0 voltage 0.7}
+
+test header-3 {a missing threshold fails} -body {
+    header_of [regsub -line {^.*input_threshold_pct_rise.*$} $good {}]
+} -returnCodes error -result {test: threshold input_threshold_pct_rise is missing}
+
+test header-4 {a garbled threshold fails} -body {
+    header_of [string map {"slew_upper_threshold_pct_rise : 90;" "slew_upper_threshold_pct_rise : ninety;"} $good]
+} -returnCodes error -match glob -result {*slew_upper_threshold_pct_rise is 'ninety', not a number}
+
+test header-5 {a threshold of 100 or more fails} -body {
+    header_of [string map {"output_threshold_pct_rise : 55;" "output_threshold_pct_rise : 100;"} $good]
+} -returnCodes error -match glob -result {*outside 0 to 100}
+
+test header-6 {lower slew threshold at the upper one fails} -body {
+    header_of [string map {"slew_lower_threshold_pct_fall : 20;" "slew_lower_threshold_pct_fall : 80;"} $good]
+} -returnCodes error -match glob -result {*slew thresholds for fall*}
+
+test header-7 {a nominal voltage that disagrees with the operating condition fails} -body {
+    header_of [string map {"nom_voltage : 0.7;" "nom_voltage : 0.63;"} $good]
+} -returnCodes error -match glob -result {*disagrees*}
+
+test header-8 {the kit's three SEQ headers give the corners of the specification} {
+    lmap corner {tt ss ff} {
+        set condition [dict get [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]] operating_conditions]
+        list [dict get $condition voltage] [dict get $condition temperature]
+    }
+} {{0.7 25.0} {0.63 100.0} {0.77 0.0}}
+
+test header-9 {a missing header file fails} -body {
+    ovenwire::header::read [file join $cases no_such_header.lib]
+} -returnCodes error -match glob -result {couldn't open*}
+
+cleanupTests
