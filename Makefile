@@ -6,7 +6,7 @@ OVENWIRE := tclsh bin/ovenwire
 corner_args := $(foreach corner,$(CORNERS),--corner $(corner))
 cell_args := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: all netlist characterise lib models unit signoff pending test clean
+.PHONY: all netlist characterise lib models study unit signoff pending test clean
 
 all: lib
 
@@ -18,9 +18,14 @@ characterise: netlist
 
 lib: characterise
 	$(OVENWIRE) liberty $(corner_args)
+	$(OVENWIRE) report
 
 # The whole library; in this release it holds the same cells as the sample
 models: lib
+
+# Every grid cell's middle against interpolation; not part of the tests
+study: lib
+	$(OVENWIRE) study $(corner_args) $(cell_args)
 
 unit:
 	tclsh tests/all.tcl

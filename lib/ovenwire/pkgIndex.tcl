@@ -1,5 +1,5 @@
 package ifneeded ovenwire 0.1 [list apply {{folder} {
-    foreach file {kit header netlist deck pool characterise liberty} {
+    foreach file {kit header netlist deck pool characterise table liberty report} {
         source [file join $folder $file.tcl]
     }
     source [file join $folder .. .. tech asap7 cells.tcl]

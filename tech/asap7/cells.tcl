@@ -1,7 +1,7 @@
 # Cells and characterisation axes
 
-# Slew axes are 10-90 % times in ps, load axes in fF. The points between the
-# kit's doubling steps are where interpolation between them missed by more than 5 %.
+# Slew axes are 10-90 % times in ps, load axes in fF. The axes are the kit's own,
+# because interpolation between them stays inside a third of the arc bound (reports/grid.md).
 namespace eval ovenwire::cells {
     variable table [dict create]
 

@@ -1,0 +1,30 @@
+# User guide
+
+Ovenwire runs as a chain of stages. Each stage reads files and writes files under build/, so you can rerun any stage alone. You call them through `bin/ovenwire STAGE`, or through the Makefile, which takes `CORNERS` and `CELLS` to narrow a run (for example `make lib CORNERS=tt CELLS=ICGx4_ASAP7_75t_R`).
+
+## Stages
+
+| stage | reads | writes |
+|---|---|---|
+| netlist | $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp | build/netlist/CELL.sp |
+| characterise | cell netlist, model card, kit Liberty header, tech/asap7/cells.tcl | build/char/CORNER/CELL.csv, or CELL.failed |
+| liberty | characterisation, kit Liberty header, cell LEF | build/lib/CORNER/ovenwire_CORNER.lib |
+| report | characterisation | build/reports/characterisation.md |
+
+The netlist stage copies each cell's subcircuit and the PM_ parasitic subcircuits that it calls, renames the devices from M to N and drops W, because BSIM-CMG in ngspice takes neither. A cell that the kit lacks stops the stage with its name.
+
+The characterise stage reads the thresholds, units and operating condition of each corner from the kit's SEQ RVT Liberty header, so the decks, the measurements and the written library use the same numbers. It writes one deck per point from decks/arc.sp and decks/pincap.sp and runs them in a local pool.
+
+## Running ngspice
+
+The pool runs one ngspice per core (set `OVENWIRE_JOBS` to use fewer), each in its own worker folder under build/char/CORNER/CELL/pool/ with a .spiceinit that loads bsimcmg.osdi and sets one thread. Every deck and its log stay in build/char/CORNER/CELL/ for inspection. A job list is plain decks, so the same decks can run on a farm.
+
+No run is limited by time. A run whose output had not settled before the next edge is run again with twice the window, at most twice.
+
+## When a point fails
+
+A run that ngspice cannot finish, or whose measurement is missing, garbled or not settled, gives no value. The cell then gets build/char/CORNER/CELL.failed, which names every failing point and its reason, and the liberty stage leaves the cell out of that corner's library. The signoff command then fails the library on the missing cell until the cell passes or stands in signoff/pending with the failing point.
+
+## Checking a library
+
+Run `make signoff`, or `signoff run signoff/ovenwire.toml` from the project root. Its report is build/signoff/ovenwire/report.json. The configuration tightens the median bound against the kit's tables to 10 %, the bound for extracted netlists, since the kit's .sp netlists carry extracted parasitics.
