@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the requirements, the plan and the paper. Each row gives the failing case that a reviewer worked through, its severity, the fix, and the test or run that covers it. A covering test that is not built yet names its row in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A fixed ramp behind Rs and Cp cannot fit ICGx1 at tt: over 0.72 to 46.08 fF the delay grows 4.05 ps/fF and the slew 8.85 ps/fF, a ratio of 2.2 where one resistance gives 3.17, and the best fixed-ramp fit missed by 16 to 20 %.
+     - high
+     - The ramp lengthens with load (Delta = Delta0 + k C), a net's C is its effective capacitance, and the fit is written as its own Liberty view for the signoff command to play back.
+     - Not built yet: fit:drivers, fault:rs-swapped.
+   * - The one-pole b1' response on 300 um of M4 driven by ICGx4 is 5.8 % late in delay and 33 % wide in slew against an exact line.
+     - high
+     - Delay and slew at the thresholds come from the second-order form with b1* and b2*. The one-pole figures are reported beside with their own error.
+     - Not built yet: model:moments, model:thresholds, check:ladder.
+   * - A uniform 40-segment thermal deck on 300 um of M4 misses Eq. 11 by 1.8 %, and solving for absolute temperature puts ngspice's tolerance far above a 30 mK rise.
+     - high
+     - Segments of at most L_D/4 near the ends and L_D elsewhere, and the deck solves for the rise above the layer below.
+     - Not built yet: model:thermal.
+   * - Yosys cannot map a design with a library of ICGs and flops alone (abc stops with "Current library is not available").
+     - medium
+     - INVx1_ASAP7_75t_R and BUFx2_ASAP7_75t_R are characterised into the library.
+     - Not built yet: cells:mapping, check:yosys-map.
+   * - beta scaled by 1000 moves tt wire resistance by only 0.4 to 0.6 %, inside the ladder bound.
+     - medium
+     - The fault names the ss, ff and stress nets, and a hand check of one SPEF segment resistance fails at every corner.
+     - Not built yet: fault:beta-1000, nets:spef.
+   * - At the paper's current density a 300 um M4 net rises 0.036 K by itself, so the derate is almost all corner temperature.
+     - high
+     - The self-heating share of each derate is reported on its own line, F - 1 is checked against a hand calculation, and stress nets at 1e11 A/m2 rise by about 12 K.
+     - Not built yet: nets:derate, model:thermal.
+   * - CI does not close in 60 minutes on two cores with three enable states at every point.
+     - high
+     - The slowest enable state is chosen at the grid's four corners and centre, each run measures both edges, the step follows the faster of the input ramp and the expected output edge, and the ICGx4 fault is rebuilt at tt only.
+     - The CI time on two cores in the method document, measured at each landing that adds simulations.
+   * - A net left out of the derate file silently gets 1.0 in OpenSTA, 22.6 % low at ss.
+     - high
+     - Every net with a thermal solution gets its line, and a net with none gets a Tcl error.
+     - Not built yet: nets:derate.
+   * - Sample nets fall outside the characterised axes (ICGx1 on 300 um of M4 loads 57.3 fF against 46.08 fF).
+     - medium
+     - Each cell has its own axes, ICGx1 stays at or below 150 um in the sample, and a point off the axes is refused.
+     - tests/characterise.test (axis-1 to axis-5) and tests/table.test (bilinear-6, bilinear-7). The sample check waits for the net sample (model:stack).
+   * - Lumping c dx on one node makes a 300 um line 1.2 % late and 1.5 % wide.
+     - medium
+     - The ladder and the SPEF use pi sections.
+     - Not built yet: nets:spef, check:ladder.
+   * - Eq. 9 leaves out the factor (1 + beta T) of the Joule heat, 1.43 times at ss.
+     - low
+     - The paper's form is kept and the difference is reported beside each profile.
+     - Not built yet: model:thermal.
+   * - sinh overflows above L/L_D = 710 (845 um of M4).
+     - low
+     - Eq. 10 is evaluated in exponential form, with a test at 2 mm.
+     - Not built yet: model:thermal.
+   * - Row 5 of the paper's Table 3 recomputes to 373.4 ps against the paper's 375.4 ps.
+     - low
+     - The recomputed column is reported beside the paper's and is not a pass mark.
+     - Not built yet: check:table3.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - NET.spef already holds hot resistances, and loading the derate file on top of it counts the heating twice (129 ps becomes 167 ps at ss).
+     - high
+     - A SPEF at T_ref is written as the named partner of the derate file, and both files and the guide say that NET.spef is never derated.
+     - Not built yet: nets:tref-spef, with a test of the documented load sequence.
+   * - A derate below 1 at ff written with -late only makes setup slack 9.6 ps optimistic between two equal clock wires.
+     - high
+     - Each -late line gets an -early line with the same factor, and a two-flop setup case at ff with equal clock wires must show zero skew.
+     - Not built yet: nets:early-derate.
+   * - The kit's .sp netlists carry extracted R and C, yet both kit-table rows held them to the 25 % median for plain netlists.
+     - medium
+     - signoff/ovenwire.toml tightens the median bound to 10 %, the bound for extracted netlists. The signoff command counts every ASAP7 netlist as plain, so the tightening is the project's.
+     - signoff run signoff/ovenwire.toml (reference). The driver view gets the same tightening when it is built (fit:drivers).
+   * - The gated net delay includes 150 ps of gate at ss, so a 5 % allowance of 9 ps hides the whole 6.8 ps temperature effect of a 30 ps wire.
+     - high
+     - Each sample ladder also runs at T_ref, delay is measured from driver pin to load pin, and both the model's wire delay and the T_ref delay times F are held to the hot ladder.
+     - Not built yet: check:ladder-tref.
+   * - Every net's profile is symmetric, so a bug that reuses the first end section for the last, or reads r(L - x), passes the eta and lambda checks.
+     - medium
+     - Unit tests of eta and lambda on a profile whose end sections differ in level and shape, against independent integrals, and on its mirror image.
+     - Not built yet: check:eta-lambda-ends.
