@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who saw only the requirements, the plan and the paper. Each row gives the failing case that a reviewer worked through, its severity, the fix, and the test or run that covers it. A covering test that is not built yet names its row in signoff/pending.
+Each row is a failing case found in the plan before design work, worked by hand calculation from the kit's tables, setRC.tcl and the LEF, with its severity, the fix, and the test or run that covers it. The cases of the second review were found by reading the plan and were not simulated when they were found. A covering test that is not built yet names its row in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -21,7 +21,7 @@ Findings of the first review
    * - The one-pole b1' response on 300 um of M4 driven by ICGx4 is 5.8 % late in delay and 33 % wide in slew against an exact line.
      - high
      - Delay and slew at the thresholds come from the second-order form with b1* and b2*. The one-pole figures are reported beside with their own error.
-     - Not built yet: model:moments, model:thresholds, check:ladder.
+     - Not built yet: model:moments, model:thresholds, nets:ladder-deck.
    * - A uniform 40-segment thermal deck on 300 um of M4 misses Eq. 11 by 1.8 %, and solving for absolute temperature puts ngspice's tolerance far above a 30 mK rise.
      - high
      - Segments of at most L_D/4 near the ends and L_D elsewhere, and the deck solves for the rise above the layer below.
@@ -53,7 +53,7 @@ Findings of the first review
    * - Lumping c dx on one node makes a 300 um line 1.2 % late and 1.5 % wide.
      - medium
      - The ladder and the SPEF use pi sections.
-     - Not built yet: nets:spef, check:ladder.
+     - Not built yet: nets:spef, nets:ladder-deck.
    * - Eq. 9 leaves out the factor (1 + beta T) of the Joule heat, 1.43 times at ss.
      - low
      - The paper's form is kept and the difference is reported beside each profile.
@@ -93,7 +93,7 @@ Cases of the second review
    * - The gated net delay includes 150 ps of gate at ss, so a 5 % allowance of 9 ps hides the whole 6.8 ps temperature effect of a 30 ps wire.
      - high
      - Each sample ladder also runs at T_ref, delay is measured from driver pin to load pin, and both the model's wire delay and the T_ref delay times F are held to the hot ladder.
-     - Not built yet: check:ladder-tref.
+     - Not built yet: nets:ladder-tref.
    * - Every net's profile is symmetric, so a bug that reuses the first end section for the last, or reads r(L - x), passes the eta and lambda checks.
      - medium
      - Unit tests of eta and lambda on a profile whose end sections differ in level and shape, against independent integrals, and on its mirror image.
