@@ -6,9 +6,9 @@ OVENWIRE := tclsh bin/ovenwire
 corner_args := $(foreach corner,$(CORNERS),--corner $(corner))
 cell_args := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: all netlist characterise lib models study unit signoff pending test clean
+.PHONY: all netlist characterise lib models nets check study timing unit signoff pending test clean
 
-all: lib
+all: lib nets
 
 netlist:
 	$(OVENWIRE) netlist $(cell_args)
@@ -23,9 +23,25 @@ lib: characterise
 # The whole library; in this release it holds the same cells as the sample
 models: lib
 
+# Thermal profile and delay model of every sample net, and the paper's Table 3
+nets:
+	$(OVENWIRE) stack
+	$(OVENWIRE) thermal $(corner_args)
+	$(OVENWIRE) delay $(corner_args)
+	$(OVENWIRE) table3
+
+# The project's own checks of the model: quadrature and thermal decks
+check: nets
+	$(OVENWIRE) check $(corner_args)
+
 # Every grid cell's middle against interpolation; not part of the tests
 study: lib
 	$(OVENWIRE) study $(corner_args) $(cell_args)
+
+# Model time against one ladder run of the same net
+timing:
+	$(OVENWIRE) netlist --cell ICGx4_ASAP7_75t_R --cell DLLx1_ASAP7_75t_R
+	$(OVENWIRE) timing --net x4_m4_300 --corner tt
 
 unit:
 	tclsh tests/all.tcl
@@ -37,7 +53,7 @@ pending:
 signoff:
 	signoff run signoff/ovenwire.toml
 
-test: unit lib pending signoff
+test: unit lib check pending signoff
 
 clean:
 	rm -rf build

@@ -21,11 +21,11 @@ Findings of the first review
    * - The one-pole b1' response on 300 um of M4 driven by ICGx4 is 5.8 % late in delay and 33 % wide in slew against an exact line.
      - high
      - Delay and slew at the thresholds come from the second-order form with b1* and b2*. The one-pole figures are reported beside with their own error.
-     - Not built yet: model:moments, model:thresholds, nets:ladder-deck.
+     - tests/response.test (the second-order and one-pole ramp responses against hand calculations, and the fallback for complex poles). The ladder comparison is not built yet: nets:ladder-runs.
    * - A uniform 40-segment thermal deck on 300 um of M4 misses Eq. 11 by 1.8 %, and solving for absolute temperature puts ngspice's tolerance far above a 30 mK rise.
      - high
      - Segments of at most L_D/4 near the ends and L_D elsewhere, and the deck solves for the rise above the layer below.
-     - Not built yet: model:thermal.
+     - bin/ovenwire check --part thermal on every sample net at the three corners in make test, and tests/thermaldeck.test (deck-2: a uniform 40-segment deck on 300 um of M4 misses the mean by 1.84 %).
    * - Yosys cannot map a design with a library of ICGs and flops alone (abc stops with "Current library is not available").
      - medium
      - INVx1_ASAP7_75t_R and BUFx2_ASAP7_75t_R are characterised into the library.
@@ -37,7 +37,7 @@ Findings of the first review
    * - At the paper's current density a 300 um M4 net rises 0.036 K by itself, so the derate is almost all corner temperature.
      - high
      - The self-heating share of each derate is reported on its own line, F - 1 is checked against a hand calculation, and stress nets at 1e11 A/m2 rise by about 12 K.
-     - Not built yet: nets:derate, model:thermal.
+     - The self-heating share is in every NET.profile.csv and NET.model.csv, F - 1 is held to the hand calculation to 1e-5 at ss and ff (tests/nets.test, derate-1 and derate-2), and the sample holds two stress nets at 1e11 A/m2. These rise by 0.83 K on 300 um of M4 and 1.44 K on 150 um of M7, not the 12 K that the review estimated. The derate file is not built yet: nets:derate.
    * - CI does not close in 60 minutes on two cores with three enable states at every point.
      - high
      - The slowest enable state is chosen at the grid's four corners and centre, each run measures both edges, the step follows the faster of the input ramp and the expected output edge, and the ICGx4 fault is rebuilt at tt only.
@@ -49,23 +49,23 @@ Findings of the first review
    * - Sample nets fall outside the characterised axes (ICGx1 on 300 um of M4 loads 57.3 fF against 46.08 fF).
      - medium
      - Each cell has its own axes, ICGx1 stays at or below 150 um in the sample, and a point off the axes is refused.
-     - tests/characterise.test (axis-1 to axis-5) and tests/table.test (bilinear-6, bilinear-7). The sample check waits for the net sample (model:stack).
+     - tests/characterise.test (axis-1 to axis-5), tests/table.test (bilinear-6, bilinear-7), and tests/nets.test (sample-2), which holds every sample net's slew and wire-plus-load capacitance inside its driver's axes.
    * - Lumping c dx on one node makes a 300 um line 1.2 % late and 1.5 % wide.
      - medium
      - The ladder and the SPEF use pi sections.
-     - Not built yet: nets:spef, nets:ladder-deck.
+     - decks/ladder.sp uses pi sections. The SPEF and its test against the exact line are not built yet: nets:spef.
    * - Eq. 9 leaves out the factor (1 + beta T) of the Joule heat, 1.43 times at ss.
      - low
      - The paper's form is kept and the difference is reported beside each profile.
-     - Not built yet: model:thermal.
+     - The factor is printed in every NET.profile.csv, and tests/thermal.test (solve-3) checks it.
    * - sinh overflows above L/L_D = 710 (845 um of M4).
      - low
      - Eq. 10 is evaluated in exponential form, with a test at 2 mm.
-     - Not built yet: model:thermal.
+     - tests/thermal.test (shape-1, shape-2).
    * - Row 5 of the paper's Table 3 recomputes to 373.4 ps against the paper's 375.4 ps.
      - low
      - The recomputed column is reported beside the paper's and is not a pass mark.
-     - Not built yet: check:table3.
+     - reports/table3.md, written by bin/ovenwire table3, gives 373.4 ps for row 5 and agrees within 0.1 ps on the other seven rows.
 
 Cases of the second review
 --------------------------
@@ -97,4 +97,4 @@ Cases of the second review
    * - Every net's profile is symmetric, so a bug that reuses the first end section for the last, or reads r(L - x), passes the eta and lambda checks.
      - medium
      - Unit tests of eta and lambda on a profile whose end sections differ in level and shape, against independent integrals, and on its mirror image.
-     - Not built yet: check:eta-lambda-ends.
+     - tests/quadrature.test, on a plateau with a quadratic foot at one end and a quartic foot at the other, and on its mirror image.

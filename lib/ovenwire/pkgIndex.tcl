@@ -1,7 +1,9 @@
 package ifneeded ovenwire 0.1 [list apply {{folder} {
-    foreach file {kit header netlist deck pool characterise table liberty report} {
+    foreach file {kit header netlist deck pool characterise table liberty report constants stack thermal thermaldeck
+                  quadrature moments response nets paper} {
         source [file join $folder $file.tcl]
     }
     source [file join $folder .. .. tech asap7 cells.tcl]
+    source [file join $folder .. .. tech asap7 stack.tcl]
     package provide ovenwire 0.1
 }} $dir]

@@ -1,0 +1,302 @@
+# Net sample, thermal and delay stages
+
+namespace eval ovenwire::nets {
+    variable profile_points 201
+}
+
+# Read the sample into a dict keyed by net name, every field checked
+proc ovenwire::nets::sample {path} {
+    if {![file readable $path]} {
+        error "net sample $path is missing"
+    }
+    if {[namespace exists ::ovenwire::sample]} {
+        namespace delete ::ovenwire::sample
+    }
+    namespace eval :: [list source $path]
+    foreach name {drivers loads nets} {
+        if {![info exists ::ovenwire::sample::$name]} {
+            error "$path defines no $name"
+        }
+    }
+    set drivers $::ovenwire::sample::drivers
+    set loads $::ovenwire::sample::loads
+    set nets [dict create]
+    set fields $::ovenwire::sample::nets
+    if {[llength $fields] % 7} {
+        error "$path: the net list is not whole rows of seven fields"
+    }
+    foreach {name driver load layer length slew density} $fields {
+        if {[dict exists $nets $name]} {
+            error "$path: net $name is listed twice"
+        }
+        if {![dict exists $drivers $driver]} {
+            error "$path: net $name names driver $driver, which has no entry"
+        }
+        if {![dict exists $loads $load]} {
+            error "$path: net $name names load $load, which has no entry"
+        }
+        foreach {what value} [list length $length slew $slew density $density] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "$path: net $name has $what '$value', not a positive number"
+            }
+        }
+        dict set nets $name [dict create name $name driver $driver load $load layer $layer \
+            length [expr {$length * 1e-6}] slew [expr {$slew * 1e-12}] density $density \
+            rs [dict get $drivers $driver rs] cp [dict get $drivers $driver cp] load_capacitance [dict get $loads $load]]
+    }
+    return $nets
+}
+
+proc ovenwire::nets::pick {nets names} {
+    if {![llength $names]} {
+        return $nets
+    }
+    set picked [dict create]
+    foreach name $names {
+        if {![dict exists $nets $name]} {
+            error "net $name is not in the sample"
+        }
+        dict set picked $name [dict get $nets $name]
+    }
+    return $picked
+}
+
+proc ovenwire::nets::corner_temperature {corner} {
+    return [dict get [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]] operating_conditions temperature]
+}
+
+# Thermal solution of one net at one corner
+proc ovenwire::nets::thermal {stack net temperature} {
+    ovenwire::stack::net_layer $stack [dict get $net layer]
+    return [ovenwire::thermal::solve $stack $temperature [dict get $net layer] [dict get $net length] [dict get $net density]]
+}
+
+proc ovenwire::nets::write_profile {path name corner net_data solution} {
+    variable profile_points
+    set net [dict get $solution net]
+    set lines [list "# $name at $corner, written by bin/ovenwire thermal" \
+        [format "# layer %s, length %g um, current density %.4g A/m2, substrate %g C" [dict get $net_data layer] \
+            [expr {[dict get $net_data length] * 1e6}] [dict get $net_data density] [dict get $solution corner]] \
+        [format "# k_ins,eff %.5g W/(m K) (Andrews, base-10 logarithm), L_D %.5g um" [dict get $net k_eff] [expr {[dict get $net diffusion] * 1e6}]] \
+        [format "# layer below at %.6f C, mean %.6f C, maximum %.6f C, self-heating share of the rise %.4f" \
+            [dict get $net below] [dict get $net mean] [dict get $net maximum] [dict get $net self_share]] \
+        [format "# Eq. 9 leaves out the factor (1 + beta T_below) = %.4f of the Joule heat" [dict get $net joule_factor]] \
+        "# extrapolated above 125 C: [expr {[dict get $net extrapolated] ? "yes" : "no"}]" \
+        "x_um,temperature_c"]
+    set length [dict get $net length]
+    for {set k 0} {$k < $profile_points} {incr k} {
+        set x [expr {$length * $k / ($profile_points - 1)}]
+        lappend lines [format "%.6g,%.9g" [expr {$x * 1e6}] [ovenwire::thermal::temperature $net $x]]
+    }
+    ovenwire::characterise::write_file $path [join $lines \n]\n
+    return $path
+}
+
+# Wire resistance per metre at 0 C from the layer RC at its reference temperature
+proc ovenwire::nets::r_zero {layer} {
+    return [expr {[dict get $layer r] / (1.0 + $ovenwire::constants::beta * $ovenwire::stack::reference_temperature)}]
+}
+
+# Delay model of one net at one corner
+proc ovenwire::nets::model {stack net solution header} {
+    set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
+    set thermal [dict get $solution net]
+    set r0 [r_zero $layer]
+    set c [dict get $layer c]
+    set length [dict get $net length]
+    set diffusion [dict get $thermal diffusion]
+    set load [dict get $net load_capacitance]
+    set rs [dict get $net rs]
+    set cp [dict get $net cp]
+    set reference $ovenwire::stack::reference_temperature
+    set r_reference [expr {$r0 * (1.0 + $ovenwire::constants::beta * $reference)}]
+
+    set profile [ovenwire::thermal::profile $thermal]
+    set three [ovenwire::quadrature::eta_lambda $profile $length $diffusion $r0 $c $load]
+    set dense [ovenwire::quadrature::eta_lambda_dense $profile $length $r0 $c $load]
+    set check [ovenwire::quadrature::check $three $dense]
+
+    set cold [ovenwire::moments::uniform $rs $cp $load $r_reference $c 0.0 $length]
+    set hot [ovenwire::moments::aware $rs $cp $load $c 0.0 $length [dict get $three eta] [dict get $three lambda]]
+    set b1_prime [ovenwire::moments::one_pole [dict get $hot b1] [dict get $hot b2]]
+
+    set ramp [ovenwire::characterise::ramp $header [dict get $net slew]]
+    set edges [dict create]
+    foreach edge {rise fall} {
+        set flag [expr {$edge eq "fall" ? "-fall" : ""}]
+        set thresholds [list [dict get $header input_threshold_pct_$edge] [dict get $header output_threshold_pct_$edge] \
+            [dict get $header slew_lower_threshold_pct_$edge] [dict get $header slew_upper_threshold_pct_$edge]]
+        dict set edges $edge second [ovenwire::response::edge [dict get $hot b1] [dict get $hot b2] $ramp {*}$thresholds {*}$flag]
+        dict set edges $edge one [ovenwire::response::edge_one_pole $b1_prime $ramp {*}$thresholds {*}$flag]
+    }
+    set elmore_hot [expr {[dict get $three eta] + [dict get $three lambda]}]
+    set elmore_reference [expr {$r_reference * $c * $length ** 2 / 2.0 + $r_reference * $length * $load}]
+    return [dict create three $three dense $dense check $check cold $cold hot $hot b1_prime $b1_prime \
+        t90 [ovenwire::moments::t90 $b1_prime] edges $edges derate [expr {$elmore_hot / $elmore_reference}] \
+        r_reference $r_reference c $c ramp $ramp]
+}
+
+proc ovenwire::nets::write_model {path name corner net solution model} {
+    set thermal [dict get $solution net]
+    set rows [list "# $name at $corner, written by bin/ovenwire delay" \
+        [format "# provisional driver from the net sample: Rs %g ohm, Cp %g fF, a straight ramp of %g ps; provisional load %g fF" \
+            [dict get $net rs] [expr {[dict get $net cp] * 1e15}] [expr {[dict get $model ramp] * 1e12}] [expr {[dict get $net load_capacitance] * 1e15}]] \
+        "# eta and lambda in [dict get $model three sections] sections" \
+        "quantity,value,unit"]
+    foreach {key value unit} [list \
+        b1 [dict get $model cold b1] s b2 [dict get $model cold b2] s2 \
+        b1_aware [dict get $model hot b1] s b2_aware [dict get $model hot b2] s2 \
+        b1_prime [dict get $model b1_prime] s t90 [dict get $model t90] s \
+        eta [dict get $model three eta] s lambda [dict get $model three lambda] s \
+        eta_dense [dict get $model dense eta] s lambda_dense [dict get $model dense lambda] s \
+        quadrature_worst [dict get $model check worst] ratio \
+        derate [dict get $model derate] ratio \
+        mean_temperature [dict get $thermal mean] C maximum_temperature [dict get $thermal maximum] C \
+        self_heating_share [dict get $thermal self_share] ratio extrapolated [dict get $thermal extrapolated] flag] {
+        lappend rows [format "%s,%.9g,%s" $key $value $unit]
+    }
+    foreach edge {rise fall} {
+        foreach {form label} {second second_order one one_pole} {
+            set found [dict get $model edges $edge $form]
+            lappend rows [format "delay_%s_%s,%.9g,s" $label $edge [dict get $found delay]]
+            lappend rows [format "slew_%s_%s,%.9g,s" $label $edge [dict get $found slew]]
+        }
+    }
+    ovenwire::characterise::write_file $path [join $rows \n]\n
+    return $path
+}
+
+# eta and lambda of each net against the dense rule; returns the count that failed
+proc ovenwire::nets::check_quadrature {stack nets corners} {
+    set failed 0
+    foreach corner $corners {
+        set temperature [corner_temperature $corner]
+        set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+        dict for {name net} $nets {
+            set model [model $stack $net [thermal $stack $net $temperature] $header]
+            set check [dict get $model check]
+            set verdict [expr {[dict get $check pass] ? "PASS" : "FAIL"}]
+            if {$verdict eq "FAIL"} {
+                incr failed
+            }
+            puts [format "%s quadrature %s %s: eta %.4f %%, lambda %.4f %% from the dense rule (limit 0.1 %%)" \
+                $verdict $name $corner [expr {100 * [dict get $check eta_error]}] [expr {100 * [dict get $check lambda_error]}]]
+        }
+    }
+    return $failed
+}
+
+# Thermal decks of each net against Eqs. 10 and 11; returns the count that failed
+proc ovenwire::nets::check_thermal {stack nets corners build} {
+    set decks [dict create]
+    foreach corner $corners {
+        set temperature [corner_temperature $corner]
+        dict for {name net} $nets {
+            set solution [thermal $stack $net $temperature]
+            set thermal [dict get $solution net]
+            set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
+            set positions [ovenwire::thermaldeck::positions [dict get $thermal length] [dict get $thermal diffusion]]
+            set path [file join $build nets $corner thermal $name.sp]
+            ovenwire::thermaldeck::write $path $name $corner $thermal $layer $positions
+            dict set decks $path [list $name $corner $thermal $positions]
+        }
+    }
+    set statuses [ovenwire::pool::run [dict keys $decks] [file join $build nets pool] "thermal decks"]
+    set failed 0
+    dict for {path entry} $decks {
+        lassign $entry name corner thermal positions
+        if {[catch {
+            set rises [ovenwire::thermaldeck::rises [ovenwire::pool::log $path [dict get $statuses $path]] [llength $positions]]
+            ovenwire::thermaldeck::compare $thermal $positions $rises
+        } result]} {
+            incr failed
+            puts "FAIL thermal $name $corner: the check could not run ($result)"
+            continue
+        }
+        set verdict [expr {[dict get $result pass] ? "PASS" : "FAIL"}]
+        if {$verdict eq "FAIL"} {
+            incr failed
+        }
+        puts [format "%s thermal %s %s: nodes %.3f %% of the peak rise %.4g K, mean %.3f %% of the mean rise %.4g K (limits 1 %%)" \
+            $verdict $name $corner [expr {100 * [dict get $result node_share]}] [dict get $result peak] \
+            [expr {100 * [dict get $result mean_share]}] [dict get $result model_mean]]
+    }
+    return $failed
+}
+
+# Pi sections of the wire, each resistor at its midpoint temperature
+proc ovenwire::nets::wire_lines {net layer thermal count} {
+    set length [dict get $net length]
+    set step [expr {$length / $count}]
+    set r0 [r_zero $layer]
+    set c [dict get $layer c]
+    set lines {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set from [expr {$k == 1 ? "near" : "w[expr {$k - 1}]"}]
+        set to [expr {$k == $count ? "far" : "w$k"}]
+        set middle [expr {($k - 0.5) * $step}]
+        lappend lines [format "rw%d %s %s %.9g rwire temp=%.6f" $k $from $to [expr {$r0 * $step}] [ovenwire::thermal::temperature $thermal $middle]]
+        lappend lines [format "cw%da %s 0 %.9g" $k $from [expr {$c * $step / 2.0}]]
+        lappend lines [format "cw%db %s 0 %.9g" $k $to [expr {$c * $step / 2.0}]]
+    }
+    return [join $lines \n]
+}
+
+# Transistor-level deck of a net: driver netlist, wire ladder, load netlist
+proc ovenwire::nets::ladder_deck {path name net stack corner header build {count 40}} {
+    set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
+    set condition [dict get $header operating_conditions]
+    set thermal [dict get [thermal $stack $net [dict get $condition temperature]] net]
+    set driver [dict get $net driver]
+    set load [dict get $net load]
+    set netlists {}
+    foreach cell [list $driver $load] {
+        set netlist [file join $build netlist $cell.sp]
+        if {![file readable $netlist]} {
+            error "$netlist is missing; run the netlist stage for $cell"
+        }
+        lappend netlists $netlist
+    }
+    set ports [dict create VSS vss VDD vdd ENA ena SE se CLK clk GCLK near]
+    set driver_ports [lmap port [ovenwire::netlist::ports [lindex $netlists 0] $driver] {dict get $ports $port}]
+    set load_ports [lmap port [ovenwire::netlist::ports [lindex $netlists 1] $load] {
+        switch -- $port {
+            VSS {string cat vss}
+            VDD {string cat vdd}
+            CLK {string cat far}
+            D - SE - SI {string cat data}
+            default {string cat load_[string tolower $port]}
+        }
+    }]
+    set ramp [ovenwire::characterise::ramp $header [dict get $net slew]]
+    set window [expr {3.0 * $ramp + 60e-12 + 5.0 * [dict get $net rs] * ([dict get $layer c] * [dict get $net length] + 10e-15)}]
+    set values [dict create net $name driver $driver load $load layer [dict get $layer name] corner $corner \
+        segments $count models [ovenwire::kit::model_card $corner] driver_netlist [file normalize [lindex $netlists 0]] \
+        load_netlist [file normalize [lindex $netlists 1]] temp [dict get $condition temperature] \
+        coefficient $ovenwire::constants::beta vdd [dict get $condition voltage] \
+        ramp [ovenwire::deck::seconds $ramp] lead 20e-12 second [ovenwire::deck::seconds [expr {20e-12 + $window}]] \
+        stop [ovenwire::deck::seconds [expr {20e-12 + 2.0 * $window}]] driver_ports [join $driver_ports " "] \
+        load_ports [join $load_ports " "] wire [wire_lines $net $layer $thermal $count] \
+        print_step [ovenwire::deck::seconds [expr {$window / 2000.0}]] max_step [ovenwire::deck::seconds [expr {max($ramp, 2e-12) / 20.0}]]]
+    ovenwire::characterise::write_file $path [ovenwire::deck::fill [ovenwire::deck::template ladder] $values]
+    return $path
+}
+
+# Time of the model against one ladder run of the same net, measured in one run
+proc ovenwire::nets::timing {stack net name corner build} {
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+    set temperature [dict get $header operating_conditions temperature]
+    set repeats 20
+    set start [clock microseconds]
+    for {set k 0} {$k < $repeats} {incr k} {
+        model $stack $net [thermal $stack $net $temperature] $header
+    }
+    set model_seconds [expr {([clock microseconds] - $start) * 1e-6 / $repeats}]
+    set path [ladder_deck [file join $build nets $corner ladder $name.sp] $name $net $stack $corner $header $build]
+    set start [clock microseconds]
+    set statuses [ovenwire::pool::run [list $path] [file join $build nets $corner ladder pool] "ladder"]
+    set ladder_seconds [expr {([clock microseconds] - $start) * 1e-6}]
+    set found [ovenwire::deck::measures [ovenwire::pool::log $path [dict get $statuses $path]] \
+        {near_delay_rise far_delay_rise far_slew_rise near_delay_fall far_delay_fall far_slew_fall}]
+    return [dict create model $model_seconds ladder $ladder_seconds ratio [expr {$ladder_seconds / $model_seconds}] measures $found]
+}

@@ -1,0 +1,105 @@
+# Net sample and delay stage tests
+source [file join [file dirname [info script]] common.tcl]
+
+set sample_path [file join $cases nets.tcl]
+set nets [ovenwire::nets::sample $sample_path]
+set stack [ovenwire::stack::load]
+
+proc write_sample {name text} {
+    set path [makeFile $text $name]
+    return $path
+}
+
+set good_head {
+namespace eval ovenwire::sample {
+    variable drivers {ICGx1_ASAP7_75t_R {rs 5900.0 cp 1.0e-15}}
+    variable loads {DFFHQNx1_ASAP7_75t_R 0.6e-15}
+}
+}
+
+test sample-1 {the sample covers each driver, each load cell and layers M4 to M7} {
+    set drivers {}
+    set loads {}
+    set layers {}
+    dict for {name net} $nets {
+        lappend drivers [dict get $net driver]
+        lappend loads [dict get $net load]
+        lappend layers [dict get $net layer]
+    }
+    list [dict size $nets] [lsort -unique $drivers] [llength [lsort -unique $loads]] [lsort -unique $layers]
+} {24 {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} 4 {M4 M5 M6 M7}}
+
+test sample-2 {every sample net lies inside its driver's slew and load axes} {
+    set outside {}
+    dict for {name net} $nets {
+        set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
+        set load [expr {([dict get $layer c] * [dict get $net length] + [dict get $net load_capacitance]) * 1e15}]
+        if {[catch {ovenwire::characterise::inside [dict get $net driver] [expr {[dict get $net slew] * 1e12}] $load}]} {
+            lappend outside $name
+        }
+    }
+    set outside
+} {}
+
+test sample-3 {a missing sample fails} -body {
+    ovenwire::nets::sample [file join $cases no_such_sample.tcl]
+} -returnCodes error -match glob -result {net sample * is missing}
+
+test sample-4 {a garbled length fails} -body {
+    ovenwire::nets::sample [write_sample garbled.tcl "$good_head\nset ovenwire::sample::nets {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 2x5 15 9.95e9}"]
+} -returnCodes error -match glob -result {*net a has length '2x5', not a positive number}
+
+test sample-5 {a driver with no entry fails} -body {
+    ovenwire::nets::sample [write_sample driver.tcl "$good_head\nset ovenwire::sample::nets {a ICGx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9}"]
+} -returnCodes error -match glob -result {*net a names driver ICGx2_ASAP7_75t_R, which has no entry}
+
+test sample-6 {a short row fails} -body {
+    ovenwire::nets::sample [write_sample short.tcl "$good_head\nset ovenwire::sample::nets {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15}"]
+} -returnCodes error -match glob -result {*not whole rows of seven fields}
+
+test sample-7 {a net on M8 is refused with the reason} -body {
+    set net [dict replace [dict get $nets x1_m4_25] layer M8]
+    ovenwire::nets::thermal $stack $net 25.0
+} -returnCodes error -result {a net cannot run on M8: the platform gives M8 no layer RC}
+
+# For a symmetric profile eta and lambda equal their uniform values at the mean temperature,
+# so the derate is (1 + beta T_mean) / (1 + beta T_ref)
+test derate-1 {the derate against a hand calculation from the mean temperature, at ss} {
+    set net [dict get $nets x4_m4_300]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
+    set solution [ovenwire::nets::thermal $stack $net 100.0]
+    set model [ovenwire::nets::model $stack $net $solution $header]
+    set mean [dict get $solution net mean]
+    set hand [expr {(1 + 4.3e-3 * $mean) / (1 + 4.3e-3 * 25.0)}]
+    list [format %.4f [dict get $model derate]] [expr {abs(([dict get $model derate] - 1) - ($hand - 1)) < 1e-5}]
+} {1.2917 1}
+
+test derate-2 {at ff the derate falls below 1, as the hand calculation gives} {
+    set net [dict get $nets x4_m4_300]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty ff]]
+    set solution [ovenwire::nets::thermal $stack $net 0.0]
+    set model [ovenwire::nets::model $stack $net $solution $header]
+    set hand [expr {(1 + 4.3e-3 * [dict get $solution net mean]) / (1 + 4.3e-3 * 25.0)}]
+    list [format %.4f [dict get $model derate]] [expr {abs([dict get $model derate] - $hand) < 1e-5}]
+} {0.9034 1}
+
+test model-1 {the aware moments exceed the reference ones when the wire is hotter than 25 C} {
+    set net [dict get $nets x1_m5_60]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
+    set model [ovenwire::nets::model $stack $net [ovenwire::nets::thermal $stack $net 100.0] $header]
+    list [expr {[dict get $model hot b1] > [dict get $model cold b1]}] [dict get $model edges rise second model] [dict get $model three sections]
+} {1 second_order three}
+
+test ladder-1 {the ladder deck carries each segment at its own temperature and the coefficient from 0 C} {
+    set net [dict get $nets x4_m4_300]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
+    set folder [makeDirectory ladder_out]
+    set build [file join $folder build]
+    ovenwire::netlist::write_all [list ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R] [file join $build netlist]
+    set text [slurp [ovenwire::nets::ladder_deck [file join $folder x4.sp] x4_m4_300 $net $stack ss $header $build]]
+    removeDirectory ladder_out
+    list [regexp -all -line {^rw\d+ } $text] [regexp {\.model rwire r tnom=0 tc1=4.3e-3} $text] \
+        [regexp -line {^rw1 near w1 \S+ rwire temp=100.1} $text] [regexp -line {^xload vss vdd far data load_q DLLx1_ASAP7_75t_R$} $text]
+} {40 1 1 1}
+
+cleanupTests
