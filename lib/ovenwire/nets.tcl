@@ -142,6 +142,7 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
         [format "# provisional driver from the net sample: Rs %g ohm, Cp %g fF, a straight ramp of %g ps; provisional load %g fF" \
             [dict get $net rs] [expr {[dict get $net cp] * 1e15}] [expr {[dict get $model ramp] * 1e12}] [expr {[dict get $net load_capacitance] * 1e15}]] \
         "# eta and lambda in [dict get $model three sections] sections" \
+        "# delay and slew at the thresholds from the [string map {_ -} [dict get $model edges rise second model]] response[expr {[dict get $model edges rise second note] eq "" ? "" : ", since [dict get $model edges rise second note]"}]" \
         "quantity,value,unit"]
     foreach {key value unit} [list \
         b1 [dict get $model cold b1] s b2 [dict get $model cold b2] s2 \

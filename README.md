@@ -2,14 +2,14 @@
 
 Ovenwire is a Tcl kit that gives clock timing a wire derate traced to physics. A long clock wire that carries a high current density heats itself, its copper resistance rises, and the gated clock arrives later than a sign-off at one temperature assumes. Ovenwire computes the temperature profile of a self-heated ASAP7 clock wire by the method of "A multilevel nano-scale interconnection RLC delay model", and writes what OpenSTA reads: temperature-scaled SPEF for each net and corner, a per-net wire derate, and a Liberty library of the clock-gating drivers and clock-pin loads, characterised in ngspice from the kit's own netlists. Every figure is checked against transistor-level ngspice runs.
 
-This release characterises the two gating drivers, ICGx1_ASAP7_75t_R and ICGx4_ASAP7_75t_R, at the tt, ss and ff corners and writes build/lib/CORNER/ovenwire_CORNER.lib. The thermal and delay model, the nets and the load cells are not built yet; signoff/pending lists each of them.
+This release characterises the two gating drivers, ICGx1_ASAP7_75t_R and ICGx4_ASAP7_75t_R, at the tt, ss and ff corners and writes build/lib/CORNER/ovenwire_CORNER.lib. It also computes the paper's thermal profile and delay model for a fixed sample of clock nets, checks the profile against an ngspice thermal deck, and recomputes the paper's Table 3. The driver fit, the SPEF and derate files, the ladder comparison and the load cells are not built yet, and signoff/pending lists each of them.
 
 ## Fresh machine
 
 | command | what it does |
 |---|---|
-| `make` | runs the main job: netlists, ngspice characterisation and the Liberty library at the three corners, with a report in build/reports/ |
-| `make test` | passes the tests: the unit tests, the same flow, the pending list and `signoff run signoff/ovenwire.toml` |
+| `make` | runs the main job: netlists, ngspice characterisation and the Liberty library at the three corners, then the thermal profile and delay model of every sample net, with reports in build/reports/ |
+| `make test` | passes the tests: the unit tests, the same flow, the model's own checks (quadrature and thermal decks), the pending list and `signoff run signoff/ovenwire.toml` |
 
 .ci/run installs the Debian packages that these use and then calls `make test`.
 

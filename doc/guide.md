@@ -10,6 +10,11 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 | characterise | cell netlist, model card, kit Liberty header, tech/asap7/cells.tcl | build/char/CORNER/CELL.csv, or CELL.failed |
 | liberty | characterisation, kit Liberty header, cell LEF | build/lib/CORNER/ovenwire_CORNER.lib |
 | report | characterisation | build/reports/characterisation.md |
+| stack | technology LEF, setRC.tcl, tech/asap7/stack.tcl | build/stack/asap7.csv |
+| thermal | stack, corner temperature, net sample | build/nets/CORNER/NET.profile.csv |
+| delay | stack, profile, kit Liberty header, net sample | build/nets/CORNER/NET.model.csv |
+| check | the same, and ngspice thermal decks | PASS or FAIL lines, build/nets/CORNER/thermal/ |
+| table3 | the paper's tables | build/reports/table3.md |
 
 The netlist stage copies each cell's subcircuit and the PM_ parasitic subcircuits that it calls, renames the devices from M to N and drops W, because BSIM-CMG in ngspice takes neither. A cell that the kit lacks stops the stage with its name.
 
@@ -24,6 +29,10 @@ No run is limited by time. A run whose output had not settled before the next ed
 ## When a point fails
 
 A run that ngspice cannot finish, or whose measurement is missing, garbled or not settled, gives no value. The cell then gets build/char/CORNER/CELL.failed, which names every failing point and its reason, and the liberty stage leaves the cell out of that corner's library. The signoff command then fails the library on the missing cell until the cell passes or stands in signoff/pending with the failing point.
+
+## Nets
+
+A net is one driver, one straight wire on one layer and one load cell, listed in tests/cases/nets.tcl with its length, input slew and current density. Use `--net NAME` to run one net, and `make check` to run the model's own checks. `bin/ovenwire check` prints one PASS or FAIL line per net, part and corner and exits non-zero when any fails or cannot run. `make timing` times the model against one ngspice ladder run of the same net.
 
 ## Checking a library
 

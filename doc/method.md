@@ -1,8 +1,10 @@
-# Characterisation method
+# Method
+
+## Cell characterisation
 
 Every number in the written library comes from ngspice runs of the kit's extracted cell netlists (asap7sc7p5t_28_R.sp, with their PM_ parasitic subcircuits) through bsimcmg.osdi and the corner's model card. The signoff command simulates the same netlists, so both see the same parasitics.
 
-## Corners and thresholds
+### Corners and thresholds
 
 The corners are the kit's own operating conditions, read at run time from the SEQ RVT Liberty header of each corner together with the thresholds and units.
 
@@ -12,17 +14,17 @@ The corners are the kit's own operating conditions, read at run time from the SE
 | ss | 7nm_SS.pm | 0.63 V | 100 C | as tt |
 | ff | 7nm_FF.pm | 0.77 V | 0 C | as tt |
 
-## Arcs
+### Arcs
 
 The related pin is driven by a straight ramp whose time between the slew thresholds is the table's slew, so the full swing takes slew / 0.8. Delay runs from the input's 50 % point to the output's, and the transition from 10 % to 90 % of the output swing. Each run makes a rising and then a falling input edge, so one run gives both output edges. The window after each edge is three ramps plus 60 ps plus two and a half times the output edge expected from the load, and the maximum time step is a fortieth of the slower of the input ramp and that expected edge. A run whose output is not within 2 % of its rail before the next edge is run again with twice the window, at most twice.
 
 Every deck sets `rshunt=1e12`. Without it the operating point of ICGx4 at ff with ENA and SE low did not converge (singular matrix on an internal latch node), and a 1 Tohm shunt moves no delay measurably.
 
-## Side states
+### Side states
 
 A delay table holds the slowest enabling state that the arc allows. For the ICG the states (ENA, SE) = (1, 0), (0, 1) and (1, 1) are simulated at the grid's four corners and its centre, and for each output edge the state that is slowest at the most of these points (then by the summed delay) is used for the whole grid. The three states differ by at most 0.021 % in delay at these points, which is below the simulator's tolerance, so the choice among them changes no table entry measurably. The state chosen for each arc and the spread are in reports/characterisation.md, written by `bin/ovenwire report` in the CI run of commit 2c553a6.
 
-## Pin capacitance
+### Pin capacitance
 
 Pin capacitance is the charge drawn through the pin's source over a full swing, less the standing current, divided by the supply, for the rising and the falling edge. The pin is driven with the fastest slew of the cell's axis and the output carries the smallest load of its axis.
 
@@ -34,7 +36,7 @@ Pin capacitance is the charge drawn through the pin's source over a full swing, 
 
 The Liberty `capacitance` is the larger of the two edges. The measurement is checked against Q = C V on a 1.5 fF capacitor behind 2 kohm (tests/characterise.test, pincap-1).
 
-## Axes
+### Axes
 
 | cell | slew (ps) | load (fF) |
 |---|---|---|
@@ -45,13 +47,43 @@ ICGx4 drives twice the load of ICGx1, so its load axis is shifted up by one doub
 
 No points were added to the kit's seven by seven grid. `make study` simulates the middle of every grid cell, in both axes at once, and compares it with bilinear interpolation of the written table. In the run of commit 2c553a6 (reports/grid.md) the largest error was 0.34 of the allowance of 5 % or 2 ps, at 240 ps input slew and the lightest loads. The signoff command's check between grid points passed for every table at the three corners in the same run.
 
-## Agreement with the kit
+### Agreement with the kit
 
 The signoff command's median error of the delay and slew tables against the kit's own tables, in the CI run of commit 2c553a6, was 2.44 % at tt, 4.05 % at ss and 1.57 % at ff. The configuration holds it to 10 %, the bound for extracted netlists. The median of each slew row of that run's comparison (build/signoff/ovenwire/models/reference.CORNER.csv) lies between 1.3 % and 4.7 %, so the difference is spread over the whole slew axis rather than at its ends.
 
-## CI time
+## Thermal and delay model
 
-`make test` ran in 333 s (337.6 s for the whole .ci/run with its package installs) on two cores (`taskset -c 0,1`), in a clean clone of commit 2c553a6 with an empty HOME. That run characterised both ICGs at the three corners (six runs of 64 decks and three pin capacitance decks each), ran the unit tests and ran `signoff run signoff/ovenwire.toml`, whose fault rebuilt ICGx4 at tt.
+The wire model is the method of "A multilevel nano-scale interconnection RLC delay model" (Sections 2 and 3), in plain Tcl under lib/ovenwire. It runs on the fixed net sample in tests/cases/nets.tcl at the three corners, and writes build/nets/CORNER/NET.profile.csv and NET.model.csv.
+
+### Stack
+
+Width and pitch come from the technology LEF, taking the pitch across the routing direction where a layer gives two (M2 gives 0.045 and 0.036 um and routes horizontally, so 0.036 um). Resistance, capacitance and via resistance per layer come from the platform's setRC.tcl. Thickness (twice the width), dielectric height (equal to the thickness), the layer lengths of the paper's list and the reference temperature of the layer RC (25 C) are declared in tech/asap7/stack.tcl. A net on M1 (a placeholder capacitance in setRC.tcl), M8 or M9 (no layer RC) is refused with that reason. All nine layers still carry current and heat.
+
+### Thermal solution
+
+The layers are solved bottom-up in one pass from the corner temperature, with every layer at the paper's limiting current density except the net's own, which carries the net's. The heat from the layers above follows Eqs. 1 to 5, with the via current equal to the line current, so the via self-heating is that current squared times the via resistance of setRC.tcl. The insulator conductivity is Andrews' form with the base-10 logarithm. When 1/L_D^2 is zero or negative the layer is refused as thermal runaway. The profile (Eq. 10) is evaluated in exponential form, since sinh overflows a double above L/L_D = 710.
+
+Every profile file prints the Andrews conductivity and its logarithm base, L_D, the mean and maximum temperature, the share of the rise that the line's own Joule heat gives, and the factor (1 + beta T_below) that Eq. 9 leaves out of the Joule heat (1.43 at ss). A mean above 125 C is flagged as extrapolated. At 9.95e9 A/m2 a 300 um M4 net sits 0.12 K above the corner temperature, of which 0.036 K is its own rise. The stress nets at 1e11 A/m2 rise 0.83 K (300 um of M4) and 1.44 K (150 um of M7) above the layer below.
+
+The thermal deck (decks/thermal.sp) is the electrical analogue of Eq. 9 for the net's layer. Node voltage is the rise above the layer below, and each node carries a shunt of the insulator conductance less the temperature-dependent Joule term (the J^2 rho beta part of 1/L_D^2), so that the deck solves exactly the paper's equation. Segments are L_D/4 within 5 L_D of each end and L_D elsewhere. `bin/ovenwire check --part thermal` holds every node to Eq. 10 within 1 % of the peak rise and the trapezoidal mean to Eq. 11 within 1 % of the mean rise.
+
+### Delay
+
+eta and lambda (Eqs. 20 and 21) take Boole's rule on the end sections [0, 3 L_D] and [L - 3 L_D, L] and the profile's middle temperature in closed form between them. A line shorter than 6 L_D is split into two halves, each by Boole's rule. Each net's integrals are also taken by composite Simpson over 2,000 panels, and `bin/ovenwire check --part quadrature` holds the two within 0.1 %.
+
+b1 and b2 (Eqs. 14 and 15) use the layer RC at its reference temperature, which is what the flow times with today. b1* and b2* (Eqs. 18 and 19) use the profile. Delay and slew at the kit header's thresholds come from the second-order response to the input ramp in closed form, with crossings found by 60 bisection steps. A net whose poles are not real falls back to the one-pole b1' response, and its model file says so. The paper's one-pole b1' and 2.30 b1' are written beside. The derate factor F is the ratio of the wire's Elmore terms, (eta + lambda) on the profile over the same at the reference temperature. The inductance terms are in the code and tested with the paper's Table 2 values, and the ASAP7 nets use l = 0.
+
+Until the driver fit and the load cells exist, the model drives each net with a provisional source from the net sample (Rs 5.9 kohm and Cp 1 fF for ICGx1, 1.5 kohm and 2.5 fF for ICGx4, behind a straight ramp of the net's input slew) into a provisional 0.6 fF load, and every model file says so. These delays are not compared with anything yet.
+
+### The paper's Table 3
+
+reports/table3.md recomputes both columns of the paper's Table 3 for M8 of its 65 nm stack. The temperature-unaware column (Eqs. 14, 15 and 17 at the 105 C substrate) agrees within 0.1 ps on seven rows and gives 373.4 ps against the paper's 375.4 ps on row 5. The temperature-aware column, which needs a via resistivity that the paper does not give (copper vias as wide as their line are taken), lies 0.5 % to 1.5 % below the paper's. Neither column is a pass mark.
+
+## Run times
+
+The model of one net at one corner, with its 2,000-panel check of eta and lambda, took 0.024 s in tclsh, and an ngspice transient of the same net (x4_m4_300 at tt: ICGx4 netlist, 40 pi sections of M4 and the DLLx1 netlist, decks/ladder.sp) took 0.905 s, a ratio of 38. Both were measured in one `make timing` run on one core (`taskset -c 0`), in the clean clone of commit f00752c that the CI run below had built.
+
+`make test` ran in 359 s (363 s for the whole .ci/run with its package installs) on two cores (`taskset -c 0,1`), in a clean clone of commit f00752c with an empty HOME. That run characterised both ICGs at the three corners, ran the unit tests, computed the 24 sample nets at three corners, ran their 72 thermal decks, and ran `signoff run signoff/ovenwire.toml` with its three faults. The run of commit 2c553a6, before the thermal model, took 333 s.
 
 ## Rules for parts not built yet
 
