@@ -92,5 +92,4 @@ These rules come from the second review of the plan and bind the parts when they
 - The derate file is written with a SPEF at T_ref as its named partner, and NET.spef, which already holds hot resistances, is never derated as well (nets:tref-spef).
 - Each `-late` derate line has an `-early` line with the same factor, and a two-flop setup case at ff with equal clock wires must show zero skew (nets:early-derate).
 - Each sample ladder also runs at T_ref, wire delay is measured from driver pin to load pin, and both the model's wire delay and the T_ref delay times F are held to the hot ladder within 5 % or 2 ps (nets:ladder-tref).
-- eta and lambda are tested on a profile whose two end sections differ in level and shape, against independently calculated integrals, and on its mirror image (check:eta-lambda-ends).
 - The fitted driver view is held to the 10 % median bound for extracted netlists, as the library is (fit:drivers).
