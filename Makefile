@@ -6,9 +6,9 @@ OVENWIRE := tclsh bin/ovenwire
 corner_args := $(foreach corner,$(CORNERS),--corner $(corner))
 cell_args := $(foreach cell,$(CELLS),--cell $(cell))
 
-.PHONY: all netlist characterise lib models nets check study timing unit signoff pending test clean
+.PHONY: all netlist characterise lib models nets check drivers drivers-report study timing unit signoff pending test clean
 
-all: lib nets
+all: lib nets drivers
 
 netlist:
 	$(OVENWIRE) netlist $(cell_args)
@@ -24,11 +24,19 @@ lib: characterise
 models: lib
 
 # Thermal profile and delay model of every sample net, and the paper's Table 3
-nets:
+nets: drivers
 	$(OVENWIRE) stack
 	$(OVENWIRE) thermal $(corner_args)
 	$(OVENWIRE) delay $(corner_args)
 	$(OVENWIRE) table3
+
+# Fitted ramp source of each driver and its own Liberty view
+drivers: lib
+	$(OVENWIRE) fit $(corner_args)
+
+# Error histograms of the fit, after the signoff command has played the view back
+drivers-report:
+	$(OVENWIRE) drivers-report $(corner_args)
 
 # The project's own checks of the model: quadrature and thermal decks
 check: nets
@@ -52,8 +60,9 @@ pending:
 
 signoff:
 	signoff run signoff/ovenwire.toml
+	signoff run signoff/drivers.toml
 
-test: unit lib check pending signoff
+test: unit lib check drivers pending signoff drivers-report
 
 clean:
 	rm -rf build

@@ -17,7 +17,7 @@ Findings of the first review
    * - A fixed ramp behind Rs and Cp cannot fit ICGx1 at tt: over 0.72 to 46.08 fF the delay grows 4.05 ps/fF and the slew 8.85 ps/fF, a ratio of 2.2 where one resistance gives 3.17, and the best fixed-ramp fit missed by 16 to 20 %.
      - high
      - The ramp lengthens with load (Delta = Delta0 + k C), a net's C is its effective capacitance, and the fit is written as its own Liberty view for the signoff command to play back.
-     - Not built yet: fit:drivers, fault:rs-swapped.
+     - signoff run signoff/drivers.toml (arcs and reference on the fitted view, and the fault rise_fall_rs_swapped), tests/fit.test, and tests/ceff.test, whose effective capacitance is held to a second ngspice simulation within 1 %.
    * - The one-pole b1' response on 300 um of M4 driven by ICGx4 is 5.8 % late in delay and 33 % wide in slew against an exact line.
      - high
      - Delay and slew at the thresholds come from the second-order form with b1* and b2*. The one-pole figures are reported beside with their own error.
@@ -89,7 +89,7 @@ Cases of the second review
    * - The kit's .sp netlists carry extracted R and C, yet both kit-table rows held them to the 25 % median for plain netlists.
      - medium
      - signoff/ovenwire.toml tightens the median bound to 10 %, the bound for extracted netlists. The signoff command counts every ASAP7 netlist as plain, so the tightening is the project's.
-     - signoff run signoff/ovenwire.toml (reference). The driver view gets the same tightening when it is built (fit:drivers).
+     - signoff run signoff/ovenwire.toml and signoff run signoff/drivers.toml (reference), each tightened to 10 %.
    * - The gated net delay includes 150 ps of gate at ss, so a 5 % allowance of 9 ps hides the whole 6.8 ps temperature effect of a 30 ps wire.
      - high
      - Each sample ladder also runs at T_ref, delay is measured from driver pin to load pin, and both the model's wire delay and the T_ref delay times F are held to the hot ladder.

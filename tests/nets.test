@@ -12,9 +12,20 @@ proc write_sample {name text} {
 
 set good_head {
 namespace eval ovenwire::sample {
-    variable drivers {ICGx1_ASAP7_75t_R {rs 5900.0 cp 1.0e-15}}
     variable loads {DFFHQNx1_ASAP7_75t_R 0.6e-15}
 }
+}
+
+# A made-up fit of both drivers, unequal between edges and slews
+set params {t0 10e-12 delta0 5e-12 k 2.6e3 rs 3900.0 cp 0.3e-15}
+set fits [dict create]
+foreach driver {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} scale {1.0 0.25} {
+    foreach edge {rise fall} edge_scale {1.0 0.8} {
+        foreach slew {5 320} slew_shift {0.0 20e-12} {
+            dict set fits $driver $edge $slew params [dict create t0 [expr {10e-12 + $slew_shift}] delta0 5e-12 \
+                k [expr {2.6e3 * $scale}] rs [expr {3900.0 * $scale * $edge_scale}] cp [expr {0.3e-15 / $scale}]]
+        }
+    }
 }
 
 test sample-1 {the sample covers each driver, each load cell and layers M4 to M7} {
@@ -51,7 +62,7 @@ test sample-4 {a garbled length fails} -body {
 
 test sample-5 {a driver with no entry fails} -body {
     ovenwire::nets::sample [write_sample driver.tcl "$good_head\nset ovenwire::sample::nets {a ICGx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9}"]
-} -returnCodes error -match glob -result {*net a names driver ICGx2_ASAP7_75t_R, which has no entry}
+} -returnCodes error -match glob -result {*net a names driver ICGx2_ASAP7_75t_R, which is not a characterised driver}
 
 test sample-6 {a short row fails} -body {
     ovenwire::nets::sample [write_sample short.tcl "$good_head\nset ovenwire::sample::nets {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15}"]
@@ -68,7 +79,7 @@ test derate-1 {the derate against a hand calculation from the mean temperature, 
     set net [dict get $nets x4_m4_300]
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
     set solution [ovenwire::nets::thermal $stack $net 100.0]
-    set model [ovenwire::nets::model $stack $net $solution $header]
+    set model [ovenwire::nets::integrals $stack $net $solution]
     set mean [dict get $solution net mean]
     set hand [expr {(1 + 4.3e-3 * $mean) / (1 + 4.3e-3 * 25.0)}]
     list [format %.4f [dict get $model derate]] [expr {abs(([dict get $model derate] - 1) - ($hand - 1)) < 1e-5}]
@@ -78,7 +89,7 @@ test derate-2 {at ff the derate falls below 1, as the hand calculation gives} {
     set net [dict get $nets x4_m4_300]
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty ff]]
     set solution [ovenwire::nets::thermal $stack $net 0.0]
-    set model [ovenwire::nets::model $stack $net $solution $header]
+    set model [ovenwire::nets::integrals $stack $net $solution]
     set hand [expr {(1 + 4.3e-3 * [dict get $solution net mean]) / (1 + 4.3e-3 * 25.0)}]
     list [format %.4f [dict get $model derate]] [expr {abs([dict get $model derate] - $hand) < 1e-5}]
 } {0.9034 1}
@@ -86,9 +97,38 @@ test derate-2 {at ff the derate falls below 1, as the hand calculation gives} {
 test model-1 {the aware moments exceed the reference ones when the wire is hotter than 25 C} {
     set net [dict get $nets x1_m5_60]
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
-    set model [ovenwire::nets::model $stack $net [ovenwire::nets::thermal $stack $net 100.0] $header]
-    list [expr {[dict get $model hot b1] > [dict get $model cold b1]}] [dict get $model edges rise second model] [dict get $model three sections]
-} {1 second_order three}
+    set model [ovenwire::nets::model $stack $net [ovenwire::nets::thermal $stack $net 100.0] $header $fits]
+    set rise [dict get $model edges rise]
+    list [expr {[dict get $rise hot b1] > [dict get $rise cold b1]}] [dict get $rise second model] [dict get $model three sections] \
+        [dict get $rise effective converged]
+} {1 second_order three 1}
+
+test model-2 {each edge takes its own fitted Rs, interpolated at the net's slew} {
+    set net [dict get $nets x4_m4_300]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    set model [ovenwire::nets::model $stack $net [ovenwire::nets::thermal $stack $net 25.0] $header $fits]
+    # 120 ps lies 115/315 of the way from 5 to 320 ps, so t0 is 10 + 20 * 115/315 ps
+    list [format %.1f [dict get $model edges rise params rs]] [format %.1f [dict get $model edges fall params rs]] \
+        [format %.4f [expr {[dict get $model edges rise params t0] * 1e12}]]
+} [list 975.0 780.0 [format %.4f [expr {10 + 20 * 115.0 / 315}]]]
+
+test model-3 {the net delay counts t0 and grows with a heavier effective capacitance} {
+    set net [dict get $nets x1_m4_150]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    set solution [ovenwire::nets::thermal $stack $net 25.0]
+    set light [ovenwire::nets::model $stack $net $solution $header $fits]
+    set heavy [ovenwire::nets::model $stack [dict replace $net load_capacitance 10e-15] $solution $header $fits]
+    set rise [dict get $light edges rise]
+    list [expr {[dict get $rise second delay] > [dict get $rise params t0]}] \
+        [expr {[dict get $heavy edges rise effective ceff] > [dict get $rise effective ceff]}] \
+        [expr {[dict get $heavy edges rise second delay] > [dict get $rise second delay]}]
+} {1 1 1}
+
+test model-4 {a driver with no fit fails} -body {
+    set net [dict get $nets x1_m4_25]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    ovenwire::nets::model $stack $net [ovenwire::nets::thermal $stack $net 25.0] $header [dict remove $fits ICGx1_ASAP7_75t_R]
+} -returnCodes error -result {driver ICGx1_ASAP7_75t_R has no fit}
 
 test ladder-1 {the ladder deck carries each segment at its own temperature and the coefficient from 0 C} {
     set net [dict get $nets x4_m4_300]

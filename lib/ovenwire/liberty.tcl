@@ -198,29 +198,9 @@ proc ovenwire::liberty::icg_cell {cell data} {
     return [join $lines \n]
 }
 
-# Library of one corner from every characterised cell; a cell with failed points is left out
-proc ovenwire::liberty::write_corner {corner build} {
-    set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
-    set name ovenwire_$corner
-    set cells {}
-    set left {}
-    foreach cell [dict keys $ovenwire::cells::table] {
-        set csv [file join $build char $corner $cell.csv]
-        set failed [file join $build char $corner $cell.failed]
-        if {[file exists $failed]} {
-            lappend left "$cell (points with no value, see $failed)"
-            continue
-        }
-        if {![file exists $csv]} {
-            lappend left "$cell (not characterised)"
-            continue
-        }
-        lappend cells $cell [read_characterisation $csv]
-    }
-    if {![llength $cells]} {
-        error "no cell is characterised at $corner"
-    }
-    set lines [list "/* Ovenwire library at $corner, written by bin/ovenwire liberty from the project's own ngspice runs */" [header $name $header]]
+# Text of a library holding the given cells, each with its data
+proc ovenwire::liberty::library_text {name header cells comment} {
+    set lines [list "/* $comment */" [header $name $header]]
     foreach {cell data} $cells {
         set entry [ovenwire::characterise::cell $cell]
         lappend lines [template $cell [dict get $entry slew] [dict get $entry load]]
@@ -229,10 +209,38 @@ proc ovenwire::liberty::write_corner {corner build} {
         lappend lines [icg_cell $cell $data]
     }
     lappend lines "\}"
-    set path [file join $build lib $corner $name.lib]
-    ovenwire::characterise::write_file $path [join $lines \n]\n
-    foreach reason $left {
-        puts stderr "liberty: $corner leaves out $reason"
+    return [join $lines \n]\n
+}
+
+# Characterisation of every cell of a corner, leaving out and naming those with failed points
+proc ovenwire::liberty::characterised {corner build} {
+    set cells {}
+    foreach cell [dict keys $ovenwire::cells::table] {
+        set csv [file join $build char $corner $cell.csv]
+        set failed [file join $build char $corner $cell.failed]
+        if {[file exists $failed]} {
+            puts stderr "liberty: $corner leaves out $cell (points with no value, see $failed)"
+            continue
+        }
+        if {![file exists $csv]} {
+            puts stderr "liberty: $corner leaves out $cell (not characterised)"
+            continue
+        }
+        lappend cells $cell [read_characterisation $csv]
     }
+    if {![llength $cells]} {
+        error "no cell is characterised at $corner"
+    }
+    return $cells
+}
+
+# Library of one corner from every characterised cell
+proc ovenwire::liberty::write_corner {corner build} {
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+    set name ovenwire_$corner
+    set text [library_text $name $header [characterised $corner $build] \
+        "Ovenwire library at $corner, written by bin/ovenwire liberty from the project's own ngspice runs"]
+    set path [file join $build lib $corner $name.lib]
+    ovenwire::characterise::write_file $path $text
     return $path
 }

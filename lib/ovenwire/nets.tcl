@@ -13,12 +13,11 @@ proc ovenwire::nets::sample {path} {
         namespace delete ::ovenwire::sample
     }
     namespace eval :: [list source $path]
-    foreach name {drivers loads nets} {
+    foreach name {loads nets} {
         if {![info exists ::ovenwire::sample::$name]} {
             error "$path defines no $name"
         }
     }
-    set drivers $::ovenwire::sample::drivers
     set loads $::ovenwire::sample::loads
     set nets [dict create]
     set fields $::ovenwire::sample::nets
@@ -29,8 +28,8 @@ proc ovenwire::nets::sample {path} {
         if {[dict exists $nets $name]} {
             error "$path: net $name is listed twice"
         }
-        if {![dict exists $drivers $driver]} {
-            error "$path: net $name names driver $driver, which has no entry"
+        if {![dict exists $ovenwire::cells::table $driver] || [dict get $ovenwire::cells::table $driver role] ne "driver"} {
+            error "$path: net $name names driver $driver, which is not a characterised driver"
         }
         if {![dict exists $loads $load]} {
             error "$path: net $name names load $load, which has no entry"
@@ -42,7 +41,7 @@ proc ovenwire::nets::sample {path} {
         }
         dict set nets $name [dict create name $name driver $driver load $load layer $layer \
             length [expr {$length * 1e-6}] slew [expr {$slew * 1e-12}] density $density \
-            rs [dict get $drivers $driver rs] cp [dict get $drivers $driver cp] load_capacitance [dict get $loads $load]]
+            load_capacitance [dict get $loads $load]]
     }
     return $nets
 }
@@ -97,70 +96,110 @@ proc ovenwire::nets::r_zero {layer} {
     return [expr {[dict get $layer r] / (1.0 + $ovenwire::constants::beta * $ovenwire::stack::reference_temperature)}]
 }
 
-# Delay model of one net at one corner
-proc ovenwire::nets::model {stack net solution header} {
+proc ovenwire::nets::fits {corner build} {
+    set path [file join $build fit $corner drivers.csv]
+    if {![file readable $path]} {
+        error "$path is missing; run the fit stage first (make drivers)"
+    }
+    return [ovenwire::drivers::read_fits $path]
+}
+
+# Wire integrals of one net: eta and lambda both ways, and the derate
+proc ovenwire::nets::integrals {stack net solution} {
     set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
     set thermal [dict get $solution net]
     set r0 [r_zero $layer]
     set c [dict get $layer c]
     set length [dict get $net length]
-    set diffusion [dict get $thermal diffusion]
     set load [dict get $net load_capacitance]
-    set rs [dict get $net rs]
-    set cp [dict get $net cp]
-    set reference $ovenwire::stack::reference_temperature
-    set r_reference [expr {$r0 * (1.0 + $ovenwire::constants::beta * $reference)}]
+    set r_reference [expr {$r0 * (1.0 + $ovenwire::constants::beta * $ovenwire::stack::reference_temperature)}]
 
     set profile [ovenwire::thermal::profile $thermal]
-    set three [ovenwire::quadrature::eta_lambda $profile $length $diffusion $r0 $c $load]
+    set three [ovenwire::quadrature::eta_lambda $profile $length [dict get $thermal diffusion] $r0 $c $load]
     set dense [ovenwire::quadrature::eta_lambda_dense $profile $length $r0 $c $load]
-    set check [ovenwire::quadrature::check $three $dense]
-
-    set cold [ovenwire::moments::uniform $rs $cp $load $r_reference $c 0.0 $length]
-    set hot [ovenwire::moments::aware $rs $cp $load $c 0.0 $length [dict get $three eta] [dict get $three lambda]]
-    set b1_prime [ovenwire::moments::one_pole [dict get $hot b1] [dict get $hot b2]]
-
-    set ramp [ovenwire::characterise::ramp $header [dict get $net slew]]
-    set edges [dict create]
-    foreach edge {rise fall} {
-        set flag [expr {$edge eq "fall" ? "-fall" : ""}]
-        set thresholds [list [dict get $header input_threshold_pct_$edge] [dict get $header output_threshold_pct_$edge] \
-            [dict get $header slew_lower_threshold_pct_$edge] [dict get $header slew_upper_threshold_pct_$edge]]
-        dict set edges $edge second [ovenwire::response::edge [dict get $hot b1] [dict get $hot b2] $ramp {*}$thresholds {*}$flag]
-        dict set edges $edge one [ovenwire::response::edge_one_pole $b1_prime $ramp {*}$thresholds {*}$flag]
-    }
     set elmore_hot [expr {[dict get $three eta] + [dict get $three lambda]}]
     set elmore_reference [expr {$r_reference * $c * $length ** 2 / 2.0 + $r_reference * $length * $load}]
-    return [dict create three $three dense $dense check $check cold $cold hot $hot b1_prime $b1_prime \
-        t90 [ovenwire::moments::t90 $b1_prime] edges $edges derate [expr {$elmore_hot / $elmore_reference}] \
-        r_reference $r_reference c $c ramp $ramp]
+    return [dict create three $three dense $dense check [ovenwire::quadrature::check $three $dense] \
+        derate [expr {$elmore_hot / $elmore_reference}] r_reference $r_reference c $c]
+}
+
+# Delay model of one net at one corner, driven by the fitted source of its driver
+proc ovenwire::nets::model {stack net solution header fits} {
+    set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
+    set thermal [dict get $solution net]
+    set integrals [integrals $stack $net $solution]
+    set c [dict get $layer c]
+    set length [dict get $net length]
+    set load [dict get $net load_capacitance]
+    set pi [ovenwire::ceff::pi_model {*}[ovenwire::ceff::moments [ovenwire::ceff::line_segments $net $layer $thermal $load]]]
+    set driver [dict get $net driver]
+    if {![dict exists $fits $driver]} {
+        error "driver $driver has no fit"
+    }
+
+    set edges [dict create]
+    foreach edge {rise fall} {
+        set params [ovenwire::fit::at_slew [dict get $fits $driver $edge] [expr {[dict get $net slew] * 1e12}]]
+        set rs [dict get $params rs]
+        set cp [dict get $params cp]
+        set threshold [expr {[dict get $header output_threshold_pct_$edge] / 100.0}]
+        set effective [ovenwire::ceff::effective $rs $cp $pi \
+            [list ovenwire::ceff::linear_ramp [dict get $params delta0] [dict get $params k]] $threshold]
+        set ramp [expr {[dict get $params delta0] + [dict get $params k] * [dict get $effective ceff]}]
+
+        set cold [ovenwire::moments::uniform $rs $cp $load [dict get $integrals r_reference] $c 0.0 $length]
+        set hot [ovenwire::moments::aware $rs $cp $load $c 0.0 $length [dict get $integrals three eta] [dict get $integrals three lambda]]
+        set b1_prime [ovenwire::moments::one_pole [dict get $hot b1] [dict get $hot b2]]
+        # Start the ramp from its first rail, 0 % on a rise and 100 % on a fall
+        set thresholds [list [expr {$edge eq "rise" ? 0 : 100}] [dict get $header output_threshold_pct_$edge] \
+            [dict get $header slew_lower_threshold_pct_$edge] [dict get $header slew_upper_threshold_pct_$edge] -$edge]
+        set second [ovenwire::response::edge [dict get $hot b1] [dict get $hot b2] $ramp {*}$thresholds]
+        set one [ovenwire::response::edge_one_pole $b1_prime $ramp {*}$thresholds]
+
+        # Count the delay from the driver's input, where t0 starts
+        foreach form {second one} {
+            dict set $form delay [expr {[dict get $params t0] + [dict get [set $form] delay]}]
+        }
+        dict set edges $edge [dict create params $params effective $effective ramp $ramp cold $cold hot $hot \
+            b1_prime $b1_prime t90 [ovenwire::moments::t90 $b1_prime] second $second one $one]
+    }
+    return [dict merge $integrals [dict create pi $pi edges $edges]]
 }
 
 proc ovenwire::nets::write_model {path name corner net solution model} {
     set thermal [dict get $solution net]
+    set rise [dict get $model edges rise]
     set rows [list "# $name at $corner, written by bin/ovenwire delay" \
-        [format "# provisional driver from the net sample: Rs %g ohm, Cp %g fF, a straight ramp of %g ps; provisional load %g fF" \
-            [dict get $net rs] [expr {[dict get $net cp] * 1e15}] [expr {[dict get $model ramp] * 1e12}] [expr {[dict get $net load_capacitance] * 1e15}]] \
+        "# driver: the fitted source of [dict get $net driver] at the net's input slew of [format %g [expr {[dict get $net slew] * 1e12}]] ps; provisional load [format %g [expr {[dict get $net load_capacitance] * 1e15}]] fF from the net sample" \
         "# eta and lambda in [dict get $model three sections] sections" \
-        "# delay and slew at the thresholds from the [string map {_ -} [dict get $model edges rise second model]] response[expr {[dict get $model edges rise second note] eq "" ? "" : ", since [dict get $model edges rise second note]"}]" \
-        "quantity,value,unit"]
+        "# delay and slew at the thresholds from the [string map {_ -} [dict get $rise second model]] response[expr {[dict get $rise second note] eq "" ? "" : ", since [dict get $rise second note]"}]"]
+    foreach edge {rise fall} {
+        if {![dict get $model edges $edge effective converged]} {
+            lappend rows "# the effective capacitance of the $edge edge did not settle in [dict get $model edges $edge effective iterations] iterations; this net stays out of any gate"
+        }
+    }
+    lappend rows "quantity,value,unit"
     foreach {key value unit} [list \
-        b1 [dict get $model cold b1] s b2 [dict get $model cold b2] s2 \
-        b1_aware [dict get $model hot b1] s b2_aware [dict get $model hot b2] s2 \
-        b1_prime [dict get $model b1_prime] s t90 [dict get $model t90] s \
         eta [dict get $model three eta] s lambda [dict get $model three lambda] s \
         eta_dense [dict get $model dense eta] s lambda_dense [dict get $model dense lambda] s \
         quadrature_worst [dict get $model check worst] ratio \
         derate [dict get $model derate] ratio \
+        pi_c1 [dict get $model pi c1] F pi_r [dict get $model pi r] ohm pi_c2 [dict get $model pi c2] F \
         mean_temperature [dict get $thermal mean] C maximum_temperature [dict get $thermal maximum] C \
         self_heating_share [dict get $thermal self_share] ratio extrapolated [dict get $thermal extrapolated] flag] {
         lappend rows [format "%s,%.9g,%s" $key $value $unit]
     }
     foreach edge {rise fall} {
-        foreach {form label} {second second_order one one_pole} {
-            set found [dict get $model edges $edge $form]
-            lappend rows [format "delay_%s_%s,%.9g,s" $label $edge [dict get $found delay]]
-            lappend rows [format "slew_%s_%s,%.9g,s" $label $edge [dict get $found slew]]
+        set found [dict get $model edges $edge]
+        foreach {key value unit} [list \
+            rs [dict get $found params rs] ohm cp [dict get $found params cp] F t0 [dict get $found params t0] s \
+            ceff [dict get $found effective ceff] F ceff_converged [dict get $found effective converged] flag ramp [dict get $found ramp] s \
+            b1 [dict get $found cold b1] s b2 [dict get $found cold b2] s2 \
+            b1_aware [dict get $found hot b1] s b2_aware [dict get $found hot b2] s2 \
+            b1_prime [dict get $found b1_prime] s t90 [dict get $found t90] s \
+            delay_second_order [dict get $found second delay] s slew_second_order [dict get $found second slew] s \
+            delay_one_pole [dict get $found one delay] s slew_one_pole [dict get $found one slew] s] {
+            lappend rows [format "%s_%s,%.9g,%s" $key $edge $value $unit]
         }
     }
     ovenwire::characterise::write_file $path [join $rows \n]\n
@@ -172,10 +211,8 @@ proc ovenwire::nets::check_quadrature {stack nets corners} {
     set failed 0
     foreach corner $corners {
         set temperature [corner_temperature $corner]
-        set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
         dict for {name net} $nets {
-            set model [model $stack $net [thermal $stack $net $temperature] $header]
-            set check [dict get $model check]
+            set check [dict get [integrals $stack $net [thermal $stack $net $temperature]] check]
             set verdict [expr {[dict get $check pass] ? "PASS" : "FAIL"}]
             if {$verdict eq "FAIL"} {
                 incr failed
@@ -270,7 +307,7 @@ proc ovenwire::nets::ladder_deck {path name net stack corner header build {count
         }
     }]
     set ramp [ovenwire::characterise::ramp $header [dict get $net slew]]
-    set window [expr {3.0 * $ramp + 60e-12 + 5.0 * [dict get $net rs] * ([dict get $layer c] * [dict get $net length] + 10e-15)}]
+    set window [expr {3.0 * $ramp + 60e-12 + 5.0 * [ovenwire::characterise::guess $driver $corner [expr {([dict get $layer c] * [dict get $net length] + 10e-15) * 1e15}]]}]
     set values [dict create net $name driver $driver load $load layer [dict get $layer name] corner $corner \
         segments $count models [ovenwire::kit::model_card $corner] driver_netlist [file normalize [lindex $netlists 0]] \
         load_netlist [file normalize [lindex $netlists 1]] temp [dict get $condition temperature] \
@@ -287,10 +324,11 @@ proc ovenwire::nets::ladder_deck {path name net stack corner header build {count
 proc ovenwire::nets::timing {stack net name corner build} {
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
     set temperature [dict get $header operating_conditions temperature]
+    set fits [fits $corner $build]
     set repeats 20
     set start [clock microseconds]
     for {set k 0} {$k < $repeats} {incr k} {
-        model $stack $net [thermal $stack $net $temperature] $header
+        model $stack $net [thermal $stack $net $temperature] $header $fits
     }
     set model_seconds [expr {([clock microseconds] - $start) * 1e-6 / $repeats}]
     set path [ladder_deck [file join $build nets $corner ladder $name.sp] $name $net $stack $corner $header $build]

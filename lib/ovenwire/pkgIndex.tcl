@@ -1,6 +1,6 @@
 package ifneeded ovenwire 0.1 [list apply {{folder} {
     foreach file {kit header netlist deck pool characterise table liberty report constants stack thermal thermaldeck
-                  quadrature moments response nets paper} {
+                  quadrature moments response nets paper fit ceff drivers} {
         source [file join $folder $file.tcl]
     }
     source [file join $folder .. .. tech asap7 cells.tcl]

@@ -101,3 +101,147 @@ proc ovenwire::report::grid {build root corners cells} {
     ovenwire::characterise::write_file $path [join $lines \n]\n
     return $path
 }
+
+proc ovenwire::report::csv_rows {path header} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set lines [lsearch -all -inline -not $lines {#*}]
+    if {[lindex $lines 0] ne $header} {
+        error "$path: expected header '$header', found '[lindex $lines 0]'"
+    }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength [split $header ,]]} {
+            error "$path: garbled row '$line'"
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+proc ovenwire::report::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {!$count} {
+        error "median of no values"
+    }
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
+}
+
+proc ovenwire::report::largest {values} {
+    if {![llength $values]} {
+        error "largest of no values"
+    }
+    return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
+}
+
+# Playback errors of the signoff command's arcs items, in percent, by cell and corner
+proc ovenwire::report::playback {report} {
+    package require json
+    if {![file readable $report]} {
+        error "$report is missing; run signoff on the fitted view first"
+    }
+    set channel [open $report]
+    set data [json::json2dict [read $channel]]
+    close $channel
+    if {![dict exists $data checks arcs items]} {
+        error "$report has no arcs items"
+    }
+    set found [dict create]
+    foreach item [dict get $data checks arcs items] {
+        if {![dict exists $item table_ps]} {
+            continue
+        }
+        lassign [split [dict get $item name] /] cell corner
+        set table [dict get $item table_ps]
+        set values [dict get $item ngspice_ps]
+        if {![llength $values]} {
+            error "$report: [dict get $item name] has no ngspice value"
+        }
+        set low [tcl::mathfunc::min {*}$values]
+        set high [tcl::mathfunc::max {*}$values]
+        set error 0.0
+        if {$table < $low} {
+            set error [expr {100.0 * ($table - $low) / $low}]
+        } elseif {$table > $high} {
+            set error [expr {100.0 * ($table - $high) / $high}]
+        }
+        dict lappend found "$cell $corner" $error
+    }
+    return $found
+}
+
+# Error histograms of the fitted drivers, and their table
+proc ovenwire::report::drivers {build root corners} {
+    set folder [file join $build reports drivers]
+    file mkdir $folder
+    set signoff [file join $build signoff drivers]
+    set playback [playback [file join $signoff report.json]]
+    set lines [list "# Fitted drivers" "" \
+        "Written by bin/ovenwire drivers-report ([run_name $root]). Fit errors are the fitted source against the characterisation at every grid point. Playback errors are the fitted view's distance from the range that the signoff command's ngspice runs spanned at its own points (over side states and the ways into them), zero inside it, and kit errors are the fitted view against the kit's tables at every entry inside the kit's axes. All are in percent." "" \
+        "| corner | cell | fit points | fit median | fit worst | playback points | playback worst | kit entries | kit median |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    foreach corner $corners {
+        set residuals [csv_rows [file join $build fit $corner drivers_residuals.csv] "cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct"]
+        set kit [csv_rows [file join $signoff models reference.$corner.csv] "cell,arc,timing_type,table,index,own_ps,kit_ps"]
+        foreach cell [lsort -unique [lmap row $residuals {lindex $row 0}]] {
+            set fit_errors {}
+            foreach row $residuals {
+                if {[lindex $row 0] eq $cell} {
+                    lappend fit_errors [lindex $row 4] [lindex $row 5]
+                }
+            }
+            set kit_errors {}
+            foreach row $kit {
+                if {[lindex $row 0] eq $cell} {
+                    lappend kit_errors [expr {100.0 * ([lindex $row 5] - [lindex $row 6]) / [lindex $row 6]}]
+                }
+            }
+            if {![dict exists $playback "$cell $corner"] || ![llength $kit_errors]} {
+                error "the signoff command's report has no playback or kit entries for $cell at $corner"
+            }
+            set back [dict get $playback "$cell $corner"]
+            lappend lines [format "| %s | %s | %d | %.2f | %.2f | %d | %.2f | %d | %.2f |" $corner $cell \
+                [llength $fit_errors] [median [lmap value $fit_errors {expr {abs($value)}}]] [largest $fit_errors] \
+                [llength $back] [largest $back] [llength $kit_errors] [median [lmap value $kit_errors {expr {abs($value)}}]]]
+            histogram [file join $folder ${cell}_$corner] "$cell at $corner" $fit_errors $back $kit_errors
+        }
+    }
+    set path [file join $build reports drivers.md]
+    ovenwire::characterise::write_file $path [join $lines \n]\n
+    return $path
+}
+
+# One PNG with the three error distributions, drawn by gnuplot
+proc ovenwire::report::histogram {stem title fit back kit} {
+    foreach {name values} [list fit $fit playback $back kit $kit] {
+        ovenwire::characterise::write_file $stem.$name.dat [join $values \n]\n
+    }
+    set script [join [list \
+        "set terminal png size 900,500 noenhanced" \
+        "set output '$stem.png'" \
+        "set title '$title: error distributions (percent)'" \
+        "set xlabel 'error (%)'" \
+        "set ylabel 'count'" \
+        "set style fill solid 0.5" \
+        "width = 0.5" \
+        "bin(x) = width * floor(x / width) + width / 2.0" \
+        "plot '$stem.fit.dat' using (bin(\$1)):(1.0) smooth freq with boxes title 'fit against characterisation', \\" \
+        "     '$stem.kit.dat' using (bin(\$1)):(1.0) smooth freq with boxes title 'view against kit tables', \\" \
+        "     '$stem.playback.dat' using (bin(\$1)):(1.0) smooth freq with boxes title 'signoff playback'"] \n]
+    ovenwire::characterise::write_file $stem.gp $script\n
+    exec gnuplot $stem.gp
+    if {![file exists $stem.png]} {
+        error "gnuplot wrote no $stem.png"
+    }
+    return $stem.png
+}

@@ -1,13 +1,9 @@
 # Fixed net sample
 
-# Each net is one driver, one straight wire and one load cell. The driver and load
-# figures are provisional inputs, not fits: they stand in until the driver fit and the
-# load cells exist, and every report says so.
+# Each net is one driver, one straight wire and one load cell. The load capacitances
+# are provisional inputs, not measurements: they stand in until the load cells are
+# characterised, and every model file says so.
 namespace eval ovenwire::sample {
-    variable drivers {
-        ICGx1_ASAP7_75t_R {rs 5900.0 cp 1.0e-15}
-        ICGx4_ASAP7_75t_R {rs 1500.0 cp 2.5e-15}
-    }
     variable loads {
         DFFHQNx1_ASAP7_75t_R 0.6e-15
         SDFHx1_ASAP7_75t_R 0.6e-15

@@ -2,14 +2,14 @@
 
 Ovenwire is a Tcl kit that gives clock timing a wire derate traced to physics. A long clock wire that carries a high current density heats itself, its copper resistance rises, and the gated clock arrives later than a sign-off at one temperature assumes. Ovenwire computes the temperature profile of a self-heated ASAP7 clock wire by the method of "A multilevel nano-scale interconnection RLC delay model", and writes what OpenSTA reads: temperature-scaled SPEF for each net and corner, a per-net wire derate, and a Liberty library of the clock-gating drivers and clock-pin loads, characterised in ngspice from the kit's own netlists. Every figure is checked against transistor-level ngspice runs.
 
-This release characterises the two gating drivers, ICGx1_ASAP7_75t_R and ICGx4_ASAP7_75t_R, at the tt, ss and ff corners and writes build/lib/CORNER/ovenwire_CORNER.lib. It also computes the paper's thermal profile and delay model for a fixed sample of clock nets, checks the profile against an ngspice thermal deck, and recomputes the paper's Table 3. The driver fit, the SPEF and derate files, the ladder comparison and the load cells are not built yet, and signoff/pending lists each of them.
+This release characterises the two gating drivers, ICGx1_ASAP7_75t_R and ICGx4_ASAP7_75t_R, at the tt, ss and ff corners and writes build/lib/CORNER/ovenwire_CORNER.lib. It fits each driver as a ramp source behind Rs and Cp and writes that fit as its own Liberty view, build/drivers/CORNER/ovenwire_drivers_CORNER.lib. It also computes the paper's thermal profile and delay model for a fixed sample of clock nets, checks the profile against an ngspice thermal deck, and recomputes the paper's Table 3. The SPEF and derate files, the ladder comparison and the load cells are not built yet, and signoff/pending lists each of them.
 
 ## Fresh machine
 
 | command | what it does |
 |---|---|
 | `make` | runs the main job: netlists, ngspice characterisation and the Liberty library at the three corners, then the thermal profile and delay model of every sample net, with reports in build/reports/ |
-| `make test` | passes the tests: the unit tests, the same flow, the model's own checks (quadrature and thermal decks), the pending list and `signoff run signoff/ovenwire.toml` |
+| `make test` | passes the tests: the unit tests, the same flow, the model's own checks (quadrature and thermal decks), the pending list, `signoff run` on signoff/ovenwire.toml and signoff/drivers.toml, and the drivers' error histograms |
 
 .ci/run installs the Debian packages that these use and then calls `make test`.
 
@@ -21,12 +21,12 @@ This release characterises the two gating drivers, ICGx1_ASAP7_75t_R and ICGx4_A
 | ngspice 45 with OSDI | every simulation, with the kit's bsimcmg.osdi |
 | OpenSTA (`sta`) and Yosys | reading and mapping the written libraries |
 | `signoff` | the project's sign-off command, installed on the machine |
-| GNU make, patch | the flow and the deliberate-bug patches |
+| GNU make, patch, gnuplot | the flow, the deliberate-bug patches and the histograms |
 
 The kit is ASAP7 as installed: $PDK_ROOT/asap7 (cell netlists and BSIM-CMG model cards) and the OpenROAD flow's asap7 platform in $FLOW_HOME (LEF, setRC.tcl and the Liberty headers). Every package that the specification names is served on this machine, so none is replaced.
 
 ## Sign-off
 
-The `signoff` command judges the written libraries. It reads them in OpenSTA and Yosys, simulates their delays and slews again in ngspice on and between grid points, and holds them to the kit's tables. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part of the specification not built yet. signoff/ovenwire.limits.toml is a locked copy and must not be edited.
+The `signoff` command judges the written libraries. It reads them in OpenSTA and Yosys, simulates their delays and slews again in ngspice on and between grid points, and holds them to the kit's tables. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending, which lists every figure not yet met and every part of the specification not built yet. signoff/ovenwire.limits.toml and signoff/drivers.limits.toml are locked copies and must not be edited.
 
 See doc/guide.md for how to run the stages, doc/method.md for the characterisation method and its figures, and doc/design_review.rst for the review findings.

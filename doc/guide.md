@@ -12,9 +12,11 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 | report | characterisation | build/reports/characterisation.md |
 | stack | technology LEF, setRC.tcl, tech/asap7/stack.tcl | build/stack/asap7.csv |
 | thermal | stack, corner temperature, net sample | build/nets/CORNER/NET.profile.csv |
-| delay | stack, profile, kit Liberty header, net sample | build/nets/CORNER/NET.model.csv |
+| delay | stack, profile, kit Liberty header, net sample, driver fit | build/nets/CORNER/NET.model.csv |
 | check | the same, and ngspice thermal decks | PASS or FAIL lines, build/nets/CORNER/thermal/ |
 | table3 | the paper's tables | build/reports/table3.md |
+| fit | characterisation, kit Liberty header | build/fit/CORNER/drivers.csv and drivers_residuals.csv, build/drivers/CORNER/ovenwire_drivers_CORNER.lib |
+| drivers-report | the fit, and the signoff command's report on the fitted view | build/reports/drivers.md and a histogram for each driver and corner |
 
 The netlist stage copies each cell's subcircuit and the PM_ parasitic subcircuits that it calls, renames the devices from M to N and drops W, because BSIM-CMG in ngspice takes neither. A cell that the kit lacks stops the stage with its name.
 
@@ -36,4 +38,4 @@ A net is one driver, one straight wire on one layer and one load cell, listed in
 
 ## Checking a library
 
-Run `make signoff`, or `signoff run signoff/ovenwire.toml` from the project root. Its report is build/signoff/ovenwire/report.json. The configuration tightens the median bound against the kit's tables to 10 %, the bound for extracted netlists, since the kit's .sp netlists carry extracted parasitics.
+Run `make signoff`, or `signoff run signoff/ovenwire.toml` and `signoff run signoff/drivers.toml` from the project root. Their reports are build/signoff/ovenwire/report.json and build/signoff/drivers/report.json. The configuration tightens the median bound against the kit's tables to 10 %, the bound for extracted netlists, since the kit's .sp netlists carry extracted parasitics.

@@ -73,11 +73,19 @@ eta and lambda (Eqs. 20 and 21) take Boole's rule on the end sections [0, 3 L_D]
 
 b1 and b2 (Eqs. 14 and 15) use the layer RC at its reference temperature, which is what the flow times with today. b1* and b2* (Eqs. 18 and 19) use the profile. Delay and slew at the kit header's thresholds come from the second-order response to the input ramp in closed form, with crossings found by 60 bisection steps. A net whose poles are not real falls back to the one-pole b1' response, and its model file says so. The paper's one-pole b1' and 2.30 b1' are written beside. The derate factor F is the ratio of the wire's Elmore terms, (eta + lambda) on the profile over the same at the reference temperature. The inductance terms are in the code and tested with the paper's Table 2 values, and the ASAP7 nets use l = 0.
 
-Until the driver fit and the load cells exist, the model drives each net with a provisional source from the net sample (Rs 5.9 kohm and Cp 1 fF for ICGx1, 1.5 kohm and 2.5 fF for ICGx4, behind a straight ramp of the net's input slew) into a provisional 0.6 fF load, and every model file says so. These delays are not compared with anything yet.
+The delays drive each net with the fitted source of its driver at the net's input slew, with the ramp of its effective capacitance, and count from the driver's input. Until the load cells are characterised, the load is a provisional 0.6 fF clock pin from the net sample, and every model file says so. These delays are not compared with the ladder yet.
 
 ### The paper's Table 3
 
 reports/table3.md recomputes both columns of the paper's Table 3 for M8 of its 65 nm stack. The temperature-unaware column (Eqs. 14, 15 and 17 at the 105 C substrate) agrees within 0.1 ps on seven rows and gives 373.4 ps against the paper's 375.4 ps on row 5. The temperature-aware column, which needs a via resistivity that the paper does not give (copper vias as wide as their line are taken), lies 0.5 % to 1.5 % below the paper's. Neither column is a pass mark.
+
+## Driver fit
+
+Each ICG output is modelled as a source that starts t0 after the input's 50 % point and ramps over Delta = Delta0 + k C, behind Rs, with Cp at the driver pin. For each driver, corner, edge and grid slew the five parameters are fitted to the characterised delays and slews over the seven grid loads, by Levenberg-Marquardt on the relative errors with 200 iterations at most. Rs, Cp, Delta0 and k are fitted as logarithms to keep them positive. Between grid slews each parameter is interpolated linearly in slew, and a slew off the axis is refused. build/fit/CORNER/drivers.csv holds the parameters beside the paper's single Rs (the large-load slope of the delay over ln 2), and drivers_residuals.csv every point's error.
+
+The fit reaches 1.5 % in delay and 1.4 % in slew on ICGx1 and 3.4 to 4.0 % in delay on ICGx4, at the worst grid point, because a ramp behind one resistance cannot follow ICGx4's output stage as closely. The fitted parameters, evaluated at every grid point, are written as build/drivers/CORNER/ovenwire_drivers_CORNER.lib with the same header, pins, functions and pin capacitances as the characterised library. `signoff run signoff/drivers.toml` plays that view back against the transistor netlist on and between grid points and holds it to the kit's tables at the 10 % median for extracted netlists. reports/drivers.md gives each driver's fit, playback and kit errors, and `make drivers-report` draws their histograms in build/reports/drivers/.
+
+For a net, the driver sees the wire as the O'Brien-Savarino pi model of its first three admittance moments, taken over 200 pi pieces of the heated line plus the load. The effective capacitance is the lumped load whose driver-pin delay, with the ramp of that same load, equals the pi model's, found by at most 30 iterations from the total capacitance. A net whose effective capacitance does not settle is said so in its model file and stays out of any gate. tests/ceff.test holds the closed forms to a second ngspice simulation of the fitted source into the pi model and into the lumped effective capacitance, for 300 um of M4.
 
 ## Run times
 
@@ -92,4 +100,3 @@ These rules come from the second review of the plan and bind the parts when they
 - The derate file is written with a SPEF at T_ref as its named partner, and NET.spef, which already holds hot resistances, is never derated as well (nets:tref-spef).
 - Each `-late` derate line has an `-early` line with the same factor, and a two-flop setup case at ff with equal clock wires must show zero skew (nets:early-derate).
 - Each sample ladder also runs at T_ref, wire delay is measured from driver pin to load pin, and both the model's wire delay and the T_ref delay times F are held to the hot ladder within 5 % or 2 ps (nets:ladder-tref).
-- The fitted driver view is held to the 10 % median bound for extracted netlists, as the library is (fit:drivers).
