@@ -22,7 +22,7 @@ Every deck sets `rshunt=1e12`. Without it the operating point of ICGx4 at ff wit
 
 ### Side states
 
-A delay table holds the slowest enabling state that the arc allows. For the ICG the states (ENA, SE) = (1, 0), (0, 1) and (1, 1) are simulated at the grid's four corners and its centre, and for each output edge the state that is slowest at the most of these points (then by the summed delay) is used for the whole grid. The three states differ by at most 0.021 % in delay at these points, which is below the simulator's tolerance, so the choice among them changes no table entry measurably. The state chosen for each arc and the spread are in reports/characterisation.md, written by `bin/ovenwire report` in the CI run of commit 2c553a6.
+A delay table holds the slowest enabling state that the arc allows. For the ICG the states (ENA, SE) = (1, 0), (0, 1) and (1, 1) are simulated at the grid's four corners and its centre, and for each output edge the state that is slowest at the most of these points (then by the summed delay) is used for the whole grid. The three states differ by at most 0.021 % in delay at these points, which is below the simulator's tolerance, so the choice among them changes no table entry measurably. The state chosen for each arc and the spread are in reports/characterisation.md, written by `bin/ovenwire report` in the CI run of commit e16655b.
 
 ### Pin capacitance
 
@@ -89,9 +89,9 @@ For a net, the driver sees the wire as the O'Brien-Savarino pi model of its firs
 
 ## Run times
 
-The model of one net at one corner, with its 2,000-panel check of eta and lambda, took 0.024 s in tclsh, and an ngspice transient of the same net (x4_m4_300 at tt: ICGx4 netlist, 40 pi sections of M4 and the DLLx1 netlist, decks/ladder.sp) took 0.905 s, a ratio of 38. Both were measured in one `make timing` run on one core (`taskset -c 0`), in the clean clone of commit f00752c that the CI run below had built.
+The model of one net at one corner, with its 2,000-panel check of eta and lambda and its effective capacitance, took 0.034 s in tclsh, and an ngspice transient of the same net (x4_m4_300 at tt: ICGx4 netlist, 40 pi sections of M4 and the DLLx1 netlist, decks/ladder.sp) took 1.07 s, a ratio of 31. Both were measured in one `make timing` run on one core (`taskset -c 0`), in the clean clone of commit e16655b that the CI run below had built.
 
-`make test` ran in 359 s (363 s for the whole .ci/run with its package installs) on two cores (`taskset -c 0,1`), in a clean clone of commit f00752c with an empty HOME. That run characterised both ICGs at the three corners, ran the unit tests, computed the 24 sample nets at three corners, ran their 72 thermal decks, and ran `signoff run signoff/ovenwire.toml` with its three faults. The run of commit 2c553a6, before the thermal model, took 333 s.
+`make test` ran in 476 s (480 s for the whole .ci/run with its package installs) on two cores (`taskset -c 0,1`), in a clean clone of commit e16655b with an empty HOME. That run characterised both ICGs at the three corners, ran the unit tests, fitted the drivers, computed the 24 sample nets at three corners with their 72 thermal decks, and ran `signoff run` on signoff/ovenwire.toml (three faults) and signoff/drivers.toml (one fault). Earlier landings took 333 s (commit 2c553a6, the library alone) and 359 s (commit f00752c, with the thermal model).
 
 ## Rules for parts not built yet
 

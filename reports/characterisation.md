@@ -1,6 +1,6 @@
 # ICG characterisation
 
-Written by bin/ovenwire report from build/char (commit 2c553a6, 2026-12-19 20:57 UTC, on 2 cores).
+Written by bin/ovenwire report from build/char (commit e16655b, 2026-12-19 21:32 UTC, on 2 cores).
 
 ## Side state of each arc
 

@@ -1,6 +1,6 @@
 # Table 3 of the paper, recomputed
 
-Written by bin/ovenwire table3 (commit f00752c, 2026-12-19 21:11 UTC, on 2 cores). The figures are the 90 % step delay 2.30 b1' (Eq. 17) of M8, 1000 um long, in the 65 nm stack of the paper's Table 1 with the capacitance and inductance of its Table 2 at h = 0.20 um. The temperature-unaware column uses Eqs. 14 and 15 at the 105 C substrate. The temperature-aware column uses Eqs. 18 to 21 on the profile of Eq. 10, with every layer at 9.95e9 A/m2 and copper vias as wide as their line, since the paper gives no via resistivity. These columns are reported beside the paper's and are not a pass mark.
+Written by bin/ovenwire table3 (commit e16655b, 2026-12-19 21:33 UTC, on 2 cores). The figures are the 90 % step delay 2.30 b1' (Eq. 17) of M8, 1000 um long, in the 65 nm stack of the paper's Table 1 with the capacitance and inductance of its Table 2 at h = 0.20 um. The temperature-unaware column uses Eqs. 14 and 15 at the 105 C substrate. The temperature-aware column uses Eqs. 18 to 21 on the profile of Eq. 10, with every layer at 9.95e9 A/m2 and copper vias as wide as their line, since the paper gives no via resistivity. These columns are reported beside the paper's and are not a pass mark.
 
 M8 profile: L_D 17.49 um, mean 126.633 C, maximum 126.725 C, extrapolated above 125 C: yes.
 
