@@ -67,6 +67,24 @@ proc ovenwire::report::write {build root} {
     return $path
 }
 
+# Row of one table whose share of the allowance is largest in size
+proc ovenwire::report::worst_row {rows kind edge} {
+    set worst ""
+    foreach row $rows {
+        lassign $row row_kind row_edge
+        if {$row_kind ne $kind || $row_edge ne $edge} {
+            continue
+        }
+        if {$worst eq "" || abs([lindex $row end]) > abs([lindex $worst end])} {
+            set worst $row
+        }
+    }
+    if {$worst eq ""} {
+        error "no $kind $edge row to pick from"
+    }
+    return $worst
+}
+
 # Worst interpolation error between grid points, as a share of the allowance
 proc ovenwire::report::grid {build root corners cells} {
     set lines [list "# Interpolation between grid points" "" \
@@ -79,17 +97,7 @@ proc ovenwire::report::grid {build root corners cells} {
             set rows [ovenwire::table::study $cell $corner $build]
             foreach kind {delay transition} {
                 foreach edge {rise fall} {
-                    set worst ""
-                    foreach row $rows {
-                        lassign $row row_kind row_edge slew load interpolated simulated share
-                        if {$row_kind ne $kind || $row_edge ne $edge} {
-                            continue
-                        }
-                        if {$worst eq "" || abs($share) > abs([lindex $worst end])} {
-                            set worst $row
-                        }
-                    }
-                    lassign $worst - - slew load interpolated simulated share
+                    lassign [worst_row $rows $kind $edge] - - slew load interpolated simulated share
                     set worst_all [expr {max($worst_all, abs($share))}]
                     lappend lines [format "| %s | %s | %s %s | %.2f | %g | %g | %.2f | %.2f |" $corner $cell $kind $edge $share $slew $load $interpolated $simulated]
                 }

@@ -5,7 +5,8 @@
 namespace eval ovenwire::cells {
     variable table [dict create]
 
-    dict set table ICGx1_ASAP7_75t_R {
+    # Integrated clock gates, enabled by ENA or SE
+    variable icg {
         role driver
         related CLK
         pin GCLK
@@ -14,19 +15,13 @@ namespace eval ovenwire::cells {
         states {{1 0} {0 1} {1 1}}
         inputs {CLK {ENA 1 SE 0} ENA {CLK 0 SE 0} SE {CLK 0 ENA 0}}
         slew {5 10 20 40 80 160 320}
+    }
+    dict set table ICGx1_ASAP7_75t_R [dict merge $icg {
         load {0.72 1.44 2.88 5.76 11.52 23.04 46.08}
         settle_ps_per_ff 10
-    }
-    dict set table ICGx4_ASAP7_75t_R {
-        role driver
-        related CLK
-        pin GCLK
-        sense positive_unate
-        sides {ENA SE}
-        states {{1 0} {0 1} {1 1}}
-        inputs {CLK {ENA 1 SE 0} ENA {CLK 0 SE 0} SE {CLK 0 ENA 0}}
-        slew {5 10 20 40 80 160 320}
+    }]
+    dict set table ICGx4_ASAP7_75t_R [dict merge $icg {
         load {1.44 2.88 5.76 11.52 23.04 46.08 92.16}
         settle_ps_per_ff 3
-    }
+    }]
 }
