@@ -7,7 +7,7 @@
 .option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 rshunt=1e12
 
 .param vdd={{vdd}} slew={{slew}} load={{load}}
-.param ramp={{ramp}} t1={{lead}} t2={{second}} tstop={{stop}}
+.param ramp={{ramp}} ramp_fall={{ramp_fall}} t1={{lead}} t2={{second}} tstop={{stop}}
 
 * supplies and side pins
 vvdd vdd 0 {vdd}
@@ -15,7 +15,7 @@ vvss vss 0 0
 {{sides}}
 
 * related pin: a straight ramp up, then down
-vrelated {{related_node}} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
+vrelated {{related_node}} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp_fall} 0)
 
 xdut {{ports}} {{cell}}
 cload {{pin_node}} 0 {load}

@@ -17,7 +17,7 @@ Findings of the first review
    * - A fixed ramp behind Rs and Cp cannot fit ICGx1 at tt: over 0.72 to 46.08 fF the delay grows 4.05 ps/fF and the slew 8.85 ps/fF, a ratio of 2.2 where one resistance gives 3.17, and the best fixed-ramp fit missed by 16 to 20 %.
      - high
      - The ramp lengthens with load (Delta = Delta0 + k C), a net's C is its effective capacitance, and the fit is written as its own Liberty view for the signoff command to play back.
-     - signoff run signoff/drivers.toml (arcs and reference on the fitted view, and the fault rise_fall_rs_swapped), tests/fit.test, and tests/ceff.test, whose effective capacitance is held to a second ngspice simulation within 1 %.
+     - signoff run signoff/drivers.toml (arcs and reference on the fitted view, and the fault rise_fall_rs_swapped), tests/fit.test, and tests/ceff.test, whose effective capacitance is held to a second ngspice simulation within 1 % of delay, driven by a source whose ramp lengthens with load.
    * - The one-pole b1' response on 300 um of M4 driven by ICGx4 is 5.8 % late in delay and 33 % wide in slew against an exact line.
      - high
      - Delay and slew at the thresholds come from the second-order form with b1* and b2*. The one-pole figures are reported beside with their own error.
@@ -40,7 +40,7 @@ Findings of the first review
      - The self-heating share is in every NET.profile.csv and NET.model.csv, F - 1 is held to the hand calculation to 1e-5 at ss and ff (tests/nets.test, derate-1 and derate-2), and the sample holds two stress nets at 1e11 A/m2. These rise by 0.83 K on 300 um of M4 and 1.44 K on 150 um of M7, not the 12 K that the review estimated. The derate file is not built yet: nets:derate.
    * - CI does not close in 60 minutes on two cores with three enable states at every point.
      - high
-     - The slowest enable state is chosen at the grid's four corners and centre, each run measures both edges, the step follows the faster of the input ramp and the expected output edge, and the ICGx4 fault is rebuilt at tt only.
+     - The slowest enable state is chosen at the grid's four corners and centre, each run measures both edges, the step follows the slower of the input slew and the expected output edge, and the ICGx4 fault is rebuilt at tt only.
      - The CI time on two cores in the method document, measured at each landing that adds simulations.
    * - A net left out of the derate file silently gets 1.0 in OpenSTA, 22.6 % low at ss.
      - high

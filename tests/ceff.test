@@ -197,20 +197,30 @@ test check-2 {a garbled measure fails} -body {
     ovenwire::ceff::read_check "pin_pi = 1.2e-10\npin_lumped = 1.3e-1x\n"
 } -returnCodes error -result {measurement pin_lumped is '1.3e-1x', not a number}
 
+# The second simulation, with a fitted-like ICGx4 source whose ramp lengthens with load
 test check-3 {ngspice times the lumped ceff and the pi model alike, and as the closed forms do} {
+    set rs 975.0
+    set cp 1.3e-15
+    set ramp_of {ovenwire::ceff::linear_ramp 7e-12 0.75e3}
     set pi [ovenwire::ceff::pi_model {*}[ovenwire::ceff::moments [line_300]]]
-    set found [ovenwire::ceff::effective 1500 2.5e-15 $pi $fixed 0.5]
+    set found [ovenwire::ceff::effective $rs $cp $pi $ramp_of 0.5]
     set ceff [dict get $found ceff]
-    puts [format "ceff %.3f fF of %.3f fF" [expr {$ceff * 1e15}] [expr {([dict get $pi c1] + [dict get $pi c2]) * 1e15}]]
+    set ramp [{*}$ramp_of $ceff]
+    puts [format "ceff %.3f fF of %.3f fF, ramp %.2f ps" [expr {$ceff * 1e15}] [expr {([dict get $pi c1] + [dict get $pi c2]) * 1e15}] [expr {$ramp * 1e12}]]
     set folder [makeDirectory ceff_check]
-    set deck [ovenwire::ceff::check_deck [file join $folder check.sp] 1500 2.5e-15 $pi $ceff 150e-12 0.7]
+    set deck [ovenwire::ceff::check_deck [file join $folder check.sp] $rs $cp $pi $ceff $ramp 0.7]
     set statuses [ovenwire::pool::run [list $deck] [file join $folder pool] "ceff check"]
     set times [ovenwire::ceff::read_check [ovenwire::pool::log $deck [dict get $statuses $deck]]]
     removeDirectory ceff_check
-    set closed_pi [ovenwire::response::crossing [list ovenwire::ceff::pin_response_pi 1500 2.5e-15 $pi 150e-12] 0.5]
-    set closed_lumped [ovenwire::response::crossing [list ovenwire::ceff::pin_response_lumped 1500 2.5e-15 $ceff 150e-12] 0.5]
-    list [within [dict get $times pin_lumped] [dict get $times pin_pi] 0.01] \
-        [within [dict get $times pin_pi] $closed_pi 0.01] [within [dict get $times pin_lumped] $closed_lumped 0.01]
-} {ok ok ok}
+
+    # Compare delays after the source's own 50 % point, so the 1 % is 1 % of delay
+    set start [expr {$ramp / 2.0}]
+    set closed_pi [expr {[ovenwire::response::crossing [list ovenwire::ceff::pin_response_pi $rs $cp $pi $ramp] 0.5] - $start}]
+    set closed_lumped [expr {[ovenwire::response::crossing [list ovenwire::ceff::pin_response_lumped $rs $cp $ceff $ramp] 0.5] - $start}]
+    set pin_pi [expr {[dict get $times pin_pi] - $start}]
+    set pin_lumped [expr {[dict get $times pin_lumped] - $start}]
+    list [dict get $found converged] [expr {$ceff < [dict get $pi c1] + [dict get $pi c2]}] \
+        [within $pin_lumped $pin_pi 0.01] [within $pin_pi $closed_pi 0.01] [within $pin_lumped $closed_lumped 0.01]
+} {1 1 ok ok ok}
 
 cleanupTests

@@ -103,8 +103,9 @@ test deck-2 {the arc deck uses the header's thresholds for each edge} {
     set deck [slurp [ovenwire::characterise::arc_deck TESTBUFx1_ASAP7_75t_R tt $header $netlist 8e-12 1e-15 {} $folder]]
     removeDirectory deck_out
     list [regexp {val=\{vdd\*0.55\} rise=1} $deck] [regexp {val=\{vdd\*0.45\} fall=1} $deck] \
-        [regexp {trig v\(y\) val=\{vdd\*0.8\} fall=1 targ v\(y\) val=\{vdd\*0.2\} fall=1} $deck] [regexp {ramp=1e-11} $deck]
-} {1 1 1 1}
+        [regexp {trig v\(y\) val=\{vdd\*0.8\} fall=1 targ v\(y\) val=\{vdd\*0.2\} fall=1} $deck] [regexp {ramp=1e-11 } $deck] \
+        [regexp {ramp_fall=1.33333e-11 } $deck]
+} {1 1 1 1 1}
 
 # The pin's charge over swing against Q = C V for a 1.5 fF capacitor behind 2 kohm
 test pincap-1 {pin capacitance equals a hand calculation of charge over swing} -body {

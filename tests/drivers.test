@@ -24,7 +24,7 @@ test read-3 {a garbled parameter fails} -body {
     ovenwire::drivers::read_fits [makeFile [join $lines \n] garbled.csv]
 } -returnCodes error -match glob -result {*is not a number}
 
-test view-1 {the view's tables are the fitted source at each grid point, rise and fall apart} {
+test view-1 {each view entry sits at its own edge, slew and load, with the characterised pin capacitance} {
     set saved [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R]
     set slews [lsort -real [dict keys [dict get $fits rise]]]
     dict set ovenwire::cells::table ICGx1_ASAP7_75t_R slew $slews

@@ -60,6 +60,11 @@ test playback-4 {an item with no ngspice value fails} -body {
         {"name": "X/tt/delay/CLK-GCLK/rise", "status": "fail", "table_ps": 101.0, "ngspice_ps": []}]}}}}]
 } -returnCodes error -match glob -result {*has no ngspice value}
 
+test playback-5 {a delay item with no table value fails rather than drops out} -body {
+    ovenwire::report::playback [write_report broken.json {{"checks": {"arcs": {"items": [
+        {"name": "X/tt/delay/CLK-GCLK/rise", "status": "error", "text": "ngspice failed"}]}}}}]
+} -returnCodes error -match glob -result {*X/tt/delay/CLK-GCLK/rise has no table value (error)}
+
 test rows-1 {a CSV with another header fails} -body {
     ovenwire::report::csv_rows [write_report other.csv "a,b\n1,2"] "a,c"
 } -returnCodes error -match glob -result {*expected header 'a,c', found 'a,b'}

@@ -102,14 +102,12 @@ test runaway-2 {just past the runaway density the layer is refused} -body {
     ovenwire::thermal::diffusion $layer [expr {$runaway * 1.001}]
 } -returnCodes error -match glob -result {thermal runaway on M1 at *: 1/L_D^2 is *, not positive}
 
-test extrapolated-1 {a mean just above 125 C is flagged and one just below is not} {
-    set flags {}
-    foreach corner {124.9 125.0} {
-        set net [dict get [ovenwire::thermal::solve [test_stack] $corner M3 200e-6 9.95e9] net]
-        lappend flags [dict get $net extrapolated] [expr {[dict get $net mean] > 125.0}]
+test extrapolated-1 {a mean 1 mK above 125 C is flagged and one 1 mK below is not} {
+    set rise [expr {[dict get [ovenwire::thermal::solve [test_stack] 0.0 M3 200e-6 9.95e9] net mean]}]
+    lmap mean {125.001 124.999} {
+        dict get [ovenwire::thermal::solve [test_stack] [expr {$mean - $rise}] M3 200e-6 9.95e9] net extrapolated
     }
-    set flags
-} {0 0 1 1}
+} {1 0}
 
 test profile-1 {a position off the line fails} -body {
     set net [dict get [ovenwire::thermal::solve [test_stack] 25.0 M2 80e-6 9.95e9] net]

@@ -55,8 +55,8 @@ proc ovenwire::characterise::side_lines {levels} {
 }
 
 # Full swing of a ramp whose threshold-to-threshold time is the slew
-proc ovenwire::characterise::ramp {header slew} {
-    set span [expr {([dict get $header slew_upper_threshold_pct_rise] - [dict get $header slew_lower_threshold_pct_rise]) / 100.0}]
+proc ovenwire::characterise::ramp {header slew {edge rise}} {
+    set span [expr {([dict get $header slew_upper_threshold_pct_$edge] - [dict get $header slew_lower_threshold_pct_$edge]) / 100.0}]
     return [expr {$slew * [dict get $header slew_derate_from_library] / $span}]
 }
 
@@ -70,7 +70,8 @@ proc ovenwire::characterise::window {name corner header slew load} {
     return [expr {3.0 * [ramp $header $slew] + 60e-12 + 2.5 * [guess $name $corner $load]}]
 }
 
-# The step follows the faster of the input ramp and the expected output edge
+# The step follows the slower of the input slew and the expected output edge, since
+# the source's breakpoints already hold the input ramp
 proc ovenwire::characterise::max_step {name corner slew load} {
     return [expr {max(0.25e-12, max($slew, [guess $name $corner $load]) / 40.0)}]
 }
@@ -119,6 +120,7 @@ proc ovenwire::characterise::arc_deck {name corner header netlist slew load stat
     dict set values slew [ovenwire::deck::seconds $slew]
     dict set values load [ovenwire::deck::seconds $load]
     dict set values ramp [ovenwire::deck::seconds $ramp]
+    dict set values ramp_fall [ovenwire::deck::seconds [ramp $header $slew fall]]
     dict set values lead [ovenwire::deck::seconds $lead]
     dict set values second [ovenwire::deck::seconds [expr {$lead + $window}]]
     dict set values stop [ovenwire::deck::seconds [expr {$lead + 2.0 * $window}]]

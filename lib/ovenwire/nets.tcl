@@ -142,7 +142,11 @@ proc ovenwire::nets::model {stack net solution header fits} {
         set params [ovenwire::fit::at_slew [dict get $fits $driver $edge] [expr {[dict get $net slew] * 1e12}]]
         set rs [dict get $params rs]
         set cp [dict get $params cp]
+        # Mirror a falling threshold onto the rising response that the iteration times
         set threshold [expr {[dict get $header output_threshold_pct_$edge] / 100.0}]
+        if {$edge eq "fall"} {
+            set threshold [expr {1.0 - $threshold}]
+        }
         set effective [ovenwire::ceff::effective $rs $cp $pi \
             [list ovenwire::ceff::linear_ramp [dict get $params delta0] [dict get $params k]] $threshold]
         set ramp [expr {[dict get $params delta0] + [dict get $params k] * [dict get $effective ceff]}]

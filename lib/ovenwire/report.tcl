@@ -167,6 +167,9 @@ proc ovenwire::report::playback {report} {
     set found [dict create]
     foreach item [dict get $data checks arcs items] {
         if {![dict exists $item table_ps]} {
+            if {[regexp {/(delay|slew)/} [dict get $item name]]} {
+                error "$report: [dict get $item name] has no table value ([dict get $item status])"
+            }
             continue
         }
         lassign [split [dict get $item name] /] cell corner

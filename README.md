@@ -1,6 +1,6 @@
 # Ovenwire
 
-Ovenwire is a Tcl kit that gives clock timing a wire derate traced to physics. A long clock wire that carries a high current density heats itself, its copper resistance rises, and the gated clock arrives later than a sign-off at one temperature assumes. Ovenwire computes the temperature profile of a self-heated ASAP7 clock wire by the method of "A multilevel nano-scale interconnection RLC delay model", and writes what OpenSTA reads: temperature-scaled SPEF for each net and corner, a per-net wire derate, and a Liberty library of the clock-gating drivers and clock-pin loads, characterised in ngspice from the kit's own netlists. Every figure is checked against transistor-level ngspice runs.
+Ovenwire is a Tcl kit that gives clock timing a wire derate traced to physics. A long clock wire that carries a high current density heats itself, its copper resistance rises, and the gated clock arrives later than a sign-off at one temperature assumes. Ovenwire computes the temperature profile of a self-heated ASAP7 clock wire by the method of "A multilevel nano-scale interconnection RLC delay model", and writes what OpenSTA reads: temperature-scaled SPEF for each net and corner, a per-net wire derate, and a Liberty library of the clock-gating drivers and clock-pin loads, characterised in ngspice from the kit's own netlists. Each figure is to be checked against transistor-level ngspice runs. In this release the Liberty tables and the fitted driver view are, and the net delays are not yet (signoff/pending names what is missing).
 
 This release characterises the two gating drivers, ICGx1_ASAP7_75t_R and ICGx4_ASAP7_75t_R, at the tt, ss and ff corners and writes build/lib/CORNER/ovenwire_CORNER.lib. It fits each driver as a ramp source behind Rs and Cp and writes that fit as its own Liberty view, build/drivers/CORNER/ovenwire_drivers_CORNER.lib. It also computes the paper's thermal profile and delay model for a fixed sample of clock nets, checks the profile against an ngspice thermal deck, and recomputes the paper's Table 3. The SPEF and derate files, the ladder comparison and the load cells are not built yet, and signoff/pending lists each of them.
 

@@ -16,7 +16,7 @@ The corners are the kit's own operating conditions, read at run time from the SE
 
 ### Arcs
 
-The related pin is driven by a straight ramp whose time between the slew thresholds is the table's slew, so the full swing takes slew / 0.8. Delay runs from the input's 50 % point to the output's, and the transition from 10 % to 90 % of the output swing. Each run makes a rising and then a falling input edge, so one run gives both output edges. The window after each edge is three ramps plus 60 ps plus two and a half times the output edge expected from the load, and the maximum time step is a fortieth of the slower of the input ramp and that expected edge. A run whose output is not within 2 % of its rail before the next edge is run again with twice the window, at most twice.
+The related pin is driven by a straight ramp whose time between the slew thresholds is the table's slew, so the full swing takes slew / 0.8. Delay runs from the input's 50 % point to the output's, and the transition from 10 % to 90 % of the output swing. Each run makes a rising and then a falling input edge, so one run gives both output edges. The window after each edge is three ramps plus 60 ps plus two and a half times the output edge expected from the load, and the maximum time step is a fortieth of the slower of the input slew and that expected edge, since the source's breakpoints already hold the input ramp. On ICGx1 at tt with a 320 ps input and 0.72 fF the rule gives a 15.51 ps rising transition where a fortieth of the faster gives 15.30 ps, inside the arc bound. A run whose output is not within 2 % of its rail before the next edge is run again with twice the window, at most twice.
 
 Every deck sets `rshunt=1e12`. Without it the operating point of ICGx4 at ff with ENA and SE low did not converge (singular matrix on an internal latch node), and a 1 Tohm shunt moves no delay measurably.
 
@@ -45,7 +45,7 @@ The Liberty `capacitance` is the larger of the two edges. The measurement is che
 
 ICGx4 drives twice the load of ICGx1, so its load axis is shifted up by one doubling. The slew axis covers the net sample's input slews (15 and 120 ps), and the load axes cover the largest planned nets (ICGx1 up to 150 um, ICGx4 up to 300 um of M4, about 57 fF). A slew or load off a cell's axes is refused.
 
-No points were added to the kit's seven by seven grid. `make study` simulates the middle of every grid cell, in both axes at once, and compares it with bilinear interpolation of the written table. In the run of commit 2c553a6 (reports/grid.md) the largest error was 0.34 of the allowance of 5 % or 2 ps, at 240 ps input slew and the lightest loads. The signoff command's check between grid points passed for every table at the three corners in the same run.
+No points were added to the kit's seven by seven grid. `make study` simulates the middle of every grid cell, in both axes at once, and compares it with bilinear interpolation of the written table. In the run of commit 2c553a6 (reports/grid.md) the largest error was 0.34 of the allowance of 5 % or 2 ps (ICGx4 rise delay at ff, at 240 ps input slew and 4.32 fF), and every table's worst lay at 240 ps input slew or below 9 fF. The signoff command's check between grid points passed for every table at the three corners in the same run.
 
 ### Agreement with the kit
 
@@ -83,9 +83,9 @@ reports/table3.md recomputes both columns of the paper's Table 3 for M8 of its 6
 
 Each ICG output is modelled as a source that starts t0 after the input's 50 % point and ramps over Delta = Delta0 + k C, behind Rs, with Cp at the driver pin. For each driver, corner, edge and grid slew the five parameters are fitted to the characterised delays and slews over the seven grid loads, by Levenberg-Marquardt on the relative errors with 200 iterations at most. Rs, Cp, Delta0 and k are fitted as logarithms to keep them positive. Between grid slews each parameter is interpolated linearly in slew, and a slew off the axis is refused. build/fit/CORNER/drivers.csv holds the parameters beside the paper's single Rs (the large-load slope of the delay over ln 2), and drivers_residuals.csv every point's error.
 
-The fit reaches 1.5 % in delay and 1.4 % in slew on ICGx1 and 3.4 to 4.0 % in delay on ICGx4, at the worst grid point, because a ramp behind one resistance cannot follow ICGx4's output stage as closely. The fitted parameters, evaluated at every grid point, are written as build/drivers/CORNER/ovenwire_drivers_CORNER.lib with the same header, pins, functions and pin capacitances as the characterised library. `signoff run signoff/drivers.toml` plays that view back against the transistor netlist on and between grid points and holds it to the kit's tables at the 10 % median for extracted netlists. reports/drivers.md gives each driver's fit, playback and kit errors, and `make drivers-report` draws their histograms in build/reports/drivers/.
+At the worst grid point the fit misses by 1.4 to 1.9 % on ICGx1 and by 3.6 to 4.0 % on ICGx4 over the three corners (reports/drivers.md, with each corner's figure), because a ramp behind one resistance cannot follow ICGx4's output stage as closely. The fitted parameters, evaluated at every grid point, are written as build/drivers/CORNER/ovenwire_drivers_CORNER.lib with the same header, pins, functions and pin capacitances as the characterised library. `signoff run signoff/drivers.toml` plays that view back against the transistor netlist on and between grid points and holds it to the kit's tables at the 10 % median for extracted netlists. reports/drivers.md gives each driver's fit, playback and kit errors, and `make drivers-report` draws their histograms in build/reports/drivers/.
 
-For a net, the driver sees the wire as the O'Brien-Savarino pi model of its first three admittance moments, taken over 200 pi pieces of the heated line plus the load. The effective capacitance is the lumped load whose driver-pin delay, with the ramp of that same load, equals the pi model's, found by at most 30 iterations from the total capacitance. A net whose effective capacitance does not settle is said so in its model file and stays out of any gate. tests/ceff.test holds the closed forms to a second ngspice simulation of the fitted source into the pi model and into the lumped effective capacitance, for 300 um of M4.
+For a net, the driver sees the wire as the O'Brien-Savarino pi model of its first three admittance moments, taken over 200 pi pieces of the heated line plus the load. The effective capacitance is the lumped load whose driver-pin delay, with the ramp of that same load, equals the pi model's, found by at most 30 iterations from the total capacitance. A net whose effective capacitance does not settle is said so in its model file and stays out of any gate. tests/ceff.test holds the closed forms to a second ngspice simulation, within 1 % of the delay after the source's own 50 % point, of a source with ICGx4-like fitted parameters (975 ohm, 1.3 fF, a ramp of 7 ps plus 0.75 ps/fF) into the pi model of 300 um of M4 and into its lumped effective capacitance.
 
 ## Run times
 
