@@ -10,15 +10,16 @@ proc ovenwire::report::run_name {root} {
 
 # Probe delays by state and point, for one edge
 proc ovenwire::report::probes {path edge} {
-    set channel [open $path]
     set found [dict create]
-    foreach line [split [read $channel] \n] {
-        set fields [split $line ,]
-        if {[lindex $fields 0] eq "probe" && [lindex $fields 3] eq $edge} {
-            dict set found [lindex $fields 7] "[lindex $fields 4] [lindex $fields 5]" [lindex $fields 6]
+    foreach row [csv_rows $path "record,pin,related,edge,slew_ps,load_ff,value,state"] {
+        lassign $row record - - row_edge slew load value state
+        if {$record eq "probe" && $row_edge eq $edge} {
+            dict set found $state "$slew $load" $value
         }
     }
-    close $channel
+    if {![dict size $found]} {
+        error "$path holds no $edge probe"
+    }
     return $found
 }
 
