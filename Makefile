@@ -1,10 +1,14 @@
 # Ovenwire
 
+# LIBRARY holds every cell of the written libraries, and a cell left out has its row in signoff/pending.
+# CELLS narrows only what is characterised again.
 CORNERS ?= tt ss ff
-CELLS ?= ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R
+LIBRARY := ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R
+CELLS ?= $(LIBRARY)
 OVENWIRE := tclsh bin/ovenwire
 corner_args := $(foreach corner,$(CORNERS),--corner $(corner))
 cell_args := $(foreach cell,$(CELLS),--cell $(cell))
+library_args := $(foreach cell,$(LIBRARY),--cell $(cell))
 
 .PHONY: all netlist characterise lib models nets check drivers drivers-report study timing unit signoff pending test clean
 
@@ -17,7 +21,7 @@ characterise: netlist
 	$(OVENWIRE) characterise $(corner_args) $(cell_args)
 
 lib: characterise
-	$(OVENWIRE) liberty $(corner_args)
+	$(OVENWIRE) liberty $(corner_args) $(library_args)
 	$(OVENWIRE) report
 
 # The whole library; in this release it holds the same cells as the sample
@@ -32,7 +36,7 @@ nets: drivers
 
 # Fitted ramp source of each driver and its own Liberty view
 drivers: lib
-	$(OVENWIRE) fit $(corner_args)
+	$(OVENWIRE) fit $(corner_args) $(library_args)
 
 # Error histograms of the fit, after the signoff command has played the view back
 drivers-report:

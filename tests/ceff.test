@@ -83,11 +83,20 @@ test segments-1 {each resistor carries its midpoint temperature, the load comes 
         [format %.2f [expr {[::tcl::mathop::+ {*}$capacitances] * 1e15}]] [lindex $segments end]
 } {202 6095 57.43 {0.0 6e-16}}
 
-test pi-1 {the pi model reproduces the moments it was fitted to} {
+test pi-1 {self-consistency: the pi model reproduces the moments it was fitted to} {
     set moments [ovenwire::ceff::moments [line_300]]
     set pi [ovenwire::ceff::pi_model {*}$moments]
     set own [ovenwire::ceff::moments [list [list 0 [dict get $pi c1]] [list [dict get $pi r] [dict get $pi c2]]]]
     within_all $own $moments 1e-12
+} {ok ok ok}
+
+test pi-7 {a pi circuit's own moments give back its c1, r and c2, by hand} {
+    # c1 then r into c2: y1 = c1 + c2, y2 = -r c2^2, y3 = r^2 c2^3
+    set c1 2e-15
+    set r 500.0
+    set c2 7e-15
+    set pi [ovenwire::ceff::pi_model [expr {$c1 + $c2}] [expr {-$r * $c2 ** 2}] [expr {$r ** 2 * $c2 ** 3}]]
+    within_all [list [dict get $pi c1] [dict get $pi r] [dict get $pi c2]] [list $c1 $r $c2] 1e-12
 } {ok ok ok}
 
 test pi-2 {a distributed line has c1 = C/6, c2 = 5C/6 and r = 12R/25} {

@@ -42,6 +42,22 @@ test slowest-3 {wins count before the summed delay} {
     list [ovenwire::characterise::slowest $probes rise] [ovenwire::characterise::slowest [dict create b [dict get $probes b] a [dict get $probes a]] rise]
 } {b b}
 
+test slowest-6 {a tie goes to the state listed first, in both orders} {
+    set tied [dict create a {p1 {rise 10.0} p2 {rise 20.0}} b {p1 {rise 10.0} p2 {rise 20.0}}]
+    set reversed [dict create b [dict get $tied b] a [dict get $tied a]]
+    list [ovenwire::characterise::slowest $tied rise] [ovenwire::characterise::slowest $reversed rise]
+} {a b}
+
+test slowest-7 {equal wins and equal sums go to the state listed first, in both orders} {
+    set probes [dict create a {p1 {rise 10.0} p2 {rise 20.0}} b {p1 {rise 11.0} p2 {rise 19.0}}]
+    set reversed [dict create b [dict get $probes b] a [dict get $probes a]]
+    list [ovenwire::characterise::slowest $probes rise] [ovenwire::characterise::slowest $reversed rise]
+} {a b}
+
+test probes-1 {the side states are probed at the grid's four corners and its middle point} {
+    ovenwire::characterise::probe_points $icg
+} {{40 5.76} {5 0.72} {5 46.08} {320 0.72} {320 46.08}}
+
 test slowest-4 {no probe fails} -body {
     ovenwire::characterise::slowest {} rise
 } -returnCodes error -result {no side-state probe to choose from}
@@ -83,6 +99,22 @@ test measure-5 {an output that has not settled before the next edge fails} -body
 test measure-6 {an output settled within 2 % of the swing passes} {
     dict size [ovenwire::characterise::read_arc [string map {6.999999e-01 6.87e-01} $log] $icg 0.7]
 } 4
+
+test measure-8 {an output settled at exactly 2 % of the swing passes, and one just past fails} {
+    # With a 0.5 V swing 2 % is 0.01 V, which 0.02 * 0.5 gives exactly in binary
+    set exact [string map {1.000000e-06 1.000000e-02} $log]
+    set past [string map {1.000000e-06 1.000001e-02} $log]
+    list [dict size [ovenwire::characterise::read_arc [string map {6.999999e-01 0.5} $exact] $icg 0.5]] \
+        [catch {ovenwire::characterise::read_arc [string map {6.999999e-01 0.5} $past] $icg 0.5} message] $message
+} {4 1 {output not settled before the next edge (settled_second 0.01000001 V)}}
+
+test measure-9 {a measurement of nan fails} -body {
+    ovenwire::characterise::read_arc [string map {8.223055e-11 nan} $log] $icg 0.7
+} -returnCodes error -result {measurement transition_fall is 'nan', not a finite number}
+
+test measure-10 {a measurement given twice fails} -body {
+    ovenwire::characterise::read_arc "$log\ndelay_rise = 7e-11\n" $icg 0.7
+} -returnCodes error -result {measurement delay_rise is given twice}
 
 test measure-7 {a negative delay fails} -body {
     ovenwire::characterise::read_arc [string map {6.535390e-11 -6.535390e-11} $log] $icg 0.7
@@ -148,5 +180,26 @@ test pool-2 {an error line in a log that exited cleanly still fails} -body {
 } -cleanup {
     removeDirectory pool_log
 } -returnCodes error -match glob -result {ngspice failed on quiet.sp: Error: Transient op failed*}
+
+# A model card cut short makes every ngspice run of the cell fail
+test stage-1 {a cell whose every run fails stops the stage, leaves its reasons and no table} -body {
+    set folder [makeDirectory stage_out]
+    set kit [file join $folder pdk]
+    file mkdir [file join $kit asap7 models ngspice]
+    file link -symbolic [file join $kit asap7 netlist] [file join $::env(PDK_ROOT) asap7 netlist]
+    file link -symbolic [file join $kit asap7 models osdi] [file join $::env(PDK_ROOT) asap7 models osdi]
+    set card [slurp [file join $::env(PDK_ROOT) asap7 models ngspice 7nm_TT.pm]]
+    ovenwire::files::write [file join $kit asap7 models ngspice 7nm_TT.pm] [string range $card 0 [expr {[string length $card] / 3}]]
+    set build [file join $folder build]
+    set old [ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.csv] "# an earlier run\n"]
+    set command [list env PDK_ROOT=$kit [info nameofexecutable] [file join $::root bin ovenwire]]
+    exec {*}$command netlist --cell ICGx1_ASAP7_75t_R --build $build
+    set status [catch {exec {*}$command characterise --corner tt --cell ICGx1_ASAP7_75t_R --build $build 2>@1} output]
+    list $status [regexp {ovenwire characterise: 1 cell and corner pairs could not be characterised} $output] \
+        [regexp {characterise: ICGx1_ASAP7_75t_R at tt: \d+ points with no value} $output] \
+        [file exists $old] [file exists [file join $build char tt ICGx1_ASAP7_75t_R.failed]]
+} -cleanup {
+    removeDirectory stage_out
+} -result {1 1 1 0 1}
 
 cleanupTests

@@ -12,3 +12,18 @@ proc slurp {path} {
     close $channel
     return $text
 }
+
+# Run a script with a cell's axes set to those of a small test case
+proc with_axes {cell slews loads script} {
+    set saved [dict get $ovenwire::cells::table $cell]
+    dict set ovenwire::cells::table $cell slew $slews
+    dict set ovenwire::cells::table $cell load $loads
+    try {
+        uplevel 1 $script
+    } finally {
+        dict set ovenwire::cells::table $cell $saved
+    }
+}
+
+# Axes of tests/cases/fit_icg.csv
+set ::fit_icg_axes {{10 40 160} {0.72 2.88 5.76 11.52 46.08}}

@@ -2,9 +2,36 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set header [ovenwire::header::check [ovenwire::header::parse [slurp [file join $cases header_tt.lib]]] test]
-set fits [ovenwire::fit::fit_cell [file join $cases fit_icg.csv] $header ICGx1_ASAP7_75t_R]
+set fits [with_axes ICGx1_ASAP7_75t_R {*}$fit_icg_axes {
+    ovenwire::fit::fit_cell [file join $cases fit_icg.csv] $header ICGx1_ASAP7_75t_R
+}]
 set folder [makeDirectory drivers_out]
-lassign [ovenwire::fit::write_csv [dict create ICGx1_ASAP7_75t_R $fits] $folder tt] table residuals
+lassign [ovenwire::fit::write_csv [dict create ICGx1_ASAP7_75t_R $fits] $folder tt [list [file join $cases fit_icg.csv]]] table residuals
+
+# Lines of the small case, and a copy of them written into the test folder
+proc case_lines {} {
+    return [split [string trimright [slurp [file join $::cases drivers_fits.csv]] \n] \n]
+}
+
+proc write_case {name lines} {
+    return [ovenwire::files::write [file join $::folder $name.csv] [join $lines \n]\n]
+}
+
+# Lines with one field of one line replaced
+proc set_field {lines index column value} {
+    set fields [split [lindex $lines $index] ,]
+    lset fields $column $value
+    lset lines $index [join $fields ,]
+    return $lines
+}
+
+# Error of a case with its path taken off, or taken when it reads
+proc refusal {path} {
+    if {[catch {ovenwire::drivers::read_fits $path} message]} {
+        return [string range $message [string length $path] end]
+    }
+    return taken
+}
 
 test read-1 {the fitted parameters read back as written, in SI} {
     set back [ovenwire::drivers::read_fits $table]
@@ -19,29 +46,179 @@ test read-2 {a missing parameter file fails} -body {
 } -returnCodes error -match glob -result {*none.csv is missing}
 
 test read-3 {a garbled parameter fails} -body {
-    set lines [split [string trim [slurp $table]] \n]
-    lset lines 2 [string map {ICGx1_ASAP7_75t_R,rise, ICGx1_ASAP7_75t_R,rise,x} [lindex $lines 2]]
-    ovenwire::drivers::read_fits [makeFile [join $lines \n] garbled.csv]
-} -returnCodes error -match glob -result {*is not a number}
+    ovenwire::drivers::read_fits [write_case garbled [set_field [case_lines] 4 2 x10]]
+} -returnCodes error -match glob -result {*garbled.csv line 5: slew_ps is 'x10', not a number}
 
-test view-1 {each view entry sits at its own edge, slew and load, with the characterised pin capacitance} {
+test read-4 {the small case reads as written, in SI} {
+    set back [ovenwire::drivers::read_fits [file join $cases drivers_fits.csv]]
+    set params [dict get $back ICGx1_ASAP7_75t_R fall 40 params]
+    list [dict keys [dict get $back ICGx1_ASAP7_75t_R]] [dict keys [dict get $back ICGx1_ASAP7_75t_R fall]] \
+        [lmap {name value} {t0 8.3e-12 delta0 6.1e-12 k 2600.0 rs 3050.0 cp 2.9e-16} {
+            expr {abs([dict get $params $name] / $value - 1.0) < 1e-12}
+        }]
+} {{rise fall} {10 40} {1 1 1 1 1}}
+
+test read-5 {a second row for one cell, edge and slew fails, naming both lines} -body {
+    set lines [linsert [case_lines] 7 [lindex [case_lines] 4]]
+    ovenwire::drivers::read_fits [write_case twice [lreplace $lines 2 2 {# rows: 5}]]
+} -returnCodes error -match glob -result {*twice.csv line 8 repeats ICGx1_ASAP7_75t_R rise at slew 10 ps, first given at line 5}
+
+test read-6 {the same slew written another way is still a second row} -body {
+    ovenwire::drivers::read_fits [write_case spelled [set_field [set_field [case_lines] 6 2 10.0] 7 2 1e1]]
+} -returnCodes error -match glob -result {*spelled.csv line 8 repeats ICGx1_ASAP7_75t_R fall at slew 10 ps, first given at line 7}
+
+test read-7 {a NaN or negative Rs fails} {
+    lmap value {nan -3900} {refusal [write_case rs [set_field [case_lines] 5 6 $value]]}
+} {{ line 6: rs_ohm is 'nan', not a finite number} { line 6: rs_ohm is '-3900', not positive}}
+
+test read-8 {Delta0, k, Rs and Cp at zero fail, just above zero they are taken, and a negative t0 is taken} {
+    set results {}
+    foreach column {4 5 6 7} {
+        foreach value {0 1e-9} {
+            lappend results [refusal [write_case positive [set_field [case_lines] 4 $column $value]]]
+        }
+    }
+    set early [ovenwire::drivers::read_fits [write_case early [set_field [case_lines] 4 3 -2.5]]]
+    lappend results [dict get $early ICGx1_ASAP7_75t_R rise 10 params t0]
+} {{ line 5: delta0_ps is '0', not positive} taken { line 5: k_ps_per_ff is '0', not positive} taken\
+    { line 5: rs_ohm is '0', not positive} taken { line 5: cp_ff is '0', not positive} taken -2.5e-12}
+
+test read-9 {an infinite t0 or worst error fails} {
+    list [refusal [write_case infinite [set_field [case_lines] 4 3 inf]]] \
+        [refusal [write_case infinite [set_field [case_lines] 4 9 -inf]]]
+} {{ line 5: t0_ps is 'inf', not a finite number} { line 5: worst_delay_pct is '-inf', not a finite number}}
+
+test read-10 {a cell with no fall rows fails} -body {
+    ovenwire::drivers::read_fits [write_case rise_only [lreplace [lrange [case_lines] 0 5] 2 2 {# rows: 2}]]
+} -returnCodes error -match glob -result {*rise_only.csv: ICGx1_ASAP7_75t_R has no fall rows}
+
+test read-11 {edges with different slews fail} -body {
+    ovenwire::drivers::read_fits [write_case slews [set_field [case_lines] 7 2 80]]
+} -returnCodes error -match glob -result {*slews.csv: ICGx1_ASAP7_75t_R has rise slews 10, 40 ps but fall slews 10, 80 ps}
+
+test read-12 {a file cut short by a row fails} -body {
+    ovenwire::drivers::read_fits [write_case short [lrange [case_lines] 0 end-1]]
+} -returnCodes error -match glob -result {*short.csv holds 3 rows where its row count gives 4; the file is cut short or garbled}
+
+test read-13 {a file cut inside its last row fails} -body {
+    set lines [case_lines]
+    ovenwire::drivers::read_fits [write_case cut [lreplace $lines end end [string range [lindex $lines end] 0 end-5]]]
+} -returnCodes error -match glob -result {*cut.csv line 8: expected 12 fields, found 11}
+
+test read-14 {a file with no header fails} -body {
+    ovenwire::drivers::read_fits [write_case headless [lreplace [case_lines] 3 3]]
+} -returnCodes error -match glob -result {*headless.csv line 4: expected header 'cell,edge,*', found 'ICGx1_ASAP7_75t_R,rise,10,*'}
+
+test read-15 {a file cut before its header fails} -body {
+    ovenwire::drivers::read_fits [write_case comments [lrange [case_lines] 0 2]]
+} -returnCodes error -match glob -result {*comments.csv holds no header}
+
+test read-16 {a file with no row count fails} -body {
+    ovenwire::drivers::read_fits [write_case uncounted [lreplace [case_lines] 2 2]]
+} -returnCodes error -match glob -result {*uncounted.csv has no '# rows:' line; run the fit stage again}
+
+test read-17 {a row with a field too many fails} -body {
+    set lines [case_lines]
+    ovenwire::drivers::read_fits [write_case wide [lreplace $lines 6 6 [lindex $lines 6],1]]
+} -returnCodes error -match glob -result {*wide.csv line 7: expected 12 fields, found 13}
+
+test sources-1 {the characterisations a file was fitted from read back as a list} {
+    ovenwire::drivers::sources [file join $cases drivers_fits.csv]
+} tests/cases/fit_icg.csv
+
+test sources-2 {a file that names no characterisation fails} -body {
+    ovenwire::drivers::sources [write_case unsourced [lreplace [case_lines] 1 1]]
+} -returnCodes error -match glob -result {*unsourced.csv has no '# fitted from:' line; run the fit stage again}
+
+test sources-3 {an empty list of characterisations fails} -body {
+    ovenwire::drivers::sources [write_case empty [lreplace [case_lines] 1 1 {# fitted from: }]]
+} -returnCodes error -match glob -result {*empty.csv: '# fitted from: ' names no characterisation file}
+
+# One-pole output after a ramp of length D: 1 - tau/D exp(-t/tau) (exp(D/tau) - 1), which reaches
+# the level y at t = tau ln(tau (exp(D/tau) - 1) / (D (1 - y)))
+proc after_ramp {tau ramp level} {
+    return [expr {$tau * log($tau * (exp($ramp / $tau) - 1.0) / ($ramp * (1.0 - $level)))}]
+}
+
+test view-1 {each view entry is the hand-solved ramp source at its own edge, slew and load, with the characterised pin capacitance} {
+    # At 4 fF the rise has tau = 2 kohm x 5 fF = 10 ps after a 1 ps ramp, which ends at 4.8 %,
+    # and the fall tau = 1 kohm x 5 fF = 5 ps after a 2 ps ramp, which ends at 17.6 %, so every
+    # threshold (rise 55 %, 10-90 %; fall 45 %, 20-80 %, so 55 %, 20 % and 80 % rising) falls after the ramp
+    set rise {params {t0 4e-12 delta0 0.5e-12 k 125.0 rs 2000.0 cp 1e-15}}
+    set fall {params {t0 5e-12 delta0 1e-12 k 250.0 rs 1000.0 cp 1e-15}}
+    set hand [dict create rise [dict create 10 $rise 40 $rise] fall [dict create 10 $fall 40 $fall]]
     set saved [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R]
-    set slews [lsort -real [dict keys [dict get $fits rise]]]
-    dict set ovenwire::cells::table ICGx1_ASAP7_75t_R slew $slews
+    dict set ovenwire::cells::table ICGx1_ASAP7_75t_R slew {10 40}
     dict set ovenwire::cells::table ICGx1_ASAP7_75t_R load {1 4}
     set characterisation [dict create capacitance {CLK {rise 2.0 fall 2.1} ENA {rise 0.4 fall 0.41} SE {rise 0.4 fall 0.41}}]
-    set data [ovenwire::drivers::view_data ICGx1_ASAP7_75t_R $fits $characterisation $header]
+    set data [ovenwire::drivers::view_data ICGx1_ASAP7_75t_R $hand $characterisation $header]
     dict set ovenwire::cells::table ICGx1_ASAP7_75t_R $saved
-    set slew [lindex $slews end]
-    set expected [ovenwire::fit::model [dict get $fits fall $slew params] 4e-15 [ovenwire::drivers::thresholds $header fall]]
-    list [expr {abs([dict get $data delay GCLK CLK fall [list $slew 4]] - [dict get $expected delay] * 1e12) < 1e-9}] \
-        [expr {[dict get $data delay GCLK CLK fall [list $slew 4]] != [dict get $data delay GCLK CLK rise [list $slew 4]]}] \
-        [dict get $data capacitance CLK fall]
-} {1 1 2.1}
+
+    # Delays and slews in ps; the fall slew, with both levels after the ramp, is tau ln 4
+    set expected [list \
+        [expr {4.0 + [after_ramp 10.0 1.0 0.55]}] [expr {[after_ramp 10.0 1.0 0.9] - [after_ramp 10.0 1.0 0.1]}] \
+        [expr {5.0 + [after_ramp 5.0 2.0 0.55]}] [expr {[after_ramp 5.0 2.0 0.8] - [after_ramp 5.0 2.0 0.2]}]]
+    set found [list [dict get $data delay GCLK CLK rise {40 4}] [dict get $data transition GCLK CLK rise {40 4}] \
+        [dict get $data delay GCLK CLK fall {40 4}] [dict get $data transition GCLK CLK fall {40 4}]]
+    list [lmap value $found hand $expected {expr {abs($value - $hand) < 1e-6}}] \
+        [format %.4f [lindex $expected 3]] [dict get $data capacitance CLK fall]
+} {{1 1 1 1} 6.9315 2.1}
 
 test thresholds-1 {each edge takes its own thresholds from the header} {
     list [ovenwire::drivers::thresholds $header rise] [ovenwire::drivers::thresholds $header fall]
 } {{output 55.0 lower 10.0 upper 90.0 flag -rise} {output 45.0 lower 20.0 upper 80.0 flag -fall}}
+
+# A build with old fit outputs and a characterisation of ICGx1 on the axes of fit_icg.csv
+set build [file join $folder build]
+set outputs [lmap path {fit/tt/drivers.csv fit/tt/drivers_residuals.csv drivers/tt/ovenwire_drivers_tt.lib} {file join $build $path}]
+set characterisation [file join $build char tt ICGx1_ASAP7_75t_R.csv]
+
+proc old_build {text} {
+    foreach path $::outputs {
+        ovenwire::files::write $path "old\n"
+    }
+    ovenwire::files::write $::characterisation $text
+    set ::saved_cell [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R]
+    dict set ovenwire::cells::table ICGx1_ASAP7_75t_R slew {10 40 160}
+    dict set ovenwire::cells::table ICGx1_ASAP7_75t_R load {0.72 2.88 5.76 11.52 46.08}
+}
+
+proc restore {} {
+    dict set ovenwire::cells::table ICGx1_ASAP7_75t_R $::saved_cell
+    file delete -force $::build
+}
+
+test write_corner-1 {a list with no driver fails and leaves no old output} -setup {
+    old_build [slurp [file join $cases fit_icg.csv]]
+} -body {
+    catch {ovenwire::drivers::write_corner tt $build {}} message
+    list $message [lmap path $outputs {file exists $path}]
+} -cleanup restore -result {{the cell list {} holds no driver to fit at tt} {0 0 0}}
+
+test write_corner-2 {a garbled characterisation fails, naming its file, and leaves no old output} -setup {
+    old_build [string map {delay,GCLK,CLK,rise,10,2.88, delay,GCLK,CLK,rise,10,2.88,x} [slurp [file join $cases fit_icg.csv]]]
+} -body {
+    catch {ovenwire::drivers::write_corner tt $build ICGx1_ASAP7_75t_R} message
+    list [string match "$characterisation line 4: *" $message] [lmap path $outputs {file exists $path}]
+} -cleanup restore -result {1 {0 0 0}}
+
+test write_corner-3 {the fit writes its view and parameters, which name the characterisation they came from} -setup {
+    old_build [slurp [file join $cases fit_icg.csv]]
+} -body {
+    set written [ovenwire::drivers::write_corner tt $build ICGx1_ASAP7_75t_R]
+    set back [ovenwire::drivers::read_fits [lindex $outputs 0]]
+    list [expr {$written eq [list [lindex $outputs 2] [lindex $outputs 0] [lindex $outputs 1]]}] \
+        [expr {[ovenwire::drivers::sources [lindex $outputs 0]] eq [list [file normalize $characterisation]]}] \
+        [dict keys $back] [dict keys [dict get $back ICGx1_ASAP7_75t_R rise]] \
+        [string match "*cell (ICGx1_ASAP7_75t_R)*" [slurp [lindex $outputs 2]]]
+} -cleanup restore -result {1 1 ICGx1_ASAP7_75t_R {10 40 160} 1}
+
+test write_corner-4 {a driver listed twice fails and leaves no old output} -setup {
+    old_build [slurp [file join $cases fit_icg.csv]]
+} -body {
+    catch {ovenwire::drivers::write_corner tt $build {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R ICGx1_ASAP7_75t_R}} message
+    list $message [lmap path $outputs {file exists $path}]
+} -cleanup restore -result {{cell ICGx1_ASAP7_75t_R is listed twice for the fit at tt} {0 0 0}}
 
 removeDirectory drivers_out
 cleanupTests

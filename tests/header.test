@@ -47,6 +47,43 @@ test header-8 {the kit's three SEQ headers give the corners of the specification
 
 test header-9 {a missing header file fails} -body {
     ovenwire::header::read [file join $cases no_such_header.lib]
-} -returnCodes error -match glob -result {couldn't open*}
+} -returnCodes error -result "kit Liberty header [file join $cases no_such_header.lib] is missing"
+
+# Compressed copies of the test header
+set compressed [file join [temporaryDirectory] header_tt.lib.gz]
+set truncated [file join [temporaryDirectory] header_short.lib.gz]
+exec gzip -c [file join $cases header_tt.lib] > $compressed
+set channel [open $compressed rb]
+set bytes [read $channel]
+close $channel
+set channel [open $truncated wb]
+puts -nonewline $channel [string range $bytes 0 [expr {[string length $bytes] / 2}]]
+close $channel
+
+test header-10 {a compressed header reads as the plain one} {
+    dict get [ovenwire::header::read $compressed] operating_conditions
+} {name PVT_0P7V_25C process 1.0 temperature 25.0 voltage 0.7}
+
+test header-11 {a .gz file that is not gzip fails} -setup {
+    set path [makeFile "plain text, not gzip" garbled.lib.gz]
+} -body {
+    ovenwire::header::read $path
+} -cleanup {
+    removeFile garbled.lib.gz
+} -returnCodes error -result "kit Liberty header [file join [temporaryDirectory] garbled.lib.gz] does not decompress with gzip: not in gzip format"
+
+test header-12 {a truncated .gz file fails} -body {
+    ovenwire::header::read $truncated
+} -returnCodes error -result "kit Liberty header $truncated does not decompress with gzip: unexpected end of file"
+
+test header-13 {a header file without a library group fails by name} -setup {
+    set path [makeFile "cell (ICGx1_ASAP7_75t_R)" nolibrary.lib]
+} -body {
+    ovenwire::header::read $path
+} -cleanup {
+    removeFile nolibrary.lib
+} -returnCodes error -result "kit Liberty header [file join [temporaryDirectory] nolibrary.lib]: no library group with cells found"
+
+file delete $compressed $truncated
 
 cleanupTests

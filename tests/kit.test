@@ -1,9 +1,20 @@
 # Kit and corner tests
 source [file join [file dirname [info script]] common.tcl]
 
-test kit-1 {the installed kit is accepted} {
+test kit-1 {the installed kit is accepted and its files are found and readable} {
     ovenwire::kit::require asap7
-} {}
+    set paths [list [ovenwire::kit::spice_netlist] [ovenwire::kit::osdi]]
+    foreach corner {tt ss ff} {
+        lappend paths [ovenwire::kit::model_card $corner] [ovenwire::kit::seq_liberty $corner]
+    }
+    lmap path $paths {
+        if {[file isfile $path] && [file readable $path]} {
+            file tail $path
+        } else {
+            set path "$path is not a readable file"
+        }
+    }
+} {asap7sc7p5t_28_R.sp bsimcmg.osdi 7nm_TT.pm asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib 7nm_SS.pm asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib 7nm_FF.pm asap7sc7p5t_SEQ_RVT_FF_nldm_220123.lib}
 
 test kit-2 {a kit that is not installed is refused by name} -body {
     ovenwire::kit::require nokit

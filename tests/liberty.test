@@ -26,7 +26,7 @@ set csv [write_csv [file join $folder good.csv] $rows]
 test read-1 {a characterisation reads back by record, pin and edge} {
     set data [ovenwire::liberty::read_characterisation $csv]
     list [dict get $data delay GCLK CLK fall {10 1}] [dict get $data capacitance ENA fall]
-} {32 0.41}
+} {32.0 0.41}
 
 test read-2 {a missing characterisation fails} -body {
     ovenwire::liberty::read_characterisation [file join $folder none.csv]
@@ -34,7 +34,7 @@ test read-2 {a missing characterisation fails} -body {
 
 test read-3 {a garbled value fails} -body {
     ovenwire::liberty::read_characterisation [write_csv [file join $folder bad.csv] [lreplace $rows 0 0 "delay,GCLK,CLK,rise,5,1,12.x,"]]
-} -returnCodes error -match glob -result {*value '12.x' is not a number}
+} -returnCodes error -match glob -result {*bad.csv line 3: delay is '12.x', not a number}
 
 test read-4 {a row with a field missing fails} -body {
     ovenwire::liberty::read_characterisation [write_csv [file join $folder short.csv] [lreplace $rows 0 0 "delay,GCLK,CLK,rise,5,1,12"]]
@@ -67,6 +67,83 @@ test cell-1 {the ICG is a clock-gating cell with rise and fall tables in their o
         [regexp {pin \(ENA\) \{[^\}]*clock_gate_enable_pin : true;[^\}]*rise_capacitance : 0.4;\s*fall_capacitance : 0.41;} $text] \
         [regexp {max_capacitance : 2;} $text]
 } {1 1 1 1 1}
+
+# The 2 x 2 axes of the rows above, in place of ICGx1's, for the checks that need a cell
+proc with_small_axes {script} {
+    set saved [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R]
+    dict set ovenwire::cells::table ICGx1_ASAP7_75t_R slew {5 10}
+    dict set ovenwire::cells::table ICGx1_ASAP7_75t_R load {1 2}
+    set state [dict create GCLK {CLK {rise {ENA=1 SE=0} fall {ENA=1 SE=0}}}]
+    try {
+        uplevel 1 $script
+    } finally {
+        dict set ovenwire::cells::table ICGx1_ASAP7_75t_R $saved
+    }
+}
+set whole [concat $rows [list "state,GCLK,CLK,rise,,,,ENA=1 SE=0" "state,GCLK,CLK,fall,,,,ENA=1 SE=0"]]
+
+test read-6 {a second row for the same entry fails, naming both lines} -body {
+    ovenwire::liberty::read_characterisation [write_csv [file join $folder twice.csv] [concat $rows [list "delay,GCLK,CLK,rise,5,1,999,"]]]
+} -returnCodes error -match glob -result {*twice.csv line 25: a second delay row for GCLK CLK rise 5 1, first given at line 3}
+
+test read-7 {a second pin capacitance row fails} -body {
+    ovenwire::liberty::read_characterisation [write_csv [file join $folder cap.csv] [concat $rows [list "capacitance,ENA,,fall,,,0.9,"]]]
+} -returnCodes error -match glob -result {*cap.csv line 25: a second capacitance row for ENA fall, first given at line 22}
+
+test read-8 {an infinite value fails} -body {
+    ovenwire::liberty::read_characterisation [write_csv [file join $folder inf.csv] [lreplace $rows 0 0 "delay,GCLK,CLK,rise,5,1,inf,"]]
+} -returnCodes error -match glob -result {*inf.csv line 3: delay is 'inf', not a finite number}
+
+test read-9 {a value that is not a number fails, nan included} -body {
+    ovenwire::liberty::read_characterisation [write_csv [file join $folder nan.csv] [lreplace $rows 5 5 "transition,GCLK,CLK,rise,10,2,nan,"]]
+} -returnCodes error -match glob -result {*nan.csv line 8: transition is 'nan', not a finite number}
+
+test read-10 {a value of 0 fails and the least positive one is read} -body {
+    set small [ovenwire::liberty::read_characterisation [write_csv [file join $folder small.csv] [lreplace $rows 0 0 "delay,GCLK,CLK,rise,5,1,1e-300,"]]]
+    list [dict get $small delay GCLK CLK rise {5 1}] \
+        [catch {ovenwire::liberty::read_characterisation [write_csv [file join $folder zero.csv] [lreplace $rows 0 0 "delay,GCLK,CLK,rise,5,1,0,"]]} message] $message
+} -match glob -result {1e-300 1 {*zero.csv line 3: delay is '0', not positive}}
+
+test read-11 {with the cell named, a row off its axes fails} -body {
+    with_small_axes {
+        ovenwire::liberty::read_characterisation [write_csv [file join $folder off.csv] [concat $whole [list "delay,GCLK,CLK,rise,7,1,12,"]]] ICGx1_ASAP7_75t_R
+    }
+} -returnCodes error -match glob -result {*off.csv line 27: slew 7 is not on the axis (5, 10)}
+
+test read-12 {with the cell named, a file cut short fails and names what is missing} -body {
+    with_small_axes {
+        ovenwire::liberty::read_characterisation [write_csv [file join $folder cut.csv] [lrange $whole 0 13]] ICGx1_ASAP7_75t_R
+    }
+} -returnCodes error -match glob -result {*cut.csv is cut short: no fall transition from CLK to GCLK at slew 10 ps, load 1 fF}
+
+test read-13 {with the cell named, a whole file reads, and one without its states fails} -body {
+    with_small_axes {
+        set data [ovenwire::liberty::read_characterisation [write_csv [file join $folder whole.csv] $whole] ICGx1_ASAP7_75t_R]
+        list [dict get $data transition GCLK CLK fall {10 2}] \
+            [catch {ovenwire::liberty::read_characterisation $csv ICGx1_ASAP7_75t_R} message] $message
+    }
+} -match glob -result {43.0 1 {*good.csv is cut short: no side state for the rise edge}}
+
+test characterised-1 {a listed cell with failed points stops the library, naming the cell} -body {
+    set build [file join $folder build_failed]
+    file mkdir [file join $build char tt]
+    ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.failed] "# failed\n"
+    ovenwire::liberty::characterised tt $build ICGx1_ASAP7_75t_R
+} -returnCodes error -match glob -result {ICGx1_ASAP7_75t_R has points with no value at tt (see *ICGx1_ASAP7_75t_R.failed)*}
+
+test characterised-2 {a listed cell that was never characterised stops the library} -body {
+    ovenwire::liberty::characterised tt [file join $folder build_none] ICGx4_ASAP7_75t_R
+} -returnCodes error -match glob -result {ICGx4_ASAP7_75t_R is not characterised at tt (*ICGx4_ASAP7_75t_R.csv is missing)}
+
+test characterised-3 {an empty cell list fails} -body {
+    ovenwire::liberty::characterised tt [file join $folder build_none] {}
+} -returnCodes error -result {no cell is listed for tt}
+
+test write-1 {a failed library stage leaves no library of an earlier run behind} -body {
+    set build [file join $folder build_stale]
+    set old [ovenwire::files::write [file join $build lib tt ovenwire_tt.lib] "library (old) {}\n"]
+    list [catch {ovenwire::liberty::write_corner tt $build ICGx1_ASAP7_75t_R} message] [file exists $old]
+} -result {1 0}
 
 removeDirectory liberty_out
 cleanupTests

@@ -38,7 +38,7 @@ test sample-1 {the sample covers each driver, each load cell and layers M4 to M7
         lappend layers [dict get $net layer]
     }
     list [dict size $nets] [lsort -unique $drivers] [llength [lsort -unique $loads]] [lsort -unique $layers]
-} {24 {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} 4 {M4 M5 M6 M7}}
+} {25 {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} 4 {M4 M5 M6 M7}}
 
 test sample-2 {every sample net lies inside its driver's slew and load axes} {
     set outside {}
@@ -67,6 +67,130 @@ test sample-5 {a driver with no entry fails} -body {
 test sample-6 {a short row fails} -body {
     ovenwire::nets::sample [write_sample short.tcl "$good_head\nset ovenwire::sample::nets {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15}"]
 } -returnCodes error -match glob -result {*not whole rows of seven fields}
+
+test sample-8 {a length of NaN or Inf fails, naming the net} {
+    lmap value {NaN Inf -Inf} {
+        catch {ovenwire::nets::sample [write_sample nan.tcl "$good_head\nset ovenwire::sample::nets {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 $value 15 9.95e9}"]} message
+        string match "*net a has length '$value', not a positive number" $message
+    }
+} {1 1 1}
+
+test sample-9 {a zero or negative length, slew or density fails} {
+    set found {}
+    foreach {field row} {
+        length {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 0 15 9.95e9}
+        length {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 -25 15 9.95e9}
+        slew {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 0 9.95e9}
+        density {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 0}
+        density {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 -1e9}
+    } {
+        catch {ovenwire::nets::sample [write_sample zero.tcl "$good_head\nset ovenwire::sample::nets {$row}"]} message
+        lappend found [string match "*net a has $field *not a positive number" $message]
+    }
+    set found
+} {1 1 1 1 1}
+
+test sample-10 {a slew on either end of the driver's axis is taken, and one just past either end fails} {
+    set found {}
+    foreach slew {5 320 4.99 320.01} {
+        lappend found [catch {ovenwire::nets::sample [write_sample slew.tcl "$good_head\nset ovenwire::sample::nets {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 $slew 9.95e9}"]} message]
+    }
+    lappend found [string match "*net a has slew 320.01 ps, off ICGx1_ASAP7_75t_R's slew axis (5 to 320 ps)" $message]
+} {0 0 1 1 1}
+
+test sample-11 {a load capacitance that is not a number fails, naming the load} -body {
+    ovenwire::nets::sample [write_sample load.tcl {
+namespace eval ovenwire::sample {
+    variable loads {DFFHQNx1_ASAP7_75t_R 0.6f}
+    variable nets {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9}
+}
+}]
+} -returnCodes error -match glob -result {*load.tcl: load DFFHQNx1_ASAP7_75t_R capacitance is '0.6f', not a number}
+
+test sample-12 {a sample that does not read as Tcl fails, naming the file} -body {
+    ovenwire::nets::sample [write_sample broken.tcl "namespace eval ovenwire::sample \{"]
+} -returnCodes error -match glob -result {net sample *broken.tcl does not read: *}
+
+test positions-1 {the profile ends on the length itself for every whole length from 1 to 600 um} {
+    set past {}
+    for {set um 1} {$um <= 600} {incr um} {
+        set length [expr {$um * 1e-6}]
+        set points [ovenwire::nets::positions $length 201]
+        if {[lindex $points end] != $length || [llength $points] != 201 || [lindex $points 0] != 0} {
+            lappend past $um
+        }
+    }
+    set past
+} {}
+
+test positions-2 {a 40 um net, whose last point the old spacing put past the line, writes its profile} {
+    set net [dict replace [dict get $nets x1_m4_25] name x1_m4_40 length 40e-6]
+    set folder [makeDirectory profile_out]
+    set path [ovenwire::nets::write_profile [file join $folder x1_m4_40.profile.csv] x1_m4_40 tt $net [ovenwire::nets::thermal $stack $net 25.0]]
+    set last [lindex [split [string trim [slurp $path]] \n] end]
+    removeDirectory profile_out
+    lindex [split $last ,] 0
+} 40
+
+test model-5 {an effective capacitance past the driver's load axis fails, naming the net} -body {
+    # 3000 um of M4 loads ICGx1 with about 100 fF against an axis that ends at 46.08 fF
+    set net [dict replace [dict get $nets x1_m4_25] name long length 3000e-6]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    ovenwire::nets::model $stack $net [ovenwire::nets::thermal $stack $net 25.0] $header $fits
+} -returnCodes error -match glob -result {net long: effective capacitance of the rise edge is * fF, off ICGx1_ASAP7_75t_R's load axis (0.72 to 46.08 fF)}
+
+# The second simulation: the pi model and the lumped ceff behind the same source, in ngspice
+test model-6 {the net's ceff and its pi model cross the header's 50 % point together in ngspice} {
+    set net [dict get $nets x4_m4_300]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    set model [ovenwire::nets::model $stack $net [ovenwire::nets::thermal $stack $net 25.0] $header $fits]
+    set found {}
+    set folder [makeDirectory ceff_net]
+    foreach edge {rise fall} {
+        set edge_model [dict get $model edges $edge]
+        set ceff [dict get $edge_model effective ceff]
+        set ramp [dict get $edge_model ramp]
+        set deck [ovenwire::ceff::check_deck [file join $folder $edge.sp] [dict get $edge_model params rs] \
+            [dict get $edge_model params cp] [dict get $model pi] $ceff $ramp 0.7]
+        set statuses [ovenwire::pool::run [list $deck] [file join $folder pool] "ceff $edge"]
+        set times [ovenwire::ceff::read_check [ovenwire::pool::log $deck [dict get $statuses $deck]]]
+
+        # Compare delays after the source's own 50 % point
+        set start [expr {$ramp / 2.0}]
+        set pin_pi [expr {[dict get $times pin_pi] - $start}]
+        set pin_lumped [expr {[dict get $times pin_lumped] - $start}]
+        lappend found [expr {abs($pin_lumped - $pin_pi) <= 0.01 * $pin_pi}]
+    }
+    removeDirectory ceff_net
+    set found
+} {1 1}
+
+test ladder-2 {the ladder deck's stop time follows the wire's capacitance, by hand} {
+    # x4_m4_300 at ss: ramp 120 / 0.8 = 150 ps; expected edge 3 ps/fF x 2.5 x (0.189434 fF/um x 300 um + 10 fF);
+    # window 3 ramps + 60 ps + 5 expected edges, and the stop is 20 ps plus two windows
+    set net [dict get $nets x4_m4_300]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
+    set folder [makeDirectory ladder_stop]
+    set build [file join $folder build]
+    ovenwire::netlist::write_all [list ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R] [file join $build netlist]
+    set text [slurp [ovenwire::nets::ladder_deck [file join $folder x4.sp] x4_m4_300 $net $stack ss $header $build]]
+    removeDirectory ladder_stop
+    regexp {tstop=(\S+)} $text - stop
+    set edge [expr {3.0 * 2.5 * (0.189434 * 300 + 10)}]
+    set hand [expr {(20 + 2 * (3 * 150 + 60 + 5 * $edge)) * 1e-12}]
+    expr {abs($stop - $hand) <= 1e-5 * $hand}
+} 1
+
+test stage-1 {a net that the thermal stage refuses fails the stage by name and leaves no old profile} -body {
+    set folder [makeDirectory stage_out]
+    set sample [write_sample stage_sample.tcl "$good_head\nset ovenwire::sample::nets {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M9 25 15 9.95e9}"]
+    set old [ovenwire::files::write [file join $folder build nets tt a.profile.csv] "# an earlier run\n"]
+    set status [catch {exec [info nameofexecutable] [file join $::root bin ovenwire] thermal --corner tt \
+        --sample $sample --build [file join $folder build] 2>@1} output]
+    list $status [file exists $old] $output
+} -cleanup {
+    removeDirectory stage_out
+} -match glob -result {1 0 {thermal: net a at tt: a net cannot run on M9: the platform gives M9 no layer RC*ovenwire thermal: 1 nets could not be written*}}
 
 test sample-7 {a net on M8 is refused with the reason} -body {
     set net [dict replace [dict get $nets x1_m4_25] layer M8]
@@ -128,7 +252,25 @@ test model-4 {a driver with no fit fails} -body {
     set net [dict get $nets x1_m4_25]
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
     ovenwire::nets::model $stack $net [ovenwire::nets::thermal $stack $net 25.0] $header [dict remove $fits ICGx1_ASAP7_75t_R]
-} -returnCodes error -result {driver ICGx1_ASAP7_75t_R has no fit}
+} -returnCodes error -result {net x1_m4_25: driver ICGx1_ASAP7_75t_R has no fit}
+
+# A fit whose characterisation was run again, or has gone, after the fit was written
+test fits-1 {the delay stage refuses a fit older than its characterisation, or made from one that is gone} -body {
+    set folder [makeDirectory fits_out]
+    set build [file join $folder build]
+    set characterisation [ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
+    set text [string map [list tests/cases/fit_icg.csv $characterisation] [slurp [file join $cases drivers_fits.csv]]]
+    set fit [ovenwire::files::write [file join $build fit tt drivers.csv] $text]
+    set fresh [dict keys [ovenwire::nets::fits tt $build]]
+    file mtime $characterisation [expr {[file mtime $fit] + 1}]
+    catch {ovenwire::nets::fits tt $build} newer
+    file delete $characterisation
+    catch {ovenwire::nets::fits tt $build} gone
+    list $fresh [string match "*drivers.csv is older than *ICGx1_ASAP7_75t_R.csv; run the fit stage again" $newer] \
+        [string match "*drivers.csv was made from *ICGx1_ASAP7_75t_R.csv, which is gone; run the fit stage again" $gone]
+} -cleanup {
+    removeDirectory fits_out
+} -result {ICGx1_ASAP7_75t_R 1 1}
 
 test ladder-1 {the ladder deck carries each segment at its own temperature and the coefficient from 0 C} {
     set net [dict get $nets x4_m4_300]

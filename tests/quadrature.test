@@ -146,6 +146,19 @@ test eta-9 {a line of no length is refused} -body {
     ovenwire::quadrature::eta_lambda {apply {{x} {return 50.0}}} 0 $diffusion $r0 $c $load
 } -returnCodes error -result {length must be positive, got 0}
 
+test eta-10 {a diffusion length of 0 is refused, and the least positive one is taken} -body {
+    set tiny [ovenwire::quadrature::eta_lambda {apply {{x} {return 50.0}}} 1e-4 1e-300 $r0 $c $load]
+    list [dict get $tiny sections] [catch {ovenwire::quadrature::eta_lambda {apply {{x} {return 50.0}}} 1e-4 0 $r0 $c $load} message] $message
+} -result {three 1 {diffusion length must be positive, got 0}}
+
+test dense-1 {one panel is enough for a straight integrand, and no panel is refused} -body {
+    # At a uniform 50 C, eta = r0 (1 + 50 beta) c L^2 / 2 and lambda = r0 (1 + 50 beta) L CL
+    set one [ovenwire::quadrature::eta_lambda_dense {apply {{x} {return 50.0}}} 1e-4 $r0 $c $load 0.01 1]
+    set hot [expr {$r0 * 1.5}]
+    list [within [dict get $one eta] [expr {$hot * $c * 1e-8 / 2.0}] 1e-12] [within [dict get $one lambda] [expr {$hot * 1e-4 * $load}] 1e-12] \
+        [catch {ovenwire::quadrature::eta_lambda_dense {apply {{x} {return 50.0}}} 1e-4 $r0 $c $load 0.01 0} message] $message
+} -result {ok ok 1 {panels must be a positive integer, got 0}}
+
 test check-1 {an error just past the limit fails} {
     dict get [ovenwire::quadrature::check {eta 1.00101 lambda 2.0} {eta 1.0 lambda 2.0}] pass
 } 0

@@ -72,10 +72,10 @@ test probes-1 {probe delays are read by state and point for the edge asked, and 
 
 test rows-1 {a CSV with another header fails} -body {
     ovenwire::report::csv_rows [write_report other.csv "a,b\n1,2"] "a,c"
-} -returnCodes error -match glob -result {*expected header 'a,c', found 'a,b'}
+} -returnCodes error -match glob -result {*other.csv line 1: expected header 'a,c', found 'a,b'}
 
 test rows-2 {a garbled row fails} -body {
     ovenwire::report::csv_rows [write_report short.csv "# made-up\na,b\n1,2\n3"] "a,b"
-} -returnCodes error -match glob -result {*garbled row '3'}
+} -returnCodes error -match glob -result {*short.csv line 4: expected 2 fields, found 1}
 
 cleanupTests

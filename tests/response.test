@@ -91,6 +91,31 @@ test crossing-4 {an output that never rises is refused after the fixed doublings
     ovenwire::response::crossing {apply {{t} {return 0.0}}} 0.5
 } -returnCodes error -result {output does not reach 0.5 in 100 doublings from 1e-12 s}
 
+test crossing-5 {a scale of 0 is refused, and one of 1e-30 s still finds the crossing within its doublings} -body {
+    set found [ovenwire::response::crossing {ovenwire::response::one_pole 25e-12 0} 0.5 1e-30]
+    list [within $found [expr {25e-12 * log(2)}] 1e-9] \
+        [catch {ovenwire::response::crossing {ovenwire::response::one_pole 25e-12 0} 0.5 0} message] $message
+} -result {ok 1 {scale must be positive, got 0}}
+
+# (1 - exp(-d)) / d as the sum of (-d)^k / (k + 1)! to twelve terms, exact to rounding for d < 0.5
+proc phi_series {d} {
+    set sum 0.0
+    set term 1.0
+    for {set k 0} {$k < 12} {incr k} {
+        set sum [expr {$sum + $term}]
+        set term [expr {-$term * $d / ($k + 2)}]
+    }
+    return $sum
+}
+
+# The closed form loses about 2e-16 / d to cancellation, so 3e-13 holds on both sides of the switch
+# at d = 1e-3, and the series left in use up to 0.02 or beyond would miss it
+test phi-1 {either side of the switch at d = 1e-3 the shape factor is within 3e-13 of its series} {
+    lmap d {1e-5 5e-4 0.000999 0.001 0.0011 0.005 0.0199 0.05 0.0999 0.3} {
+        within [ovenwire::response::phi $d] [phi_series $d] 3e-13
+    }
+} {ok ok ok ok ok ok ok ok ok ok}
+
 test edge-1 {step into one pole, 50 % delay b1 ln 2 and 10-90 % slew b1 ln 9} {
     set result [ovenwire::response::edge 1e-11 0 0 50 50 10 90]
     list [dict get $result model] [within [dict get $result delay] [expr {1e-11 * log(2)}] 1e-9] \

@@ -37,10 +37,38 @@ test positions-2 {a line shorter than 10 L_D is graded all along} {
     expr {[llength $positions] - 1}
 } 32
 
-test compare-1 {the model's own rises pass} {
+test compare-1 {self-consistency: the model's own rises pass} {
     set positions [ovenwire::thermaldeck::positions 300e-6 $diffusion]
     dict get [ovenwire::thermaldeck::compare $net $positions [model_rises $net $positions]] pass
 } 1
+
+# Eq. 10 by hand in its cosh form, with the amplitude L_D^2 (theta + dQ / (K_m w t L)) from the paper's terms
+proc hand_rises {net layer positions {scale 1.0}} {
+    set length [dict get $net length]
+    set diffusion [dict get $net diffusion]
+    set theta [expr {[dict get $net density] ** 2 * 2.2e-8 / 386.0}]
+    set inflow_term [expr {[dict get $net inflow] / (386.0 * [dict get $layer width] * [dict get $layer thickness] * $length)}]
+    set amplitude [expr {$scale * $diffusion ** 2 * ($theta + $inflow_term)}]
+    lmap x $positions {expr {$amplitude * (1.0 - cosh(($x - $length / 2.0) / $diffusion) / cosh($length / (2.0 * $diffusion)))}}
+}
+
+test compare-7 {rises from Eq. 10 by hand pass, and the same rises 2 % high fail} {
+    set positions [ovenwire::thermaldeck::positions 300e-6 $diffusion]
+    set good [ovenwire::thermaldeck::compare $net $positions [hand_rises $net $layer $positions]]
+    set high [ovenwire::thermaldeck::compare $net $positions [hand_rises $net $layer $positions 1.02]]
+    list [dict get $good pass] [expr {[dict get $good node_share] < 1e-6}] [dict get $high pass] [format %.3f [dict get $high mean_share]]
+} {1 1 0 0.020}
+
+test positions-3 {the last node is the length itself on lines where the sum rounded past it} {
+    set found {}
+    foreach {name um} {M2 13 M2 14 M3 13 M3 14} {
+        set line [dict get [ovenwire::thermal::solve $stack 25.0 $name [expr {$um * 1e-6}] 9.95e9] net]
+        set points [ovenwire::thermaldeck::positions [expr {$um * 1e-6}] [dict get $line diffusion]]
+        lappend found [expr {[lindex $points end] == $um * 1e-6}] \
+            [dict get [ovenwire::thermaldeck::compare $line $points [model_rises $line $points]] pass]
+    }
+    set found
+} {1 1 1 1 1 1 1 1}
 
 test compare-2 {a node just past 1 % of the peak rise fails, and one just inside passes} {
     set positions [ovenwire::thermaldeck::positions 300e-6 $diffusion]

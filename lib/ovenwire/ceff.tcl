@@ -240,7 +240,7 @@ proc ovenwire::ceff::check_deck {path rs cp pi ceff ramp vdd} {
         ".meas tran pin_pi when v(pin_pi)={0.5*vdd} rise=1" \
         ".meas tran pin_lumped when v(pin_lumped)={0.5*vdd} rise=1" \
         ".end"]
-    ovenwire::characterise::write_file $path [join $lines \n]\n
+    ovenwire::files::write $path [join $lines \n]\n
     return $path
 }
 

@@ -87,14 +87,6 @@ proc ovenwire::characterise::common {name corner header netlist} {
         vdd [dict get $condition voltage] ports [join $ports " "]]
 }
 
-proc ovenwire::characterise::write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # Arc deck at one point and side state; slew in s, load in F
 proc ovenwire::characterise::arc_deck {name corner header netlist slew load state folder {stretch 1}} {
     variable lead
@@ -134,7 +126,7 @@ proc ovenwire::characterise::arc_deck {name corner header netlist slew load stat
     }
     set tag [format %s_s%g_l%g_%s $name [expr {$slew * 1e12}] [expr {$load * 1e15}] [join $state ""]]
     set path [file join $folder $tag.sp]
-    write_file $path [ovenwire::deck::fill [ovenwire::deck::template arc] $values]
+    ovenwire::files::write $path [ovenwire::deck::fill [ovenwire::deck::template arc] $values]
     return $path
 }
 
@@ -162,6 +154,8 @@ proc ovenwire::characterise::read_arc {log name vdd} {
 }
 
 # Pick, for each output edge, the state that is slowest at the most probe points
+# A tie, at a point or overall, goes to the state listed first in the cell's entry, so equal
+# delays always give the same pick.
 proc ovenwire::characterise::slowest {probes edge} {
     if {![dict size $probes]} {
         error "no side-state probe to choose from"
@@ -262,7 +256,7 @@ proc ovenwire::characterise::pincap_deck {name corner header netlist pin levels 
     dict set values print_step [ovenwire::deck::seconds [expr {$window / 4000.0}]]
     dict set values max_step [ovenwire::deck::seconds [expr {$ramp / 40.0}]]
     set path [file join $folder ${name}_cap_$pin.sp]
-    write_file $path [ovenwire::deck::fill [ovenwire::deck::template pincap] $values]
+    ovenwire::files::write $path [ovenwire::deck::fill [ovenwire::deck::template pincap] $values]
     return $path
 }
 
@@ -369,9 +363,8 @@ proc ovenwire::characterise::run {name corner build} {
         dict for {pin reason} $cap_failures {
             lappend lines "capacitance of $pin: $reason"
         }
-        write_file $failed [join $lines \n]\n
-        puts stderr "$name $corner: [expr {[dict size $failures] + [dict size $cap_failures]}] points with no value, see $failed"
-        return ""
+        ovenwire::files::write $failed [join $lines \n]\n
+        error "$name at $corner: [expr {[dict size $failures] + [dict size $cap_failures]}] points with no value, see $failed"
     }
 
     set related [dict get $entry related]
@@ -404,6 +397,6 @@ proc ovenwire::characterise::run {name corner build} {
                 [expr {[dict get $found delay_$edge] * 1e12}] [state_text $name $state]]
         }
     }
-    write_file $csv [join $rows \n]\n
+    ovenwire::files::write $csv [join $rows \n]\n
     return $csv
 }

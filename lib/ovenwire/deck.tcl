@@ -40,10 +40,10 @@ proc ovenwire::deck::measures {log names} {
     foreach line [split $log \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line - name value] && [string tolower $name] in $names} {
             set name [string tolower $name]
-            if {![string is double -strict $value]} {
-                error "measurement $name is '$value', not a number"
+            if {[dict exists $found $name]} {
+                error "measurement $name is given twice"
             }
-            dict set found $name [expr {double($value)}]
+            dict set found $name [ovenwire::values::finite $value "measurement $name"]
         } elseif {[regexp -nocase {^\s*\.?meas\w*\s+\w+\s+(\w+).*failed} $line - name]
                   || [regexp -nocase {error: measure\s+(\w+)} $line - name]} {
             error "measurement [string tolower $name] failed"

@@ -27,50 +27,142 @@ proc ovenwire::drivers::view_data {cell fits characterisation header} {
     return $data
 }
 
-# Fit every characterised driver of a corner and write its view and its figures
-proc ovenwire::drivers::write_corner {corner build} {
+# Fit the drivers of a cell list at one corner and write their view and their figures
+proc ovenwire::drivers::write_corner {corner build cells} {
+    set name ovenwire_drivers_$corner
+    set folder [file join $build fit $corner]
+    set library [file join $build drivers $corner $name.lib]
+
+    # Remove the old outputs first, so that a failed fit leaves none that looks current
+    ovenwire::files::remove [file join $folder drivers.csv] [file join $folder drivers_residuals.csv] $library
+
+    # Keep the drivers of the list
+    set drivers {}
+    foreach cell $cells {
+        if {[llength [lsearch -all -exact $cells $cell]] > 1} {
+            error "cell $cell is listed twice for the fit at $corner"
+        }
+        if {[dict get [ovenwire::characterise::cell $cell] role] eq "driver"} {
+            lappend drivers $cell
+        }
+    }
+    if {![llength $drivers]} {
+        error "the cell list {$cells} holds no driver to fit at $corner"
+    }
+
+    # Fit each driver from its characterisation
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
     set fits_by_cell [dict create]
-    set cells {}
-    foreach {cell characterisation} [ovenwire::liberty::characterised $corner $build] {
-        if {[dict get [ovenwire::characterise::cell $cell] role] ne "driver"} {
-            continue
-        }
-        set fits [ovenwire::fit::fit_cell [file join $build char $corner $cell.csv] $header $cell]
+    set views {}
+    set sources {}
+    foreach {cell characterisation} [ovenwire::liberty::characterised $corner $build $drivers] {
+        set source [file normalize [file join $build char $corner $cell.csv]]
+        set fits [ovenwire::fit::fit_cell $source $header $cell]
         dict set fits_by_cell $cell $fits
-        lappend cells $cell [view_data $cell $fits $characterisation $header]
+        lappend views $cell [view_data $cell $fits $characterisation $header]
+        lappend sources $source
     }
-    if {![llength $cells]} {
-        error "no driver is characterised at $corner"
-    }
-    set figures [ovenwire::fit::write_csv $fits_by_cell [file join $build fit $corner] $corner]
-    set name ovenwire_drivers_$corner
-    set text [ovenwire::liberty::library_text $name $header $cells \
+
+    # Write the view, then the parameters that the delay stage reads
+    set text [ovenwire::liberty::library_text $name $header $views \
         "Ovenwire fitted drivers at $corner, written by bin/ovenwire fit: each table is the fitted ramp source behind Rs and Cp, evaluated at the grid point"]
-    set path [file join $build drivers $corner $name.lib]
-    ovenwire::characterise::write_file $path $text
-    return [list $path {*}$figures]
+    ovenwire::files::write $library $text
+    set figures [ovenwire::fit::write_csv $fits_by_cell $folder $corner $sources]
+    return [list $library {*}$figures]
+}
+
+# Lines of a parameter file
+proc ovenwire::drivers::read_lines {path} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
+}
+
+# Value of the comment line '# KEY: VALUE' of a parameter file
+proc ovenwire::drivers::comment {path lines key} {
+    set lead "# $key: "
+    foreach line $lines {
+        if {[string first $lead $line] == 0} {
+            return [string range $line [string length $lead] end]
+        }
+    }
+    error "$path has no '# $key:' line; run the fit stage again"
+}
+
+# Characterisation files that a parameter file was fitted from
+proc ovenwire::drivers::sources {path} {
+    set value [comment $path [read_lines $path] "fitted from"]
+    if {![string is list $value] || ![llength $value]} {
+        error "$path: '# fitted from: $value' names no characterisation file"
+    }
+    return $value
 }
 
 # Fitted parameters of a corner, by cell, edge and slew, in SI
 proc ovenwire::drivers::read_fits {path} {
-    set rows [ovenwire::report::csv_rows $path "cell,edge,slew_ps,t0_ps,delta0_ps,k_ps_per_ff,rs_ohm,cp_ff,paper_rs_ohm,worst_delay_pct,worst_slew_pct,iterations"]
+    set lines [read_lines $path]
     set fits [dict create]
-    foreach row $rows {
-        lassign $row cell edge slew t0 delta0 k rs cp
-        foreach value [list $slew $t0 $delta0 $k $rs $cp] {
-            if {![string is double -strict $value]} {
-                error "$path: '$value' in the row of $cell $edge $slew is not a number"
-            }
+    set seen [dict create]
+    set count 0
+    foreach row [ovenwire::files::rows $path $ovenwire::fit::columns] {
+        lassign $row number fields
+        set where "$path line $number"
+        lassign $fields cell edge slew t0 delta0 k rs cp paper_rs worst_delay worst_slew iterations
+        if {$cell eq ""} {
+            error "$where: no cell"
         }
         if {$edge ni {rise fall}} {
-            error "$path: edge '$edge' is neither rise nor fall"
+            error "$where: edge '$edge' is neither rise nor fall"
         }
+
+        # Check every number
+        set grid [format %g [ovenwire::values::positive $slew "$where: slew_ps"]]
+        set t0 [ovenwire::values::finite $t0 "$where: t0_ps"]
+        foreach name {delta0 k rs cp} column {delta0_ps k_ps_per_ff rs_ohm cp_ff} {
+            set $name [ovenwire::values::positive [set $name] "$where: $column"]
+        }
+        foreach value [list $paper_rs $worst_delay $worst_slew $iterations] column {paper_rs_ohm worst_delay_pct worst_slew_pct iterations} {
+            ovenwire::values::finite $value "$where: $column"
+        }
+
+        # Refuse a second row for one cell, edge and slew
+        set key [list $cell $edge $grid]
+        if {[dict exists $seen $key]} {
+            error "$where repeats $cell $edge at slew $grid ps, first given at line [dict get $seen $key]"
+        }
+        dict set seen $key $number
         dict set fits $cell $edge $slew params [dict create t0 [expr {$t0 * 1e-12}] delta0 [expr {$delta0 * 1e-12}] \
-            k [expr {$k * 1e3}] rs [expr {double($rs)}] cp [expr {$cp * 1e-15}]]
+            k [expr {$k * 1e3}] rs $rs cp [expr {$cp * 1e-15}]]
+        incr count
     }
-    if {![dict size $fits]} {
+
+    # Refuse a file cut short
+    set expected [comment $path $lines rows]
+    if {![string is digit -strict $expected]} {
+        error "$path: row count '$expected' is not a whole number"
+    }
+    if {$count != $expected} {
+        error "$path holds $count rows where its row count gives $expected; the file is cut short or garbled"
+    }
+    if {!$count} {
         error "$path holds no fitted driver"
+    }
+
+    # Require both edges of every cell at the same slews
+    dict for {cell edges} $fits {
+        foreach edge {rise fall} {
+            if {![dict exists $edges $edge]} {
+                error "$path: $cell has no $edge rows"
+            }
+        }
+        set slews [lmap edge {rise fall} {lsort -real [lmap slew [dict keys [dict get $edges $edge]] {format %g $slew}]}]
+        if {[lindex $slews 0] ne [lindex $slews 1]} {
+            error "$path: $cell has rise slews [join [lindex $slews 0] {, }] ps but fall slews [join [lindex $slews 1] {, }] ps"
+        }
     }
     return $fits
 }

@@ -3,6 +3,7 @@
 namespace eval ovenwire::fit {
     variable iterations 200
     variable names {t0 delta0 k rs cp}
+    variable columns cell,edge,slew_ps,t0_ps,delta0_ps,k_ps_per_ff,rs_ohm,cp_ff,paper_rs_ohm,worst_delay_pct,worst_slew_pct,iterations
 }
 
 # Output, lower and upper fractions on the rising response
@@ -162,8 +163,10 @@ proc ovenwire::fit::start {loads delays slews thresholds} {
     set derate [derate $thresholds]
     set delay_slope [slope $loads $delays]
     set slew_slope [slope $loads $slews]
-    if {!($delay_slope > 0 && $slew_slope > 0)} {
-        error "delay and slew do not grow with load"
+    foreach kind {delay slew} value [list $delay_slope $slew_slope] {
+        if {!($value > 0)} {
+            error [format "%s does not grow with load (slope %.4g s/F)" $kind $value]
+        }
     }
     set ratio [expr {$slew_slope / $delay_slope}]
 
@@ -322,15 +325,22 @@ proc ovenwire::fit::fit_points {loads delays slews thresholds {iterations ""}} {
     # Collect the errors at every load
     set count_loads [llength $loads]
     set points {}
-    set worst_delay 0.0
-    set worst_slew 0.0
     foreach load $loads delay_error [lrange $residuals 0 $count_loads-1] slew_error [lrange $residuals $count_loads end] {
         lappend points [list $load $delay_error $slew_error]
-        set worst_delay [expr {max($worst_delay, abs($delay_error))}]
-        set worst_slew [expr {max($worst_slew, abs($slew_error))}]
     }
-    return [dict create params [unpack $vector] residuals $points iterations $count \
-        worst [dict create delay $worst_delay slew $worst_slew]]
+    return [dict create params [unpack $vector] residuals $points iterations $count worst [worst $points]]
+}
+
+# Largest absolute delay and slew errors of points {load delay_error slew_error}
+proc ovenwire::fit::worst {points} {
+    set delay 0.0
+    set slew 0.0
+    foreach point $points {
+        lassign $point load delay_error slew_error
+        set delay [expr {max($delay, abs($delay_error))}]
+        set slew [expr {max($slew, abs($slew_error))}]
+    }
+    return [dict create delay $delay slew $slew]
 }
 
 # The paper's source resistance, the heavy-load delay slope over ln 2
@@ -355,7 +365,7 @@ proc ovenwire::fit::fit_cell {path header cell} {
     set entry [ovenwire::characterise::cell $cell]
     set pin [dict get $entry pin]
     set related [dict get $entry related]
-    set data [ovenwire::liberty::read_characterisation $path]
+    set data [ovenwire::liberty::read_characterisation $path $cell]
 
     set result [dict create]
     foreach edge {rise fall} {
@@ -386,7 +396,11 @@ proc ovenwire::fit::fit_cell {path header cell} {
                 lappend delays [expr {[dict get $delay_table $key] * 1e-12}]
                 lappend transitions [expr {[dict get $transition_table $key] * 1e-12}]
             }
-            set fit [fit_points $loads $delays $transitions $thresholds]
+            try {
+                set fit [fit_points $loads $delays $transitions $thresholds]
+            } on error message {
+                error "$path: $edge fit at slew $slew ps: $message"
+            }
             dict set fit paper_rs [paper_rs $loads $delays]
             dict set result $edge $slew $fit
         }
@@ -411,9 +425,12 @@ proc ovenwire::fit::at_slew {fits slew} {
 }
 
 # Driver parameters and every residual of the cells at one corner
-proc ovenwire::fit::write_csv {fits_by_cell folder corner} {
+# The parameter file names the characterisations it was fitted from, for a later freshness check,
+# and its row count, so that a file cut short is refused.
+proc ovenwire::fit::write_csv {fits_by_cell folder corner sources} {
+    variable columns
     set title "# Ovenwire drivers at $corner, written by bin/ovenwire fit"
-    set lines [list $title "cell,edge,slew_ps,t0_ps,delta0_ps,k_ps_per_ff,rs_ohm,cp_ff,paper_rs_ohm,worst_delay_pct,worst_slew_pct,iterations"]
+    set rows {}
     set points [list $title "cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct"]
     dict for {cell fits} $fits_by_cell {
         foreach edge {rise fall} {
@@ -429,7 +446,7 @@ proc ovenwire::fit::write_csv {fits_by_cell folder corner} {
                 lappend row [format %.6g [dict get $fit paper_rs]] \
                     [format %.4f [expr {100.0 * [dict get $fit worst delay]}]] \
                     [format %.4f [expr {100.0 * [dict get $fit worst slew]}]] [dict get $fit iterations]
-                lappend lines [join $row ,]
+                lappend rows [join $row ,]
 
                 foreach point [dict get $fit residuals] {
                     lassign $point load delay_error slew_error
@@ -439,7 +456,8 @@ proc ovenwire::fit::write_csv {fits_by_cell folder corner} {
             }
         }
     }
-    set drivers [ovenwire::characterise::write_file [file join $folder drivers.csv] [join $lines \n]\n]
-    set residuals [ovenwire::characterise::write_file [file join $folder drivers_residuals.csv] [join $points \n]\n]
+    set lines [list $title "# fitted from: [list {*}$sources]" "# rows: [llength $rows]" $columns {*}$rows]
+    set drivers [ovenwire::files::write [file join $folder drivers.csv] [join $lines \n]\n]
+    set residuals [ovenwire::files::write [file join $folder drivers_residuals.csv] [join $points \n]\n]
     return [list $drivers $residuals]
 }

@@ -49,14 +49,33 @@ proc ovenwire::header::parse {text} {
 }
 
 proc ovenwire::header::read {path} {
+    if {![file isfile $path]} {
+        error "kit Liberty header $path is missing"
+    }
+    if {![file readable $path]} {
+        error "kit Liberty header $path is not readable"
+    }
+
+    # Read a compressed file whole, so that gzip finishes and reports a damaged one on close
     if {[string match *.gz $path]} {
-        set channel [open |[list gzip -dc $path]]
+        if {[catch {
+            set channel [open |[list gzip -dc $path]]
+            set text [::read $channel]
+            close $channel
+        } message]} {
+            error "kit Liberty header $path does not decompress with gzip: [string map [list "gzip: $path: " ""] [string trim $message]]"
+        }
+        set text [string range $text 0 199999]
     } else {
         set channel [open $path]
+        set text [::read $channel 200000]
+        close $channel
     }
-    set text [::read $channel 200000]
-    close $channel
-    return [check [parse $text] $path]
+
+    if {[catch {parse $text} found]} {
+        error "kit Liberty header $path: $found"
+    }
+    return [check $found $path]
 }
 
 # Thresholds, units and the operating condition, each checked

@@ -3,68 +3,113 @@
 namespace eval ovenwire::liberty {}
 
 # Characterisation CSV into a dict keyed by record
-proc ovenwire::liberty::read_characterisation {path} {
+# With a cell, every row must lie on the cell's axes and every table, state and pin capacitance
+# of the cell must be whole, so that a file cut short or a stray row fails here and not later.
+proc ovenwire::liberty::read_characterisation {path {cell ""}} {
     if {![file readable $path]} {
         error "characterisation $path is missing"
     }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
     set found [dict create]
-    set header ""
-    set number 0
-    foreach line $lines {
-        incr number
-        if {$line eq "" || [string match {#*} $line]} {
-            continue
-        }
-        if {$header eq ""} {
-            set header $line
-            if {$header ne "record,pin,related,edge,slew_ps,load_ff,value,state"} {
-                error "$path: unexpected header '$header'"
-            }
-            continue
-        }
-        set fields [split $line ,]
-        if {[llength $fields] != 8} {
-            error "$path line $number: expected 8 fields, found [llength $fields]"
-        }
+    set seen [dict create]
+    if {$cell ne ""} {
+        set entry [ovenwire::characterise::cell $cell]
+    }
+    foreach row [ovenwire::files::rows $path "record,pin,related,edge,slew_ps,load_ff,value,state"] {
+        lassign $row number fields
+        set where "$path line $number"
         lassign $fields record pin related edge slew load value state
         if {$edge ni {rise fall}} {
-            error "$path line $number: edge '$edge' is neither rise nor fall"
+            error "$where: edge '$edge' is neither rise nor fall"
         }
+
+        # Key each row by what it measures, so that a second row for it is refused
         switch -- $record {
             delay - transition {
-                foreach {name field} [list slew $slew load $load value $value] {
-                    if {![string is double -strict $field]} {
-                        error "$path line $number: $name '$field' is not a number"
-                    }
+                set slew [ovenwire::values::positive $slew "$where: slew"]
+                set load [ovenwire::values::positive $load "$where: load"]
+                set value [ovenwire::values::positive $value "$where: $record"]
+                if {$cell ne ""} {
+                    on_axis $where slew $slew [dict get $entry slew]
+                    on_axis $where load $load [dict get $entry load]
                 }
-                if {$value <= 0} {
-                    error "$path line $number: $record $value is not positive"
-                }
-                dict set found $record $pin $related $edge [list $slew $load] $value
+                set key [list $record $pin $related $edge [format %g $slew] [format %g $load]]
+                set stored [list $record $pin $related $edge [list [format %g $slew] [format %g $load]] $value]
             }
             capacitance {
-                if {![string is double -strict $value] || $value <= 0} {
-                    error "$path line $number: capacitance '$value' is not a positive number"
-                }
-                dict set found capacitance $pin $edge $value
+                set value [ovenwire::values::positive $value "$where: capacitance"]
+                set key [list capacitance $pin $edge]
+                set stored [list capacitance $pin $edge $value]
             }
             state {
-                dict set found state $pin $related $edge $state
+                set key [list state $pin $related $edge]
+                set stored [list state $pin $related $edge $state]
             }
             probe {
+                set slew [ovenwire::values::positive $slew "$where: probe slew"]
+                set load [ovenwire::values::positive $load "$where: probe load"]
+                ovenwire::values::positive $value "$where: probe delay"
+                set key [list probe $pin $related $edge [format %g $slew] [format %g $load] $state]
+                set stored {}
             }
             default {
-                error "$path line $number: unknown record '$record'"
+                error "$where: unknown record '$record'"
             }
+        }
+        if {[dict exists $seen $key]} {
+            error "$where: a second $record row for [lrange $key 1 end], first given at line [dict get $seen $key]"
+        }
+        dict set seen $key $number
+        if {[llength $stored]} {
+            dict set found {*}$stored
         }
     }
     if {![dict exists $found delay]} {
         error "$path holds no delay table"
     }
+    if {$cell ne ""} {
+        whole $path $cell $found
+    }
     return $found
+}
+
+# Refuse a value that is not one of the axis points
+proc ovenwire::liberty::on_axis {where name value axis} {
+    foreach point $axis {
+        if {abs($value - $point) <= 1e-9 * abs($point)} {
+            return
+        }
+    }
+    error "$where: $name [format %g $value] is not on the axis ([join $axis {, }])"
+}
+
+# Every table entry, state and pin capacitance of the cell
+proc ovenwire::liberty::whole {path cell found} {
+    set entry [ovenwire::characterise::cell $cell]
+    set pin [dict get $entry pin]
+    set related [dict get $entry related]
+    foreach record {delay transition} {
+        foreach edge {rise fall} {
+            foreach slew [dict get $entry slew] {
+                foreach load [dict get $entry load] {
+                    if {![dict exists $found $record $pin $related $edge [list [format %g $slew] [format %g $load]]]} {
+                        error "$path is cut short: no $edge $record from $related to $pin at slew $slew ps, load $load fF"
+                    }
+                }
+            }
+        }
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $found state $pin $related $edge]} {
+            error "$path is cut short: no side state for the $edge edge"
+        }
+    }
+    foreach input [dict keys [dict get $entry inputs]] {
+        foreach edge {rise fall} {
+            if {![dict exists $found capacitance $input $edge]} {
+                error "$path is cut short: no $edge capacitance of $input"
+            }
+        }
+    }
 }
 
 proc ovenwire::liberty::index {values} {
@@ -77,7 +122,7 @@ proc ovenwire::liberty::table {group template entries slews loads indent} {
     foreach slew $slews {
         set row {}
         foreach load $loads {
-            set key [list $slew $load]
+            set key [list [format %g $slew] [format %g $load]]
             if {![dict exists $entries $key]} {
                 error "$group has no entry at slew $slew ps, load $load fF"
             }
@@ -212,35 +257,35 @@ proc ovenwire::liberty::library_text {name header cells comment} {
     return [join $lines \n]\n
 }
 
-# Characterisation of every cell of a corner, leaving out and naming those with failed points
-proc ovenwire::liberty::characterised {corner build} {
-    set cells {}
-    foreach cell [dict keys $ovenwire::cells::table] {
+# Characterisation of each listed cell at a corner; a cell with no whole characterisation fails
+proc ovenwire::liberty::characterised {corner build cells} {
+    if {![llength $cells]} {
+        error "no cell is listed for $corner"
+    }
+    set found {}
+    foreach cell $cells {
+        ovenwire::characterise::cell $cell
         set csv [file join $build char $corner $cell.csv]
         set failed [file join $build char $corner $cell.failed]
         if {[file exists $failed]} {
-            puts stderr "liberty: $corner leaves out $cell (points with no value, see $failed)"
-            continue
+            error "$cell has points with no value at $corner (see $failed); leave it out of the cell list, with its pending row, or mend the run"
         }
         if {![file exists $csv]} {
-            puts stderr "liberty: $corner leaves out $cell (not characterised)"
-            continue
+            error "$cell is not characterised at $corner ($csv is missing)"
         }
-        lappend cells $cell [read_characterisation $csv]
+        lappend found $cell [read_characterisation $csv $cell]
     }
-    if {![llength $cells]} {
-        error "no cell is characterised at $corner"
-    }
-    return $cells
+    return $found
 }
 
 # Library of one corner from every characterised cell
-proc ovenwire::liberty::write_corner {corner build} {
-    set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+proc ovenwire::liberty::write_corner {corner build cells} {
     set name ovenwire_$corner
-    set text [library_text $name $header [characterised $corner $build] \
-        "Ovenwire library at $corner, written by bin/ovenwire liberty from the project's own ngspice runs"]
     set path [file join $build lib $corner $name.lib]
-    ovenwire::characterise::write_file $path $text
+    ovenwire::files::remove $path
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+    set text [library_text $name $header [characterised $corner $build $cells] \
+        "Ovenwire library at $corner, written by bin/ovenwire liberty from the project's own ngspice runs"]
+    ovenwire::files::write $path $text
     return $path
 }

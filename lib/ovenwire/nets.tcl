@@ -12,13 +12,21 @@ proc ovenwire::nets::sample {path} {
     if {[namespace exists ::ovenwire::sample]} {
         namespace delete ::ovenwire::sample
     }
-    namespace eval :: [list source $path]
+    if {[catch {namespace eval :: [list source $path]} message]} {
+        error "net sample $path does not read: $message"
+    }
     foreach name {loads nets} {
         if {![info exists ::ovenwire::sample::$name]} {
             error "$path defines no $name"
         }
     }
     set loads $::ovenwire::sample::loads
+    if {[catch {dict size $loads}]} {
+        error "$path: the load list is not pairs of cell and capacitance"
+    }
+    dict for {cell value} $loads {
+        ovenwire::values::positive $value "$path: load $cell capacitance"
+    }
     set nets [dict create]
     set fields $::ovenwire::sample::nets
     if {[llength $fields] % 7} {
@@ -34,14 +42,18 @@ proc ovenwire::nets::sample {path} {
         if {![dict exists $loads $load]} {
             error "$path: net $name names load $load, which has no entry"
         }
-        foreach {what value} [list length $length slew $slew density $density] {
-            if {![string is double -strict $value] || $value <= 0} {
-                error "$path: net $name has $what '$value', not a positive number"
+        foreach what {length slew density} {
+            if {[catch {ovenwire::values::positive [set $what] $what} message]} {
+                error "$path: net $name has $what '[set $what]', not a positive number"
             }
         }
+        set axis [dict get $ovenwire::cells::table $driver slew]
+        if {$slew < [lindex $axis 0] || $slew > [lindex $axis end]} {
+            error "$path: net $name has slew $slew ps, off $driver's slew axis ([lindex $axis 0] to [lindex $axis end] ps)"
+        }
         dict set nets $name [dict create name $name driver $driver load $load layer $layer \
-            length [expr {$length * 1e-6}] slew [expr {$slew * 1e-12}] density $density \
-            load_capacitance [dict get $loads $load]]
+            length [expr {$length * 1e-6}] slew [expr {$slew * 1e-12}] density [expr {double($density)}] \
+            load_capacitance [expr {double([dict get $loads $load])}]]
     }
     return $nets
 }
@@ -70,6 +82,17 @@ proc ovenwire::nets::thermal {stack net temperature} {
     return [ovenwire::thermal::solve $stack $temperature [dict get $net layer] [dict get $net length] [dict get $net density]]
 }
 
+# Evenly spaced points from 0 to the length
+# The last point is the length itself, because length * k / (n - 1) can round one step past it.
+proc ovenwire::nets::positions {length count} {
+    set points {}
+    for {set k 0} {$k < $count - 1} {incr k} {
+        lappend points [expr {$length * $k / ($count - 1)}]
+    }
+    lappend points $length
+    return $points
+}
+
 proc ovenwire::nets::write_profile {path name corner net_data solution} {
     variable profile_points
     set net [dict get $solution net]
@@ -82,12 +105,10 @@ proc ovenwire::nets::write_profile {path name corner net_data solution} {
         [format "# Eq. 9 leaves out the factor (1 + beta T_below) = %.4f of the Joule heat" [dict get $net joule_factor]] \
         "# extrapolated above 125 C: [expr {[dict get $net extrapolated] ? "yes" : "no"}]" \
         "x_um,temperature_c"]
-    set length [dict get $net length]
-    for {set k 0} {$k < $profile_points} {incr k} {
-        set x [expr {$length * $k / ($profile_points - 1)}]
+    foreach x [positions [dict get $net length] $profile_points] {
         lappend lines [format "%.6g,%.9g" [expr {$x * 1e6}] [ovenwire::thermal::temperature $net $x]]
     }
-    ovenwire::characterise::write_file $path [join $lines \n]\n
+    ovenwire::files::write $path [join $lines \n]\n
     return $path
 }
 
@@ -96,11 +117,13 @@ proc ovenwire::nets::r_zero {layer} {
     return [expr {[dict get $layer r] / (1.0 + $ovenwire::constants::beta * $ovenwire::stack::reference_temperature)}]
 }
 
+# Fitted drivers of a corner, refused when a characterisation they came from is gone or newer
 proc ovenwire::nets::fits {corner build} {
     set path [file join $build fit $corner drivers.csv]
     if {![file readable $path]} {
         error "$path is missing; run the fit stage first (make drivers)"
     }
+    ovenwire::files::fresh $path [ovenwire::drivers::sources $path] fit
     return [ovenwire::drivers::read_fits $path]
 }
 
@@ -119,8 +142,21 @@ proc ovenwire::nets::integrals {stack net solution} {
     set dense [ovenwire::quadrature::eta_lambda_dense $profile $length $r0 $c $load]
     set elmore_hot [expr {[dict get $three eta] + [dict get $three lambda]}]
     set elmore_reference [expr {$r_reference * $c * $length ** 2 / 2.0 + $r_reference * $length * $load}]
+    set elmore_dense [expr {[dict get $dense eta] + [dict get $dense lambda]}]
     return [dict create three $three dense $dense check [ovenwire::quadrature::check $three $dense] \
-        derate [expr {$elmore_hot / $elmore_reference}] r_reference $r_reference c $c]
+        derate [expr {$elmore_hot / $elmore_reference}] derate_dense [expr {$elmore_dense / $elmore_reference}] \
+        r_reference $r_reference c $c]
+}
+
+# Refuse an effective capacitance that the driver's fit never saw
+proc ovenwire::nets::on_load_axis {net edge ceff} {
+    set driver [dict get $net driver]
+    set axis [dict get [ovenwire::characterise::cell $driver] load]
+    set value [expr {$ceff * 1e15}]
+    if {$value < [lindex $axis 0] || $value > [lindex $axis end]} {
+        error [format "net %s: effective capacitance of the %s edge is %.4g fF, off %s's load axis (%g to %g fF)" \
+            [dict get $net name] $edge $value $driver [lindex $axis 0] [lindex $axis end]]
+    }
 }
 
 # Delay model of one net at one corner, driven by the fitted source of its driver
@@ -134,7 +170,7 @@ proc ovenwire::nets::model {stack net solution header fits} {
     set pi [ovenwire::ceff::pi_model {*}[ovenwire::ceff::moments [ovenwire::ceff::line_segments $net $layer $thermal $load]]]
     set driver [dict get $net driver]
     if {![dict exists $fits $driver]} {
-        error "driver $driver has no fit"
+        error "net [dict get $net name]: driver $driver has no fit"
     }
 
     set edges [dict create]
@@ -149,6 +185,7 @@ proc ovenwire::nets::model {stack net solution header fits} {
         }
         set effective [ovenwire::ceff::effective $rs $cp $pi \
             [list ovenwire::ceff::linear_ramp [dict get $params delta0] [dict get $params k]] $threshold]
+        on_load_axis $net $edge [dict get $effective ceff]
         set ramp [expr {[dict get $params delta0] + [dict get $params k] * [dict get $effective ceff]}]
 
         set cold [ovenwire::moments::uniform $rs $cp $load [dict get $integrals r_reference] $c 0.0 $length]
@@ -206,7 +243,7 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
             lappend rows [format "%s_%s,%.9g,%s" $key $edge $value $unit]
         }
     }
-    ovenwire::characterise::write_file $path [join $rows \n]\n
+    ovenwire::files::write $path [join $rows \n]\n
     return $path
 }
 
@@ -216,13 +253,18 @@ proc ovenwire::nets::check_quadrature {stack nets corners} {
     foreach corner $corners {
         set temperature [corner_temperature $corner]
         dict for {name net} $nets {
-            set check [dict get [integrals $stack $net [thermal $stack $net $temperature]] check]
+            set integrals [integrals $stack $net [thermal $stack $net $temperature]]
+            set check [dict get $integrals check]
             set verdict [expr {[dict get $check pass] ? "PASS" : "FAIL"}]
             if {$verdict eq "FAIL"} {
                 incr failed
             }
-            puts [format "%s quadrature %s %s: eta %.4f %%, lambda %.4f %% from the dense rule (limit 0.1 %%)" \
-                $verdict $name $corner [expr {100 * [dict get $check eta_error]}] [expr {100 * [dict get $check lambda_error]}]]
+
+            # Show how far the plateau of the middle section moves the derate
+            set excess [expr {[dict get $integrals derate] - [dict get $integrals derate_dense]}]
+            set share [expr {[dict get $integrals derate_dense] != 1.0 ? 100.0 * $excess / ([dict get $integrals derate_dense] - 1.0) : 0.0}]
+            puts [format "%s quadrature %s %s: eta %.4f %%, lambda %.4f %% from the dense rule (limit 0.1 %%); F %.3g above the dense rule's, %.3f %% of F - 1" \
+                $verdict $name $corner [expr {100 * [dict get $check eta_error]}] [expr {100 * [dict get $check lambda_error]}] $excess $share]
         }
     }
     return $failed
@@ -320,7 +362,7 @@ proc ovenwire::nets::ladder_deck {path name net stack corner header build {count
         stop [ovenwire::deck::seconds [expr {20e-12 + 2.0 * $window}]] driver_ports [join $driver_ports " "] \
         load_ports [join $load_ports " "] wire [wire_lines $net $layer $thermal $count] \
         print_step [ovenwire::deck::seconds [expr {$window / 2000.0}]] max_step [ovenwire::deck::seconds [expr {max($ramp, 2e-12) / 20.0}]]]
-    ovenwire::characterise::write_file $path [ovenwire::deck::fill [ovenwire::deck::template ladder] $values]
+    ovenwire::files::write $path [ovenwire::deck::fill [ovenwire::deck::template ladder] $values]
     return $path
 }
 

@@ -88,6 +88,6 @@ proc ovenwire::paper::write_table3 {path root} {
         lappend lines [format "| %g | %g | %g | %.1f | %.1f | %+.2f %% | %.1f | %.1f | %+.2f %% |" $rs [expr {$cp * 1e12}] [expr {$load * 1e12}] \
             $unaware $cold [expr {100.0 * ($cold / $unaware - 1.0)}] $proposed $hot [expr {100.0 * ($hot / $proposed - 1.0)}]]
     }
-    ovenwire::characterise::write_file $path [join $lines \n]\n
+    ovenwire::files::write $path [join $lines \n]\n
     return $path
 }

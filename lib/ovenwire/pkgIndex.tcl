@@ -1,5 +1,5 @@
 package ifneeded ovenwire 0.1 [list apply {{folder} {
-    foreach file {kit header netlist deck pool characterise table liberty report constants stack thermal thermaldeck
+    foreach file {files kit header netlist deck pool characterise table liberty report constants stack thermal thermaldeck
                   quadrature moments response nets paper fit ceff drivers} {
         source [file join $folder $file.tcl]
     }

@@ -42,6 +42,19 @@ proc ovenwire::pool::finished {channel job} {
     }
 }
 
+# Stderr is a terminal only when test -t 2 says so
+proc ovenwire::pool::terminal {} {
+    return [expr {![catch {exec test -t 2 2>@stderr}]}]
+}
+
+# Whole progress lines at each tenth of the runs, which includes the last one
+proc ovenwire::pool::report_at {done total {previous ""}} {
+    if {$previous eq ""} {
+        set previous [expr {$done - 1}]
+    }
+    return [expr {10 * $done / $total > 10 * $previous / $total}]
+}
+
 # Run every deck of the list, with at most one ngspice a core
 proc ovenwire::pool::run {decks root {label "runs"}} {
     variable running
@@ -59,6 +72,8 @@ proc ovenwire::pool::run {decks root {label "runs"}} {
     set total [llength $decks]
     set results [dict create]
     set busy [dict create]
+    set terminal [terminal]
+    set reported 0
     while {[llength $queue] || [dict size $busy]} {
         while {[llength $queue] && [llength $free]} {
             set deck [lindex $queue 0]
@@ -84,10 +99,20 @@ proc ovenwire::pool::run {decks root {label "runs"}} {
                 dict set results $deck [dict get $running $deck status]
             }
         }
-        puts -nonewline stderr "\r$label: [dict size $results] of $total"
-        flush stderr
+
+        # Report progress in place on a terminal, in whole lines in a log
+        set finished [dict size $results]
+        if {$terminal} {
+            puts -nonewline stderr "\r$label: $finished of $total"
+            flush stderr
+        } elseif {[report_at $finished $total $reported]} {
+            puts stderr "$label: $finished of $total"
+            set reported $finished
+        }
     }
-    puts stderr ""
+    if {$terminal} {
+        puts stderr ""
+    }
     return $results
 }
 

@@ -37,6 +37,8 @@ proc ovenwire::report::spread {probes} {
 }
 
 proc ovenwire::report::write {build root} {
+    set path [file join $build reports characterisation.md]
+    ovenwire::files::remove $path
     set lines [list "# ICG characterisation" "" \
         "Written by bin/ovenwire report from build/char ([run_name $root])." "" \
         "## Side state of each arc" "" \
@@ -45,26 +47,25 @@ proc ovenwire::report::write {build root} {
     set capacitance [list "" "## Pin capacitance" "" "| corner | cell | pin | rise (fF) | fall (fF) |" "|---|---|---|---|---|"]
     foreach corner [ovenwire::kit::corner_names] {
         foreach cell [dict keys $ovenwire::cells::table] {
-            set path [file join $build char $corner $cell.csv]
-            if {![file exists $path]} {
+            set csv [file join $build char $corner $cell.csv]
+            if {![file exists $csv]} {
                 lappend lines "| $corner | $cell | all | not characterised | |"
                 continue
             }
-            set data [ovenwire::liberty::read_characterisation $path]
+            set data [ovenwire::liberty::read_characterisation $csv $cell]
             set entry [ovenwire::characterise::cell $cell]
             set pin [dict get $entry pin]
             set related [dict get $entry related]
             foreach edge {rise fall} {
                 lappend lines [format "| %s | %s | %s to %s %s | %s | %.3f %% |" $corner $cell $related $pin $edge \
-                    [dict get $data state $pin $related $edge] [spread [probes $path $edge]]]
+                    [dict get $data state $pin $related $edge] [spread [probes $csv $edge]]]
             }
             dict for {input edges} [dict get $data capacitance] {
                 lappend capacitance [format "| %s | %s | %s | %.3f | %.3f |" $corner $cell $input [dict get $edges rise] [dict get $edges fall]]
             }
         }
     }
-    set path [file join $build reports characterisation.md]
-    ovenwire::characterise::write_file $path [join [concat $lines $capacitance] \n]\n
+    ovenwire::files::write $path [join [concat $lines $capacitance] \n]\n
     return $path
 }
 
@@ -88,6 +89,8 @@ proc ovenwire::report::worst_row {rows kind edge} {
 
 # Worst interpolation error between grid points, as a share of the allowance
 proc ovenwire::report::grid {build root corners cells} {
+    set path [file join $build reports grid.md]
+    ovenwire::files::remove $path
     set lines [list "# Interpolation between grid points" "" \
         "Written by bin/ovenwire study ([run_name $root]). Every grid cell's middle, in both axes at once, was simulated and compared with bilinear interpolation of the written table. The allowance is 5 % or 2 ps, whichever is larger, and a share above 1 misses it." "" \
         "| corner | cell | table | worst share of the allowance | at slew (ps) | at load (fF) | table (ps) | ngspice (ps) |" \
@@ -106,31 +109,12 @@ proc ovenwire::report::grid {build root corners cells} {
         }
     }
     lappend lines "" [format "The largest share is %.2f." $worst_all]
-    set path [file join $build reports grid.md]
-    ovenwire::characterise::write_file $path [join $lines \n]\n
+    ovenwire::files::write $path [join $lines \n]\n
     return $path
 }
 
 proc ovenwire::report::csv_rows {path header} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set lines [lsearch -all -inline -not $lines {#*}]
-    if {[lindex $lines 0] ne $header} {
-        error "$path: expected header '$header', found '[lindex $lines 0]'"
-    }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != [llength [split $header ,]]} {
-            error "$path: garbled row '$line'"
-        }
-        lappend rows $fields
-    }
-    return $rows
+    return [lmap row [ovenwire::files::rows $path $header] {lindex $row 1}]
 }
 
 proc ovenwire::report::median {values} {
@@ -195,6 +179,8 @@ proc ovenwire::report::playback {report} {
 # Error histograms of the fitted drivers, and their table
 proc ovenwire::report::drivers {build root corners} {
     set folder [file join $build reports drivers]
+    set path [file join $build reports drivers.md]
+    ovenwire::files::remove $folder $path
     file mkdir $folder
     set signoff [file join $build signoff drivers]
     set playback [playback [file join $signoff report.json]]
@@ -228,15 +214,14 @@ proc ovenwire::report::drivers {build root corners} {
             histogram [file join $folder ${cell}_$corner] "$cell at $corner" $fit_errors $back $kit_errors
         }
     }
-    set path [file join $build reports drivers.md]
-    ovenwire::characterise::write_file $path [join $lines \n]\n
+    ovenwire::files::write $path [join $lines \n]\n
     return $path
 }
 
 # One PNG with the three error distributions, drawn by gnuplot
 proc ovenwire::report::histogram {stem title fit back kit} {
     foreach {name values} [list fit $fit playback $back kit $kit] {
-        ovenwire::characterise::write_file $stem.$name.dat [join $values \n]\n
+        ovenwire::files::write $stem.$name.dat [join $values \n]\n
     }
     set script [join [list \
         "set terminal png size 900,500 noenhanced" \
@@ -250,7 +235,7 @@ proc ovenwire::report::histogram {stem title fit back kit} {
         "plot '$stem.fit.dat' using (bin(\$1)):(1.0) smooth freq with boxes title 'fit against characterisation', \\" \
         "     '$stem.kit.dat' using (bin(\$1)):(1.0) smooth freq with boxes title 'view against kit tables', \\" \
         "     '$stem.playback.dat' using (bin(\$1)):(1.0) smooth freq with boxes title 'signoff playback'"] \n]
-    ovenwire::characterise::write_file $stem.gp $script\n
+    ovenwire::files::write $stem.gp $script\n
     exec gnuplot $stem.gp
     if {![file exists $stem.png]} {
         error "gnuplot wrote no $stem.png"

@@ -5,6 +5,7 @@
 namespace eval ovenwire::stack {
     variable micron 1e-6
     variable least_capacitance 1e-12
+    variable layer_types {ROUTING CUT MASTERSLICE OVERLAP IMPLANT}
 }
 
 proc ovenwire::stack::tech_lef {} {
@@ -18,14 +19,31 @@ proc ovenwire::stack::setrc {} {
 }
 
 proc ovenwire::stack::contents {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "$path is not a readable file"
+    }
     set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
 }
 
-# Statements of each LAYER block with their first line
+# Run a reader on a file, naming the file in its errors
+proc ovenwire::stack::parsed {path reader} {
+    set text [contents $path]
+    try {
+        set result [$reader $text]
+    } on error {message} {
+        error "$path: $message"
+    }
+    return $result
+}
+
+# First line and statements of each LAYER block
 proc ovenwire::stack::layer_blocks {text} {
+    set openings [dict create]
     set blocks [dict create]
     set layer ""
     set quoted 0
@@ -37,7 +55,11 @@ proc ovenwire::stack::layer_blocks {text} {
 
         # Open and close blocks
         if {!$quoted && $layer eq "" && [regexp {^\s*LAYER\s+(\S+)\s*(?:#.*)?$} $line - name]} {
+            if {[dict exists $openings $name]} {
+                error "layer $name at line $number is already defined at line [dict get $openings $name]"
+            }
             set layer $name
+            dict set openings $layer $number
             dict set blocks $layer {}
             continue
         }
@@ -73,6 +95,7 @@ proc ovenwire::stack::layer_blocks {text} {
                     }
                     if {$token eq "\""} {
                         set quoted 1
+                        set quote_line $number
                     }
                     lappend words $token
                 }
@@ -83,37 +106,32 @@ proc ovenwire::stack::layer_blocks {text} {
         }
     }
 
-    if {$layer ne ""} {
-        error "layer $layer has no END $layer"
-    }
     if {$quoted} {
-        error "a quoted string is not closed by the end of the LEF"
+        error "the quoted string at line $quote_line is not closed by the end of the LEF"
     }
-    return $blocks
+    if {$layer ne ""} {
+        error "layer $layer at line [dict get $openings $layer] has no END $layer"
+    }
+    return [dict map {layer statements} $blocks {
+        dict create line [dict get $openings $layer] statements $statements
+    }]
 }
 
 # Positive numbers of one statement
 proc ovenwire::stack::lef_numbers {layer line keyword values counts} {
-    set shown [join $values]
     if {[llength $values] ni $counts} {
-        error "layer $layer at line $line: $keyword is '$shown', expected [join $counts { or }] values"
+        error "layer $layer at line $line: $keyword is '[join $values]', expected [join $counts { or }] values"
     }
-    foreach value $values {
-        if {![string is double -strict $value]} {
-            error "layer $layer at line $line: $keyword is '$shown', not a number"
-        }
-        if {$value <= 0.0} {
-            error "layer $layer at line $line: $keyword is '$shown', not positive"
-        }
-    }
-    return $values
+    return [lmap value $values {
+        ovenwire::values::positive $value "layer $layer at line $line: $keyword"
+    }]
 }
 
-proc ovenwire::stack::routing_layer {layer found} {
+proc ovenwire::stack::routing_layer {layer first found} {
     variable micron
     foreach keyword {DIRECTION WIDTH PITCH} {
         if {![dict exists $found $keyword]} {
-            error "routing layer $layer has no $keyword"
+            error "routing layer $layer at line $first has no $keyword"
         }
     }
 
@@ -123,8 +141,8 @@ proc ovenwire::stack::routing_layer {layer found} {
         error "layer $layer at line $line: DIRECTION is '[join $values]', not HORIZONTAL or VERTICAL"
     }
 
-    lassign [dict get $found WIDTH] line values
-    set width [lef_numbers $layer $line WIDTH $values 1]
+    lassign [dict get $found WIDTH] width_line values
+    set width [lef_numbers $layer $width_line WIDTH $values 1]
 
     # Take the pitch across the routing direction
     lassign [dict get $found PITCH] line values
@@ -137,7 +155,7 @@ proc ovenwire::stack::routing_layer {layer found} {
         set pitch [lindex $pitches 0]
     }
     if {$pitch <= $width} {
-        error "routing layer $layer has pitch $pitch no wider than its width $width"
+        error "layer $layer at line $line: PITCH [join $values] is no wider across the tracks than the WIDTH $width at line $width_line"
     }
 
     return [dict create width [expr {$width * $micron}] pitch [expr {$pitch * $micron}] direction $direction]
@@ -145,35 +163,63 @@ proc ovenwire::stack::routing_layer {layer found} {
 
 # Width, pitch and direction of each routing layer
 proc ovenwire::stack::read_lef {text} {
+    variable layer_types
     set layers [dict create]
-    dict for {layer statements} [layer_blocks $text] {
+    dict for {layer block} [layer_blocks $text] {
+        set first [dict get $block line]
+
+        # Collect TYPE, DIRECTION, WIDTH and PITCH
+        # A repeat that differs is refused. One that matches word for word is read,
+        # because the kit's M7 repeats its TYPE and DIRECTION.
         set found [dict create]
-        foreach statement $statements {
+        foreach statement [dict get $block statements] {
             lassign $statement line words
             set keyword [lindex $words 0]
-            if {$keyword in {TYPE DIRECTION WIDTH PITCH} && ![dict exists $found $keyword]} {
-                dict set found $keyword [list $line [lrange $words 1 end]]
+            set values [lrange $words 1 end]
+            if {$keyword ni {TYPE DIRECTION WIDTH PITCH}} {
+                continue
+            }
+            if {![dict exists $found $keyword]} {
+                dict set found $keyword [list $line $values]
+                continue
+            }
+            lassign [dict get $found $keyword] first_line first_values
+            if {$values ne $first_values} {
+                error "layer $layer has a second $keyword '[join $values]' at line $line, unlike the '[join $first_values]' at line $first_line"
             }
         }
-        if {![dict exists $found TYPE] || [lindex [dict get $found TYPE] 1] ne "ROUTING"} {
-            continue
+
+        # Keep the routing layers
+        if {![dict exists $found TYPE]} {
+            error "layer $layer at line $first has no TYPE"
         }
-        dict set layers $layer [routing_layer $layer $found]
+        lassign [dict get $found TYPE] line values
+        if {[join $values] ni $layer_types} {
+            error "layer $layer at line $line: TYPE is '[join $values]', not one of [join $layer_types {, }]"
+        }
+        if {[join $values] eq "ROUTING"} {
+            dict set layers $layer [routing_layer $layer $first $found]
+        }
     }
     return $layers
 }
 
-proc ovenwire::stack::setrc_number {value option where} {
-    if {![string is double -strict $value]} {
-        error "$where: $option is '$value', not a number"
+# A setRC.tcl number in SI units
+proc ovenwire::stack::setrc_number {options option scale where} {
+    set value [dict get $options $option]
+    set number [ovenwire::values::finite $value "$where: $option"]
+    set scaled [expr {$number * $scale}]
+    if {abs($scaled) > 1.7976931348623157e308} {
+        error "$where: $option is '$value', too large"
     }
-    return $value
+    return $scaled
 }
 
 # Layer and via RC in ohm/m, F/m and ohm
 proc ovenwire::stack::read_setrc {text} {
     set layers [dict create]
     set vias [dict create]
+    set lines [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -181,7 +227,7 @@ proc ovenwire::stack::read_setrc {text} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        set where "setRC line $number '$line'"
+        set where "line $number '$line'"
 
         # Pass over the global wire RC
         regexp {^(\S+)} $line - command
@@ -191,7 +237,10 @@ proc ovenwire::stack::read_setrc {text} {
         if {$command ne "set_layer_rc"} {
             error "$where: expected set_layer_rc or set_wire_rc"
         }
-        if {![string is list $line] || [llength $line] % 2 == 0} {
+        if {![string is list $line]} {
+            error "$where: unbalanced braces or quotes"
+        }
+        if {[llength $line] % 2 == 0} {
             error "$where: an option is missing its value"
         }
 
@@ -206,70 +255,87 @@ proc ovenwire::stack::read_setrc {text} {
             }
             dict set options $option $value
         }
-
-        # Store a layer or a via
         if {[dict exists $options -layer] == [dict exists $options -via]} {
             error "$where: expected exactly one of -layer and -via"
         }
         if {![dict exists $options -resistance]} {
             error "$where: -resistance is missing"
         }
-        set resistance [setrc_number [dict get $options -resistance] -resistance $where]
-        if {[dict exists $options -layer]} {
-            if {![dict exists $options -capacitance]} {
-                error "$where: -capacitance is missing"
-            }
-            set capacitance [setrc_number [dict get $options -capacitance] -capacitance $where]
-            dict set layers [dict get $options -layer] [dict create r [expr {$resistance * 1e9}] c [expr {$capacitance * 1e-9}]]
-        } else {
+
+        # Refuse a layer or via given twice
+        set kind [expr {[dict exists $options -layer] ? "layer" : "via"}]
+        set name [dict get $options -$kind]
+        if {[dict exists $lines $kind $name]} {
+            error "$where: $kind $name is given again, first at line [dict get $lines $kind $name]"
+        }
+        dict set lines $kind $name $number
+
+        # Store a layer in ohm/m and F/m or a via in ohm
+        set resistance [setrc_number $options -resistance [expr {$kind eq "layer" ? 1e9 : 1e3}] $where]
+        if {$resistance <= 0.0} {
+            error "$where: -resistance is '[dict get $options -resistance]', not positive"
+        }
+        if {$kind eq "via"} {
             if {[dict exists $options -capacitance]} {
                 error "$where: a via takes no -capacitance"
             }
-            dict set vias [dict get $options -via] [expr {$resistance * 1e3}]
+            dict set vias $name $resistance
+            continue
         }
+        if {![dict exists $options -capacitance]} {
+            error "$where: -capacitance is missing"
+        }
+        set capacitance [setrc_number $options -capacitance 1e-9 $where]
+        if {$capacitance < 0.0} {
+            error "$where: -capacitance is '[dict get $options -capacitance]', negative"
+        }
+        dict set layers $name [dict create r $resistance c $capacitance]
+    }
+
+    if {[dict size $layers] == 0} {
+        error "no set_layer_rc -layer line"
     }
     return [dict create layers $layers vias $vias]
 }
 
 # Declared layers joined with the LEF and setRC.tcl
-proc ovenwire::stack::load {} {
+proc ovenwire::stack::load {{lef_path ""} {setrc_path ""}} {
     variable micron
     variable layers
     variable least_capacitance
 
-    set lef_path [tech_lef]
-    set geometry [try {
-        read_lef [contents $lef_path]
-    } on error {message} {
-        error "[file tail $lef_path]: $message"
-    }]
-    set rc_path [setrc]
-    set rc [try {
-        read_setrc [contents $rc_path]
-    } on error {message} {
-        error "[file tail $rc_path]: $message"
-    }]
+    # Read the kit's files unless others are given
+    if {$lef_path eq ""} {
+        set lef_path [tech_lef]
+    }
+    if {$setrc_path eq ""} {
+        set setrc_path [setrc]
+    }
+    set lef_path [file normalize $lef_path]
+    set setrc_path [file normalize $setrc_path]
+    set geometry [parsed $lef_path read_lef]
+    set rc [parsed $setrc_path read_setrc]
 
     set stack {}
     dict for {name declared} $layers {
         if {![dict exists $geometry $name]} {
-            error "declared layer $name is not a routing layer of [file tail $lef_path]"
+            error "$lef_path: the declared layer $name is not a routing layer here"
         }
+        set sizes [dict create]
         foreach key {thickness height length} {
-            if {![dict exists $declared $key] || ![string is double -strict [dict get $declared $key]]} {
-                error "declared layer $name has no numeric $key"
+            if {![dict exists $declared $key]} {
+                error "declared layer $name has no $key"
             }
+            dict set sizes $key [expr {[ovenwire::values::positive [dict get $declared $key] "declared layer $name $key"] * $micron}]
         }
         set width [dict get $geometry $name width]
         set pitch [dict get $geometry $name pitch]
 
-        # Keep only usable layer RC
+        # Keep the layer RC above the capacitance floor
         set r ""
         set c ""
         if {[dict exists $rc layers $name]} {
-            if {[dict get $rc layers $name r] > 0.0} {
-                set r [dict get $rc layers $name r]
-            }
+            set r [dict get $rc layers $name r]
             if {[dict get $rc layers $name c] >= $least_capacitance} {
                 set c [dict get $rc layers $name c]
             }
@@ -286,9 +352,9 @@ proc ovenwire::stack::load {} {
             width $width \
             pitch $pitch \
             spacing [expr {$pitch - $width}] \
-            thickness [expr {[dict get $declared thickness] * $micron}] \
-            height [expr {[dict get $declared height] * $micron}] \
-            length [expr {[dict get $declared length] * $micron}] \
+            thickness [dict get $sizes thickness] \
+            height [dict get $sizes height] \
+            length [dict get $sizes length] \
             r $r \
             c $c \
             via_resistance $via_resistance \
@@ -308,14 +374,10 @@ proc ovenwire::stack::layer {stack name} {
 
 proc ovenwire::stack::net_layer {stack name} {
     set entry [layer $stack $name]
-    set r [dict get $entry r]
-    set c [dict get $entry c]
-    if {$r eq "" && $c eq ""} {
+    if {[dict get $entry r] eq ""} {
         set reason "the platform gives $name no layer RC"
-    } elseif {$c eq ""} {
+    } elseif {[dict get $entry c] eq ""} {
         set reason "$name has only a placeholder capacitance in setRC.tcl"
-    } elseif {$r eq ""} {
-        set reason "$name has no usable resistance in setRC.tcl"
     } else {
         return $entry
     }
@@ -340,10 +402,5 @@ proc ovenwire::stack::write_csv {stack path} {
         }
         lappend lines [join $row ,]
     }
-
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $path
+    return [ovenwire::files::write $path [join $lines \n]\n]
 }

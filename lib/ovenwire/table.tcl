@@ -50,7 +50,7 @@ proc ovenwire::table::study {name corner build} {
     set entry [ovenwire::characterise::cell $name]
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
     set netlist [file join $build netlist $name.sp]
-    set data [ovenwire::liberty::read_characterisation [file join $build char $corner $name.csv]]
+    set data [ovenwire::liberty::read_characterisation [file join $build char $corner $name.csv] $name]
     set slews [dict get $entry slew]
     set loads [dict get $entry load]
     set pin [dict get $entry pin]

@@ -18,9 +18,12 @@ proc ovenwire::thermaldeck::positions {length diffusion} {
     for {set k 0} {$k < $middle_count} {incr k} {
         lappend points [expr {$end + $middle * $k / $middle_count}]
     }
-    for {set k 0} {$k <= $end_count} {incr k} {
+    for {set k 0} {$k < $end_count} {incr k} {
         lappend points [expr {$length - $end + $end * $k / $end_count}]
     }
+
+    # End on the length itself, which the sum above can round past
+    lappend points $length
     return $points
 }
 
@@ -59,7 +62,7 @@ proc ovenwire::thermaldeck::write {path name corner net layer positions} {
     set nodes [lmap k [lrange [lsearch -all $positions *] 1 end-1] {string cat v(n $k )}]
     set values [dict create net $name layer [dict get $layer name] corner $corner \
         network [network $net $layer $positions] nodes [join $nodes " "]]
-    ovenwire::characterise::write_file $path [ovenwire::deck::fill [ovenwire::deck::template thermal] $values]
+    ovenwire::files::write $path [ovenwire::deck::fill [ovenwire::deck::template thermal] $values]
     return $path
 }
 

@@ -14,6 +14,7 @@ namespace eval ovenwire::sample {
     # name driver load layer length_um slew_ps density
     variable nets {
         x1_m4_25 ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9
+        x1_m4_40 ICGx1_ASAP7_75t_R DHLx1_ASAP7_75t_R M4 40 15 9.95e9
         x1_m4_60 ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R M4 60 120 9.95e9
         x1_m4_150 ICGx1_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 150 15 9.95e9
         x1_m5_25 ICGx1_ASAP7_75t_R DHLx1_ASAP7_75t_R M5 25 120 9.95e9

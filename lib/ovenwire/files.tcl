@@ -1,0 +1,104 @@
+# Output files and input values
+
+namespace eval ovenwire::files {}
+
+# Write whole or not at all: a temporary file beside the target, renamed when complete
+proc ovenwire::files::write {path text} {
+    file mkdir [file dirname $path]
+    set temporary $path.[pid].tmp
+    try {
+        set channel [open $temporary w]
+        try {
+            puts -nonewline $channel $text
+        } finally {
+            close $channel
+        }
+        file rename -force $temporary $path
+    } on error {message options} {
+        file delete -force $temporary
+        return -options $options $message
+    }
+    return $path
+}
+
+# Remove a stage's old outputs before it starts
+proc ovenwire::files::remove {args} {
+    foreach path $args {
+        file delete -force $path
+    }
+}
+
+# Refuse an output that is older than any file it was made from
+proc ovenwire::files::fresh {output inputs stage} {
+    if {![file exists $output]} {
+        error "$output is missing; run the $stage stage first"
+    }
+    foreach input $inputs {
+        if {![file exists $input]} {
+            error "$output was made from $input, which is gone; run the $stage stage again"
+        }
+        if {[file mtime $input] > [file mtime $output]} {
+            error "$output is older than $input; run the $stage stage again"
+        }
+    }
+    return $output
+}
+
+# Rows of a CSV file after its header, each as its line number and fields
+proc ovenwire::files::rows {path columns} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    # Skip comments, check the header, then every row's width
+    set width [llength [split $columns ,]]
+    set header ""
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {$line eq "" || [string match {#*} $line]} {
+            continue
+        }
+        if {$header eq ""} {
+            set header $line
+            if {$header ne $columns} {
+                error "$path line $number: expected header '$columns', found '$header'"
+            }
+            continue
+        }
+        set fields [split $line ,]
+        if {[llength $fields] != $width} {
+            error "$path line $number: expected $width fields, found [llength $fields]"
+        }
+        lappend rows [list $number $fields]
+    }
+    if {$header eq ""} {
+        error "$path holds no header"
+    }
+    return $rows
+}
+
+namespace eval ovenwire::values {}
+
+# A finite number, or an error that says what it is
+proc ovenwire::values::finite {value what} {
+    if {![string is double -strict $value]} {
+        error "$what is '$value', not a number"
+    }
+    if {[catch {expr {double($value)}} number] || abs($number) > 1.7976931348623157e308} {
+        error "$what is '$value', not a finite number"
+    }
+    return $number
+}
+
+proc ovenwire::values::positive {value what} {
+    set number [finite $value $what]
+    if {$number <= 0.0} {
+        error "$what is '$value', not positive"
+    }
+    return $number
+}

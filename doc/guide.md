@@ -30,7 +30,11 @@ No run is limited by time. A run whose output had not settled before the next ed
 
 ## When a point fails
 
-A run that ngspice cannot finish, or whose measurement is missing, garbled or not settled, gives no value. The cell then gets build/char/CORNER/CELL.failed, which names every failing point and its reason, and the liberty stage leaves the cell out of that corner's library. The signoff command then fails the library on the missing cell until the cell passes or stands in signoff/pending with the failing point.
+A run that ngspice cannot finish, or whose measurement is missing, garbled, not a finite number or not settled, gives no value. The cell then gets build/char/CORNER/CELL.failed, which names every failing point and its reason, its table is not written, and the characterise stage exits non-zero after it has tried the other cells. The liberty and fit stages write a library of every cell in the Makefile's `LIBRARY` list, and stop, naming the cell, when one of them has no whole characterisation. A cell is left out of a library only by taking it out of that list, with its row in signoff/pending.
+
+## Refused inputs
+
+Every stage checks what it reads and stops with a message that names the file and line, or the net and corner, and exits non-zero. It refuses a row that is garbled, given twice, not a finite number, or off the cell's axes, and a characterisation that is cut short. Each stage removes its own old outputs before it starts and writes every file under a temporary name that is renamed when the file is whole, so a failed stage leaves nothing behind that a later stage could take as current. The delay stage also refuses a driver fit that is older than the characterisation it was made from (rerun `make drivers`).
 
 ## Nets
 

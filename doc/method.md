@@ -22,7 +22,7 @@ Every deck sets `rshunt=1e12`. Without it the operating point of ICGx4 at ff wit
 
 ### Side states
 
-A delay table holds the slowest enabling state that the arc allows. For the ICG the states (ENA, SE) = (1, 0), (0, 1) and (1, 1) are simulated at the grid's four corners and its centre, and for each output edge the state that is slowest at the most of these points (then by the summed delay) is used for the whole grid. The three states differ by at most 0.021 % in delay at these points, which is below the simulator's tolerance, so the choice among them changes no table entry measurably. The state chosen for each arc and the spread are in reports/characterisation.md, written by `bin/ovenwire report` in the CI run of commit e16655b.
+A delay table holds the slowest enabling state that the arc allows. For the ICG the states (ENA, SE) = (1, 0), (0, 1) and (1, 1) are simulated at the grid's four corners and its centre, and for each output edge the state that is slowest at the most of these points (then by the summed delay) is used for the whole grid. A tie, at a point or in both counts, goes to the state listed first (ENA = 1, SE = 0), so equal delays always give the same pick. The three states differ by at most 0.021 % in delay at these points, which is below the simulator's tolerance, so the choice among them changes no table entry measurably. The state chosen for each arc and the spread are in reports/characterisation.md, written by `bin/ovenwire report` in the CI run of commit e16655b.
 
 ### Pin capacitance
 
@@ -43,7 +43,7 @@ The Liberty `capacitance` is the larger of the two edges. The measurement is che
 | ICGx1_ASAP7_75t_R | 5, 10, 20, 40, 80, 160, 320 | 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08 |
 | ICGx4_ASAP7_75t_R | 5, 10, 20, 40, 80, 160, 320 | 1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16 |
 
-ICGx4 drives twice the load of ICGx1, so its load axis is shifted up by one doubling. The slew axis covers the net sample's input slews (15 and 120 ps), and the load axes cover the largest planned nets (ICGx1 up to 150 um, ICGx4 up to 300 um of M4, about 57 fF). A slew or load off a cell's axes is refused.
+ICGx4 drives twice the load of ICGx1, so its load axis is shifted up by one doubling. The slew axis covers the net sample's input slews (15 and 120 ps), and the load axes cover the largest planned nets (ICGx1 up to 150 um, ICGx4 up to 300 um of M4, about 57 fF). A slew or load off a cell's axes is refused, and so is a characterisation row that lies between axis points.
 
 No points were added to the kit's seven by seven grid. `make study` simulates the middle of every grid cell, in both axes at once, and compares it with bilinear interpolation of the written table. In the run of commit 2c553a6 (reports/grid.md) the largest error was 0.34 of the allowance of 5 % or 2 ps (ICGx4 rise delay at ff, at 240 ps input slew and 4.32 fF), and every table's worst lay at 240 ps input slew or below 9 fF. The signoff command's check between grid points passed for every table at the three corners in the same run.
 
@@ -69,7 +69,7 @@ The thermal deck (decks/thermal.sp) is the electrical analogue of Eq. 9 for the 
 
 ### Delay
 
-eta and lambda (Eqs. 20 and 21) take Boole's rule on the end sections [0, 3 L_D] and [L - 3 L_D, L] and the profile's middle temperature in closed form between them. A line shorter than 6 L_D is split into two halves, each by Boole's rule. Each net's integrals are also taken by composite Simpson over 2,000 panels, and `bin/ovenwire check --part quadrature` holds the two within 0.1 %.
+eta and lambda (Eqs. 20 and 21) take Boole's rule on the end sections [0, 3 L_D] and [L - 3 L_D, L] and the profile's middle temperature in closed form between them. A line shorter than 6 L_D is split into two halves, each by Boole's rule. Each net's integrals are also taken by composite Simpson over 2,000 panels, and `bin/ovenwire check --part quadrature` holds the two within 0.1 %. Holding the middle section at the peak temperature overstates F - 1 a little, most on short lines. On 25 um of M4 at tt F lies 6.8e-7 above the dense rule's, 0.15 % of F - 1, the largest share of any sample net. The check prints this figure for every net, and these come from its run on commit 72c3458 with this change.
 
 b1 and b2 (Eqs. 14 and 15) use the layer RC at its reference temperature, which is what the flow times with today. b1* and b2* (Eqs. 18 and 19) use the profile. Delay and slew at the kit header's thresholds come from the second-order response to the input ramp in closed form, with crossings found by 60 bisection steps. A net whose poles are not real falls back to the one-pole b1' response, and its model file says so. The paper's one-pole b1' and 2.30 b1' are written beside. The derate factor F is the ratio of the wire's Elmore terms, (eta + lambda) on the profile over the same at the reference temperature. The inductance terms are in the code and tested with the paper's Table 2 values, and the ASAP7 nets use l = 0.
 
@@ -85,7 +85,7 @@ Each ICG output is modelled as a source that starts t0 after the input's 50 % po
 
 At the worst grid point the fit misses by 1.4 to 1.9 % on ICGx1 and by 3.6 to 4.0 % on ICGx4 over the three corners (reports/drivers.md, with each corner's figure), because a ramp behind one resistance cannot follow ICGx4's output stage as closely. The fitted parameters, evaluated at every grid point, are written as build/drivers/CORNER/ovenwire_drivers_CORNER.lib with the same header, pins, functions and pin capacitances as the characterised library. `signoff run signoff/drivers.toml` plays that view back against the transistor netlist on and between grid points and holds it to the kit's tables at the 10 % median for extracted netlists. reports/drivers.md gives each driver's fit, playback and kit errors, and `make drivers-report` draws their histograms in build/reports/drivers/.
 
-For a net, the driver sees the wire as the O'Brien-Savarino pi model of its first three admittance moments, taken over 200 pi pieces of the heated line plus the load. The effective capacitance is the lumped load whose driver-pin delay, with the ramp of that same load, equals the pi model's, found by at most 30 iterations from the total capacitance. A net whose effective capacitance does not settle is said so in its model file and stays out of any gate. tests/ceff.test holds the closed forms to a second ngspice simulation, within 1 % of the delay after the source's own 50 % point, of a source with ICGx4-like fitted parameters (975 ohm, 1.3 fF, a ramp of 7 ps plus 0.75 ps/fF) into the pi model of 300 um of M4 and into its lumped effective capacitance.
+For a net, the driver sees the wire as the O'Brien-Savarino pi model of its first three admittance moments, taken over 200 pi pieces of the heated line plus the load. The effective capacitance is the lumped load whose driver-pin delay, with the ramp of that same load, equals the pi model's, found by at most 30 iterations from the total capacitance. A net whose effective capacitance does not settle is said so in its model file and stays out of any gate. A net whose effective capacitance lies off its driver's load axis is refused, because the fit never saw such a load (ICGx1 on 3000 um of M4 gives about 100 fF against an axis that ends at 46.08 fF). tests/ceff.test holds the closed forms to a second ngspice simulation, within 1 % of the delay after the source's own 50 % point, of a source with ICGx4-like fitted parameters (975 ohm, 1.3 fF, a ramp of 7 ps plus 0.75 ps/fF) into the pi model of 300 um of M4 and into its lumped effective capacitance.
 
 ## Run times
 
