@@ -4,7 +4,9 @@
 .temp {{temp}}
 * A shunt of 1 Tohm on every node gives the latches' floating nodes a DC path,
 * without which some operating points (ICGx4 at ff) do not converge.
-.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 rshunt=1e12
+* An abstol of 0.1 nA in place of 1 pA cuts the Newton iterations of the flops several times over
+* and moves no delay or slew by more than 0.01 % (reports/abstol.md).
+.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 rshunt=1e12 abstol=1e-10
 
 .param vdd={{vdd}} slew={{slew}} load={{load}}
 .param ramp={{ramp}} ramp_fall={{ramp_fall}} t1={{lead}} t2={{second}} tstop={{stop}}
@@ -18,7 +20,7 @@ vvss vss 0 0
 vrelated {{related_node}} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp_fall} 0)
 
 xdut {{ports}} {{cell}}
-cload {{pin_node}} 0 {load}
+{{loads}}
 
 .tran {{print_step}} {tstop} 0 {{max_step}}
 

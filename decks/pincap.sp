@@ -4,7 +4,9 @@
 .temp {{temp}}
 * A shunt of 1 Tohm on every node gives the latches' floating nodes a DC path,
 * without which some operating points (ICGx4 at ff) do not converge.
-.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 rshunt=1e12
+* An abstol of 0.1 nA in place of 1 pA cuts the Newton iterations of the flops several times over
+* and moves no delay or slew by more than 0.01 % (reports/abstol.md).
+.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 rshunt=1e12 abstol=1e-10
 
 .param vdd={{vdd}} ramp={{ramp}} t1={{lead}} t2={{second}} tstop={{stop}}
 
@@ -13,12 +15,13 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 {{sides}}
 
-vpin {{pin_node}} 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)
+* the pin: a pulse that stores the state's data in a flop or latch, then the measured swing
+vpin {{pin_node}} 0 pwl({{pin_wave}})
 
 xdut {{ports}} {{cell}}
 {{loads}}
 
-.tran {{print_step}} {tstop} 0 {{max_step}}
+.tran {{print_step}} {tstop} 0 {{max_step}} {{start}}
 
 * charge into the pin over each swing, less the standing current
 .meas tran standing_high avg i(vpin) from={t2-0.1*(t2-t1)} to={t2}

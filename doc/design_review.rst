@@ -28,8 +28,8 @@ Findings of the first review
      - bin/ovenwire check --part thermal on every sample net at the three corners in make test, and tests/thermaldeck.test (deck-2: a uniform 40-segment deck on 300 um of M4 misses the mean by 1.84 %).
    * - Yosys cannot map a design with a library of ICGs and flops alone (abc stops with "Current library is not available").
      - medium
-     - INVx1_ASAP7_75t_R and BUFx2_ASAP7_75t_R are characterised into the library.
-     - Not built yet: cells:mapping, check:yosys-map.
+     - INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and BUFx2_ASAP7_75t_R are characterised into the library (the NAND from the third review below).
+     - The map stage in make test, which maps tests/cases/gated_counter.v with each corner's written library and links it in OpenSTA, and signoff run signoff/ovenwire.toml, which judges the three cells through its [[cell]] entries.
    * - beta scaled by 1000 moves tt wire resistance by only 0.4 to 0.6 %, inside the ladder bound.
      - medium
      - The fault names the ss, ff and stress nets, and a hand check of one SPEF segment resistance fails at every corner.
@@ -98,3 +98,23 @@ Cases of the second review
      - medium
      - Unit tests of eta and lambda on a profile whose end sections differ in level and shape, against independent integrals, and on its mirror image.
      - tests/quadrature.test, on a plateau with a quadratic foot at one end and a quartic foot at the other, and on its mirror image.
+
+Cases of the third review
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Nine or ten new arc tables at three corners and the ladder and pi-load runs come to 58 to 70 minutes on two idle cores, and SDFHx1 runs took 274 to 853 s a run at ngspice's default abstol of 1e-12 A where 1e-10 A took 10 to 40 s.
+     - high
+     - Every deck that simulates a flop or latch sets abstol to 1e-10 A, SDFHx1 was timed at each corner before the budget was fixed, and CI is sized to about 40 minutes on two idle cores.
+     - reports/abstol.md (bin/ovenwire abstol: every arc's probe points at both abstols), and the CI time on two cores in the method document.
+   * - Yosys 0.69's abc refuses a library whose only logic cells are an inverter and a buffer ("Library with only 2 cell classes cannot be used").
+     - medium
+     - NAND2xp5_ASAP7_75t_R joins the mapping cells, so that a four-bit counter with an enable maps beside the flops.
+     - The map stage in make test on tests/cases/gated_counter.v at every corner.

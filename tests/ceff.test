@@ -21,13 +21,13 @@ proc flat_thermal {length temperature} {
     dict create length $length below $temperature amplitude 0.0 diffusion 1e-6
 }
 
-# Line of 300 um on M4 at 25 C with the 0.6 fF load
+# Line of 300 um on M4 at 25 C into a made-up 0.6 fF load
 proc line_300 {} {
     set stack [ovenwire::stack::load]
     set net [dict get [ovenwire::nets::sample [file join $::cases nets.tcl]] x4_m4_300]
     set layer [ovenwire::stack::net_layer $stack M4]
     set thermal [dict get [ovenwire::nets::thermal $stack $net 25.0] net]
-    return [ovenwire::ceff::line_segments $net $layer $thermal [dict get $net load_capacitance]]
+    return [ovenwire::ceff::line_segments $net $layer $thermal 0.6e-15]
 }
 
 test moments-1 {one section with the load beyond it, both capacitances past r} {

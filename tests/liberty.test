@@ -122,7 +122,7 @@ test read-13 {with the cell named, a whole file reads, and one without its state
         list [dict get $data transition GCLK CLK fall {10 2}] \
             [catch {ovenwire::liberty::read_characterisation $csv ICGx1_ASAP7_75t_R} message] $message
     }
-} -match glob -result {43.0 1 {*good.csv is cut short: no side state for the rise edge}}
+} -match glob -result {43.0 1 {*good.csv is cut short: no side state of CLK to GCLK for the rise edge}}
 
 test characterised-1 {a listed cell with failed points stops the library, naming the cell} -body {
     set build [file join $folder build_failed]
@@ -144,6 +144,78 @@ test write-1 {a failed library stage leaves no library of an earlier run behind}
     set old [ovenwire::files::write [file join $build lib tt ovenwire_tt.lib] "library (old) {}\n"]
     list [catch {ovenwire::liberty::write_corner tt $build ICGx1_ASAP7_75t_R} message] [file exists $old]
 } -result {1 0}
+
+# A made-up 2 x 2 characterisation of a flop, a latch and an inverter, each from its own rows
+proc small_rows {arcs inputs} {
+    set rows {}
+    set base 10
+    foreach arc $arcs {
+        lassign $arc pin related
+        foreach edge {rise fall} {
+            lappend rows "state,$pin,$related,$edge,,,,"
+            foreach record {delay transition} {
+                foreach {slew load} {5 1 5 2 10 1 10 2} {
+                    lappend rows "$record,$pin,$related,$edge,$slew,$load,[incr base],"
+                }
+            }
+        }
+    }
+    foreach {pin states} $inputs {
+        foreach edge {rise fall} {
+            set largest 0
+            foreach {state value} $states {
+                if {[llength $states] > 2} {
+                    lappend rows "pincap,$pin,,$edge,,,$value,$state"
+                }
+                set largest [expr {max($largest, $value)}]
+            }
+            lappend rows "capacitance,$pin,,$edge,,,$largest,"
+        }
+    }
+    return $rows
+}
+
+test plain-1 {a flop is written with its ff group, an edge arc, a clock pin and the clock's range over states} -body {
+    with_axes DFFHQNx1_ASAP7_75t_R {5 10} {1 2} {
+        set rows [small_rows {{QN CLK}} {CLK {D=0 0.46 D=1 0.47} D {CLK=0 0.55}}]
+        set data [ovenwire::liberty::read_characterisation [write_csv [file join $folder flop.csv] $rows] DFFHQNx1_ASAP7_75t_R]
+        set text [ovenwire::liberty::plain_cell DFFHQNx1_ASAP7_75t_R $data]
+    }
+    list [regexp {ff \(IQ,IQN\) \{\s*next_state : "D";\s*clocked_on : "CLK";\s*\}} $text] \
+        [regexp {pin \(QN\) \{\s*direction : output;\s*function : "IQN";} $text] \
+        [regexp {related_pin : "CLK";\s*timing_sense : non_unate;\s*timing_type : rising_edge;\s*cell_rise} $text] \
+        [regexp {pin \(CLK\) \{[^\}]*clock : true;\s*capacitance : 0.47;\s*rise_capacitance : 0.47;\s*rise_capacitance_range \(0.46, 0.47\);} $text] \
+        [regexp {pin \(D\) \{[^\}]*clock} $text] [regexp {pin \(D\) \{[^\}]*range} $text]
+} -result {1 1 1 1 0 0}
+
+test plain-2 {a latch is written with its latch group and both its arcs on Q} -body {
+    with_axes DLLx1_ASAP7_75t_R {5 10} {1 2} {
+        set rows [small_rows {{Q CLK} {Q D}} {CLK {D=0 0.46 D=1 0.47} D {CLK=0 0.55}}]
+        set data [ovenwire::liberty::read_characterisation [write_csv [file join $folder latch.csv] $rows] DLLx1_ASAP7_75t_R]
+        set text [ovenwire::liberty::plain_cell DLLx1_ASAP7_75t_R $data]
+    }
+    list [regexp {latch \(IQ,IQN\) \{\s*enable : "!CLK";\s*data_in : "D";} $text] \
+        [regexp {related_pin : "CLK";\s*timing_sense : non_unate;\s*timing_type : falling_edge;} $text] \
+        [regexp {related_pin : "D";\s*timing_sense : positive_unate;\s*timing_type : combinational;} $text]
+} -result {1 1 1}
+
+test plain-3 {an inverter is written with its function and no storage or clock} -body {
+    with_axes INVx1_ASAP7_75t_R {5 10} {1 2} {
+        set rows [small_rows {{Y A}} {A {{} 0.5}}]
+        set data [ovenwire::liberty::read_characterisation [write_csv [file join $folder inverter.csv] $rows] INVx1_ASAP7_75t_R]
+        set text [ovenwire::liberty::plain_cell INVx1_ASAP7_75t_R $data]
+    }
+    list [regexp {function : "!A";} $text] [regexp {timing_sense : negative_unate;\s*timing_type : combinational;} $text] \
+        [regexp {ff |latch |clock : true} $text]
+} -result {1 1 0}
+
+test read-14 {with the cell named, a clock pin measured in several states needs every state's row} -body {
+    with_axes DFFHQNx1_ASAP7_75t_R {5 10} {1 2} {
+        set rows [small_rows {{QN CLK}} {CLK {D=0 0.46 D=1 0.47} D {CLK=0 0.55}}]
+        set rows [lsearch -all -inline -not $rows "pincap,CLK,,fall,,,0.47,D=1"]
+        ovenwire::liberty::read_characterisation [write_csv [file join $folder one_state.csv] $rows] DFFHQNx1_ASAP7_75t_R
+    }
+} -returnCodes error -match glob -result {*one_state.csv is cut short: no fall capacitance of CLK with D=1}
 
 removeDirectory liberty_out
 cleanupTests

@@ -1,20 +1,35 @@
 # Net sample and delay stage tests
 source [file join [file dirname [info script]] common.tcl]
 
-set sample_path [file join $cases nets.tcl]
-set nets [ovenwire::nets::sample $sample_path]
-set stack [ovenwire::stack::load]
-
 proc write_sample {name text} {
     set path [makeFile $text $name]
     return $path
 }
 
-set good_head {
-namespace eval ovenwire::sample {
-    variable loads {DFFHQNx1_ASAP7_75t_R 0.6e-15}
+# A made-up library of the load cells' CLK pins in the layout of the written one, rise and
+# fall capacitance in fF for each cell, unequal between cells and edges
+proc write_library {name pins} {
+    set lines [list "/* Made-up load pins for the net tests */" "library (made_up_tt) \{" "  capacitive_load_unit (1,ff);"]
+    foreach {cell values} $pins {
+        lassign $values rise fall
+        lappend lines "  cell ($cell) \{" "    pin (CLK) \{" "      direction : input;" "      clock : true;" \
+            "      capacitance : [expr {max($rise, $fall)}];" "      rise_capacitance : $rise;" "      fall_capacitance : $fall;" \
+            "    \}" "  \}"
+    }
+    lappend lines "\}"
+    return [makeFile [join $lines \n] $name]
 }
+set load_pins {
+    DFFHQNx1_ASAP7_75t_R {0.5874 0.6128} SDFHx1_ASAP7_75t_R {0.6421 0.6633}
+    DLLx1_ASAP7_75t_R {0.7311 0.6902} DHLx1_ASAP7_75t_R {0.7015 0.7248}
 }
+set library [write_library load_pins.lib $load_pins]
+
+set sample_path [file join $cases nets.tcl]
+set nets [dict map {name net} [ovenwire::nets::sample $sample_path] {ovenwire::nets::loaded $net $library}]
+set stack [ovenwire::stack::load]
+
+set good_head "namespace eval ovenwire::sample {}"
 
 # A made-up fit of both drivers, unequal between edges and slews
 set params {t0 10e-12 delta0 5e-12 k 2.6e3 rs 3900.0 cp 0.3e-15}
@@ -40,11 +55,12 @@ test sample-1 {the sample covers each driver, each load cell and layers M4 to M7
     list [dict size $nets] [lsort -unique $drivers] [llength [lsort -unique $loads]] [lsort -unique $layers]
 } {25 {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} 4 {M4 M5 M6 M7}}
 
-test sample-2 {every sample net lies inside its driver's slew and load axes} {
+test sample-2 {every sample net, with the made-up load pins, lies inside its driver's slew and load axes} {
     set outside {}
     dict for {name net} $nets {
         set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
-        set load [expr {([dict get $layer c] * [dict get $net length] + [dict get $net load_capacitance]) * 1e15}]
+        set pin [tcl::mathfunc::max {*}[dict values [dict get $net load_capacitance]]]
+        set load [expr {([dict get $layer c] * [dict get $net length] + $pin) * 1e15}]
         if {[catch {ovenwire::characterise::inside [dict get $net driver] [expr {[dict get $net slew] * 1e12}] $load}]} {
             lappend outside $name
         }
@@ -98,14 +114,14 @@ test sample-10 {a slew on either end of the driver's axis is taken, and one just
     lappend found [string match "*net a has slew 320.01 ps, off ICGx1_ASAP7_75t_R's slew axis (5 to 320 ps)" $message]
 } {0 0 1 1 1}
 
-test sample-11 {a load capacitance that is not a number fails, naming the load} -body {
-    ovenwire::nets::sample [write_sample load.tcl {
-namespace eval ovenwire::sample {
-    variable loads {DFFHQNx1_ASAP7_75t_R 0.6f}
-    variable nets {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9}
-}
-}]
-} -returnCodes error -match glob -result {*load.tcl: load DFFHQNx1_ASAP7_75t_R capacitance is '0.6f', not a number}
+test sample-11 {a load that is not one of the project's load cells fails, naming the net and the cell} {
+    set found {}
+    foreach load {ICGx1_ASAP7_75t_R DFFHQNx2_ASAP7_75t_R} {
+        catch {ovenwire::nets::sample [write_sample load.tcl "$good_head\nset ovenwire::sample::nets {a ICGx1_ASAP7_75t_R $load M4 25 15 9.95e9}"]} message
+        lappend found [string match "*load.tcl: net a names load $load, which is not one of the project's load cells" $message]
+    }
+    set found
+} {1 1}
 
 test sample-12 {a sample that does not read as Tcl fails, naming the file} -body {
     ovenwire::nets::sample [write_sample broken.tcl "namespace eval ovenwire::sample \{"]
@@ -151,7 +167,7 @@ test model-6 {the net's ceff and its pi model cross the header's 50 % point toge
         set ceff [dict get $edge_model effective ceff]
         set ramp [dict get $edge_model ramp]
         set deck [ovenwire::ceff::check_deck [file join $folder $edge.sp] [dict get $edge_model params rs] \
-            [dict get $edge_model params cp] [dict get $model pi] $ceff $ramp 0.7]
+            [dict get $edge_model params cp] [dict get $edge_model pi] $ceff $ramp 0.7]
         set statuses [ovenwire::pool::run [list $deck] [file join $folder pool] "ceff $edge"]
         set times [ovenwire::ceff::read_check [ovenwire::pool::log $deck [dict get $statuses $deck]]]
 
@@ -241,7 +257,7 @@ test model-3 {the net delay counts t0 and grows with a heavier effective capacit
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
     set solution [ovenwire::nets::thermal $stack $net 25.0]
     set light [ovenwire::nets::model $stack $net $solution $header $fits]
-    set heavy [ovenwire::nets::model $stack [dict replace $net load_capacitance 10e-15] $solution $header $fits]
+    set heavy [ovenwire::nets::model $stack [dict replace $net load_capacitance {rise 10e-15 fall 10e-15}] $solution $header $fits]
     set rise [dict get $light edges rise]
     list [expr {[dict get $rise second delay] > [dict get $rise params t0]}] \
         [expr {[dict get $heavy edges rise effective ceff] > [dict get $rise effective ceff]}] \
@@ -283,5 +299,71 @@ test ladder-1 {the ladder deck carries each segment at its own temperature and t
     list [regexp -all -line {^rw\d+ } $text] [regexp {\.model rwire r tnom=0 tc1=4.3e-3} $text] \
         [regexp -line {^rw1 near w1 \S+ rwire temp=100.1} $text] [regexp -line {^xload vss vdd far data load_q DLLx1_ASAP7_75t_R$} $text]
 } {40 1 1 1}
+
+test load-1 {a net's load is its load cell's CLK pin in the library; eta, lambda and F take rise_capacitance, above or below fall} {
+    # x1_m4_150 ends on DLLx1 (rise above fall) and x1_m4_25 on DFFHQNx1 (rise below fall), each with its own CLK pin.
+    # F hardly moves with the load, so lambda, which is C_L times the integral of r(x), shows which load was taken.
+    set path [write_library load_one.lib {DFFHQNx1_ASAP7_75t_R {0.5874 0.6128} DLLx1_ASAP7_75t_R {0.7311 0.6902}}]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    set folder [makeDirectory load_one]
+    set found {}
+    foreach name {x1_m4_150 x1_m4_25} rise {0.7311e-15 0.5874e-15} fall {0.6902e-15 0.6128e-15} {
+        set net [ovenwire::nets::loaded [dict get [ovenwire::nets::sample $sample_path] $name] $path]
+        set solution [ovenwire::nets::thermal $stack $net 25.0]
+        set model [ovenwire::nets::model $stack $net $solution $header $fits]
+        set rise_only [ovenwire::nets::integrals $stack [dict replace $net load_capacitance [list rise $rise fall $rise]] $solution]
+        set fall_only [ovenwire::nets::integrals $stack [dict replace $net load_capacitance [list rise $fall fall $fall]] $solution]
+        set text [slurp [ovenwire::nets::write_model [file join $folder $name.model.csv] $name tt $net $solution $model]]
+        lappend found [list [expr {abs([dict get $net load_capacitance rise] - $rise) <= 1e-12 * $rise}] \
+            [expr {[dict get $model edges rise load] == [dict get $net load_capacitance rise]}] \
+            [expr {[dict get $model three lambda] == [dict get $rise_only three lambda]}] \
+            [expr {abs([dict get $model edges fall lambda] - [dict get $fall_only three lambda]) <= 1e-12 * [dict get $fall_only three lambda]}] \
+            [regexp -line "^load_capacitance_rise,[format %.9g $rise],F\$" $text] [regexp -line "^load_capacitance_fall,[format %.9g $fall],F\$" $text] \
+            [string match "*\n# load: the CLK pin of [dict get $net load], each edge's own capacitance, read from $path\n*" $text] \
+            [string match -nocase *provisional* $text]]
+    }
+    removeDirectory load_one
+    set found
+} {{1 1 1 1 1 1 1 0} {1 1 1 1 1 1 1 0}}
+
+test load-2 {a net whose load cell is missing from the library is refused by net, cell and library} -body {
+    set path [write_library no_dll.lib {DFFHQNx1_ASAP7_75t_R {0.5874 0.6128} DHLx1_ASAP7_75t_R {0.7015 0.7248}}]
+    ovenwire::nets::loaded [dict get $nets x1_m4_150] $path
+} -returnCodes error -match glob -result {net x1_m4_150: *no_dll.lib has no cell DLLx1_ASAP7_75t_R, so its pin CLK cannot be read}
+
+test stage-2 {the delay stage refuses by name a net whose load cell the library lacks, and writes the others} -body {
+    set folder [makeDirectory delay_out]
+    set build [file join $folder build]
+    set characterisation [ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
+    set text [string map [list tests/cases/fit_icg.csv $characterisation] [slurp [file join $cases drivers_fits.csv]]]
+    ovenwire::files::write [file join $build fit tt drivers.csv] $text
+    set path [file join $build lib tt ovenwire_tt.lib]
+    file mkdir [file dirname $path]
+    file copy [write_library no_dll.lib {DFFHQNx1_ASAP7_75t_R {0.5874 0.6128}}] $path
+    set old [ovenwire::files::write [file join $build nets tt b.model.csv] "# an earlier run\n"]
+    set sample [write_sample delay_sample.tcl "$good_head\nset ovenwire::sample::nets {
+        a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9
+        b ICGx1_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 25 15 9.95e9
+    }"]
+    set status [catch {exec [info nameofexecutable] [file join $::root bin ovenwire] delay --corner tt \
+        --sample $sample --build $build 2>@1} output]
+    set written [slurp [file join $build nets tt a.model.csv]]
+    list $status [file exists $old] [regexp -line {^load_capacitance_rise,5.874e-16,F$} $written] $output
+} -cleanup {
+    removeDirectory delay_out
+} -match glob -result {1 0 1 {delay: *a.model.csv*delay: net b at tt: net b: *ovenwire_tt.lib has no cell DLLx1_ASAP7_75t_R, so its pin CLK cannot be read*ovenwire delay: 1 nets could not be written*}}
+
+test check-1 {the quadrature check reads each net's load from the library, and fails a net whose load cell it lacks} -body {
+    set folder [makeDirectory check_out]
+    set path [file join $folder build lib tt ovenwire_tt.lib]
+    file mkdir [file dirname $path]
+    file copy [write_library check_pins.lib {DFFHQNx1_ASAP7_75t_R {0.5874 0.6128}}] $path
+    set picked [ovenwire::nets::pick [ovenwire::nets::sample $sample_path] {x1_m4_25 x1_m4_150}]
+    ovenwire::nets::check_quadrature $stack $picked tt [file join $folder build]
+} -cleanup {
+    removeDirectory check_out
+} -match glob -result 1 -output {PASS quadrature x1_m4_25 tt: *
+FAIL quadrature x1_m4_150 tt: the check could not run (net x1_m4_150: *ovenwire_tt.lib has no cell DLLx1_ASAP7_75t_R, so its pin CLK cannot be read)
+}
 
 cleanupTests

@@ -65,9 +65,9 @@ test playback-5 {a delay item with no table value fails rather than drops out} -
         {"name": "X/tt/delay/CLK-GCLK/rise", "status": "error", "text": "ngspice failed"}]}}}}]
 } -returnCodes error -match glob -result {*X/tt/delay/CLK-GCLK/rise has no table value (error)}
 
-test probes-1 {probe delays are read by state and point for the edge asked, and a file with none fails} -body {
-    set path [write_report probes.csv "# made-up\nrecord,pin,related,edge,slew_ps,load_ff,value,state\nprobe,GCLK,CLK,rise,5,1,10.5,ENA=1 SE=0\nprobe,GCLK,CLK,fall,5,1,9.5,ENA=1 SE=0"]
-    list [ovenwire::report::probes $path rise] [catch {ovenwire::report::probes [write_report none.csv "record,pin,related,edge,slew_ps,load_ff,value,state"] rise}]
+test probes-1 {probe delays are read by arc, state and point for the edge asked, and a file with none fails} -body {
+    set path [write_report probes.csv "# made-up\nrecord,pin,related,edge,slew_ps,load_ff,value,state\nprobe,GCLK,CLK,rise,5,1,10.5,ENA=1 SE=0\nprobe,GCLK,CLK,fall,5,1,9.5,ENA=1 SE=0\nprobe,GCLK,ENA,rise,5,1,7.5,ENA=1 SE=0"]
+    list [ovenwire::report::probes $path GCLK CLK rise] [catch {ovenwire::report::probes [write_report none.csv "record,pin,related,edge,slew_ps,load_ff,value,state"] GCLK CLK rise}]
 } -result {{{ENA=1 SE=0} {{5 1} 10.5}} 1}
 
 test rows-1 {a CSV with another header fails} -body {

@@ -11,8 +11,9 @@ proc ovenwire::drivers::thresholds {header edge} {
 # Tables of the fit at every grid point, in the layout of a characterisation
 proc ovenwire::drivers::view_data {cell fits characterisation header} {
     set entry [ovenwire::characterise::cell $cell]
-    set pin [dict get $entry pin]
-    set related [dict get $entry related]
+    set arc [ovenwire::characterise::only_arc $cell]
+    set pin [dict get $arc pin]
+    set related [dict get $arc related]
     set data [dict create capacitance [dict get $characterisation capacitance]]
     foreach edge {rise fall} {
         foreach slew [dict get $entry slew] {

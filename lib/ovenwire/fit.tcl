@@ -362,9 +362,9 @@ proc ovenwire::fit::paper_rs {loads delays} {
 
 # Fit every grid slew of both edges of a characterised cell
 proc ovenwire::fit::fit_cell {path header cell} {
-    set entry [ovenwire::characterise::cell $cell]
-    set pin [dict get $entry pin]
-    set related [dict get $entry related]
+    set arc [ovenwire::characterise::only_arc $cell]
+    set pin [dict get $arc pin]
+    set related [dict get $arc related]
     set data [ovenwire::liberty::read_characterisation $path $cell]
 
     set result [dict create]

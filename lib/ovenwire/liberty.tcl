@@ -40,6 +40,11 @@ proc ovenwire::liberty::read_characterisation {path {cell ""}} {
                 set key [list capacitance $pin $edge]
                 set stored [list capacitance $pin $edge $value]
             }
+            pincap {
+                set value [ovenwire::values::positive $value "$where: pin capacitance"]
+                set key [list pincap $pin $edge $state]
+                set stored [list pincap $pin $edge $state $value]
+            }
             state {
                 set key [list state $pin $related $edge]
                 set stored [list state $pin $related $edge $state]
@@ -85,28 +90,37 @@ proc ovenwire::liberty::on_axis {where name value axis} {
 # Every table entry, state and pin capacitance of the cell
 proc ovenwire::liberty::whole {path cell found} {
     set entry [ovenwire::characterise::cell $cell]
-    set pin [dict get $entry pin]
-    set related [dict get $entry related]
-    foreach record {delay transition} {
-        foreach edge {rise fall} {
-            foreach slew [dict get $entry slew] {
-                foreach load [dict get $entry load] {
-                    if {![dict exists $found $record $pin $related $edge [list [format %g $slew] [format %g $load]]]} {
-                        error "$path is cut short: no $edge $record from $related to $pin at slew $slew ps, load $load fF"
+    foreach arc [dict get $entry arcs] {
+        set pin [dict get $arc pin]
+        set related [dict get $arc related]
+        foreach record {delay transition} {
+            foreach edge {rise fall} {
+                foreach slew [dict get $entry slew] {
+                    foreach load [dict get $entry load] {
+                        if {![dict exists $found $record $pin $related $edge [list [format %g $slew] [format %g $load]]]} {
+                            error "$path is cut short: no $edge $record from $related to $pin at slew $slew ps, load $load fF"
+                        }
                     }
                 }
             }
         }
-    }
-    foreach edge {rise fall} {
-        if {![dict exists $found state $pin $related $edge]} {
-            error "$path is cut short: no side state for the $edge edge"
+        foreach edge {rise fall} {
+            if {![dict exists $found state $pin $related $edge]} {
+                error "$path is cut short: no side state of $related to $pin for the $edge edge"
+            }
         }
     }
-    foreach input [dict keys [dict get $entry inputs]] {
+    dict for {input states} [dict get $entry inputs] {
         foreach edge {rise fall} {
             if {![dict exists $found capacitance $input $edge]} {
                 error "$path is cut short: no $edge capacitance of $input"
+            }
+            if {[llength $states] > 1} {
+                foreach levels $states {
+                    if {![dict exists $found pincap $input $edge [ovenwire::characterise::state_text $levels]]} {
+                        error "$path is cut short: no $edge capacitance of $input with [ovenwire::characterise::state_text $levels]"
+                    }
+                }
             }
         }
     }
@@ -179,35 +193,59 @@ proc ovenwire::liberty::supplies {} {
         "    pg_pin (VSS) \{" "      pg_type : primary_ground;" "      voltage_name : \"VSS\";" "    \}"] \n]
 }
 
-proc ovenwire::liberty::input_pin {name data role} {
+# Input pin with the largest capacitance of its states, and their range where there are several
+proc ovenwire::liberty::input_pin {cell name data role} {
     set lines [list "    pin ($name) \{" "      direction : input;" "      related_power_pin : VDD;" "      related_ground_pin : VSS;"]
     if {$role ne ""} {
         lappend lines "      $role : true;"
     }
-    if {$name eq "CLK"} {
+    if {[ovenwire::characterise::clock_pin $cell $name] || [dict get [ovenwire::characterise::cell $cell] kind] eq "icg" && $name eq "CLK"} {
         lappend lines "      clock : true;"
     }
     set rise [dict get $data capacitance $name rise]
     set fall [dict get $data capacitance $name fall]
     lappend lines "      capacitance : [format %.5g [expr {max($rise, $fall)}]];" \
-        "      rise_capacitance : [format %.5g $rise];" \
-        "      fall_capacitance : [format %.5g $fall];" \
-        "    \}"
+        "      rise_capacitance : [format %.5g $rise];"
+    if {[dict exists $data pincap $name rise]} {
+        lappend lines "      rise_capacitance_range ([range [dict get $data pincap $name rise]]);"
+    }
+    lappend lines "      fall_capacitance : [format %.5g $fall];"
+    if {[dict exists $data pincap $name fall]} {
+        lappend lines "      fall_capacitance_range ([range [dict get $data pincap $name fall]]);"
+    }
+    lappend lines "    \}"
+    return [join $lines \n]
+}
+
+# Least and largest of the values of a dict, for a capacitance range
+proc ovenwire::liberty::range {values} {
+    set all [dict values $values]
+    return [format "%.5g, %.5g" [tcl::mathfunc::min {*}$all] [tcl::mathfunc::max {*}$all]]
+}
+
+# Timing group of one arc with its four tables
+proc ovenwire::liberty::timing {cell arc data indent} {
+    set entry [ovenwire::characterise::cell $cell]
+    set pin [dict get $arc pin]
+    set related [dict get $arc related]
+    set lines [list "${indent}timing () \{" \
+        "$indent  related_pin : \"$related\";" \
+        "$indent  timing_sense : [dict get $arc sense];" \
+        "$indent  timing_type : [dict get $arc type];"]
+    foreach {group record edge} {cell_rise delay rise rise_transition transition rise cell_fall delay fall fall_transition transition fall} {
+        lappend lines [table $group delay_$cell [dict get $data $record $pin $related $edge] \
+            [dict get $entry slew] [dict get $entry load] "$indent  "]
+    }
+    lappend lines "$indent\}"
     return [join $lines \n]
 }
 
 # Integrated clock gate, positive-edge latch ahead of an AND
 proc ovenwire::liberty::icg_cell {cell data} {
     set entry [ovenwire::characterise::cell $cell]
-    set slews [dict get $entry slew]
     set loads [dict get $entry load]
-    set related [dict get $entry related]
-    set pin [dict get $entry pin]
-    set arcs [dict get $data delay $pin $related]
-    set slews_found [lsort -real -unique [lmap key [dict keys [dict get $arcs rise]] {lindex $key 0}]]
-    if {$slews_found ne [lsort -real $slews]} {
-        error "$cell: characterised slews {$slews_found} differ from the axis {$slews}"
-    }
+    set arc [ovenwire::characterise::only_arc $cell]
+    set pin [dict get $arc pin]
 
     set lines [list "  cell ($cell) \{" \
         "    area : [format %.6g [ovenwire::kit::cell_area $cell]];" \
@@ -228,18 +266,48 @@ proc ovenwire::liberty::icg_cell {cell data} {
         "      related_power_pin : VDD;" \
         "      related_ground_pin : VSS;" \
         "      max_capacitance : [format %g [lindex $loads end]];" \
-        "      timing () \{" \
-        "        related_pin : \"$related\";" \
-        "        timing_sense : [dict get $entry sense];" \
-        "        timing_type : combinational;"]
-    foreach {group record edge} {cell_rise delay rise rise_transition transition rise cell_fall delay fall fall_transition transition fall} {
-        lappend lines [table $group delay_$cell [dict get $data $record $pin $related $edge] $slews $loads "        "]
+        [timing $cell $arc $data "      "] \
+        "    \}" \
+        [input_pin $cell CLK $data clock_gate_clock_pin] \
+        [input_pin $cell ENA $data clock_gate_enable_pin] \
+        [input_pin $cell SE $data clock_gate_test_pin] \
+        "  \}"]
+    return [join $lines \n]
+}
+
+# Flip-flop, latch or logic cell: its storage group, outputs with their arcs, then inputs
+proc ovenwire::liberty::plain_cell {cell data} {
+    set entry [ovenwire::characterise::cell $cell]
+    set lines [list "  cell ($cell) \{" \
+        "    area : [format %.6g [ovenwire::kit::cell_area $cell]];" \
+        [supplies]]
+    if {[dict exists $entry storage]} {
+        set storage [dict get $entry storage]
+        lassign $storage group variables
+        lappend lines "    $group ([join $variables ,]) \{"
+        dict for {key value} [lrange $storage 2 end] {
+            lappend lines "      $key : \"$value\";"
+        }
+        lappend lines "    \}"
     }
-    lappend lines "      \}" "    \}" \
-        [input_pin CLK $data clock_gate_clock_pin] \
-        [input_pin ENA $data clock_gate_enable_pin] \
-        [input_pin SE $data clock_gate_test_pin] \
-        "  \}"
+    dict for {output function} [dict get $entry outputs] {
+        lappend lines "    pin ($output) \{" \
+            "      direction : output;" \
+            "      function : \"$function\";" \
+            "      related_power_pin : VDD;" \
+            "      related_ground_pin : VSS;" \
+            "      max_capacitance : [format %g [lindex [dict get $entry load] end]];"
+        foreach arc [dict get $entry arcs] {
+            if {[dict get $arc pin] eq $output} {
+                lappend lines [timing $cell $arc $data "      "]
+            }
+        }
+        lappend lines "    \}"
+    }
+    foreach input [dict keys [dict get $entry inputs]] {
+        lappend lines [input_pin $cell $input $data ""]
+    }
+    lappend lines "  \}"
     return [join $lines \n]
 }
 
@@ -251,7 +319,11 @@ proc ovenwire::liberty::library_text {name header cells comment} {
         lappend lines [template $cell [dict get $entry slew] [dict get $entry load]]
     }
     foreach {cell data} $cells {
-        lappend lines [icg_cell $cell $data]
+        if {[dict get [ovenwire::characterise::cell $cell] kind] eq "icg"} {
+            lappend lines [icg_cell $cell $data]
+        } else {
+            lappend lines [plain_cell $cell $data]
+        }
     }
     lappend lines "\}"
     return [join $lines \n]\n

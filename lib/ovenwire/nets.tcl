@@ -15,17 +15,8 @@ proc ovenwire::nets::sample {path} {
     if {[catch {namespace eval :: [list source $path]} message]} {
         error "net sample $path does not read: $message"
     }
-    foreach name {loads nets} {
-        if {![info exists ::ovenwire::sample::$name]} {
-            error "$path defines no $name"
-        }
-    }
-    set loads $::ovenwire::sample::loads
-    if {[catch {dict size $loads}]} {
-        error "$path: the load list is not pairs of cell and capacitance"
-    }
-    dict for {cell value} $loads {
-        ovenwire::values::positive $value "$path: load $cell capacitance"
+    if {![info exists ::ovenwire::sample::nets]} {
+        error "$path defines no nets"
     }
     set nets [dict create]
     set fields $::ovenwire::sample::nets
@@ -39,8 +30,8 @@ proc ovenwire::nets::sample {path} {
         if {![dict exists $ovenwire::cells::table $driver] || [dict get $ovenwire::cells::table $driver role] ne "driver"} {
             error "$path: net $name names driver $driver, which is not a characterised driver"
         }
-        if {![dict exists $loads $load]} {
-            error "$path: net $name names load $load, which has no entry"
+        if {![dict exists $ovenwire::cells::table $load] || [dict get $ovenwire::cells::table $load role] ne "load"} {
+            error "$path: net $name names load $load, which is not one of the project's load cells"
         }
         foreach what {length slew density} {
             if {[catch {ovenwire::values::positive [set $what] $what} message]} {
@@ -52,8 +43,7 @@ proc ovenwire::nets::sample {path} {
             error "$path: net $name has slew $slew ps, off $driver's slew axis ([lindex $axis 0] to [lindex $axis end] ps)"
         }
         dict set nets $name [dict create name $name driver $driver load $load layer $layer \
-            length [expr {$length * 1e-6}] slew [expr {$slew * 1e-12}] density [expr {double($density)}] \
-            load_capacitance [expr {double([dict get $loads $load])}]]
+            length [expr {$length * 1e-6}] slew [expr {$slew * 1e-12}] density [expr {double($density)}]]
     }
     return $nets
 }
@@ -127,6 +117,23 @@ proc ovenwire::nets::fits {corner build} {
     return [ovenwire::drivers::read_fits $path]
 }
 
+# Written library of a corner, which gives the clock pin of each load cell
+proc ovenwire::nets::library {corner build} {
+    set path [file join $build lib $corner ovenwire_$corner.lib]
+    if {![file readable $path]} {
+        error "$path is missing; run the liberty stage first (make lib)"
+    }
+    return $path
+}
+
+# Net with the CLK pin capacitance of its load cell for each edge, read from the library
+proc ovenwire::nets::loaded {net library} {
+    if {[catch {ovenwire::liberty::pin_capacitance $library [dict get $net load] CLK} found]} {
+        error "net [dict get $net name]: $found"
+    }
+    return [dict replace $net load_capacitance $found library $library]
+}
+
 # Wire integrals of one net: eta and lambda both ways, and the derate
 proc ovenwire::nets::integrals {stack net solution} {
     set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
@@ -134,7 +141,9 @@ proc ovenwire::nets::integrals {stack net solution} {
     set r0 [r_zero $layer]
     set c [dict get $layer c]
     set length [dict get $net length]
-    set load [dict get $net load_capacitance]
+    # Take the rise edge's load: F is one factor per net, and the sample's flip-flops
+    # (DFFHQNx1, SDFHx1) are clocked on the rising edge
+    set load [dict get $net load_capacitance rise]
     set r_reference [expr {$r0 * (1.0 + $ovenwire::constants::beta * $ovenwire::stack::reference_temperature)}]
 
     set profile [ovenwire::thermal::profile $thermal]
@@ -166,8 +175,6 @@ proc ovenwire::nets::model {stack net solution header fits} {
     set integrals [integrals $stack $net $solution]
     set c [dict get $layer c]
     set length [dict get $net length]
-    set load [dict get $net load_capacitance]
-    set pi [ovenwire::ceff::pi_model {*}[ovenwire::ceff::moments [ovenwire::ceff::line_segments $net $layer $thermal $load]]]
     set driver [dict get $net driver]
     if {![dict exists $fits $driver]} {
         error "net [dict get $net name]: driver $driver has no fit"
@@ -175,6 +182,10 @@ proc ovenwire::nets::model {stack net solution header fits} {
 
     set edges [dict create]
     foreach edge {rise fall} {
+        set load [dict get $net load_capacitance $edge]
+        # Scale lambda, which is C_L times the integral of r(x), from the rise edge's load to this edge's
+        set lambda [expr {[dict get $integrals three lambda] * $load / [dict get $net load_capacitance rise]}]
+        set pi [ovenwire::ceff::pi_model {*}[ovenwire::ceff::moments [ovenwire::ceff::line_segments $net $layer $thermal $load]]]
         set params [ovenwire::fit::at_slew [dict get $fits $driver $edge] [expr {[dict get $net slew] * 1e12}]]
         set rs [dict get $params rs]
         set cp [dict get $params cp]
@@ -189,7 +200,7 @@ proc ovenwire::nets::model {stack net solution header fits} {
         set ramp [expr {[dict get $params delta0] + [dict get $params k] * [dict get $effective ceff]}]
 
         set cold [ovenwire::moments::uniform $rs $cp $load [dict get $integrals r_reference] $c 0.0 $length]
-        set hot [ovenwire::moments::aware $rs $cp $load $c 0.0 $length [dict get $integrals three eta] [dict get $integrals three lambda]]
+        set hot [ovenwire::moments::aware $rs $cp $load $c 0.0 $length [dict get $integrals three eta] $lambda]
         set b1_prime [ovenwire::moments::one_pole [dict get $hot b1] [dict get $hot b2]]
         # Start the ramp from its first rail, 0 % on a rise and 100 % on a fall
         set thresholds [list [expr {$edge eq "rise" ? 0 : 100}] [dict get $header output_threshold_pct_$edge] \
@@ -201,17 +212,19 @@ proc ovenwire::nets::model {stack net solution header fits} {
         foreach form {second one} {
             dict set $form delay [expr {[dict get $params t0] + [dict get [set $form] delay]}]
         }
-        dict set edges $edge [dict create params $params effective $effective ramp $ramp cold $cold hot $hot \
-            b1_prime $b1_prime t90 [ovenwire::moments::t90 $b1_prime] second $second one $one]
+        dict set edges $edge [dict create load $load lambda $lambda pi $pi params $params effective $effective ramp $ramp \
+            cold $cold hot $hot b1_prime $b1_prime t90 [ovenwire::moments::t90 $b1_prime] second $second one $one]
     }
-    return [dict merge $integrals [dict create pi $pi edges $edges]]
+    return [dict merge $integrals [dict create edges $edges]]
 }
 
 proc ovenwire::nets::write_model {path name corner net solution model} {
     set thermal [dict get $solution net]
     set rise [dict get $model edges rise]
     set rows [list "# $name at $corner, written by bin/ovenwire delay" \
-        "# driver: the fitted source of [dict get $net driver] at the net's input slew of [format %g [expr {[dict get $net slew] * 1e12}]] ps; provisional load [format %g [expr {[dict get $net load_capacitance] * 1e15}]] fF from the net sample" \
+        "# driver: the fitted source of [dict get $net driver] at the net's input slew of [format %g [expr {[dict get $net slew] * 1e12}]] ps" \
+        "# load: the CLK pin of [dict get $net load], each edge's own capacitance, read from [dict get $net library]" \
+        "# eta, lambda and the derate at the rise edge's load; the fall edge's moments and pi model at its own" \
         "# eta and lambda in [dict get $model three sections] sections" \
         "# delay and slew at the thresholds from the [string map {_ -} [dict get $rise second model]] response[expr {[dict get $rise second note] eq "" ? "" : ", since [dict get $rise second note]"}]"]
     foreach edge {rise fall} {
@@ -225,7 +238,6 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
         eta_dense [dict get $model dense eta] s lambda_dense [dict get $model dense lambda] s \
         quadrature_worst [dict get $model check worst] ratio \
         derate [dict get $model derate] ratio \
-        pi_c1 [dict get $model pi c1] F pi_r [dict get $model pi r] ohm pi_c2 [dict get $model pi c2] F \
         mean_temperature [dict get $thermal mean] C maximum_temperature [dict get $thermal maximum] C \
         self_heating_share [dict get $thermal self_share] ratio extrapolated [dict get $thermal extrapolated] flag] {
         lappend rows [format "%s,%.9g,%s" $key $value $unit]
@@ -233,6 +245,8 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
     foreach edge {rise fall} {
         set found [dict get $model edges $edge]
         foreach {key value unit} [list \
+            load_capacitance [dict get $found load] F \
+            pi_c1 [dict get $found pi c1] F pi_r [dict get $found pi r] ohm pi_c2 [dict get $found pi c2] F \
             rs [dict get $found params rs] ohm cp [dict get $found params cp] F t0 [dict get $found params t0] s \
             ceff [dict get $found effective ceff] F ceff_converged [dict get $found effective converged] flag ramp [dict get $found ramp] s \
             b1 [dict get $found cold b1] s b2 [dict get $found cold b2] s2 \
@@ -248,12 +262,17 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
 }
 
 # eta and lambda of each net against the dense rule; returns the count that failed
-proc ovenwire::nets::check_quadrature {stack nets corners} {
+proc ovenwire::nets::check_quadrature {stack nets corners build} {
     set failed 0
     foreach corner $corners {
         set temperature [corner_temperature $corner]
+        set library [library $corner $build]
         dict for {name net} $nets {
-            set integrals [integrals $stack $net [thermal $stack $net $temperature]]
+            if {[catch {integrals $stack [loaded $net $library] [thermal $stack $net $temperature]} integrals]} {
+                incr failed
+                puts "FAIL quadrature $name $corner: the check could not run ($integrals)"
+                continue
+            }
             set check [dict get $integrals check]
             set verdict [expr {[dict get $check pass] ? "PASS" : "FAIL"}]
             if {$verdict eq "FAIL"} {
@@ -371,6 +390,7 @@ proc ovenwire::nets::timing {stack net name corner build} {
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
     set temperature [dict get $header operating_conditions temperature]
     set fits [fits $corner $build]
+    set net [loaded $net [library $corner $build]]
     set repeats 20
     set start [clock microseconds]
     for {set k 0} {$k < $repeats} {incr k} {

@@ -8,17 +8,17 @@ proc ovenwire::report::run_name {root} {
     return "commit $commit, [clock format [clock seconds] -format {%Y-%m-%d %H:%M} -gmt 1] UTC, on [ovenwire::pool::cores] cores"
 }
 
-# Probe delays by state and point, for one edge
-proc ovenwire::report::probes {path edge} {
+# Probe delays of one arc by state and point, for one edge
+proc ovenwire::report::probes {path pin related edge} {
     set found [dict create]
     foreach row [csv_rows $path "record,pin,related,edge,slew_ps,load_ff,value,state"] {
-        lassign $row record - - row_edge slew load value state
-        if {$record eq "probe" && $row_edge eq $edge} {
+        lassign $row record row_pin row_related row_edge slew load value state
+        if {$record eq "probe" && $row_pin eq $pin && $row_related eq $related && $row_edge eq $edge} {
             dict set found $state "$slew $load" $value
         }
     }
     if {![dict size $found]} {
-        error "$path holds no $edge probe"
+        error "$path holds no $edge probe of $related to $pin"
     }
     return $found
 }
@@ -39,12 +39,14 @@ proc ovenwire::report::spread {probes} {
 proc ovenwire::report::write {build root} {
     set path [file join $build reports characterisation.md]
     ovenwire::files::remove $path
-    set lines [list "# ICG characterisation" "" \
+    set lines [list "# Characterisation" "" \
         "Written by bin/ovenwire report from build/char ([run_name $root])." "" \
         "## Side state of each arc" "" \
-        "The delay tables hold the enabling state that was slowest at the grid's four corners and centre." "" \
+        "The delay tables hold the side state that was slowest at the grid's four corners and centre. An arc with one state has no spread." "" \
         "| corner | cell | arc | state | spread between states |" "|---|---|---|---|---|"]
-    set capacitance [list "" "## Pin capacitance" "" "| corner | cell | pin | rise (fF) | fall (fF) |" "|---|---|---|---|---|"]
+    set capacitance [list "" "## Pin capacitance" "" \
+        "The largest capacitance over the pin's states is written, and the spread is the range over them." "" \
+        "| corner | cell | pin | rise (fF) | fall (fF) | spread over states |" "|---|---|---|---|---|---|"]
     foreach corner [ovenwire::kit::corner_names] {
         foreach cell [dict keys $ovenwire::cells::table] {
             set csv [file join $build char $corner $cell.csv]
@@ -53,15 +55,24 @@ proc ovenwire::report::write {build root} {
                 continue
             }
             set data [ovenwire::liberty::read_characterisation $csv $cell]
-            set entry [ovenwire::characterise::cell $cell]
-            set pin [dict get $entry pin]
-            set related [dict get $entry related]
-            foreach edge {rise fall} {
-                lappend lines [format "| %s | %s | %s to %s %s | %s | %.3f %% |" $corner $cell $related $pin $edge \
-                    [dict get $data state $pin $related $edge] [spread [probes $csv $edge]]]
+            foreach arc [ovenwire::characterise::arcs $cell] {
+                set pin [dict get $arc pin]
+                set related [dict get $arc related]
+                foreach edge {rise fall} {
+                    set spread [expr {[llength [dict get $arc states]] > 1 ? [format "%.3f %%" [spread [probes $csv $pin $related $edge]]] : "one state"}]
+                    lappend lines [format "| %s | %s | %s to %s %s | %s | %s |" $corner $cell $related $pin $edge \
+                        [dict get $data state $pin $related $edge] $spread]
+                }
             }
             dict for {input edges} [dict get $data capacitance] {
-                lappend capacitance [format "| %s | %s | %s | %.3f | %.3f |" $corner $cell $input [dict get $edges rise] [dict get $edges fall]]
+                set spread "one state"
+                if {[dict exists $data pincap $input]} {
+                    set spread [join [lmap edge {rise fall} {
+                        set values [dict values [dict get $data pincap $input $edge]]
+                        format "%s %.3f to %.3f" $edge [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]
+                    }] ", "]
+                }
+                lappend capacitance [format "| %s | %s | %s | %.3f | %.3f | %s |" $corner $cell $input [dict get $edges rise] [dict get $edges fall] $spread]
             }
         }
     }
@@ -98,17 +109,90 @@ proc ovenwire::report::grid {build root corners cells} {
     set worst_all 0.0
     foreach corner $corners {
         foreach cell $cells {
-            set rows [ovenwire::table::study $cell $corner $build]
-            foreach kind {delay transition} {
-                foreach edge {rise fall} {
-                    lassign [worst_row $rows $kind $edge] - - slew load interpolated simulated share
-                    set worst_all [expr {max($worst_all, abs($share))}]
-                    lappend lines [format "| %s | %s | %s %s | %.2f | %g | %g | %.2f | %.2f |" $corner $cell $kind $edge $share $slew $load $interpolated $simulated]
+            dict for {arc rows} [ovenwire::table::study $cell $corner $build] {
+                foreach kind {delay transition} {
+                    foreach edge {rise fall} {
+                        lassign [worst_row $rows $kind $edge] - - slew load interpolated simulated share
+                        set worst_all [expr {max($worst_all, abs($share))}]
+                        lappend lines [format "| %s | %s | %s, %s %s | %.2f | %g | %g | %.2f | %.2f |" $corner $cell $arc $kind $edge $share $slew $load $interpolated $simulated]
+                    }
                 }
             }
         }
     }
     lappend lines "" [format "The largest share is %.2f." $worst_all]
+    ovenwire::files::write $path [join $lines \n]\n
+    return $path
+}
+
+# Each arc's probe points run at the decks' abstol and again at ngspice's default, with the
+# largest change of any delay or slew and the run time of each set
+proc ovenwire::report::abstol {build root corners cells} {
+    set path [file join $build reports abstol.md]
+    ovenwire::files::remove $path
+    set lines [list "# The decks' abstol against ngspice's default" "" \
+        "Written by bin/ovenwire abstol ([run_name $root]). Every arc of each cell was run at the grid's four corners and centre, in the state that its characterisation chose for the rise edge, with the decks' abstol of 1e-10 A and again with ngspice's default of 1e-12 A. The change is the largest over the delays and slews of both edges of the runs that gave a value at both, and the times are the wall times of each set in the pool, one thread a run." "" \
+        "| corner | cell | runs | runs with no value at 1e-12 A | largest change | time at 1e-10 A (s) | time at 1e-12 A (s) |" "|---|---|---|---|---|---|---|"]
+    set worst 0.0
+    foreach corner $corners {
+        set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+        set vdd [dict get $header operating_conditions voltage]
+        foreach cell $cells {
+            set data [ovenwire::liberty::read_characterisation [file join $build char $corner $cell.csv] $cell]
+            set netlist [file join $build netlist $cell.sp]
+            set folder [file join $build abstol $corner $cell]
+            file delete -force $folder
+
+            # Write each deck twice, the second at the default abstol
+            set pairs {}
+            foreach arc [ovenwire::characterise::arcs $cell] {
+                set text [dict get $data state [dict get $arc pin] [dict get $arc related] rise]
+                set state [lindex [lsearch -inline -exact -index 1 [lmap state [dict get $arc states] {list $state [ovenwire::characterise::state_text $state]}] $text] 0]
+                foreach point [ovenwire::characterise::probe_points $cell] {
+                    lassign $point slew load
+                    set deck [ovenwire::characterise::arc_deck $cell $corner $header $netlist $arc [expr {$slew * 1e-12}] [expr {$load * 1e-15}] $state $folder]
+                    set default [file rootname $deck]_default.sp
+                    ovenwire::files::write $default [string map {abstol=1e-10 abstol=1e-12} [ovenwire::deck::text $deck]]
+                    lappend pairs [list $arc $deck $default]
+                }
+            }
+
+            # Time each set in its own pool run
+            set seconds {}
+            foreach index {1 2} {
+                set decks [lmap pair $pairs {lindex $pair $index}]
+                set start [clock milliseconds]
+                set statuses($index) [ovenwire::pool::run $decks [file join $folder pool] "$cell $corner abstol"]
+                lappend seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+            }
+            # Compare the runs that gave a value at both, and count those that gave none at the default
+            set largest ""
+            set missing {}
+            foreach pair $pairs {
+                lassign $pair arc deck default
+                set edges [ovenwire::characterise::edges $cell $arc]
+                set clocked [ovenwire::characterise::clocked $arc]
+                set own [ovenwire::characterise::read_arc [ovenwire::pool::log $deck [dict get $statuses(1) $deck]] $edges $vdd $clocked]
+                if {[catch {ovenwire::characterise::read_arc [ovenwire::pool::log $default [dict get $statuses(2) $default]] $edges $vdd $clocked} base]} {
+                    lappend missing $base
+                    continue
+                }
+                dict for {key value} $base {
+                    set change [expr {abs([dict get $own $key] - $value) / $value}]
+                    if {$largest eq "" || $change > $largest} {
+                        set largest $change
+                    }
+                }
+            }
+            set shown [expr {$largest eq "" ? "no run to compare" : [format "%.4f %%" [expr {100.0 * $largest}]]}]
+            if {$largest ne ""} {
+                set worst [expr {max($worst, $largest)}]
+            }
+            set none [expr {[llength $missing] ? "[llength $missing] ([lindex $missing 0])" : "0"}]
+            lappend lines [format "| %s | %s | %d | %s | %s | %.1f | %.1f |" $corner $cell [llength $pairs] $none $shown {*}$seconds]
+        }
+    }
+    lappend lines "" [format "The largest change is %.4f %%." [expr {100.0 * $worst}]]
     ovenwire::files::write $path [join $lines \n]\n
     return $path
 }

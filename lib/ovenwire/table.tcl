@@ -42,10 +42,11 @@ proc ovenwire::table::bilinear {slews loads values slew load} {
 
 # Rows of a characterised table in axis order
 proc ovenwire::table::rows {entries slews loads} {
-    return [lmap slew $slews {lmap load $loads {dict get $entries [list $slew $load]}}]
+    return [lmap slew $slews {lmap load $loads {dict get $entries [list [format %g $slew] [format %g $load]]}}]
 }
 
-# Simulate the middle of every grid cell and compare it with interpolation between the corners
+# Simulate the middle of every grid cell and compare it with interpolation between the corners,
+# giving the rows of each arc
 proc ovenwire::table::study {name corner build} {
     set entry [ovenwire::characterise::cell $name]
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
@@ -53,19 +54,24 @@ proc ovenwire::table::study {name corner build} {
     set data [ovenwire::liberty::read_characterisation [file join $build char $corner $name.csv] $name]
     set slews [dict get $entry slew]
     set loads [dict get $entry load]
-    set pin [dict get $entry pin]
-    set related [dict get $entry related]
-    set states [dict create]
-    foreach edge {rise fall} {
-        set text [dict get $data state $pin $related $edge]
-        dict set states $edge [lmap pair [split $text " "] {lindex [split $pair =] 1}]
-    }
 
+    # Take each arc's chosen state for each edge
     set jobs {}
-    foreach state [lsort -unique [dict values $states]] {
-        foreach low_slew [lrange $slews 0 end-1] high_slew [lrange $slews 1 end] {
-            foreach low_load [lrange $loads 0 end-1] high_load [lrange $loads 1 end] {
-                lappend jobs [list [expr {($low_slew + $high_slew) / 2.0}] [expr {($low_load + $high_load) / 2.0}] $state]
+    set chosen [dict create]
+    foreach arc [dict get $entry arcs] {
+        foreach edge {rise fall} {
+            set text [dict get $data state [dict get $arc pin] [dict get $arc related] $edge]
+            set state [lsearch -inline -exact -index 1 [lmap state [dict get $arc states] {list $state [ovenwire::characterise::state_text $state]}] $text]
+            if {$state eq ""} {
+                error "$name $corner: state '$text' of [dict get $arc related] to [dict get $arc pin] is not one of the arc's"
+            }
+            dict set chosen $arc $edge [lindex $state 0]
+        }
+        foreach state [lsort -unique [dict values [dict get $chosen $arc]]] {
+            foreach low_slew [lrange $slews 0 end-1] high_slew [lrange $slews 1 end] {
+                foreach low_load [lrange $loads 0 end-1] high_load [lrange $loads 1 end] {
+                    lappend jobs [list $arc [expr {($low_slew + $high_slew) / 2.0}] [expr {($low_load + $high_load) / 2.0}] $state]
+                }
             }
         }
     }
@@ -76,19 +82,24 @@ proc ovenwire::table::study {name corner build} {
         error "$name $corner: [dict size $failures] midpoints have no value"
     }
 
-    set rows {}
-    foreach edge {rise fall} {
-        foreach kind {delay transition} {
-            set table [rows [dict get $data $kind $pin $related $edge] $slews $loads]
-            dict for {job found} $results {
-                lassign $job slew load state
-                if {$state ne [dict get $states $edge]} {
-                    continue
+    set rows [dict create]
+    foreach arc [dict get $entry arcs] {
+        set pin [dict get $arc pin]
+        set related [dict get $arc related]
+        dict set rows "$related to $pin" {}
+        foreach edge {rise fall} {
+            foreach kind {delay transition} {
+                set table [rows [dict get $data $kind $pin $related $edge] $slews $loads]
+                dict for {job found} $results {
+                    lassign $job job_arc slew load state
+                    if {$job_arc ne $arc || $state ne [dict get $chosen $arc $edge]} {
+                        continue
+                    }
+                    set simulated [expr {[dict get $found ${kind}_$edge] * 1e12}]
+                    set interpolated [bilinear $slews $loads $table $slew $load]
+                    set allowed [expr {max(0.05 * $simulated, 2.0)}]
+                    dict lappend rows "$related to $pin" [list $kind $edge $slew $load $interpolated $simulated [expr {($interpolated - $simulated) / $allowed}]]
                 }
-                set simulated [expr {[dict get $found ${kind}_$edge] * 1e12}]
-                set interpolated [bilinear $slews $loads $table $slew $load]
-                set allowed [expr {max(0.05 * $simulated, 2.0)}]
-                lappend rows [list $kind $edge $slew $load $interpolated $simulated [expr {($interpolated - $simulated) / $allowed}]]
             }
         }
     }

@@ -1,16 +1,8 @@
 # Fixed net sample
 
-# Each net is one driver, one straight wire and one load cell. The load capacitances
-# are provisional inputs, not measurements: they stand in until the load cells are
-# characterised, and every model file says so.
+# Each net is one driver, one straight wire and one load cell. The delay stage takes the
+# load from the CLK pin of the load cell in the corner's written library.
 namespace eval ovenwire::sample {
-    variable loads {
-        DFFHQNx1_ASAP7_75t_R 0.6e-15
-        SDFHx1_ASAP7_75t_R 0.6e-15
-        DLLx1_ASAP7_75t_R 0.6e-15
-        DHLx1_ASAP7_75t_R 0.6e-15
-    }
-
     # name driver load layer length_um slew_ps density
     variable nets {
         x1_m4_25 ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9

@@ -2,14 +2,14 @@
 
 Ovenwire is a Tcl kit that gives clock timing a wire derate traced to physics. A long clock wire that carries a high current density heats itself, its copper resistance rises, and the gated clock arrives later than a sign-off at one temperature assumes. Ovenwire computes the temperature profile of a self-heated ASAP7 clock wire by the method of "A multilevel nano-scale interconnection RLC delay model", and writes what OpenSTA reads: temperature-scaled SPEF for each net and corner, a per-net wire derate, and a Liberty library of the clock-gating drivers and clock-pin loads, characterised in ngspice from the kit's own netlists. Each figure is to be checked against transistor-level ngspice runs. In this release the Liberty tables and the fitted driver view are, and the net delays are not yet (signoff/pending names what is missing).
 
-This release characterises the two gating drivers, ICGx1_ASAP7_75t_R and ICGx4_ASAP7_75t_R, at the tt, ss and ff corners and writes build/lib/CORNER/ovenwire_CORNER.lib. It fits each driver as a ramp source behind Rs and Cp and writes that fit as its own Liberty view, build/drivers/CORNER/ovenwire_drivers_CORNER.lib. It also computes the paper's thermal profile and delay model for a fixed sample of clock nets, checks the profile against an ngspice thermal deck, and recomputes the paper's Table 3. The SPEF and derate files, the ladder comparison and the load cells are not built yet, and signoff/pending lists each of them.
+This release characterises nine cells at the tt, ss and ff corners and writes build/lib/CORNER/ovenwire_CORNER.lib: the two gating drivers (ICGx1_ASAP7_75t_R and ICGx4_ASAP7_75t_R), the four clock-pin loads (DFFHQNx1_ASAP7_75t_R, SDFHx1_ASAP7_75t_R, DLLx1_ASAP7_75t_R and DHLx1_ASAP7_75t_R), and three logic cells (INVx1_ASAP7_75t_R, NAND2xp5_ASAP7_75t_R and BUFx2_ASAP7_75t_R) so that Yosys can map a design with the library alone. It fits each driver as a ramp source behind Rs and Cp and writes that fit as its own Liberty view, build/drivers/CORNER/ovenwire_drivers_CORNER.lib. That view holds only the two ICGs, so Yosys reads it in the signoff command's liberty check but maps no design with it. The kit also computes the paper's thermal profile and delay model for a fixed sample of clock nets, each ending on its load cell's measured clock-pin capacitance, checks the profile against an ngspice thermal deck, and recomputes the paper's Table 3. The SPEF and derate files and the ladder comparison are not built yet, and signoff/pending lists each of them.
 
 ## Fresh machine
 
 | command | what it does |
 |---|---|
 | `make` | runs the main job: netlists, ngspice characterisation and the Liberty library at the three corners, then the thermal profile and delay model of every sample net, with reports in build/reports/ |
-| `make test` | passes the tests: the unit tests, the same flow, the model's own checks (quadrature and thermal decks), the pending list, `signoff run` on signoff/ovenwire.toml and signoff/drivers.toml, and the drivers' error histograms |
+| `make test` | passes the tests: the unit tests, the same flow, the model's own checks (quadrature and thermal decks), the Yosys mapping and OpenSTA link of a small gated-clock design with each corner's library, the pending list, `signoff run` on signoff/ovenwire.toml and signoff/drivers.toml, and the drivers' error histograms |
 
 .ci/run installs the Debian packages that these use and then calls `make test`.
 

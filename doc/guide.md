@@ -12,7 +12,7 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 | report | characterisation | build/reports/characterisation.md |
 | stack | technology LEF, setRC.tcl, tech/asap7/stack.tcl | build/stack/asap7.csv |
 | thermal | stack, corner temperature, net sample | build/nets/CORNER/NET.profile.csv |
-| delay | stack, profile, kit Liberty header, net sample, driver fit | build/nets/CORNER/NET.model.csv |
+| delay | stack, profile, kit Liberty header, net sample, driver fit, the written library | build/nets/CORNER/NET.model.csv |
 | check | the same, and ngspice thermal decks | PASS or FAIL lines, build/nets/CORNER/thermal/ |
 | table3 | the paper's tables | build/reports/table3.md |
 | fit | characterisation, kit Liberty header | build/fit/CORNER/drivers.csv and drivers_residuals.csv, build/drivers/CORNER/ovenwire_drivers_CORNER.lib |
@@ -38,7 +38,7 @@ Every stage checks what it reads and stops with a message that names the file an
 
 ## Nets
 
-A net is one driver, one straight wire on one layer and one load cell, listed in tests/cases/nets.tcl with its length, input slew and current density. Use `--net NAME` to run one net, and `make check` to run the model's own checks. `bin/ovenwire check` prints one PASS or FAIL line per net, part and corner and exits non-zero when any fails or cannot run. `make timing` times the model against one ngspice ladder run of the same net.
+A net is one driver, one straight wire on one layer and one load cell, listed in tests/cases/nets.tcl with its length, input slew and current density. The load cell must be one of the project's load cells, and the delay stage and the quadrature check take its CLK pin capacitance from the corner's written library, so that library must hold every load cell of the nets you run. Use `--net NAME` to run one net, and `make check` to run the model's own checks. `bin/ovenwire check` prints one PASS or FAIL line per net, part and corner and exits non-zero when any fails or cannot run. `make timing` times the model against one ngspice ladder run of the same net.
 
 ## Checking a library
 

@@ -14,15 +14,31 @@ The corners are the kit's own operating conditions, read at run time from the SE
 | ss | 7nm_SS.pm | 0.63 V | 100 C | as tt |
 | ff | 7nm_FF.pm | 0.77 V | 0 C | as tt |
 
+### Cells
+
+| cell | kind | arcs | pin capacitance |
+|---|---|---|---|
+| ICGx1_ASAP7_75t_R, ICGx4_ASAP7_75t_R | clock gate (driver) | CLK to GCLK | CLK, ENA, SE |
+| DFFHQNx1_ASAP7_75t_R | flip-flop on the rising edge, QN only | CLK to QN | CLK in each stored value, D |
+| SDFHx1_ASAP7_75t_R | scan flip-flop, QN only, SI stored while SE is high | CLK to QN, slowest state over SE and the other data pin | CLK in each stored value with SE high and low, D, SE, SI |
+| DLLx1_ASAP7_75t_R | latch, transparent while CLK is low | CLK to Q at the falling (opening) edge, D to Q while CLK is low | CLK in each stored value, D |
+| DHLx1_ASAP7_75t_R | latch, transparent while CLK is high | CLK to Q at the rising (opening) edge, D to Q while CLK is high | CLK in each stored value, D |
+| INVx1_ASAP7_75t_R, BUFx2_ASAP7_75t_R | logic | A to Y | A |
+| NAND2xp5_ASAP7_75t_R | logic | A to Y with B high, B to Y with A high | A with B high, B with A high |
+
+The functions and clock senses are Liberty's own groups (ff with next_state and clocked_on, latch with enable and data_in, function on each output), and the signoff command's logic check confirms each against the kit's netlist in ngspice. The logic cells are in the library only so that Yosys can map a design with it, since abc refuses a library whose only logic cells are an inverter and a buffer.
+
 ### Arcs
 
 The related pin is driven by a straight ramp whose time between the slew thresholds is the table's slew, so the full swing takes slew / 0.8. Delay runs from the input's 50 % point to the output's, and the transition from 10 % to 90 % of the output swing. Each run makes a rising and then a falling input edge, so one run gives both output edges. The window after each edge is three ramps plus 60 ps plus two and a half times the output edge expected from the load, and the maximum time step is a fortieth of the slower of the input slew and that expected edge, since the source's breakpoints already hold the input ramp. On ICGx1 at tt with a 320 ps input and 0.72 fF the rule gives a 15.51 ps rising transition where a fortieth of the faster gives 15.30 ps, inside the arc bound. A run whose output is not within 2 % of its rail before the next edge is run again with twice the window, at most twice.
 
-Every deck sets `rshunt=1e12`. Without it the operating point of ICGx4 at ff with ENA and SE low did not converge (singular matrix on an internal latch node), and a 1 Tohm shunt moves no delay measurably.
+An arc timed from a clock edge (CLK to Q or QN) runs from a clock that makes three active edges one period apart (decks/clocked.sp). The first stores a 0, and the second and third, which are measured, store a 1 and then a 0, so one run gives both output edges. The data pin moves three quarters of a period after each active edge, while the flop's clock is low or the latch is closed, and the period is twice the window above, so the output settles before the clock returns. The transient starts from no charge on any node (`uic`), because at the default abstol the operating point of a lone SDFHx1 did not converge at tt (singular matrix on an internal node). The measure `ready` holds the output at the stored 0 before the first measured edge, and a run whose output is elsewhere gives no value.
+
+Every deck sets `rshunt=1e12`. Without it the operating point of ICGx4 at ff with ENA and SE low did not converge (singular matrix on an internal latch node), and a 1 Tohm shunt moves no delay measurably. Every deck also sets `abstol=1e-10`, since at ngspice's default of 1e-12 A a flop takes several times as many Newton iterations. reports/abstol.md runs each arc's probe points at both values and gives the largest change and the run times.
 
 ### Side states
 
-A delay table holds the slowest enabling state that the arc allows. For the ICG the states (ENA, SE) = (1, 0), (0, 1) and (1, 1) are simulated at the grid's four corners and its centre, and for each output edge the state that is slowest at the most of these points (then by the summed delay) is used for the whole grid. A tie, at a point or in both counts, goes to the state listed first (ENA = 1, SE = 0), so equal delays always give the same pick. The three states differ by at most 0.021 % in delay at these points, which is below the simulator's tolerance, so the choice among them changes no table entry measurably. The state chosen for each arc and the spread are in reports/characterisation.md, written by `bin/ovenwire report` in the CI run of commit e16655b.
+A delay table holds the slowest side state that the arc allows. SDFHx1's CLK to QN arc is probed with SE low and SI at either level (D stored) and with SE high and D at either level (SI stored). For the ICG the states (ENA, SE) = (1, 0), (0, 1) and (1, 1) are simulated at the grid's four corners and its centre, and for each output edge the state that is slowest at the most of these points (then by the summed delay) is used for the whole grid. A tie, at a point or in both counts, goes to the state listed first (ENA = 1, SE = 0), so equal delays always give the same pick. The three states differ by at most 0.021 % in delay at these points, which is below the simulator's tolerance, so the choice among them changes no table entry measurably. The state chosen for each arc and the spread are in reports/characterisation.md, written by `bin/ovenwire report` in the CI run of commit e16655b.
 
 ### Pin capacitance
 
@@ -34,7 +50,9 @@ Pin capacitance is the charge drawn through the pin's source over a full swing, 
 | ENA | CLK = 0, SE = 0, so the latch is open |
 | SE | CLK = 0, ENA = 0 |
 
-The Liberty `capacitance` is the larger of the two edges. The measurement is checked against Q = C V on a 1.5 fF capacitor behind 2 kohm (tests/characterise.test, pincap-1).
+A clock pin of a flop or latch is measured in every state that a clock net sees: each stored value (the data pin at that value, stored by a whole clock pulse ahead of the measured swing) and, on SDFHx1, SE high and low. The largest is written as rise_capacitance and fall_capacitance, with rise_capacitance_range and fall_capacitance_range giving the spread over the states, and reports/characterisation.md lists it. The data pins are measured with the clock at the level that lets them through (CLK low on the flops and on DLLx1, high on DHLx1), SE with SI high and D low, and SI with SE high.
+
+The Liberty `capacitance` is the larger of the two edges. The measurement is checked against Q = C V on a 1.5 fF capacitor behind 2 kohm (tests/characterise.test, pincap-1), and again with the leading clock pulse (pincap-3).
 
 ### Axes
 
@@ -42,6 +60,7 @@ The Liberty `capacitance` is the larger of the two edges. The measurement is che
 |---|---|---|
 | ICGx1_ASAP7_75t_R | 5, 10, 20, 40, 80, 160, 320 | 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08 |
 | ICGx4_ASAP7_75t_R | 5, 10, 20, 40, 80, 160, 320 | 1.44, 2.88, 5.76, 11.52, 23.04, 46.08, 92.16 |
+| every load and logic cell | 5, 10, 20, 40, 80, 160, 320 | 0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08 |
 
 ICGx4 drives twice the load of ICGx1, so its load axis is shifted up by one doubling. The slew axis covers the net sample's input slews (15 and 120 ps), and the load axes cover the largest planned nets (ICGx1 up to 150 um, ICGx4 up to 300 um of M4, about 57 fF). A slew or load off a cell's axes is refused, and so is a characterisation row that lies between axis points.
 
@@ -73,7 +92,7 @@ eta and lambda (Eqs. 20 and 21) take Boole's rule on the end sections [0, 3 L_D]
 
 b1 and b2 (Eqs. 14 and 15) use the layer RC at its reference temperature, which is what the flow times with today. b1* and b2* (Eqs. 18 and 19) use the profile. Delay and slew at the kit header's thresholds come from the second-order response to the input ramp in closed form, with crossings found by 60 bisection steps. A net whose poles are not real falls back to the one-pole b1' response, and its model file says so. The paper's one-pole b1' and 2.30 b1' are written beside. The derate factor F is the ratio of the wire's Elmore terms, (eta + lambda) on the profile over the same at the reference temperature. The inductance terms are in the code and tested with the paper's Table 2 values, and the ASAP7 nets use l = 0.
 
-The delays drive each net with the fitted source of its driver at the net's input slew, with the ramp of its effective capacitance, and count from the driver's input. Until the load cells are characterised, the load is a provisional 0.6 fF clock pin from the net sample, and every model file says so. These delays are not compared with the ladder yet.
+The delays drive each net with the fitted source of its driver at the net's input slew, with the ramp of its effective capacitance, and count from the driver's input. The load is the CLK pin of the net's load cell in the corner's written library, build/lib/CORNER/ovenwire_CORNER.lib, with rise_capacitance on the rising edge and fall_capacitance on the falling one. Each model file names the library it read and gives both loads, and a net whose load cell the library lacks is refused. F is one factor per net, so eta, lambda and F take the rising edge's load. The falling edge's moments scale lambda to its own load, which is exact because lambda is linear in C_L. These delays are not compared with the ladder yet.
 
 ### The paper's Table 3
 
@@ -85,7 +104,7 @@ Each ICG output is modelled as a source that starts t0 after the input's 50 % po
 
 At the worst grid point the fit misses by 1.4 to 1.9 % on ICGx1 and by 3.6 to 4.0 % on ICGx4 over the three corners (reports/drivers.md, with each corner's figure), because a ramp behind one resistance cannot follow ICGx4's output stage as closely. The fitted parameters, evaluated at every grid point, are written as build/drivers/CORNER/ovenwire_drivers_CORNER.lib with the same header, pins, functions and pin capacitances as the characterised library. `signoff run signoff/drivers.toml` plays that view back against the transistor netlist on and between grid points and holds it to the kit's tables at the 10 % median for extracted netlists. reports/drivers.md gives each driver's fit, playback and kit errors, and `make drivers-report` draws their histograms in build/reports/drivers/.
 
-For a net, the driver sees the wire as the O'Brien-Savarino pi model of its first three admittance moments, taken over 200 pi pieces of the heated line plus the load. The effective capacitance is the lumped load whose driver-pin delay, with the ramp of that same load, equals the pi model's, found by at most 30 iterations from the total capacitance. A net whose effective capacitance does not settle is said so in its model file and stays out of any gate. A net whose effective capacitance lies off its driver's load axis is refused, because the fit never saw such a load (ICGx1 on 3000 um of M4 gives about 100 fF against an axis that ends at 46.08 fF). tests/ceff.test holds the closed forms to a second ngspice simulation, within 1 % of the delay after the source's own 50 % point, of a source with ICGx4-like fitted parameters (975 ohm, 1.3 fF, a ramp of 7 ps plus 0.75 ps/fF) into the pi model of 300 um of M4 and into its lumped effective capacitance.
+For a net, the driver sees the wire as the O'Brien-Savarino pi model of its first three admittance moments, taken over 200 pi pieces of the heated line plus the load of the edge. The effective capacitance is the lumped load whose driver-pin delay, with the ramp of that same load, equals the pi model's, found by at most 30 iterations from the total capacitance. A net whose effective capacitance does not settle is said so in its model file and stays out of any gate. A net whose effective capacitance lies off its driver's load axis is refused, because the fit never saw such a load (ICGx1 on 3000 um of M4 gives about 100 fF against an axis that ends at 46.08 fF). tests/ceff.test holds the closed forms to a second ngspice simulation, within 1 % of the delay after the source's own 50 % point, of a source with ICGx4-like fitted parameters (975 ohm, 1.3 fF, a ramp of 7 ps plus 0.75 ps/fF) into the pi model of 300 um of M4 and into its lumped effective capacitance.
 
 ## Run times
 
