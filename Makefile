@@ -1,32 +1,37 @@
 # Ovenwire
 
 # LIBRARY holds every cell of the written libraries, and a cell left out has its row in signoff/pending.
-# CELLS narrows only what is characterised again.
+# CELLS is what is characterised now; the libraries take every other cell of LIBRARY from the
+# committed output of make models in models/. The tests characterise the SAMPLE only, to stay in
+# CI's time, and signoff's rebuilt check holds the committed libraries to it.
 CORNERS ?= tt ss ff
 LIBRARY := ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R \
 	INVx1_ASAP7_75t_R NAND2xp5_ASAP7_75t_R BUFx2_ASAP7_75t_R
+SAMPLE := ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R
 CELLS ?= $(LIBRARY)
 OVENWIRE := tclsh bin/ovenwire
-corner_args := $(foreach corner,$(CORNERS),--corner $(corner))
-cell_args := $(foreach cell,$(CELLS),--cell $(cell))
-library_args := $(foreach cell,$(LIBRARY),--cell $(cell))
+corner_args = $(foreach corner,$(CORNERS),--corner $(corner))
+cell_args = $(foreach cell,$(CELLS),--cell $(cell))
+fresh_args = $(foreach cell,$(CELLS),--fresh $(cell))
+library_args = $(foreach cell,$(LIBRARY),--cell $(cell))
 
-.PHONY: all netlist characterise lib models nets check drivers drivers-report study abstol timing map unit signoff pending test clean
+.PHONY: all netlist characterise lib models nets ladder nets-report study-nets check drivers drivers-report study abstol ladder-study timing map unit signoff pending test clean
 
 all: lib nets drivers
 
 netlist:
-	$(OVENWIRE) netlist $(cell_args)
+	$(OVENWIRE) netlist $(library_args)
 
 characterise: netlist
 	$(OVENWIRE) characterise $(corner_args) $(cell_args)
 
 lib: characterise
-	$(OVENWIRE) liberty $(corner_args) $(library_args)
+	$(OVENWIRE) liberty $(corner_args) $(library_args) $(fresh_args)
 	$(OVENWIRE) report
 
-# The whole library; CI rebuilds it whole
+# Every cell characterised, and the libraries committed as models/CORNER/ovenwire_CORNER.lib
 models: lib
+	$(OVENWIRE) models $(corner_args)
 
 # Thermal profile and delay model of every sample net, and the paper's Table 3
 nets: drivers
@@ -43,8 +48,20 @@ drivers: lib
 drivers-report:
 	$(OVENWIRE) drivers-report $(corner_args)
 
-# The project's own checks of the model: quadrature and thermal decks
-check: nets
+# Every sample net as a transistor ladder, hot and at T_ref
+ladder: nets
+	$(OVENWIRE) ladder $(corner_args)
+
+# The model of every sample net against its hot ladder, with histograms; a report, not a gate
+nets-report:
+	$(OVENWIRE) nets-report $(corner_args)
+
+# A fixed-seed draw of nets through thermal, delay, ladder and nets-report in build/study; not part of the tests
+study-nets: drivers
+	$(OVENWIRE) study-nets $(corner_args)
+
+# The project's own checks of the model: quadrature, thermal decks, and F against the ladders
+check: ladder
 	$(OVENWIRE) check $(corner_args)
 
 # Every grid cell's middle against interpolation; not part of the tests
@@ -54,6 +71,10 @@ study: lib
 # Each arc's probe points at the decks' abstol and at ngspice's default; not part of the tests
 abstol: lib
 	$(OVENWIRE) abstol $(corner_args) $(cell_args)
+
+# The longest ICGx4 net with 100 sections and an SDFHx1 net at ngspice's default abstol; not part of the tests
+ladder-study: nets
+	$(OVENWIRE) ladder-study --corner tt --corner ss --net x4_m4_480 --net x4_m7_600
 
 # Model time against one ladder run of the same net
 timing:
@@ -76,6 +97,7 @@ signoff:
 	signoff run signoff/ovenwire.toml
 	signoff run signoff/drivers.toml
 
+test: CELLS = $(SAMPLE)
 test: unit lib check drivers map pending signoff drivers-report
 
 clean:

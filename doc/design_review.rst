@@ -118,3 +118,19 @@ Cases of the third review
      - medium
      - NAND2xp5_ASAP7_75t_R joins the mapping cells, so that a four-bit counter with an enable maps beside the flops.
      - The map stage in make test on tests/cases/gated_counter.v at every corner.
+   * - A hand calculation on linear circuits put the T_ref wire delay times F within 4.8 % of the hot wire delay for ICGx4 on 300 um of M4 at ss, close to the 5 % bound, because the wire delay behind a driver does not scale exactly as the wire's Elmore terms.
+     - low
+     - The check stays as stated. Were it to miss, F would be taken from the ratio of the model's own hot and T_ref wire delays, with both in the report.
+     - bin/ovenwire check --part ladder on every sample net, corner and edge in make test. x4_m4_300 at ss came out 4.7 % long on the rise, the closest of any net to its bound.
+   * - Forty random held-out nets at three corners were within 5 % or 2 ps on delay at 216 of 240 points, on load-pin slew at 135 and on pin-to-pin wire delay at 157, and the model had never been held to a transistor ladder in the project.
+     - high
+     - Every sample net runs as a 40-section ladder with the ICG and the load cell's netlists, hot and at T_ref, at the three corners, and the model's figures are reported against it. The model's net gate comes with the method change that can meet it.
+     - bin/ovenwire ladder in make test, reports/nets.md, and the row nets:model-gate in signoff/pending with its measured worst figures.
+   * - A wrong beta in the model would move a ladder that took its coefficient from the model by as much as the model, and no check would see it.
+     - high
+     - decks/ladder.sp states tc1 = 4.3e-3 from 0 C itself and brings each section from the layer RC's 25 C to 0 C by its own coefficient.
+     - tests/ladder.test (deck-3, with the model's beta set to 4.3) and the fault beta_1000 on signoff/ovenwire.toml, which the F check on x4_m4_300 at ss must catch.
+   * - SDFHx1 loads at ngspice's default abstol took 274 to 853 s a ladder run and aborted once at ff.
+     - high
+     - The ladder deck sets abstol to 1e-10 A and says why.
+     - reports/ladder.md (bin/ovenwire ladder-study), which runs an SDFHx1 net and the longest ICGx4 net at both abstols and with 100 sections in place of 40.

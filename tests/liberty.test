@@ -217,5 +217,50 @@ test read-14 {with the cell named, a clock pin measured in several states needs 
     }
 } -returnCodes error -match glob -result {*one_state.csv is cut short: no fall capacitance of CLK with D=1}
 
+# A committed library of the flop, and a build that characterises only the inverter
+test committed-1 {a cell of the list that is not characterised now is taken whole from the committed library} -body {
+    set build [file join $folder build_committed]
+    set models [file join $folder models]
+    with_axes DFFHQNx1_ASAP7_75t_R {5 10} {1 2} {
+        with_axes INVx1_ASAP7_75t_R {5 10} {1 2} {
+            ovenwire::files::write [file join $build char tt DFFHQNx1_ASAP7_75t_R.csv] \
+                "# made-up\nrecord,pin,related,edge,slew_ps,load_ff,value,state\n[join [small_rows {{QN CLK}} {CLK {D=0 0.46 D=1 0.47} D {CLK=0 0.55}}] \n]\n"
+            ovenwire::files::write [file join $build char tt INVx1_ASAP7_75t_R.csv] \
+                "# made-up\nrecord,pin,related,edge,slew_ps,load_ff,value,state\n[join [small_rows {{Y A}} {A {{} 0.5}}] \n]\n"
+            set first [slurp [ovenwire::liberty::write_corner tt $build {DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R}]]
+            file mkdir [file join $models tt]
+            file copy -force [file join $build lib tt ovenwire_tt.lib] [file join $models tt ovenwire_tt.lib]
+            file delete [file join $build char tt DFFHQNx1_ASAP7_75t_R.csv]
+            set second [slurp [ovenwire::liberty::write_corner tt $build {DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R} INVx1_ASAP7_75t_R $models]]
+        }
+    }
+    set strip {apply {{text} {join [lrange [split $text \n] 1 end] \n}}}
+    list [expr {[{*}$strip $first] eq [{*}$strip $second]}] [string match "*DFFHQNx1_ASAP7_75t_R taken from the committed output of make models*" $second]
+} -result {1 1}
+
+test committed-2 {a committed library that lacks the cell, was written with another header, or is missing fails} -body {
+    set models [file join $folder models]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    set path [file join $models tt ovenwire_tt.lib]
+    set text [slurp $path]
+    set found [list [catch {ovenwire::liberty::committed $path ovenwire_tt $header BUFx2_ASAP7_75t_R} one] $one]
+    ovenwire::files::write [file join $models other.lib] [string map {"nom_voltage : 0.7;" "nom_voltage : 0.8;"} $text]
+    lappend found [catch {ovenwire::liberty::committed [file join $models other.lib] ovenwire_tt $header INVx1_ASAP7_75t_R} two] $two \
+        [catch {ovenwire::liberty::committed [file join $models none.lib] ovenwire_tt $header INVx1_ASAP7_75t_R} three] $three
+} -match glob -result {1 {*ovenwire_tt.lib holds no group '  lu_table_template (delay_BUFx2_ASAP7_75t_R)'} 1 {*other.lib was written with another header than the kit's today; run make models} 1 {committed library *none.lib is missing; run make models}}
+
+test committed-3 {a group found twice or left open fails} -body {
+    set text "\n  cell (A) \{\n  \}\n  cell (A) \{\n  \}\n"
+    list [catch {ovenwire::liberty::group lib $text "  cell (A)"} one] $one \
+        [catch {ovenwire::liberty::group lib "\n  cell (B) \{\n    pin (Y) \{\n  \}\n" "  cell (B)"} two] $two \
+        [ovenwire::liberty::group lib "x\n  cell (C) \{\n    pin (Y) \{ \}\n  \}\ny" "  cell (C)"]
+} -result {1 {lib holds the group '  cell (A)' twice} 1 {lib: the group '  cell (B)' is not closed} {  cell (C) {
+    pin (Y) { }
+  }}}
+
+test committed-4 {make models refuses a build whose library took cells from the committed one} -body {
+    ovenwire::liberty::commit_corner tt [file join $folder build_committed] [file join $folder models_out] $::root
+} -returnCodes error -match glob -result {*holds cells taken from the committed library; characterise every cell before make models}
+
 removeDirectory liberty_out
 cleanupTests

@@ -43,7 +43,7 @@ foreach driver {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} scale {1.0 0.25} {
     }
 }
 
-test sample-1 {the sample covers each driver, each load cell and layers M4 to M7} {
+test sample-1 {the sample covers each driver, each load cell and layers M2 to M7} {
     set drivers {}
     set loads {}
     set layers {}
@@ -53,7 +53,7 @@ test sample-1 {the sample covers each driver, each load cell and layers M4 to M7
         lappend layers [dict get $net layer]
     }
     list [dict size $nets] [lsort -unique $drivers] [llength [lsort -unique $loads]] [lsort -unique $layers]
-} {25 {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} 4 {M4 M5 M6 M7}}
+} {31 {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} 4 {M2 M3 M4 M5 M6 M7}}
 
 test sample-2 {every sample net, with the made-up load pins, lies inside its driver's slew and load axes} {
     set outside {}
@@ -181,22 +181,6 @@ test model-6 {the net's ceff and its pi model cross the header's 50 % point toge
     set found
 } {1 1}
 
-test ladder-2 {the ladder deck's stop time follows the wire's capacitance, by hand} {
-    # x4_m4_300 at ss: ramp 120 / 0.8 = 150 ps; expected edge 3 ps/fF x 2.5 x (0.189434 fF/um x 300 um + 10 fF);
-    # window 3 ramps + 60 ps + 5 expected edges, and the stop is 20 ps plus two windows
-    set net [dict get $nets x4_m4_300]
-    set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
-    set folder [makeDirectory ladder_stop]
-    set build [file join $folder build]
-    ovenwire::netlist::write_all [list ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R] [file join $build netlist]
-    set text [slurp [ovenwire::nets::ladder_deck [file join $folder x4.sp] x4_m4_300 $net $stack ss $header $build]]
-    removeDirectory ladder_stop
-    regexp {tstop=(\S+)} $text - stop
-    set edge [expr {3.0 * 2.5 * (0.189434 * 300 + 10)}]
-    set hand [expr {(20 + 2 * (3 * 150 + 60 + 5 * $edge)) * 1e-12}]
-    expr {abs($stop - $hand) <= 1e-5 * $hand}
-} 1
-
 test stage-1 {a net that the thermal stage refuses fails the stage by name and leaves no old profile} -body {
     set folder [makeDirectory stage_out]
     set sample [write_sample stage_sample.tcl "$good_head\nset ovenwire::sample::nets {a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M9 25 15 9.95e9}"]
@@ -287,18 +271,6 @@ test fits-1 {the delay stage refuses a fit older than its characterisation, or m
 } -cleanup {
     removeDirectory fits_out
 } -result {ICGx1_ASAP7_75t_R 1 1}
-
-test ladder-1 {the ladder deck carries each segment at its own temperature and the coefficient from 0 C} {
-    set net [dict get $nets x4_m4_300]
-    set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
-    set folder [makeDirectory ladder_out]
-    set build [file join $folder build]
-    ovenwire::netlist::write_all [list ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R] [file join $build netlist]
-    set text [slurp [ovenwire::nets::ladder_deck [file join $folder x4.sp] x4_m4_300 $net $stack ss $header $build]]
-    removeDirectory ladder_out
-    list [regexp -all -line {^rw\d+ } $text] [regexp {\.model rwire r tnom=0 tc1=4.3e-3} $text] \
-        [regexp -line {^rw1 near w1 \S+ rwire temp=100.1} $text] [regexp -line {^xload vss vdd far data load_q DLLx1_ASAP7_75t_R$} $text]
-} {40 1 1 1}
 
 test load-1 {a net's load is its load cell's CLK pin in the library; eta, lambda and F take rise_capacitance, above or below fall} {
     # x1_m4_150 ends on DLLx1 (rise above fall) and x1_m4_25 on DFFHQNx1 (rise below fall), each with its own CLK pin.

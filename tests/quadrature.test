@@ -159,6 +159,22 @@ test dense-1 {one panel is enough for a straight integrand, and no panel is refu
         [catch {ovenwire::quadrature::eta_lambda_dense {apply {{x} {return 50.0}}} 1e-4 $r0 $c $load 0.01 0} message] $message
 } -result {ok ok 1 {panels must be a positive integer, got 0}}
 
+test dense-2 {the dense rule's last node is the length itself for every whole length from 1 to 600 um} {
+    # The profile refuses a point past the line, as the thermal profile does
+    set past {}
+    for {set um 1} {$um <= 600} {incr um} {
+        set length [expr {$um * 1e-6}]
+        set profile [list apply {{length x} {
+            if {$x > $length} {error "position $x m is off the line"}
+            return 50.0
+        }} $length]
+        if {[catch {ovenwire::quadrature::eta_lambda_dense $profile $length $r0 $c $load 0.01}]} {
+            lappend past $um
+        }
+    }
+    set past
+} {}
+
 test check-1 {an error just past the limit fails} {
     dict get [ovenwire::quadrature::check {eta 1.00101 lambda 2.0} {eta 1.0 lambda 2.0}] pass
 } 0

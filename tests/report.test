@@ -78,4 +78,16 @@ test rows-2 {a garbled row fails} -body {
     ovenwire::report::csv_rows [write_report short.csv "# made-up\na,b\n1,2\n3"] "a,b"
 } -returnCodes error -match glob -result {*short.csv line 4: expected 2 fields, found 1}
 
+test change-1 {the largest relative change is found whichever figure holds it, in both orders} {
+    set reference {delay_rise 100.0 delay_fall 50.0}
+    list [ovenwire::report::largest_change {delay_rise 100.5 delay_fall 50.0} $reference] \
+        [ovenwire::report::largest_change {delay_rise 100.0 delay_fall 49.5} $reference] \
+        [ovenwire::report::largest_change {delay_fall 49.5 delay_rise 100.5} [dict create delay_fall 50.0 delay_rise 100.0]]
+} {0.005 0.01 0.01}
+
+test change-2 {a figure missing from the run compared, or nothing to compare, fails} -body {
+    list [catch {ovenwire::report::largest_change {delay_rise 1.0} {delay_rise 1.0 delay_fall 2.0}} message] $message \
+        [catch {ovenwire::report::largest_change {delay_rise 1.0} {}} message] $message
+} -result {1 {figure delay_fall is missing from the run compared} 1 {no figure to compare}}
+
 cleanupTests

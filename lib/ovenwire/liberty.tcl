@@ -312,14 +312,21 @@ proc ovenwire::liberty::plain_cell {cell data} {
 }
 
 # Text of a library holding the given cells, each with its data
+# A cell taken from the committed library carries its groups' text in place of a characterisation
 proc ovenwire::liberty::library_text {name header cells comment} {
     set lines [list "/* $comment */" [header $name $header]]
     foreach {cell data} $cells {
+        if {[dict exists $data committed]} {
+            lappend lines [dict get $data committed template]
+            continue
+        }
         set entry [ovenwire::characterise::cell $cell]
         lappend lines [template $cell [dict get $entry slew] [dict get $entry load]]
     }
     foreach {cell data} $cells {
-        if {[dict get [ovenwire::characterise::cell $cell] kind] eq "icg"} {
+        if {[dict exists $data committed]} {
+            lappend lines [dict get $data committed cell]
+        } elseif {[dict get [ovenwire::characterise::cell $cell] kind] eq "icg"} {
             lappend lines [icg_cell $cell $data]
         } else {
             lappend lines [plain_cell $cell $data]
@@ -327,6 +334,48 @@ proc ovenwire::liberty::library_text {name header cells comment} {
     }
     lappend lines "\}"
     return [join $lines \n]\n
+}
+
+# Text of one top-level group of a library written here, from its opening line to its closing brace
+proc ovenwire::liberty::group {path text opening} {
+    set start [string first "\n$opening \{\n" $text]
+    if {$start < 0} {
+        error "$path holds no group '$opening'"
+    }
+    if {[string first "\n$opening \{\n" $text [expr {$start + 1}]] >= 0} {
+        error "$path holds the group '$opening' twice"
+    }
+    incr start
+    set depth 0
+    set length [string length $text]
+    for {set index $start} {$index < $length} {incr index} {
+        switch -- [string index $text $index] {
+            "\{" {incr depth}
+            "\}" {
+                incr depth -1
+                if {$depth == 0} {
+                    return [string range $text $start $index]
+                }
+            }
+        }
+    }
+    error "$path: the group '$opening' is not closed"
+}
+
+# A cell's template and cell groups from the committed library, whose header must be today's
+proc ovenwire::liberty::committed {path name header cell} {
+    if {![file readable $path]} {
+        error "committed library $path is missing; run make models"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set head [header $name $header]
+    if {[string first "\n$head\n" $text] < 0} {
+        error "$path was written with another header than the kit's today; run make models"
+    }
+    return [dict create committed [dict create \
+        template [group $path $text "  lu_table_template (delay_$cell)"] cell [group $path $text "  cell ($cell)"]]]
 }
 
 # Characterisation of each listed cell at a corner; a cell with no whole characterisation fails
@@ -351,13 +400,54 @@ proc ovenwire::liberty::characterised {corner build cells} {
 }
 
 # Library of one corner from every characterised cell
-proc ovenwire::liberty::write_corner {corner build cells} {
+# Library of one corner: the characterised cells fresh, the rest of the list from the committed library
+proc ovenwire::liberty::write_corner {corner build cells {fresh ""} {models ""}} {
+    if {$fresh eq ""} {
+        set fresh $cells
+    }
+    foreach cell $fresh {
+        if {$cell ni $cells} {
+            error "cell $cell is characterised but not in the library's list"
+        }
+    }
     set name ovenwire_$corner
     set path [file join $build lib $corner $name.lib]
     ovenwire::files::remove $path
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
-    set text [library_text $name $header [characterised $corner $build $cells] \
-        "Ovenwire library at $corner, written by bin/ovenwire liberty from the project's own ngspice runs"]
-    ovenwire::files::write $path $text
+    set found [characterised $corner $build $fresh]
+    set pairs {}
+    set taken {}
+    foreach cell $cells {
+        if {$cell in $fresh} {
+            lappend pairs $cell [dict get $found $cell]
+        } else {
+            lappend pairs $cell [committed [file join $models $corner $name.lib] $name $header $cell]
+            lappend taken $cell
+        }
+    }
+    set comment "Ovenwire library at $corner, written by bin/ovenwire liberty from the project's own ngspice runs"
+    if {[llength $taken]} {
+        append comment "; [join $taken {, }] taken from the committed output of make models"
+    }
+    ovenwire::files::write $path [library_text $name $header $pairs $comment]
+    return $path
+}
+
+# The committed output of make models: the corner's library, said so in its first line
+proc ovenwire::liberty::commit_corner {corner build models root} {
+    set name ovenwire_$corner
+    set built [file join $build lib $corner $name.lib]
+    if {![file readable $built]} {
+        error "$built is missing; run the liberty stage first"
+    }
+    set channel [open $built]
+    set text [read $channel]
+    close $channel
+    if {[string match "*taken from the committed output*" [lindex [split $text \n] 0]]} {
+        error "$built holds cells taken from the committed library; characterise every cell before make models"
+    }
+    set comment "/* Ovenwire library at $corner, the committed output of make models ([ovenwire::report::run_name $root]): bin/ovenwire liberty from the project's own ngspice runs of every cell. CI characterises a sample of its cells again and signoff's rebuilt check holds this file to them. */"
+    set path [file join $models $corner $name.lib]
+    ovenwire::files::write $path [join [lreplace [split $text \n] 0 0 $comment] \n]
     return $path
 }

@@ -199,6 +199,9 @@ proc ovenwire::nets::model {stack net solution header fits} {
         on_load_axis $net $edge [dict get $effective ceff]
         set ramp [expr {[dict get $params delta0] + [dict get $params k] * [dict get $effective ceff]}]
 
+        # Time the driver pin as the fitted source into the effective capacitance
+        set pin [ovenwire::fit::model $params [dict get $effective ceff] [ovenwire::drivers::thresholds $header $edge]]
+
         set cold [ovenwire::moments::uniform $rs $cp $load [dict get $integrals r_reference] $c 0.0 $length]
         set hot [ovenwire::moments::aware $rs $cp $load $c 0.0 $length [dict get $integrals three eta] $lambda]
         set b1_prime [ovenwire::moments::one_pole [dict get $hot b1] [dict get $hot b2]]
@@ -212,7 +215,7 @@ proc ovenwire::nets::model {stack net solution header fits} {
         foreach form {second one} {
             dict set $form delay [expr {[dict get $params t0] + [dict get [set $form] delay]}]
         }
-        dict set edges $edge [dict create load $load lambda $lambda pi $pi params $params effective $effective ramp $ramp \
+        dict set edges $edge [dict create load $load lambda $lambda pi $pi params $params effective $effective ramp $ramp pin $pin \
             cold $cold hot $hot b1_prime $b1_prime t90 [ovenwire::moments::t90 $b1_prime] second $second one $one]
     }
     return [dict merge $integrals [dict create edges $edges]]
@@ -253,7 +256,8 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
             b1_aware [dict get $found hot b1] s b2_aware [dict get $found hot b2] s2 \
             b1_prime [dict get $found b1_prime] s t90 [dict get $found t90] s \
             delay_second_order [dict get $found second delay] s slew_second_order [dict get $found second slew] s \
-            delay_one_pole [dict get $found one delay] s slew_one_pole [dict get $found one slew] s] {
+            delay_one_pole [dict get $found one delay] s slew_one_pole [dict get $found one slew] s \
+            delay_pin [dict get $found pin delay] s slew_pin [dict get $found pin slew] s] {
             lappend rows [format "%s_%s,%.9g,%s" $key $edge $value $unit]
         }
     }
@@ -327,64 +331,6 @@ proc ovenwire::nets::check_thermal {stack nets corners build} {
     return $failed
 }
 
-# Pi sections of the wire, each resistor at its midpoint temperature
-proc ovenwire::nets::wire_lines {net layer thermal count} {
-    set length [dict get $net length]
-    set step [expr {$length / $count}]
-    set r0 [r_zero $layer]
-    set c [dict get $layer c]
-    set lines {}
-    for {set k 1} {$k <= $count} {incr k} {
-        set from [expr {$k == 1 ? "near" : "w[expr {$k - 1}]"}]
-        set to [expr {$k == $count ? "far" : "w$k"}]
-        set middle [expr {($k - 0.5) * $step}]
-        lappend lines [format "rw%d %s %s %.9g rwire temp=%.6f" $k $from $to [expr {$r0 * $step}] [ovenwire::thermal::temperature $thermal $middle]]
-        lappend lines [format "cw%da %s 0 %.9g" $k $from [expr {$c * $step / 2.0}]]
-        lappend lines [format "cw%db %s 0 %.9g" $k $to [expr {$c * $step / 2.0}]]
-    }
-    return [join $lines \n]
-}
-
-# Transistor-level deck of a net: driver netlist, wire ladder, load netlist
-proc ovenwire::nets::ladder_deck {path name net stack corner header build {count 40}} {
-    set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
-    set condition [dict get $header operating_conditions]
-    set thermal [dict get [thermal $stack $net [dict get $condition temperature]] net]
-    set driver [dict get $net driver]
-    set load [dict get $net load]
-    set netlists {}
-    foreach cell [list $driver $load] {
-        set netlist [file join $build netlist $cell.sp]
-        if {![file readable $netlist]} {
-            error "$netlist is missing; run the netlist stage for $cell"
-        }
-        lappend netlists $netlist
-    }
-    set ports [dict create VSS vss VDD vdd ENA ena SE se CLK clk GCLK near]
-    set driver_ports [lmap port [ovenwire::netlist::ports [lindex $netlists 0] $driver] {dict get $ports $port}]
-    set load_ports [lmap port [ovenwire::netlist::ports [lindex $netlists 1] $load] {
-        switch -- $port {
-            VSS {string cat vss}
-            VDD {string cat vdd}
-            CLK {string cat far}
-            D - SE - SI {string cat data}
-            default {string cat load_[string tolower $port]}
-        }
-    }]
-    set ramp [ovenwire::characterise::ramp $header [dict get $net slew]]
-    set window [expr {3.0 * $ramp + 60e-12 + 5.0 * [ovenwire::characterise::guess $driver $corner [expr {([dict get $layer c] * [dict get $net length] + 10e-15) * 1e15}]]}]
-    set values [dict create net $name driver $driver load $load layer [dict get $layer name] corner $corner \
-        segments $count models [ovenwire::kit::model_card $corner] driver_netlist [file normalize [lindex $netlists 0]] \
-        load_netlist [file normalize [lindex $netlists 1]] temp [dict get $condition temperature] \
-        coefficient $ovenwire::constants::beta vdd [dict get $condition voltage] \
-        ramp [ovenwire::deck::seconds $ramp] lead 20e-12 second [ovenwire::deck::seconds [expr {20e-12 + $window}]] \
-        stop [ovenwire::deck::seconds [expr {20e-12 + 2.0 * $window}]] driver_ports [join $driver_ports " "] \
-        load_ports [join $load_ports " "] wire [wire_lines $net $layer $thermal $count] \
-        print_step [ovenwire::deck::seconds [expr {$window / 2000.0}]] max_step [ovenwire::deck::seconds [expr {max($ramp, 2e-12) / 20.0}]]]
-    ovenwire::files::write $path [ovenwire::deck::fill [ovenwire::deck::template ladder] $values]
-    return $path
-}
-
 # Time of the model against one ladder run of the same net, measured in one run
 proc ovenwire::nets::timing {stack net name corner build} {
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
@@ -397,11 +343,10 @@ proc ovenwire::nets::timing {stack net name corner build} {
         model $stack $net [thermal $stack $net $temperature] $header $fits
     }
     set model_seconds [expr {([clock microseconds] - $start) * 1e-6 / $repeats}]
-    set path [ladder_deck [file join $build nets $corner ladder $name.sp] $name $net $stack $corner $header $build]
+    set path [ovenwire::ladder::deck [file join $build nets $corner ladder $name.sp] $name $net $stack $corner $header $build hot]
     set start [clock microseconds]
     set statuses [ovenwire::pool::run [list $path] [file join $build nets $corner ladder pool] "ladder"]
     set ladder_seconds [expr {([clock microseconds] - $start) * 1e-6}]
-    set found [ovenwire::deck::measures [ovenwire::pool::log $path [dict get $statuses $path]] \
-        {near_delay_rise far_delay_rise far_slew_rise near_delay_fall far_delay_fall far_slew_fall}]
+    set found [ovenwire::ladder::read_run [ovenwire::pool::log $path [dict get $statuses $path]] [dict get $header operating_conditions voltage]]
     return [dict create model $model_seconds ladder $ladder_seconds ratio [expr {$ladder_seconds / $model_seconds}] measures $found]
 }

@@ -94,7 +94,8 @@ proc ovenwire::quadrature::eta_lambda_dense {profile length r0 c load {beta {}} 
         } else {
             set weight 2.0
         }
-        set x [expr {$node * $step / 2.0}]
+        # End on the length itself, which node * step / 2 can round past
+        set x [expr {$node == 2 * $panels ? double($length) : $node * $step / 2.0}]
         set r [resistance $profile $r0 $beta $x]
         set eta [expr {$eta + $weight * $r * $c * ($length - $x)}]
         set lambda [expr {$lambda + $weight * $r * $load}]

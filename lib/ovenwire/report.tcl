@@ -125,6 +125,39 @@ proc ovenwire::report::grid {build root corners cells} {
     return $path
 }
 
+# The ladder study of each net at each corner
+proc ovenwire::report::ladder {stack nets corners build root} {
+    set path [file join $build reports ladder.md]
+    ovenwire::files::remove $path
+    set lines [list "# Ladder sections and abstol" "" \
+        "Written by bin/ovenwire ladder-study ([run_name $root]). Each net was run hot as the ladder of the tests (40 pi sections, abstol 1e-10 A), again with 100 sections, and again with 40 sections at ngspice's default abstol of 1e-12 A. A change is the largest relative change of any of the eight figures (delay to the driver pin and to the load pin, and both pins' slew, for each edge), and the times are each run's wall time on one thread." "" \
+        "| corner | net | load | 100 sections | abstol 1e-12 A | time (s) | time, 100 sections (s) | time, 1e-12 A (s) |" "|---|---|---|---|---|---|---|---|"]
+    foreach corner $corners {
+        foreach row [ovenwire::ladder::study $stack $nets $corner $build] {
+            lassign $row name load sections abstol base fine default
+            lappend lines [format "| %s | %s | %s | %.4f %% | %.4f %% | %.1f | %.1f | %.1f |" $corner $name $load \
+                [expr {100.0 * $sections}] [expr {100.0 * $abstol}] $base $fine $default]
+        }
+    }
+    ovenwire::files::write $path [join $lines \n]\n
+    return $path
+}
+
+# Largest relative change of any figure of one run against the same figure of a reference run
+proc ovenwire::report::largest_change {figures reference} {
+    if {![dict size $reference]} {
+        error "no figure to compare"
+    }
+    set largest 0.0
+    dict for {key value} $reference {
+        if {![dict exists $figures $key]} {
+            error "figure $key is missing from the run compared"
+        }
+        set largest [expr {max($largest, abs([dict get $figures $key] - $value) / abs($value))}]
+    }
+    return $largest
+}
+
 # Each arc's probe points run at the decks' abstol and again at ngspice's default, with the
 # largest change of any delay or slew and the run time of each set
 proc ovenwire::report::abstol {build root corners cells} {
@@ -177,11 +210,9 @@ proc ovenwire::report::abstol {build root corners cells} {
                     lappend missing $base
                     continue
                 }
-                dict for {key value} $base {
-                    set change [expr {abs([dict get $own $key] - $value) / $value}]
-                    if {$largest eq "" || $change > $largest} {
-                        set largest $change
-                    }
+                set change [largest_change $own $base]
+                if {$largest eq "" || $change > $largest} {
+                    set largest $change
                 }
             }
             set shown [expr {$largest eq "" ? "no run to compare" : [format "%.4f %%" [expr {100.0 * $largest}]]}]

@@ -1,7 +1,10 @@
 # Fixed net sample
 
 # Each net is one driver, one straight wire and one load cell. The delay stage takes the
-# load from the CLK pin of the load cell in the corner's written library.
+# load from the CLK pin of the load cell in the corner's written library. The nets on M2 and
+# M3, at the ends of the slew axis and the longest ICGx4 nets are the classes where the model
+# was found weakest; every ICGx4 net of 200 um or more is shielded, with its effective
+# capacitance below half its total.
 namespace eval ovenwire::sample {
     # name driver load layer length_um slew_ps density
     variable nets {
@@ -28,6 +31,12 @@ namespace eval ovenwire::sample {
         x4_m6_300 ICGx4_ASAP7_75t_R DHLx1_ASAP7_75t_R M6 300 15 9.95e9
         x4_m7_150 ICGx4_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M7 150 120 9.95e9
         x4_m7_300 ICGx4_ASAP7_75t_R SDFHx1_ASAP7_75t_R M7 300 15 9.95e9
+        x1_m2_40 ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M2 40 5 9.95e9
+        x1_m3_100 ICGx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R M3 100 320 9.95e9
+        x4_m2_300 ICGx4_ASAP7_75t_R DHLx1_ASAP7_75t_R M2 300 5 9.95e9
+        x4_m3_200 ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M3 200 320 9.95e9
+        x4_m4_480 ICGx4_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 480 40 9.95e9
+        x4_m7_600 ICGx4_ASAP7_75t_R SDFHx1_ASAP7_75t_R M7 600 160 9.95e9
         stress_x4_m4_300 ICGx4_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 300 15 1e11
         stress_x1_m7_150 ICGx1_ASAP7_75t_R DLLx1_ASAP7_75t_R M7 150 120 1e11
     }

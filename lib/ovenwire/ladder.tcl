@@ -1,0 +1,326 @@
+# Transistor ladders of the sample nets
+
+namespace eval ovenwire::ladder {
+    variable segments 40
+    variable settle_share 0.02
+    variable retries 2
+    variable columns net,wire,edge,near_delay_ps,far_delay_ps,near_slew_ps,far_slew_ps
+    variable figures {near_delay far_delay near_slew far_slew}
+}
+
+# Pi sections of the wire at the layer RC's reference temperature, each at its own temperature
+# The deck brings each resistance to 0 C by its own coefficient, so that none of the model's
+# constants enters the reference.
+proc ovenwire::ladder::wire_lines {net layer temperatures} {
+    set count [llength $temperatures]
+    set step [expr {[dict get $net length] / $count}]
+    set r [dict get $layer r]
+    set c [dict get $layer c]
+    set lines {}
+    set k 0
+    foreach temperature $temperatures {
+        incr k
+        set from [expr {$k == 1 ? "near" : "w[expr {$k - 1}]"}]
+        set to [expr {$k == $count ? "far" : "w$k"}]
+        lappend lines [format "rw%d %s %s rwire r={%.9g/(1+tc*tref)} temp=%.6f" $k $from $to [expr {$r * $step}] $temperature]
+        lappend lines [format "cw%da %s 0 %.9g" $k $from [expr {$c * $step / 2.0}]]
+        lappend lines [format "cw%db %s 0 %.9g" $k $to [expr {$c * $step / 2.0}]]
+    }
+    return [join $lines \n]
+}
+
+# Section temperatures: the profile at each section's middle, or the reference everywhere
+proc ovenwire::ladder::temperatures {net thermal wire count} {
+    set step [expr {[dict get $net length] / $count}]
+    set found {}
+    for {set k 1} {$k <= $count} {incr k} {
+        if {$wire eq "hot"} {
+            lappend found [ovenwire::thermal::temperature $thermal [expr {($k - 0.5) * $step}]]
+        } else {
+            lappend found $ovenwire::stack::reference_temperature
+        }
+    }
+    return $found
+}
+
+# Ladder deck of one net: driver netlist, the wire hot or at T_ref, load netlist
+proc ovenwire::ladder::deck {path name net stack corner header build wire {count ""} {stretch 1}} {
+    variable segments
+    if {$count eq ""} {
+        set count $segments
+    }
+    if {$wire ni {hot reference}} {
+        error "wire $wire is neither hot nor reference"
+    }
+    set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
+    set condition [dict get $header operating_conditions]
+    set thermal [dict get [ovenwire::nets::thermal $stack $net [dict get $condition temperature]] net]
+    set driver [dict get $net driver]
+    set load [dict get $net load]
+    set netlists {}
+    foreach cell [list $driver $load] {
+        set netlist [file join $build netlist $cell.sp]
+        if {![file readable $netlist]} {
+            error "net $name: $netlist is missing; run the netlist stage for $cell"
+        }
+        lappend netlists $netlist
+    }
+
+    # Connect the driver to the wire and hold every data pin of the load low
+    set ports [dict create VSS vss VDD vdd ENA ena SE se CLK clk GCLK near]
+    set driver_ports [lmap port [ovenwire::netlist::ports [lindex $netlists 0] $driver] {dict get $ports $port}]
+    set load_ports [lmap port [ovenwire::netlist::ports [lindex $netlists 1] $load] {
+        switch -- $port {
+            VSS {string cat vss}
+            VDD {string cat vdd}
+            CLK {string cat far}
+            D - SE - SI {string cat data}
+            default {string cat load_[string tolower $port]}
+        }
+    }]
+
+    # Time the window from the input ramp, the edge expected from the wire and a load, and
+    # twice the wire's own RC, which sets how long the far end takes to settle on a long line
+    set ramp [ovenwire::characterise::ramp $header [dict get $net slew]]
+    set wire_rc [expr {[dict get $layer r] * [dict get $layer c] * [dict get $net length] ** 2}]
+    set window [expr {$stretch * (3.0 * $ramp + 60e-12 + 2.0 * $wire_rc \
+        + 5.0 * [ovenwire::characterise::guess $driver $corner [expr {([dict get $layer c] * [dict get $net length] + 10e-15) * 1e15}]])}]
+    set lead 20e-12
+    set values [dict create net $name driver $driver load $load layer [dict get $layer name] corner $corner wire $wire \
+        segments $count models [ovenwire::kit::model_card $corner] driver_netlist [file normalize [lindex $netlists 0]] \
+        load_netlist [file normalize [lindex $netlists 1]] temp [dict get $condition temperature] \
+        reference $ovenwire::stack::reference_temperature vdd [dict get $condition voltage] \
+        ramp [ovenwire::deck::seconds $ramp] ramp_fall [ovenwire::deck::seconds [ovenwire::characterise::ramp $header [dict get $net slew] fall]] \
+        lead [ovenwire::deck::seconds $lead] first [ovenwire::deck::seconds [expr {$lead + 2.0 * $window}]] \
+        second [ovenwire::deck::seconds [expr {$lead + 3.0 * $window}]] stop [ovenwire::deck::seconds [expr {$lead + 4.0 * $window}]] \
+        settled [ovenwire::deck::seconds [expr {$lead + 3.99 * $window}]] \
+        driver_ports [join $driver_ports " "] load_ports [join $load_ports " "] \
+        wire_lines [wire_lines $net $layer [temperatures $net $thermal $wire $count]] \
+        print_step [ovenwire::deck::seconds [expr {$window / 2000.0}]] max_step [ovenwire::deck::seconds [expr {max($ramp, 2e-12) / 20.0}]]]
+    foreach edge {rise fall} {
+        dict set values input_$edge [expr {[dict get $header input_threshold_pct_$edge] / 100.0}]
+        dict set values output_$edge [expr {[dict get $header output_threshold_pct_$edge] / 100.0}]
+        dict set values lower_$edge [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
+        dict set values upper_$edge [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
+    }
+    ovenwire::files::write $path [ovenwire::deck::fill [ovenwire::deck::template ladder] $values]
+    return $path
+}
+
+# Figures of one ladder run in s, with the far end low before the rise and settled after each edge
+proc ovenwire::ladder::read_run {log vdd} {
+    variable settle_share
+    variable figures
+    set names {ready settled_rise settled_fall}
+    foreach edge {rise fall} {
+        foreach figure $figures {
+            lappend names ${figure}_$edge
+        }
+    }
+    set found [ovenwire::deck::measures $log $names]
+    foreach {key target} [list ready 0.0 settled_rise $vdd settled_fall 0.0] {
+        if {abs([dict get $found $key] - $target) > $settle_share * $vdd} {
+            error "far end not at its rail ($key [dict get $found $key] V)"
+        }
+    }
+    foreach name [lrange $names 3 end] {
+        if {[dict get $found $name] <= 0} {
+            error "$name is [dict get $found $name] s, not positive"
+        }
+    }
+    return [dict remove $found ready settled_rise settled_fall]
+}
+
+# Run every net hot and at T_ref at each corner, and write build/ladder/CORNER/ladder.csv
+proc ovenwire::ladder::run {stack nets corners build} {
+    variable columns
+    variable figures
+    variable segments
+    variable retries
+    set written {}
+    foreach corner $corners {
+        set path [file join $build ladder $corner ladder.csv]
+        ovenwire::files::remove $path
+        set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+        set vdd [dict get $header operating_conditions voltage]
+        set folder [file join $build ladder $corner]
+        set pending {}
+        dict for {name net} $nets {
+            foreach wire {hot reference} {
+                lappend pending [list $name $wire]
+            }
+        }
+
+        # Run every net, again with twice the window where the far end had not settled, at most twice
+        set results [dict create]
+        set failures [dict create]
+        for {set attempt 0} {$attempt <= $retries && [llength $pending]} {incr attempt} {
+            set decks [dict create]
+            foreach job $pending {
+                lassign $job name wire
+                dict set decks [deck [file join $folder decks $name.$wire.sp] $name [dict get $nets $name] $stack $corner $header $build \
+                    $wire $segments [expr {2 ** $attempt}]] $job
+            }
+            set statuses [ovenwire::pool::run [dict keys $decks] [file join $folder pool] "$corner ladders"]
+            set pending {}
+            dict for {deck job} $decks {
+                if {[catch {read_run [ovenwire::pool::log $deck [dict get $statuses $deck]] $vdd} found]} {
+                    dict set failures $job $found
+                    if {[string match "far end not at its rail*" $found]} {
+                        lappend pending $job
+                    }
+                    continue
+                }
+                dict unset failures $job
+                dict set results $job $found
+            }
+        }
+
+        # Fail naming each run that gave no figures
+        if {[dict size $failures]} {
+            set lines {}
+            dict for {job reason} $failures {
+                lassign $job name wire
+                lappend lines "net $name at $corner, wire $wire: $reason"
+            }
+            error "[dict size $failures] ladder runs gave no figures:\n[join $lines \n]"
+        }
+        set rows [list "# Ladders at $corner, written by bin/ovenwire ladder" $columns]
+        dict for {name net} $nets {
+            foreach wire {hot reference} {
+                set found [dict get $results [list $name $wire]]
+                foreach edge {rise fall} {
+                    set row [list $name $wire $edge]
+                    foreach figure $figures {
+                        lappend row [format %.6g [expr {[dict get $found ${figure}_$edge] * 1e12}]]
+                    }
+                    lappend rows [join $row ,]
+                }
+            }
+        }
+        lappend written [ovenwire::files::write $path [join $rows \n]\n]
+    }
+    return $written
+}
+
+# Ladder figures of a corner by net, wire and edge, in ps, each net whole
+proc ovenwire::ladder::results {path} {
+    variable columns
+    variable figures
+    set found [dict create]
+    foreach row [ovenwire::files::rows $path $columns] {
+        lassign $row number fields
+        set where "$path line $number"
+        lassign $fields name wire edge
+        if {$wire ni {hot reference}} {
+            error "$where: wire '$wire' is neither hot nor reference"
+        }
+        if {$edge ni {rise fall}} {
+            error "$where: edge '$edge' is neither rise nor fall"
+        }
+        if {[dict exists $found $name $wire $edge]} {
+            error "$where: a second row for $name $wire $edge"
+        }
+        set values [dict create]
+        foreach figure $figures value [lrange $fields 3 end] {
+            dict set values $figure [ovenwire::values::positive $value "$where: $figure"]
+        }
+        dict set found $name $wire $edge $values
+    }
+    dict for {name wires} $found {
+        foreach wire {hot reference} {
+            foreach edge {rise fall} {
+                if {![dict exists $wires $wire $edge]} {
+                    error "$path holds no $wire $edge row for $name"
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# Pin-to-pin wire delay of one wire and edge, in ps
+proc ovenwire::ladder::wire_delay {figures} {
+    return [expr {[dict get $figures far_delay] - [dict get $figures near_delay]}]
+}
+
+# The T_ref wire delay times F against the hot wire delay, within 5 % or 2 ps
+proc ovenwire::ladder::derate_check {hot reference derate} {
+    set hot_delay [wire_delay $hot]
+    set scaled [expr {[wire_delay $reference] * $derate}]
+    set allowed [expr {max(0.05 * abs($hot_delay), 2.0)}]
+    set error [expr {$scaled - $hot_delay}]
+    return [dict create hot $hot_delay scaled $scaled error $error allowed $allowed pass [expr {abs($error) <= $allowed}]]
+}
+
+# F of each net against its ladders at each corner and edge; returns the count that failed
+proc ovenwire::ladder::check {stack nets corners build} {
+    set failed 0
+    foreach corner $corners {
+        set temperature [ovenwire::nets::corner_temperature $corner]
+        set path [file join $build ladder $corner ladder.csv]
+        if {[catch {
+            set library [ovenwire::nets::library $corner $build]
+            set results [results $path]
+        } message]} {
+            puts "FAIL ladder $corner: the check could not run ($message)"
+            incr failed
+            continue
+        }
+        dict for {name net} $nets {
+            if {[catch {
+                if {![dict exists $results $name]} {
+                    error "$path holds no ladder of this net"
+                }
+                set integrals [ovenwire::nets::integrals $stack [ovenwire::nets::loaded $net $library] [ovenwire::nets::thermal $stack $net $temperature]]
+                set derate [dict get $integrals derate]
+            } message]} {
+                puts "FAIL ladder $name $corner: the check could not run ($message)"
+                incr failed
+                continue
+            }
+            foreach edge {rise fall} {
+                set result [derate_check [dict get $results $name hot $edge] [dict get $results $name reference $edge] $derate]
+                set verdict [expr {[dict get $result pass] ? "PASS" : "FAIL"}]
+                if {$verdict eq "FAIL"} {
+                    incr failed
+                }
+                puts [format "%s ladder %s %s %s: T_ref wire delay times F %.6f is %.3f ps, hot %.3f ps, off by %+.3f ps (limit %.3f ps)" \
+                    $verdict $name $corner $edge $derate [dict get $result scaled] [dict get $result hot] [dict get $result error] [dict get $result allowed]]
+            }
+        }
+    }
+    return $failed
+}
+
+# One net hot with 40 sections at the decks' abstol, against 100 sections and against ngspice's
+# default abstol, with the largest change of any figure and the time of each run
+proc ovenwire::ladder::study {stack nets corner build} {
+    variable segments
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+    set vdd [dict get $header operating_conditions voltage]
+    set folder [file join $build ladder study $corner]
+    file delete -force $folder
+    set rows {}
+    dict for {name net} $nets {
+        set base [deck [file join $folder $name.40.sp] $name $net $stack $corner $header $build hot]
+        set fine [deck [file join $folder $name.100.sp] $name $net $stack $corner $header $build hot 100]
+        set default [file join $folder $name.default.sp]
+        ovenwire::files::write $default [string map {abstol=1e-10 abstol=1e-12} [ovenwire::deck::text $base]]
+
+        # Run each deck alone, so that its time is its own
+        set found [dict create]
+        set seconds [dict create]
+        foreach {kind path} [list base $base fine $fine default $default] {
+            set start [clock milliseconds]
+            set statuses [ovenwire::pool::run [list $path] [file join $folder pool] "$name $kind"]
+            dict set seconds $kind [expr {([clock milliseconds] - $start) / 1000.0}]
+            dict set found $kind [read_run [ovenwire::pool::log $path [dict get $statuses $path]] $vdd]
+        }
+        lappend rows [list $name [dict get $net load] \
+            [ovenwire::report::largest_change [dict get $found fine] [dict get $found base]] \
+            [ovenwire::report::largest_change [dict get $found default] [dict get $found base]] \
+            [dict get $seconds base] [dict get $seconds fine] [dict get $seconds default]]
+    }
+    return $rows
+}

@@ -1,0 +1,134 @@
+# Ladder tests
+source [file join [file dirname [info script]] common.tcl]
+
+set stack [ovenwire::stack::load]
+set nets [ovenwire::nets::sample [file join $cases nets.tcl]]
+set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
+set folder [makeDirectory ladder_out]
+set build [file join $folder build]
+ovenwire::netlist::write_all [list ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R] [file join $build netlist]
+
+proc deck_text {wire args} {
+    set net [dict get $::nets x4_m4_300]
+    return [slurp [ovenwire::ladder::deck [file join $::folder x4_$wire.sp] x4_m4_300 $net $::stack ss $::header $::build $wire {*}$args]]
+}
+
+test deck-1 {the hot ladder carries each section at its own profile temperature, and the reference one at 25 C} {
+    set hot [deck_text hot]
+    set reference [deck_text reference]
+    set solution [ovenwire::nets::thermal $stack [dict get $nets x4_m4_300] 100.0]
+    set first [ovenwire::thermal::temperature [dict get $solution net] [expr {300e-6 / 80}]]
+    list [regexp -all -line {^rw\d+ } $hot] [regexp -line "^rw1 near w1 rwire r=\\{\\S+/\\(1\\+tc\\*tref\\)\\} temp=[format %.6f $first]$" $hot] \
+        [regexp -all -line {^rw\d+ .* temp=25.000000$} $reference] [regexp -line {^xload vss vdd far data load_q DLLx1_ASAP7_75t_R$} $hot]
+} {40 1 40 1}
+
+# One section of 7.5 um of M4 from setRC.tcl: 2.03083e-2 kohm/um, brought to 0 C from 25 C by 4.3e-3
+test deck-2 {a section's resistance is the layer RC times its length, at 0 C by the deck's own coefficient} {
+    regexp -line {^rw1 near w1 rwire r=\{(\S+)/\(1\+tc\*tref\)\} temp=(\S+)$} [deck_text hot] - reference temperature
+    set zero [expr {$reference / (1 + 4.3e-3 * 25)}]
+    list [format %.5g $reference] [format %.5g [expr {20.3083 * 7.5}]] \
+        [format %.5g [expr {$zero * (1 + 4.3e-3 * $temperature)}]] [format %.5g [expr {20.3083 * 7.5 * (1 + 4.3e-3 * $temperature) / (1 + 4.3e-3 * 25)}]]
+} {152.31 152.31 196.74 196.74}
+
+test deck-3 {the deck states copper's coefficient itself, whatever the model's beta} -setup {
+    set saved $ovenwire::constants::beta
+    set ovenwire::constants::beta 4.3
+} -body {
+    set text [deck_text reference]
+    list [regexp {\.model rwire r tnom=0 tc1=4.3e-3} $text] [regexp {\.param tc=4.3e-3 tref=25} $text] [regexp {4\.3[^e]} $text]
+} -cleanup {
+    set ovenwire::constants::beta $saved
+} -result {1 1 0}
+
+test deck-4 {the stop time follows the wire's capacitance, by hand} {
+    # x4_m4_300 at ss: ramp 120 / 0.8 = 150 ps; expected edge 3 ps/fF x 2.5 x (0.189434 fF/um x 300 um + 10 fF);
+    # wire RC 20.3083 ohm/um x 0.189434 fF/um x (300 um)^2; window 3 ramps + 60 ps + 2 wire RC + 5 expected
+    # edges, and the stop is 20 ps plus four windows, and eight with the window stretched twice
+    set edge [expr {3.0 * 2.5 * (0.189434 * 300 + 10)}]
+    set rc [expr {20.3083 * 0.189434e-3 * 300 ** 2}]
+    set hand [expr {(20 + 4 * (3 * 150 + 60 + 2 * $rc + 5 * $edge)) * 1e-12}]
+    regexp {tstop=(\S+)} [deck_text hot] - stop
+    regexp {tstop=(\S+)} [deck_text hot 40 2] - stretched
+    list [expr {abs($stop - $hand) <= 1e-5 * $hand}] [expr {abs($stretched - (2 * $hand - 20e-12)) <= 1e-5 * $hand}]
+} {1 1}
+
+test deck-5 {the count of sections can be raised, and a wire that is neither hot nor reference is refused} -body {
+    list [regexp -all -line {^rw\d+ } [deck_text hot 100]] [catch {deck_text cold} message] $message
+} -result {100 1 {wire cold is neither hot nor reference}}
+
+test deck-6 {a net whose load has no netlist fails by name} -body {
+    set net [dict get $nets x4_m4_60]
+    ovenwire::ladder::deck [file join $folder none.sp] x4_m4_60 $net $stack ss $header $build hot
+} -returnCodes error -match glob -result {net x4_m4_60: *DFFHQNx1_ASAP7_75t_R.sp is missing; run the netlist stage for DFFHQNx1_ASAP7_75t_R}
+
+set log {
+ready               =  1.000000e-06
+near_delay_rise     =  5.000000e-11
+far_delay_rise      =  1.200000e-10
+near_slew_rise      =  4.000000e-11
+far_slew_rise       =  9.000000e-11
+settled_rise        =  6.299000e-01
+near_delay_fall     =  4.000000e-11
+far_delay_fall      =  1.100000e-10
+near_slew_fall      =  3.500000e-11
+far_slew_fall       =  8.500000e-11
+settled_fall        =  2.000000e-06
+}
+
+test read-1 {a whole run gives both edges at both pins} {
+    set found [ovenwire::ladder::read_run $log 0.63]
+    list [dict size $found] [format %.4g [expr {[dict get $found far_delay_fall] * 1e12}]]
+} {8 110}
+
+test read-2 {a far end not low before the measured rise fails} -body {
+    ovenwire::ladder::read_run [string map {1.000000e-06 1.500000e-02} $log] 0.63
+} -returnCodes error -result {far end not at its rail (ready 0.015 V)}
+
+test read-3 {a far end just inside 2 % of the swing passes and one just past fails} {
+    # 2 % of 0.5 V is 0.01 V, which 0.02 * 0.5 gives exactly
+    list [dict size [ovenwire::ladder::read_run [string map {6.299000e-01 0.5 2.000000e-06 0.01} $log] 0.5]] \
+        [catch {ovenwire::ladder::read_run [string map {6.299000e-01 0.5 2.000000e-06 0.01000001} $log] 0.5} message] $message
+} {8 1 {far end not at its rail (settled_fall 0.01000001 V)}}
+
+test read-4 {a missing or negative figure fails} -body {
+    list [catch {ovenwire::ladder::read_run [regsub -line {^far_slew_fall.*$} $log {}] 0.63} one] $one \
+        [catch {ovenwire::ladder::read_run [string map {4.000000e-11 -4.000000e-11} $log] 0.63} two] $two
+} -result {1 {measurement far_slew_fall is missing} 1 {near_slew_rise is -4e-11 s, not positive}}
+
+# A made-up ladder file of one net, hot and at T_ref
+proc ladder_file {name rows} {
+    return [ovenwire::files::write [file join $::folder $name] "# made-up ladders\n$ovenwire::ladder::columns\n[join $rows \n]\n"]
+}
+set rows {
+    a,hot,rise,50,120,40,90 a,hot,fall,40,110,35,85 a,reference,rise,50,110,40,88 a,reference,fall,40,100,35,84
+}
+
+test results-1 {ladder rows read back by net, wire and edge} {
+    dict get [ovenwire::ladder::results [ladder_file good.csv $rows]] a reference fall far_delay
+} 100.0
+
+test results-2 {a second row, a missing wire, a garbled value and an unknown wire fail, naming the file} {
+    set found {}
+    foreach {name text} [list twice.csv [concat $rows a,hot,rise,1,2,3,4] short.csv [lrange $rows 0 2] \
+        garbled.csv [lreplace $rows 0 0 a,hot,rise,50,1x0,40,90] cold.csv [lreplace $rows 0 0 a,cold,rise,50,120,40,90]] {
+        catch {ovenwire::ladder::results [ladder_file $name $text]} message
+        lappend found [string match "*$name*" $message]
+    }
+    set found
+} {1 1 1 1}
+
+# Wire delays of 70 ps hot and 60 ps at T_ref; 5 % of 70 ps is 3.5 ps
+test derate-1 {T_ref wire delay times F just inside 5 % of the hot passes, just past fails, on either side} {
+    set hot {near_delay 50 far_delay 120}
+    set reference {near_delay 50 far_delay 110}
+    lmap derate {1.2249 1.2251 1.1084 1.1082} {dict get [ovenwire::ladder::derate_check $hot $reference $derate] pass}
+} {1 0 1 0}
+
+test derate-2 {on a short wire the 2 ps floor holds, just inside and just past} {
+    set hot {near_delay 50 far_delay 60}
+    set reference {near_delay 50 far_delay 58}
+    lmap derate {1.499 1.501 1.0001 0.9999} {dict get [ovenwire::ladder::derate_check $hot $reference $derate] pass}
+} {1 0 1 0}
+
+removeDirectory ladder_out
+cleanupTests

@@ -1,0 +1,153 @@
+# Sample nets against their ladders: report tests
+source [file join [file dirname [info script]] common.tcl]
+
+test bound-1 {a figure just past 5 % of the ladder on either side is out, just inside is within} {
+    lmap model {105.001 104.999 94.999 95.001} {ovenwire::report::net_within $model 100.0}
+} {0 1 0 1}
+
+test bound-2 {a figure just past 2 ps of a short ladder figure on either side is out, just inside is within} {
+    lmap model {22.001 21.999 17.999 18.001} {ovenwire::report::net_within $model 20.0}
+} {0 1 0 1}
+
+test error-1 {a model below the ladder gives a negative error, above it a positive one} {
+    list [ovenwire::report::net_error 95.0 100.0] [ovenwire::report::net_error 110.0 100.0]
+} {-5.0 10.0}
+
+test error-2 {a ladder figure that is not positive fails} -body {
+    ovenwire::report::net_error 1.0 0.0
+} -returnCodes error -result {the ladder's figure is 0.0 ps, not positive}
+
+test worst-1 {the largest error in size is picked in both orders, a negative one too} {
+    set entries {{2.0 {a rise}} {-3.0 {b fall}} {1.0 {c rise}}}
+    list [ovenwire::report::net_worst $entries] [ovenwire::report::net_worst [lreverse $entries]]
+} {{-3.0 {b fall}} {-3.0 {b fall}}}
+
+test worst-2 {no errors fail} -body {
+    ovenwire::report::net_worst {}
+} -returnCodes error -result {no error to pick the worst from}
+
+# Model file of one net, in s, by quantity and edge, less the rows named in skip
+proc model_csv {path figures {skip {}} {extra {}}} {
+    set lines [list "# made-up model" quantity,value,unit derate,1.001,ratio]
+    foreach edge {rise fall} {
+        foreach quantity {delay_second_order slew_second_order delay_one_pole slew_one_pole delay_pin} value [dict get $figures $edge] {
+            if {"${quantity}_$edge" ni $skip} {
+                lappend lines "${quantity}_$edge,${value}e-12,s"
+            }
+        }
+    }
+    return [makeFile [join [concat $lines $extra] \n] $path]
+}
+
+# Ladder file of a corner, in ps, one row a net, wire and edge
+proc ladder_csv {path rows} {
+    return [makeFile [join [concat [list "# made-up ladder" net,wire,edge,near_delay_ps,far_delay_ps,near_slew_ps,far_slew_ps] $rows] \n] $path]
+}
+
+set folder [makeDirectory netsreport_out]
+set n1 {rise {40 52 41.5 55 36} fall {30 40.5 30.5 41 27.8}}
+
+test model-1 {the model's delay, slew, wire delay and one-pole figures are read in ps} {
+    set figures [ovenwire::report::model_figures [model_csv n1.model.csv $n1] n1]
+    lmap key {delay slew wire one_pole_delay one_pole_slew} {format %.4f [dict get $figures rise $key]}
+} {40.0000 52.0000 4.0000 41.5000 55.0000}
+
+test model-2 {a missing model row fails by file, net and row} -body {
+    ovenwire::report::model_figures [model_csv short.model.csv $n1 delay_pin_fall] n1
+} -returnCodes error -match glob -result {net n1: *short.model.csv holds no delay_pin_fall row}
+
+test model-3 {a garbled model value fails by file, line and net} -body {
+    ovenwire::report::model_figures [model_csv garbled.model.csv $n1 delay_pin_fall {delay_pin_fall,nan,s}] n1
+} -returnCodes error -match glob -result {net n1: *garbled.model.csv line 13: delay_pin_fall is 'nan', not a*number}
+
+test model-4 {a second row of a quantity fails} -body {
+    ovenwire::report::model_figures [model_csv twice.model.csv $n1 {} {delay_pin_fall,28e-12,s}] n1
+} -returnCodes error -match glob -result {net n1: *twice.model.csv line 14: a second row for delay_pin_fall}
+
+test model-5 {a missing model file fails by net} -body {
+    ovenwire::report::model_figures [file join $folder none.model.csv] n1
+} -returnCodes error -match glob -result {net n1: *none.model.csv is missing; run the delay stage}
+
+test ladder-1 {a net with no ladder fails by file and net} -body {
+    set path [ladder_csv one.csv {n1,hot,rise,35.5,39,50,50 n1,hot,fall,27,31,38,38 n1,reference,rise,35.5,39,50,50 n1,reference,fall,27,31,38,38}]
+    ovenwire::report::ladder_figures [ovenwire::ladder::results $path] $path n2
+} -returnCodes error -match glob -result {net n2: *one.csv holds no ladder of this net; run the ladder stage}
+
+# A made-up build of two nets at tt
+set build [file join $folder build]
+set sample [makeFile [join [list "namespace eval ovenwire::sample {" "variable nets {" \
+    "n1 ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 40 20 9.95e9" \
+    "n2 ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M5 100 40 9.95e9" "}" "}"] \n] nets_sample.tcl]
+set nets [ovenwire::nets::sample $sample]
+file mkdir [file join $build nets tt]
+file copy -force [model_csv n1.model.csv $n1] [file join $build nets tt n1.model.csv]
+file copy -force [model_csv n2.model.csv {rise {60 70 61 72 50} fall {55 65 56 66 46}}] [file join $build nets tt n2.model.csv]
+set ladder_rows {n1,hot,rise,35.5,39,50,50 n1,hot,fall,27,31,38,38 n1,reference,rise,35.5,38.9,50,50 n1,reference,fall,27,30.9,38,38
+    n2,hot,rise,49,58,60,69 n2,hot,fall,45,54,60,64 n2,reference,rise,49,57.9,60,69 n2,reference,fall,45,53.9,60,64}
+file mkdir [file join $build ladder tt]
+file copy -force [ladder_csv ladder.csv $ladder_rows] [file join $build ladder tt ladder.csv]
+
+# n1 rise by hand: delay 40 against 39 ps is +2.56 %, within 2 ps; slew 52 against 50 is +4.00 %, within 2.5 ps;
+# wire delay 40 - 36 = 4 against 39 - 35.5 = 3.5 ps is +14.29 %, within 2 ps; one-pole delay 41.5 is +6.41 %,
+# 2.5 ps out; one-pole slew 55 is +10.00 %, 5 ps out
+test report-1 {a row of the written report matches the hand calculation, and each driver has its histogram} -body {
+    set path [ovenwire::report::nets $build $::root tt $nets]
+    set text [slurp $path]
+    list [string first "| n1 | tt | rise | 39.00 | 40.00 | +2.56 % | yes | 50.00 | 52.00 | +4.00 % | yes | 3.50 | 4.00 | +14.29 % | yes | 41.50 | +6.41 % | no | 55.00 | +10.00 % | no |" $text] \
+        [regexp {Written by bin/ovenwire nets-report \(commit \S+, [^)]+\)} $text] \
+        [file exists [file join $build reports nets ICGx1_ASAP7_75t_R_tt.png]] [file exists [file join $build reports nets ICGx4_ASAP7_75t_R_tt.png]]
+} -match glob -result {[1-9]* 1 1 1}
+
+# ICGx1 at tt by hand: fall delay 30 against 31 is -3.23 %, slew 40.5 against 38 is +6.58 % (2.5 ps out),
+# wire delay 2.2 against 4 is -45.00 % (1.8 ps in), one-pole delay 30.5 is -1.61 % (in), one-pole slew 41 is +7.89 % (out)
+test report-2 {the summary counts and worst errors of a driver match the hand calculation} -body {
+    set text [slurp [ovenwire::report::nets $build $::root tt $nets]]
+    string first "| tt | ICGx1_ASAP7_75t_R | 2 of 2 | 1 of 2 | 2 of 2 | 1 of 2 | 0 of 2 | -3.23 % (n1 fall) | +6.58 % (n1 fall) | -45.00 % (n1 fall) | +6.41 % (n1 rise) | +10.00 % (n1 rise) |" $text
+} -match glob -result {[1-9]*}
+
+test report-3 {a sample net with no ladder fails by net, and the old report is removed} -body {
+    ovenwire::files::write [file join $build reports nets.md] "old\n"
+    set bigger [dict replace $nets n3 [dict replace [dict get $nets n1] name n3]]
+    file copy -force [file join $build nets tt n1.model.csv] [file join $build nets tt n3.model.csv]
+    list [catch {ovenwire::report::nets $build $::root tt $bigger} message] $message \
+        [file exists [file join $build reports nets.md]] [file exists [file join $build reports nets]]
+} -match glob -result {1 {net n3: *ladder.csv holds no ladder of this net; run the ladder stage} 0 0}
+
+test report-4 {a sample net with no model file fails by net} -body {
+    file delete [file join $build nets tt n2.model.csv]
+    ovenwire::report::nets $build $::root tt $nets
+} -returnCodes error -match glob -result {net n2: *n2.model.csv is missing; run the delay stage}
+
+test study-1 {the fixed-seed draw repeats, stays in its ranges, covers both drivers and every load, and reads back as a sample} -body {
+    set stack [ovenwire::stack::load]
+    set rows [ovenwire::report::study_draw $stack]
+    set checks [list [expr {[llength $rows] >= 30}] [expr {$rows eq [ovenwire::report::study_draw $stack]}]]
+    set outside {}
+    foreach row $rows {
+        lassign $row name driver load layer length slew density
+        set wire_ff [expr {[dict get [ovenwire::stack::net_layer $stack $layer] c] * $length * 1e9}]
+        if {$layer ni {M2 M3 M4 M5 M6 M7} || $length < 10 || $length > 429 || $slew < 6 || $slew > 267
+            || $density < 9.95e9 || $density > 9.7e10 || ($driver eq "ICGx1_ASAP7_75t_R" && $wire_ff > 46.08)} {
+            lappend outside $name
+        }
+    }
+    lappend checks $outside [lsort -unique [lmap row $rows {lindex $row 1}]] [llength [lsort -unique [lmap row $rows {lindex $row 2}]]] \
+        [expr {[llength [lsearch -all -exact -index 6 $rows 9.95e9]] < [llength $rows]}] \
+        [dict size [ovenwire::nets::sample [ovenwire::report::study_sample $rows [file join $folder study nets.tcl]]]]
+} -result {1 1 {} {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} 4 1 32}
+
+test study-2 {a drawn net with no model file is counted with the delay stage's refusal, and one with no refusal fails} -body {
+    set study [file join $folder study]
+    file mkdir [file join $study nets tt]
+    makeFile "" [file join $study nets tt a.model.csv]
+    set log [makeFile "delay: net b at tt: effective capacitance is off the axis\nouter text" [file join $study delay.log]]
+    list [ovenwire::report::study_refused $study tt {a b} delay model $log] \
+        [catch {ovenwire::report::study_refused $study tt {a b c} delay model $log} message] $message
+} -match glob -result {{b {{tt: effective capacitance is off the axis}}} 1 {net c at tt has no model file and no refusal in *delay.log}}
+
+test study-3 {failed ladder runs are read by net, and a net the study did not run fails} -body {
+    set text "ovenwire ladder: 2 ladder runs gave no figures:\nnet a at tt, wire hot: far end not at its rail\nnet a at tt, wire reference: far end not at its rail"
+    list [ovenwire::report::study_ladder_failures $text {a b}] [catch {ovenwire::report::study_ladder_failures $text {b}} message] $message
+} -result {{a {tt, wire hot: far end not at its rail}} 1 {the ladder stage names net a, which the study did not run}}
+
+cleanupTests
