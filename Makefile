@@ -98,7 +98,7 @@ signoff:
 	signoff run signoff/drivers.toml
 
 test: CELLS = $(SAMPLE)
-test: unit lib check drivers map pending signoff drivers-report
+test: unit lib check drivers map nets-report pending signoff drivers-report
 
 clean:
 	rm -rf build

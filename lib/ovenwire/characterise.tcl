@@ -332,32 +332,16 @@ proc ovenwire::characterise::probe_points {name} {
 proc ovenwire::characterise::run_arcs {name corner header netlist jobs folder} {
     variable retries
     set vdd [dict get $header operating_conditions voltage]
-    set results [dict create]
-    set failures [dict create]
-    set pending $jobs
-    for {set attempt 0} {$attempt <= $retries && [llength $pending]} {incr attempt} {
-        set decks [dict create]
-        foreach job $pending {
-            lassign $job arc slew load state
-            dict set decks [arc_deck $name $corner $header $netlist $arc [expr {$slew * 1e-12}] [expr {$load * 1e-15}] \
-                $state $folder [expr {2 ** $attempt}]] $job
-        }
-        set statuses [ovenwire::pool::run [dict keys $decks] [file join $folder pool] "$name $corner arcs"]
-        set pending {}
-        dict for {deck job} $decks {
-            set arc [lindex $job 0]
-            if {[catch {read_arc [ovenwire::pool::log $deck [dict get $statuses $deck]] [edges $name $arc] $vdd [clocked $arc]} found]} {
-                dict set failures $job $found
-                if {[string match "output not settled*" $found]} {
-                    lappend pending $job
-                }
-                continue
-            }
-            dict unset failures $job
-            dict set results $job $found
-        }
-    }
-    return [list $results $failures]
+    set make [list apply {{name corner header netlist folder job stretch} {
+        lassign $job arc slew load state
+        ovenwire::characterise::arc_deck $name $corner $header $netlist $arc [expr {$slew * 1e-12}] [expr {$load * 1e-15}] \
+            $state $folder $stretch
+    }} $name $corner $header $netlist $folder]
+    set read [list apply {{name vdd job log} {
+        set arc [lindex $job 0]
+        ovenwire::characterise::read_arc $log [ovenwire::characterise::edges $name $arc] $vdd [ovenwire::characterise::clocked $arc]
+    }} $name $vdd]
+    return [ovenwire::pool::run_jobs $jobs $make $read "output not settled*" $retries $folder "$name $corner arcs"]
 }
 
 # Whether a pin is the clock of one of the cell's clocked arcs

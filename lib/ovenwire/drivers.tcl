@@ -72,16 +72,6 @@ proc ovenwire::drivers::write_corner {corner build cells} {
     return [list $library {*}$figures]
 }
 
-# Lines of a parameter file
-proc ovenwire::drivers::read_lines {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
-}
 
 # Value of the comment line '# KEY: VALUE' of a parameter file
 proc ovenwire::drivers::comment {path lines key} {
@@ -96,7 +86,7 @@ proc ovenwire::drivers::comment {path lines key} {
 
 # Characterisation files that a parameter file was fitted from
 proc ovenwire::drivers::sources {path} {
-    set value [comment $path [read_lines $path] "fitted from"]
+    set value [comment $path [ovenwire::files::lines $path] "fitted from"]
     if {![string is list $value] || ![llength $value]} {
         error "$path: '# fitted from: $value' names no characterisation file"
     }
@@ -105,7 +95,7 @@ proc ovenwire::drivers::sources {path} {
 
 # Fitted parameters of a corner, by cell, edge and slew, in SI
 proc ovenwire::drivers::read_fits {path} {
-    set lines [read_lines $path]
+    set lines [ovenwire::files::lines $path]
     set fits [dict create]
     set seen [dict create]
     set count 0

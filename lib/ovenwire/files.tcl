@@ -44,6 +44,17 @@ proc ovenwire::files::fresh {output inputs stage} {
     return $output
 }
 
+# Lines of a text file, refusing a missing one by what it is
+proc ovenwire::files::lines {path {what file}} {
+    if {![file readable $path]} {
+        error "$what $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return [split $text \n]
+}
+
 # Rows of a CSV file after its header, each as its line number and fields
 proc ovenwire::files::rows {path columns} {
     if {![file readable $path]} {

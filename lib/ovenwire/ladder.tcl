@@ -151,30 +151,14 @@ proc ovenwire::ladder::run {stack nets corners build} {
             }
         }
 
-        # Run every net, again with twice the window where the far end had not settled, at most twice
-        set results [dict create]
-        set failures [dict create]
-        for {set attempt 0} {$attempt <= $retries && [llength $pending]} {incr attempt} {
-            set decks [dict create]
-            foreach job $pending {
-                lassign $job name wire
-                dict set decks [deck [file join $folder decks $name.$wire.sp] $name [dict get $nets $name] $stack $corner $header $build \
-                    $wire $segments [expr {2 ** $attempt}]] $job
-            }
-            set statuses [ovenwire::pool::run [dict keys $decks] [file join $folder pool] "$corner ladders"]
-            set pending {}
-            dict for {deck job} $decks {
-                if {[catch {read_run [ovenwire::pool::log $deck [dict get $statuses $deck]] $vdd} found]} {
-                    dict set failures $job $found
-                    if {[string match "far end not at its rail*" $found]} {
-                        lappend pending $job
-                    }
-                    continue
-                }
-                dict unset failures $job
-                dict set results $job $found
-            }
-        }
+        # Run every net, again with twice the window where the far end had not settled
+        set make [list apply {{nets stack corner header build folder segments job stretch} {
+            lassign $job name wire
+            ovenwire::ladder::deck [file join $folder decks $name.$wire.sp] $name [dict get $nets $name] $stack $corner $header $build \
+                $wire $segments $stretch
+        }} $nets $stack $corner $header $build $folder $segments]
+        set read [list apply {{vdd job log} {ovenwire::ladder::read_run $log $vdd}} $vdd]
+        lassign [ovenwire::pool::run_jobs $pending $make $read "far end not at its rail*" $retries $folder "$corner ladders"] results failures
 
         # Fail naming each run that gave no figures
         if {[dict size $failures]} {

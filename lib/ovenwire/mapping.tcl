@@ -10,25 +10,13 @@ namespace eval ovenwire::mapping {
     # ABC prints this from scorr whenever its network holds no latch, which after dfflibmap is always
     variable abc_notice {ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").}
 
-    # Seconds a tool may run before it counts as hung
-    variable limit 300
-}
-
-proc ovenwire::mapping::lines {path what} {
-    if {![file readable $path]} {
-        error "$what $path is missing"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
 }
 
 # Cell names of a Liberty file, each once
 proc ovenwire::mapping::library_cells {path} {
     set cells [dict create]
     set number 0
-    foreach line [lines $path library] {
+    foreach line [ovenwire::files::lines $path library] {
         incr number
         if {[regexp {^\s*cell\s*\(\s*"?([^\s")]+)"?\s*\)} $line - name]} {
             if {[dict exists $cells $name]} {
@@ -80,8 +68,7 @@ proc ovenwire::mapping::sta_script {library netlist top} {
 # TMPDIR is set to /tmp because ABC inside Yosys hangs on a long temporary folder path when TERM
 # is unset or dumb, as it is under make and CI.
 proc ovenwire::mapping::execute {console command} {
-    variable limit
-    if {[catch {exec env TMPDIR=/tmp timeout $limit {*}$command >& $console} message options]} {
+    if {[catch {exec env TMPDIR=/tmp {*}$command >& $console} message options]} {
         set code [dict get $options -errorcode]
         switch -- [lindex $code 0] {
             CHILDSTATUS {
@@ -100,19 +87,16 @@ proc ovenwire::mapping::execute {console command} {
 
 # Message for a run that did not exit cleanly, with its first error line and its console
 proc ovenwire::mapping::failed {name status log console} {
-    variable limit
     variable expected
     set message "$name exited with status $status"
-    if {$status eq "124"} {
-        set message "$name did not finish within $limit s"
-    } elseif {[string match {signal *} $status]} {
+    if {[string match {signal *} $status]} {
         set message "$name was ended by [lindex $status 1]"
     }
 
     # Quote the log's first error
     if {[file readable $log]} {
         set number 0
-        foreach line [lines $log log] {
+        foreach line [ovenwire::files::lines $log log] {
             incr number
             if {[regexp {(^|: )(ERROR|Error)\M} $line]} {
                 append message "; $log line $number: [string trim $line]"
@@ -126,7 +110,7 @@ proc ovenwire::mapping::failed {name status log console} {
     # Show the console's last lines, less the expected warnings
     if {[file readable $console]} {
         set shown {}
-        foreach line [lines $console console] {
+        foreach line [ovenwire::files::lines $console console] {
             set known 0
             foreach text $expected {
                 if {[string first "Warning: $text" $line] == 0} {
@@ -151,7 +135,7 @@ proc ovenwire::mapping::yosys_log {path expected} {
     set seen [dict create]
     set finished 0
     set number 0
-    foreach line [lines $path "Yosys log"] {
+    foreach line [ovenwire::files::lines $path "Yosys log"] {
         incr number
         if {[regexp {^End of script\.} $line]} {
             set finished 1
@@ -189,7 +173,7 @@ proc ovenwire::mapping::yosys_log {path expected} {
 
 # Cell counts and areas of the one top-level stat section, with the chip area
 proc ovenwire::mapping::statistics {path top} {
-    set lines [lines $path "Yosys log"]
+    set lines [ovenwire::files::lines $path "Yosys log"]
 
     # Find the one top-level stat, not the one inside synth
     set start -1
@@ -277,7 +261,7 @@ proc ovenwire::mapping::netlist_cells {path top library} {
     set counts [dict create]
     set modules 0
     set number 0
-    foreach line [lines $path "mapped netlist"] {
+    foreach line [ovenwire::files::lines $path "mapped netlist"] {
         incr number
         if {[regexp {^\s*module\s+\\?([^\s(;]+)} $line - module]} {
             if {$module ne $top || $modules} {
@@ -323,7 +307,7 @@ proc ovenwire::mapping::sta_cells {path top library} {
     set start 0
     set end 0
     set number 0
-    foreach line [lines $path "OpenSTA log"] {
+    foreach line [ovenwire::files::lines $path "OpenSTA log"] {
         incr number
         if {[regexp {^(Warning|Error)\M} $line]} {
             error "$path line $number: [string trim $line]"

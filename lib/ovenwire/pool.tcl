@@ -136,3 +136,31 @@ proc ovenwire::pool::log {deck status} {
     }
     return $text
 }
+
+# Run a deck for every job, again with twice the window where the reader's error matches the
+# pattern, at most a count of times; the results and the failures, each by job
+proc ovenwire::pool::run_jobs {jobs make read pattern retries folder label} {
+    set results [dict create]
+    set failures [dict create]
+    set pending $jobs
+    for {set attempt 0} {$attempt <= $retries && [llength $pending]} {incr attempt} {
+        set decks [dict create]
+        foreach job $pending {
+            dict set decks [{*}$make $job [expr {2 ** $attempt}]] $job
+        }
+        set statuses [run [dict keys $decks] [file join $folder pool] $label]
+        set pending {}
+        dict for {deck job} $decks {
+            if {[catch {{*}$read $job [log $deck [dict get $statuses $deck]]} found]} {
+                dict set failures $job $found
+                if {[string match $pattern $found]} {
+                    lappend pending $job
+                }
+                continue
+            }
+            dict unset failures $job
+            dict set results $job $found
+        }
+    }
+    return [list $results $failures]
+}

@@ -11,7 +11,11 @@ This release characterises nine cells at the tt, ss and ff corners and writes bu
 | `make` | runs the main job: netlists, ngspice characterisation and the Liberty library at the three corners, then the thermal profile and delay model of every sample net, with reports in build/reports/ |
 | `make test` | passes the tests: the unit tests, the same flow, the model's own checks (quadrature and thermal decks), the Yosys mapping and OpenSTA link of a small gated-clock design with each corner's library, the pending list, `signoff run` on signoff/ovenwire.toml and signoff/drivers.toml, and the drivers' error histograms |
 
-.ci/run installs the Debian packages that these use and then calls `make test`.
+.ci/run installs the Debian packages that these use and then calls `make test`. To stay within CI's time, `make test` characterises a sample of the cells again (the Makefile's `SAMPLE`: both ICGs and DFFHQNx1_ASAP7_75t_R, at every corner) and takes the other cells of each library from models/CORNER/ovenwire_CORNER.lib, the committed output of `make models`, which characterises every cell. The signoff command's rebuilt check holds the committed libraries to the cells just rebuilt, and its arcs check simulates every table of the library again.
+
+| command | what it does |
+|---|---|
+| `make models` | characterises every cell at the three corners and writes the committed libraries in models/; run it and commit them after a change to the characterisation |
 
 ## Tools
 

@@ -8,7 +8,8 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 |---|---|---|
 | netlist | $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp | build/netlist/CELL.sp |
 | characterise | cell netlist, model card, kit Liberty header, tech/asap7/cells.tcl | build/char/CORNER/CELL.csv, or CELL.failed |
-| liberty | characterisation, kit Liberty header, cell LEF | build/lib/CORNER/ovenwire_CORNER.lib |
+| liberty | characterisation, kit Liberty header, cell LEF, models/CORNER/ovenwire_CORNER.lib for the cells not characterised in the run | build/lib/CORNER/ovenwire_CORNER.lib |
+| models | build/lib/CORNER/ovenwire_CORNER.lib of every cell | models/CORNER/ovenwire_CORNER.lib |
 | report | characterisation | build/reports/characterisation.md |
 | stack | technology LEF, setRC.tcl, tech/asap7/stack.tcl | build/stack/asap7.csv |
 | thermal | stack, corner temperature, net sample | build/nets/CORNER/NET.profile.csv |
@@ -17,10 +18,13 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 | table3 | the paper's tables | build/reports/table3.md |
 | fit | characterisation, kit Liberty header | build/fit/CORNER/drivers.csv and drivers_residuals.csv, build/drivers/CORNER/ovenwire_drivers_CORNER.lib |
 | drivers-report | the fit, and the signoff command's report on the fitted view | build/reports/drivers.md and a histogram for each driver and corner |
+| ladder | net sample, stack, cell netlists, kit Liberty header | build/ladder/CORNER/ladder.csv, hot and at T_ref |
+| nets-report | the model files and the ladders | build/reports/nets.md and a histogram of the model's errors for each driver and corner |
+| map | the written library, tests/cases/gated_counter.v | build/map/CORNER/ (Yosys script and log, mapped netlist, OpenSTA link log, summary.csv) |
 
 The netlist stage copies each cell's subcircuit and the PM_ parasitic subcircuits that it calls, renames the devices from M to N and drops W, because BSIM-CMG in ngspice takes neither. A cell that the kit lacks stops the stage with its name.
 
-The characterise stage reads the thresholds, units and operating condition of each corner from the kit's SEQ RVT Liberty header, so the decks, the measurements and the written library use the same numbers. It writes one deck per point from decks/arc.sp and decks/pincap.sp and runs them in a local pool.
+The characterise stage reads the thresholds, units and operating condition of each corner from the kit's SEQ RVT Liberty header, so the decks, the measurements and the written library use the same numbers. It writes one deck per point from decks/arc.sp (combinational arcs), decks/clocked.sp (arcs timed from a clock edge) and decks/pincap.sp, and runs them in a local pool.
 
 ## Running ngspice
 
@@ -28,9 +32,13 @@ The pool runs one ngspice per core (set `OVENWIRE_JOBS` to use fewer), each in i
 
 No run is limited by time. A run whose output had not settled before the next edge is run again with twice the window, at most twice.
 
+## Committed libraries
+
+`make models` characterises every cell of the Makefile's `LIBRARY` at the three corners and copies each corner's library to models/CORNER/ovenwire_CORNER.lib, whose first line says that it is that command's output and names the commit that wrote it. The liberty stage takes every cell that was not characterised in the same run (`--fresh` names those that were) from that committed library, and refuses a committed library written with another kit header. `make test` characterises only the `SAMPLE` cells, so after any change to the decks, the cells or the kit you run `make models` and commit models/, or the signoff command's rebuilt check fails.
+
 ## When a point fails
 
-A run that ngspice cannot finish, or whose measurement is missing, garbled, not a finite number or not settled, gives no value. The cell then gets build/char/CORNER/CELL.failed, which names every failing point and its reason, its table is not written, and the characterise stage exits non-zero after it has tried the other cells. The liberty and fit stages write a library of every cell in the Makefile's `LIBRARY` list, and stop, naming the cell, when one of them has no whole characterisation. A cell is left out of a library only by taking it out of that list, with its row in signoff/pending.
+A run that ngspice cannot finish, or whose measurement is missing, garbled, not a finite number or not settled, gives no value. The cell then gets build/char/CORNER/CELL.failed, which names every failing point and its reason, its table is not written, and the characterise stage exits non-zero after it has tried the other cells. The liberty and fit stages write a library of every cell in the Makefile's `LIBRARY` list, and stop, naming the cell, when one that was characterised in the run has no whole characterisation, or one taken from the committed library is not in it. A cell is left out of a library only by taking it out of that list, with its row in signoff/pending.
 
 ## Refused inputs
 
@@ -39,6 +47,12 @@ Every stage checks what it reads and stops with a message that names the file an
 ## Nets
 
 A net is one driver, one straight wire on one layer and one load cell, listed in tests/cases/nets.tcl with its length, input slew and current density. The load cell must be one of the project's load cells, and the delay stage and the quadrature check take its CLK pin capacitance from the corner's written library, so that library must hold every load cell of the nets you run. Use `--net NAME` to run one net, and `make check` to run the model's own checks. `bin/ovenwire check` prints one PASS or FAIL line per net, part and corner and exits non-zero when any fails or cannot run. `make timing` times the model against one ngspice ladder run of the same net.
+
+`make ladder` runs every sample net as a transistor ladder, hot and at T_ref, and `bin/ovenwire check --part ladder` holds the derate factor to them. `make nets-report` writes the model's figures against the hot ladders. `make study-nets` draws 32 nets of its own with a fixed seed, runs them through the same stages under build/study, and reports them. It is not part of the tests.
+
+## Mapping
+
+`make map` maps tests/cases/gated_counter.v (an ICGx1_ASAP7_75t_R gating a four-bit counter with an enable, and a latch) with Yosys, using each corner's written library and nothing else, then links the mapped netlist in OpenSTA. It fails on any warning of either tool beyond the latch that the design infers on purpose, on any cell left unmapped or not in the library, and on a log it cannot read.
 
 ## Checking a library
 
