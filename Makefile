@@ -15,7 +15,7 @@ cell_args = $(foreach cell,$(CELLS),--cell $(cell))
 fresh_args = $(foreach cell,$(CELLS),--fresh $(cell))
 library_args = $(foreach cell,$(LIBRARY),--cell $(cell))
 
-.PHONY: all netlist characterise lib models nets ladder nets-report study-nets check drivers drivers-report study abstol ladder-study timing map unit signoff pending test clean
+.PHONY: all netlist characterise lib models nets ladder parasitics sta sta-report nets-report study-nets check drivers drivers-report study abstol ladder-study timing map unit signoff pending test clean
 
 all: lib nets drivers
 
@@ -51,6 +51,18 @@ drivers-report:
 # Every sample net as a transistor ladder, hot and at T_ref
 ladder: nets
 	$(OVENWIRE) ladder $(corner_args)
+
+# SPEF of every sample net hot and at T_ref, its netlist, and each corner's derate file for OpenSTA
+parasitics: nets
+	$(OVENWIRE) parasitics $(corner_args)
+
+# OpenSTA's view of every sample net, hot SPEF alone and T_ref SPEF with the derate
+sta: parasitics
+	$(OVENWIRE) sta $(corner_args)
+
+# OpenSTA's wire delays and load slews against the model and the hot ladder, after make sta and make ladder; a report, not a gate
+sta-report:
+	$(OVENWIRE) sta-report $(corner_args)
 
 # The model of every sample net against its hot ladder, with histograms; a report, not a gate
 nets-report:
@@ -98,7 +110,7 @@ signoff:
 	signoff run signoff/drivers.toml
 
 test: CELLS = $(SAMPLE)
-test: unit lib check drivers map nets-report pending signoff drivers-report
+test: unit lib check drivers map nets-report sta sta-report pending signoff drivers-report
 
 clean:
 	rm -rf build

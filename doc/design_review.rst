@@ -121,7 +121,7 @@ Cases of the third review
    * - A hand calculation on linear circuits put the T_ref wire delay times F within 4.8 % of the hot wire delay for ICGx4 on 300 um of M4 at ss, close to the 5 % bound, because the wire delay behind a driver does not scale exactly as the wire's Elmore terms.
      - low
      - The check stays as stated. Were it to miss, F would be taken from the ratio of the model's own hot and T_ref wire delays, with both in the report.
-     - bin/ovenwire check --part ladder on every sample net, corner and edge in make test. x4_m4_300 at ss came out 4.7 % long on the rise, the closest of any net to its bound.
+     - bin/ovenwire check --part ladder on every sample net, corner and edge in make test. In the CI run of commit cc89946 stress_x4_m4_300 at ss came out 4.83 % long on the rise (0.97 of its allowance), the closest of any net, and x4_m4_300 4.70 %.
    * - Forty random held-out nets at three corners were within 5 % or 2 ps on delay at 216 of 240 points, on load-pin slew at 135 and on pin-to-pin wire delay at 157, and the model had never been held to a transistor ladder in the project.
      - high
      - Every sample net runs as a 40-section ladder with the ICG and the load cell's netlists, hot and at T_ref, at the three corners, and the model's figures are reported against it. The model's net gate comes with the method change that can meet it.

@@ -42,11 +42,11 @@ test deck-3 {the deck states copper's coefficient itself, whatever the model's b
 
 test deck-4 {the stop time follows the wire's capacitance, by hand} {
     # x4_m4_300 at ss: ramp 120 / 0.8 = 150 ps; expected edge 3 ps/fF x 2.5 x (0.189434 fF/um x 300 um + 10 fF);
-    # wire RC 20.3083 ohm/um x 0.189434 fF/um x (300 um)^2; window 3 ramps + 60 ps + 2 wire RC + 5 expected
+    # wire RC 20.3083 ohm/um x 0.189434 fF/um x (300 um)^2; window 3 ramps + 60 ps + 2 wire RC + 2.5 expected
     # edges, and the stop is 20 ps plus four windows, and eight with the window stretched twice
     set edge [expr {3.0 * 2.5 * (0.189434 * 300 + 10)}]
     set rc [expr {20.3083 * 0.189434e-3 * 300 ** 2}]
-    set hand [expr {(20 + 4 * (3 * 150 + 60 + 2 * $rc + 5 * $edge)) * 1e-12}]
+    set hand [expr {(20 + 4 * (3 * 150 + 60 + 2 * $rc + 2.5 * $edge)) * 1e-12}]
     regexp {tstop=(\S+)} [deck_text hot] - stop
     regexp {tstop=(\S+)} [deck_text hot 40 2] - stretched
     list [expr {abs($stop - $hand) <= 1e-5 * $hand}] [expr {abs($stretched - (2 * $hand - 20e-12)) <= 1e-5 * $hand}]

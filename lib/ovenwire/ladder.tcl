@@ -80,11 +80,13 @@ proc ovenwire::ladder::deck {path name net stack corner header build wire {count
     }]
 
     # Time the window from the input ramp, the edge expected from the wire and a load, and
-    # twice the wire's own RC, which sets how long the far end takes to settle on a long line
+    # twice the wire's own RC, which sets how long the far end takes to settle on a long line.
+    # The step is at most a twentieth of the input ramp, and never below 1 ps, since the
+    # source's breakpoints hold the ramp and the driver's own edge is tens of ps.
     set ramp [ovenwire::characterise::ramp $header [dict get $net slew]]
     set wire_rc [expr {[dict get $layer r] * [dict get $layer c] * [dict get $net length] ** 2}]
     set window [expr {$stretch * (3.0 * $ramp + 60e-12 + 2.0 * $wire_rc \
-        + 5.0 * [ovenwire::characterise::guess $driver $corner [expr {([dict get $layer c] * [dict get $net length] + 10e-15) * 1e15}]])}]
+        + 2.5 * [ovenwire::characterise::guess $driver $corner [expr {([dict get $layer c] * [dict get $net length] + 10e-15) * 1e15}]])}]
     set lead 20e-12
     set values [dict create net $name driver $driver load $load layer [dict get $layer name] corner $corner wire $wire \
         segments $count models [ovenwire::kit::model_card $corner] driver_netlist [file normalize [lindex $netlists 0]] \
@@ -96,7 +98,7 @@ proc ovenwire::ladder::deck {path name net stack corner header build wire {count
         settled [ovenwire::deck::seconds [expr {$lead + 3.99 * $window}]] \
         driver_ports [join $driver_ports " "] load_ports [join $load_ports " "] \
         wire_lines [wire_lines $net $layer [temperatures $net $thermal $wire $count]] \
-        print_step [ovenwire::deck::seconds [expr {$window / 2000.0}]] max_step [ovenwire::deck::seconds [expr {max($ramp, 2e-12) / 20.0}]]]
+        print_step [ovenwire::deck::seconds [expr {$window / 2000.0}]] max_step [ovenwire::deck::seconds [expr {max($ramp, 20e-12) / 20.0}]]]
     foreach edge {rise fall} {
         dict set values input_$edge [expr {[dict get $header input_threshold_pct_$edge] / 100.0}]
         dict set values output_$edge [expr {[dict get $header output_threshold_pct_$edge] / 100.0}]

@@ -1,0 +1,271 @@
+# SPEF, derate and netlist files for OpenSTA
+
+namespace eval ovenwire::parasitics {
+    variable supplies {VDD VSS}
+}
+
+# Refuse a net name that SPEF, Verilog and OpenSTA's Tcl would not all read unescaped
+proc ovenwire::parasitics::plain_name {name} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+        error "net '$name': the name is not a plain identifier, which SPEF, Verilog and OpenSTA's Tcl all read unescaped"
+    }
+}
+
+# Temperature of each section, hot from the profile or at T_ref, every one a finite number
+proc ovenwire::parasitics::temperatures {name net thermal wire} {
+    foreach {key check} {below finite amplitude finite diffusion positive length positive mean finite maximum finite} {
+        if {![dict exists $thermal $key]} {
+            error "net $name: the profile has no $key"
+        }
+        ovenwire::values::$check [dict get $thermal $key] "net $name: profile $key"
+    }
+    if {[dict get $thermal length] != [dict get $net length]} {
+        error "net $name: the profile is [dict get $thermal length] m long, the net [dict get $net length] m"
+    }
+    set found {}
+    set k 0
+    foreach temperature [ovenwire::ladder::temperatures $net $thermal $wire $ovenwire::ladder::segments] {
+        incr k
+        lappend found [ovenwire::values::finite $temperature "net $name: temperature of section $k"]
+    }
+    return $found
+}
+
+# SPEF name of node k: the driver pin at the near end, the load pin at the far end
+proc ovenwire::parasitics::node {name k} {
+    if {$k == 0} {
+        return gate:GCLK
+    }
+    if {$k == $ovenwire::ladder::segments} {
+        return load:CLK
+    }
+    return $name:$k
+}
+
+# SPEF of one net in the ladder's pi sections, hot or at T_ref, in kohm and fF
+# The sections are the ladder deck's own, so that a SPEF and its ladder hold the same wire.
+proc ovenwire::parasitics::spef_text {name corner net layer thermal wire build} {
+    set sections $ovenwire::ladder::segments
+    plain_name $name
+    if {$wire ni {hot reference}} {
+        error "wire $wire is neither hot nor reference"
+    }
+    set temperatures [temperatures $name $net $thermal $wire]
+    set reference $ovenwire::stack::reference_temperature
+    set beta $ovenwire::constants::beta
+    set step [expr {[dict get $net length] / $sections}]
+    set resistances [lmap temperature $temperatures {
+        expr {[dict get $layer r] * $step * (1.0 + $beta * $temperature) / (1.0 + $beta * $reference) * 1e-3}
+    }]
+
+    # Put half of each section's capacitance on either end node
+    set half [expr {[dict get $layer c] * $step / 2.0 * 1e15}]
+    set capacitances {}
+    for {set k 0} {$k <= $sections} {incr k} {
+        lappend capacitances [expr {$k == 0 || $k == $sections ? $half : 2.0 * $half}]
+    }
+
+    # Name the partner file, and warn off the other
+    set mean [dict get $thermal mean]
+    set derate [file join $build derate $corner.tcl]
+    if {$wire eq "hot"} {
+        set lines [list "// $name at $corner, written by bin/ovenwire parasitics" \
+            "// Hot wire: each of the $sections pi sections has its resistance at the profile temperature of its middle." \
+            "// Never derate this file: $derate pairs with $name.tref.spef only, and here it would count the heating twice."]
+    } else {
+        set lines [list "// $name at $corner, written by bin/ovenwire parasitics" \
+            "// T_ref wire: every one of the $sections pi sections has its resistance at T_ref = [format %g $reference] C." \
+            "// Pairs with $derate only, which scales this net's delay by its derate factor F."]
+    }
+    lappend lines [format "// Profile mean %.6f C, maximum %.6f C; mean above %g C (extrapolated): %s" $mean [dict get $thermal maximum] \
+            $ovenwire::thermal::extrapolation_limit [expr {$mean > $ovenwire::thermal::extrapolation_limit ? "yes" : "no"}]] \
+        [format "// Layer %s, %g um, %.9g ohm/um and %.9g fF/um at %g C, beta %g per C; pin capacitances are left to the Liberty" \
+            [dict get $net layer] [expr {[dict get $net length] * 1e6}] [expr {[dict get $layer r] * 1e-6}] \
+            [expr {[dict get $layer c] * 1e9}] $reference $beta]
+
+    # Header as IEEE 1481 orders it
+    lappend lines {*SPEF "IEEE 1481-1998"} "*DESIGN \"$name\"" "*DATE \"[clock format [clock seconds] -format {%a %b %d %H:%M:%S %Y}]\"" \
+        {*VENDOR "Ovenwire"} {*PROGRAM "Ovenwire"} "*VERSION \"[package present ovenwire]\"" {*DESIGN_FLOW "PIN_CAP NONE"} \
+        {*DIVIDER /} {*DELIMITER :} {*BUS_DELIMITER [ ]} {*T_UNIT 1 PS} {*C_UNIT 1 FF} {*R_UNIT 1 KOHM} {*L_UNIT 1 HENRY} ""
+
+    # One net: its pins, the node capacitances and the section resistors
+    lappend lines [format "*D_NET %s %.9g" $name [tcl::mathop::+ {*}$capacitances]] "" "*CONN" "*I gate:GCLK O" "*I load:CLK I" "" "*CAP"
+    set k 0
+    foreach capacitance $capacitances {
+        lappend lines [format "%d %s %.9g" [expr {$k + 1}] [node $name $k] $capacitance]
+        incr k
+    }
+    lappend lines "" "*RES"
+    set k 0
+    foreach resistance $resistances {
+        incr k
+        lappend lines [format "%d %s %s %.9g" $k [node $name [expr {$k - 1}]] [node $name $k] $resistance]
+    }
+    lappend lines "*END"
+    return [join $lines \n]\n
+}
+
+proc ovenwire::parasitics::write_spef {path name corner net layer thermal wire build} {
+    return [ovenwire::files::write $path [spef_text $name $corner $net $layer $thermal $wire $build]]
+}
+
+# Signal ports of a cell in its netlist's order, each an input or output of the cells table
+proc ovenwire::parasitics::cell_ports {name cell build} {
+    variable supplies
+    set path [file join $build netlist $cell.sp]
+    if {![file readable $path]} {
+        error "net $name: $path is missing; run the netlist stage for $cell"
+    }
+    set entry [dict get $ovenwire::cells::table $cell]
+    set inputs [dict keys [dict get $entry inputs]]
+    set outputs [dict keys [dict get $entry outputs]]
+    if {[catch {ovenwire::netlist::ports $path $cell} found]} {
+        error "net $name: $found"
+    }
+    set ports {}
+    foreach port $found {
+        if {$port in $supplies} {
+            continue
+        }
+        if {$port ni $inputs && $port ni $outputs} {
+            error "net $name: $path gives $cell the port $port, which the cells table lists as neither input nor output"
+        }
+        lappend ports $port
+    }
+    foreach pin [concat $inputs $outputs] {
+        if {$pin ni $ports} {
+            error "net $name: $path gives $cell no port $pin"
+        }
+    }
+    return [dict create ports $ports inputs $inputs outputs $outputs]
+}
+
+# Connections of one instance, a blank value leaving an output open
+proc ovenwire::parasitics::connections {cell found wanted} {
+    set connections {}
+    foreach port [dict get $found ports] {
+        if {[dict exists $wanted $port]} {
+            set value [dict get $wanted $port]
+        } elseif {$port in [dict get $found inputs]} {
+            set value 1'b0
+        } else {
+            set value ""
+        }
+        lappend connections ".$port\($value\)"
+    }
+    return [join $connections ", "]
+}
+
+# Netlist of one net: the driver from the input port clk onto the net, and the load on it
+proc ovenwire::parasitics::verilog_text {name corner net build} {
+    plain_name $name
+    set driver [dict get $net driver]
+    set load [dict get $net load]
+    set driver_ports [cell_ports $name $driver $build]
+    set load_ports [cell_ports $name $load $build]
+    foreach {cell found pins} [list $driver $driver_ports {CLK ENA GCLK} $load $load_ports CLK] {
+        foreach pin $pins {
+            if {$pin ni [dict get $found ports]} {
+                error "net $name: $cell has no pin $pin"
+            }
+        }
+    }
+    set lines [list "// $name at $corner, written by bin/ovenwire parasitics" \
+        "// $driver drives the net $name from GCLK and $load takes it on CLK; every other input is tied, ENA high and the rest low" \
+        "module $name (clk);" "  input clk;" "  wire $name;" "" \
+        "  $driver gate ([connections $driver $driver_ports [dict create CLK clk ENA 1'b1 GCLK $name]]);" \
+        "  $load load ([connections $load $load_ports [dict create CLK $name]]);" \
+        "endmodule"]
+    return [join $lines \n]\n
+}
+
+proc ovenwire::parasitics::write_verilog {path name corner net build} {
+    return [ovenwire::files::write $path [verilog_text $name $corner $net $build]]
+}
+
+# Derate file of a corner: one -late and one -early line a net, then OpenSTA's check of the design
+# get_nets -quiet passes over a net that the loaded design lacks, because each design in build/sta
+# holds one net of the sample. The closing check refuses every net of the design that a cell
+# output drives and no line names, so a net left out is never timed at 1.0.
+proc ovenwire::parasitics::derate_text {corner build derates} {
+    set spef [file join $build spef $corner]
+    set lines [list "# Wire derates at $corner, written by bin/ovenwire parasitics" \
+        "# Load this file only with the nets' NET.tref.spef files in $spef, whose sections are all at T_ref." \
+        "# Never load it with NET.spef, whose sections are already hot, because that counts the heating twice." \
+        "# F is the ratio of the wire's Elmore terms on the profile to the same at T_ref, for -late and -early alike." \
+        ""]
+    dict for {name derate} $derates {
+        plain_name $name
+        set derate [ovenwire::values::positive $derate "net $name: derate"]
+        foreach analysis {late early} {
+            lappend lines [format "set_timing_derate -net_delay -%s %.9g \[get_nets -quiet %s\]" $analysis $derate $name]
+        }
+    }
+    set check {
+# Refuse a net of the design that a cell drives and this file does not derate
+apply {{derated} {
+    set missing {}
+    foreach net [get_nets *] {
+        set name [get_full_name $net]
+        if {$name ni $derated && [llength [get_pins -quiet -of_objects $net -filter "direction == output"]]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing]} {
+        error "[info script] has no derate line for [join $missing {, }], which OpenSTA would time at 1.0"
+    }
+}} NAMES
+}
+    lappend lines [string trimright [string map [list NAMES [list [dict keys $derates]]] $check]]
+    return [join $lines \n]\n
+}
+
+# Every net's SPEF at both temperatures, its netlist, and the corner's derate file, or none of them
+proc ovenwire::parasitics::write_corner {stack nets corner build} {
+    set spef [file join $build spef $corner]
+    set netlists [file join $build sta $corner]
+    set derate_path [file join $build derate $corner.tcl]
+    ovenwire::files::remove $spef $netlists $derate_path
+
+    set library [ovenwire::nets::library $corner $build]
+    set temperature [ovenwire::nets::corner_temperature $corner]
+
+    # Make every text before any is written
+    set texts [dict create]
+    set derates [dict create]
+    set failures {}
+    dict for {name net} $nets {
+        if {[catch {
+            plain_name $name
+            set solution [ovenwire::nets::thermal $stack $net $temperature]
+            set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
+            set integrals [ovenwire::nets::integrals $stack [ovenwire::nets::loaded $net $library] $solution]
+            dict set derates $name [ovenwire::values::positive [dict get $integrals derate] "net $name: derate"]
+            foreach {file wire} {spef hot tref.spef reference} {
+                dict set texts [file join $spef $name.$file] [spef_text $name $corner $net $layer [dict get $solution net] $wire $build]
+            }
+            dict set texts [file join $netlists $name.v] [verilog_text $name $corner $net $build]
+        } message]} {
+            set prefix "net $name: "
+            if {[string first $prefix $message] == 0} {
+                set message [string range $message [string length $prefix] end]
+            }
+            lappend failures "net $name at $corner: $message"
+        }
+    }
+    if {[llength $failures]} {
+        error "[llength $failures] of [dict size $nets] nets at $corner have no parasitics, so no file of $corner is written:\n[join $failures \n]"
+    }
+
+    # Write the derate file after every SPEF that it pairs with
+    dict set texts $derate_path [derate_text $corner $build $derates]
+    try {
+        dict for {path text} $texts {
+            ovenwire::files::write $path $text
+        }
+    } on error {message options} {
+        ovenwire::files::remove $spef $netlists $derate_path
+        return -options $options $message
+    }
+    return [dict keys $texts]
+}

@@ -1,0 +1,443 @@
+# OpenSTA's view of the sample nets
+
+namespace eval ovenwire::sta {
+    # Half a period is 3 ns, so each load pin's edge ends before the next clock edge: the longest,
+    # x4_m4_480 at ss, arrives at 0.54 ns with a 1.46 ns slew. OpenSTA keeps arrivals in single
+    # precision, which at 3 ns still resolves 2.5e-4 ps.
+    variable period_ps 6000.0
+    variable views {hot derated}
+    variable columns net,view,edge,wire_delay_ps,load_slew_ps,arrival_ps
+    variable share 0.01
+    variable floor_ps 0.5
+
+    # Lines of OpenSTA's reports that carry nothing the check reads
+    variable number {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
+    variable passed [list \
+        {^$} {^Found [0-9]+ unannotated drivers\.$} {^Library: \S+$} {^Cell: \S+$} {^Arc sense: \S+$} {^Arc type: \S+$} \
+        "^Pi model C2=$number Rpi=$number C1=$number, Ceff=$number\$" "^P = $number V = $number T = $number\$" \
+        "^------- input_net_transition = $number\$" "^\\|\\s+total_output_net_capacitance = $number\$" \
+        "^\\|(\\s+$number)+\$" {^v\s+-+$} "^$number \\|(\\s+$number)+\$" "^Table value = $number\$" \
+        "^PVT scale factor = $number\$" "^Driver waveform slew = $number\$" {^\.+$} \
+        {^Startpoint: clk \(clock source 'clk'\)$} {^Endpoint: load/CLK \(internal pin\)$} {^Path Group: unconstrained$} \
+        {^Path Type: max$} {^\s*Slew\s+Delay\s+Time\s+Description$} {^-+$} {^\(Path is unconstrained\)$}]
+}
+
+# Files that a corner's run reads, each refused by its path when missing
+proc ovenwire::sta::inputs {nets corner build} {
+    set library [ovenwire::nets::library $corner $build]
+    set derate [file join $build derate $corner.tcl]
+    set found [list $library $derate]
+    dict for {name net} $nets {
+        ovenwire::parasitics::plain_name $name
+        lappend found [file join $build sta $corner $name.v] [file join $build spef $corner $name.spef] \
+            [file join $build spef $corner $name.tref.spef]
+    }
+    foreach path $found {
+        if {![file readable $path]} {
+            error "$path is missing; run the parasitics stage for $corner"
+        }
+    }
+    return $found
+}
+
+# Script of a corner from the template sta/nets.tcl
+proc ovenwire::sta::script_text {root nets corner build} {
+    variable period_ps
+    set template [file join $root sta nets.tcl]
+    set text [join [ovenwire::files::lines $template "OpenSTA template"] \n]
+    set calls {}
+    dict for {name net} $nets {
+        ovenwire::parasitics::plain_name $name
+        lappend calls [format "time_net %s %.6g" $name [expr {[dict get $net slew] * 1e12}]]
+    }
+    return [string map [list @CORNER@ $corner @LIBRARY@ [list [ovenwire::nets::library $corner $build]] \
+        @NETLISTS@ [list [file join $build sta $corner]] @SPEF@ [list [file join $build spef $corner]] \
+        @DERATE@ [list [file join $build derate $corner.tcl]] @PERIOD@ [format %g $period_ps] @NETS@ [join $calls \n]] $text]
+}
+
+# A number of a report line, checked
+proc ovenwire::sta::value {text where what} {
+    return [ovenwire::values::finite $text "$where: $what"]
+}
+
+# Wire delay, load-pin slew and arrival of each edge in one net's report of one view
+proc ovenwire::sta::read_section {path name view entries} {
+    variable number
+    variable passed
+    set where "$path, net $name $view"
+    set arcs [dict create]
+    set paths {}
+    set arc ""
+    set inside 0
+    foreach entry $entries {
+        lassign $entry line text
+        set at "$path line $line (net $name $view)"
+
+        # Annotation: the driver pin must have its parasitics
+        if {[regexp {^Found ([0-9]+) partially unannotated drivers\.$} $text - count]} {
+            if {$count != 0} {
+                error "$at: OpenSTA finds $count partially unannotated drivers"
+            }
+            continue
+        }
+        if {[regexp {^ (\S+)$} $text - pin]} {
+            if {$pin ne "clk" && ![string match load/* $pin]} {
+                error "$at: OpenSTA finds no parasitics for the driver $pin"
+            }
+            continue
+        }
+
+        # Driver arc of report_dcalc
+        if {[regexp {^CLK (\^|v) -> GCLK (\^|v)$} $text - from to]} {
+            if {$from ne $to} {
+                error "$at: the driver arc '$text' is not positive unate"
+            }
+            set arc [expr {$to eq "^" ? "rise" : "fall"}]
+            if {[dict exists $arcs $arc]} {
+                error "$at: a second $arc driver arc"
+            }
+            dict set arcs $arc {}
+            continue
+        }
+        if {[regexp "^(Delay|Slew) = ($number)\$" $text - kind figure]} {
+            if {$arc eq ""} {
+                error "$at: '$text' comes before any driver arc"
+            }
+            dict set arcs $arc [string tolower $kind] [value $figure $at [string tolower $kind]]
+            continue
+        }
+
+        # Rows of a path report, to its arrival
+        if {[regexp {^Startpoint: } $text]} {
+            if {$inside} {
+                error "$at: a path report starts before the last one ends"
+            }
+            set inside 1
+            set rows [dict create]
+        }
+        if {[regexp "^\\s*($number)\\s+($number)\\s+($number) (\\^|v) (\\S+) \\((\\S+)\\)\$" $text - slew delay time edge pin cell]} {
+            if {!$inside} {
+                error "$at: a path row outside a path report"
+            }
+            if {[dict exists $rows $pin]} {
+                error "$at: a second row for $pin"
+            }
+            dict set rows $pin [dict create slew [value $slew $at slew] delay [value $delay $at delay] time [value $time $at time] \
+                edge [expr {$edge eq "^" ? "rise" : "fall"}]]
+            continue
+        }
+        if {[regexp "^\\s*($number)\\s+data arrival time\$" $text - arrival]} {
+            if {!$inside} {
+                error "$at: a data arrival time outside a path report"
+            }
+            lappend paths [list $line {*}[path_figures $at $rows [value $arrival $at "data arrival time"]]]
+            set inside 0
+            continue
+        }
+
+        # Every other line must be one that OpenSTA is known to print
+        set known 0
+        foreach pattern $passed {
+            if {[regexp $pattern $text]} {
+                set known 1
+                break
+            }
+        }
+        if {!$known} {
+            error "$at: cannot parse '$text'"
+        }
+    }
+    if {$inside} {
+        error "$where: a path report has no data arrival time"
+    }
+
+    # Both edges of the driver and of the path, each once
+    foreach edge {rise fall} {
+        foreach kind {delay slew} {
+            if {![dict exists $arcs $edge $kind]} {
+                error "$where: report_dcalc gives no $kind for the $edge driver arc"
+            }
+        }
+    }
+    set figures [dict create]
+    foreach entry $paths {
+        lassign $entry line edge found
+        if {[dict exists $figures $edge]} {
+            error "$path line $line (net $name $view): a second $edge path to load/CLK"
+        }
+        dict set figures $edge $found
+    }
+    foreach edge {rise fall} {
+        if {![dict exists $figures $edge]} {
+            error "$where: no $edge path to load/CLK"
+        }
+    }
+    return $figures
+}
+
+# Edge and figures of one path from the clock port to load/CLK
+proc ovenwire::sta::path_figures {at rows arrival} {
+    variable period_ps
+    foreach pin {clk load/CLK} {
+        if {![dict exists $rows $pin]} {
+            error "$at: the path has no row for $pin"
+        }
+    }
+    set port [dict get $rows clk]
+    set load [dict get $rows load/CLK]
+    set edge [dict get $load edge]
+    dict for {pin row} $rows {
+        if {[dict get $row edge] ne $edge} {
+            error "$at: $pin is on the [dict get $row edge] edge in a $edge path"
+        }
+    }
+    set start [expr {$edge eq "rise" ? 0.0 : $period_ps / 2.0}]
+    if {[dict get $port time] != $start} {
+        error "$at: the clock's $edge edge at the input port is at [dict get $port time] ps, not $start ps"
+    }
+    if {$arrival != [dict get $load time]} {
+        error "$at: the data arrival time $arrival ps is not load/CLK's [dict get $load time] ps"
+    }
+    set found [dict create wire_delay [dict get $load delay] load_slew [dict get $load slew] arrival [expr {$arrival - $start}]]
+    foreach {key label} {wire_delay "wire delay" load_slew "load-pin slew" arrival arrival} {
+        if {[dict get $found $key] <= 0.0} {
+            error "$at: the $edge $label is [dict get $found $key] ps, not positive"
+        }
+    }
+    if {[dict get $found arrival] + [dict get $found load_slew] >= $period_ps / 2.0} {
+        error [format "%s: the %s edge at load/CLK, arriving at %.4f ps with a slew of %.4f ps, does not end within half the clock period of %g ps" \
+            $at $edge [dict get $found arrival] [dict get $found load_slew] $period_ps]
+    }
+    return [list $edge $found]
+}
+
+# Figures of every net, view and edge in a corner's log, by net, view and edge
+proc ovenwire::sta::read_log {path nets} {
+    variable views
+    if {![file readable $path]} {
+        error "OpenSTA log $path is missing"
+    }
+    set lines [ovenwire::files::lines $path "OpenSTA log"]
+    set line 0
+    foreach text $lines {
+        incr line
+        if {[regexp {^\s*(Warning|Error)\M} $text]} {
+            error "$path line $line: OpenSTA says '[string trim $text]'"
+        }
+    }
+
+    # Split the log into each net's report of each view
+    set sections [dict create]
+    set open ""
+    set line 0
+    foreach text $lines {
+        incr line
+        if {[regexp {^ovenwire view (\S+) (\S+)$} $text - name view]} {
+            if {$open ne ""} {
+                error "$path line $line: the report of net [join $open { }] has no end"
+            }
+            if {![dict exists $nets $name] || $view ni $views} {
+                error "$path line $line: a report of net $name $view, which is not a sample net and view"
+            }
+            if {[dict exists $sections $name $view]} {
+                error "$path line $line: a second report of net $name $view"
+            }
+            set open [list $name $view]
+            set entries {}
+        } elseif {[regexp {^ovenwire end (\S+) (\S+)$} $text - name view]} {
+            if {$open ne [list $name $view]} {
+                error "$path line $line: the end of net $name $view, which is not the open report"
+            }
+            dict set sections $name $view $entries
+            set open ""
+        } elseif {$open ne ""} {
+            lappend entries [list $line $text]
+        } elseif {$text ne ""} {
+            error "$path line $line: cannot parse '$text' outside any net's report"
+        }
+    }
+    if {$open ne ""} {
+        error "$path ends inside the report of net [join $open { }]"
+    }
+
+    set results [dict create]
+    dict for {name net} $nets {
+        foreach view $views {
+            if {![dict exists $sections $name $view]} {
+                error "$path holds no $view report of net $name"
+            }
+            dict set results $name $view [read_section $path $name $view [dict get $sections $name $view]]
+        }
+    }
+    return $results
+}
+
+proc ovenwire::sta::csv_text {corner log results} {
+    variable columns
+    set lines [list "# OpenSTA views of the sample nets at $corner, written by bin/ovenwire sta from $log" \
+        "# hot: the hot SPEF alone; derated: the T_ref SPEF with the corner's derate file; arrivals count from the clock's edge at the input port" \
+        $columns]
+    dict for {name views} $results {
+        dict for {view edges} $views {
+            foreach edge {rise fall} {
+                set figures [dict get $edges $edge]
+                lappend lines [format "%s,%s,%s,%.4f,%.4f,%.4f" $name $view $edge \
+                    [dict get $figures wire_delay] [dict get $figures load_slew] [dict get $figures arrival]]
+            }
+        }
+    }
+    return [join $lines \n]\n
+}
+
+# One corner: the script from the template, OpenSTA's run and its log, and the table, or no table
+proc ovenwire::sta::run_corner {nets corner build root} {
+    set folder [file join $build sta $corner]
+    set script [file join $folder nets.tcl]
+    set log [file join $folder sta.log]
+    set table [file join $folder sta.csv]
+    ovenwire::files::remove $script $log $table
+
+    inputs $nets $corner $build
+    ovenwire::files::write $script [script_text $root $nets $corner $build]
+    set status [ovenwire::mapping::execute $log [list sta -no_init -no_splash -exit $script]]
+    if {[catch {read_log $log $nets} results]} {
+        if {$status ne "0"} {
+            error "OpenSTA exited with status $status on $script: $results"
+        }
+        error $results
+    }
+    if {$status ne "0"} {
+        error "OpenSTA exited with status $status on $script; see $log"
+    }
+    ovenwire::files::write $table [csv_text $corner $log $results]
+    return [list $script $log $table]
+}
+
+# Rows of a corner's table by net, view and edge, every net of the selection whole
+proc ovenwire::sta::read_table {path nets} {
+    variable columns
+    variable views
+    set found [dict create]
+    foreach row [ovenwire::files::rows $path $columns] {
+        lassign $row line fields
+        set where "$path line $line"
+        lassign $fields name view edge
+        if {$view ni $views} {
+            error "$where: view '$view' is neither hot nor derated"
+        }
+        if {$edge ni {rise fall}} {
+            error "$where: edge '$edge' is neither rise nor fall"
+        }
+        if {[dict exists $found $name $view $edge]} {
+            error "$where: a second row for $name $view $edge"
+        }
+        set figures [dict create]
+        foreach key {wire_delay load_slew arrival} value [lrange $fields 3 end] {
+            dict set figures $key [ovenwire::values::positive $value "$where: $key"]
+        }
+        dict set found $name $view $edge $figures
+    }
+    dict for {name net} $nets {
+        foreach view $views {
+            foreach edge {rise fall} {
+                if {![dict exists $found $name $view $edge]} {
+                    error "$path holds no $view $edge row for net $name; run the sta stage"
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# A corner's table, refused when older than anything its run read
+proc ovenwire::sta::results {nets corner build} {
+    set folder [file join $build sta $corner]
+    set table [file join $folder sta.csv]
+    ovenwire::files::fresh $table [list [file join $folder nets.tcl] {*}[inputs $nets $corner $build]] sta
+    return [read_table $table $nets]
+}
+
+# The derated arrival against the hot one, within 1 % of the hot arrival or 0.5 ps
+proc ovenwire::sta::compare {hot derated} {
+    variable share
+    variable floor_ps
+    set allowed [expr {max($share * abs($hot), $floor_ps)}]
+    set error [expr {$derated - $hot}]
+    return [dict create hot $hot derated $derated error $error allowed $allowed pass [expr {abs($error) <= $allowed}]]
+}
+
+# Load-pin arrivals of the two views on every net, corner and edge; returns the count that failed
+proc ovenwire::sta::check {nets corners build} {
+    set failed 0
+    foreach corner $corners {
+        if {[catch {results $nets $corner $build} results]} {
+            puts "FAIL sta $corner: the check could not run ($results)"
+            incr failed
+            continue
+        }
+        dict for {name net} $nets {
+            foreach edge {rise fall} {
+                set hot [dict get $results $name hot $edge]
+                set derated [dict get $results $name derated $edge]
+                set result [compare [dict get $hot arrival] [dict get $derated arrival]]
+                set verdict [expr {[dict get $result pass] ? "PASS" : "FAIL"}]
+                if {$verdict eq "FAIL"} {
+                    incr failed
+                }
+                puts [format "%s sta %s %s %s: T_ref SPEF with the derate gives an arrival of %.3f ps at load/CLK, the hot SPEF %.3f ps, off by %+.3f ps (limit %.3f ps); wire delay %.3f against %.3f ps, load slew %.3f against %.3f ps" \
+                    $verdict $name $corner $edge [dict get $result derated] [dict get $result hot] [dict get $result error] \
+                    [dict get $result allowed] [dict get $derated wire_delay] [dict get $hot wire_delay] \
+                    [dict get $derated load_slew] [dict get $hot load_slew]]
+            }
+        }
+    }
+    return $failed
+}
+
+# One cell pair of the report: OpenSTA's figure and its error against the ladder
+proc ovenwire::sta::error_cells {figure ladder} {
+    return [format "%.2f | %+.2f %%" $figure [ovenwire::report::net_error $figure $ladder]]
+}
+
+# OpenSTA's wire delay and load slew in both views, against the model and the hot ladder
+proc ovenwire::sta::report {build root corners nets} {
+    set path [file join $build reports sta.md]
+    ovenwire::files::remove $path
+
+    # Read every figure before anything is written
+    set rows {}
+    foreach corner $corners {
+        set results [results $nets $corner $build]
+        set ladder_path [file join $build ladder $corner ladder.csv]
+        if {![file readable $ladder_path]} {
+            error "$ladder_path is missing; run the ladder stage"
+        }
+        set ladders [ovenwire::ladder::results $ladder_path]
+        dict for {name net} $nets {
+            set model [ovenwire::report::model_figures [file join $build nets $corner $name.model.csv] $name]
+            set ladder [ovenwire::report::ladder_figures $ladders $ladder_path $name]
+            foreach edge {rise fall} {
+                lappend rows [dict create net $name corner $corner edge $edge sta [dict get $results $name] \
+                    model [dict get $model $edge] ladder [dict get $ladder $edge]]
+            }
+        }
+    }
+
+    set lines [list "# OpenSTA's view of the sample nets" "" \
+        "Written by bin/ovenwire sta-report ([ovenwire::report::run_name $root])." "" \
+        "OpenSTA times each sample net twice (build/sta/CORNER/sta.csv): with its hot SPEF alone, and with its T_ref SPEF and the corner's derate file. Its figures are set beside the model's (build/nets/CORNER/NET.model.csv) and the hot ladder's (build/ladder/CORNER/ladder.csv). The wire delay runs from the driver pin to the load pin, and the slew is the load pin's, from 10 % to 90 %. An error is OpenSTA's figure less the ladder's in percent of the ladder. These figures are a report and gate nothing." ""]
+    foreach {key label ladder_key model_key} {wire_delay "Wire delay" wire wire load_slew "Load slew" slew slew} {
+        lappend lines "## $label" "" \
+            "| net | corner | edge | ladder (ps) | hot SPEF (ps) | error | T_ref SPEF and derate (ps) | error | model (ps) |" \
+            "|---|---|---|---|---|---|---|---|---|"
+        foreach row $rows {
+            set edge [dict get $row edge]
+            set ladder [dict get $row ladder $ladder_key]
+            lappend lines [format "| %s | %s | %s | %.2f | %s | %s | %.2f |" [dict get $row net] [dict get $row corner] $edge $ladder \
+                [error_cells [dict get $row sta hot $edge $key] $ladder] [error_cells [dict get $row sta derated $edge $key] $ladder] \
+                [dict get $row model $model_key]]
+        }
+        lappend lines ""
+    }
+    return [ovenwire::files::write $path [join [lrange $lines 0 end-1] \n]\n]
+}

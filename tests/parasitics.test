@@ -1,0 +1,350 @@
+# SPEF, derate and netlist writer tests
+source [file join [file dirname [info script]] common.tcl]
+
+set stack [ovenwire::stack::load]
+set sample_path [file join $cases nets.tcl]
+set sample [ovenwire::nets::sample $sample_path]
+set tiny [file join $cases parasitics_tiny.lib]
+set folder [file normalize [makeDirectory parasitics_out]]
+set netlists [file join $folder netlist]
+set cells {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R SDFHx1_ASAP7_75t_R DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R}
+puts "writing the netlists of the sample's cells"
+ovenwire::netlist::write_all $cells $netlists
+set good_head "namespace eval ovenwire::sample {}"
+testConstraint sta [expr {[auto_execok sta] ne ""}]
+
+# A build folder with the kit's netlists of some cells and the made-up library at each corner
+proc make_build {name cells corners} {
+    set build [file join $::folder $name]
+    file mkdir [file join $build netlist]
+    foreach cell $cells {
+        file copy -force [file join $::netlists $cell.sp] [file join $build netlist]
+    }
+    foreach corner $corners {
+        file mkdir [file join $build lib $corner]
+        file copy -force $::tiny [file join $build lib $corner ovenwire_$corner.lib]
+    }
+    return $build
+}
+
+proc write_sample {name rows} {
+    return [ovenwire::files::write [file join $::folder $name] "$::good_head\nset ovenwire::sample::nets {$rows}\n"]
+}
+
+# Run the stage; its exit status and console
+proc stage {build sample args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root bin ovenwire] parasitics --build $build \
+        --sample $sample {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+# Every file under a folder, by its path inside it
+proc files_under {path} {
+    set found {}
+    foreach entry [glob -nocomplain -directory $path *] {
+        if {[file isdirectory $entry]} {
+            foreach inner [files_under $entry] {
+                lappend found [file join [file tail $entry] $inner]
+            }
+        } else {
+            lappend found [file tail $entry]
+        }
+    }
+    return [lsort $found]
+}
+
+# Resistor and capacitance rows of a SPEF, in kohm and fF
+proc spef_rows {path} {
+    set rows [dict create cap {} res {} total ""]
+    set section ""
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^\*D_NET \S+ (\S+)$} $line - total]} {
+            dict set rows total $total
+        } elseif {$line in {*CAP *RES *END}} {
+            set section [string tolower [string range $line 1 end]]
+        } elseif {$section in {cap res} && $line ne ""} {
+            dict lappend rows $section [lrange $line 1 end]
+        }
+    }
+    return $rows
+}
+
+proc total {values} {
+    return [tcl::mathop::+ {*}$values]
+}
+
+# Factor of each -late and -early line of a derate file, by net
+proc derate_lines {path} {
+    set found [dict create]
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^set_timing_derate -net_delay -(late|early) (\S+) \[get_nets -quiet (\S+)\]$} $line - analysis factor name]} {
+            dict lappend found $name $analysis $factor
+        }
+    }
+    return $found
+}
+
+# Run OpenSTA on a script; its exit status and log
+proc sta_run {name script} {
+    set path [ovenwire::files::write [file join $::folder $name.tcl] $script]
+    set status [catch {exec sta -no_init -no_splash -exit $path 2>@1} log]
+    return [list $status $log]
+}
+
+proc warnings {log} {
+    return [lsearch -all -inline -regexp [split $log \n] {^(Warning|Error)}]
+}
+
+# Wire delay into the load's CLK pin of each report, in ps
+proc wire_delays {log} {
+    set found [regexp -all -inline -line {^\s*(\S+)\s+\S+ v load/CLK } $log]
+    return [lmap {whole value} $found {set value}]
+}
+
+# Write every sample net at ss once, for the tests that read the files
+set build [make_build build $cells ss]
+puts "running the parasitics stage on the sample at ss"
+lassign [stage $build $sample_path --corner ss] status output
+if {$status} {
+    error "the parasitics stage failed at ss: $output"
+}
+set spef [file join $build spef ss]
+set solution [ovenwire::nets::thermal $stack [dict get $sample x4_m4_300] 100.0]
+
+# Section 1 of x4_m4_300 is 7.5 um of M4 from 0 to 7.5 um; setRC.tcl gives 2.03083e-2 kohm/um
+test spef-1 {one section at ss against setRC.tcl's M4 value, its length and the profile at its middle, and the T_ref one by (1 + beta T)/(1 + beta T_ref)} {
+    set hot [lindex [dict get [spef_rows [file join $spef x4_m4_300.spef]] res] 0]
+    set reference [lindex [dict get [spef_rows [file join $spef x4_m4_300.tref.spef]] res] 0]
+    set temperature [ovenwire::thermal::temperature [dict get $solution net] 3.75e-6]
+    set factor [expr {(1 + 4.3e-3 * $temperature) / (1 + 4.3e-3 * 25.0)}]
+    set hand [expr {2.03083e-2 * 7.5}]
+    set ratio [expr {[lindex $hot 2] / [lindex $reference 2]}]
+    list [lrange $hot 0 1] [format %.5f $hand] [expr {abs([lindex $reference 2] - $hand) <= 1e-6 * $hand}] \
+        [expr {abs([lindex $hot 2] - $hand * $factor) <= 1e-6 * $hand * $factor}] [expr {abs($ratio - $factor) <= 1e-6 * $factor}] \
+        [expr {abs($ratio - 1.0 / $factor) > 0.1}]
+} {{gate:GCLK x4_m4_300:1} 0.15231 1 1 1 1}
+
+test spef-2 {every SPEF's resistance and capacitance add up to the layer RC times the length, the hot one scaled by the profile, to 1e-6} {
+    set off {}
+    dict for {name net} $sample {
+        set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
+        set length [dict get $net length]
+        set thermal [dict get [ovenwire::nets::thermal $stack $net 100.0] net]
+
+        # Scale each section by the profile at its middle
+        set scale 0.0
+        for {set k 1} {$k <= 40} {incr k} {
+            set temperature [ovenwire::thermal::temperature $thermal [expr {($k - 0.5) * $length / 40}]]
+            set scale [expr {$scale + (1 + 4.3e-3 * $temperature) / (1 + 4.3e-3 * 25.0) / 40}]
+        }
+        set resistance [expr {[dict get $layer r] * $length * 1e-3}]
+        set capacitance [expr {[dict get $layer c] * $length * 1e15}]
+        foreach {file expected} [list $name.spef [expr {$resistance * $scale}] $name.tref.spef $resistance] {
+            set rows [spef_rows [file join $spef $file]]
+            set written [total [lmap row [dict get $rows res] {lindex $row 2}]]
+            set capacitances [lmap row [dict get $rows cap] {lindex $row 1}]
+            if {abs($written - $expected) > 1e-6 * $expected || abs([total $capacitances] - $capacitance) > 1e-6 * $capacitance
+                    || abs([dict get $rows total] - $capacitance) > 1e-6 * $capacitance} {
+                lappend off $file
+            }
+        }
+    }
+    list [dict size $sample] $off
+} {31 {}}
+
+test spef-3 {the nodes run from gate:GCLK through NET:1 to NET:39 to load:CLK, with 41 capacitances, 40 resistors and both pins in *CONN} {
+    set path [file join $spef x1_m3_100.tref.spef]
+    set rows [spef_rows $path]
+    set nodes [lmap row [dict get $rows cap] {lindex $row 0}]
+    set expected [list gate:GCLK]
+    for {set k 1} {$k < 40} {incr k} {
+        lappend expected x1_m3_100:$k
+    }
+    lappend expected load:CLK
+    set chain [lmap row [dict get $rows res] {lrange $row 0 1}]
+    set links [lmap from [lrange $expected 0 end-1] to [lrange $expected 1 end] {list $from $to}]
+    set half [expr {0.5 * [lindex [dict get $rows cap] 1 1]}]
+    list [llength $nodes] [expr {$nodes eq $expected}] [llength $chain] [expr {$chain eq $links}] \
+        [expr {[lindex [dict get $rows cap] 0 1] == $half && [lindex [dict get $rows cap] end 1] == $half}] \
+        [regexp {\n\*CONN\n\*I gate:GCLK O\n\*I load:CLK I\n} [slurp $path]]
+} {41 1 40 1 1 1}
+
+test spef-4 {the header is IEEE 1481 in kohm and fF, and the comments name the writer, net, corner, profile and partner} {
+    set hot [slurp [file join $spef x4_m4_300.spef]]
+    set reference [slurp [file join $spef x4_m4_300.tref.spef]]
+    set mean [format %.6f [dict get $solution net mean]]
+    set maximum [format %.6f [dict get $solution net maximum]]
+    set derate [file join $build derate ss.tcl]
+    list [regexp -line {^// x4_m4_300 at ss, written by bin/ovenwire parasitics$} $hot] \
+        [regexp -line "^// Profile mean $mean C, maximum $maximum C; mean above 125 C \\(extrapolated\\): no$" $hot] \
+        [expr {[string first "Never derate this file: $derate pairs with x4_m4_300.tref.spef only" $hot] > 0}] \
+        [expr {[string first "Pairs with $derate only" $reference] > 0}] \
+        [regexp -line "^// Profile mean $mean C, maximum $maximum C;" $reference] \
+        [regexp {\n\*SPEF "IEEE 1481-1998"\n\*DESIGN "x4_m4_300"\n\*DATE "[^"]+"\n\*VENDOR "Ovenwire"\n\*PROGRAM "Ovenwire"\n\*VERSION "0.1"\n\*DESIGN_FLOW "PIN_CAP NONE"\n\*DIVIDER /\n\*DELIMITER :\n\*BUS_DELIMITER \[ \]\n\*T_UNIT 1 PS\n\*C_UNIT 1 FF\n\*R_UNIT 1 KOHM\n\*L_UNIT 1 HENRY\n} $hot]
+} {1 1 1 1 1 1}
+
+test spef-5 {a mean of 125 C is not flagged as extrapolated, and one just above it is} {
+    set net [dict get $sample x4_m4_300]
+    set layer [ovenwire::stack::net_layer $stack M4]
+    lmap mean {125.0 125.001} {
+        set text [ovenwire::parasitics::spef_text x4_m4_300 ss $net $layer [dict replace [dict get $solution net] mean $mean] hot $build]
+        regexp -line {extrapolated\): (\S+)$} $text - flag
+        set flag
+    }
+} {no yes}
+
+# For a symmetric profile eta and lambda equal their uniform values at the mean temperature,
+# so F is (1 + beta T_mean) / (1 + beta T_ref), as in tests/nets.test derate-1
+test derate-1 {F of x4_m4_300 in the ss derate file against a hand calculation from the mean temperature, to 1e-5} {
+    set found [dict get [derate_lines [file join $build derate ss.tcl]] x4_m4_300]
+    set hand [expr {(1 + 4.3e-3 * [dict get $solution net mean]) / (1 + 4.3e-3 * 25.0)}]
+    list [format %.4f [dict get $found late]] [expr {abs([dict get $found late] - $hand) < 1e-5}]
+} {1.2917 1}
+
+test derate-2 {every sample net has one -late and one -early line with the same factor, and the closing check lists every net} {
+    set path [file join $build derate ss.tcl]
+    set found [derate_lines $path]
+    set uneven {}
+    dict for {name lines} $found {
+        if {[dict keys $lines] ne {late early} || [llength $lines] != 4 || [dict get $lines late] != [dict get $lines early]} {
+            lappend uneven $name
+        }
+    }
+    regexp {\}\} \{([^\}]*)\}\n$} [slurp $path] - listed
+    set text [slurp $path]
+    list [expr {[lsort [dict keys $found]] eq [lsort [dict keys $sample]]}] $uneven [expr {[lsort $listed] eq [lsort [dict keys $sample]]}] \
+        [regexp -line "^# Load this file only with the nets' NET.tref.spef files in $spef, whose sections are all at T_ref.$" $text] \
+        [regexp -line {^# Never load it with NET.spef, whose sections are already hot} $text]
+} {1 {} 1 1 1}
+
+test derate-3 {a factor that is not a positive finite number is refused, naming the net} -body {
+    lmap factor {NaN 0 -1.2 1.2x} {
+        catch {ovenwire::parasitics::derate_text ss $build [dict create x4_m4_300 1.29 a $factor]} message
+        set message
+    }
+} -result {{net a: derate is 'NaN', not a finite number} {net a: derate is '0', not positive} {net a: derate is '-1.2', not positive} {net a: derate is '1.2x', not a number}}
+
+test verilog-1 {the netlist of x1_m3_100 ties ENA high and the other inputs low, and leaves the load's output open} {
+    lrange [split [slurp [file join $build sta ss x1_m3_100.v]] \n] 2 end
+} [list "module x1_m3_100 (clk);" "  input clk;" "  wire x1_m3_100;" "" \
+    "  ICGx1_ASAP7_75t_R gate (.ENA(1'b1), .SE(1'b0), .CLK(clk), .GCLK(x1_m3_100));" \
+    "  SDFHx1_ASAP7_75t_R load (.CLK(x1_m3_100), .SE(1'b0), .D(1'b0), .SI(1'b0), .QN());" "endmodule" ""]
+
+test verilog-2 {a net name that SPEF, Verilog or Tcl would need to escape is refused} -body {
+    ovenwire::parasitics::verilog_text x4-m4 ss [dict get $sample x4_m4_300] $build
+} -returnCodes error -result {net 'x4-m4': the name is not a plain identifier, which SPEF, Verilog and OpenSTA's Tcl all read unescaped}
+
+test verilog-3 {a netlist port that the cells table does not list is refused, naming the net and the file} -body {
+    set odd [file join $folder odd]
+    ovenwire::files::write [file join $odd netlist ICGx4_ASAP7_75t_R.sp] [slurp [file join $netlists ICGx4_ASAP7_75t_R.sp]]
+    ovenwire::files::write [file join $odd netlist DLLx1_ASAP7_75t_R.sp] \
+        [regsub -line -nocase {^(\.subckt DLLx1_ASAP7_75t_R .*)$} [slurp [file join $netlists DLLx1_ASAP7_75t_R.sp]] {\1 RN}]
+    ovenwire::parasitics::verilog_text x4_m4_300 ss [dict get $sample x4_m4_300] $odd
+} -returnCodes error -match glob -result {net x4_m4_300: */odd/netlist/DLLx1_ASAP7_75t_R.sp gives DLLx1_ASAP7_75t_R the port RN, which the cells table lists as neither input nor output}
+
+test refuse-1 {nets with no thermal solution fail the stage by name, and no file of the corner is left} -body {
+    set failing [make_build failing $cells tt]
+    foreach path {spef/tt/a.spef spef/tt/a.tref.spef sta/tt/a.v derate/tt.tcl} {
+        ovenwire::files::write [file join $failing $path] "an earlier run\n"
+    }
+    set rows {
+        a ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 300 120 9.95e9
+        on_m8 ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M8 25 15 9.95e9
+        runaway ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 1e13
+    }
+    lassign [stage $failing [write_sample failing.tcl $rows] --corner tt] status output
+    list $status [files_under [file join $failing spef]] [files_under [file join $failing sta]] [files_under [file join $failing derate]] $output
+} -match glob -result {1 {} {} {} {parasitics: 2 of 3 nets at tt have no parasitics, so no file of tt is written:
+net on_m8 at tt: a net cannot run on M8: the platform gives M8 no layer RC
+net runaway at tt: thermal runaway on M4 at 1e+13 A/m2: *
+ovenwire parasitics: 1 corners could not be written}}
+
+test refuse-2 {a garbled profile fails naming the net and writes no SPEF} {
+    set net [dict get $sample x4_m4_300]
+    set layer [ovenwire::stack::net_layer $stack M4]
+    set path [file join $folder garbled x4_m4_300.spef]
+    set found {}
+    foreach {key value} {amplitude 2x5 below Inf diffusion 0 mean NaN length 150e-6} {
+        catch {ovenwire::parasitics::write_spef $path x4_m4_300 ss $net $layer [dict replace [dict get $solution net] $key $value] hot $build} message
+        lappend found $message
+    }
+    catch {ovenwire::parasitics::write_spef $path x4_m4_300 ss $net $layer [dict remove [dict get $solution net] maximum] hot $build} message
+    lappend found $message [file exists $path]
+} [list {net x4_m4_300: profile amplitude is '2x5', not a number} {net x4_m4_300: profile below is 'Inf', not a finite number} \
+    {net x4_m4_300: profile diffusion is '0', not positive} {net x4_m4_300: profile mean is 'NaN', not a finite number} \
+    {net x4_m4_300: the profile is 150e-6 m long, the net 0.0003 m} {net x4_m4_300: the profile has no maximum} 0]
+
+test refuse-3 {a sample net whose load has no netlist fails the stage by name, and no file of the corner is left} -body {
+    set partial [make_build partial {ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R} tt]
+    set rows {
+        a ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 300 120 9.95e9
+        b ICGx4_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 60 120 9.95e9
+    }
+    lassign [stage $partial [write_sample partial.tcl $rows] --corner tt] status output
+    list $status [files_under [file join $partial spef]] [files_under [file join $partial sta]] [files_under [file join $partial derate]] $output
+} -match glob -result {1 {} {} {} {parasitics: 1 of 2 nets at tt have no parasitics, so no file of tt is written:
+net b at tt: */partial/netlist/DFFHQNx1_ASAP7_75t_R.sp is missing; run the netlist stage for DFFHQNx1_ASAP7_75t_R
+ovenwire parasitics: 1 corners could not be written}}
+
+test refuse-4 {a corner with no library fails by its path, after the old files are removed} -body {
+    set bare [make_build bare $cells {}]
+    set old [ovenwire::files::write [file join $bare derate tt.tcl] "an earlier run\n"]
+    lassign [stage $bare $sample_path --corner tt --net x4_m4_300] status output
+    list $status [file exists $old] $output
+} -match glob -result {1 0 {parasitics: */bare/lib/tt/ovenwire_tt.lib is missing; run the liberty stage first (make lib)
+ovenwire parasitics: 1 corners could not be written}}
+
+# The made-up library of tests/cases/parasitics_tiny.lib has scalar timing, so OpenSTA times the
+# wire by its own reduction of the SPEF without a driver model in the way. The clock period is
+# short because OpenSTA keeps arrivals in single precision, which near 1 ns rounds to 6e-5 ps.
+proc sta_script {name spef derate} {
+    set lines [list [list read_liberty $::tiny] [list read_verilog [file join $::build sta ss $name.v]] [list link_design $name] \
+        [list read_spef [file join $::spef $spef]]]
+    if {$derate} {
+        lappend lines [list source [file join $::build derate ss.tcl]]
+    }
+    lappend lines "report_parasitic_annotation" "create_clock -name clk -period 20 \[get_ports clk\]" \
+        "report_checks -unconstrained -fall_to \[get_pins load/CLK\] -digits 6"
+    if {$derate} {
+        lappend lines "unset_timing_derate" "report_checks -unconstrained -fall_to \[get_pins load/CLK\] -digits 6"
+    }
+    return [join $lines \n]\n
+}
+
+test sta-1 {OpenSTA links every net's netlist and reads its T_ref SPEF and the derate file with no warning, and applies F} -constraints sta -body {
+    set derates [derate_lines [file join $build derate ss.tcl]]
+    set failed {}
+    dict for {name net} $sample {
+        lassign [sta_run tref_$name [sta_script $name $name.tref.spef 1]] status log
+        lassign [wire_delays $log] derated plain
+        set expected [expr {$plain * [dict get $derates $name late]}]
+        if {$status || [llength [warnings $log]] || ![string match "*Found 0 partially unannotated drivers.*" $log]
+                || abs($derated - $expected) > 1e-5 * $expected} {
+            lappend failed $name [warnings $log]
+        }
+    }
+    set failed
+} -result {}
+
+test sta-2 {OpenSTA reads every net's hot SPEF with no warning} -constraints sta -body {
+    set failed {}
+    dict for {name net} $sample {
+        lassign [sta_run hot_$name [sta_script $name $name.spef 0]] status log
+        if {$status || [llength [warnings $log]] || [llength [wire_delays $log]] != 1} {
+            lappend failed $name [warnings $log]
+        }
+    }
+    set failed
+} -result {}
+
+test sta-3 {the derate file raises an error naming a driven net of the design that it does not list} -constraints sta -body {
+    set other [ovenwire::files::write [file join $folder other.v] [string map {x4_m4_300 other_net} [slurp [file join $build sta ss x4_m4_300.v]]]]
+    set script [join [list [list read_liberty $tiny] [list read_verilog $other] "link_design other_net" \
+        [list source [file join $build derate ss.tcl]] "puts loaded"] \n]
+    lassign [sta_run other $script] status log
+    list $status [warnings $log] [string match *loaded* $log]
+} -match glob -result {1 {{Error: *derate/ss.tcl has no derate line for other_net, which OpenSTA would time at 1.0}} 0}
+
+removeDirectory parasitics_out
+cleanupTests

@@ -21,6 +21,9 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 | ladder | net sample, stack, cell netlists, kit Liberty header | build/ladder/CORNER/ladder.csv, hot and at T_ref |
 | nets-report | the model files and the ladders | build/reports/nets.md and a histogram of the model's errors for each driver and corner |
 | map | the written library, tests/cases/gated_counter.v | build/map/CORNER/ (Yosys script and log, mapped netlist, OpenSTA link log, summary.csv) |
+| parasitics | net sample, stack, profile, the written library | build/spef/CORNER/NET.spef (hot) and NET.tref.spef (at T_ref), build/sta/CORNER/NET.v, build/derate/CORNER.tcl |
+| sta | the written library and the files of the parasitics stage | build/sta/CORNER/nets.tcl, sta.log and sta.csv: OpenSTA's wire delay, load slew and arrival of each net, hot and with the derate |
+| sta-report | sta.csv, the model files and the ladders | build/reports/sta.md |
 
 The netlist stage copies each cell's subcircuit and the PM_ parasitic subcircuits that it calls, renames the devices from M to N and drops W, because BSIM-CMG in ngspice takes neither. A cell that the kit lacks stops the stage with its name.
 
