@@ -81,11 +81,11 @@ Cases of the second review
    * - NET.spef already holds hot resistances, and loading the derate file on top of it counts the heating twice (129 ps becomes 167 ps at ss).
      - high
      - A SPEF at T_ref is written as the named partner of the derate file, and both files and the guide say that NET.spef is never derated.
-     - Not built yet: nets:tref-spef, with a test of the documented load sequence.
+     - The headers of NET.spef, NET.tref.spef and the derate file name their partners (tests/parasitics.test, spef-4 and derate-2), and the sta stage loads each pairing as written. The guide's two load sequences and their test are not built yet: nets:tref-spef.
    * - A derate below 1 at ff written with -late only makes setup slack 9.6 ps optimistic between two equal clock wires.
      - high
      - Each -late line gets an -early line with the same factor, and a two-flop setup case at ff with equal clock wires must show zero skew.
-     - Not built yet: nets:early-derate.
+     - tests/sta.test (two-flops-1: the launch flop's late and the capture flop's early clock arrival agree within 1e-3 ps in OpenSTA; two-flops-2: with the -early lines taken out by the patch tests/faults/early_derate_missing.patch they differ by 13.4 ps, (1 - F) times the wire delay), and tests/parasitics.test (derate-2).
    * - The kit's .sp netlists carry extracted R and C, yet both kit-table rows held them to the 25 % median for plain netlists.
      - medium
      - signoff/ovenwire.toml tightens the median bound to 10 %, the bound for extracted netlists. The signoff command counts every ASAP7 netlist as plain, so the tightening is the project's.
