@@ -4,7 +4,7 @@
 .temp {{temp}}
 * A shunt of 1 Tohm on every node gives the latches' floating nodes a DC path.
 * An abstol of 0.1 nA in place of 1 pA cuts the Newton iterations of the flops several times over
-* and moves no delay or slew by more than 0.01 % (reports/abstol.md).
+* and moved no delay or slew by more than 0.32 % at the grid's corners and centre (reports/abstol.md).
 .option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 rshunt=1e12 abstol=1e-10
 
 .param vdd={{vdd}} slew={{slew}} load={{load}}

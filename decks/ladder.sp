@@ -4,7 +4,7 @@
 .include "{{load_netlist}}"
 .temp {{temp}}
 * An abstol of 0.1 nA in place of 1 pA cuts the Newton iterations of the load's flop several
-* times over and moves no figure measurably (reports/ladder.md).
+* times over and moved no figure by more than 0.15 % on two long nets (reports/ladder.md).
 .option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 rshunt=1e12 abstol=1e-10
 
 * Copper's temperature coefficient from 0 C is stated here and not taken from the model, so

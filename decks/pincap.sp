@@ -5,7 +5,7 @@
 * A shunt of 1 Tohm on every node gives the latches' floating nodes a DC path,
 * without which some operating points (ICGx4 at ff) do not converge.
 * An abstol of 0.1 nA in place of 1 pA cuts the Newton iterations of the flops several times over
-* and moves no delay or slew by more than 0.01 % (reports/abstol.md).
+* and moved no delay or slew by more than 0.32 % at the grid's corners and centre (reports/abstol.md).
 .option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 rshunt=1e12 abstol=1e-10
 
 .param vdd={{vdd}} ramp={{ramp}} t1={{lead}} t2={{second}} tstop={{stop}}

@@ -53,7 +53,7 @@ Findings of the first review
    * - Lumping c dx on one node makes a 300 um line 1.2 % late and 1.5 % wide.
      - medium
      - The ladder and the SPEF use pi sections.
-     - decks/ladder.sp uses pi sections. The SPEF and its test against the exact line are not built yet: nets:spef.
+     - decks/ladder.sp and the SPEF use the same 40 pi sections. tests/parasitics.test (spef-6, spef-7) runs the T_ref SPEF of x4_m4_300 in ngspice against the exact distributed line, driven by an ideal step with its far end open: the pi sections agree within 0.01 % at 50 % and 90 %, where each section's capacitance lumped on its far node is 2.5 % late. The review's 1.2 % was worked with a driver and a load pin, which take part of the delay.
    * - Eq. 9 leaves out the factor (1 + beta T) of the Joule heat, 1.43 times at ss.
      - low
      - The paper's form is kept and the difference is reported beside each profile.
@@ -81,7 +81,7 @@ Cases of the second review
    * - NET.spef already holds hot resistances, and loading the derate file on top of it counts the heating twice (129 ps becomes 167 ps at ss).
      - high
      - A SPEF at T_ref is written as the named partner of the derate file, and both files and the guide say that NET.spef is never derated.
-     - The headers of NET.spef, NET.tref.spef and the derate file name their partners (tests/parasitics.test, spef-4 and derate-2), and the sta stage loads each pairing as written. The guide's two load sequences and their test are not built yet: nets:tref-spef.
+     - The headers of NET.spef, NET.tref.spef and the derate file name their partners (tests/parasitics.test, spef-4 and derate-2), and the user guide gives the two load sequences, which the sta stage of make test runs for every net (sta/nets.tcl; tests/sta.test, stage-2).
    * - A derate below 1 at ff written with -late only makes setup slack 9.6 ps optimistic between two equal clock wires.
      - high
      - Each -late line gets an -early line with the same factor, and a two-flop setup case at ff with equal clock wires must show zero skew.
@@ -121,7 +121,7 @@ Cases of the third review
    * - A hand calculation on linear circuits put the T_ref wire delay times F within 4.8 % of the hot wire delay for ICGx4 on 300 um of M4 at ss, close to the 5 % bound, because the wire delay behind a driver does not scale exactly as the wire's Elmore terms.
      - low
      - The check stays as stated. Were it to miss, F would be taken from the ratio of the model's own hot and T_ref wire delays, with both in the report.
-     - bin/ovenwire check --part ladder on every sample net, corner and edge in make test. In the CI run of commit cc89946 stress_x4_m4_300 at ss came out 4.83 % long on the rise (0.97 of its allowance), the closest of any net, and x4_m4_300 4.70 %.
+     - bin/ovenwire check --part ladder on every sample net, corner and edge in make test. In the CI run of commit 3b53fa3 stress_x4_m4_300 at ss came out 4.83 % long on the rise (0.97 of its allowance), the closest of any net, and x4_m4_300 4.70 %.
    * - Forty random held-out nets at three corners were within 5 % or 2 ps on delay at 216 of 240 points, on load-pin slew at 135 and on pin-to-pin wire delay at 157, and the model had never been held to a transistor ladder in the project.
      - high
      - Every sample net runs as a 40-section ladder with the ICG and the load cell's netlists, hot and at T_ref, at the three corners, and the model's figures are reported against it. The model's net gate comes with the method change that can meet it.

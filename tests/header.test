@@ -30,6 +30,17 @@ test header-5 {a threshold of 100 or more fails} -body {
     header_of [string map {"output_threshold_pct_rise : 55;" "output_threshold_pct_rise : 100;"} $good]
 } -returnCodes error -match glob -result {*outside 0 to 100}
 
+test header-14 {a threshold of 0 fails, and one just above 0 or just below 100 is read} {
+    list [catch {header_of [string map {"output_threshold_pct_rise : 55;" "output_threshold_pct_rise : 0;"} $good]} message] \
+        [string match "*output_threshold_pct_rise is 0.0, outside 0 to 100" $message] \
+        [dict get [header_of [string map {"output_threshold_pct_rise : 55;" "output_threshold_pct_rise : 0.001;"} $good]] output_threshold_pct_rise] \
+        [dict get [header_of [string map {"output_threshold_pct_rise : 55;" "output_threshold_pct_rise : 99.999;"} $good]] output_threshold_pct_rise]
+} {1 1 0.001 99.999}
+
+test header-15 {a threshold that is not finite fails} -body {
+    header_of [string map {"output_threshold_pct_rise : 55;" "output_threshold_pct_rise : nan;"} $good]
+} -returnCodes error -match glob -result {*output_threshold_pct_rise is 'nan', not a finite number}
+
 test header-6 {lower slew threshold at the upper one fails} -body {
     header_of [string map {"slew_lower_threshold_pct_fall : 20;" "slew_lower_threshold_pct_fall : 80;"} $good]
 } -returnCodes error -match glob -result {*slew thresholds for fall*}

@@ -194,6 +194,158 @@ test spef-5 {a mean of 125 C is not flagged as extrapolated, and one just above 
     }
 } {no yes}
 
+# Node names, node capacitances in fF and section resistances in kohm of a one-net SPEF whose
+# resistors run in *CAP order from the first node to the last
+proc spef_line {path} {
+    set text [slurp $path]
+    foreach unit {{*C_UNIT 1 FF} {*R_UNIT 1 KOHM}} {
+        if {[string first "\n$unit\n" $text] < 0} {
+            error "$path: no '$unit' line"
+        }
+    }
+    set rows [spef_rows $path]
+    set nodes {}
+    set capacitances {}
+    set row 0
+    foreach entry [dict get $rows cap] {
+        incr row
+        lassign $entry node value
+        lappend nodes $node
+        lappend capacitances [ovenwire::values::positive $value "$path: *CAP row $row ($node)"]
+    }
+    set resistances {}
+    set row 0
+    foreach entry [dict get $rows res] {
+        incr row
+        lassign $entry from to value
+        if {$from ne [lindex $nodes [expr {$row - 1}]] || $to ne [lindex $nodes $row]} {
+            error "$path: *RES row $row runs from $from to $to, not between *CAP nodes $row and [expr {$row + 1}]"
+        }
+        lappend resistances [ovenwire::values::positive $value "$path: *RES row $row ($from to $to)"]
+    }
+    if {[llength $resistances] == 0 || [llength $resistances] != [llength $nodes] - 1} {
+        error "$path: [llength $resistances] resistors between [llength $nodes] nodes"
+    }
+    return [dict create nodes $nodes capacitances $capacitances resistances $resistances]
+}
+
+# Deck of the line driven by a 0 to 1 V step of 0.01 ps at its first node and open at its last.
+# The pi form keeps the SPEF's node capacitances. The far form puts each section's whole
+# capacitance on its far node, section k holding twice node k-1's less section k-1's.
+proc line_deck {path line form} {
+    set capacitances [dict get $line capacitances]
+    set count [llength [dict get $line resistances]]
+    if {$form eq "far"} {
+        set section 0.0
+        set moved [list 0.0]
+        foreach capacitance [lrange $capacitances 0 end-1] {
+            set section [expr {2.0 * $capacitance - $section}]
+            lappend moved $section
+        }
+        set capacitances $moved
+    }
+
+    # Hold ngspice's own error far below the 0.1 % checked
+    set lines [list "* [dict get $line file]: $count sections, $form form, from a step into [lindex [dict get $line nodes] 0]" \
+        ".option klu method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9" \
+        "vstep n0 0 pwl(0 0 1p 0 1.01p 1)"]
+    set k 0
+    foreach resistance [dict get $line resistances] {
+        incr k
+        lappend lines [format "r%d n%d n%d %.9g" $k [expr {$k - 1}] $k [expr {$resistance * 1e3}]]
+    }
+    set k 0
+    foreach capacitance $capacitances {
+        if {$capacitance > 0} {
+            lappend lines [format "c%d n%d 0 %.9g" $k $k [expr {$capacitance * 1e-15}]]
+        }
+        incr k
+    }
+    set stop [expr {2.0 * [total [dict get $line resistances]] * [total $capacitances]}]
+    lappend lines [format ".tran 0.01p %.6gp 0 0.05p" $stop] \
+        "* Both times run from the step's own 50 % point" \
+        ".meas tran t50 trig v(n0) val=0.5 rise=1 targ v(n$count) val=0.5 rise=1" \
+        ".meas tran t90 trig v(n0) val=0.5 rise=1 targ v(n$count) val=0.9 rise=1" \
+        ".end"
+    return [ovenwire::files::write $path [join $lines \n]\n]
+}
+
+# Times of the far end to 50 % and 90 % in ps in each form, run in ngspice
+proc line_times {spef_path forms} {
+    set line [dict merge [spef_line $spef_path] [dict create file [file tail $spef_path]]]
+    set decks [dict create]
+    foreach form $forms {
+        dict set decks $form [line_deck [file join $::folder line $form.sp] $line $form]
+    }
+    set statuses [ovenwire::pool::run [dict values $decks] [file join $::folder line pool] "line runs"]
+    set times [dict create]
+    dict for {form deck} $decks {
+        set found [ovenwire::deck::measures [ovenwire::pool::log $deck [dict get $statuses $deck]] {t50 t90}]
+        dict set times $form [list [expr {[dict get $found t50] * 1e12}] [expr {[dict get $found t90] * 1e12}]]
+    }
+    return $times
+}
+
+# Far end of a distributed RC line, open there, a time t after a unit step, by the series over
+# odd n; with 200 terms (n to 399) every term left out is below exp(-19000) from RC/20 on
+proc distributed_step {rc t terms} {
+    set pi [expr {acos(-1.0)}]
+    set sum 0.0
+    for {set k 0} {$k < $terms} {incr k} {
+        set n [expr {2 * $k + 1}]
+        set sum [expr {$sum + ($k % 2 ? -1.0 : 1.0) / $n * exp(-$n * $n * $pi * $pi * $t / (4.0 * $rc))}]
+    }
+    return [expr {1.0 - 4.0 / $pi * $sum}]
+}
+
+# Time at which the distributed line's far end reaches a level, by bisection from RC/20 to 10 RC
+proc distributed_crossing {rc level} {
+    set low [expr {$rc / 20.0}]
+    set high [expr {10.0 * $rc}]
+    for {set halving 0} {$halving < 80} {incr halving} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[distributed_step $rc $middle 200] < $level} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Relative miss of each form's 50 % and 90 % times against the distributed line of the same R and C
+proc line_misses {spef_path forms} {
+    set line [spef_line $spef_path]
+    set rc [expr {[total [dict get $line resistances]] * [total [dict get $line capacitances]]}]
+    set exact [lmap level {0.5 0.9} {distributed_crossing $rc $level}]
+    set misses [dict create]
+    dict for {form times} [line_times $spef_path $forms] {
+        dict set misses $form [lmap time $times hand $exact {expr {$time / $hand - 1.0}}]
+        puts [format "%s form: 50 %% at %.4f ps, 90 %% at %.4f ps; distributed %.4f and %.4f ps (RC %.4f ps); misses %+.4f %% and %+.4f %%" \
+            $form {*}$times {*}$exact $rc {*}[lmap miss [dict get $misses $form] {expr {100.0 * $miss}}]]
+    }
+    return [list $rc $exact $misses]
+}
+
+# The first term alone gives 0.3788 RC and 1.0311 RC, and the second moves the first
+# to 0.3787 RC
+test spef-6 {ngspice on the 40 pi sections of x4_m4_300's T_ref SPEF gives the distributed line's 50 % and 90 % times to 0.1 %} {
+    puts "running the T_ref SPEF of x4_m4_300 as a line in ngspice"
+    lassign [line_misses [file join $spef x4_m4_300.tref.spef] pi] rc exact misses
+    list [format %.4f [expr {[lindex $exact 0] / $rc}]] [format %.4f [expr {[lindex $exact 1] / $rc}]] \
+        {*}[lmap miss [dict get $misses pi] {expr {abs($miss) < 1e-3}}]
+} {0.3787 1.0311 1 1}
+
+# With each section's c at its far node the Elmore delay grows by RC/(2N), which is 1/N = 2.5 %
+# of RC/2 at N = 40, and the 50 % and 90 % times follow it
+test spef-7 {the same sections with each c at its far node miss by more than the pi sections, and by 2 % to 3 % at 50 % and 90 %} {
+    puts "running the line with each section's c at its far node"
+    lassign [line_misses [file join $spef x4_m4_300.tref.spef] {pi far}] rc exact misses
+    lmap pi [dict get $misses pi] far [dict get $misses far] {
+        list [expr {abs($far) > abs($pi)}] [expr {$far > 0.02 && $far < 0.03}]
+    }
+} {{1 1} {1 1}}
+
 # For a symmetric profile eta and lambda equal their uniform values at the mean temperature,
 # so F is (1 + beta T_mean) / (1 + beta T_ref), as in tests/nets.test derate-1
 test derate-1 {F of x4_m4_300 in the ss derate file against a hand calculation from the mean temperature, to 1e-5} {

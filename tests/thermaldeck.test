@@ -129,4 +129,8 @@ test deck-2 {a uniform 40-segment deck on 300 um of M4 fails the mean check} {
     list [dict get $deck_result(uniform) pass] [expr {[dict get $deck_result(uniform) mean_share] > 0.01}]
 } {0 1}
 
+test rises-3 {a node value of nan fails} -body {
+    ovenwire::thermaldeck::rises "v(n1) = 1.0e-3\nv(n2) = nan\n" 4
+} -returnCodes error -result {thermal deck gives v(n2) = 'nan', not a number}
+
 cleanupTests

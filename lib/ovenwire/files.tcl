@@ -93,6 +93,32 @@ proc ovenwire::files::rows {path columns} {
     return $rows
 }
 
+# Rows of a CSV whose first fields are a net, a variant and an edge, by those three,
+# each figure after them a positive number and each key given once
+proc ovenwire::files::net_edges {path columns what variants figures} {
+    set found [dict create]
+    foreach row [rows $path $columns] {
+        lassign $row number fields
+        set where "$path line $number"
+        lassign $fields name variant edge
+        if {$variant ni $variants} {
+            error "$where: $what '$variant' is neither [join $variants { nor }]"
+        }
+        if {$edge ni {rise fall}} {
+            error "$where: edge '$edge' is neither rise nor fall"
+        }
+        if {[dict exists $found $name $variant $edge]} {
+            error "$where: a second row for $name $variant $edge"
+        }
+        set values [dict create]
+        foreach figure $figures value [lrange $fields 3 end] {
+            dict set values $figure [ovenwire::values::positive $value "$where: $figure"]
+        }
+        dict set found $name $variant $edge $values
+    }
+    return $found
+}
+
 namespace eval ovenwire::values {}
 
 # A finite number, or an error that says what it is

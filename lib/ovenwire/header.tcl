@@ -14,10 +14,7 @@ namespace eval ovenwire::header {
 }
 
 proc ovenwire::header::number {value what} {
-    if {![string is double -strict $value]} {
-        error "$what is '$value', not a number"
-    }
-    return [expr {double($value)}]
+    return [ovenwire::values::finite $value $what]
 }
 
 # Library-level attributes ahead of the first cell

@@ -77,7 +77,7 @@ proc ovenwire::kit::cell_area {cell} {
         error "cell $cell has no SIZE in [file tail [cell_lef]]"
     }
     foreach value [list $width $height] {
-        if {![string is double -strict $value]} {
+        if {[catch {ovenwire::values::positive $value SIZE}]} {
             error "cell $cell has a garbled SIZE in [file tail [cell_lef]]"
         }
     }

@@ -193,26 +193,7 @@ proc ovenwire::ladder::run {stack nets corners build} {
 proc ovenwire::ladder::results {path} {
     variable columns
     variable figures
-    set found [dict create]
-    foreach row [ovenwire::files::rows $path $columns] {
-        lassign $row number fields
-        set where "$path line $number"
-        lassign $fields name wire edge
-        if {$wire ni {hot reference}} {
-            error "$where: wire '$wire' is neither hot nor reference"
-        }
-        if {$edge ni {rise fall}} {
-            error "$where: edge '$edge' is neither rise nor fall"
-        }
-        if {[dict exists $found $name $wire $edge]} {
-            error "$where: a second row for $name $wire $edge"
-        }
-        set values [dict create]
-        foreach figure $figures value [lrange $fields 3 end] {
-            dict set values $figure [ovenwire::values::positive $value "$where: $figure"]
-        }
-        dict set found $name $wire $edge $values
-    }
+    set found [ovenwire::files::net_edges $path $columns wire {hot reference} $figures]
     dict for {name wires} $found {
         foreach wire {hot reference} {
             foreach edge {rise fall} {

@@ -317,26 +317,7 @@ proc ovenwire::sta::run_corner {nets corner build root} {
 proc ovenwire::sta::read_table {path nets} {
     variable columns
     variable views
-    set found [dict create]
-    foreach row [ovenwire::files::rows $path $columns] {
-        lassign $row line fields
-        set where "$path line $line"
-        lassign $fields name view edge
-        if {$view ni $views} {
-            error "$where: view '$view' is neither hot nor derated"
-        }
-        if {$edge ni {rise fall}} {
-            error "$where: edge '$edge' is neither rise nor fall"
-        }
-        if {[dict exists $found $name $view $edge]} {
-            error "$where: a second row for $name $view $edge"
-        }
-        set figures [dict create]
-        foreach key {wire_delay load_slew arrival} value [lrange $fields 3 end] {
-            dict set figures $key [ovenwire::values::positive $value "$where: $key"]
-        }
-        dict set found $name $view $edge $figures
-    }
+    set found [ovenwire::files::net_edges $path $columns view $views {wire_delay load_slew arrival}]
     dict for {name net} $nets {
         foreach view $views {
             foreach edge {rise fall} {

@@ -72,7 +72,7 @@ proc ovenwire::thermaldeck::rises {log count} {
     set found [dict create]
     foreach line [split $log \n] {
         if {[regexp {^\s*(v\(n\d+\))\s*=\s*(\S+)} $line - name value]} {
-            if {![string is double -strict $value]} {
+            if {[catch {ovenwire::values::finite $value $name}]} {
                 error "thermal deck gives $name = '$value', not a number"
             }
             dict set found $name $value

@@ -53,6 +53,17 @@ A net is one driver, one straight wire on one layer and one load cell, listed in
 
 `make ladder` runs every sample net as a transistor ladder, hot and at T_ref, and `bin/ovenwire check --part ladder` holds the derate factor to them. `make nets-report` writes the model's figures against the hot ladders. `make study-nets` draws 32 nets of its own with a fixed seed, runs them through the same stages under build/study, and reports them. It is not part of the tests.
 
+## Loading the SPEF and the derate in OpenSTA
+
+The parasitics stage writes two SPEF files for each net and corner and one derate file for each corner. You load one of two pairings, never both:
+
+| sequence | files | use |
+|---|---|---|
+| hot | build/spef/CORNER/NET.spef alone | the wire with each section at its own temperature |
+| derated | build/spef/CORNER/NET.tref.spef, then `source build/derate/CORNER.tcl` | the wire at the 25 C of the flow's layer RC, scaled by each net's factor F |
+
+NET.spef already holds the hot resistances, so sourcing the derate file on top of it counts the heating twice. The derate file gives every net a `-late` and an `-early` line with the same factor, so that a launch and a capture clock on equal wires keep their skew at zero, and it ends with a check that stops with a Tcl error on any net of the loaded design that it has no line for, since OpenSTA would time such a net at 1.0. sta/nets.tcl loads both sequences for every sample net in the sta stage of `make test`, after `read_liberty`, `read_verilog` and `link_design`. OpenSTA's `-net_delay` derate scales the wire's delay but neither its slew nor the driver's delay, so the two sequences part at ss and ff (signoff/pending, sta:derate-match).
+
 ## Mapping
 
 `make map` maps tests/cases/gated_counter.v (an ICGx1_ASAP7_75t_R gating a four-bit counter with an enable, and a latch) with Yosys, using each corner's written library and nothing else, then links the mapped netlist in OpenSTA. It fails on any warning of either tool beyond the latch that the design infers on purpose, on any cell left unmapped or not in the library, and on a log it cannot read.

@@ -34,7 +34,7 @@ The related pin is driven by a straight ramp whose time between the slew thresho
 
 An arc timed from a clock edge (CLK to Q or QN) runs from a clock that makes three active edges one period apart (decks/clocked.sp). The first stores a 0, and the second and third, which are measured, store a 1 and then a 0, so one run gives both output edges. The data pin moves three quarters of a period after each active edge, while the flop's clock is low or the latch is closed, and the period is twice the window above, so the output settles before the clock returns. The transient starts from no charge on any node (`uic`), because at the default abstol the operating point of a lone SDFHx1 did not converge at tt (singular matrix on an internal node). The measure `ready` holds the output at the stored 0 before the first measured edge, and a run whose output is elsewhere gives no value.
 
-Every deck sets `rshunt=1e12`. Without it the operating point of ICGx4 at ff with ENA and SE low did not converge (singular matrix on an internal latch node), and a 1 Tohm shunt moves no delay measurably. Every deck also sets `abstol=1e-10`, since at ngspice's default of 1e-12 A a flop takes several times as many Newton iterations. reports/abstol.md runs each arc's probe points at both values and gives the largest change and the run times.
+Every deck sets `rshunt=1e12`. Without it the operating point of ICGx4 at ff with ENA and SE low did not converge (singular matrix on an internal latch node), and a 1 Tohm shunt moves no delay measurably. Every deck also sets `abstol=1e-10`, since at ngspice's default of 1e-12 A a flop takes several times as many Newton iterations. reports/abstol.md runs each arc's probe points at both values and gives the largest change and the run times. In its run at commit 83a6ba5 no delay or slew moved by more than 0.32 % (SDFHx1 at ff), SDFHx1's set of runs took three to thirteen times as long at the default, and BUFx2 at ff gave no value at the default at all: two of its five runs stopped with "timestep too small" at the operating point, and three had not finished after 7 minutes and were stopped.
 
 ### Side states
 
@@ -64,11 +64,11 @@ The Liberty `capacitance` is the larger of the two edges. The measurement is che
 
 ICGx4 drives twice the load of ICGx1, so its load axis is shifted up by one doubling. The slew axis covers the net sample's input slews (15 and 120 ps), and the load axes cover the largest planned nets (ICGx1 up to 150 um, ICGx4 up to 300 um of M4, about 57 fF). A slew or load off a cell's axes is refused, and so is a characterisation row that lies between axis points.
 
-No points were added to the kit's seven by seven grid. `make study` simulates the middle of every grid cell, in both axes at once, and compares it with bilinear interpolation of the written table. In the run of commit 2c553a6 (reports/grid.md, the two ICGs only) the largest error was 0.34 of the allowance of 5 % or 2 ps (ICGx4 rise delay at ff, at 240 ps input slew and 4.32 fF), and every table's worst lay at 240 ps input slew or below 9 fF. In the CI run of commit cc89946 the signoff command's arcs check passed all 348 of its items, on and between grid points, for the nine cells at the three corners. The grid study has not been run on the seven newer cells.
+No points were added to the kit's seven by seven grid. `make study` simulates the middle of every grid cell, in both axes at once, and compares it with bilinear interpolation of the written table. In the run of commit 2c553a6 (reports/grid.md, the two ICGs only) the largest error was 0.34 of the allowance of 5 % or 2 ps (ICGx4 rise delay at ff, at 240 ps input slew and 4.32 fF), and every table's worst lay at 240 ps input slew or below 9 fF. In the CI run of commit 3b53fa3 the signoff command's arcs check passed all 348 of its items, on and between grid points, for the nine cells at the three corners. The grid study has not been run on the seven newer cells.
 
 ### Agreement with the kit
 
-The signoff command's median error of the delay and slew tables against the kit's own tables, in the CI run of commit cc89946 with all nine cells, was 3.30 % at tt, 4.86 % at ss and 2.17 % at ff (SDFHx1 the furthest at tt, at 4.1 %). The configuration holds it to 10 %, the bound for extracted netlists. With the two ICGs alone, in the CI run of commit 2c553a6, it was 2.44 %, 4.05 % and 1.57 %, and the median of each slew row of that run's comparison (build/signoff/ovenwire/models/reference.CORNER.csv) lay between 1.3 % and 4.7 %, so the difference is spread over the whole slew axis rather than at its ends.
+The signoff command's median error of the delay and slew tables against the kit's own tables, in the CI run of commit 3b53fa3 with all nine cells, was 3.30 % at tt, 4.86 % at ss and 2.17 % at ff (SDFHx1 the furthest at each corner, at 4.1 %, 6.6 % and 2.7 %). The configuration holds it to 10 %, the bound for extracted netlists. With the two ICGs alone, in the CI run of commit 2c553a6, it was 2.44 %, 4.05 % and 1.57 %, and the median of each slew row of that run's comparison (build/signoff/ovenwire/models/reference.CORNER.csv) lay between 1.3 % and 4.7 %, so the difference is spread over the whole slew axis rather than at its ends.
 
 ## Thermal and delay model
 
@@ -88,7 +88,7 @@ The thermal deck (decks/thermal.sp) is the electrical analogue of Eq. 9 for the 
 
 ### Delay
 
-eta and lambda (Eqs. 20 and 21) take Boole's rule on the end sections [0, 3 L_D] and [L - 3 L_D, L] and the profile's middle temperature in closed form between them. A line shorter than 6 L_D is split into two halves, each by Boole's rule. Each net's integrals are also taken by composite Simpson over 2,000 panels, and `bin/ovenwire check --part quadrature` holds the two within 0.1 %. Holding the middle section at the peak temperature overstates F - 1 a little, most on short lines. On 25 um of M4 at tt F lies 6.8e-7 above the dense rule's, 0.15 % of F - 1, the largest share of any sample net. The check prints this figure for every net, and these come from its run in the CI run of commit cc89946.
+eta and lambda (Eqs. 20 and 21) take Boole's rule on the end sections [0, 3 L_D] and [L - 3 L_D, L] and the profile's middle temperature in closed form between them. A line shorter than 6 L_D is split into two halves, each by Boole's rule. Each net's integrals are also taken by composite Simpson over 2,000 panels, and `bin/ovenwire check --part quadrature` holds the two within 0.1 %. Holding the middle section at the peak temperature overstates F - 1 a little, most on short lines. On 25 um of M4 at tt F lies 6.8e-7 above the dense rule's, 0.15 % of F - 1, the largest share of any sample net. The check prints this figure for every net, and these come from its run in the CI run of commit 3b53fa3.
 
 b1 and b2 (Eqs. 14 and 15) use the layer RC at its reference temperature, which is what the flow times with today. b1* and b2* (Eqs. 18 and 19) use the profile. Delay and slew at the kit header's thresholds come from the second-order response to the input ramp in closed form, with crossings found by 60 bisection steps. A net whose poles are not real falls back to the one-pole b1' response, and its model file says so. The paper's one-pole b1' and 2.30 b1' are written beside. The derate factor F is the ratio of the wire's Elmore terms, (eta + lambda) on the profile over the same at the reference temperature. The inductance terms are in the code and tested with the paper's Table 2 values, and the ASAP7 nets use l = 0.
 
@@ -100,9 +100,9 @@ reports/table3.md recomputes both columns of the paper's Table 3 for M8 of its 6
 
 ## Ladders
 
-Every sample net is also simulated at transistor level (decks/ladder.sp): the ICG's netlist with its input ramp at the net's slew, the wire as 40 pi sections, and the load cell's netlist at the far end with its data pins low. Each net runs twice at every corner, hot (each section's resistor at the profile temperature of its middle) and with every section at T_ref, the 25 C of the layer RC. The deck states copper's coefficient itself (tc1 = 4.3e-3 per C from 0 C) and brings each section's resistance from 25 C to 0 C by the same coefficient, so no constant of the model's code enters the reference. A first clock pulse stores the load's 0, the transient starts from no charge on any node as in the clocked arc decks, and the far end must be low before the measured rise and settled within 2 % of its rail before each following edge. Delay is measured from the ICG input's 50 % point to the driver pin and to the load pin, and slew from 10 % to 90 % at both pins, at the thresholds of the kit header. The decks set abstol to 1e-10 A, and reports/ladder.md gives the change against ngspice's default and against 100 sections on the longest ICGx4 net and an SDFHx1 net.
+Every sample net is also simulated at transistor level (decks/ladder.sp): the ICG's netlist with its input ramp at the net's slew, the wire as 40 pi sections, and the load cell's netlist at the far end with its data pins low. Each net runs twice at every corner, hot (each section's resistor at the profile temperature of its middle) and with every section at T_ref, the 25 C of the layer RC. The deck states copper's coefficient itself (tc1 = 4.3e-3 per C from 0 C) and brings each section's resistance from 25 C to 0 C by the same coefficient, so no constant of the model's code enters the reference. A first clock pulse stores the load's 0, the transient starts from no charge on any node as in the clocked arc decks, and the far end must be low before the measured rise and settled within 2 % of its rail before each following edge. Delay is measured from the ICG input's 50 % point to the driver pin and to the load pin, and slew from 10 % to 90 % at both pins, at the thresholds of the kit header. The decks set abstol to 1e-10 A. reports/ladder.md runs the longest ICGx4 net and an SDFHx1 net at tt and ss against ngspice's default abstol, which moved no figure by more than 0.14 % and took 1.7 to 39 times as long, and against 100 sections, which moved none by more than 0.16 %.
 
-`bin/ovenwire check --part ladder` holds the derate factor F to the ladders on every net, corner and edge: the T_ref ladder's wire delay from driver pin to load pin, times F, must lie within 5 % or 2 ps of the hot ladder's. This check runs in `make test`. The wire delay behind a driver does not scale exactly as the wire's Elmore terms, so F overstates the hot ladder's wire delay on the long ICGx4 nets at ss. In the CI run of commit cc89946 every one of the 186 net edges passed, and the closest to the bound was stress_x4_m4_300 at ss on the rise, 4.83 % long (0.97 of its allowance), then x4_m5_300 (4.74 %) and x4_m4_300 (4.70 %). The fault beta_1000 on signoff/ovenwire.toml sets the model's beta a thousand times too large, and this check on that net must fail.
+`bin/ovenwire check --part ladder` holds the derate factor F to the ladders on every net, corner and edge: the T_ref ladder's wire delay from driver pin to load pin, times F, must lie within 5 % or 2 ps of the hot ladder's. This check runs in `make test`. The wire delay behind a driver does not scale exactly as the wire's Elmore terms, so F overstates the hot ladder's wire delay on the long ICGx4 nets at ss. In the CI run of commit 3b53fa3 every one of the 186 net edges passed, and the closest to the bound was stress_x4_m4_300 at ss on the rise, 4.83 % long (0.97 of its allowance), then x4_m5_300 (4.75 %) and x4_m4_300 (4.70 %). The margin is thin, so a change to the ladder or to F must be checked against it. The fault beta_1000 on signoff/ovenwire.toml sets the model's beta a thousand times too large, and this check on that net must fail.
 
 ## Driver fit
 
@@ -116,7 +116,7 @@ For a net, the driver sees the wire as the O'Brien-Savarino pi model of its firs
 
 The model of one net at one corner, with its 2,000-panel check of eta and lambda and its effective capacitance, took 0.034 s in tclsh, and an ngspice transient of the same net (x4_m4_300 at tt: ICGx4 netlist, 40 pi sections of M4 and the DLLx1 netlist, decks/ladder.sp) took 1.07 s, a ratio of 31. Both were measured in one `make timing` run on one core (`taskset -c 0`), in the clean clone of commit e16655b that the CI run below had built.
 
-`make test` took 1980 s (33 minutes for the whole .ci/run with its package installs) on two cores (`taskset -c 0,1`) in a clean clone of commit cc89946 with an empty HOME, with other work running on the machine's other cores. That run characterised the sample cells (both ICGs and DFFHQNx1) at the three corners, took the other six cells from models/, ran the unit tests, fitted the drivers, computed the 31 sample nets at three corners with their 93 thermal decks, ran 186 ladders, mapped the gated-clock design, and ran `signoff run` on signoff/ovenwire.toml (four faults) and signoff/drivers.toml (one fault). Of that, the ladders took about 15 minutes. After that run the ladder's window kept half of its allowance for the driver's edge, and the floor of its time step rose from 0.1 ps to 1 ps. On six of the slowest nets at ss this made the ladders three times faster and moved no figure by more than 0.3 %, and the F check's margins by less than 0.01 of the allowance (a comparison run before the change was committed). Earlier landings took 333 s (commit 2c553a6, the ICGs alone), 359 s (commit f00752c, with the thermal model) and 476 s (commit e16655b, with the driver fit).
+`make test` took 1776 s (30 minutes for the whole .ci/run with its package installs) on two cores (`taskset -c 0,1`) in a clean clone of commit 3b53fa3 with an empty HOME, on an otherwise idle machine. That run characterised the sample cells (both ICGs and DFFHQNx1) at the three corners, took the other six cells from models/, ran the unit tests, fitted the drivers, computed the 31 sample nets at three corners with their 93 thermal decks, ran 186 ladders (about 11 minutes of the run), mapped the gated-clock design, wrote and read every SPEF and derate file in OpenSTA, and ran `signoff run` on signoff/ovenwire.toml (four faults) and signoff/drivers.toml (one fault). The CI run of commit cc89946, whose ladders had a longer window and a finer step, took 1980 s with other work on the machine, of which its ladders took about 15 minutes. Shortening the window and raising the step's floor from 0.1 ps to 1 ps moved no ladder figure by more than 0.3 % on six of the slowest nets at ss, and the F check's margins by less than 0.01 of the allowance. Earlier landings took 333 s (commit 2c553a6, the ICGs alone), 359 s (commit f00752c, with the thermal model), 476 s (commit e16655b, with the driver fit) and 758 s (commit 1d33bce, under load).
 
 Characterising every cell does not fit in CI. In a clean clone of commit 5dd36f6 on two cores, under the same load, the characterisation of the nine cells alone took about 28 minutes, so the Makefile's `SAMPLE` was introduced. `make models` at commit 83a6ba5 took 12 minutes on six cores (42 core-minutes). SDFHx1 is the slowest cell: its runs took 3.3 s on average at tt, 2.5 s at ss and 3.4 s at ff (115 runs a corner, at most 14 s), against 2.2 s for DFFHQNx1, 0.9 s for the latches, 0.9 to 1.3 s for the ICGs and 0.1 to 0.2 s for the logic cells, each on one thread (the ngspice logs of that run).
 

@@ -1,6 +1,6 @@
 # Fitted drivers
 
-Written by bin/ovenwire drivers-report (commit cc89946, 2026-12-20 04:58 UTC, on 2 cores). Fit errors are the fitted source against the characterisation at every grid point. Playback errors are the fitted view's distance from the range that the signoff command's ngspice runs spanned at its own points (over side states and the ways into them), zero inside it, and kit errors are the fitted view against the kit's tables at every entry inside the kit's axes. All are in percent.
+Written by bin/ovenwire drivers-report (commit 3b53fa3, 2026-12-20 05:40 UTC, on 2 cores). Fit errors are the fitted source against the characterisation at every grid point. Playback errors are the fitted view's distance from the range that the signoff command's ngspice runs spanned at its own points (over side states and the ways into them), zero inside it, and kit errors are the fitted view against the kit's tables at every entry inside the kit's axes. All are in percent.
 
 | corner | cell | fit points | fit median | fit worst | playback points | playback worst | kit entries | kit median |
 |---|---|---|---|---|---|---|---|---|
