@@ -292,4 +292,10 @@ test pincap-3 {a clock pin's leading pulse leaves its charge over swing at the h
     removeDirectory pincap_clock
 } -result {1 1 1.500 1.500}
 
+test state-2 {a recorded state is found among the arc's states, and one the arc lacks fails} -body {
+    set arc [ovenwire::characterise::only_arc SDFHx1_ASAP7_75t_R]
+    list [ovenwire::characterise::state_of SDFHx1_ASAP7_75t_R $arc {SE=1 D=0}] \
+        [catch {ovenwire::characterise::state_of SDFHx1_ASAP7_75t_R $arc {SE=2 D=0}} message] $message
+} -result {{data SI SE 1 D 0} 1 {SDFHx1_ASAP7_75t_R: state 'SE=2 D=0' of CLK to QN is not one of the arc's}}
+
 cleanupTests

@@ -446,6 +446,16 @@ proc ovenwire::characterise::state_text {state} {
     return [join $words " "]
 }
 
+# The state of an arc whose text a characterisation recorded
+proc ovenwire::characterise::state_of {name arc text} {
+    foreach state [dict get $arc states] {
+        if {[state_text $state] eq $text} {
+            return $state
+        }
+    }
+    error "$name: state '$text' of [dict get $arc related] to [dict get $arc pin] is not one of the arc's"
+}
+
 proc ovenwire::characterise::state_tag {state} {
     set tag [string map {= "" " " _} [state_text $state]]
     return [expr {$tag eq "" ? "plain" : $tag}]

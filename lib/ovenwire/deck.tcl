@@ -16,14 +16,6 @@ proc ovenwire::deck::template {name} {
     return $text
 }
 
-# Text of a written deck
-proc ovenwire::deck::text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Fill every {{key}} and refuse one left over
 proc ovenwire::deck::fill {text values} {
     set map {}

@@ -4,6 +4,10 @@ namespace eval ovenwire::files {}
 
 # Write whole or not at all: a temporary file beside the target, renamed when complete
 proc ovenwire::files::write {path text} {
+    # A rename onto a folder would move the file into it, so refuse one first
+    if {[file isdirectory $path]} {
+        error "$path is a folder, not a file to write"
+    }
     file mkdir [file dirname $path]
     set temporary $path.[pid].tmp
     try {
@@ -44,15 +48,21 @@ proc ovenwire::files::fresh {output inputs stage} {
     return $output
 }
 
-# Lines of a text file, refusing a missing one by what it is
-proc ovenwire::files::lines {path {what file}} {
+# Text of a file, refusing a missing one by what it is
+proc ovenwire::files::text {path {what file}} {
     if {![file readable $path]} {
         error "$what $path is missing"
     }
     set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return [split $text \n]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc ovenwire::files::lines {path {what file}} {
+    return [split [text $path $what] \n]
 }
 
 # Rows of a CSV file after its header, each as its line number and fields
@@ -130,6 +140,12 @@ proc ovenwire::values::finite {value what} {
         error "$what is '$value', not a finite number"
     }
     return $number
+}
+
+# Allowance around a reference figure: a share of it or a floor, whichever is larger; by default
+# the specification's 5 % or 2 ps
+proc ovenwire::values::allowance {reference {share 0.05} {floor 2.0}} {
+    return [expr {max($share * abs($reference), $floor)}]
 }
 
 proc ovenwire::values::positive {value what} {

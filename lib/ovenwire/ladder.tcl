@@ -215,7 +215,7 @@ proc ovenwire::ladder::wire_delay {figures} {
 proc ovenwire::ladder::derate_check {hot reference derate} {
     set hot_delay [wire_delay $hot]
     set scaled [expr {[wire_delay $reference] * $derate}]
-    set allowed [expr {max(0.05 * abs($hot_delay), 2.0)}]
+    set allowed [ovenwire::values::allowance $hot_delay]
     set error [expr {$scaled - $hot_delay}]
     return [dict create hot $hot_delay scaled $scaled error $error allowed $allowed pass [expr {abs($error) <= $allowed}]]
 }
@@ -273,7 +273,7 @@ proc ovenwire::ladder::study {stack nets corner build} {
         set base [deck [file join $folder $name.40.sp] $name $net $stack $corner $header $build hot]
         set fine [deck [file join $folder $name.100.sp] $name $net $stack $corner $header $build hot 100]
         set default [file join $folder $name.default.sp]
-        ovenwire::files::write $default [string map {abstol=1e-10 abstol=1e-12} [ovenwire::deck::text $base]]
+        ovenwire::files::write $default [string map {abstol=1e-10 abstol=1e-12} [ovenwire::files::text $base]]
 
         # Run each deck alone, so that its time is its own
         set found [dict create]

@@ -367,9 +367,7 @@ proc ovenwire::liberty::committed {path name header cell} {
     if {![file readable $path]} {
         error "committed library $path is missing; run make models"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [ovenwire::files::text $path "committed library"]
     set head [header $name $header]
     if {[string first "\n$head\n" $text] < 0} {
         error "$path was written with another header than the kit's today; run make models"

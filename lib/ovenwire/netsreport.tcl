@@ -1,8 +1,6 @@
 # Sample nets against their ladders
 
 namespace eval ovenwire::report {
-    variable bound_share 0.05
-    variable bound_floor_ps 2.0
     variable net_figures {delay slew wire one_pole_delay one_pole_slew}
     variable net_labels {delay delay slew slew wire {wire delay} one_pole_delay {one-pole delay} one_pole_slew {one-pole slew}}
     variable model_quantities {delay_second_order slew_second_order delay_one_pole slew_one_pole delay_pin}
@@ -29,9 +27,7 @@ proc ovenwire::report::net_error {model ladder} {
 
 # Whether a model figure lies within 5 % of the ladder's or 2 ps, whichever is larger
 proc ovenwire::report::net_within {model ladder} {
-    variable bound_share
-    variable bound_floor_ps
-    set allowed [expr {max($bound_share * abs($ladder), $bound_floor_ps)}]
+    set allowed [ovenwire::values::allowance $ladder]
     return [expr {abs($model - $ladder) <= $allowed}]
 }
 
@@ -327,7 +323,7 @@ proc ovenwire::report::study_inputs {build study corners cells} {
 
 # Nets with no output of a stage at some corner, each with the stage's own refusal from its log
 proc ovenwire::report::study_refused {study corners names stage suffix log} {
-    set text [expr {[file readable $log] ? [ovenwire::deck::text $log] : ""}]
+    set text [expr {[file readable $log] ? [ovenwire::files::text $log] : ""}]
     set refused [dict create]
     foreach corner $corners {
         foreach name $names {
@@ -369,7 +365,7 @@ proc ovenwire::report::study_ladder_failures {text names} {
 proc ovenwire::report::study_stage {root stage arguments log} {
     set status [catch {exec [info nameofexecutable] [file join $root bin ovenwire] $stage {*}$arguments >@stdout 2> $log}]
     if {[file size $log]} {
-        puts stderr [string trimright [ovenwire::deck::text $log] \n]
+        puts stderr [string trimright [ovenwire::files::text $log] \n]
     }
     return $status
 }
@@ -416,7 +412,7 @@ proc ovenwire::report::study_nets {build root corners kit} {
         if {![study_stage $root ladder [study_picked $arguments $kept] $log]} {
             break
         }
-        set failed [study_ladder_failures [ovenwire::deck::text $log] $kept]
+        set failed [study_ladder_failures [ovenwire::files::text $log] $kept]
         if {$attempt == 2 || ![dict size $failed]} {
             error "the ladder stage failed on the study; see $log"
         }

@@ -180,12 +180,12 @@ proc ovenwire::report::abstol {build root corners cells} {
             set pairs {}
             foreach arc [ovenwire::characterise::arcs $cell] {
                 set text [dict get $data state [dict get $arc pin] [dict get $arc related] rise]
-                set state [lindex [lsearch -inline -exact -index 1 [lmap state [dict get $arc states] {list $state [ovenwire::characterise::state_text $state]}] $text] 0]
+                set state [ovenwire::characterise::state_of $cell $arc $text]
                 foreach point [ovenwire::characterise::probe_points $cell] {
                     lassign $point slew load
                     set deck [ovenwire::characterise::arc_deck $cell $corner $header $netlist $arc [expr {$slew * 1e-12}] [expr {$load * 1e-15}] $state $folder]
                     set default [file rootname $deck]_default.sp
-                    ovenwire::files::write $default [string map {abstol=1e-10 abstol=1e-12} [ovenwire::deck::text $deck]]
+                    ovenwire::files::write $default [string map {abstol=1e-10 abstol=1e-12} [ovenwire::files::text $deck]]
                     lappend pairs [list $arc $deck $default]
                 }
             }

@@ -342,7 +342,7 @@ proc ovenwire::sta::results {nets corner build} {
 proc ovenwire::sta::compare {hot derated} {
     variable share
     variable floor_ps
-    set allowed [expr {max($share * abs($hot), $floor_ps)}]
+    set allowed [ovenwire::values::allowance $hot $share $floor_ps]
     set error [expr {$derated - $hot}]
     return [dict create hot $hot derated $derated error $error allowed $allowed pass [expr {abs($error) <= $allowed}]]
 }

@@ -61,11 +61,7 @@ proc ovenwire::table::study {name corner build} {
     foreach arc [dict get $entry arcs] {
         foreach edge {rise fall} {
             set text [dict get $data state [dict get $arc pin] [dict get $arc related] $edge]
-            set state [lsearch -inline -exact -index 1 [lmap state [dict get $arc states] {list $state [ovenwire::characterise::state_text $state]}] $text]
-            if {$state eq ""} {
-                error "$name $corner: state '$text' of [dict get $arc related] to [dict get $arc pin] is not one of the arc's"
-            }
-            dict set chosen $arc $edge [lindex $state 0]
+            dict set chosen $arc $edge [ovenwire::characterise::state_of $name $arc $text]
         }
         foreach state [lsort -unique [dict values [dict get $chosen $arc]]] {
             foreach low_slew [lrange $slews 0 end-1] high_slew [lrange $slews 1 end] {
@@ -97,7 +93,7 @@ proc ovenwire::table::study {name corner build} {
                     }
                     set simulated [expr {[dict get $found ${kind}_$edge] * 1e12}]
                     set interpolated [bilinear $slews $loads $table $slew $load]
-                    set allowed [expr {max(0.05 * $simulated, 2.0)}]
+                    set allowed [ovenwire::values::allowance $simulated]
                     dict lappend rows "$related to $pin" [list $kind $edge $slew $load $interpolated $simulated [expr {($interpolated - $simulated) / $allowed}]]
                 }
             }
