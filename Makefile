@@ -56,9 +56,11 @@ ladder: nets
 parasitics: nets
 	$(OVENWIRE) parasitics $(corner_args)
 
-# OpenSTA's view of every sample net, hot SPEF alone and T_ref SPEF with the derate
+# OpenSTA's view of every sample net: the hot SPEF alone, the T_ref SPEF with the derate, and the
+# SDF of the hot view alone; both of the others must give the hot view's load-pin arrivals
 sta: parasitics
 	$(OVENWIRE) sta $(corner_args)
+	$(OVENWIRE) check --part sta $(corner_args)
 
 # OpenSTA's wire delays and load slews against the model and the hot ladder, after make sta and make ladder; a report, not a gate
 sta-report:

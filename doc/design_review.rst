@@ -21,7 +21,7 @@ Findings of the first review
    * - The one-pole b1' response on 300 um of M4 driven by ICGx4 is 5.8 % late in delay and 33 % wide in slew against an exact line.
      - high
      - Delay and slew at the thresholds come from the second-order form with b1* and b2*. The one-pole figures are reported beside with their own error.
-     - tests/response.test (the second-order and one-pole ramp responses against hand calculations, and the fallback for complex poles). The ladder comparison is not built yet: nets:ladder-runs.
+     - tests/response.test (the second-order and one-pole ramp responses against hand calculations, and the fallback for complex poles), and the ladders of every sample net in make test, against which reports/nets.md gives both forms' errors. The model's net gate is not built yet: nets:model-gate.
    * - A uniform 40-segment thermal deck on 300 um of M4 misses Eq. 11 by 1.8 %, and solving for absolute temperature puts ngspice's tolerance far above a 30 mK rise.
      - high
      - Segments of at most L_D/4 near the ends and L_D elsewhere, and the deck solves for the rise above the layer below.
@@ -33,19 +33,19 @@ Findings of the first review
    * - beta scaled by 1000 moves tt wire resistance by only 0.4 to 0.6 %, inside the ladder bound.
      - medium
      - The fault names the ss, ff and stress nets, and a hand check of one SPEF segment resistance fails at every corner.
-     - Not built yet: fault:beta-1000, nets:spef.
+     - The fault beta_1000 on signoff/ovenwire.toml, which the derate check against the ladders on x4_m4_300 at ss must catch, and tests/parasitics.test (spef-1), which holds one section of x4_m4_300's SPEF at ss to setRC.tcl, its length and the profile.
    * - At the paper's current density a 300 um M4 net rises 0.036 K by itself, so the derate is almost all corner temperature.
      - high
      - The self-heating share of each derate is reported on its own line, F - 1 is checked against a hand calculation, and stress nets at 1e11 A/m2 rise by about 12 K.
-     - The self-heating share is in every NET.profile.csv and NET.model.csv, F - 1 is held to the hand calculation to 1e-5 at ss and ff (tests/nets.test, derate-1 and derate-2), and the sample holds two stress nets at 1e11 A/m2. These rise by 0.83 K on 300 um of M4 and 1.44 K on 150 um of M7, not the 12 K that the review estimated. The derate file is not built yet: nets:derate.
+     - The self-heating share is in every NET.profile.csv and NET.model.csv, the Elmore ratio less 1 is held to the hand calculation to 1e-5 at ss and ff (tests/nets.test, elmore-1 and elmore-2), each edge's net derate is held to a hand calculation of its formula (tests/nets.test, derate-1) and to the ladders (bin/ovenwire check --part ladder in make test), and the sample holds two stress nets at 1e11 A/m2. These rise by 0.83 K on 300 um of M4 and 1.44 K on 150 um of M7, not the 12 K that the review estimated.
    * - CI does not close in 60 minutes on two cores with three enable states at every point.
      - high
      - The slowest enable state is chosen at the grid's four corners and centre, each run measures both edges, the step follows the slower of the input slew and the expected output edge, and the ICGx4 fault is rebuilt at tt only.
      - The CI time on two cores in the method document, measured at each landing that adds simulations.
    * - A net left out of the derate file silently gets 1.0 in OpenSTA, 22.6 % low at ss.
      - high
-     - Every net with a thermal solution gets its line, and a net with none gets a Tcl error.
-     - Not built yet: nets:derate.
+     - Every net gets its lines, and the file ends with a check that raises a Tcl error for any driven net of the loaded design that it does not list. A net with no thermal solution or no model stops the parasitics stage, and no file of that corner is written.
+     - tests/parasitics.test (derate-2: every sample net has its lines and the closing check lists every net; refuse-1 and refuse-5: a net with no solution, and a corner with no driver fit, leave no file; sta-3: a net the file does not list raises the error in OpenSTA) and tests/sta.test (stage-3).
    * - Sample nets fall outside the characterised axes (ICGx1 on 300 um of M4 loads 57.3 fF against 46.08 fF).
      - medium
      - Each cell has its own axes, ICGx1 stays at or below 150 um in the sample, and a point off the axes is refused.
@@ -85,7 +85,7 @@ Cases of the second review
    * - A derate below 1 at ff written with -late only makes setup slack 9.6 ps optimistic between two equal clock wires.
      - high
      - Each -late line gets an -early line with the same factor, and a two-flop setup case at ff with equal clock wires must show zero skew.
-     - tests/sta.test (two-flops-1: the launch flop's late and the capture flop's early clock arrival agree within 1e-3 ps in OpenSTA; two-flops-2: with the -early lines taken out by the patch tests/faults/early_derate_missing.patch they differ by 13.4 ps, (1 - F) times the wire delay), and tests/parasitics.test (derate-2).
+     - tests/sta.test (two-flops-1: the launch flop's late and the capture flop's early clock arrival agree within 1e-3 ps in OpenSTA; two-flops-2: with the -early lines taken out by the patch tests/faults/early_derate_missing.patch they differ by (1 - F) times the wire delay), and tests/parasitics.test (derate-2).
    * - The kit's .sp netlists carry extracted R and C, yet both kit-table rows held them to the 25 % median for plain netlists.
      - medium
      - signoff/ovenwire.toml tightens the median bound to 10 %, the bound for extracted netlists. The signoff command counts every ASAP7 netlist as plain, so the tightening is the project's.
@@ -93,7 +93,7 @@ Cases of the second review
    * - The gated net delay includes 150 ps of gate at ss, so a 5 % allowance of 9 ps hides the whole 6.8 ps temperature effect of a 30 ps wire.
      - high
      - Each sample ladder also runs at T_ref, delay is measured from driver pin to load pin, and both the model's wire delay and the T_ref delay times F are held to the hot ladder.
-     - Not built yet: nets:ladder-tref.
+     - bin/ovenwire ladder in make test runs every sample net hot and at T_ref, and bin/ovenwire check --part ladder holds each edge's derate to both runs on every net and corner.
    * - Every net's profile is symmetric, so a bug that reuses the first end section for the last, or reads r(L - x), passes the eta and lambda checks.
      - medium
      - Unit tests of eta and lambda on a profile whose end sections differ in level and shape, against independent integrals, and on its mirror image.
@@ -120,8 +120,8 @@ Cases of the third review
      - The map stage in make test on tests/cases/gated_counter.v at every corner.
    * - A hand calculation on linear circuits put the T_ref wire delay times F within 4.8 % of the hot wire delay for ICGx4 on 300 um of M4 at ss, close to the 5 % bound, because the wire delay behind a driver does not scale exactly as the wire's Elmore terms.
      - low
-     - The check stays as stated. Were it to miss, F would be taken from the ratio of the model's own hot and T_ref wire delays, with both in the report.
-     - bin/ovenwire check --part ladder on every sample net, corner and edge in make test. In the CI run of commit 3b53fa3 stress_x4_m4_300 at ss came out 4.83 % long on the rise (0.97 of its allowance), the closest of any net, and x4_m4_300 4.70 %.
+     - The check stayed as stated, and in the CI run of commit 3b53fa3 stress_x4_m4_300 at ss came out 4.83 % long on the rise (0.97 of its allowance). F is now taken from the model's own hot and T_ref figures (the case below), which follow the driver.
+     - bin/ovenwire check --part ladder on every sample net, corner and edge in make test.
    * - Forty random held-out nets at three corners were within 5 % or 2 ps on delay at 216 of 240 points, on load-pin slew at 135 and on pin-to-pin wire delay at 157, and the model had never been held to a transistor ladder in the project.
      - high
      - Every sample net runs as a 40-section ladder with the ICG and the load cell's netlists, hot and at T_ref, at the three corners, and the model's figures are reported against it. The model's net gate comes with the method change that can meet it.
@@ -134,3 +134,59 @@ Cases of the third review
      - high
      - The ladder deck sets abstol to 1e-10 A and says why.
      - reports/ladder.md (bin/ovenwire ladder-study), which runs an SDFHx1 net and the longest ICGx4 net at both abstols and with 100 sections in place of 40.
+
+Cases found in runs
+-------------------
+
+These cases were found in the project's own runs after the reviews, and changed the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With F the wire's Elmore ratio, the T_ref SPEF and the derate gave OpenSTA load-pin arrivals up to 19.5 ps later than the hot SPEF (x4_m4_480 at ss, 3.6 times the 1 % allowance), on 46 of 62 net edges at ss and 26 at ff in the CI run of commit 3b53fa3. OpenSTA's -net_delay derate scales the wire delay alone, while the hotter wire shields its driver, whose pin then moves earlier, and the ladders show the same.
+     - high
+     - Each edge gets its own derate, the model's change of the load-pin arrival from T_ref to hot over its T_ref wire delay, so that the wire delay carries the driver's change as well. The model is run a second time with every section at T_ref for it.
+     - bin/ovenwire check --part sta in make test (the derated arrival within 1 % or 0.5 ps of the hot one on every net, corner and edge), bin/ovenwire check --part ladder (each edge's derate against the ladders), tests/nets.test (derate-1 to derate-3) and tests/parasitics.test (derate-1).
+
+Cases of the review of the net derate
+-------------------------------------
+
+The change above was reviewed with only the specification and a description of the change. The reviewer worked each case in OpenSTA 3.1.0 on a made-up library and made-up 40-section SPEFs of a 96 fF net, 3000 ohm at T_ref and 3870 ohm hot, whose driver shields as the ICGs do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - OpenSTA derates delays and never slews, so with the arrival at the clock pin exact the derated view gave the clock pin a 609.6 ps slew against 684.9 ps hot, and the flop's output arrived 3.8 ps early, with hold slack 3.05 ps optimistic.
+     - high
+     - The derated view is declared to give the clock-pin arrival only, and the user guide sends the load's clock-to-output delay and its checks to the hot SPEF. The load-pin slews of both views stand side by side in reports/sta.md.
+     - reports/sta.md (load slew table), and the row sta:derate-load-slew in signoff/pending, which holds the part not built: timing past the clock pin through the derated view is not measured on the sample.
+   * - A derate belongs to OpenSTA's mode, so with ss and ff scenes on one mode the ff file sourced after the ss file moved the ss arrival 52.9 ps early with no message.
+     - high
+     - The derate file first checks the session and stops with a Tcl error when its mode serves more than one scene. The guide says to give each corner its own mode.
+     - tests/parasitics.test (sta-6: two corners on the default mode).
+   * - A line for a net replaces a design-wide -net_delay derate on it, so a flow's 1.05 and 0.95 margins on the clock nets vanished (157.53 ps late and early, where F times 1.05 is 165.41 ps).
+     - medium
+     - The file and the guide say that its lines replace a design-wide net derate and that a flow margin must be multiplied into its factors. The file takes no margin of its own, since no margin is the project's to choose.
+     - The derate file's header and the user guide. No test.
+   * - One factor a net serves one load. A second flop tapped at section 4 of 40 needed a factor of 0.592 where the far load needed 1.155.
+     - medium
+     - The sample has one load a net, and branching trees come in a later release. The file's closing check stops with a Tcl error on a listed net with more than one load pin.
+     - tests/parasitics.test (sta-5).
+   * - The closing check raised an error for every driven net that the file does not list, which in a real design is every data net.
+     - medium
+     - The check covers only the nets that a gating driver (a cell of role driver in the cells table, the two ICGs) drives.
+     - tests/parasitics.test (sta-4: in the two-flop design the ICG nets are named and the data net, which a flop drives, is not; sta-3).
+   * - write_sdf leaves derates out, so an SDF written from the derated session holds the T_ref delays. At three decimals two rounded arcs can miss a 0.001 ps round trip.
+     - low
+     - The SDF is written from the hot session only, with -digits 6, and the guide says so.
+     - bin/ovenwire check --part sta in make test (the SDF alone within 0.001 ps of the hot arrival and wire delay) and tests/sta.test (stage-2, sdf-1, sdf-2).

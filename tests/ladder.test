@@ -117,9 +117,10 @@ test results-2 {a second row, a missing wire, a garbled value and an unknown wir
     set found
 } {1 1 1 1}
 
-# Wire delays of 70 ps hot and 60 ps at T_ref; 5 % of 70 ps is 3.5 ps
-test derate-1 {T_ref wire delay times F just inside 5 % of the hot passes, just past fails, on either side} {
-    set hot {near_delay 50 far_delay 120}
+# The hot far end at 120 ps less the T_ref pin at 50 ps is 70 ps, against a T_ref wire delay of
+# 60 ps; 5 % of 70 ps is 3.5 ps
+test derate-1 {T_ref wire delay times the derate just inside 5 % of the target passes, just past fails, on either side} {
+    set hot {near_delay 48 far_delay 120}
     set reference {near_delay 50 far_delay 110}
     lmap derate {1.2249 1.2251 1.1084 1.1082} {dict get [ovenwire::ladder::derate_check $hot $reference $derate] pass}
 } {1 0 1 0}
@@ -129,6 +130,16 @@ test derate-2 {on a short wire the 2 ps floor holds, just inside and just past} 
     set reference {near_delay 50 far_delay 58}
     lmap derate {1.499 1.501 1.0001 0.9999} {dict get [ovenwire::ladder::derate_check $hot $reference $derate] pass}
 } {1 0 1 0}
+
+# A driver 10 ps faster hot: the derate that carries the arrival is 70 / 60, while the hot wire
+# delay alone would ask for 80 / 60
+test derate-3 {the target counts from the T_ref pin arrival, not the hot one} {
+    set hot {near_delay 40 far_delay 120}
+    set reference {near_delay 50 far_delay 110}
+    list [dict get [ovenwire::ladder::derate_check $hot $reference [expr {70.0 / 60.0}]] pass] \
+        [dict get [ovenwire::ladder::derate_check $hot $reference [expr {80.0 / 60.0}]] pass] \
+        [format %.3f [dict get [ovenwire::ladder::derate_check $hot $reference 1.0] target]]
+} {1 0 70.000}
 
 removeDirectory ladder_out
 cleanupTests

@@ -198,25 +198,61 @@ test sample-7 {a net on M8 is refused with the reason} -body {
 } -returnCodes error -result {a net cannot run on M8: the platform gives M8 no layer RC}
 
 # For a symmetric profile eta and lambda equal their uniform values at the mean temperature,
-# so the derate is (1 + beta T_mean) / (1 + beta T_ref)
-test derate-1 {the derate against a hand calculation from the mean temperature, at ss} {
+# so the Elmore ratio is (1 + beta T_mean) / (1 + beta T_ref)
+test elmore-1 {the Elmore ratio against a hand calculation from the mean temperature, at ss} {
     set net [dict get $nets x4_m4_300]
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
     set solution [ovenwire::nets::thermal $stack $net 100.0]
     set model [ovenwire::nets::integrals $stack $net $solution]
     set mean [dict get $solution net mean]
     set hand [expr {(1 + 4.3e-3 * $mean) / (1 + 4.3e-3 * 25.0)}]
-    list [format %.4f [dict get $model derate]] [expr {abs(([dict get $model derate] - 1) - ($hand - 1)) < 1e-5}]
+    list [format %.4f [dict get $model elmore_ratio]] [expr {abs(([dict get $model elmore_ratio] - 1) - ($hand - 1)) < 1e-5}]
 } {1.2917 1}
 
-test derate-2 {at ff the derate falls below 1, as the hand calculation gives} {
+test elmore-2 {at ff the Elmore ratio falls below 1, as the hand calculation gives} {
     set net [dict get $nets x4_m4_300]
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty ff]]
     set solution [ovenwire::nets::thermal $stack $net 0.0]
     set model [ovenwire::nets::integrals $stack $net $solution]
     set hand [expr {(1 + 4.3e-3 * [dict get $solution net mean]) / (1 + 4.3e-3 * 25.0)}]
-    list [format %.4f [dict get $model derate]] [expr {abs([dict get $model derate] - $hand) < 1e-5}]
+    list [format %.4f [dict get $model elmore_ratio]] [expr {abs([dict get $model elmore_ratio] - $hand) < 1e-5}]
 } {0.9034 1}
+
+test uniform-1 {a uniform solution holds its temperature at both ends and the middle, and refuses a garbled one} -body {
+    set net [dict get $nets x4_m4_300]
+    set uniform [dict get [ovenwire::thermal::uniform [ovenwire::nets::thermal $stack $net 100.0] 25.0] net]
+    set found [lmap x {0.0 150e-6 300e-6} {format %.9f [ovenwire::thermal::temperature $uniform $x]}]
+    lappend found [dict get $uniform mean] [dict get $uniform extrapolated]
+    catch {ovenwire::thermal::uniform [ovenwire::nets::thermal $stack $net 100.0] 2x5} message
+    lappend found $message
+} -result {25.000000000 25.000000000 25.000000000 25.0 0 {uniform wire temperature is '2x5', not a number}}
+
+# Hot arrival 130 ps, T_ref arrival 120 ps and T_ref pin 60 ps: 1 + 10 / 60
+test derate-1 {the net derate against a hand calculation, and below 1 when the hot arrival is the earlier} {
+    list [format %.6f [ovenwire::nets::wire_derate 130e-12 120e-12 60e-12 "net a rise"]] \
+        [format %.6f [ovenwire::nets::wire_derate 120e-12 130e-12 70e-12 "net a rise"]]
+} {1.166667 0.833333}
+
+test derate-2 {a T_ref wire delay of zero or less, or a value that is not a finite number, is refused, naming the net} {
+    set found {}
+    foreach values {{130e-12 120e-12 120e-12} {130e-12 120e-12 121e-12} {130e-12 NaN 60e-12} {130e-12 120e-12 6x0}} {
+        catch {ovenwire::nets::wire_derate {*}$values "net a rise"} message
+        lappend found $message
+    }
+    set found
+} {{net a rise: the T_ref wire delay is 0 ps, not positive, so no net derate can carry the change} {net a rise: the T_ref wire delay is -1 ps, not positive, so no net derate can carry the change} {net a rise: T_ref delay is 'NaN', not a finite number} {net a rise: T_ref pin delay is '6x0', not a number}}
+
+# The hotter wire shields its driver, whose pin then arrives earlier, so the arrival moves by less
+# than the Elmore ratio would move the wire delay
+test derate-3 {at ss the net derate lies between 1 and the Elmore ratio, and each edge has its own} {
+    set net [dict get $nets x1_m4_150]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
+    set model [ovenwire::nets::model $stack $net [ovenwire::nets::thermal $stack $net 100.0] $header $fits]
+    set rise [dict get $model edges rise]
+    list [expr {[dict get $rise derate] > 1.0 && [dict get $rise derate] < [dict get $model elmore_ratio]}] \
+        [expr {[dict get $rise reference pin] > [dict get $rise pin delay]}] \
+        [expr {[dict get $rise derate] != [dict get $model edges fall derate]}]
+} {1 1 1}
 
 test model-1 {the aware moments exceed the reference ones when the wire is hotter than 25 C} {
     set net [dict get $nets x1_m5_60]

@@ -13,7 +13,7 @@ ovenwire::netlist::write_all $cells $netlists
 set good_head "namespace eval ovenwire::sample {}"
 testConstraint sta [expr {[auto_execok sta] ne ""}]
 
-# A build folder with the kit's netlists of some cells and the made-up library at each corner
+# A build folder with the kit's netlists of some cells, and the made-up library and driver fits at each corner
 proc make_build {name cells corners} {
     set build [file join $::folder $name]
     file mkdir [file join $build netlist]
@@ -23,6 +23,9 @@ proc make_build {name cells corners} {
     foreach corner $corners {
         file mkdir [file join $build lib $corner]
         file copy -force $::tiny [file join $build lib $corner ovenwire_$corner.lib]
+        set characterisation [ovenwire::files::write [file join $build char $corner ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
+        set fits [string map [list CHARACTERISATION $characterisation] [slurp [file join $::cases parasitics_fits.csv]]]
+        file mtime [ovenwire::files::write [file join $build fit $corner drivers.csv] $fits] [expr {[file mtime $characterisation] + 1}]
     }
     return $build
 }
@@ -74,12 +77,15 @@ proc total {values} {
     return [tcl::mathop::+ {*}$values]
 }
 
-# Factor of each -late and -early line of a derate file, by net
+# Factor of each -late and -early line of a derate file, by net, analysis and edge
 proc derate_lines {path} {
     set found [dict create]
     foreach line [split [slurp $path] \n] {
-        if {[regexp {^set_timing_derate -net_delay -(late|early) (\S+) \[get_nets -quiet (\S+)\]$} $line - analysis factor name]} {
-            dict lappend found $name $analysis $factor
+        if {[regexp {^set_timing_derate -net_delay -(late|early) -(rise|fall) (\S+) \[get_nets -quiet (\S+)\]$} $line - analysis edge factor name]} {
+            if {[dict exists $found $name $analysis $edge]} {
+                error "$path repeats the $analysis $edge line of net $name"
+            }
+            dict set found $name $analysis $edge $factor
         }
     }
     return $found
@@ -346,36 +352,53 @@ test spef-7 {the same sections with each c at its far node miss by more than the
     }
 } {{1 1} {1 1}}
 
-# For a symmetric profile eta and lambda equal their uniform values at the mean temperature,
-# so F is (1 + beta T_mean) / (1 + beta T_ref), as in tests/nets.test derate-1
-test derate-1 {F of x4_m4_300 in the ss derate file against a hand calculation from the mean temperature, to 1e-5} {
+# A self-consistency test: the file's factors are the model's own, which tests/nets.test derate-1
+# holds to a hand calculation and the ladder check to ngspice. The hot wire shields the driver, so
+# each factor lies between 1 and the Elmore ratio (1 + beta T_mean) / (1 + beta T_ref).
+test derate-1 {each edge's factor of x4_m4_300 in the ss derate file is the model's arrival change over its T_ref wire delay} {
     set found [dict get [derate_lines [file join $build derate ss.tcl]] x4_m4_300]
-    set hand [expr {(1 + 4.3e-3 * [dict get $solution net mean]) / (1 + 4.3e-3 * 25.0)}]
-    list [format %.4f [dict get $found late]] [expr {abs([dict get $found late] - $hand) < 1e-5}]
-} {1.2917 1}
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
+    set fits [ovenwire::nets::fits ss $build]
+    set net [ovenwire::nets::loaded [dict get $sample x4_m4_300] [ovenwire::nets::library ss $build]]
+    set model [ovenwire::nets::model $stack $net $solution $header $fits]
+    set elmore [expr {(1 + 4.3e-3 * [dict get $solution net mean]) / (1 + 4.3e-3 * 25.0)}]
+    set checks {}
+    foreach edge {rise fall} {
+        set figures [dict get $model edges $edge]
+        set hand [expr {1.0 + ([dict get $figures second delay] - [dict get $figures reference delay]) \
+            / ([dict get $figures reference delay] - [dict get $figures reference pin])}]
+        set factor [dict get $found late $edge]
+        lappend checks [expr {abs($factor - $hand) < 1e-8}] [expr {$factor > 1.0 && $factor < $elmore}]
+    }
+    lappend checks [expr {[dict get $found late rise] != [dict get $found late fall]}]
+} {1 1 1 1 1}
 
-test derate-2 {every sample net has one -late and one -early line with the same factor, and the closing check lists every net} {
+test derate-2 {every sample net has a -late and an -early line for each edge, the same factor in both, and the closing check lists every net} {
     set path [file join $build derate ss.tcl]
     set found [derate_lines $path]
     set uneven {}
     dict for {name lines} $found {
-        if {[dict keys $lines] ne {late early} || [llength $lines] != 4 || [dict get $lines late] != [dict get $lines early]} {
+        if {[lsort [dict keys $lines]] ne {early late} || [dict get $lines late] ne [dict get $lines early]
+                || [lsort [dict keys [dict get $lines late]]] ne {fall rise}} {
             lappend uneven $name
         }
     }
-    regexp {\}\} \{([^\}]*)\}\n$} [slurp $path] - listed
+    regexp {\}\} \{([^\}]*)\} \{([^\}]*)\}\n$} [slurp $path] - listed drivers
     set text [slurp $path]
     list [expr {[lsort [dict keys $found]] eq [lsort [dict keys $sample]]}] $uneven [expr {[lsort $listed] eq [lsort [dict keys $sample]]}] \
+        [lsort $drivers] \
         [regexp -line "^# Load this file only with the nets' NET.tref.spef files in $spef, whose sections are all at T_ref.$" $text] \
         [regexp -line {^# Never load it with NET.spef, whose sections are already hot} $text]
-} {1 {} 1 1 1}
+} {1 {} 1 {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} 1 1}
 
-test derate-3 {a factor that is not a positive finite number is refused, naming the net} -body {
-    lmap factor {NaN 0 -1.2 1.2x} {
-        catch {ovenwire::parasitics::derate_text ss $build [dict create x4_m4_300 1.29 a $factor]} message
+test derate-3 {a factor that is not a positive finite number, or a missing edge, is refused, naming the net} -body {
+    set found [lmap factor {NaN 0 -1.2 1.2x} {
+        catch {ovenwire::parasitics::derate_text ss $build [dict create x4_m4_300 {rise 1.29 fall 1.28} a [list rise 1.2 fall $factor]]} message
         set message
-    }
-} -result {{net a: derate is 'NaN', not a finite number} {net a: derate is '0', not positive} {net a: derate is '-1.2', not positive} {net a: derate is '1.2x', not a number}}
+    }]
+    catch {ovenwire::parasitics::derate_text ss $build [dict create a {rise 1.2}]} message
+    lappend found $message
+} -result {{net a: fall derate is 'NaN', not a finite number} {net a: fall derate is '0', not positive} {net a: fall derate is '-1.2', not positive} {net a: fall derate is '1.2x', not a number} {net a: no fall derate}}
 
 test verilog-1 {the netlist of x1_m3_100 ties ENA high and the other inputs low, and leaves the load's output open} {
     lrange [split [slurp [file join $build sta ss x1_m3_100.v]] \n] 2 end
@@ -447,6 +470,15 @@ test refuse-4 {a corner with no library fails by its path, after the old files a
 } -match glob -result {1 0 {parasitics: */bare/lib/tt/ovenwire_tt.lib is missing; run the liberty stage first (make lib)
 ovenwire parasitics: 1 corners could not be written}}
 
+test refuse-5 {a corner with no driver fits fails by its path, since the derate needs the model, and leaves no file} -body {
+    set unfitted [make_build unfitted $cells tt]
+    file delete [file join $unfitted fit tt drivers.csv]
+    set old [ovenwire::files::write [file join $unfitted derate tt.tcl] "an earlier run\n"]
+    lassign [stage $unfitted $sample_path --corner tt --net x4_m4_300] status output
+    list $status [file exists $old] [files_under [file join $unfitted spef]] $output
+} -match glob -result {1 0 {} {parasitics: */unfitted/fit/tt/drivers.csv is missing; run the fit stage first (make drivers)
+ovenwire parasitics: 1 corners could not be written}}
+
 # The made-up library of tests/cases/parasitics_tiny.lib has scalar timing, so OpenSTA times the
 # wire by its own reduction of the SPEF without a driver model in the way. The clock period is
 # short because OpenSTA keeps arrivals in single precision, which near 1 ns rounds to 6e-5 ps.
@@ -470,7 +502,7 @@ test sta-1 {OpenSTA links every net's netlist and reads its T_ref SPEF and the d
     dict for {name net} $sample {
         lassign [sta_run tref_$name [sta_script $name $name.tref.spef 1]] status log
         lassign [wire_delays $log] derated plain
-        set expected [expr {$plain * [dict get $derates $name late]}]
+        set expected [expr {$plain * [dict get $derates $name late fall]}]
         if {$status || [llength [warnings $log]] || ![string match "*Found 0 partially unannotated drivers.*" $log]
                 || abs($derated - $expected) > 1e-5 * $expected} {
             lappend failed $name [warnings $log]
@@ -497,6 +529,32 @@ test sta-3 {the derate file raises an error naming a driven net of the design th
     lassign [sta_run other $script] status log
     list $status [warnings $log] [string match *loaded* $log]
 } -match glob -result {1 {{Error: *derate/ss.tcl has no derate line for other_net, which OpenSTA would time at 1.0}} 0}
+
+test sta-4 {the check names the gating drivers' nets that the file lacks, and passes over a net that a flop drives} -constraints sta -body {
+    set script [join [list [list read_liberty $tiny] [list read_verilog [file join $cases sta_two_flops.v]] "link_design sta_two_flops" \
+        [list source [file join $build derate ss.tcl]] "puts loaded"] \n]
+    lassign [sta_run two_flops $script] status log
+    list $status [warnings $log]
+} -match glob -result {1 {{Error: *derate/ss.tcl has no derate line for capture_clock, launch_clock, which OpenSTA would time at 1.0}}}
+
+test sta-5 {a listed net with a second load is refused, naming it} -constraints sta -body {
+    set text [slurp [file join $build sta ss x4_m4_300.v]]
+    set second [regsub {(\n  DLLx1_ASAP7_75t_R load [^\n]*)} $text "\\1\n  DLLx1_ASAP7_75t_R second (.CLK(x4_m4_300), .D(1'b0), .Q());"]
+    set path [ovenwire::files::write [file join $folder branched.v] $second]
+    set script [join [list [list read_liberty $tiny] [list read_verilog $path] "link_design x4_m4_300" \
+        [list source [file join $build derate ss.tcl]] "puts loaded"] \n]
+    lassign [sta_run branched $script] status log
+    list [string match "*second (.CLK(x4_m4_300)*" $second] $status [warnings $log]
+} -match glob -result {1 1 {{Error: *derate/ss.tcl holds one factor for x4_m4_300, which drives more than one load}}}
+
+test sta-6 {a session whose mode serves two corners is refused before any line is read} -constraints sta -body {
+    set fast [ovenwire::files::write [file join $folder tiny_ff.lib] [string map {"library (parasitics_tiny)" "library (parasitics_tiny_ff)"} [slurp $tiny]]]
+    set script [join [list "define_corners ss ff" [list read_liberty -corner ss $tiny] [list read_liberty -corner ff $fast] \
+        [list read_verilog [file join $build sta ss x4_m4_300.v]] "link_design x4_m4_300" \
+        [list source [file join $build derate ss.tcl]] "puts loaded"] \n]
+    lassign [sta_run two_corners $script] status log
+    list $status [warnings $log]
+} -match glob -result {1 {{Error: *derate/ss.tcl holds one corner's derates, but mode default serves the scenes ss, ff; give each corner its own mode before sourcing its derate file}}}
 
 removeDirectory parasitics_out
 cleanupTests

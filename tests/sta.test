@@ -7,7 +7,7 @@ set one [dict create x1_m4_25 {}]
 set good_head "namespace eval ovenwire::sample {}"
 testConstraint sta [expr {[auto_execok sta] ne ""}]
 
-# The recorded log is OpenSTA 3.1.0's report of x1_m4_25 at ss, hot and derated, from the sta stage.
+# The recorded log is OpenSTA 3.1.0's report of x1_m4_25 at ss, hot, derated and from the SDF, from the sta stage.
 # Each edit replaces lines first to last of it by the given lines, so {N N-1 lines} inserts before line N.
 proc variant {name args} {
     set lines [split [string trimright [slurp $::recorded] \n] \n]
@@ -31,7 +31,7 @@ proc log_error {path {nets ""}} {
 
 proc figures {results} {
     set found {}
-    foreach view {hot derated} {
+    foreach view {hot derated sdf} {
         foreach edge {rise fall} {
             set figures [dict get $results x1_m4_25 $view $edge]
             lappend found [format "%.4f %.4f %.4f" [dict get $figures wire_delay] [dict get $figures load_slew] [dict get $figures arrival]]
@@ -42,7 +42,7 @@ proc figures {results} {
 
 test log-1 {the recorded log reads to the load pin's wire delay, slew and arrival from each clock edge, as printed} {
     figures [ovenwire::sta::read_log $recorded $one]
-} {{1.8367 85.1549 53.8961} {1.8330 63.7310 46.7871} {1.8382 84.8844 54.0643} {1.8354 63.4263 46.9761}}
+} {{1.8367 85.1550 53.8968} {1.8330 63.7206 46.7844} {1.6940 84.8846 53.9209} {1.6442 63.4158 46.7822} {1.8367 12.2411 53.8968} {1.8330 9.3660 46.7844}}
 
 test log-2 {a Warning or Error line anywhere fails the log, naming the file and line} {
     list [log_error [variant warning {6 5 {{Warning 168: nets.tcl line 1, unknown field nets.}}}]] \
@@ -57,14 +57,14 @@ test log-3 {a missing log, a missing view and a missing net fail by name} {
 
 test log-4 {a line that is not one of OpenSTA's known lines fails, inside a report or between them} {
     list [log_error [variant odd_line {21 20 {{Delay calculation skipped}}}]] [log_error [variant garbled {21 21 {{Delay = 52.05x94}}}]] \
-        [log_error [variant no_number {71 71 {{  85.1549       nan   53.8961 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)}}}]] \
+        [log_error [variant no_number {71 71 {{  85.1550       nan   53.8968 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)}}}]] \
         [log_error [variant stray {93 92 {{stray text}}}]]
-} {{DIR/odd_line.log line 21 (net x1_m4_25 hot): cannot parse 'Delay calculation skipped'} {DIR/garbled.log line 21 (net x1_m4_25 hot): cannot parse 'Delay = 52.05x94'} {DIR/no_number.log line 71 (net x1_m4_25 hot): cannot parse '  85.1549       nan   53.8961 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)'} {DIR/stray.log line 93: cannot parse 'stray text' outside any net's report}}
+} {{DIR/odd_line.log line 21 (net x1_m4_25 hot): cannot parse 'Delay calculation skipped'} {DIR/garbled.log line 21 (net x1_m4_25 hot): cannot parse 'Delay = 52.05x94'} {DIR/no_number.log line 71 (net x1_m4_25 hot): cannot parse '  85.1550       nan   53.8968 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)'} {DIR/stray.log line 93: cannot parse 'stray text' outside any net's report}}
 
 test log-5 {a log cut short, a report of a net not asked for and a second report of a view fail} {
-    list [log_error [variant cut {184 184 {}}]] [log_error [variant other {93 93 {{ovenwire view x4_m4_300 derated}}} {184 184 {{ovenwire end x4_m4_300 derated}}}]] \
+    list [log_error [variant cut {225 225 {}}]] [log_error [variant other {93 93 {{ovenwire view x4_m4_300 derated}}} {184 184 {{ovenwire end x4_m4_300 derated}}}]] \
         [log_error [variant twice {93 93 {{ovenwire view x1_m4_25 hot}}} {184 184 {{ovenwire end x1_m4_25 hot}}}]]
-} {{DIR/cut.log ends inside the report of net x1_m4_25 derated} {DIR/other.log line 93: a report of net x4_m4_300 derated, which is not a sample net and view} {DIR/twice.log line 93: a second report of net x1_m4_25 hot}}
+} {{DIR/cut.log ends inside the report of net x1_m4_25 sdf} {DIR/other.log line 93: a report of net x4_m4_300 derated, which is not a sample net and view} {DIR/twice.log line 93: a second report of net x1_m4_25 hot}}
 
 test log-6 {one partially unannotated driver fails, and so does a driver pin with no parasitics} {
     list [log_error [variant partial {5 5 {{Found 1 partially unannotated drivers.}}}]] \
@@ -74,22 +74,22 @@ test log-6 {one partially unannotated driver fails, and so does a driver pin wit
 test log-7 {a wire delay, load-pin slew or arrival of 0.0001 ps reads and one of 0 fails, as not positive} {
     set small [variant small {71 72 {{   0.0001    0.0001    0.0001 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)} {                       0.0001   data arrival time}}}]
     list [lindex [figures [ovenwire::sta::read_log $small $one]] 0] \
-        [log_error [variant wire {71 71 {{  85.1549    0.0000   53.8961 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)}}}]] \
-        [log_error [variant slew {71 71 {{   0.0000    1.8367   53.8961 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)}}}]] \
-        [log_error [variant arrival {71 72 {{  85.1549    1.8367    0.0000 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)} {                       0.0000   data arrival time}}}]]
+        [log_error [variant wire {71 71 {{  85.1550    0.0000   53.8968 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)}}}]] \
+        [log_error [variant slew {71 71 {{   0.0000    1.8367   53.8968 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)}}}]] \
+        [log_error [variant arrival {71 72 {{  85.1550    1.8367    0.0000 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)} {                       0.0000   data arrival time}}}]]
 } {{0.0001 0.0001 0.0001} {DIR/wire.log line 72 (net x1_m4_25 hot): the rise wire delay is 0.0 ps, not positive} {DIR/slew.log line 72 (net x1_m4_25 hot): the rise load-pin slew is 0.0 ps, not positive} {DIR/arrival.log line 72 (net x1_m4_25 hot): the rise arrival is 0.0 ps, not positive}}
 
 test log-8 {a load-pin edge whose arrival and slew end just short of half the 6000 ps period reads, and one ending at it fails} {
-    set short [variant short {71 72 {{  85.1549    1.8367 2914.8450 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)} {                    2914.8450   data arrival time}}}]
-    set long [variant long {71 72 {{  85.1549    1.8367 2914.8451 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)} {                    2914.8451   data arrival time}}}]
+    set short [variant short {71 72 {{  85.1550    1.8367 2914.8449 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)} {                    2914.8449   data arrival time}}}]
+    set long [variant long {71 72 {{  85.1550    1.8367 2914.8450 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)} {                    2914.8450   data arrival time}}}]
     list [lindex [figures [ovenwire::sta::read_log $short $one]] 0] [log_error $long]
-} {{1.8367 85.1549 2914.8450} {DIR/long.log line 72 (net x1_m4_25 hot): the rise edge at load/CLK, arriving at 2914.8451 ps with a slew of 85.1549 ps, does not end within half the clock period of 6000 ps}}
+} {{1.8367 85.1550 2914.8449} {DIR/long.log line 72 (net x1_m4_25 hot): the rise edge at load/CLK, arriving at 2914.8450 ps with a slew of 85.1550 ps, does not end within half the clock period of 6000 ps}}
 
 test log-9 {a clock edge off its time at the port, an arrival time unlike the load pin's, and a path with no load pin fail} {
     list [log_error [variant edge {84 84 {{  15.0000    0.0000 2999.9999 v clk (in)}}}]] \
         [log_error [variant unlike {72 72 {{                      53.8962   data arrival time}}}]] \
         [log_error [variant no_load {71 71 {}}]]
-} {{DIR/edge.log line 87 (net x1_m4_25 hot): the clock's fall edge at the input port is at 2999.9999 ps, not 3000.0 ps} {DIR/unlike.log line 72 (net x1_m4_25 hot): the data arrival time 53.8962 ps is not load/CLK's 53.8961 ps} {DIR/no_load.log line 71 (net x1_m4_25 hot): the path has no row for load/CLK}}
+} {{DIR/edge.log line 87 (net x1_m4_25 hot): the clock's fall edge at the input port is at 2999.9999 ps, not 3000.0 ps} {DIR/unlike.log line 72 (net x1_m4_25 hot): the data arrival time 53.8962 ps is not load/CLK's 53.8968 ps} {DIR/no_load.log line 71 (net x1_m4_25 hot): the path has no row for load/CLK}}
 
 test log-10 {a second rise path, a missing fall path and a missing driver slew fail} {
     set lines [split [slurp $recorded] \n]
@@ -131,7 +131,7 @@ proc table_build {name names rows} {
 
 proc table_rows {name hot_rise hot_fall derated_rise derated_fall} {
     list "$name,hot,rise,10,50,$hot_rise" "$name,hot,fall,10,50,$hot_fall" "$name,derated,rise,10.1,49,$derated_rise" \
-        "$name,derated,fall,10.1,49,$derated_fall"
+        "$name,derated,fall,10.1,49,$derated_fall" "$name,sdf,rise,10,12,$hot_rise" "$name,sdf,fall,10,12,$hot_fall"
 }
 
 proc write_sample {name rows} {
@@ -161,16 +161,60 @@ test table-1 {a garbled, duplicated, non-finite or missing row fails, naming the
         lappend found [string map [list $folder DIR] $message]
     }
     set found
-} {{DIR/table/sta.csv line 4: expected 6 fields, found 5} {DIR/table/sta.csv line 7: a second row for a hot rise} {DIR/table/sta.csv line 5: load_slew is 'nan', not a finite number} {DIR/table/sta.csv line 6: edge 'sideways' is neither rise nor fall} {DIR/table/sta.csv holds no derated fall row for net a; run the sta stage}}
+} {{DIR/table/sta.csv line 4: expected 6 fields, found 5} {DIR/table/sta.csv line 9: a second row for a hot rise} {DIR/table/sta.csv line 5: load_slew is 'nan', not a finite number} {DIR/table/sta.csv line 6: edge 'sideways' is neither rise nor fall} {DIR/table/sta.csv holds no derated fall row for net a; run the sta stage}}
 
-test check-1 {the check part passes a net within the limit and fails one past it, with a line for each edge} {
+test check-1 {the check part passes a net within the limit and fails one past it, with a line for each edge and view} {
     set build [table_build checked {a b} [concat [table_rows a 50 40 50.5 40.4] [table_rows b 200 190 202.001 188.2]]]
     stage check --part sta --corner ss --build $build --sample $pair
 } {1 {PASS sta a ss rise: T_ref SPEF with the derate gives an arrival of 50.500 ps at load/CLK, the hot SPEF 50.000 ps, off by +0.500 ps (limit 0.500 ps); wire delay 10.100 against 10.000 ps, load slew 49.000 against 50.000 ps
+PASS sdf a ss rise: the SDF alone gives an arrival of 50.0000 ps at load/CLK and a wire delay of 10.0000 ps, off the hot SPEF's by +0.0000 and +0.0000 ps (limit 0.0010 ps)
 PASS sta a ss fall: T_ref SPEF with the derate gives an arrival of 40.400 ps at load/CLK, the hot SPEF 40.000 ps, off by +0.400 ps (limit 0.500 ps); wire delay 10.100 against 10.000 ps, load slew 49.000 against 50.000 ps
+PASS sdf a ss fall: the SDF alone gives an arrival of 40.0000 ps at load/CLK and a wire delay of 10.0000 ps, off the hot SPEF's by +0.0000 and +0.0000 ps (limit 0.0010 ps)
 FAIL sta b ss rise: T_ref SPEF with the derate gives an arrival of 202.001 ps at load/CLK, the hot SPEF 200.000 ps, off by +2.001 ps (limit 2.000 ps); wire delay 10.100 against 10.000 ps, load slew 49.000 against 50.000 ps
+PASS sdf b ss rise: the SDF alone gives an arrival of 200.0000 ps at load/CLK and a wire delay of 10.0000 ps, off the hot SPEF's by +0.0000 and +0.0000 ps (limit 0.0010 ps)
 PASS sta b ss fall: T_ref SPEF with the derate gives an arrival of 188.200 ps at load/CLK, the hot SPEF 190.000 ps, off by -1.800 ps (limit 1.900 ps); wire delay 10.100 against 10.000 ps, load slew 49.000 against 50.000 ps
+PASS sdf b ss fall: the SDF alone gives an arrival of 190.0000 ps at load/CLK and a wire delay of 10.0000 ps, off the hot SPEF's by +0.0000 and +0.0000 ps (limit 0.0010 ps)
 check: 1 failed}}
+
+# Net a at ss: OpenSTA's hot rise arrival 50 ps against the ladder's 48 ps is +4.17 %, the
+# derated one 0.5 ps later; its hot wire delay 10 ps against the ladder's 48 - 36 = 12 ps is -16.67 %
+test report-1 {a row of each table of the written report matches the hand calculation} {
+    set build [table_build reported {a b} [concat [table_rows a 50 40 50.5 40.4] [table_rows b 200 190 202.001 188.2]]]
+    set ladder {}
+    foreach name {a b} {
+        foreach wire {hot reference} {
+            lappend ladder "$name,$wire,rise,36,48,30,45" "$name,$wire,fall,30,41,28,44"
+        }
+        set model [list "# made up" quantity,value,unit]
+        foreach edge {rise fall} {
+            foreach quantity {delay_second_order slew_second_order delay_one_pole slew_one_pole delay_pin} value {49e-12 46e-12 50e-12 47e-12 38e-12} {
+                lappend model "${quantity}_$edge,$value,s"
+            }
+        }
+        ovenwire::files::write [file join $build nets ss $name.model.csv] [join $model \n]\n
+    }
+    ovenwire::files::write [file join $build ladder ss ladder.csv] [join [concat [list "# made up" net,wire,edge,near_delay_ps,far_delay_ps,near_slew_ps,far_slew_ps] $ladder] \n]\n
+    set text [slurp [ovenwire::sta::report $build $root ss [dict create a {} b {}]]]
+    list [expr {[string first "| a | ss | rise | 48.00 | 50.00 | +4.17 % | 50.50 | +0.50 ps | 50.0000 |" $text] > 0}] \
+        [expr {[string first "| a | ss | rise | 12.00 | 10.00 | -16.67 % | 10.10 | -15.83 % | 11.00 |" $text] > 0}] \
+        [expr {[string first "| b | ss | fall | 44.00 | 50.00 | +13.64 % | 49.00 | +11.36 % | 46.00 |" $text] > 0}]
+} {1 1 1}
+
+# The SDF view must give the hot arrival and wire delay within 0.001 ps, whichever is the larger
+test sdf-1 {an SDF arrival or wire delay just inside 0.001 ps of the hot one passes, just past fails, in either direction} {
+    set hot {arrival 250.0 wire_delay 50.0}
+    set found {}
+    foreach {arrival wire} {250.0009 50.0 249.9991 50.0 250.0011 50.0 249.9989 50.0 250.0 50.0011 250.0 49.9989 250.0 50.0009} {
+        lappend found [dict get [ovenwire::sta::compare_sdf $hot [dict create arrival $arrival wire_delay $wire]] pass]
+    }
+    set found
+} {1 1 0 0 0 0 1}
+
+test sdf-2 {an SDF view with an arc left unannotated, a row missing, or no table at all fails, naming the file and line} {
+    list [log_error [variant unannotated {189 189 {{cell arcs                             2           1           1}}}]] \
+        [log_error [variant total {194 194 {{                                      4           4           1}}}]] \
+        [log_error [variant row_missing {190 190 {}}]] [log_error [variant no_table {186 194 {}}]]
+} {{DIR/unannotated.log line 189 (net x1_m4_25 sdf): 1 of 2 cell arcs have no delay from the SDF} {DIR/total.log line 194 (net x1_m4_25 sdf): 1 of 4 arcs have no delay from the SDF} {DIR/row_missing.log, net x1_m4_25 sdf: report_annotated_delay gives no whole table of the SDF's arcs} {DIR/no_table.log, net x1_m4_25 sdf: report_annotated_delay gives no whole table of the SDF's arcs}}
 
 test check-2 {a table older than a SPEF it was made from, or none at all, fails the check by its path} {
     set stale [table_build stale {a b} [concat [table_rows a 50 40 50 40] [table_rows b 200 190 200 190]]]
@@ -190,12 +234,16 @@ test stage-1 {the stage refuses a corner with a SPEF missing, by its path, and l
 } {1 {sta: ss: DIR/refused/spef/ss/a.spef is missing; run the parasitics stage for ss
 ovenwire sta: 1 corners could not be timed} 0}
 
-# A build with the committed library of a corner and the kit's netlists, and the parasitics stage run on it
+# A build with the committed library of a corner, the kit's netlists and made-up driver fits, and
+# the parasitics stage run on it
 proc parasitics_build {name corner sample} {
     set build [file join $::folder $name]
     file mkdir [file join $build lib $corner]
     file copy -force [file join $::root models $corner ovenwire_$corner.lib] [file join $build lib $corner]
     ovenwire::netlist::write_all {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R} [file join $build netlist]
+    set characterisation [ovenwire::files::write [file join $build char $corner ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
+    set fits [string map [list CHARACTERISATION $characterisation] [slurp [file join $::cases parasitics_fits.csv]]]
+    file mtime [ovenwire::files::write [file join $build fit $corner drivers.csv] $fits] [expr {[file mtime $characterisation] + 1}]
     lassign [stage parasitics --corner $corner --build $build --sample $sample] status output
     if {$status} {
         error "the parasitics stage failed: $output"
@@ -203,7 +251,7 @@ proc parasitics_build {name corner sample} {
     return $build
 }
 
-test stage-2 {OpenSTA times both sample nets at ss in both views, and the check gives a line for each edge} -constraints sta -body {
+test stage-2 {OpenSTA times both sample nets at ss in the three views, writes their SDF, and the check gives a line for each edge and view} -constraints sta -body {
     puts "running the parasitics and sta stages on two nets at ss"
     set build [parasitics_build timed ss $pair]
     lassign [stage sta --corner ss --build $build --sample $pair] status output
@@ -213,23 +261,25 @@ test stage-2 {OpenSTA times both sample nets at ss in both views, and the check 
     set lines [split $check_output \n]
     set failed [llength [lsearch -all $lines FAIL*]]
     list $status $output [dict size $table] [llength [lsearch -all -regexp $lines {^(PASS|FAIL) sta [ab] ss (rise|fall): }]] \
-        [lsearch -all -inline $lines "* a ss *"] [lindex $lines end] [expr {$check_status == ($failed > 0)}] $failed
+        [lsearch -all -inline $lines "* a ss *"] [lindex $lines end] [expr {$check_status == ($failed > 0)}] $failed \
+        [lsort [glob -tails -directory [file join $build sdf ss] *]]
 } -match glob -result {0 {sta: DIR/timed/sta/ss/nets.tcl
 sta: DIR/timed/sta/ss/sta.log
-sta: DIR/timed/sta/ss/sta.csv} 2 4 {{PASS sta a ss rise: *} {PASS sta a ss fall: *}} {check: * failed} 1 *}
+sta: DIR/timed/sta/ss/sta.csv} 2 4 {{PASS sta a ss rise: *} {PASS sdf a ss rise: *} {PASS sta a ss fall: *} {PASS sdf a ss fall: *}} {check: * failed} 1 * {a.sdf b.sdf}}
 
-test stage-3 {an Error from OpenSTA fails the stage with its line quoted, and leaves no table} -constraints sta -body {
+test stage-3 {an Error from OpenSTA fails the stage with its line quoted, and leaves no table and no SDF} -constraints sta -body {
     set build [parasitics_build erred ss $pair]
     set derate [file join $build derate ss.tcl]
     set text [regsub -all -line {^set_timing_derate .* a\]$} [slurp $derate] {}]
-    ovenwire::files::write $derate [regsub {\}\} \{a b\}\n$} $text "\}\} \{b\}\n"]
+    ovenwire::files::write $derate [regsub {\}\} \{a b\} \{} $text "\}\} \{b\} \{"]
     lassign [stage sta --corner ss --build $build --sample $pair] status output
-    list $status $output [file exists [file join $build sta ss sta.csv]]
+    list $status $output [file exists [file join $build sta ss sta.csv]] [file exists [file join $build sdf ss]]
 } -match glob -result {1 {sta: ss: OpenSTA exited with status 1 on DIR/erred/sta/ss/nets.tcl: DIR/erred/sta/ss/sta.log line *: OpenSTA says 'Error: *derate/ss.tcl has no derate line for a, which OpenSTA would time at 1.0'
-ovenwire sta: 1 corners could not be timed} 0}
+ovenwire sta: 1 corners could not be timed} 0 0}
 
 # The two-flop case at ff: ICGx4 drives each flop over 300 um of M4 at the same temperature,
-# so both clock wires are one T_ref SPEF with one factor F
+# so both clock wires are one T_ref SPEF with one factor F for the rising edge, here from the
+# model with the made-up driver fits
 set two_flop_net [dict create name clock driver ICGx4_ASAP7_75t_R load DFFHQNx1_ASAP7_75t_R layer M4 length 300e-6 slew 120e-12 density 9.95e9]
 
 # Derate text from a given copy of parasitics.tcl, loaded in its own interpreter
@@ -252,15 +302,18 @@ proc two_flops {name source} {
     set stack [ovenwire::stack::load]
     set net [ovenwire::nets::loaded $::two_flop_net $library]
     set solution [ovenwire::nets::thermal $stack $net [ovenwire::nets::corner_temperature ff]]
-    set derate [dict get [ovenwire::nets::integrals $stack $net $solution] derate]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty ff]]
+    set fits [ovenwire::drivers::read_fits [file join $::cases parasitics_fits.csv]]
+    set model [ovenwire::nets::model $stack $net $solution $header $fits]
+    set derate [dict get $model edges rise derate]
     set layer [ovenwire::stack::net_layer $stack M4]
     foreach flop {launch capture} {
         set text [ovenwire::parasitics::spef_text ${flop}_clock ff $net $layer [dict get $solution net] reference $build]
         ovenwire::files::write [file join $build $flop.spef] [string map [list gate:GCLK ${flop}_gate:GCLK load:CLK $flop:CLK] $text]
     }
 
-    # The data net has no parasitics, so its factor moves nothing, but the derate file's own check wants a line for it
-    set derates [dict create launch_clock $derate capture_clock $derate data 1.0]
+    set factors [dict create rise $derate fall [dict get $model edges fall derate]]
+    set derates [dict create launch_clock $factors capture_clock $factors]
     ovenwire::files::write [file join $build derate.tcl] [derate_text_from $source $build $derates]
     set script [ovenwire::files::write [file join $build two_flops.tcl] [join [list [list read_liberty $library] \
         [list read_verilog [file join $::cases sta_two_flops.v]] "link_design sta_two_flops" "set_cmd_units -time ps -capacitance fF" \

@@ -211,16 +211,18 @@ proc ovenwire::ladder::wire_delay {figures} {
     return [expr {[dict get $figures far_delay] - [dict get $figures near_delay]}]
 }
 
-# The T_ref wire delay times F against the hot wire delay, within 5 % or 2 ps
+# The T_ref wire delay times the edge's derate against the hot far-end arrival less the T_ref pin
+# arrival, the wire delay that OpenSTA must give after the T_ref driver for the hot arrival; within
+# 5 % or 2 ps of it
 proc ovenwire::ladder::derate_check {hot reference derate} {
-    set hot_delay [wire_delay $hot]
+    set target [expr {[dict get $hot far_delay] - [dict get $reference near_delay]}]
     set scaled [expr {[wire_delay $reference] * $derate}]
-    set allowed [ovenwire::values::allowance $hot_delay]
-    set error [expr {$scaled - $hot_delay}]
-    return [dict create hot $hot_delay scaled $scaled error $error allowed $allowed pass [expr {abs($error) <= $allowed}]]
+    set allowed [ovenwire::values::allowance $target]
+    set error [expr {$scaled - $target}]
+    return [dict create target $target scaled $scaled error $error allowed $allowed pass [expr {abs($error) <= $allowed}]]
 }
 
-# F of each net against its ladders at each corner and edge; returns the count that failed
+# Each edge's derate of each net against its ladders at each corner; returns the count that failed
 proc ovenwire::ladder::check {stack nets corners build} {
     set failed 0
     foreach corner $corners {
@@ -228,6 +230,8 @@ proc ovenwire::ladder::check {stack nets corners build} {
         set path [file join $build ladder $corner ladder.csv]
         if {[catch {
             set library [ovenwire::nets::library $corner $build]
+            set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+            set fits [ovenwire::nets::fits $corner $build]
             set results [results $path]
         } message]} {
             puts "FAIL ladder $corner: the check could not run ($message)"
@@ -239,21 +243,22 @@ proc ovenwire::ladder::check {stack nets corners build} {
                 if {![dict exists $results $name]} {
                     error "$path holds no ladder of this net"
                 }
-                set integrals [ovenwire::nets::integrals $stack [ovenwire::nets::loaded $net $library] [ovenwire::nets::thermal $stack $net $temperature]]
-                set derate [dict get $integrals derate]
+                set model [ovenwire::nets::model $stack [ovenwire::nets::loaded $net $library] \
+                    [ovenwire::nets::thermal $stack $net $temperature] $header $fits]
             } message]} {
                 puts "FAIL ladder $name $corner: the check could not run ($message)"
                 incr failed
                 continue
             }
             foreach edge {rise fall} {
+                set derate [dict get $model edges $edge derate]
                 set result [derate_check [dict get $results $name hot $edge] [dict get $results $name reference $edge] $derate]
                 set verdict [expr {[dict get $result pass] ? "PASS" : "FAIL"}]
                 if {$verdict eq "FAIL"} {
                     incr failed
                 }
-                puts [format "%s ladder %s %s %s: T_ref wire delay times F %.6f is %.3f ps, hot %.3f ps, off by %+.3f ps (limit %.3f ps)" \
-                    $verdict $name $corner $edge $derate [dict get $result scaled] [dict get $result hot] [dict get $result error] [dict get $result allowed]]
+                puts [format "%s ladder %s %s %s: T_ref wire delay times the derate %.6f is %.3f ps, the hot far-end arrival less the T_ref pin arrival %.3f ps, off by %+.3f ps (limit %.3f ps)" \
+                    $verdict $name $corner $edge $derate [dict get $result scaled] [dict get $result target] [dict get $result error] [dict get $result allowed]]
             }
         }
     }

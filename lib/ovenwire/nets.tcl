@@ -134,15 +134,14 @@ proc ovenwire::nets::loaded {net library} {
     return [dict replace $net load_capacitance $found library $library]
 }
 
-# Wire integrals of one net: eta and lambda both ways, and the derate
+# Wire integrals of one net: eta and lambda both ways, and the ratio of the Elmore terms hot and at T_ref
 proc ovenwire::nets::integrals {stack net solution} {
     set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
     set thermal [dict get $solution net]
     set r0 [r_zero $layer]
     set c [dict get $layer c]
     set length [dict get $net length]
-    # Take the rise edge's load: F is one factor per net, and the sample's flip-flops
-    # (DFFHQNx1, SDFHx1) are clocked on the rising edge
+    # Take the rise edge's load, since the sample's flip-flops (DFFHQNx1, SDFHx1) are clocked on the rising edge
     set load [dict get $net load_capacitance rise]
     set r_reference [expr {$r0 * (1.0 + $ovenwire::constants::beta * $ovenwire::stack::reference_temperature)}]
 
@@ -153,7 +152,7 @@ proc ovenwire::nets::integrals {stack net solution} {
     set elmore_reference [expr {$r_reference * $c * $length ** 2 / 2.0 + $r_reference * $length * $load}]
     set elmore_dense [expr {[dict get $dense eta] + [dict get $dense lambda]}]
     return [dict create three $three dense $dense check [ovenwire::quadrature::check $three $dense] \
-        derate [expr {$elmore_hot / $elmore_reference}] derate_dense [expr {$elmore_dense / $elmore_reference}] \
+        elmore_ratio [expr {$elmore_hot / $elmore_reference}] elmore_ratio_dense [expr {$elmore_dense / $elmore_reference}] \
         r_reference $r_reference c $c]
 }
 
@@ -168,8 +167,8 @@ proc ovenwire::nets::on_load_axis {net edge ceff} {
     }
 }
 
-# Delay model of one net at one corner, driven by the fitted source of its driver
-proc ovenwire::nets::model {stack net solution header fits} {
+# Delay figures of one net's edges for one wire temperature profile, driven by the fitted source of its driver
+proc ovenwire::nets::edges {stack net solution header fits} {
     set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
     set thermal [dict get $solution net]
     set integrals [integrals $stack $net $solution]
@@ -221,13 +220,44 @@ proc ovenwire::nets::model {stack net solution header fits} {
     return [dict merge $integrals [dict create edges $edges]]
 }
 
+# Net derate of one edge: the change of the load-pin arrival from T_ref to hot, carried on the
+# T_ref wire delay. OpenSTA derates the wire delay alone, while the hotter wire also shields its
+# driver and speeds it up, so the factor holds the driver's change as well.
+proc ovenwire::nets::wire_derate {hot_delay reference_delay reference_pin where} {
+    foreach value [list $hot_delay $reference_delay $reference_pin] what {"hot delay" "T_ref delay" "T_ref pin delay"} {
+        ovenwire::values::finite $value "$where: $what"
+    }
+    set wire [expr {$reference_delay - $reference_pin}]
+    if {$wire <= 0.0} {
+        error [format "%s: the T_ref wire delay is %.4g ps, not positive, so no net derate can carry the change" $where [expr {$wire * 1e12}]]
+    }
+    set derate [expr {1.0 + ($hot_delay - $reference_delay) / $wire}]
+    return [ovenwire::values::positive $derate "$where: net derate"]
+}
+
+# Delay model of one net at one corner, hot and with every section at T_ref, and the net derate of each edge
+proc ovenwire::nets::model {stack net solution header fits} {
+    set model [edges $stack $net $solution $header $fits]
+    set reference [edges $stack $net [ovenwire::thermal::uniform $solution $ovenwire::stack::reference_temperature] $header $fits]
+    foreach edge {rise fall} {
+        set hot_delay [dict get $model edges $edge second delay]
+        set reference_delay [dict get $reference edges $edge second delay]
+        set reference_pin [dict get $reference edges $edge pin delay]
+        dict set model edges $edge reference [dict create delay $reference_delay pin $reference_pin \
+            slew [dict get $reference edges $edge second slew] ceff [dict get $reference edges $edge effective ceff]]
+        dict set model edges $edge derate [wire_derate $hot_delay $reference_delay $reference_pin "net [dict get $net name] $edge"]
+    }
+    return $model
+}
+
 proc ovenwire::nets::write_model {path name corner net solution model} {
     set thermal [dict get $solution net]
     set rise [dict get $model edges rise]
     set rows [list "# $name at $corner, written by bin/ovenwire delay" \
         "# driver: the fitted source of [dict get $net driver] at the net's input slew of [format %g [expr {[dict get $net slew] * 1e12}]] ps" \
         "# load: the CLK pin of [dict get $net load], each edge's own capacitance, read from [dict get $net library]" \
-        "# eta, lambda and the derate at the rise edge's load; the fall edge's moments and pi model at its own" \
+        "# eta, lambda and the Elmore ratio at the rise edge's load; the fall edge's moments and pi model at its own" \
+        "# reference figures with every section at T_ref; derate: the net derate of the edge, the change of the load-pin arrival from T_ref to hot over the T_ref wire delay" \
         "# eta and lambda in [dict get $model three sections] sections" \
         "# delay and slew at the thresholds from the [string map {_ -} [dict get $rise second model]] response[expr {[dict get $rise second note] eq "" ? "" : ", since [dict get $rise second note]"}]"]
     foreach edge {rise fall} {
@@ -240,7 +270,7 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
         eta [dict get $model three eta] s lambda [dict get $model three lambda] s \
         eta_dense [dict get $model dense eta] s lambda_dense [dict get $model dense lambda] s \
         quadrature_worst [dict get $model check worst] ratio \
-        derate [dict get $model derate] ratio \
+        elmore_ratio [dict get $model elmore_ratio] ratio \
         mean_temperature [dict get $thermal mean] C maximum_temperature [dict get $thermal maximum] C \
         self_heating_share [dict get $thermal self_share] ratio extrapolated [dict get $thermal extrapolated] flag] {
         lappend rows [format "%s,%.9g,%s" $key $value $unit]
@@ -257,7 +287,10 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
             b1_prime [dict get $found b1_prime] s t90 [dict get $found t90] s \
             delay_second_order [dict get $found second delay] s slew_second_order [dict get $found second slew] s \
             delay_one_pole [dict get $found one delay] s slew_one_pole [dict get $found one slew] s \
-            delay_pin [dict get $found pin delay] s slew_pin [dict get $found pin slew] s] {
+            delay_pin [dict get $found pin delay] s slew_pin [dict get $found pin slew] s \
+            delay_reference [dict get $found reference delay] s delay_pin_reference [dict get $found reference pin] s \
+            slew_reference [dict get $found reference slew] s ceff_reference [dict get $found reference ceff] F \
+            derate [dict get $found derate] ratio] {
             lappend rows [format "%s_%s,%.9g,%s" $key $edge $value $unit]
         }
     }
@@ -283,10 +316,10 @@ proc ovenwire::nets::check_quadrature {stack nets corners build} {
                 incr failed
             }
 
-            # Show how far the plateau of the middle section moves the derate
-            set excess [expr {[dict get $integrals derate] - [dict get $integrals derate_dense]}]
-            set share [expr {[dict get $integrals derate_dense] != 1.0 ? 100.0 * $excess / ([dict get $integrals derate_dense] - 1.0) : 0.0}]
-            puts [format "%s quadrature %s %s: eta %.4f %%, lambda %.4f %% from the dense rule (limit 0.1 %%); F %.3g above the dense rule's, %.3f %% of F - 1" \
+            # Show how far the plateau of the middle section moves the Elmore ratio
+            set excess [expr {[dict get $integrals elmore_ratio] - [dict get $integrals elmore_ratio_dense]}]
+            set share [expr {[dict get $integrals elmore_ratio_dense] != 1.0 ? 100.0 * $excess / ([dict get $integrals elmore_ratio_dense] - 1.0) : 0.0}]
+            puts [format "%s quadrature %s %s: eta %.4f %%, lambda %.4f %% from the dense rule (limit 0.1 %%); Elmore ratio %.3g above the dense rule's, %.3f %% of its excess over 1" \
                 $verdict $name $corner [expr {100 * [dict get $check eta_error]}] [expr {100 * [dict get $check lambda_error]}] $excess $share]
         }
     }

@@ -75,7 +75,7 @@ proc ovenwire::parasitics::spef_text {name corner net layer thermal wire build} 
     } else {
         set lines [list "// $name at $corner, written by bin/ovenwire parasitics" \
             "// T_ref wire: every one of the $sections pi sections has its resistance at T_ref = [format %g $reference] C." \
-            "// Pairs with $derate only, which scales this net's delay by its derate factor F."]
+            "// Pairs with $derate only, which scales this net's delay by its derate factor of each edge."]
     }
     lappend lines [format "// Profile mean %.6f C, maximum %.6f C; mean above %g C (extrapolated): %s" $mean [dict get $thermal maximum] \
             $ovenwire::thermal::extrapolation_limit [expr {$mean > $ovenwire::thermal::extrapolation_limit ? "yes" : "no"}]] \
@@ -183,40 +183,85 @@ proc ovenwire::parasitics::write_verilog {path name corner net build} {
     return [ovenwire::files::write $path [verilog_text $name $corner $net $build]]
 }
 
-# Derate file of a corner: one -late and one -early line a net, then OpenSTA's check of the design
-# get_nets -quiet passes over a net that the loaded design lacks, because each design in build/sta
-# holds one net of the sample. The closing check refuses every net of the design that a cell
-# output drives and no line names, so a net left out is never timed at 1.0.
+# Cells whose output nets the derate file must list
+proc ovenwire::parasitics::driver_cells {} {
+    set found {}
+    dict for {name cell} $ovenwire::cells::table {
+        if {[dict get $cell role] eq "driver"} {
+            lappend found $name
+        }
+    }
+    return $found
+}
+
+# Derate file of a corner: OpenSTA's check of the session, a -late and an -early line for each edge
+# of a net, then its check of the design. get_nets -quiet passes over a net that the loaded design
+# lacks, because each design in build/sta holds one net of the sample.
 proc ovenwire::parasitics::derate_text {corner build derates} {
     set spef [file join $build spef $corner]
     set lines [list "# Wire derates at $corner, written by bin/ovenwire parasitics" \
         "# Load this file only with the nets' NET.tref.spef files in $spef, whose sections are all at T_ref." \
         "# Never load it with NET.spef, whose sections are already hot, because that counts the heating twice." \
-        "# F is the ratio of the wire's Elmore terms on the profile to the same at T_ref, for -late and -early alike." \
+        "# Each edge's factor moves the T_ref wire delay by the model's change of the load-pin arrival from T_ref to hot," \
+        "# which holds the driver's speed-up into the more resistive wire as well as the wire's own slow-down." \
+        "# The same factors serve -late and -early, since both see the one hot wire of the corner." \
+        "# A line here replaces any design-wide -net_delay derate on its net, so fold a flow margin into these factors." \
         ""]
+
+    # Refuse a session whose mode serves another corner too, since a derate belongs to the mode
+    set session {
+apply {{} {
+    set scenes [get_scenes -modes [sta::cmd_mode]]
+    if {[llength $scenes] > 1} {
+        error "[info script] holds one corner's derates, but mode [sta::cmd_mode] serves the scenes [join $scenes {, }]; give each corner its own mode before sourcing its derate file"
+    }
+}}
+}
+    lappend lines [string trim $session] ""
+
     dict for {name derate} $derates {
         plain_name $name
-        set derate [ovenwire::values::positive $derate "net $name: derate"]
-        foreach analysis {late early} {
-            lappend lines [format "set_timing_derate -net_delay -%s %.9g \[get_nets -quiet %s\]" $analysis $derate $name]
+        foreach edge {rise fall} {
+            if {![dict exists $derate $edge]} {
+                error "net $name: no $edge derate"
+            }
+            set factor [ovenwire::values::positive [dict get $derate $edge] "net $name: $edge derate"]
+            foreach analysis {late early} {
+                lappend lines [format "set_timing_derate -net_delay -%s -%s %.9g \[get_nets -quiet %s\]" $analysis $edge $factor $name]
+            }
         }
     }
+
+    # Refuse a net that a gating driver drives and no line names, so that none is timed at 1.0,
+    # and a listed net with more than one load, whose loads would each want their own factor
     set check {
-# Refuse a net of the design that a cell drives and this file does not derate
-apply {{derated} {
+apply {{derated drivers} {
     set missing {}
-    foreach net [get_nets *] {
+    set branched {}
+    foreach net [get_nets -hierarchical *] {
         set name [get_full_name $net]
-        if {$name ni $derated && [llength [get_pins -quiet -of_objects $net -filter "direction == output"]]} {
+        set driven 0
+        foreach pin [get_pins -quiet -of_objects $net -filter "direction == output"] {
+            if {[get_property [get_cells -of_objects $pin] ref_name] in $drivers} {
+                set driven 1
+            }
+        }
+        if {$driven && $name ni $derated} {
             lappend missing $name
+        }
+        if {$name in $derated && [llength [get_pins -quiet -of_objects $net -filter "direction == input"]] > 1} {
+            lappend branched $name
         }
     }
     if {[llength $missing]} {
-        error "[info script] has no derate line for [join $missing {, }], which OpenSTA would time at 1.0"
+        error "[info script] has no derate line for [join [lsort $missing] {, }], which OpenSTA would time at 1.0"
     }
-}} NAMES
+    if {[llength $branched]} {
+        error "[info script] holds one factor for [join [lsort $branched] {, }], which drives more than one load"
+    }
+}} NAMES DRIVERS
 }
-    lappend lines [string trimright [string map [list NAMES [list [dict keys $derates]]] $check]]
+    lappend lines "" [string trim [string map [list NAMES [list [dict keys $derates]] DRIVERS [list [driver_cells]]] $check]]
     return [join $lines \n]\n
 }
 
@@ -229,6 +274,8 @@ proc ovenwire::parasitics::write_corner {stack nets corner build} {
 
     set library [ovenwire::nets::library $corner $build]
     set temperature [ovenwire::nets::corner_temperature $corner]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+    set fits [ovenwire::nets::fits $corner $build]
 
     # Make every text before any is written
     set texts [dict create]
@@ -239,8 +286,8 @@ proc ovenwire::parasitics::write_corner {stack nets corner build} {
             plain_name $name
             set solution [ovenwire::nets::thermal $stack $net $temperature]
             set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
-            set integrals [ovenwire::nets::integrals $stack [ovenwire::nets::loaded $net $library] $solution]
-            dict set derates $name [ovenwire::values::positive [dict get $integrals derate] "net $name: derate"]
+            set model [ovenwire::nets::model $stack [ovenwire::nets::loaded $net $library] $solution $header $fits]
+            dict set derates $name [dict create rise [dict get $model edges rise derate] fall [dict get $model edges fall derate]]
             foreach {file wire} {spef hot tref.spef reference} {
                 dict set texts [file join $spef $name.$file] [spef_text $name $corner $net $layer [dict get $solution net] $wire $build]
             }

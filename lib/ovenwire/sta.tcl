@@ -5,10 +5,12 @@ namespace eval ovenwire::sta {
     # x4_m4_480 at ss, arrives at 0.54 ns with a 1.46 ns slew. OpenSTA keeps arrivals in single
     # precision, which at 3 ns still resolves 2.5e-4 ps.
     variable period_ps 6000.0
-    variable views {hot derated}
+    variable views {hot derated sdf}
     variable columns net,view,edge,wire_delay_ps,load_slew_ps,arrival_ps
     variable share 0.01
     variable floor_ps 0.5
+    # The SDF view must give the hot view's arrival: four steps of OpenSTA's single precision at 3 ns
+    variable sdf_ps 0.001
 
     # Lines of OpenSTA's reports that carry nothing the check reads
     variable number {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
@@ -19,7 +21,10 @@ namespace eval ovenwire::sta {
         "^\\|(\\s+$number)+\$" {^v\s+-+$} "^$number \\|(\\s+$number)+\$" "^Table value = $number\$" \
         "^PVT scale factor = $number\$" "^Driver waveform slew = $number\$" {^\.+$} \
         {^Startpoint: clk \(clock source 'clk'\)$} {^Endpoint: load/CLK \(internal pin\)$} {^Path Group: unconstrained$} \
-        {^Path Type: max$} {^\s*Slew\s+Delay\s+Time\s+Description$} {^-+$} {^\(Path is unconstrained\)$}]
+        {^Path Type: max$} {^\s*Slew\s+Delay\s+Time\s+Description$} {^-+$} {^\(Path is unconstrained\)$} \
+        {^\s+Not\s*$} {^Delay type\s+Total\s+Annotated\s+Annotated\s*$}]
+    # Rows of report_annotated_delay, each of which must have every arc annotated
+    variable annotated {{cell arcs} {internal net arcs} {net arcs from primary inputs} {net arcs to primary outputs}}
 }
 
 # Files that a corner's run reads, each refused by its path when missing
@@ -52,7 +57,7 @@ proc ovenwire::sta::script_text {root nets corner build} {
     }
     return [string map [list @CORNER@ $corner @LIBRARY@ [list [ovenwire::nets::library $corner $build]] \
         @NETLISTS@ [list [file join $build sta $corner]] @SPEF@ [list [file join $build spef $corner]] \
-        @DERATE@ [list [file join $build derate $corner.tcl]] @PERIOD@ [format %g $period_ps] @NETS@ [join $calls \n]] $text]
+        @DERATE@ [list [file join $build derate $corner.tcl]] @SDF@ [list [file join $build sdf $corner]] @PERIOD@ [format %g $period_ps] @NETS@ [join $calls \n]] $text]
 }
 
 # A number of a report line, checked
@@ -64,14 +69,36 @@ proc ovenwire::sta::value {text where what} {
 proc ovenwire::sta::read_section {path name view entries} {
     variable number
     variable passed
+    variable annotated
     set where "$path, net $name $view"
     set arcs [dict create]
     set paths {}
     set arc ""
     set inside 0
+    set counted {}
+    set totals 0
     foreach entry $entries {
         lassign $entry line text
         set at "$path line $line (net $name $view)"
+
+        # SDF annotation: every arc of each kind, and of all, must take its delay from the file
+        if {[regexp {^(\S.*\S)\s+([0-9]+)\s+([0-9]+)\s+([0-9]+)\s*$} $text - kind total done missing] && $kind in $annotated} {
+            if {$missing != 0 || $done != $total} {
+                error "$at: $missing of $total $kind have no delay from the SDF"
+            }
+            if {$kind in $counted} {
+                error "$at: a second row for $kind"
+            }
+            lappend counted $kind
+            continue
+        }
+        if {[regexp {^\s+([0-9]+)\s+([0-9]+)\s+([0-9]+)\s*$} $text - total done missing]} {
+            if {$missing != 0 || $done != $total || $total == 0} {
+                error "$at: $missing of $total arcs have no delay from the SDF"
+            }
+            incr totals
+            continue
+        }
 
         # Annotation: the driver pin must have its parasitics
         if {[regexp {^Found ([0-9]+) partially unannotated drivers\.$} $text - count]} {
@@ -151,11 +178,17 @@ proc ovenwire::sta::read_section {path name view entries} {
         error "$where: a path report has no data arrival time"
     }
 
-    # Both edges of the driver and of the path, each once
-    foreach edge {rise fall} {
-        foreach kind {delay slew} {
-            if {![dict exists $arcs $edge $kind]} {
-                error "$where: report_dcalc gives no $kind for the $edge driver arc"
+    # Both edges of the driver, or in the SDF view the whole annotation table, and both edges of the path
+    if {$view eq "sdf"} {
+        if {[llength $counted] != [llength $annotated] || $totals != 1} {
+            error "$where: report_annotated_delay gives no whole table of the SDF's arcs"
+        }
+    } else {
+        foreach edge {rise fall} {
+            foreach kind {delay slew} {
+                if {![dict exists $arcs $edge $kind]} {
+                    error "$where: report_dcalc gives no $kind for the $edge driver arc"
+                }
             }
         }
     }
@@ -275,7 +308,8 @@ proc ovenwire::sta::read_log {path nets} {
 proc ovenwire::sta::csv_text {corner log results} {
     variable columns
     set lines [list "# OpenSTA views of the sample nets at $corner, written by bin/ovenwire sta from $log" \
-        "# hot: the hot SPEF alone; derated: the T_ref SPEF with the corner's derate file; arrivals count from the clock's edge at the input port" \
+        "# hot: the hot SPEF alone; derated: the T_ref SPEF with the corner's derate file; sdf: the SDF that the hot view wrote, alone" \
+        "# arrivals count from the clock's edge at the input port; the sdf view's load slew is OpenSTA's own with no parasitics" \
         $columns]
     dict for {name views} $results {
         dict for {view edges} $views {
@@ -295,18 +329,24 @@ proc ovenwire::sta::run_corner {nets corner build root} {
     set script [file join $folder nets.tcl]
     set log [file join $folder sta.log]
     set table [file join $folder sta.csv]
-    ovenwire::files::remove $script $log $table
+    set sdf [file join $build sdf $corner]
+    ovenwire::files::remove $script $log $table $sdf
 
     inputs $nets $corner $build
+    file mkdir $sdf
     ovenwire::files::write $script [script_text $root $nets $corner $build]
     set status [ovenwire::mapping::execute $log [list sta -no_init -no_splash -exit $script]]
+
+    # OpenSTA writes each SDF itself, so a failed run takes every SDF of the corner with it
     if {[catch {read_log $log $nets} results]} {
+        ovenwire::files::remove $sdf
         if {$status ne "0"} {
             error "OpenSTA exited with status $status on $script: $results"
         }
         error $results
     }
     if {$status ne "0"} {
+        ovenwire::files::remove $sdf
         error "OpenSTA exited with status $status on $script; see $log"
     }
     ovenwire::files::write $table [csv_text $corner $log $results]
@@ -347,7 +387,16 @@ proc ovenwire::sta::compare {hot derated} {
     return [dict create hot $hot derated $derated error $error allowed $allowed pass [expr {abs($error) <= $allowed}]]
 }
 
-# Load-pin arrivals of the two views on every net, corner and edge; returns the count that failed
+# The SDF view's arrival and wire delay against the hot view's, within a fixed step
+proc ovenwire::sta::compare_sdf {hot sdf} {
+    variable sdf_ps
+    set error [expr {[dict get $sdf arrival] - [dict get $hot arrival]}]
+    set wire [expr {[dict get $sdf wire_delay] - [dict get $hot wire_delay]}]
+    return [dict create error $error wire_error $wire allowed $sdf_ps pass [expr {abs($error) <= $sdf_ps && abs($wire) <= $sdf_ps}]]
+}
+
+# Load-pin arrivals of the derated and SDF views against the hot one on every net, corner and edge;
+# returns the count that failed
 proc ovenwire::sta::check {nets corners build} {
     set failed 0
     foreach corner $corners {
@@ -369,6 +418,16 @@ proc ovenwire::sta::check {nets corners build} {
                     $verdict $name $corner $edge [dict get $result derated] [dict get $result hot] [dict get $result error] \
                     [dict get $result allowed] [dict get $derated wire_delay] [dict get $hot wire_delay] \
                     [dict get $derated load_slew] [dict get $hot load_slew]]
+
+                set sdf [dict get $results $name sdf $edge]
+                set result [compare_sdf $hot $sdf]
+                set verdict [expr {[dict get $result pass] ? "PASS" : "FAIL"}]
+                if {$verdict eq "FAIL"} {
+                    incr failed
+                }
+                puts [format "%s sdf %s %s %s: the SDF alone gives an arrival of %.4f ps at load/CLK and a wire delay of %.4f ps, off the hot SPEF's by %+.4f and %+.4f ps (limit %.4f ps)" \
+                    $verdict $name $corner $edge [dict get $sdf arrival] [dict get $sdf wire_delay] [dict get $result error] \
+                    [dict get $result wire_error] [dict get $result allowed]]
             }
         }
     }
@@ -406,7 +465,20 @@ proc ovenwire::sta::report {build root corners nets} {
 
     set lines [list "# OpenSTA's view of the sample nets" "" \
         "Written by bin/ovenwire sta-report ([ovenwire::report::run_name $root])." "" \
-        "OpenSTA times each sample net twice (build/sta/CORNER/sta.csv): with its hot SPEF alone, and with its T_ref SPEF and the corner's derate file. Its figures are set beside the model's (build/nets/CORNER/NET.model.csv) and the hot ladder's (build/ladder/CORNER/ladder.csv). The wire delay runs from the driver pin to the load pin, and the slew is the load pin's, from 10 % to 90 %. An error is OpenSTA's figure less the ladder's in percent of the ladder. These figures are a report and gate nothing." ""]
+        "OpenSTA times each sample net three times (build/sta/CORNER/sta.csv): with its hot SPEF alone, with its T_ref SPEF and the corner's derate file, and with the SDF that the hot run wrote, alone. Its figures are set beside the model's (build/nets/CORNER/NET.model.csv) and the hot ladder's (build/ladder/CORNER/ladder.csv). The wire delay runs from the driver pin to the load pin, and the slew is the load pin's, from 10 % to 90 %. The arrival runs from the clock's edge at the input port to the load pin, and the ladder's from the driver input's 50 % point. An error is OpenSTA's figure less the ladder's in percent of the ladder." "" \
+        "The check of make test (bin/ovenwire check --part sta) holds the derated arrival to the hot one within 1 % or 0.5 ps, and the SDF's to the hot one within 0.001 ps. The derate carries the driver's speed-up into the hotter wire as well as the wire's own slow-down, so the derated wire delay differs from the hot one while the arrival agrees. OpenSTA's errors against the ladder are a report and gate nothing." "" \
+        "## Load-pin arrival" "" \
+        "| net | corner | edge | ladder (ps) | hot SPEF (ps) | error | T_ref SPEF and derate (ps) | against hot | SDF (ps) |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    foreach row $rows {
+        set edge [dict get $row edge]
+        set hot [dict get $row sta hot $edge arrival]
+        set derated [dict get $row sta derated $edge arrival]
+        lappend lines [format "| %s | %s | %s | %.2f | %s | %.2f | %+.2f ps | %.4f |" [dict get $row net] [dict get $row corner] $edge \
+            [dict get $row ladder delay] [error_cells $hot [dict get $row ladder delay]] $derated [expr {$derated - $hot}] \
+            [dict get $row sta sdf $edge arrival]]
+    }
+    lappend lines ""
     foreach {key label ladder_key model_key} {wire_delay "Wire delay" wire wire load_slew "Load slew" slew slew} {
         lappend lines "## $label" "" \
             "| net | corner | edge | ladder (ps) | hot SPEF (ps) | error | T_ref SPEF and derate (ps) | error | model (ps) |" \

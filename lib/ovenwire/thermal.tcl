@@ -114,6 +114,15 @@ proc ovenwire::thermal::solve {stack corner_temperature net_layer net_length net
     return [dict create layers $results net $net corner $corner_temperature]
 }
 
+# The same solution with the net at one temperature along its length, as the T_ref SPEF holds it
+proc ovenwire::thermal::uniform {solution temperature} {
+    set temperature [ovenwire::values::finite $temperature "uniform wire temperature"]
+    set net [dict replace [dict get $solution net] below $temperature amplitude 0.0 mean $temperature maximum $temperature \
+        theta 0.0 inflow 0.0 source 0.0 self_share 0.0]
+    dict set net extrapolated [expr {$temperature > $ovenwire::thermal::extrapolation_limit}]
+    return [dict replace $solution net $net]
+}
+
 # Eq. 10 in exponential form, so that long lines do not overflow sinh
 proc ovenwire::thermal::shape {x length diffusion} {
     set a [expr {$x / $diffusion}]

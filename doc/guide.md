@@ -21,8 +21,8 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 | ladder | net sample, stack, cell netlists, kit Liberty header | build/ladder/CORNER/ladder.csv, hot and at T_ref |
 | nets-report | the model files and the ladders | build/reports/nets.md and a histogram of the model's errors for each driver and corner |
 | map | the written library, tests/cases/gated_counter.v | build/map/CORNER/ (Yosys script and log, mapped netlist, OpenSTA link log, summary.csv) |
-| parasitics | net sample, stack, profile, the written library | build/spef/CORNER/NET.spef (hot) and NET.tref.spef (at T_ref), build/sta/CORNER/NET.v, build/derate/CORNER.tcl |
-| sta | the written library and the files of the parasitics stage | build/sta/CORNER/nets.tcl, sta.log and sta.csv: OpenSTA's wire delay, load slew and arrival of each net, hot and with the derate |
+| parasitics | net sample, stack, profile, the written library, driver fit, kit Liberty header | build/spef/CORNER/NET.spef (hot) and NET.tref.spef (at T_ref), build/sta/CORNER/NET.v, build/derate/CORNER.tcl |
+| sta | the written library and the files of the parasitics stage | build/sta/CORNER/nets.tcl, sta.log and sta.csv: OpenSTA's wire delay, load slew and arrival of each net, hot, with the derate and from the SDF; build/sdf/CORNER/NET.sdf, written by OpenSTA from the hot SPEF |
 | sta-report | sta.csv, the model files and the ladders | build/reports/sta.md |
 
 The netlist stage copies each cell's subcircuit and the PM_ parasitic subcircuits that it calls, renames the devices from M to N and drops W, because BSIM-CMG in ngspice takes neither. A cell that the kit lacks stops the stage with its name.
@@ -51,7 +51,7 @@ Every stage checks what it reads and stops with a message that names the file an
 
 A net is one driver, one straight wire on one layer and one load cell, listed in tests/cases/nets.tcl with its length, input slew and current density. The load cell must be one of the project's load cells, and the delay stage and the quadrature check take its CLK pin capacitance from the corner's written library, so that library must hold every load cell of the nets you run. Use `--net NAME` to run one net, and `make check` to run the model's own checks. `bin/ovenwire check` prints one PASS or FAIL line per net, part and corner and exits non-zero when any fails or cannot run. `make timing` times the model against one ngspice ladder run of the same net.
 
-`make ladder` runs every sample net as a transistor ladder, hot and at T_ref, and `bin/ovenwire check --part ladder` holds the derate factor to them. `make nets-report` writes the model's figures against the hot ladders. `make study-nets` draws 32 nets of its own with a fixed seed, runs them through the same stages under build/study, and reports them. It is not part of the tests.
+`make ladder` runs every sample net as a transistor ladder, hot and at T_ref, and `bin/ovenwire check --part ladder` holds each edge's derate to them. `make nets-report` writes the model's figures against the hot ladders. `make study-nets` draws 32 nets of its own with a fixed seed, runs them through the same stages under build/study, and reports them. It is not part of the tests.
 
 ## Loading the SPEF and the derate in OpenSTA
 
@@ -60,9 +60,22 @@ The parasitics stage writes two SPEF files for each net and corner and one derat
 | sequence | files | use |
 |---|---|---|
 | hot | build/spef/CORNER/NET.spef alone | the wire with each section at its own temperature |
-| derated | build/spef/CORNER/NET.tref.spef, then `source build/derate/CORNER.tcl` | the wire at the 25 C of the flow's layer RC, scaled by each net's factor F |
+| derated | build/spef/CORNER/NET.tref.spef, then `source build/derate/CORNER.tcl` | the wire at the 25 C of the flow's layer RC, with each net's wire delay scaled by its derate for the edge |
 
-NET.spef already holds the hot resistances, so sourcing the derate file on top of it counts the heating twice. The derate file gives every net a `-late` and an `-early` line with the same factor, so that a launch and a capture clock on equal wires keep their skew at zero, and it ends with a check that stops with a Tcl error on any net of the loaded design that it has no line for, since OpenSTA would time such a net at 1.0. sta/nets.tcl loads both sequences for every sample net in the sta stage of `make test`, after `read_liberty`, `read_verilog` and `link_design`. OpenSTA's `-net_delay` derate scales the wire's delay but neither its slew nor the driver's delay, so the two sequences part at ss and ff (signoff/pending, sta:derate-match).
+NET.spef already holds the hot resistances, so sourcing the derate file on top of it counts the heating twice.
+
+Each net has a derate for the rising and one for the falling edge at the load pin, and each is given as a `-late` and an `-early` line with the same factor, so that a launch and a capture clock on equal wires keep their skew at zero. A derate is not the ratio of the wire's resistance hot and at T_ref. It is the model's change of the load-pin arrival from T_ref to hot, divided by the model's T_ref wire delay, so that OpenSTA's derated wire delay carries the whole change. That change is smaller than the wire's own, because the more resistive wire shields its driver, whose pin then moves faster. doc/method.md gives the figures. The file ends with a check that stops with a Tcl error on any net driven by an ICG of the loaded design that it has no line for, since OpenSTA would time such a net at 1.0. The derate depends on the driver's fit as well as the profile, so a net whose model cannot be computed stops the parasitics stage, and no file of that corner is written.
+
+OpenSTA derates delays and never slews, so the load-pin slew of the derated sequence is the T_ref wire's. The derated sequence therefore gives the clock arrival at the load pin, and nothing past it: the load's clock-to-output delay and its setup and hold checks depend on that slew, so time them with the hot sequence. Keep these rules when you load the derate file in a flow of your own:
+
+- A derate in OpenSTA belongs to the mode, not the corner. Give each corner its own mode (`set_mode`) before you source its derate file. The file stops with a Tcl error when its mode serves more than one scene.
+- A line of the file replaces any design-wide `-net_delay` derate on its net, so a flow's on-chip-variation margin for clock nets must be multiplied into the factors.
+- Each factor holds for a net with one load. The file stops with a Tcl error on a listed net that drives more than one load pin.
+- Write an SDF from the hot sequence only. `write_sdf` leaves derates out, so an SDF written from the derated sequence holds the T_ref delays.
+
+sta/nets.tcl runs both sequences for every sample net in the sta stage of `make test`, each on a fresh `read_verilog` and `link_design`, and then writes the hot sequence's delays as build/sdf/CORNER/NET.sdf with OpenSTA's `write_sdf` and reads that SDF back alone. `bin/ovenwire check --part sta` then holds the derated load-pin arrival to the hot one within 1 % or 0.5 ps, and the SDF's arrival and wire delay to the hot ones within 0.001 ps, on every net, corner and edge.
+
+OpenSTA's `report_dcalc` reports the driver arc, with the pi model of the net and the effective capacitance that it drove, and passes over the wire arc by design (its report_edge_dcalc skips every edge whose role is wire). The wire's delay and load-pin slew come from `report_checks`, and `report_edges -from gate/GCLK -to load/CLK` gives the same wire delays when you want them alone.
 
 ## Mapping
 

@@ -88,11 +88,19 @@ The thermal deck (decks/thermal.sp) is the electrical analogue of Eq. 9 for the 
 
 ### Delay
 
-eta and lambda (Eqs. 20 and 21) take Boole's rule on the end sections [0, 3 L_D] and [L - 3 L_D, L] and the profile's middle temperature in closed form between them. A line shorter than 6 L_D is split into two halves, each by Boole's rule. Each net's integrals are also taken by composite Simpson over 2,000 panels, and `bin/ovenwire check --part quadrature` holds the two within 0.1 %. Holding the middle section at the peak temperature overstates F - 1 a little, most on short lines. On 25 um of M4 at tt F lies 6.8e-7 above the dense rule's, 0.15 % of F - 1, the largest share of any sample net. The check prints this figure for every net, and these come from its run in the CI run of commit 3b53fa3.
+eta and lambda (Eqs. 20 and 21) take Boole's rule on the end sections [0, 3 L_D] and [L - 3 L_D, L] and the profile's middle temperature in closed form between them. A line shorter than 6 L_D is split into two halves, each by Boole's rule. Each net's integrals are also taken by composite Simpson over 2,000 panels, and `bin/ovenwire check --part quadrature` holds the two within 0.1 %. Holding the middle section at the peak temperature overstates the Elmore ratio, (eta + lambda) on the profile over the same at T_ref, a little, most on short lines. On 25 um of M4 at tt the ratio lies 6.8e-7 above the dense rule's, 0.15 % of its excess over 1, the largest share of any sample net. The check prints this figure for every net, and these come from its run in the CI run of commit 3b53fa3.
 
-b1 and b2 (Eqs. 14 and 15) use the layer RC at its reference temperature, which is what the flow times with today. b1* and b2* (Eqs. 18 and 19) use the profile. Delay and slew at the kit header's thresholds come from the second-order response to the input ramp in closed form, with crossings found by 60 bisection steps. A net whose poles are not real falls back to the one-pole b1' response, and its model file says so. The paper's one-pole b1' and 2.30 b1' are written beside. The derate factor F is the ratio of the wire's Elmore terms, (eta + lambda) on the profile over the same at the reference temperature. The inductance terms are in the code and tested with the paper's Table 2 values, and the ASAP7 nets use l = 0.
+b1 and b2 (Eqs. 14 and 15) use the layer RC at its reference temperature, which is what the flow times with today. b1* and b2* (Eqs. 18 and 19) use the profile. Delay and slew at the kit header's thresholds come from the second-order response to the input ramp in closed form, with crossings found by 60 bisection steps. A net whose poles are not real falls back to the one-pole b1' response, and its model file says so. The paper's one-pole b1' and 2.30 b1' are written beside. The inductance terms are in the code and tested with the paper's Table 2 values, and the ASAP7 nets use l = 0.
 
-The delays drive each net with the fitted source of its driver at the net's input slew, with the ramp of its effective capacitance, and count from the driver's input. The load is the CLK pin of the net's load cell in the corner's written library, build/lib/CORNER/ovenwire_CORNER.lib, with rise_capacitance on the rising edge and fall_capacitance on the falling one. Each model file names the library it read and gives both loads, and a net whose load cell the library lacks is refused. F is one factor per net, so eta, lambda and F take the rising edge's load. The falling edge's moments scale lambda to its own load, which is exact because lambda is linear in C_L. The model's figures are reported against the ladders below (reports/nets.md) and are not gated yet.
+The delays drive each net with the fitted source of its driver at the net's input slew, with the ramp of its effective capacitance, and count from the driver's input. The load is the CLK pin of the net's load cell in the corner's written library, build/lib/CORNER/ovenwire_CORNER.lib, with rise_capacitance on the rising edge and fall_capacitance on the falling one. Each model file names the library it read and gives both loads, and a net whose load cell the library lacks is refused. eta, lambda and the Elmore ratio take the rising edge's load, and the falling edge's moments scale lambda to its own load, which is exact because lambda is linear in C_L. The model's figures are reported against the ladders below (reports/nets.md) and are not gated yet.
+
+### Net derate
+
+The model of each net is also computed with every section at T_ref (the same driver fit, load and effective-capacitance iteration on a flat profile), and each edge's net derate is
+
+F = 1 + (D_hot - D_ref) / (D_ref - P_ref)
+
+where D is the delay from the driver's input to the load pin and P_ref the delay to the driver pin, both from the model, so D_ref - P_ref is the T_ref wire delay. OpenSTA's `-net_delay` derate scales the wire delay alone, while a hotter wire also shields its driver: the effective capacitance falls and the driver pin moves earlier. F therefore carries the whole change of the load-pin arrival on the wire delay. The first design took F as the Elmore ratio, which is the wire's own resistance ratio (1.29 at ss). In the CI run of commit 3b53fa3 the T_ref SPEF with that F gave load-pin arrivals in OpenSTA later than the hot SPEF's by up to 19.5 ps (x4_m4_480 at ss, 3.6 times the 1 % allowance), and missed on 46 of 62 net edges at ss and 26 at ff. Both the ladders and OpenSTA show the driver moving by a fifth to a half of the wire's change on the ICGx1 nets. F depends on the driver's fit, so it is written only where the net's model can be computed, and the parasitics stage stops otherwise. Each edge's F is also written in the net's model file, with the T_ref figures it came from.
 
 ### The paper's Table 3
 
@@ -102,7 +110,7 @@ reports/table3.md recomputes both columns of the paper's Table 3 for M8 of its 6
 
 Every sample net is also simulated at transistor level (decks/ladder.sp): the ICG's netlist with its input ramp at the net's slew, the wire as 40 pi sections, and the load cell's netlist at the far end with its data pins low. Each net runs twice at every corner, hot (each section's resistor at the profile temperature of its middle) and with every section at T_ref, the 25 C of the layer RC. The deck states copper's coefficient itself (tc1 = 4.3e-3 per C from 0 C) and brings each section's resistance from 25 C to 0 C by the same coefficient, so no constant of the model's code enters the reference. A first clock pulse stores the load's 0, the transient starts from no charge on any node as in the clocked arc decks, and the far end must be low before the measured rise and settled within 2 % of its rail before each following edge. Delay is measured from the ICG input's 50 % point to the driver pin and to the load pin, and slew from 10 % to 90 % at both pins, at the thresholds of the kit header. The decks set abstol to 1e-10 A. reports/ladder.md runs the longest ICGx4 net and an SDFHx1 net at tt and ss against ngspice's default abstol, which moved no figure by more than 0.14 % and took 1.7 to 39 times as long, and against 100 sections, which moved none by more than 0.16 %.
 
-`bin/ovenwire check --part ladder` holds the derate factor F to the ladders on every net, corner and edge: the T_ref ladder's wire delay from driver pin to load pin, times F, must lie within 5 % or 2 ps of the hot ladder's. This check runs in `make test`. The wire delay behind a driver does not scale exactly as the wire's Elmore terms, so F overstates the hot ladder's wire delay on the long ICGx4 nets at ss. In the CI run of commit 3b53fa3 every one of the 186 net edges passed, and the closest to the bound was stress_x4_m4_300 at ss on the rise, 4.83 % long (0.97 of its allowance), then x4_m5_300 (4.75 %) and x4_m4_300 (4.70 %). The margin is thin, so a change to the ladder or to F must be checked against it. The fault beta_1000 on signoff/ovenwire.toml sets the model's beta a thousand times too large, and this check on that net must fail.
+`bin/ovenwire check --part ladder` holds each edge's net derate F to the ladders on every net and corner, as OpenSTA applies it: the T_ref ladder's wire delay from driver pin to load pin, times F, must lie within 5 % or 2 ps of the hot ladder's load-pin arrival less the T_ref ladder's driver-pin arrival, which is the wire delay that gives the hot arrival after the T_ref driver. This check runs in `make test`. With the Elmore ratio as F the same check, held to the hot wire delay alone, had passed in the CI run of commit 3b53fa3 with a margin of 0.03 of the allowance on stress_x4_m4_300 at ss. The fault beta_1000 on signoff/ovenwire.toml sets the model's beta a thousand times too large, and this check on that net must fail.
 
 ## Driver fit
 
@@ -122,8 +130,6 @@ Characterising every cell does not fit in CI. In a clean clone of commit 5dd36f6
 
 ## Rules for parts not built yet
 
-These rules come from the second review of the plan and bind the parts when they are built. Each part stands in signoff/pending until then.
+This rule comes from the second review of the plan and binds the part when it is built. The part stands in signoff/pending until then.
 
-- The derate file is written with a SPEF at T_ref as its named partner, and NET.spef, which already holds hot resistances, is never derated as well (nets:tref-spef).
-- Each `-late` derate line has an `-early` line with the same factor, and a two-flop setup case at ff with equal clock wires must show zero skew (nets:early-derate).
 - The model's own wire delay is held to the hot ladder within 5 % or 2 ps once the method can meet it (nets:model-gate).
