@@ -15,7 +15,7 @@ cell_args = $(foreach cell,$(CELLS),--cell $(cell))
 fresh_args = $(foreach cell,$(CELLS),--fresh $(cell))
 library_args = $(foreach cell,$(LIBRARY),--cell $(cell))
 
-.PHONY: all netlist characterise lib models nets ladder parasitics sta sta-report nets-report study-nets check drivers drivers-report study abstol ladder-study timing map unit signoff pending test clean
+.PHONY: all netlist characterise lib models nets ladder parasitics sta sta-report nets-report study-nets check drivers drivers-report piload piload-report study abstol ladder-study timing map unit signoff pending test clean
 
 all: lib nets drivers
 
@@ -43,6 +43,14 @@ nets: drivers
 # Fitted ramp source of each driver and its own Liberty view
 drivers: lib
 	$(OVENWIRE) fit $(corner_args) $(library_args)
+
+# Both ICGs into the pi loads of uniform wires, at transistor level
+piload: netlist
+	$(OVENWIRE) piload $(corner_args)
+
+# The fitted source against the cell on the pi loads, with histograms; a report, not a gate
+piload-report: piload drivers
+	$(OVENWIRE) piload-report $(corner_args)
 
 # Error histograms of the fit, after the signoff command has played the view back
 drivers-report:
@@ -112,7 +120,7 @@ signoff:
 	signoff run signoff/drivers.toml
 
 test: CELLS = $(SAMPLE)
-test: unit lib check drivers map nets-report sta sta-report pending signoff drivers-report
+test: unit lib check drivers map nets-report sta sta-report piload-report pending signoff drivers-report
 
 clean:
 	rm -rf build

@@ -134,6 +134,10 @@ Cases of the third review
      - high
      - The ladder deck sets abstol to 1e-10 A and says why.
      - reports/ladder.md (bin/ovenwire ladder-study), which runs an SDFHx1 net and the longest ICGx4 net at both abstols and with 100 sections in place of 40.
+   * - The third-order denominator of every net has a complex pole pair: ICGx4 on 300 um of M4 at tt gives roots at -5.2e9 and -3.20e10 +/- j2.23e10 per second, and a bare line (1 + x/2 + x^2/24 + x^3/720) at -2.46 and -13.8 +/- j10.1, so a code that falls back to the one-pole b1' on poles that are not real would send every net to a response 5.8 % late and 33 % wide.
+     - high
+     - The cubic is solved as one real pole and a damped pair (or three real poles), the response sums the conjugate residues, a net that fails the Hurwitz check fails with no fallback, and the first crossing of each level is bracketed by a forward scan before the bisection.
+     - tests/line3.test (ngspice-1: 300 um of M4 behind a 20 ps ramp, 975 ohm and 1.2 fF, third order within 0.1 % of ngspice on the same 200-section circuit in delay and slew; walk-1 to walk-5: b1 to b3 of the walk against Eqs. 14, 15, 18, 19 and a hand calculation) and tests/response.test (cubic-1 to cubic-4: the bare line's roots; hurwitz-1 to hurwitz-3; first-1 to first-4: the first crossing of a ringing response).
 
 Cases found in runs
 -------------------

@@ -263,6 +263,35 @@ test model-1 {the aware moments exceed the reference ones when the wire is hotte
         [dict get $rise effective converged]
 } {1 second_order three 1}
 
+# The walk of the 200 sections and Eqs. 18 and 19 give the same b1 and b2 on a symmetric profile,
+# and the truncated second-order form runs late of the third-order one on a long line
+test third-1 {the third-order b1 and b2 agree with Eqs. 18 and 19, b3 is positive, and the second-order delay is the later} {
+    set net [dict get $nets x4_m4_300]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
+    set model [ovenwire::nets::model $stack $net [ovenwire::nets::thermal $stack $net 100.0] $header $fits]
+    set found {}
+    foreach edge {rise fall} {
+        set figures [dict get $model edges $edge]
+        lappend found [expr {abs([dict get $figures line b1] / [dict get $figures hot b1] - 1.0) < 1e-6}] \
+            [expr {abs([dict get $figures line b2] / [dict get $figures hot b2] - 1.0) < 1e-4}] [expr {[dict get $figures line b3] > 0}] \
+            [dict get $figures third model] [expr {[dict get $figures second delay] > [dict get $figures third delay]}]
+    }
+    set found
+} {1 1 1 third_order 1 1 1 1 third_order 1}
+
+test third-2 {the model file holds the third-order coefficients and figures of each edge beside the second-order ones} {
+    set net [ovenwire::nets::loaded [dict get $nets x1_m4_60] [file join $cases parasitics_tiny.lib]]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    set solution [ovenwire::nets::thermal $stack $net 25.0]
+    set path [file join [makeDirectory third_out] x1_m4_60.model.csv]
+    ovenwire::nets::write_model $path x1_m4_60 tt $net $solution [ovenwire::nets::model $stack $net $solution $header $fits]
+    set keys [lmap line [split [slurp $path] \n] {lindex [split $line ,] 0}]
+    removeDirectory third_out
+    lmap key {b1_third_rise b2_third_rise b3_third_fall delay_third_order_rise slew_third_order_fall delay_second_order_rise delay_one_pole_fall derate_rise} {
+        expr {$key in $keys}
+    }
+} {1 1 1 1 1 1 1 1}
+
 test model-2 {each edge takes its own fitted Rs, interpolated at the net's slew} {
     set net [dict get $nets x4_m4_300]
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]

@@ -355,7 +355,7 @@ test spef-7 {the same sections with each c at its far node miss by more than the
 # A self-consistency test: the file's factors are the model's own, which tests/nets.test derate-1
 # holds to a hand calculation and the ladder check to ngspice. The hot wire shields the driver, so
 # each factor lies between 1 and the Elmore ratio (1 + beta T_mean) / (1 + beta T_ref).
-test derate-1 {each edge's factor of x4_m4_300 in the ss derate file is the model's arrival change over its T_ref wire delay} {
+test derate-1 {each edge's factor of x4_m4_300 in the ss derate file is the model's third-order arrival change over its T_ref wire delay} {
     set found [dict get [derate_lines [file join $build derate ss.tcl]] x4_m4_300]
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
     set fits [ovenwire::nets::fits ss $build]
@@ -365,7 +365,7 @@ test derate-1 {each edge's factor of x4_m4_300 in the ss derate file is the mode
     set checks {}
     foreach edge {rise fall} {
         set figures [dict get $model edges $edge]
-        set hand [expr {1.0 + ([dict get $figures second delay] - [dict get $figures reference delay]) \
+        set hand [expr {1.0 + ([dict get $figures third delay] - [dict get $figures reference delay]) \
             / ([dict get $figures reference delay] - [dict get $figures reference pin])}]
         set factor [dict get $found late $edge]
         lappend checks [expr {abs($factor - $hand) < 1e-8}] [expr {$factor > 1.0 && $factor < $elmore}]

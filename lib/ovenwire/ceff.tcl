@@ -31,6 +31,52 @@ proc ovenwire::ceff::moments {segments} {
     return [list $y1 $y2 $y3]
 }
 
+# Coefficients to s^3 of V_source / V_far (b1, b2, b3) and V_pin / V_far (a1, a2, a3)
+# The source is an ideal voltage behind rs, with cp at the pin and the {r c} ladder beyond it.
+proc ovenwire::ceff::transfer {segments rs cp} {
+    if {![llength $segments]} {
+        error "the ladder has no segments"
+    }
+    foreach {name value} [list rs $rs cp $cp] {
+        if {[catch {ovenwire::values::finite $value $name}] || $value < 0} {
+            error "$name must be a finite number that is not negative, got '$value'"
+        }
+    }
+
+    # Start at the far end with 1 V and no current
+    set voltage {1.0 0.0 0.0 0.0}
+    set current {0.0 0.0 0.0 0.0}
+
+    # Walk to the pin, shunt first and then the series resistor
+    foreach segment [lreverse $segments] {
+        if {[llength $segment] != 2} {
+            error "segment '$segment' is not an {r c} pair"
+        }
+        lassign $segment r c
+        if {[catch {ovenwire::values::finite $r r}] || [catch {ovenwire::values::finite $c c}] || $r < 0 || $c < 0} {
+            error "segment '$segment' needs finite r and c that are not negative"
+        }
+        set current [shunt $current $voltage $c]
+        set voltage [lmap v $voltage i $current {expr {$v + $r * $i}}]
+    }
+    set pin $voltage
+
+    # Add cp and rs
+    set current [shunt $current $pin $cp]
+    set source [lmap v $pin i $current {expr {$v + $rs * $i}}]
+
+    lassign $source -> b1 b2 b3
+    lassign $pin -> a1 a2 a3
+    return [dict create b1 $b1 b2 $b2 b3 $b3 a1 $a1 a2 $a2 a3 $a3]
+}
+
+# Current after a shunt c, adding s c V to the truncated series
+proc ovenwire::ceff::shunt {current voltage c} {
+    lassign $current i0 i1 i2 i3
+    lassign $voltage v0 v1 v2
+    return [list $i0 [expr {$i1 + $c * $v0}] [expr {$i2 + $c * $v1}] [expr {$i3 + $c * $v2}]]
+}
+
 # Wire of a net as pi sections, each resistor at its midpoint temperature, then the load
 # Half of each piece's c goes to either end, which makes the error fall as 1/count^2 rather than 1/count.
 proc ovenwire::ceff::line_segments {net layer thermal load {count 200}} {

@@ -184,7 +184,8 @@ proc ovenwire::nets::edges {stack net solution header fits} {
         set load [dict get $net load_capacitance $edge]
         # Scale lambda, which is C_L times the integral of r(x), from the rise edge's load to this edge's
         set lambda [expr {[dict get $integrals three lambda] * $load / [dict get $net load_capacitance rise]}]
-        set pi [ovenwire::ceff::pi_model {*}[ovenwire::ceff::moments [ovenwire::ceff::line_segments $net $layer $thermal $load]]]
+        set segments [ovenwire::ceff::line_segments $net $layer $thermal $load]
+        set pi [ovenwire::ceff::pi_model {*}[ovenwire::ceff::moments $segments]]
         set params [ovenwire::fit::at_slew [dict get $fits $driver $edge] [expr {[dict get $net slew] * 1e12}]]
         set rs [dict get $params rs]
         set cp [dict get $params cp]
@@ -210,12 +211,18 @@ proc ovenwire::nets::edges {stack net solution header fits} {
         set second [ovenwire::response::edge [dict get $hot b1] [dict get $hot b2] $ramp {*}$thresholds]
         set one [ovenwire::response::edge_one_pole $b1_prime $ramp {*}$thresholds]
 
+        # Walk the same 200 sections to s^3 for the third-order form, which fails an unstable net
+        set line [ovenwire::ceff::transfer $segments $rs $cp]
+        if {[catch {ovenwire::response::edge_third_order [dict get $line b1] [dict get $line b2] [dict get $line b3] $ramp {*}$thresholds} third]} {
+            error "net [dict get $net name] $edge: $third"
+        }
+
         # Count the delay from the driver's input, where t0 starts
-        foreach form {second one} {
+        foreach form {second one third} {
             dict set $form delay [expr {[dict get $params t0] + [dict get [set $form] delay]}]
         }
         dict set edges $edge [dict create load $load lambda $lambda pi $pi params $params effective $effective ramp $ramp pin $pin \
-            cold $cold hot $hot b1_prime $b1_prime t90 [ovenwire::moments::t90 $b1_prime] second $second one $one]
+            cold $cold hot $hot b1_prime $b1_prime t90 [ovenwire::moments::t90 $b1_prime] second $second one $one line $line third $third]
     }
     return [dict merge $integrals [dict create edges $edges]]
 }
@@ -240,11 +247,11 @@ proc ovenwire::nets::model {stack net solution header fits} {
     set model [edges $stack $net $solution $header $fits]
     set reference [edges $stack $net [ovenwire::thermal::uniform $solution $ovenwire::stack::reference_temperature] $header $fits]
     foreach edge {rise fall} {
-        set hot_delay [dict get $model edges $edge second delay]
-        set reference_delay [dict get $reference edges $edge second delay]
+        set hot_delay [dict get $model edges $edge third delay]
+        set reference_delay [dict get $reference edges $edge third delay]
         set reference_pin [dict get $reference edges $edge pin delay]
         dict set model edges $edge reference [dict create delay $reference_delay pin $reference_pin \
-            slew [dict get $reference edges $edge second slew] ceff [dict get $reference edges $edge effective ceff]]
+            slew [dict get $reference edges $edge third slew] ceff [dict get $reference edges $edge effective ceff]]
         dict set model edges $edge derate [wire_derate $hot_delay $reference_delay $reference_pin "net [dict get $net name] $edge"]
     }
     return $model
@@ -257,7 +264,8 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
         "# driver: the fitted source of [dict get $net driver] at the net's input slew of [format %g [expr {[dict get $net slew] * 1e12}]] ps" \
         "# load: the CLK pin of [dict get $net load], each edge's own capacitance, read from [dict get $net library]" \
         "# eta, lambda and the Elmore ratio at the rise edge's load; the fall edge's moments and pi model at its own" \
-        "# reference figures with every section at T_ref; derate: the net derate of the edge, the change of the load-pin arrival from T_ref to hot over the T_ref wire delay" \
+        "# third order: b1 to b3 of the 200-section heated line behind Rs and Cp, and its response; reference figures with every section at T_ref, third order" \
+        "# derate: the net derate of the edge, the change of the third-order load-pin arrival from T_ref to hot over the T_ref wire delay" \
         "# eta and lambda in [dict get $model three sections] sections" \
         "# delay and slew at the thresholds from the [string map {_ -} [dict get $rise second model]] response[expr {[dict get $rise second note] eq "" ? "" : ", since [dict get $rise second note]"}]"]
     foreach edge {rise fall} {
@@ -287,6 +295,8 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
             b1_prime [dict get $found b1_prime] s t90 [dict get $found t90] s \
             delay_second_order [dict get $found second delay] s slew_second_order [dict get $found second slew] s \
             delay_one_pole [dict get $found one delay] s slew_one_pole [dict get $found one slew] s \
+            b1_third [dict get $found line b1] s b2_third [dict get $found line b2] s2 b3_third [dict get $found line b3] s3 \
+            delay_third_order [dict get $found third delay] s slew_third_order [dict get $found third slew] s \
             delay_pin [dict get $found pin delay] s slew_pin [dict get $found pin slew] s \
             delay_reference [dict get $found reference delay] s delay_pin_reference [dict get $found reference pin] s \
             slew_reference [dict get $found reference slew] s ceff_reference [dict get $found reference ceff] F \

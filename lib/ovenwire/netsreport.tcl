@@ -137,7 +137,7 @@ proc ovenwire::report::net_rows {build corners nets} {
 }
 
 # One PNG with each figure's error distribution, drawn by gnuplot
-proc ovenwire::report::error_histogram {stem title series} {
+proc ovenwire::report::error_histogram {stem title series {against {the hot ladder}}} {
     set plots {}
     set errors {}
     foreach {name label values} $series {
@@ -152,7 +152,7 @@ proc ovenwire::report::error_histogram {stem title series} {
     set script [join [list \
         "set terminal png truecolor size 900,500 noenhanced" \
         "set output '$stem.png'" \
-        "set title '$title: errors against the hot ladder (percent)'" \
+        "set title '$title: errors against $against (percent)'" \
         "set xlabel 'error (%)'" \
         "set ylabel 'count'" \
         "set style fill transparent solid 0.4" \

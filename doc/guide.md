@@ -18,6 +18,8 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 | table3 | the paper's tables | build/reports/table3.md |
 | fit | characterisation, kit Liberty header | build/fit/CORNER/drivers.csv and drivers_residuals.csv, build/drivers/CORNER/ovenwire_drivers_CORNER.lib |
 | drivers-report | the fit, and the signoff command's report on the fitted view | build/reports/drivers.md and a histogram for each driver and corner |
+| piload | driver netlist, model card, kit Liberty header | build/piload/CORNER/CELL.csv: each ICG into the pi loads of uniform wires, delay and slew at the pin and at the far node |
+| piload-report | the pi-load tables and the driver fit | build/reports/piload.md and a histogram of the fitted source's errors for each driver and corner |
 | ladder | net sample, stack, cell netlists, kit Liberty header | build/ladder/CORNER/ladder.csv, hot and at T_ref |
 | nets-report | the model files and the ladders | build/reports/nets.md and a histogram of the model's errors for each driver and corner |
 | map | the written library, tests/cases/gated_counter.v | build/map/CORNER/ (Yosys script and log, mapped netlist, OpenSTA link log, summary.csv) |

@@ -92,6 +92,8 @@ eta and lambda (Eqs. 20 and 21) take Boole's rule on the end sections [0, 3 L_D]
 
 b1 and b2 (Eqs. 14 and 15) use the layer RC at its reference temperature, which is what the flow times with today. b1* and b2* (Eqs. 18 and 19) use the profile. Delay and slew at the kit header's thresholds come from the second-order response to the input ramp in closed form, with crossings found by 60 bisection steps. A net whose poles are not real falls back to the one-pole b1' response, and its model file says so. The paper's one-pole b1' and 2.30 b1' are written beside. The inductance terms are in the code and tested with the paper's Table 2 values, and the ASAP7 nets use l = 0.
 
+The truncated second-order form runs late on long, resistive lines, so each model file also carries the third-order form. The 200 pi sections of the heated line (the same pieces that give the pi model), the load, Cp and Rs are walked from the load to the source with polynomials in s truncated at s^3, which gives V_source / V_far = 1 + b1 s + b2 s^2 + b3 s^3. b1 and b2 of the walk equal Eqs. 18 and 19 on the sample's profiles, which are symmetric. On a profile whose ends differ Eq. 19 is not exact, and tests/line3.test (walk-3) holds the walk's b2 to the exact double integral instead. The cubic has a complex pole pair on every sample net, so it is solved as one real pole and a damped pair, and the ramp response sums the conjugate residues. A net whose cubic fails the Hurwitz check (b1, b2 and b3 positive and b1 b2 > b3) fails, with no fallback to another form. The response can ring, so each crossing is bracketed by a forward scan of 200 samples a window before the bisection, and the first crossing is kept. The walk also gives the driver pin's numerator 1 + a1 s + a2 s^2 + a3 s^3, which the model does not use yet.
+
 The delays drive each net with the fitted source of its driver at the net's input slew, with the ramp of its effective capacitance, and count from the driver's input. The load is the CLK pin of the net's load cell in the corner's written library, build/lib/CORNER/ovenwire_CORNER.lib, with rise_capacitance on the rising edge and fall_capacitance on the falling one. Each model file names the library it read and gives both loads, and a net whose load cell the library lacks is refused. eta, lambda and the Elmore ratio take the rising edge's load, and the falling edge's moments scale lambda to its own load, which is exact because lambda is linear in C_L. The model's figures are reported against the ladders below (reports/nets.md) and are not gated yet.
 
 ### Net derate
@@ -100,7 +102,7 @@ The model of each net is also computed with every section at T_ref (the same dri
 
 F = 1 + (D_hot - D_ref) / (D_ref - P_ref)
 
-where D is the delay from the driver's input to the load pin and P_ref the delay to the driver pin, both from the model, so D_ref - P_ref is the T_ref wire delay. OpenSTA's `-net_delay` derate scales the wire delay alone, while a hotter wire also shields its driver: the effective capacitance falls and the driver pin moves earlier. F therefore carries the whole change of the load-pin arrival on the wire delay. The first design took F as the Elmore ratio, which is the wire's own resistance ratio (1.29 at ss). In the CI run of commit 3b53fa3 the T_ref SPEF with that F gave load-pin arrivals in OpenSTA later than the hot SPEF's by up to 19.5 ps (x4_m4_480 at ss, 3.6 times the 1 % allowance), and missed on 46 of 62 net edges at ss and 26 at ff. Both the ladders and OpenSTA show the driver moving by a fifth to a half of the wire's change on the ICGx1 nets. F depends on the driver's fit, so it is written only where the net's model can be computed, and the parasitics stage stops otherwise. Each edge's F is also written in the net's model file, with the T_ref figures it came from.
+where D is the third-order delay from the driver's input to the load pin and P_ref the delay to the driver pin, both from the model, so D_ref - P_ref is the T_ref wire delay. OpenSTA's `-net_delay` derate scales the wire delay alone, while a hotter wire also shields its driver: the effective capacitance falls and the driver pin moves earlier. F therefore carries the whole change of the load-pin arrival on the wire delay. The first design took F as the Elmore ratio, which is the wire's own resistance ratio (1.29 at ss). In the CI run of commit 3b53fa3 the T_ref SPEF with that F gave load-pin arrivals in OpenSTA later than the hot SPEF's by up to 19.5 ps (x4_m4_480 at ss, 3.6 times the 1 % allowance), and missed on 46 of 62 net edges at ss and 26 at ff. Both the ladders and OpenSTA show the driver moving by a fifth to a half of the wire's change on the ICGx1 nets. F depends on the driver's fit, so it is written only where the net's model can be computed, and the parasitics stage stops otherwise. Each edge's F is also written in the net's model file, with the T_ref figures it came from.
 
 ### The paper's Table 3
 
@@ -119,6 +121,12 @@ Each ICG output is modelled as a source that starts t0 after the input's 50 % po
 At the worst grid point the fit misses by 1.4 to 1.9 % on ICGx1 and by 3.6 to 4.0 % on ICGx4 over the three corners (reports/drivers.md, with each corner's figure), because a ramp behind one resistance cannot follow ICGx4's output stage as closely. The fitted parameters, evaluated at every grid point, are written as build/drivers/CORNER/ovenwire_drivers_CORNER.lib with the same header, pins, functions and pin capacitances as the characterised library. `signoff run signoff/drivers.toml` plays that view back against the transistor netlist on and between grid points and holds it to the kit's tables at the 10 % median for extracted netlists. reports/drivers.md gives each driver's fit, playback and kit errors, and `make drivers-report` draws their histograms in build/reports/drivers/.
 
 For a net, the driver sees the wire as the O'Brien-Savarino pi model of its first three admittance moments, taken over 200 pi pieces of the heated line plus the load of the edge. The effective capacitance is the lumped load whose driver-pin delay, with the ramp of that same load, equals the pi model's, found by at most 30 iterations from the total capacitance. A net whose effective capacitance does not settle is said so in its model file and stays out of any gate. A net whose effective capacitance lies off its driver's load axis is refused, because the fit never saw such a load (ICGx1 on 3000 um of M4 gives about 100 fF against an axis that ends at 46.08 fF). tests/ceff.test holds the closed forms to a second ngspice simulation, within 1 % of the delay after the source's own 50 % point, of a source with ICGx4-like fitted parameters (975 ohm, 1.3 fF, a ramp of 7 ps plus 0.75 ps/fF) into the pi model of 300 um of M4 and into its lumped effective capacitance.
+
+### Pi loads
+
+A net loads its driver through the wire's resistance, which a lumped load does not show the fit. `make piload` therefore drives both ICGs at every corner into the pi models of uniform wires (C1 = C/6, R = 12 R_w/25 and C2 = 5 C/6, the O'Brien-Savarino model of a wire with no load) at the netlist's transistor level, with the arc decks' options and pool, one cell a deck (decks/piload.sp). The points are the total wire capacitance (4, 12, 24 and 44 fF for ICGx1, 8, 24, 48 and 88 fF for ICGx4), the wire's r/c (67, 125 and 250 ohm/fF, which spans M2 to M7) and the input slew (10, 40 and 160 ps, grid slews of the fit), 36 points a driver and corner, each giving both edges. Each run holds ENA high and SE low, the state that passes the clock, since the ICG's three states differ by at most 0.020 % in delay. Delay and slew are measured at the driver pin and at the far node (C2). The far node settles about five R C2 after the driver, so the window is longer by that much.
+
+`make piload-report` drives the same pi loads with the present fitted source, a ramp behind Rs with Cp at the pin whose length follows the pi's effective capacitance as in the net model, solved exactly at both nodes. tests/piload.test holds that solution to ngspice on the same linear circuit within 0.1 % at both nodes. reports/piload.md gives the source's errors against the cell for each driver, corner and edge, and build/reports/piload/ the histograms.
 
 ## Run times
 
