@@ -92,7 +92,7 @@ eta and lambda (Eqs. 20 and 21) take Boole's rule on the end sections [0, 3 L_D]
 
 b1 and b2 (Eqs. 14 and 15) use the layer RC at its reference temperature, which is what the flow times with today. b1* and b2* (Eqs. 18 and 19) use the profile. Delay and slew at the kit header's thresholds come from the second-order response to the input ramp in closed form, with crossings found by 60 bisection steps. A net whose poles are not real falls back to the one-pole b1' response, and its model file says so. The paper's one-pole b1' and 2.30 b1' are written beside. The inductance terms are in the code and tested with the paper's Table 2 values, and the ASAP7 nets use l = 0.
 
-The truncated second-order form runs late on long, resistive lines, so each model file also carries the third-order form. The 200 pi sections of the heated line (the same pieces that give the pi model), the load, Cp and Rs are walked from the load to the source with polynomials in s truncated at s^3, which gives V_source / V_far = 1 + b1 s + b2 s^2 + b3 s^3. b1 and b2 of the walk equal Eqs. 18 and 19 on the sample's profiles, which are symmetric. On a profile whose ends differ Eq. 19 is not exact, and tests/line3.test (walk-3) holds the walk's b2 to the exact double integral instead. The cubic has a complex pole pair on every sample net, so it is solved as one real pole and a damped pair, and the ramp response sums the conjugate residues. A net whose cubic fails the Hurwitz check (b1, b2 and b3 positive and b1 b2 > b3) fails, with no fallback to another form. The response can ring, so each crossing is bracketed by a forward scan of 200 samples a window before the bisection, and the first crossing is kept. The walk also gives the driver pin's numerator 1 + a1 s + a2 s^2 + a3 s^3, which the model does not use yet.
+The truncated second-order form runs late on long, resistive lines, so each model file also carries the third-order form. The 200 pi sections of the heated line (the same pieces that give the pi model), the load, Cp and Rs are walked from the load to the source with polynomials in s truncated at s^3, which gives V_source / V_far = 1 + b1 s + b2 s^2 + b3 s^3. b1 and b2 of the walk equal Eqs. 18 and 19 on the sample's profiles, which are symmetric. On a profile whose ends differ Eq. 19 is not exact, and tests/line3.test (walk-3) holds the walk's b2 to the exact double integral instead. The cubic has a complex pole pair on every sample net, so it is solved as one real pole and a damped pair, and the ramp response sums the conjugate residues. A net whose cubic fails the Hurwitz check (b1, b2 and b3 positive and b1 b2 > b3) fails, with no fallback to another form. The response can ring, so each crossing is bracketed by a forward scan of 200 samples a window before the bisection, and the first crossing is kept. The walk also gives the driver pin's numerator 1 + a1 s + a2 s^2 + a3 s^3. tests/line3.test (ngspice-1) drives 300 um of M4 through a 20 ps ramp behind 975 ohm and 1.2 fF and runs the same 200 sections in ngspice. In the CI run of commit 00571ea the third-order form was 0.042 % early in delay and 0.056 % narrow in slew at the far end, and the second-order form 2.46 % late and 1.63 % wide.
 
 The delays drive each net with the fitted source of its driver at the net's input slew, with the ramp of its effective capacitance, and count from the driver's input. The load is the CLK pin of the net's load cell in the corner's written library, build/lib/CORNER/ovenwire_CORNER.lib, with rise_capacitance on the rising edge and fall_capacitance on the falling one. Each model file names the library it read and gives both loads, and a net whose load cell the library lacks is refused. eta, lambda and the Elmore ratio take the rising edge's load, and the falling edge's moments scale lambda to its own load, which is exact because lambda is linear in C_L. The model's figures are reported against the ladders below (reports/nets.md) and are not gated yet.
 
@@ -102,7 +102,7 @@ The model of each net is also computed with every section at T_ref (the same dri
 
 F = 1 + (D_hot - D_ref) / (D_ref - P_ref)
 
-where D is the third-order delay from the driver's input to the load pin and P_ref the delay to the driver pin, both from the model, so D_ref - P_ref is the T_ref wire delay. OpenSTA's `-net_delay` derate scales the wire delay alone, while a hotter wire also shields its driver: the effective capacitance falls and the driver pin moves earlier. F therefore carries the whole change of the load-pin arrival on the wire delay. The first design took F as the Elmore ratio, which is the wire's own resistance ratio (1.29 at ss). In the CI run of commit 3b53fa3 the T_ref SPEF with that F gave load-pin arrivals in OpenSTA later than the hot SPEF's by up to 19.5 ps (x4_m4_480 at ss, 3.6 times the 1 % allowance), and missed on 46 of 62 net edges at ss and 26 at ff. Both the ladders and OpenSTA show the driver moving by a fifth to a half of the wire's change on the ICGx1 nets. F depends on the driver's fit, so it is written only where the net's model can be computed, and the parasitics stage stops otherwise. Each edge's F is also written in the net's model file, with the T_ref figures it came from.
+where D is the third-order delay from the driver's input to the load pin and P_ref the delay to the driver pin, both from the model, so D_ref - P_ref is the T_ref wire delay. OpenSTA's `-net_delay` derate scales the wire delay alone, while a hotter wire also shields its driver: the effective capacitance falls and the driver pin moves earlier. F therefore carries the whole change of the load-pin arrival on the wire delay. The first design took F as the Elmore ratio, which is the wire's own resistance ratio (1.29 at ss). In the CI run of commit 3b53fa3 the T_ref SPEF with that F gave load-pin arrivals in OpenSTA later than the hot SPEF's by up to 19.5 ps (x4_m4_480 at ss, 3.6 times the 1 % allowance), and missed on 46 of 62 net edges at ss and 26 at ff. Both the ladders and OpenSTA show the driver moving by a fifth to a half of the wire's change on the ICGx1 nets. F depends on the driver's fit, so it is written only where the net's model can be computed, and the parasitics stage stops otherwise. Each edge's F is also written in the net's model file, with the T_ref figures it came from. In the CI run of commit 00571ea the derated arrival came within 1 % or 0.5 ps of the hot SPEF's on all 186 net edges, the closest being x1_m4_150 at ff on the fall (0.52 ps off, 0.54 of its allowance), and the SDF alone gave the hot arrival within 0.001 ps on all of them. On x1_m4_150 at ss, whose resistance rises by 29 %, the derate is 1.157 on the rise and 1.120 on the fall. reports/sta.md gives every net's figures.
 
 ### The paper's Table 3
 
@@ -112,7 +112,7 @@ reports/table3.md recomputes both columns of the paper's Table 3 for M8 of its 6
 
 Every sample net is also simulated at transistor level (decks/ladder.sp): the ICG's netlist with its input ramp at the net's slew, the wire as 40 pi sections, and the load cell's netlist at the far end with its data pins low. Each net runs twice at every corner, hot (each section's resistor at the profile temperature of its middle) and with every section at T_ref, the 25 C of the layer RC. The deck states copper's coefficient itself (tc1 = 4.3e-3 per C from 0 C) and brings each section's resistance from 25 C to 0 C by the same coefficient, so no constant of the model's code enters the reference. A first clock pulse stores the load's 0, the transient starts from no charge on any node as in the clocked arc decks, and the far end must be low before the measured rise and settled within 2 % of its rail before each following edge. Delay is measured from the ICG input's 50 % point to the driver pin and to the load pin, and slew from 10 % to 90 % at both pins, at the thresholds of the kit header. The decks set abstol to 1e-10 A. reports/ladder.md runs the longest ICGx4 net and an SDFHx1 net at tt and ss against ngspice's default abstol, which moved no figure by more than 0.14 % and took 1.7 to 39 times as long, and against 100 sections, which moved none by more than 0.16 %.
 
-`bin/ovenwire check --part ladder` holds each edge's net derate F to the ladders on every net and corner, as OpenSTA applies it: the T_ref ladder's wire delay from driver pin to load pin, times F, must lie within 5 % or 2 ps of the hot ladder's load-pin arrival less the T_ref ladder's driver-pin arrival, which is the wire delay that gives the hot arrival after the T_ref driver. This check runs in `make test`. With the Elmore ratio as F the same check, held to the hot wire delay alone, had passed in the CI run of commit 3b53fa3 with a margin of 0.03 of the allowance on stress_x4_m4_300 at ss. The fault beta_1000 on signoff/ovenwire.toml sets the model's beta a thousand times too large, and this check on that net must fail.
+`bin/ovenwire check --part ladder` holds each edge's net derate F to the ladders on every net and corner, as OpenSTA applies it: the T_ref ladder's wire delay from driver pin to load pin, times F, must lie within 5 % or 2 ps of the hot ladder's load-pin arrival less the T_ref ladder's driver-pin arrival, which is the wire delay that gives the hot arrival after the T_ref driver. This check runs in `make test`. In the CI run of commit 00571ea every one of the 186 net edges passed, the closest being x1_m3_100 at ss on the fall (0.67 ps off, 0.34 of its allowance). With the Elmore ratio as F the same check, held to the hot wire delay alone, had passed in the CI run of commit 3b53fa3 with a margin of 0.03 of the allowance on stress_x4_m4_300 at ss. The fault beta_1000 on signoff/ovenwire.toml sets the model's beta a thousand times too large, and this check on that net must fail.
 
 ## Driver fit
 
@@ -126,7 +126,20 @@ For a net, the driver sees the wire as the O'Brien-Savarino pi model of its firs
 
 A net loads its driver through the wire's resistance, which a lumped load does not show the fit. `make piload` therefore drives both ICGs at every corner into the pi models of uniform wires (C1 = C/6, R = 12 R_w/25 and C2 = 5 C/6, the O'Brien-Savarino model of a wire with no load) at the netlist's transistor level, with the arc decks' options and pool, one cell a deck (decks/piload.sp). The points are the total wire capacitance (4, 12, 24 and 44 fF for ICGx1, 8, 24, 48 and 88 fF for ICGx4), the wire's r/c (67, 125 and 250 ohm/fF, which spans M2 to M7) and the input slew (10, 40 and 160 ps, grid slews of the fit), 36 points a driver and corner, each giving both edges. Each run holds ENA high and SE low, the state that passes the clock, since the ICG's three states differ by at most 0.020 % in delay. Delay and slew are measured at the driver pin and at the far node (C2). The far node settles about five R C2 after the driver, so the window is longer by that much.
 
-`make piload-report` drives the same pi loads with the present fitted source, a ramp behind Rs with Cp at the pin whose length follows the pi's effective capacitance as in the net model, solved exactly at both nodes. tests/piload.test holds that solution to ngspice on the same linear circuit within 0.1 % at both nodes. reports/piload.md gives the source's errors against the cell for each driver, corner and edge, and build/reports/piload/ the histograms.
+`make piload-report` drives the same pi loads with the present fitted source, a ramp behind Rs with Cp at the pin whose length follows the pi's effective capacitance as in the net model, solved exactly at both nodes. tests/piload.test holds that solution to ngspice on the same linear circuit within 0.1 % at both nodes. reports/piload.md gives the source's errors against the cell for each driver, corner and edge, and build/reports/piload/ the histograms. In the CI run of commit 00571ea, over the 216 points and edges of each driver:
+
+| driver | figure | within 5 % or 2 ps | medians by corner and edge | worst |
+|---|---|---|---|---|
+| ICGx1 | pin delay | 179 | -1.55 to +0.43 % | -11.97 % |
+| ICGx1 | pin slew | 111 | +2.40 to +8.02 % | +30.33 % |
+| ICGx1 | far delay | 215 | +1.09 to +1.58 % | +5.10 % |
+| ICGx1 | far slew | 113 | +2.89 to +6.37 % | +11.82 % |
+| ICGx4 | pin delay | 203 | -3.07 to -2.07 % | -8.96 % |
+| ICGx4 | pin slew | 57 | +14.34 to +20.13 % | +153.13 % |
+| ICGx4 | far delay | 216 | -0.04 to +1.48 % | +3.85 % |
+| ICGx4 | far slew | 118 | +3.41 to +6.28 % | +9.72 % |
+
+The ramp's pin slew is far too wide where the wire shields the pin, since the transistor drives the near capacitance at its full current early in the edge and the ramp cannot.
 
 ## Run times
 
