@@ -15,7 +15,7 @@ cell_args = $(foreach cell,$(CELLS),--cell $(cell))
 fresh_args = $(foreach cell,$(CELLS),--fresh $(cell))
 library_args = $(foreach cell,$(LIBRARY),--cell $(cell))
 
-.PHONY: all netlist characterise lib models nets ladder parasitics sta sta-report nets-report study-nets check drivers drivers-report piload piload-report study abstol ladder-study timing map unit signoff pending test clean
+.PHONY: all netlist characterise lib models nets ladder parasitics sta sta-report nets-report study-nets check drivers drivers-report csm piload piload-report study abstol ladder-study timing map unit signoff pending test clean
 
 all: lib nets drivers
 
@@ -40,8 +40,13 @@ nets: drivers
 	$(OVENWIRE) delay $(corner_args)
 	$(OVENWIRE) table3
 
-# Fitted ramp source of each driver and its own Liberty view
-drivers: lib
+# Each ICG's output current with the output held at each level, over time, at every grid slew
+csm: netlist
+	$(OVENWIRE) csm $(corner_args)
+
+# Fitted ramp source of each driver, the pin capacitance of its current source, and the Liberty
+# view of that current source
+drivers: lib csm
 	$(OVENWIRE) fit $(corner_args) $(library_args)
 
 # Both ICGs into the pi loads of uniform wires, at transistor level
@@ -82,7 +87,8 @@ nets-report:
 study-nets: drivers
 	$(OVENWIRE) study-nets $(corner_args)
 
-# The project's own checks of the model: quadrature, thermal decks, and F against the ladders
+# The project's own checks of the model: quadrature, thermal decks, the derate against the
+# ladders, and the gate of the model's net figures against the hot ladders
 check: ladder
 	$(OVENWIRE) check $(corner_args)
 

@@ -21,7 +21,7 @@ Findings of the first review
    * - The one-pole b1' response on 300 um of M4 driven by ICGx4 is 5.8 % late in delay and 33 % wide in slew against an exact line.
      - high
      - Delay and slew at the thresholds come from the second-order form with b1* and b2*. The one-pole figures are reported beside with their own error.
-     - tests/response.test (the second-order and one-pole ramp responses against hand calculations, and the fallback for complex poles), and the ladders of every sample net in make test, against which reports/nets.md gives both forms' errors. The model's net gate is not built yet: nets:model-gate.
+     - tests/response.test (the second-order and one-pole ramp responses against hand calculations, and the fallback for complex poles), and the ladders of every sample net in make test, against which reports/nets.md gives both forms' errors. The gated figures come from the current source (bin/ovenwire check --part gate).
    * - A uniform 40-segment thermal deck on 300 um of M4 misses Eq. 11 by 1.8 %, and solving for absolute temperature puts ngspice's tolerance far above a 30 mK rise.
      - high
      - Segments of at most L_D/4 near the ends and L_D elsewhere, and the deck solves for the rise above the layer below.
@@ -124,8 +124,20 @@ Cases of the third review
      - bin/ovenwire check --part ladder on every sample net, corner and edge in make test.
    * - Forty random held-out nets at three corners were within 5 % or 2 ps on delay at 216 of 240 points, on load-pin slew at 135 and on pin-to-pin wire delay at 157, and the model had never been held to a transistor ladder in the project.
      - high
-     - Every sample net runs as a 40-section ladder with the ICG and the load cell's netlists, hot and at T_ref, at the three corners, and the model's figures are reported against it. The model's net gate comes with the method change that can meet it.
-     - bin/ovenwire ladder in make test, reports/nets.md, and the row nets:model-gate in signoff/pending with its measured worst figures.
+     - Every sample net runs as a 40-section ladder with the ICG and the load cell's netlists, hot and at T_ref, at the three corners, and the model's figures are held to it by the net gate, with the driver's current source (the case below).
+     - bin/ovenwire ladder and bin/ovenwire check --part gate in make test, and reports/nets.md.
+   * - A source whose resistance changes during the edge has no single b1*, b2* and b3*: on ICGx4's rise at tt into 300 um of M4 each 10 % change of the resistance moves b1* by 2.4 %, and a single Rs refitted on lumped and pi loads raised the lumped fit error to about 7 %.
+     - high
+     - The source is the ICG's current source: the current that the cell drives into its output held at 13 levels, over time, at every grid slew and both edges (ngspice, decks/csm.sp), with a pin capacitance fitted at each slew on the lumped grid loads. The gated calculation is one fixed-count time-domain solve (1000 trapezoidal steps, the window doubled at most six times) of that source into the pi model of the hot line, with the far end taken from the pin through the line's own cubic, which gives the pin and the far end together.
+     - bin/ovenwire check --part gate on every sample net, corner and edge in make test, signoff run signoff/drivers.toml on the view that the same source writes, tests/drive.test (the solve of a ramp table against the closed forms of the lumped load, the pi and the third-order line) and tests/csm.test.
+   * - The net gate can be emptied: a net whose effective capacitance did not settle was to be left out of the gate, and a class left out stood in signoff/pending.
+     - medium
+     - Every sample net is judged at every corner and edge, and a net whose solve gives no figures is a failed point. No class is left out.
+     - tests/nets.test (gate-4: a source that stops short of the swing fails the gate with its reason; gate-3: a corner with no source fails; gate-2: one edge within the bound and one past it).
+   * - The Rs-swap fault may test nothing once the source changes: with a current source the only Rs left is the paper's reported one, and swapping it moves no table or net figure.
+     - medium
+     - The patch swaps what sets each edge's output strength in the chosen source, the held-output currents, and keeps each edge's own pin capacitance.
+     - The fault rise_fall_rs_swapped on signoff/drivers.toml (the view's playback of ICGx1 must miss) and rise_fall_rs_swapped_net on signoff/ovenwire.toml (the gate must fail on x1_m4_150 at tt), both with tests/faults/rs_swapped.patch.
    * - A wrong beta in the model would move a ladder that took its coefficient from the model by as much as the model, and no check would see it.
      - high
      - decks/ladder.sp states tc1 = 4.3e-3 from 0 C itself and brings each section from the layer RC's 25 C to 0 C by its own coefficient.

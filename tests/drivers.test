@@ -140,28 +140,31 @@ proc after_ramp {tau ramp level} {
     return [expr {$tau * log($tau * (exp($ramp / $tau) - 1.0) / ($ramp * (1.0 - $level)))}]
 }
 
-test view-1 {each view entry is the hand-solved ramp source at its own edge, slew and load, with the characterised pin capacitance} {
+test view-1 {each view entry is the hand-solved current source of a ramp at its own edge, slew and load, with its pin capacitance} {
     # At 4 fF the rise has tau = 2 kohm x 5 fF = 10 ps after a 1 ps ramp, which ends at 4.8 %,
     # and the fall tau = 1 kohm x 5 fF = 5 ps after a 2 ps ramp, which ends at 17.6 %, so every
-    # threshold (rise 55 %, 10-90 %; fall 45 %, 20-80 %, so 55 %, 20 % and 80 % rising) falls after the ramp
-    set rise {params {t0 4e-12 delta0 0.5e-12 k 125.0 rs 2000.0 cp 1e-15}}
-    set fall {params {t0 5e-12 delta0 1e-12 k 250.0 rs 1000.0 cp 1e-15}}
-    set hand [dict create rise [dict create 10 $rise 40 $rise] fall [dict create 10 $fall 40 $fall]]
+    # threshold (rise 55 %, 10-90 %; fall 45 %, 20-80 %, so 55 %, 20 % and 80 % rising) falls after the ramp.
+    # The rise starts 4 ps and the fall 5 ps after the clock, so each table is written apart.
     set saved [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R]
     dict set ovenwire::cells::table ICGx1_ASAP7_75t_R slew {10 40}
     dict set ovenwire::cells::table ICGx1_ASAP7_75t_R load {1 4}
+    set rise [ovenwire::csm::read_table [ramp_csm [file join $folder view_rise.csv] ICGx1_ASAP7_75t_R 0.7 {rise 2000.0 fall 1000.0} 4.0 1.0] ICGx1_ASAP7_75t_R]
+    set fall [ovenwire::csm::read_table [ramp_csm [file join $folder view_fall.csv] ICGx1_ASAP7_75t_R 0.7 {rise 2000.0 fall 1000.0} 5.0 2.0] ICGx1_ASAP7_75t_R]
+    set data [dict replace $rise data [dict merge [dict get $rise data] [dict create fall [dict get $fall data fall]]] \
+        grid [dict merge [dict get $rise grid] [dict create fall [dict get $fall grid fall]]]]
+    set fits [dict create rise {10 {cp 1e-15 worst 0} 40 {cp 1e-15 worst 0}} fall {10 {cp 1e-15 worst 0} 40 {cp 1e-15 worst 0}}]
     set characterisation [dict create capacitance {CLK {rise 2.0 fall 2.1} ENA {rise 0.4 fall 0.41} SE {rise 0.4 fall 0.41}}]
-    set data [ovenwire::drivers::view_data ICGx1_ASAP7_75t_R $hand $characterisation $header]
+    set view [ovenwire::drivers::view_data ICGx1_ASAP7_75t_R $data $fits $characterisation $header]
     dict set ovenwire::cells::table ICGx1_ASAP7_75t_R $saved
 
     # Delays and slews in ps; the fall slew, with both levels after the ramp, is tau ln 4
     set expected [list \
         [expr {4.0 + [after_ramp 10.0 1.0 0.55]}] [expr {[after_ramp 10.0 1.0 0.9] - [after_ramp 10.0 1.0 0.1]}] \
         [expr {5.0 + [after_ramp 5.0 2.0 0.55]}] [expr {[after_ramp 5.0 2.0 0.8] - [after_ramp 5.0 2.0 0.2]}]]
-    set found [list [dict get $data delay GCLK CLK rise {40 4}] [dict get $data transition GCLK CLK rise {40 4}] \
-        [dict get $data delay GCLK CLK fall {40 4}] [dict get $data transition GCLK CLK fall {40 4}]]
-    list [lmap value $found hand $expected {expr {abs($value - $hand) < 1e-6}}] \
-        [format %.4f [lindex $expected 3]] [dict get $data capacitance CLK fall]
+    set found [list [dict get $view delay GCLK CLK rise {40 4}] [dict get $view transition GCLK CLK rise {40 4}] \
+        [dict get $view delay GCLK CLK fall {40 4}] [dict get $view transition GCLK CLK fall {40 4}]]
+    list [lmap value $found hand $expected {expr {abs($value - $hand) < 2e-3}}] \
+        [format %.4f [lindex $expected 3]] [dict get $view capacitance CLK fall]
 } {{1 1 1 1} 6.9315 2.1}
 
 test thresholds-1 {each edge takes its own thresholds from the header} {
@@ -170,7 +173,7 @@ test thresholds-1 {each edge takes its own thresholds from the header} {
 
 # A build with old fit outputs and a characterisation of ICGx1 on the axes of fit_icg.csv
 set build [file join $folder build]
-set outputs [lmap path {fit/tt/drivers.csv fit/tt/drivers_residuals.csv drivers/tt/ovenwire_drivers_tt.lib} {file join $build $path}]
+set outputs [lmap path {fit/tt/drivers.csv fit/tt/drivers_residuals.csv drivers/tt/ovenwire_drivers_tt.lib fit/tt/source.csv} {file join $build $path}]
 set characterisation [file join $build char tt ICGx1_ASAP7_75t_R.csv]
 
 proc old_build {text} {
@@ -181,6 +184,11 @@ proc old_build {text} {
     set ::saved_cell [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R]
     dict set ovenwire::cells::table ICGx1_ASAP7_75t_R slew {10 40 160}
     dict set ovenwire::cells::table ICGx1_ASAP7_75t_R load {0.72 2.88 5.76 11.52 46.08}
+
+    # A ramp source behind 4 kohm as its current source, after its netlist
+    ovenwire::files::write [file join $::build netlist ICGx1_ASAP7_75t_R.sp] "* stand-in\n"
+    set table [ramp_csm [file join $::build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 4000.0 fall 3000.0} 8.0 5.0]
+    file mtime $table [expr {[clock seconds] + 1}]
 }
 
 proc restore {} {
@@ -193,32 +201,34 @@ test write_corner-1 {a list with no driver fails and leaves no old output} -setu
 } -body {
     catch {ovenwire::drivers::write_corner tt $build {}} message
     list $message [lmap path $outputs {file exists $path}]
-} -cleanup restore -result {{the cell list {} holds no driver to fit at tt} {0 0 0}}
+} -cleanup restore -result {{the cell list {} holds no driver to fit at tt} {0 0 0 0}}
 
 test write_corner-2 {a garbled characterisation fails, naming its file, and leaves no old output} -setup {
     old_build [string map {delay,GCLK,CLK,rise,10,2.88, delay,GCLK,CLK,rise,10,2.88,x} [slurp [file join $cases fit_icg.csv]]]
 } -body {
     catch {ovenwire::drivers::write_corner tt $build ICGx1_ASAP7_75t_R} message
     list [string match "$characterisation line 4: *" $message] [lmap path $outputs {file exists $path}]
-} -cleanup restore -result {1 {0 0 0}}
+} -cleanup restore -result {1 {0 0 0 0}}
 
 test write_corner-3 {the fit writes its view and parameters, which name the characterisation they came from} -setup {
     old_build [slurp [file join $cases fit_icg.csv]]
 } -body {
     set written [ovenwire::drivers::write_corner tt $build ICGx1_ASAP7_75t_R]
     set back [ovenwire::drivers::read_fits [lindex $outputs 0]]
-    list [expr {$written eq [list [lindex $outputs 2] [lindex $outputs 0] [lindex $outputs 1]]}] \
+    list [expr {$written eq [list [lindex $outputs 2] [lindex $outputs 0] [lindex $outputs 1] [lindex $outputs 3]]}] \
         [expr {[ovenwire::drivers::sources [lindex $outputs 0]] eq [list [file normalize $characterisation]]}] \
         [dict keys $back] [dict keys [dict get $back ICGx1_ASAP7_75t_R rise]] \
-        [string match "*cell (ICGx1_ASAP7_75t_R)*" [slurp [lindex $outputs 2]]]
-} -cleanup restore -result {1 1 ICGx1_ASAP7_75t_R {10 40 160} 1}
+        [string match "*cell (ICGx1_ASAP7_75t_R)*" [slurp [lindex $outputs 2]]] \
+        [lsort [dict keys [dict get [ovenwire::drive::read_fits [lindex $outputs 3]] ICGx1_ASAP7_75t_R fall]]] \
+        [llength [ovenwire::drivers::sources [lindex $outputs 3]]]
+} -cleanup restore -result {1 1 ICGx1_ASAP7_75t_R {10 40 160} 1 {10 160 40} 2}
 
 test write_corner-4 {a driver listed twice fails and leaves no old output} -setup {
     old_build [slurp [file join $cases fit_icg.csv]]
 } -body {
     catch {ovenwire::drivers::write_corner tt $build {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R ICGx1_ASAP7_75t_R}} message
     list $message [lmap path $outputs {file exists $path}]
-} -cleanup restore -result {{cell ICGx1_ASAP7_75t_R is listed twice for the fit at tt} {0 0 0}}
+} -cleanup restore -result {{cell ICGx1_ASAP7_75t_R is listed twice for the fit at tt} {0 0 0 0}}
 
 removeDirectory drivers_out
 cleanupTests

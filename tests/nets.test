@@ -337,6 +337,88 @@ test fits-1 {the delay stage refuses a fit older than its characterisation, or m
     removeDirectory fits_out
 } -result {ICGx1_ASAP7_75t_R 1 1}
 
+# The gate's bound: 5 % of the ladder or 2 ps, whichever is larger, on either side
+test gate-1 {a figure just inside the bound passes and just past fails, above and below, at 5 % and at the 2 ps floor} {
+    lmap model {104.99 105.01 95.01 94.99 21.99 22.01 18.01 17.99} ladder {100 100 100 100 20 20 20 20} {
+        dict get [ovenwire::nets::gate_figure $model $ladder] pass
+    }
+} {1 0 1 0 1 0 1 0}
+
+# A build of one ICGx1 net at tt whose current source is a ramp behind 4 kohm, and a ladder made
+# from the model's own figures: the rise 4 % late in delay, the fall 6 % late
+proc gate_build {name {top 1.0}} {
+    set build [file join [makeDirectory $name] build]
+    set characterisation [ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
+    ovenwire::files::write [file join $build fit tt drivers.csv] \
+        [string map [list tests/cases/fit_icg.csv $characterisation] [slurp [file join $::cases drivers_fits.csv]]]
+    set table [ramp_csm [file join $build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 4000.0 fall 3000.0} 8.0 5.0 $top]
+    set source [dict create]
+    foreach edge {rise fall} {
+        foreach slew [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R slew] {
+            dict set source $edge $slew {cp 0.3e-15 worst 0.1}
+        }
+    }
+    ovenwire::drive::write_fits [dict create ICGx1_ASAP7_75t_R $source] [file join $build fit tt source.csv] tt [list $characterisation $table]
+    file mkdir [file join $build lib tt]
+    file copy [write_library ${name}.lib {DFFHQNx1_ASAP7_75t_R {0.5874 0.6128}}] [file join $build lib tt ovenwire_tt.lib]
+    return $build
+}
+
+test gate-2 {the gate passes an edge within the bound and fails one past it, with a line for each} -body {
+    set build [gate_build gate_out]
+    set sample [write_sample gate_sample.tcl "$good_head\nset ovenwire::sample::nets {\n    a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 150 40 9.95e9\n}"]
+    set net [ovenwire::nets::loaded [dict get [ovenwire::nets::sample $sample] a] [ovenwire::nets::library tt $build]]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    set model [ovenwire::nets::model $stack $net [ovenwire::nets::thermal $stack $net 25.0] $header \
+        [ovenwire::nets::fits tt $build] [ovenwire::nets::sources tt $build ICGx1_ASAP7_75t_R]]
+    set rows {}
+    foreach edge {rise fall} scale {1.04 1.06} {
+        set source [dict get $model edges $edge source]
+        set pin [expr {[dict get $source pin delay] * 1e12}]
+        set far [expr {[dict get $source far delay] * 1e12}]
+        set slew [expr {[dict get $source far slew] * 1e12}]
+        # Hold the wire delay and the slew, and move the delay by moving both pins alike
+        set shift [expr {$far * ($scale - 1.0)}]
+        foreach wire {hot reference} {
+            lappend rows [format "a,%s,%s,%.6f,%.6f,10,%.6f" $wire $edge [expr {$pin + $shift}] [expr {$far + $shift}] $slew]
+        }
+    }
+    ovenwire::files::write [file join $build ladder tt ladder.csv] [join [concat [list "# made up" $ovenwire::ladder::columns] $rows] \n]\n
+    set status [catch {exec [info nameofexecutable] [file join $::root bin ovenwire] check --part gate --corner tt --sample $sample --build $build 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    set lines [split $output \n]
+    list $status [llength $lines] [string match "PASS gate a tt rise: delay *" [lindex $lines 0]] [string match "FAIL gate a tt fall: delay *" [lindex $lines 1]] \
+        [lindex $lines end]
+} -cleanup {
+    removeDirectory gate_out
+} -result {1 3 1 1 {check: 1 failed}}
+
+test gate-3 {a corner whose driver has no current source cannot run, and fails} -body {
+    set build [gate_build gate_bare]
+    file delete [file join $build fit tt source.csv]
+    set sample [write_sample gate_bare.tcl "$good_head\nset ovenwire::sample::nets {\n    a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9\n}"]
+    set status [catch {exec [info nameofexecutable] [file join $::root bin ovenwire] check --part gate --corner tt --sample $sample --build $build 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $status [string map [list $build BUILD] $output]
+} -cleanup {
+    removeDirectory gate_bare
+} -result {1 {FAIL gate tt: the check could not run (BUILD/fit/tt/source.csv is missing; run the fit stage first (make drivers))
+check: 1 failed}}
+
+# A source that stops at 80 % of the swing never brings the far node past 90 % in the window's doublings
+test gate-4 {a net whose solve does not settle is a failed point of the gate, with its reason} -body {
+    set build [gate_build gate_stuck 0.8]
+    set sample [write_sample gate_stuck.tcl "$good_head\nset ovenwire::sample::nets {\n    a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9\n}"]
+    ovenwire::files::write [file join $build ladder tt ladder.csv] [join [list "# made up" $ovenwire::ladder::columns \
+        a,hot,rise,30,32,10,12 a,hot,fall,30,32,10,12 a,reference,rise,30,32,10,12 a,reference,fall,30,32,10,12] \n]\n
+    set status [catch {exec [info nameofexecutable] [file join $::root bin ovenwire] check --part gate --corner tt --sample $sample --build $build 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    list $status $output
+} -cleanup {
+    removeDirectory gate_stuck
+} -match glob -result {1 {FAIL gate a tt: the check could not run (net a rise: the current source gives no figures (the far node does not pass 0.9 in 6 doublings of the window))
+check: 2 failed}}
+
 test load-1 {a net's load is its load cell's CLK pin in the library; eta, lambda and F take rise_capacitance, above or below fall} {
     # x1_m4_150 ends on DLLx1 (rise above fall) and x1_m4_25 on DFFHQNx1 (rise below fall), each with its own CLK pin.
     # F hardly moves with the load, so lambda, which is C_L times the integral of r(x), shows which load was taken.
@@ -374,6 +456,16 @@ test stage-2 {the delay stage refuses by name a net whose load cell the library 
     set characterisation [ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
     set text [string map [list tests/cases/fit_icg.csv $characterisation] [slurp [file join $cases drivers_fits.csv]]]
     ovenwire::files::write [file join $build fit tt drivers.csv] $text
+
+    # A ramp behind 4 kohm as ICGx1's current source, with 0.3 fF at its pin
+    set table [ramp_csm [file join $build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 4000.0 fall 3000.0} 8.0 5.0]
+    set source [dict create]
+    foreach edge {rise fall} {
+        foreach slew [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R slew] {
+            dict set source $edge $slew {cp 0.3e-15 worst 0.1}
+        }
+    }
+    ovenwire::drive::write_fits [dict create ICGx1_ASAP7_75t_R $source] [file join $build fit tt source.csv] tt [list $characterisation $table]
     set path [file join $build lib tt ovenwire_tt.lib]
     file mkdir [file dirname $path]
     file copy [write_library no_dll.lib {DFFHQNx1_ASAP7_75t_R {0.5874 0.6128}}] $path

@@ -30,7 +30,7 @@ test worst-2 {no errors fail} -body {
 proc model_csv {path figures {skip {}} {extra {}}} {
     set lines [list "# made-up model" quantity,value,unit derate,1.001,ratio]
     foreach edge {rise fall} {
-        foreach quantity {delay_second_order slew_second_order delay_one_pole slew_one_pole delay_pin} value [dict get $figures $edge] {
+        foreach quantity {delay_second_order slew_second_order delay_one_pole slew_one_pole delay_pin delay_source slew_source delay_pin_source} value [dict get $figures $edge] {
             if {"${quantity}_$edge" ni $skip} {
                 lappend lines "${quantity}_$edge,${value}e-12,s"
             }
@@ -45,12 +45,12 @@ proc ladder_csv {path rows} {
 }
 
 set folder [makeDirectory netsreport_out]
-set n1 {rise {40 52 41.5 55 36} fall {30 40.5 30.5 41 27.8}}
+set n1 {rise {40 52 41.5 55 36 39.5 50.5 35.8} fall {30 40.5 30.5 41 27.8 31.2 38.5 27.3}}
 
-test model-1 {the model's delay, slew, wire delay and one-pole figures are read in ps} {
+test model-1 {the model's source figures, the ramp's and the one-pole figures are read in ps} {
     set figures [ovenwire::report::model_figures [model_csv n1.model.csv $n1] n1]
-    lmap key {delay slew wire one_pole_delay one_pole_slew} {format %.4f [dict get $figures rise $key]}
-} {40.0000 52.0000 4.0000 41.5000 55.0000}
+    lmap key {delay slew wire ramp_delay ramp_slew ramp_wire one_pole_delay one_pole_slew} {format %.4f [dict get $figures rise $key]}
+} {39.5000 50.5000 3.7000 40.0000 52.0000 4.0000 41.5000 55.0000}
 
 test model-2 {a missing model row fails by file, net and row} -body {
     ovenwire::report::model_figures [model_csv short.model.csv $n1 delay_pin_fall] n1
@@ -58,11 +58,11 @@ test model-2 {a missing model row fails by file, net and row} -body {
 
 test model-3 {a garbled model value fails by file, line and net} -body {
     ovenwire::report::model_figures [model_csv garbled.model.csv $n1 delay_pin_fall {delay_pin_fall,nan,s}] n1
-} -returnCodes error -match glob -result {net n1: *garbled.model.csv line 13: delay_pin_fall is 'nan', not a*number}
+} -returnCodes error -match glob -result {net n1: *garbled.model.csv line 19: delay_pin_fall is 'nan', not a*number}
 
 test model-4 {a second row of a quantity fails} -body {
     ovenwire::report::model_figures [model_csv twice.model.csv $n1 {} {delay_pin_fall,28e-12,s}] n1
-} -returnCodes error -match glob -result {net n1: *twice.model.csv line 14: a second row for delay_pin_fall}
+} -returnCodes error -match glob -result {net n1: *twice.model.csv line 20: a second row for delay_pin_fall}
 
 test model-5 {a missing model file fails by net} -body {
     ovenwire::report::model_figures [file join $folder none.model.csv] n1
@@ -81,28 +81,31 @@ set sample [makeFile [join [list "namespace eval ovenwire::sample {" "variable n
 set nets [ovenwire::nets::sample $sample]
 file mkdir [file join $build nets tt]
 file copy -force [model_csv n1.model.csv $n1] [file join $build nets tt n1.model.csv]
-file copy -force [model_csv n2.model.csv {rise {60 70 61 72 50} fall {55 65 56 66 46}}] [file join $build nets tt n2.model.csv]
+file copy -force [model_csv n2.model.csv {rise {60 70 61 72 50 58.5 69.5 49.2} fall {55 65 56 66 46 54.3 64.2 45.1}}] [file join $build nets tt n2.model.csv]
 set ladder_rows {n1,hot,rise,35.5,39,50,50 n1,hot,fall,27,31,38,38 n1,reference,rise,35.5,38.9,50,50 n1,reference,fall,27,30.9,38,38
     n2,hot,rise,49,58,60,69 n2,hot,fall,45,54,60,64 n2,reference,rise,49,57.9,60,69 n2,reference,fall,45,53.9,60,64}
 file mkdir [file join $build ladder tt]
 file copy -force [ladder_csv ladder.csv $ladder_rows] [file join $build ladder tt ladder.csv]
 
-# n1 rise by hand: delay 40 against 39 ps is +2.56 %, within 2 ps; slew 52 against 50 is +4.00 %, within 2.5 ps;
-# wire delay 40 - 36 = 4 against 39 - 35.5 = 3.5 ps is +14.29 %, within 2 ps; one-pole delay 41.5 is +6.41 %,
-# 2.5 ps out; one-pole slew 55 is +10.00 %, 5 ps out
+# n1 rise by hand: the source's delay 39.5 against 39 ps is +1.28 %, its slew 50.5 against 50 is +1.00 %, its
+# wire delay 39.5 - 35.8 = 3.7 against 39 - 35.5 = 3.5 ps is +5.71 %, within 2 ps; the ramp's delay 40 is +2.56 %,
+# within 2 ps; its slew 52 is +4.00 %, within 2.5 ps; its wire delay 40 - 36 = 4 is +14.29 %, within 2 ps;
+# one-pole delay 41.5 is +6.41 %, 2.5 ps out; one-pole slew 55 is +10.00 %, 5 ps out
 test report-1 {a row of the written report matches the hand calculation, and each driver has its histogram} -body {
     set path [ovenwire::report::nets $build $::root tt $nets]
     set text [slurp $path]
-    list [string first "| n1 | tt | rise | 39.00 | 40.00 | +2.56 % | yes | 50.00 | 52.00 | +4.00 % | yes | 3.50 | 4.00 | +14.29 % | yes | 41.50 | +6.41 % | no | 55.00 | +10.00 % | no |" $text] \
+    list [string first "| n1 | tt | rise | 39.00 | 39.50 | +1.28 % | yes | 50.00 | 50.50 | +1.00 % | yes | 3.50 | 3.70 | +5.71 % | yes | 40.00 | +2.56 % | yes | 52.00 | +4.00 % | yes | 4.00 | +14.29 % | yes | 41.50 | +6.41 % | no | 55.00 | +10.00 % | no |" $text] \
         [regexp {Written by bin/ovenwire nets-report \(commit \S+, [^)]+\)} $text] \
         [file exists [file join $build reports nets ICGx1_ASAP7_75t_R_tt.png]] [file exists [file join $build reports nets ICGx4_ASAP7_75t_R_tt.png]]
 } -match glob -result {[1-9]* 1 1 1}
 
-# ICGx1 at tt by hand: fall delay 30 against 31 is -3.23 %, slew 40.5 against 38 is +6.58 % (2.5 ps out),
-# wire delay 2.2 against 4 is -45.00 % (1.8 ps in), one-pole delay 30.5 is -1.61 % (in), one-pole slew 41 is +7.89 % (out)
+# ICGx1 at tt by hand: the source's fall delay 31.2 against 31 is +0.65 %, its slew 38.5 against 38 is +1.32 %, the
+# larger of its two, and its wire delay 3.9 against 4 is -2.50 %, the smaller in size beside the rise's +5.71 %; the
+# ramp's fall delay 30 is -3.23 %, its slew 40.5 is +6.58 % (2.5 ps out), its wire delay 2.2 is -45.00 % (1.8 ps in),
+# one-pole delay 30.5 is -1.61 % (in), one-pole slew 41 is +7.89 % (out)
 test report-2 {the summary counts and worst errors of a driver match the hand calculation} -body {
     set text [slurp [ovenwire::report::nets $build $::root tt $nets]]
-    string first "| tt | ICGx1_ASAP7_75t_R | 2 of 2 | 1 of 2 | 2 of 2 | 1 of 2 | 0 of 2 | -3.23 % (n1 fall) | +6.58 % (n1 fall) | -45.00 % (n1 fall) | +6.41 % (n1 rise) | +10.00 % (n1 rise) |" $text
+    string first "| tt | ICGx1_ASAP7_75t_R | 2 of 2 | 2 of 2 | 2 of 2 | 2 of 2 | 1 of 2 | 2 of 2 | 1 of 2 | 0 of 2 | +1.28 % (n1 rise) | +1.32 % (n1 fall) | +5.71 % (n1 rise) | -3.23 % (n1 fall) | +6.58 % (n1 fall) | -45.00 % (n1 fall) | +6.41 % (n1 rise) | +10.00 % (n1 rise) |" $text
 } -match glob -result {[1-9]*}
 
 test report-3 {a sample net with no ladder fails by net, and the old report is removed} -body {

@@ -187,7 +187,8 @@ test report-1 {a row of each table of the written report matches the hand calcul
         }
         set model [list "# made up" quantity,value,unit]
         foreach edge {rise fall} {
-            foreach quantity {delay_second_order slew_second_order delay_one_pole slew_one_pole delay_pin} value {49e-12 46e-12 50e-12 47e-12 38e-12} {
+            foreach quantity {delay_source slew_source delay_pin_source delay_second_order slew_second_order delay_one_pole slew_one_pole delay_pin} \
+                    value {49e-12 46e-12 38e-12 52e-12 48e-12 50e-12 47e-12 39e-12} {
                 lappend model "${quantity}_$edge,$value,s"
             }
         }

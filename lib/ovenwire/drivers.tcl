@@ -8,24 +8,25 @@ proc ovenwire::drivers::thresholds {header edge} {
         flag -$edge]
 }
 
-# Tables of the fit at every grid point, in the layout of a characterisation
-proc ovenwire::drivers::view_data {cell fits characterisation header} {
+# Tables of the current source at every grid point, in the layout of a characterisation
+proc ovenwire::drivers::view_data {cell data fits characterisation header} {
     set entry [ovenwire::characterise::cell $cell]
     set arc [ovenwire::characterise::only_arc $cell]
     set pin [dict get $arc pin]
     set related [dict get $arc related]
-    set data [dict create capacitance [dict get $characterisation capacitance]]
+    set view [dict create capacitance [dict get $characterisation capacitance]]
     foreach edge {rise fall} {
+        lassign [ovenwire::fit::levels [thresholds $header $edge]] output lower upper
         foreach slew [dict get $entry slew] {
-            set params [dict get $fits $edge $slew params]
+            lassign [ovenwire::drive::edge_source $data $fits $edge $slew] table cp
             foreach load [dict get $entry load] {
-                set found [ovenwire::fit::model $params [expr {$load * 1e-15}] [thresholds $header $edge]]
-                dict set data delay $pin $related $edge [list $slew $load] [expr {[dict get $found delay] * 1e12}]
-                dict set data transition $pin $related $edge [list $slew $load] [expr {[dict get $found slew] * 1e12 / [dict get $header slew_derate_from_library]}]
+                set found [ovenwire::drive::lumped $table $cp [expr {$load * 1e-15}] $output $lower $upper]
+                dict set view delay $pin $related $edge [list $slew $load] [expr {[dict get $found delay] * 1e12}]
+                dict set view transition $pin $related $edge [list $slew $load] [expr {[dict get $found slew] * 1e12 / [dict get $header slew_derate_from_library]}]
             }
         }
     }
-    return $data
+    return $view
 }
 
 # Fit the drivers of a cell list at one corner and write their view and their figures
@@ -35,7 +36,7 @@ proc ovenwire::drivers::write_corner {corner build cells} {
     set library [file join $build drivers $corner $name.lib]
 
     # Remove the old outputs first, so that a failed fit leaves none that looks current
-    ovenwire::files::remove [file join $folder drivers.csv] [file join $folder drivers_residuals.csv] $library
+    ovenwire::files::remove [file join $folder drivers.csv] [file join $folder drivers_residuals.csv] [file join $folder source.csv] $library
 
     # Keep the drivers of the list
     set drivers {}
@@ -51,24 +52,35 @@ proc ovenwire::drivers::write_corner {corner build cells} {
         error "the cell list {$cells} holds no driver to fit at $corner"
     }
 
-    # Fit each driver from its characterisation
+    # Fit each driver's ramp source and the pin capacitance of its current source
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
     set fits_by_cell [dict create]
+    set sources_by_cell [dict create]
     set views {}
     set sources {}
+    set tables {}
     foreach {cell characterisation} [ovenwire::liberty::characterised $corner $build $drivers] {
         set source [file normalize [file join $build char $corner $cell.csv]]
-        set fits [ovenwire::fit::fit_cell $source $header $cell]
-        dict set fits_by_cell $cell $fits
-        lappend views $cell [view_data $cell $fits $characterisation $header]
+        set table [file normalize [file join $build csm $corner $cell.csv]]
+        if {![file readable $table]} {
+            error "$table is missing; run the csm stage first (make csm)"
+        }
+        ovenwire::files::fresh $table [list [file join $build netlist $cell.sp]] csm
+        set data [ovenwire::csm::read_table $table $cell]
+        dict set fits_by_cell $cell [ovenwire::fit::fit_cell $source $header $cell]
+        set fitted [ovenwire::drive::fit_cell $cell $characterisation $data $header]
+        dict set sources_by_cell $cell $fitted
+        lappend views $cell [view_data $cell $data $fitted $characterisation $header]
         lappend sources $source
+        lappend tables $table
     }
 
     # Write the view, then the parameters that the delay stage reads
     set text [ovenwire::liberty::library_text $name $header $views \
-        "Ovenwire fitted drivers at $corner, written by bin/ovenwire fit: each table is the fitted ramp source behind Rs and Cp, evaluated at the grid point"]
+        "Ovenwire driver views at $corner, written by bin/ovenwire fit: each table is the driver's current source (its output current with the output held, from ngspice, and a fitted pin capacitance) into the grid load"]
     ovenwire::files::write $library $text
     set figures [ovenwire::fit::write_csv $fits_by_cell $folder $corner $sources]
+    lappend figures [ovenwire::drive::write_fits $sources_by_cell [file join $folder source.csv] $corner [concat $sources $tables]]
     return [list $library {*}$figures]
 }
 

@@ -242,8 +242,51 @@ proc ovenwire::nets::wire_derate {hot_delay reference_delay reference_pin where}
     return [ovenwire::values::positive $derate "$where: net derate"]
 }
 
-# Delay model of one net at one corner, hot and with every section at T_ref, and the net derate of each edge
-proc ovenwire::nets::model {stack net solution header fits} {
+# Current sources of a corner's drivers, each its data and fitted pin capacitances, refused when
+# older than what they were made from
+proc ovenwire::nets::sources {corner build drivers} {
+    set path [file join $build fit $corner source.csv]
+    if {![file readable $path]} {
+        error "$path is missing; run the fit stage first (make drivers)"
+    }
+    ovenwire::files::fresh $path [ovenwire::drivers::sources $path] fit
+    set fits [ovenwire::drive::read_fits $path]
+    set found [dict create]
+    foreach driver [lsort -unique $drivers] {
+        if {![dict exists $fits $driver]} {
+            error "$path holds no source of $driver"
+        }
+        set table [file join $build csm $corner $driver.csv]
+        dict set found $driver [dict create data [ovenwire::csm::read_table $table $driver] fits [dict get $fits $driver]]
+    }
+    return $found
+}
+
+# The current source of the net's driver into the hot line: the pi model at the pin, and the far
+# end as the pin through the line's own cubic, in one solve; figures in s
+proc ovenwire::nets::source_figures {net edges sources header} {
+    set driver [dict get $net driver]
+    if {![dict exists $sources $driver]} {
+        error "net [dict get $net name]: driver $driver has no current source"
+    }
+    set source [dict get $sources $driver]
+    set found [dict create]
+    foreach edge {rise fall} {
+        set pi [dict get $edges $edge pi]
+        set line [dict get $edges $edge line]
+        set load [list line [dict get $pi c1] [dict get $pi r] [dict get $pi c2] [dict get $line a1] [dict get $line a2] [dict get $line a3]]
+        if {[catch {ovenwire::drive::at_slew [dict get $source data] [dict get $source fits] $driver $edge \
+                [expr {[dict get $net slew] * 1e12}] $load $header} figures]} {
+            error "net [dict get $net name] $edge: the current source gives no figures ($figures)"
+        }
+        dict set found $edge $figures
+    }
+    return $found
+}
+
+# Delay model of one net at one corner, hot and with every section at T_ref, and the net derate of
+# each edge; with the drivers' current sources, also the net's figures from its source
+proc ovenwire::nets::model {stack net solution header fits {sources {}}} {
     set model [edges $stack $net $solution $header $fits]
     set reference [edges $stack $net [ovenwire::thermal::uniform $solution $ovenwire::stack::reference_temperature] $header $fits]
     foreach edge {rise fall} {
@@ -253,6 +296,11 @@ proc ovenwire::nets::model {stack net solution header fits} {
         dict set model edges $edge reference [dict create delay $reference_delay pin $reference_pin \
             slew [dict get $reference edges $edge third slew] ceff [dict get $reference edges $edge effective ceff]]
         dict set model edges $edge derate [wire_derate $hot_delay $reference_delay $reference_pin "net [dict get $net name] $edge"]
+    }
+    if {[dict size $sources]} {
+        dict for {edge figures} [source_figures $net [dict get $model edges] $sources $header] {
+            dict set model edges $edge source $figures
+        }
     }
     return $model
 }
@@ -266,11 +314,12 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
         "# eta, lambda and the Elmore ratio at the rise edge's load; the fall edge's moments and pi model at its own" \
         "# third order: b1 to b3 of the 200-section heated line behind Rs and Cp, and its response; reference figures with every section at T_ref, third order" \
         "# derate: the net derate of the edge, the change of the third-order load-pin arrival from T_ref to hot over the T_ref wire delay" \
+        "# source: the driver's current source into the hot line's pi, the far end through the line's cubic; the model's published figures" \
         "# eta and lambda in [dict get $model three sections] sections" \
         "# delay and slew at the thresholds from the [string map {_ -} [dict get $rise second model]] response[expr {[dict get $rise second note] eq "" ? "" : ", since [dict get $rise second note]"}]"]
     foreach edge {rise fall} {
         if {![dict get $model edges $edge effective converged]} {
-            lappend rows "# the effective capacitance of the $edge edge did not settle in [dict get $model edges $edge effective iterations] iterations; this net stays out of any gate"
+            lappend rows "# the ramp's effective capacitance of the $edge edge did not settle in [dict get $model edges $edge effective iterations] iterations"
         }
     }
     lappend rows "quantity,value,unit"
@@ -302,6 +351,12 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
             slew_reference [dict get $found reference slew] s ceff_reference [dict get $found reference ceff] F \
             derate [dict get $found derate] ratio] {
             lappend rows [format "%s_%s,%.9g,%s" $key $edge $value $unit]
+        }
+        if {[dict exists $found source]} {
+            foreach {key value} [list delay_source [dict get $found source far delay] slew_source [dict get $found source far slew] \
+                    delay_pin_source [dict get $found source pin delay] slew_pin_source [dict get $found source pin slew]] {
+                lappend rows [format "%s_%s,%.9g,s" $key $edge $value]
+            }
         }
     }
     ovenwire::files::write $path [join $rows \n]\n
@@ -392,4 +447,68 @@ proc ovenwire::nets::timing {stack net name corner build} {
     set ladder_seconds [expr {([clock microseconds] - $start) * 1e-6}]
     set found [ovenwire::ladder::read_run [ovenwire::pool::log $path [dict get $statuses $path]] [dict get $header operating_conditions voltage]]
     return [dict create model $model_seconds ladder $ladder_seconds ratio [expr {$ladder_seconds / $model_seconds}] measures $found]
+}
+
+# One figure of the gate: the model within 5 % or 2 ps of the ladder
+proc ovenwire::nets::gate_figure {model ladder} {
+    set error [expr {$model - $ladder}]
+    set allowed [ovenwire::values::allowance $ladder]
+    return [dict create model $model ladder $ladder error $error allowed $allowed pass [expr {abs($error) <= $allowed}]]
+}
+
+# The model's delay, load-pin slew and pin-to-pin wire delay from its current source against the hot
+# ladder on every net, corner and edge; returns the count that failed. A net whose source gives no
+# figures is a failed point.
+proc ovenwire::nets::gate {stack nets corners build} {
+    set failed 0
+    foreach corner $corners {
+        set path [file join $build ladder $corner ladder.csv]
+        if {[catch {
+            set temperature [corner_temperature $corner]
+            set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+            set library [library $corner $build]
+            set fits [fits $corner $build]
+            set sources [sources $corner $build [lmap {name net} $nets {dict get $net driver}]]
+            set results [ovenwire::ladder::results $path]
+        } message]} {
+            puts "FAIL gate $corner: the check could not run ($message)"
+            incr failed
+            continue
+        }
+        dict for {name net} $nets {
+            if {[catch {
+                if {![dict exists $results $name]} {
+                    error "$path holds no ladder of this net"
+                }
+                set model [model $stack [loaded $net $library] [thermal $stack $net $temperature] $header $fits $sources]
+            } message]} {
+                puts "FAIL gate $name $corner: the check could not run ($message)"
+                incr failed 2
+                continue
+            }
+            foreach edge {rise fall} {
+                set hot [dict get $results $name hot $edge]
+                set source [dict get $model edges $edge source]
+                set figures [dict create \
+                    delay [gate_figure [expr {[dict get $source far delay] * 1e12}] [dict get $hot far_delay]] \
+                    slew [gate_figure [expr {[dict get $source far slew] * 1e12}] [dict get $hot far_slew]] \
+                    wire [gate_figure [expr {([dict get $source far delay] - [dict get $source pin delay]) * 1e12}] [ovenwire::ladder::wire_delay $hot]]]
+                set verdict PASS
+                set parts {}
+                foreach {key label} {delay delay slew {load slew} wire {wire delay}} {
+                    set figure [dict get $figures $key]
+                    if {![dict get $figure pass]} {
+                        set verdict FAIL
+                    }
+                    lappend parts [format "%s %.3f ps against %.3f ps, off by %+.3f ps (limit %.3f ps)" $label \
+                        [dict get $figure model] [dict get $figure ladder] [dict get $figure error] [dict get $figure allowed]]
+                }
+                if {$verdict eq "FAIL"} {
+                    incr failed
+                }
+                puts "$verdict gate $name $corner $edge: [join $parts {; }]"
+            }
+        }
+    }
+    return $failed
 }

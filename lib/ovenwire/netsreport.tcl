@@ -1,9 +1,10 @@
 # Sample nets against their ladders
 
 namespace eval ovenwire::report {
-    variable net_figures {delay slew wire one_pole_delay one_pole_slew}
-    variable net_labels {delay delay slew slew wire {wire delay} one_pole_delay {one-pole delay} one_pole_slew {one-pole slew}}
-    variable model_quantities {delay_second_order slew_second_order delay_one_pole slew_one_pole delay_pin}
+    variable net_figures {delay slew wire ramp_delay ramp_slew ramp_wire one_pole_delay one_pole_slew}
+    variable net_labels {delay delay slew slew wire {wire delay} ramp_delay {ramp delay} ramp_slew {ramp slew} ramp_wire {ramp wire delay}
+        one_pole_delay {one-pole delay} one_pole_slew {one-pole slew}}
+    variable model_quantities {delay_source slew_source delay_pin_source delay_second_order slew_second_order delay_one_pole slew_one_pole delay_pin}
 
     # Drawn nets of the study
     variable study_seed 20261220
@@ -77,8 +78,10 @@ proc ovenwire::report::model_figures {path name} {
 
     set figures [dict create]
     dict for {edge model} $found {
-        dict set figures $edge [dict create delay [dict get $model delay_second_order] slew [dict get $model slew_second_order] \
-            wire [expr {[dict get $model delay_second_order] - [dict get $model delay_pin]}] \
+        dict set figures $edge [dict create delay [dict get $model delay_source] slew [dict get $model slew_source] \
+            wire [expr {[dict get $model delay_source] - [dict get $model delay_pin_source]}] \
+            ramp_delay [dict get $model delay_second_order] ramp_slew [dict get $model slew_second_order] \
+            ramp_wire [expr {[dict get $model delay_second_order] - [dict get $model delay_pin]}] \
             one_pole_delay [dict get $model delay_one_pole] one_pole_slew [dict get $model slew_one_pole]]
     }
     return $figures
@@ -97,6 +100,7 @@ proc ovenwire::report::ladder_figures {results path name} {
             error "net $name: $path gives a hot $edge wire delay of $wire ps, not positive"
         }
         dict set figures $edge [dict create delay [dict get $hot far_delay] slew [dict get $hot far_slew] wire $wire \
+            ramp_delay [dict get $hot far_delay] ramp_slew [dict get $hot far_slew] ramp_wire $wire \
             one_pole_delay [dict get $hot far_delay] one_pole_slew [dict get $hot far_slew]]
     }
     return $figures
@@ -184,9 +188,9 @@ proc ovenwire::report::nets {build root corners nets} {
     set rows [net_rows $build $corners $nets]
     set lines [list "# Sample nets against their ladders" "" \
         "Written by bin/ovenwire nets-report ([run_name $root])." "" \
-        "Each net's model (build/nets/CORNER/NET.model.csv) is set against its hot ladder (build/ladder/CORNER/ladder.csv). The delay runs from the ICG input's 50 % point to the load pin, and the slew is the load pin's. The wire delay runs from the driver pin to the load pin, and the model's is its delay less the fitted source's delay at the driver pin. The model's figures come from its second-order response, and the paper's one-pole delay and slew are given beside. An error is the model less the ladder in percent of the ladder, and a figure is within the bound when it lies within 5 % of the ladder or 2 ps, whichever is larger. These figures are a report and gate nothing." "" \
-        "| net | corner | edge | ladder delay (ps) | model delay (ps) | error | within | ladder slew (ps) | model slew (ps) | error | within | ladder wire delay (ps) | model wire delay (ps) | error | within | one-pole delay (ps) | error | within | one-pole slew (ps) | error | within |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+        "Each net's model (build/nets/CORNER/NET.model.csv) is set against its hot ladder (build/ladder/CORNER/ladder.csv). The delay runs from the ICG input's 50 % point to the load pin, and the slew is the load pin's. The wire delay runs from the driver pin to the load pin, and the model's is its delay less its delay at the driver pin. The model's figures come from the driver's current source into the hot line, and bin/ovenwire check --part gate holds them to the bound. The earlier model's figures (the ramp source behind Rs and Cp with the second-order form of the line) and the paper's one-pole delay and slew are given beside and gate nothing. An error is the model less the ladder in percent of the ladder, and a figure is within the bound when it lies within 5 % of the ladder or 2 ps, whichever is larger." "" \
+        "| net | corner | edge | ladder delay (ps) | model delay (ps) | error | within | ladder slew (ps) | model slew (ps) | error | within | ladder wire delay (ps) | model wire delay (ps) | error | within | ramp delay (ps) | error | within | ramp slew (ps) | error | within | ramp wire delay (ps) | error | within | one-pole delay (ps) | error | within | one-pole slew (ps) | error | within |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     set groups [dict create]
     foreach row $rows {
         set figures [dict get $row figures]
@@ -194,7 +198,7 @@ proc ovenwire::report::nets {build root corners nets} {
         foreach figure {delay slew wire} {
             lappend cells [format "%.2f | %.2f | %s" [dict get $figures $figure ladder] [dict get $figures $figure model] [error_cells [dict get $figures $figure]]]
         }
-        foreach figure {one_pole_delay one_pole_slew} {
+        foreach figure {ramp_delay ramp_slew ramp_wire one_pole_delay one_pole_slew} {
             lappend cells [format "%.2f | %s" [dict get $figures $figure model] [error_cells [dict get $figures $figure]]]
         }
         lappend lines "| [dict get $row net] | [dict get $row corner] | [dict get $row edge] | [join $cells { | }] |"
@@ -203,7 +207,7 @@ proc ovenwire::report::nets {build root corners nets} {
 
     # Summarise each driver and corner, and draw its errors
     lappend lines "" "## Summary" "" \
-        "Each count is of the net edges within the bound, and each worst error is the largest in size, with the net and edge where it lies. The histograms of the model's delay, slew and wire delay errors are in nets/DRIVER_CORNER.png beside this file." "" \
+        "Each count is of the net edges within the bound, and each worst error is the largest in size, with the net and edge where it lies. The histograms of the model's delay, slew and wire delay errors, with the earlier ramp model's beside them, are in build/reports/nets/DRIVER_CORNER.png." "" \
         "| corner | driver | [join [lmap figure $net_figures {string cat "[dict get $net_labels $figure] within"}] { | }] | [join [lmap figure $net_figures {string cat "worst [dict get $net_labels $figure]"}] { | }] |" \
         "|---|---|[string repeat ---| [expr {2 * [llength $net_figures]}]]"
     try {
@@ -224,7 +228,7 @@ proc ovenwire::report::nets {build root corners nets} {
                 lappend counts "$within of [llength $members]"
                 lassign [net_worst $entries] error where
                 lappend worsts [format "%+.2f %% (%s)" $error $where]
-                if {$figure in {delay slew wire}} {
+                if {$figure in {delay slew wire ramp_delay ramp_slew ramp_wire}} {
                     lappend series $figure [dict get $net_labels $figure] [lmap entry $entries {lindex $entry 0}]
                 }
             }
@@ -306,7 +310,13 @@ proc ovenwire::report::study_sample {rows path} {
 proc ovenwire::report::study_inputs {build study corners cells} {
     set inputs {}
     foreach corner $corners {
-        lappend inputs [file join lib $corner ovenwire_$corner.lib] liberty [file join fit $corner drivers.csv] fit
+        lappend inputs [file join lib $corner ovenwire_$corner.lib] liberty [file join fit $corner drivers.csv] fit \
+            [file join fit $corner source.csv] fit
+        foreach cell $cells {
+            if {[dict get [ovenwire::characterise::cell $cell] role] eq "driver"} {
+                lappend inputs [file join csm $corner $cell.csv] csm
+            }
+        }
     }
     foreach cell $cells {
         lappend inputs [file join netlist $cell.sp] netlist

@@ -13,10 +13,11 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 | report | characterisation | build/reports/characterisation.md |
 | stack | technology LEF, setRC.tcl, tech/asap7/stack.tcl | build/stack/asap7.csv |
 | thermal | stack, corner temperature, net sample | build/nets/CORNER/NET.profile.csv |
-| delay | stack, profile, kit Liberty header, net sample, driver fit, the written library | build/nets/CORNER/NET.model.csv |
+| delay | stack, profile, kit Liberty header, net sample, driver fit, the current sources, the written library | build/nets/CORNER/NET.model.csv |
 | check | the same, and ngspice thermal decks | PASS or FAIL lines, build/nets/CORNER/thermal/ |
 | table3 | the paper's tables | build/reports/table3.md |
-| fit | characterisation, kit Liberty header | build/fit/CORNER/drivers.csv and drivers_residuals.csv, build/drivers/CORNER/ovenwire_drivers_CORNER.lib |
+| csm | driver netlist, model card, kit Liberty header | build/csm/CORNER/CELL.csv: each ICG's output current with the output held at each level, over time, at every grid slew |
+| fit | characterisation, kit Liberty header, the csm tables | build/fit/CORNER/drivers.csv and drivers_residuals.csv (the ramp source), source.csv (the current source's pin capacitances), build/drivers/CORNER/ovenwire_drivers_CORNER.lib (the current source's view) |
 | drivers-report | the fit, and the signoff command's report on the fitted view | build/reports/drivers.md and a histogram for each driver and corner |
 | piload | driver netlist, model card, kit Liberty header | build/piload/CORNER/CELL.csv: each ICG into the pi loads of uniform wires, delay and slew at the pin and at the far node |
 | piload-report | the pi-load tables and the driver fit | build/reports/piload.md and a histogram of the fitted source's errors for each driver and corner |
@@ -53,7 +54,7 @@ Every stage checks what it reads and stops with a message that names the file an
 
 A net is one driver, one straight wire on one layer and one load cell, listed in tests/cases/nets.tcl with its length, input slew and current density. The load cell must be one of the project's load cells, and the delay stage and the quadrature check take its CLK pin capacitance from the corner's written library, so that library must hold every load cell of the nets you run. Use `--net NAME` to run one net, and `make check` to run the model's own checks. `bin/ovenwire check` prints one PASS or FAIL line per net, part and corner and exits non-zero when any fails or cannot run. `make timing` times the model against one ngspice ladder run of the same net.
 
-`make ladder` runs every sample net as a transistor ladder, hot and at T_ref, and `bin/ovenwire check --part ladder` holds each edge's derate to them. `make nets-report` writes the model's figures against the hot ladders. `make study-nets` draws 32 nets of its own with a fixed seed, runs them through the same stages under build/study, and reports them. It is not part of the tests.
+`make ladder` runs every sample net as a transistor ladder, hot and at T_ref. `bin/ovenwire check --part ladder` holds each edge's derate to them, and `bin/ovenwire check --part gate` holds the model's delay, load-pin slew and wire delay to the hot ladder within 5 % or 2 ps; both run in `make check`. `make nets-report` writes the model's figures against the hot ladders. `make study-nets` draws 32 nets of its own with a fixed seed, runs them through the same stages under build/study, and reports them. It is not part of the tests.
 
 ## Loading the SPEF and the derate in OpenSTA
 

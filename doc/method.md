@@ -94,7 +94,7 @@ b1 and b2 (Eqs. 14 and 15) use the layer RC at its reference temperature, which 
 
 The truncated second-order form runs late on long, resistive lines, so each model file also carries the third-order form. The 200 pi sections of the heated line (the same pieces that give the pi model), the load, Cp and Rs are walked from the load to the source with polynomials in s truncated at s^3, which gives V_source / V_far = 1 + b1 s + b2 s^2 + b3 s^3. b1 and b2 of the walk equal Eqs. 18 and 19 on the sample's profiles, which are symmetric. On a profile whose ends differ Eq. 19 is not exact, and tests/line3.test (walk-3) holds the walk's b2 to the exact double integral instead. The cubic has a complex pole pair on every sample net, so it is solved as one real pole and a damped pair, and the ramp response sums the conjugate residues. A net whose cubic fails the Hurwitz check (b1, b2 and b3 positive and b1 b2 > b3) fails, with no fallback to another form. The response can ring, so each crossing is bracketed by a forward scan of 200 samples a window before the bisection, and the first crossing is kept. The walk also gives the driver pin's numerator 1 + a1 s + a2 s^2 + a3 s^3. tests/line3.test (ngspice-1) drives 300 um of M4 through a 20 ps ramp behind 975 ohm and 1.2 fF and runs the same 200 sections in ngspice. In the CI run of commit 00571ea the third-order form was 0.042 % early in delay and 0.056 % narrow in slew at the far end, and the second-order form 2.46 % late and 1.63 % wide.
 
-The delays drive each net with the fitted source of its driver at the net's input slew, with the ramp of its effective capacitance, and count from the driver's input. The load is the CLK pin of the net's load cell in the corner's written library, build/lib/CORNER/ovenwire_CORNER.lib, with rise_capacitance on the rising edge and fall_capacitance on the falling one. Each model file names the library it read and gives both loads, and a net whose load cell the library lacks is refused. eta, lambda and the Elmore ratio take the rising edge's load, and the falling edge's moments scale lambda to its own load, which is exact because lambda is linear in C_L. The model's figures are reported against the ladders below (reports/nets.md) and are not gated yet.
+The ramp forms drive each net with the fitted ramp source of its driver at the net's input slew, with the ramp of its effective capacitance, and count from the driver's input. The model's published figures come from the driver's current source (Driver fit below). The load is the CLK pin of the net's load cell in the corner's written library, build/lib/CORNER/ovenwire_CORNER.lib, with rise_capacitance on the rising edge and fall_capacitance on the falling one. Each model file names the library it read and gives both loads, and a net whose load cell the library lacks is refused. eta, lambda and the Elmore ratio take the rising edge's load, and the falling edge's moments scale lambda to its own load, which is exact because lambda is linear in C_L. `bin/ovenwire check --part gate` holds the model's delay from the ICG input to the load pin, its load-pin slew and its pin-to-pin wire delay to the hot ladder within 5 % or 2 ps on every sample net, corner and edge, in `make test`, and reports/nets.md gives every figure beside the ramp forms'.
 
 ### Net derate
 
@@ -116,11 +116,19 @@ Every sample net is also simulated at transistor level (decks/ladder.sp): the IC
 
 ## Driver fit
 
-Each ICG output is modelled as a source that starts t0 after the input's 50 % point and ramps over Delta = Delta0 + k C, behind Rs, with Cp at the driver pin. For each driver, corner, edge and grid slew the five parameters are fitted to the characterised delays and slews over the seven grid loads, by Levenberg-Marquardt on the relative errors with 200 iterations at most. Rs, Cp, Delta0 and k are fitted as logarithms to keep them positive. Between grid slews each parameter is interpolated linearly in slew, and a slew off the axis is refused. build/fit/CORNER/drivers.csv holds the parameters beside the paper's single Rs (the large-load slope of the delay over ln 2), and drivers_residuals.csv every point's error.
+### Current source
 
-At the worst grid point the fit misses by 1.4 to 1.9 % on ICGx1 and by 3.6 to 4.0 % on ICGx4 over the three corners (reports/drivers.md, with each corner's figure), because a ramp behind one resistance cannot follow ICGx4's output stage as closely. The fitted parameters, evaluated at every grid point, are written as build/drivers/CORNER/ovenwire_drivers_CORNER.lib with the same header, pins, functions and pin capacitances as the characterised library. `signoff run signoff/drivers.toml` plays that view back against the transistor netlist on and between grid points and holds it to the kit's tables at the 10 % median for extracted netlists. reports/drivers.md gives each driver's fit, playback and kit errors, and `make drivers-report` draws their histograms in build/reports/drivers/.
+A net's figures are timed with the ICG's current source. For each driver, corner, edge and grid slew, decks/csm.sp holds the output at one of 13 levels (0, 5, 10, 20 ... 90, 95 and 100 % of the supply) and records the current that the cell drives into it over time, from the clock's ramp to the end of a window in which the internal stages settle (`make csm`, build/csm/CORNER/CELL.csv, 400 times an edge). The clock passes in the state ENA high and SE low. The held output takes no charge, so the output node's own capacitance and the Miller charge of the output stage are missing from the currents. A pin capacitance Cp is therefore fitted beside them at each slew, by golden section on the worst error over the seven grid loads as a share of the specification's allowance. It grows with the input slew, since a slow input leaves the output stage's gate moving while the output swings.
 
-For a net, the driver sees the wire as the O'Brien-Savarino pi model of its first three admittance moments, taken over 200 pi pieces of the heated line plus the load of the edge. The effective capacitance is the lumped load whose driver-pin delay, with the ramp of that same load, equals the pi model's, found by at most 30 iterations from the total capacitance. A net whose effective capacitance does not settle is said so in its model file and stays out of any gate. A net whose effective capacitance lies off its driver's load axis is refused, because the fit never saw such a load (ICGx1 on 3000 um of M4 gives about 100 fF against an axis that ends at 46.08 fF). tests/ceff.test holds the closed forms to a second ngspice simulation, within 1 % of the delay after the source's own 50 % point, of a source with ICGx4-like fitted parameters (975 ohm, 1.3 fF, a ramp of 7 ps plus 0.75 ps/fF) into the pi model of 300 um of M4 and into its lumped effective capacitance.
+The source is solved in time with 1000 trapezoidal steps, each with a Newton solve of the pin's charge balance, and the window is doubled at most six times until the far node is past its last threshold. A lumped load is Cp plus the load. A net is the pi model of its hot line at the pin, and the far end is the pin voltage through the line's own cubic, 1 / (1 + a1 s + a2 s^2 + a3 s^3), taken from the same 200-section walk as the third-order form and advanced exactly over each step, so one solve gives the pin and the far end together. A net's slew lies between grid slews, so it is solved at the two around it and the figures are interpolated. tests/drive.test holds the solve of a ramp behind a resistance, written as a current table, to the closed forms: the one-pole response into a lumped load within 1e-5, the exact pi at the pin within 0.1 %, and the third-order form of the whole line at the far end within 0.5 %.
+
+`make drivers` (bin/ovenwire fit) writes each driver's view, build/drivers/CORNER/ovenwire_drivers_CORNER.lib, from the current source at every grid point, with the same header, pins, functions and pin capacitances as the characterised library, and build/fit/CORNER/source.csv with each Cp and its worst share. `signoff run signoff/drivers.toml` plays the view back against the transistor netlist on and between grid points and holds it to the kit's tables at the 10 % median for extracted netlists.
+
+### Ramp source
+
+The earlier source, a ramp that starts t0 after the input's 50 % point and lasts Delta = Delta0 + k C behind Rs with Cp at the pin, is still fitted for each driver, corner, edge and grid slew over the seven grid loads, by Levenberg-Marquardt on the relative errors with 200 iterations at most, and build/fit/CORNER/drivers.csv holds its parameters beside the paper's single Rs (the large-load slope of the delay over ln 2). The net derate and the earlier figures of each model file (the second-order, one-pole and third-order forms) come from it. Between grid slews each parameter is interpolated linearly in slew, and a slew off the axis is refused. reports/drivers.md gives each driver's fit and the signoff command's playback.
+
+For a net, the ramp sees the wire as the O'Brien-Savarino pi model of its first three admittance moments, taken over 200 pi pieces of the heated line plus the load of the edge. The effective capacitance is the lumped load whose driver-pin delay, with the ramp of that same load, equals the pi model's, found by at most 30 iterations from the total capacitance. A net whose effective capacitance lies off its driver's load axis is refused, because the fit never saw such a load (ICGx1 on 3000 um of M4 gives about 100 fF against an axis that ends at 46.08 fF). tests/ceff.test holds the closed forms to a second ngspice simulation, within 1 % of the delay after the source's own 50 % point, of a source with ICGx4-like fitted parameters (975 ohm, 1.3 fF, a ramp of 7 ps plus 0.75 ps/fF) into the pi model of 300 um of M4 and into its lumped effective capacitance.
 
 ### Pi loads
 
@@ -148,9 +156,3 @@ The model of one net at one corner, with its 2,000-panel check of eta and lambda
 `make test` took 1776 s (30 minutes for the whole .ci/run with its package installs) on two cores (`taskset -c 0,1`) in a clean clone of commit 3b53fa3 with an empty HOME, on an otherwise idle machine. That run characterised the sample cells (both ICGs and DFFHQNx1) at the three corners, took the other six cells from models/, ran the unit tests, fitted the drivers, computed the 31 sample nets at three corners with their 93 thermal decks, ran 186 ladders (about 11 minutes of the run), mapped the gated-clock design, wrote and read every SPEF and derate file in OpenSTA, and ran `signoff run` on signoff/ovenwire.toml (four faults) and signoff/drivers.toml (one fault). The CI run of commit cc89946, whose ladders had a longer window and a finer step, took 1980 s with other work on the machine, of which its ladders took about 15 minutes. Shortening the window and raising the step's floor from 0.1 ps to 1 ps moved no ladder figure by more than 0.3 % on six of the slowest nets at ss, and the F check's margins by less than 0.01 of the allowance. Earlier landings took 333 s (commit 2c553a6, the ICGs alone), 359 s (commit f00752c, with the thermal model), 476 s (commit e16655b, with the driver fit) and 758 s (commit 1d33bce, under load).
 
 Characterising every cell does not fit in CI. In a clean clone of commit 5dd36f6 on two cores, under the same load, the characterisation of the nine cells alone took about 28 minutes, so the Makefile's `SAMPLE` was introduced. `make models` at commit 83a6ba5 took 12 minutes on six cores (42 core-minutes). SDFHx1 is the slowest cell: its runs took 3.3 s on average at tt, 2.5 s at ss and 3.4 s at ff (115 runs a corner, at most 14 s), against 2.2 s for DFFHQNx1, 0.9 s for the latches, 0.9 to 1.3 s for the ICGs and 0.1 to 0.2 s for the logic cells, each on one thread (the ngspice logs of that run).
-
-## Rules for parts not built yet
-
-This rule comes from the second review of the plan and binds the part when it is built. The part stands in signoff/pending until then.
-
-- The model's own wire delay is held to the hot ladder within 5 % or 2 ps once the method can meet it (nets:model-gate).
