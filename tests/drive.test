@@ -62,6 +62,19 @@ test line-1 {a ramp table into a line gives the pi's exact pin and the third-ord
     lmap error $errors bound {1e-3 1e-3 5e-3 5e-3} {expr {abs($error) < $bound}}
 } {1 1 1 1}
 
+# A ramp behind 975 ohm and 1.2 fF into 10 fF, 2880 ohm and 50 fF: both nodes against the closed forms
+test pi-1 {a ramp table into a pi gives the exact pin and the exact far node} {
+    set pi [ovenwire::piload::pi_of 60 100]
+    set found [ovenwire::drive::figures [ramp_table 12e-12 20e-12 975.0] 1.2e-15 [list pi [dict get $pi c1] [dict get $pi r] [dict get $pi c2]] 0.5 0.1 0.9]
+    set closed [ovenwire::piload::source_figures {t0 12e-12 delta0 20e-12 k 0.0 rs 975.0 cp 1.2e-15} $pi \
+        [ovenwire::header::read [ovenwire::kit::seq_liberty tt]] rise]
+    set errors [lmap {node key} {pin delay pin slew far delay far slew} {
+        expr {[dict get $found $node $key] / [dict get $closed ${node}_$key] - 1.0}
+    }]
+    puts [format "pi: pin delay %+.4f %%, pin slew %+.4f %%, far delay %+.4f %%, far slew %+.4f %%" {*}[lmap error $errors {expr {100 * $error}}]]
+    lmap error $errors {expr {abs($error) < 1e-3}}
+} {1 1 1 1}
+
 test refuse-1 {a load of another kind, a line with no resistance and a window too short to double past fail} {
     set table [ramp_table 12e-12 20e-12 975.0]
     set found {}
@@ -74,7 +87,17 @@ test refuse-1 {a load of another kind, a line with no resistance and a window to
     catch {ovenwire::drive::figures $table 1e-15 {lumped 1e-12} 0.5 0.1 0.9 20e-12} message
     set ovenwire::drive::doublings $saved
     lappend found $message
-} {{load 'capacitor 1e-15' is neither {lumped c} nor {line c1 r c2 a1 a2 a3}} {the line's pi needs r and c2 above zero, got r 0.0 and c2 1e-15} {the far node does not pass 0.9 in 0 doublings of the window}}
+} {{load 'capacitor 1e-15' is neither {lumped c}, {pi c1 r c2} nor {line c1 r c2 a1 a2 a3}} {the line's r and c2 must be above zero, got r 0.0 and c2 1e-15} {the far node does not pass 0.9 in 0 doublings of the window}}
+
+test newton-1 {a step whose charge balance does not settle in the Newton count fails, naming the time} -body {
+    set saved $ovenwire::drive::newton
+    set ovenwire::drive::newton 1
+    try {
+        ovenwire::drive::waveforms $uneven 1e-15 {lumped 1e-14} 20e-12
+    } finally {
+        set ovenwire::drive::newton $saved
+    }
+} -returnCodes error -match glob -result {the pin's charge balance did not settle in 1 Newton steps at *s}
 
 # A ramp behind 2 kohm with 0.8 fF at its pin gives the characterised figures; the fit must find
 # 0.8 fF from the ramp's table alone, within its 13 aF

@@ -230,5 +230,21 @@ test write_corner-4 {a driver listed twice fails and leaves no old output} -setu
     list $message [lmap path $outputs {file exists $path}]
 } -cleanup restore -result {{cell ICGx1_ASAP7_75t_R is listed twice for the fit at tt} {0 0 0 0}}
 
+test stage-1 {the fit stage fits corners side by side, and a corner that fails makes the stage fail, naming it} -body {
+    set bare [file join $folder bare]
+    file mkdir $bare
+    set saved [expr {[info exists ::env(OVENWIRE_JOBS)] ? $::env(OVENWIRE_JOBS) : ""}]
+    set ::env(OVENWIRE_JOBS) 2
+    set status [catch {exec [info nameofexecutable] [file join $::root bin ovenwire] fit --corner tt --corner ss \
+        --cell ICGx1_ASAP7_75t_R --build $bare 2>@1} output]
+    if {$saved eq ""} {
+        unset ::env(OVENWIRE_JOBS)
+    } else {
+        set ::env(OVENWIRE_JOBS) $saved
+    }
+    list $status [regexp -all -line {^fit: (tt|ss) failed$} $output] [string match "*2 corners could not be fitted*" $output] \
+        [glob -nocomplain -directory $bare -tails *]
+} -result {1 2 1 {}}
+
 removeDirectory drivers_out
 cleanupTests

@@ -168,16 +168,31 @@ test report-1 {a row of the report holds the source's error against the cell, an
     set characterisation [ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
     set fits [string map [list CHARACTERISATION $characterisation] [slurp [file join $cases parasitics_fits.csv]]]
     ovenwire::files::write [file join $build fit tt drivers.csv] $fits
+
+    # The current source: a ramp behind 4 kohm, with 0.3 fF at the pin
+    set csm [ramp_csm [file join $build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 4000.0 fall 3000.0} 8.0 5.0]
+    set cps [dict create]
+    foreach edge {rise fall} {
+        foreach slew [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R slew] {
+            dict set cps $edge $slew {cp 0.3e-15 worst 0.1}
+        }
+    }
+    ovenwire::drive::write_fits [dict create ICGx1_ASAP7_75t_R $cps] [file join $build fit tt source.csv] tt [list $characterisation $csm]
     set table [write_table [file join $build piload tt ICGx1_ASAP7_75t_R.csv] [table_rows ICGx1_ASAP7_75t_R]]
     file mtime $table [expr {[clock seconds] + 1}]
     set text [slurp [ovenwire::piload::report $build $root tt ICGx1_ASAP7_75t_R]]
 
     # The first rise point: slew 10 ps, 4 fF at 67 ohm/fF, whose made-up pin delay is 21 ps
+    set pi [ovenwire::piload::pi_of 4 67]
     set params [ovenwire::fit::at_slew [dict get [ovenwire::nets::fits tt $build] ICGx1_ASAP7_75t_R rise] 10]
-    set model [ovenwire::piload::source_figures $params [ovenwire::piload::pi_of 4 67] $header rise]
-    set error [expr {([dict get $model pin_delay] * 1e12 - 21.0) / 21.0 * 100.0}]
-    list [expr {[string first [format "| tt | ICGx1_ASAP7_75t_R | rise | 10 | 4 | 67 | 21.00 | %+.2f %% |" $error] $text] > 0}] \
-        [regexp {\| tt \| ICGx1_ASAP7_75t_R \| rise \| pin delay \| [0-9]+ of 36 \|} $text] \
+    set ramp [ovenwire::piload::source_figures $params $pi $header rise]
+    set sources [ovenwire::nets::sources tt $build ICGx1_ASAP7_75t_R]
+    set current [ovenwire::drive::at_slew [dict get $sources ICGx1_ASAP7_75t_R data] [dict get $sources ICGx1_ASAP7_75t_R fits] \
+        ICGx1_ASAP7_75t_R rise 10 [list pi [dict get $pi c1] [dict get $pi r] [dict get $pi c2]] $header]
+    set ramp_error [expr {([dict get $ramp pin_delay] * 1e12 - 21.0) / 21.0 * 100.0}]
+    set current_error [expr {([dict get $current pin delay] * 1e12 - 21.0) / 21.0 * 100.0}]
+    list [expr {[string first [format "| tt | ICGx1_ASAP7_75t_R | rise | 10 | 4 | 67 | 21.00 | %+.2f %% | %+.2f %% |" $ramp_error $current_error] $text] > 0}] \
+        [regexp {\| tt \| ICGx1_ASAP7_75t_R \| rise \| pin delay \| [0-9]+ of 36 \| [^|]+ \| [^|]+ \| [0-9]+ of 36 \|} $text] \
         [file exists [file join $build reports piload ICGx1_ASAP7_75t_R_tt.png]]
 } {1 1 1}
 

@@ -127,8 +127,9 @@ proc ovenwire::drive::output {modes states} {
 }
 
 # Pin and far-node waveforms of the source with the supply as 1, from the table's first time over a
-# window, in a fixed count of trapezoidal steps. The load is {lumped c} or {line c1 r c2 a1 a2 a3}:
-# the pi model at the pin, and the far node as the pin through 1 / (1 + a1 s + a2 s^2 + a3 s^3).
+# window, in a fixed count of trapezoidal steps. The load is {lumped c}, {pi c1 r c2} with C2's node
+# as the far node, or {line c1 r c2 a1 a2 a3}: the pi model at the pin, and the far node as the pin
+# through 1 / (1 + a1 s + a2 s^2 + a3 s^3).
 # Currents are in A, so a table for a supply of vdd volts comes in divided by vdd.
 proc ovenwire::drive::waveforms {table cp load window} {
     variable steps
@@ -143,16 +144,16 @@ proc ovenwire::drive::waveforms {table cp load window} {
             set c2 0.0
             set modes {}
         }
-        line {
-            lassign $load - c1 r c2 a1 a2 a3
+        line - pi {
+            lassign $load kind c1 r c2 a1 a2 a3
             if {!($r > 0 && $c2 > 0)} {
-                error "the line's pi needs r and c2 above zero, got r $r and c2 $c2"
+                error "the ${kind}'s r and c2 must be above zero, got r $r and c2 $c2"
             }
             set c1 [expr {$cp + $c1}]
-            set modes [modes $a1 $a2 $a3]
+            set modes [expr {$kind eq "line" ? [modes $a1 $a2 $a3] : {}}]
         }
         default {
-            error "load '$load' is neither {lumped c} nor {line c1 r c2 a1 a2 a3}"
+            error "load '$load' is neither {lumped c}, {pi c1 r c2} nor {line c1 r c2 a1 a2 a3}"
         }
     }
 
@@ -183,6 +184,7 @@ proc ovenwire::drive::waveforms {table cp load window} {
 
         # Newton on the pin's charge balance, from the last pin voltage
         set x $v1
+        set settled 0
         for {set iteration 0} {$iteration < $newton} {incr iteration} {
             lassign [current $table $t_new $x] i_new slope
             set link_new [expr {$g * ($x - ($p + $q * $x))}]
@@ -191,8 +193,12 @@ proc ovenwire::drive::waveforms {table cp load window} {
             set change [expr {$residual / $derivative}]
             set x [expr {$x - $change}]
             if {abs($change) < 1e-12} {
+                set settled 1
                 break
             }
+        }
+        if {!$settled} {
+            error [format "the pin's charge balance did not settle in %d Newton steps at %.4g s" $newton $t_new]
         }
         set v2 [expr {$p + $q * $x}]
         lassign [current $table $t_new $x] i_old
@@ -201,7 +207,7 @@ proc ovenwire::drive::waveforms {table cp load window} {
         set t $t_new
         lappend times $t
         lappend pins $v1
-        lappend fars [expr {[llength $modes] ? [output $modes $states] : $v1}]
+        lappend fars [expr {[llength $modes] ? [output $modes $states] : ($c2 > 0 ? $v2 : $v1)}]
     }
     return [dict create times $times pin $pins far $fars]
 }
@@ -455,6 +461,9 @@ proc ovenwire::drive::at_slew {data fits name edge slew load header} {
         if {[lindex $load 0] eq "line"} {
             lassign $load - c1 r c2 a1
             set window [expr {[window $table [expr {$cp + $c1 + $c2}]] + 4.0 * $a1}]
+        } elseif {[lindex $load 0] eq "pi"} {
+            lassign $load - c1 r c2
+            set window [expr {[window $table [expr {$cp + $c1 + $c2}]] + 4.0 * $r * $c2}]
         } else {
             set window [window $table [expr {$cp + [lindex $load 1]}]]
         }

@@ -241,13 +241,14 @@ proc ovenwire::piload::source_figures {params pi header edge} {
         ceff [dict get $effective ceff] converged [dict get $effective converged]]
 }
 
-# The fitted source against the cell at every pi load of every driver and corner
+# The fitted ramp source and the current source against the cell at every pi load of every driver and corner
 proc ovenwire::piload::compare {build corners drivers} {
     variable figures
     set rows {}
     foreach corner $corners {
         set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
         set fits [ovenwire::nets::fits $corner $build]
+        set sources [ovenwire::nets::sources $corner $build $drivers]
         foreach name $drivers {
             set path [file join $build piload $corner $name.csv]
             ovenwire::files::fresh $path [list [file join $build netlist $name.sp]] piload
@@ -255,19 +256,27 @@ proc ovenwire::piload::compare {build corners drivers} {
             if {![dict exists $fits $name]} {
                 error "$name has no fit at $corner"
             }
+            set source [dict get $sources $name]
             foreach edge {rise fall} {
                 foreach point [grid $name] {
                     lassign $point slew total ratio
+                    set pi [pi_of $total $ratio]
                     set params [ovenwire::fit::at_slew [dict get $fits $name $edge] $slew]
-                    set model [source_figures $params [pi_of $total $ratio] $header $edge]
+                    set ramp [source_figures $params $pi $header $edge]
+                    set current [ovenwire::drive::at_slew [dict get $source data] [dict get $source fits] $name $edge $slew \
+                        [list pi [dict get $pi c1] [dict get $pi r] [dict get $pi c2]] $header]
+                    set models [dict create ramp [dict map {key value} [dict filter $ramp key {*}$figures] {expr {$value * 1e12}}] \
+                        current [dict create pin_delay [expr {[dict get $current pin delay] * 1e12}] pin_slew [expr {[dict get $current pin slew] * 1e12}] \
+                            far_delay [expr {[dict get $current far delay] * 1e12}] far_slew [expr {[dict get $current far slew] * 1e12}]]]
                     set cell [dict get $table $edge $point]
                     set errors [dict create]
-                    foreach figure $figures {
-                        dict set errors $figure [ovenwire::report::net_error [expr {[dict get $model $figure] * 1e12}] [dict get $cell $figure]]
+                    dict for {kind model} $models {
+                        foreach figure $figures {
+                            dict set errors $kind $figure [ovenwire::report::net_error [dict get $model $figure] [dict get $cell $figure]]
+                        }
                     }
                     lappend rows [dict create corner $corner driver $name edge $edge slew $slew total $total ratio $ratio \
-                        cell $cell model [dict map {key value} [dict filter $model key {*}$figures] {expr {$value * 1e12}}] \
-                        errors $errors converged [dict get $model converged]]
+                        cell $cell models $models errors $errors converged [dict get $ramp converged]]
                 }
             }
         }
@@ -289,7 +298,7 @@ proc ovenwire::piload::median {values} {
     return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
 }
 
-# Report of the fitted source against the cell on the pi loads, with a histogram per driver and corner
+# Report of both sources against the cell on the pi loads, with a histogram per driver and corner
 proc ovenwire::piload::report {build root corners drivers} {
     variable figures
     set path [file join $build reports piload.md]
@@ -300,56 +309,63 @@ proc ovenwire::piload::report {build root corners drivers} {
     set labels {pin_delay {pin delay} pin_slew {pin slew} far_delay {far delay} far_slew {far slew}}
     set lines [list "# Drivers into pi loads" "" \
         "Written by bin/ovenwire piload-report ([ovenwire::report::run_name $root])." "" \
-        "Each ICG drives the pi model of a uniform wire (C1 = C/6, R = 12 R_w/25 and C2 = 5 C/6) at its netlist's transistor level in ngspice (build/piload/CORNER/CELL.csv), and the present fitted source (build/fit/CORNER/drivers.csv), a ramp behind Rs with Cp at the pin whose length follows the effective capacitance of the pi, drives the same pi exactly. Delays run from the clock's 50 % point, slews from 10 % to 90 %, at the pin and at the far node (C2). An error is the source's figure less the cell's in percent of the cell's, and within means within 5 % or 2 ps. These figures are a report and gate nothing." "" \
+        "Each ICG drives the pi model of a uniform wire (C1 = C/6, R = 12 R_w/25 and C2 = 5 C/6) at its netlist's transistor level in ngspice (build/piload/CORNER/CELL.csv). Two sources drive the same pi: the fitted ramp (build/fit/CORNER/drivers.csv), a ramp behind Rs with Cp at the pin whose length follows the effective capacitance of the pi, solved exactly, and the current source that the net model uses (build/csm and build/fit/CORNER/source.csv), solved in time. Delays run from the clock's 50 % point, slews from 10 % to 90 %, at the pin and at the far node (C2). An error is the source's figure less the cell's in percent of the cell's, and within means within 5 % or 2 ps. Neither source was fitted on these loads, and these figures gate nothing." "" \
         "## Summary" "" \
-        "| corner | driver | edge | figure | within | median | worst |" "|---|---|---|---|---|---|---|"]
+        "| corner | driver | edge | figure | ramp within | ramp median | ramp worst | current source within | current source median | current source worst |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
     set series [dict create]
     foreach corner $corners {
         foreach name $drivers {
             foreach edge {rise fall} {
                 foreach figure $figures {
-                    set errors {}
-                    set entries {}
-                    set within 0
-                    foreach row $rows {
-                        if {[dict get $row corner] ne $corner || [dict get $row driver] ne $name || [dict get $row edge] ne $edge} {
-                            continue
+                    set cells {}
+                    foreach kind {ramp current} {
+                        set errors {}
+                        set entries {}
+                        set within 0
+                        foreach row $rows {
+                            if {[dict get $row corner] ne $corner || [dict get $row driver] ne $name || [dict get $row edge] ne $edge} {
+                                continue
+                            }
+                            set error [dict get $row errors $kind $figure]
+                            lappend errors $error
+                            lappend entries [list $error [format "%g ps, %g fF, %g ohm/fF" [dict get $row slew] [dict get $row total] [dict get $row ratio]]]
+                            dict lappend series [list $corner $name $kind $figure] $error
+                            if {[ovenwire::report::net_within [dict get $row models $kind $figure] [dict get $row cell $figure]]} {
+                                incr within
+                            }
                         }
-                        set error [dict get $row errors $figure]
-                        lappend errors $error
-                        lappend entries [list $error [format "%g ps, %g fF, %g ohm/fF" [dict get $row slew] [dict get $row total] [dict get $row ratio]]]
-                        dict lappend series [list $corner $name $figure] $error
-                        if {[ovenwire::report::net_within [dict get $row model $figure] [dict get $row cell $figure]]} {
-                            incr within
-                        }
+                        lappend cells [format "%d of %d | %+.2f %% | %+.2f %% (%s)" $within [llength $errors] [median $errors] \
+                            {*}[ovenwire::report::net_worst $entries]]
                     }
-                    lappend lines [format "| %s | %s | %s | %s | %d of %d | %+.2f %% | %+.2f %% (%s) |" $corner $name $edge \
-                        [dict get $labels $figure] $within [llength $errors] [median $errors] {*}[ovenwire::report::net_worst $entries]]
+                    lappend lines [format "| %s | %s | %s | %s | %s |" $corner $name $edge [dict get $labels $figure] [join $cells " | "]]
                 }
             }
         }
     }
 
     set settled [llength [lsearch -all -exact [lmap row $rows {dict get $row converged}] 1]]
-    lappend lines "" "The effective capacitance settled at $settled of [llength $rows] points. Where it did not, the ramp takes its last iterate." \
+    lappend lines "" "The ramp's effective capacitance settled at $settled of [llength $rows] points. Where it did not, the ramp takes its last iterate." \
         "" "## Every point" "" \
-        "| corner | driver | edge | slew (ps) | C (fF) | r/c (ohm/fF) | pin delay cell (ps) | error | pin slew cell (ps) | error | far delay cell (ps) | error | far slew cell (ps) | error |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+        "| corner | driver | edge | slew (ps) | C (fF) | r/c (ohm/fF) | pin delay cell (ps) | ramp | current source | pin slew cell (ps) | ramp | current source | far delay cell (ps) | ramp | current source | far slew cell (ps) | ramp | current source |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach row $rows {
         set cells {}
         foreach figure $figures {
-            lappend cells [format "%.2f | %+.2f %%" [dict get $row cell $figure] [dict get $row errors $figure]]
+            lappend cells [format "%.2f | %+.2f %% | %+.2f %%" [dict get $row cell $figure] [dict get $row errors ramp $figure] [dict get $row errors current $figure]]
         }
         lappend lines [format "| %s | %s | %s | %g | %g | %g | %s |" [dict get $row corner] [dict get $row driver] [dict get $row edge] \
             [dict get $row slew] [dict get $row total] [dict get $row ratio] [join $cells " | "]]
     }
 
-    # Draw each driver's errors at each corner
+    # Draw each driver's errors at each corner, both sources
     foreach corner $corners {
         foreach name $drivers {
             set plot {}
-            foreach figure $figures {
-                lappend plot $figure [dict get $labels $figure] [dict get $series [list $corner $name $figure]]
+            foreach kind {ramp current} title {ramp {current source}} {
+                foreach figure $figures {
+                    lappend plot ${kind}_$figure "$title [dict get $labels $figure]" [dict get $series [list $corner $name $kind $figure]]
+                }
             }
             ovenwire::report::error_histogram [file join $folder ${name}_$corner] "$name at $corner into pi loads" $plot "the cell"
         }

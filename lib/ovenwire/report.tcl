@@ -299,11 +299,12 @@ proc ovenwire::report::drivers {build root corners} {
     file mkdir $folder
     set signoff [file join $build signoff drivers]
     set playback [playback [file join $signoff report.json]]
-    set lines [list "# Fitted drivers" "" \
-        "Written by bin/ovenwire drivers-report ([run_name $root]). Fit errors are the fitted source against the characterisation at every grid point. Playback errors are the fitted view's distance from the range that the signoff command's ngspice runs spanned at its own points (over side states and the ways into them), zero inside it, and kit errors are the fitted view against the kit's tables at every entry inside the kit's axes. All are in percent." "" \
-        "| corner | cell | fit points | fit median | fit worst | playback points | playback worst | kit entries | kit median |" \
-        "|---|---|---|---|---|---|---|---|---|"]
+    set lines [list "# Driver views" "" \
+        "Written by bin/ovenwire drivers-report ([run_name $root]). The driver view is the current source. Its worst error on the grid loads of each slew, as a share of the specification's allowance of 5 % or 2 ps, is the largest in size over the slews and edges of build/fit/CORNER/source.csv. Ramp errors are the fitted ramp source, which gives the paper's Rs and the net derate, against the characterisation at every grid point. Playback errors are the view's distance from the range that the signoff command's ngspice runs spanned at its own points (over side states and the ways into them), zero inside it, and kit errors are the view against the kit's tables at every entry inside the kit's axes. The errors are in percent." "" \
+        "| corner | cell | current source worst share | ramp points | ramp median | ramp worst | playback points | playback worst | kit entries | kit median |" \
+        "|---|---|---|---|---|---|---|---|---|---|"]
     foreach corner $corners {
+        set sources [ovenwire::drive::read_fits [file join $build fit $corner source.csv]]
         set residuals [csv_rows [file join $build fit $corner drivers_residuals.csv] "cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct"]
         set kit [csv_rows [file join $signoff models reference.$corner.csv] "cell,arc,timing_type,table,index,own_ps,kit_ps"]
         foreach cell [lsort -unique [lmap row $residuals {lindex $row 0}]] {
@@ -323,7 +324,16 @@ proc ovenwire::report::drivers {build root corners} {
                 error "the signoff command's report has no playback or kit entries for $cell at $corner"
             }
             set back [dict get $playback "$cell $corner"]
-            lappend lines [format "| %s | %s | %d | %.2f | %.2f | %d | %.2f | %d | %.2f |" $corner $cell \
+            if {![dict exists $sources $cell]} {
+                error "[file join $build fit $corner source.csv] holds no current source of $cell"
+            }
+            set shares {}
+            dict for {edge slews} [dict get $sources $cell] {
+                dict for {slew fit} $slews {
+                    lappend shares [dict get $fit worst]
+                }
+            }
+            lappend lines [format "| %s | %s | %.2f | %d | %.2f | %.2f | %d | %.2f | %d | %.2f |" $corner $cell [largest $shares] \
                 [llength $fit_errors] [median [lmap value $fit_errors {expr {abs($value)}}]] [largest $fit_errors] \
                 [llength $back] [largest $back] [llength $kit_errors] [median [lmap value $kit_errors {expr {abs($value)}}]]]
             histogram [file join $folder ${cell}_$corner] "$cell at $corner" $fit_errors $back $kit_errors

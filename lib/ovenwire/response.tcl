@@ -279,9 +279,22 @@ proc ovenwire::response::third_order {b1 b2 b3 ramp t} {
     return [cubic_output [cubic_terms $b1 $b2 $b3] $ramp $t]
 }
 
+# Bisect a bracket of a crossing: below the fraction at low, at or past it at high
+proc ovenwire::response::bisect {model fraction low high} {
+    variable steps
+    for {set step 0} {$step < $steps} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[{*}$model $middle] < $fraction} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
 # First time the output of a model reaches a fraction of its final value 1
 proc ovenwire::response::crossing {model fraction {scale 1e-12}} {
-    variable steps
     variable doublings
     if {!($fraction > 0 && $fraction < 1)} {
         error "fraction $fraction is outside (0, 1)"
@@ -302,23 +315,13 @@ proc ovenwire::response::crossing {model fraction {scale 1e-12}} {
         set high [expr {2.0 * $high}]
     }
 
-    # Bisect the bracket
-    for {set step 0} {$step < $steps} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[{*}$model $middle] < $fraction} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
+    return [bisect $model $fraction $low $high]
 }
 
 # First time the output reaches a fraction, bracketed by a forward scan before the bisection
 # Each window holds the same count of samples, the first runs from 0 to scale and each later one
 # doubles the time scanned. An output that rings can cross more than once, and the scan keeps the first.
 proc ovenwire::response::first_crossing {model fraction {scale 1e-12} {count {}}} {
-    variable steps
     variable doublings
     variable scan
     if {$count eq ""} {
@@ -355,16 +358,7 @@ proc ovenwire::response::first_crossing {model fraction {scale 1e-12} {count {}}
         error "output does not reach $fraction in $doublings doublings from $scale s"
     }
 
-    # Bisect the bracket
-    for {set step 0} {$step < $steps} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[{*}$model $middle] < $fraction} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    return [expr {($low + $high) / 2.0}]
+    return [bisect $model $fraction $low $high]
 }
 
 # Delay and slew of a model at the thresholds, rising or mirrored for a falling edge

@@ -122,6 +122,20 @@ A net's figures are timed with the ICG's current source. For each driver, corner
 
 The source is solved in time with 1000 trapezoidal steps, each with a Newton solve of the pin's charge balance, and the window is doubled at most six times until the far node is past its last threshold. A lumped load is Cp plus the load. A net is the pi model of its hot line at the pin, and the far end is the pin voltage through the line's own cubic, 1 / (1 + a1 s + a2 s^2 + a3 s^3), taken from the same 200-section walk as the third-order form and advanced exactly over each step, so one solve gives the pin and the far end together. A net's slew lies between grid slews, so it is solved at the two around it and the figures are interpolated. tests/drive.test holds the solve of a ramp behind a resistance, written as a current table, to the closed forms: the one-pole response into a lumped load within 1e-5, the exact pi at the pin within 0.1 %, and the third-order form of the whole line at the far end within 0.5 %.
 
+In the CI run of commit 6ca13ac the fitted Cp missed the grid loads by at most 0.44 of the allowance (ICGx4's fall at 320 ps and ss), and `bin/ovenwire check --part gate` passed on all 186 sample net edges. The closest were x4_m4_60 at ff on the fall in delay (-2.06 %, 0.41 of its allowance), x4_m5_60 at ss on the fall in load-pin slew (-2.87 %, 0.57) and x4_m5_150 at ss on the rise in wire delay (+2.79 %, 0.56). reports/nets.md gives every net's figures.
+
+The source was chosen by measurement on the sample ladders of that run:
+
+| source and line form | delay within 5 % or 2 ps | load-pin slew | pin-to-pin wire delay |
+|---|---|---|---|
+| ramp, second-order form (the earlier model) | 161 of 186 | 95 | 110 |
+| ramp, third-order form | 186 | 119 | 156 |
+| current source, pi and the line's cubic | 186 | 186 | 186 |
+
+The first and last rows are the counts of reports/nets.md, and the middle row counts the third-order figures of the same model files against the same ladders. The ramp's slew and wire delay miss because its pin waveform is too slow where the wire shields the pin (Pi loads below). The current source follows the transistor there, since it holds the cell's current at each output level and time.
+
+`make study-nets` on the build of commit 6ca13ac drew 32 nets of its own (seed 20261220: ICGx1 and ICGx4 on M2 to M7 from 10 to 429 um, input slews from 6 to 267 ps, one net in eight above the paper's current density), which no fit or choice of this section saw. The current source was within 5 % or 2 ps on all 192 net edges of the three corners in delay, load-pin slew and wire delay. The largest errors lay on the shortest nets, inside the 2 ps floor: -6.12 % in slew and +6.38 % in wire delay on s18_x4_m6_18 (18 um of M6). The ramp with the second-order form met the bound at 183, 58 and 76 of the 192. reports/study-nets.md gives that run's figures.
+
 `make drivers` (bin/ovenwire fit) writes each driver's view, build/drivers/CORNER/ovenwire_drivers_CORNER.lib, from the current source at every grid point, with the same header, pins, functions and pin capacitances as the characterised library, and build/fit/CORNER/source.csv with each Cp and its worst share. `signoff run signoff/drivers.toml` plays the view back against the transistor netlist on and between grid points and holds it to the kit's tables at the 10 % median for extracted netlists.
 
 ### Ramp source
@@ -153,6 +167,6 @@ The ramp's pin slew is far too wide where the wire shields the pin, since the tr
 
 The model of one net at one corner, with its 2,000-panel check of eta and lambda and its effective capacitance, took 0.034 s in tclsh, and an ngspice transient of the same net (x4_m4_300 at tt: ICGx4 netlist, 40 pi sections of M4 and the DLLx1 netlist, decks/ladder.sp) took 1.07 s, a ratio of 31. Both were measured in one `make timing` run on one core (`taskset -c 0`), in the clean clone of commit e16655b that the CI run below had built.
 
-`make test` took 1776 s (30 minutes for the whole .ci/run with its package installs) on two cores (`taskset -c 0,1`) in a clean clone of commit 3b53fa3 with an empty HOME, on an otherwise idle machine. That run characterised the sample cells (both ICGs and DFFHQNx1) at the three corners, took the other six cells from models/, ran the unit tests, fitted the drivers, computed the 31 sample nets at three corners with their 93 thermal decks, ran 186 ladders (about 11 minutes of the run), mapped the gated-clock design, wrote and read every SPEF and derate file in OpenSTA, and ran `signoff run` on signoff/ovenwire.toml (four faults) and signoff/drivers.toml (one fault). The CI run of commit cc89946, whose ladders had a longer window and a finer step, took 1980 s with other work on the machine, of which its ladders took about 15 minutes. Shortening the window and raising the step's floor from 0.1 ps to 1 ps moved no ladder figure by more than 0.3 % on six of the slowest nets at ss, and the F check's margins by less than 0.01 of the allowance. Earlier landings took 333 s (commit 2c553a6, the ICGs alone), 359 s (commit f00752c, with the thermal model), 476 s (commit e16655b, with the driver fit) and 758 s (commit 1d33bce, under load).
+`make test` took 1517 s (about 26 minutes for the whole .ci/run) on two cores (`taskset -c 0,1`) in a clean clone of commit 6ca13ac with an empty HOME, while other work ran on the machine's other cores. To the run below it adds the current-source tables (546 ngspice runs), the fit of their pin capacitances, the pi-load runs (216), the net gate and OpenSTA's SDF round trip. In the same way the CI run of commit 00571ea, the pi loads and the third-order form, took 1124 s on cores 2 and 3, and that of commit 1331315, the net derate and the SDF, 1042 s on cores 0 and 1, the two running side by side for part of the time. `make test` took 1776 s (30 minutes for the whole .ci/run with its package installs) on two cores in a clean clone of commit 3b53fa3 on an otherwise idle machine. That run characterised the sample cells (both ICGs and DFFHQNx1) at the three corners, took the other six cells from models/, ran the unit tests, fitted the drivers, computed the 31 sample nets at three corners with their 93 thermal decks, ran 186 ladders (about 11 minutes of the run), mapped the gated-clock design, wrote and read every SPEF and derate file in OpenSTA, and ran `signoff run` on signoff/ovenwire.toml (four faults) and signoff/drivers.toml (one fault). The CI run of commit cc89946, whose ladders had a longer window and a finer step, took 1980 s with other work on the machine, of which its ladders took about 15 minutes. Shortening the window and raising the step's floor from 0.1 ps to 1 ps moved no ladder figure by more than 0.3 % on six of the slowest nets at ss, and the F check's margins by less than 0.01 of the allowance. Earlier landings took 333 s (commit 2c553a6, the ICGs alone), 359 s (commit f00752c, with the thermal model), 476 s (commit e16655b, with the driver fit) and 758 s (commit 1d33bce, under load).
 
 Characterising every cell does not fit in CI. In a clean clone of commit 5dd36f6 on two cores, under the same load, the characterisation of the nine cells alone took about 28 minutes, so the Makefile's `SAMPLE` was introduced. `make models` at commit 83a6ba5 took 12 minutes on six cores (42 core-minutes). SDFHx1 is the slowest cell: its runs took 3.3 s on average at tt, 2.5 s at ss and 3.4 s at ff (115 runs a corner, at most 14 s), against 2.2 s for DFFHQNx1, 0.9 s for the latches, 0.9 to 1.3 s for the ICGs and 0.1 to 0.2 s for the logic cells, each on one thread (the ngspice logs of that run).
