@@ -119,9 +119,9 @@ test table-2 {a second row, a point off the grid, a garbled value, another cell 
 } {{DIR/twice.csv line 5: a second row for rise at slew 10 ps, 4 fF, 67 ohm/fF} {DIR/off.csv line 4: slew 10 ps, 5 fF at 67 ohm/fF is not a point of ICGx1_ASAP7_75t_R's pi-load grid} {DIR/garbled.csv line 4: pin_delay_ps is '2x1', not a number} {DIR/other.csv line 4: cell 'ICGx4_ASAP7_75t_R' is not ICGx1_ASAP7_75t_R} {DIR/short.csv holds 71 rows where its row count gives '72'; the file is cut short or garbled} {DIR/missing.csv holds no fall row for slew 160 ps, 44 fF at 250 ohm/fF}}
 
 test median-1 {the median of an odd and an even count, in either order, and of none} {
-    list [ovenwire::piload::median {3 -1 2}] [ovenwire::piload::median {2 -1 3}] [ovenwire::piload::median {4 1 -2 3}] \
-        [ovenwire::piload::median {3 -2 1 4}] [catch {ovenwire::piload::median {}} message] $message
-} {2 2 2.0 2.0 1 {no values to take the median of}}
+    list [ovenwire::report::median {3 -1 2}] [ovenwire::report::median {2 -1 3}] [ovenwire::report::median {4 1 -2 3}] \
+        [ovenwire::report::median {3 -2 1 4}] [catch {ovenwire::report::median {}} message] $message
+} {2 2 2.0 2.0 1 {median of no values}}
 
 # The second simulation: ngspice on the same linear circuit, a ramp behind Rs with Cp at the pin,
 # then C1, R and C2, timed from the ramp's start. An ICGx4-like source into 60 fF at 100 ohm/fF.

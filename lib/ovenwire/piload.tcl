@@ -284,20 +284,6 @@ proc ovenwire::piload::compare {build corners drivers} {
     return $rows
 }
 
-# Median of a list of numbers
-proc ovenwire::piload::median {values} {
-    if {![llength $values]} {
-        error "no values to take the median of"
-    }
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    return [expr {([lindex $sorted $middle-1] + [lindex $sorted $middle]) / 2.0}]
-}
-
 # Report of both sources against the cell on the pi loads, with a histogram per driver and corner
 proc ovenwire::piload::report {build root corners drivers} {
     variable figures
@@ -335,7 +321,7 @@ proc ovenwire::piload::report {build root corners drivers} {
                                 incr within
                             }
                         }
-                        lappend cells [format "%d of %d | %+.2f %% | %+.2f %% (%s)" $within [llength $errors] [median $errors] \
+                        lappend cells [format "%d of %d | %+.2f %% | %+.2f %% (%s)" $within [llength $errors] [ovenwire::report::median $errors] \
                             {*}[ovenwire::report::net_worst $entries]]
                     }
                     lappend lines [format "| %s | %s | %s | %s | %s |" $corner $name $edge [dict get $labels $figure] [join $cells " | "]]

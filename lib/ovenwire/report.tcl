@@ -339,6 +339,17 @@ proc ovenwire::report::drivers {build root corners} {
             histogram [file join $folder ${cell}_$corner] "$cell at $corner" $fit_errors $back $kit_errors
         }
     }
+
+    # The paper's single Rs beside the ramp's fitted Rs and Cp
+    lappend lines "" "## Source resistance" "" \
+        "The paper's Rs is the large-load slope of the characterised delay over ln 2. The ramp's Rs and Cp are its fitted values (build/fit/CORNER/drivers.csv)." "" \
+        "| corner | cell | edge | slew (ps) | paper's Rs (ohm) | ramp Rs (ohm) | ramp Cp (fF) |" "|---|---|---|---|---|---|---|"
+    foreach corner $corners {
+        foreach row [csv_rows [file join $build fit $corner drivers.csv] $ovenwire::fit::columns] {
+            lassign $row cell edge slew t0 delta0 k rs cp paper_rs
+            lappend lines [format "| %s | %s | %s | %g | %.0f | %.0f | %.3f |" $corner $cell $edge $slew $paper_rs $rs $cp]
+        }
+    }
     ovenwire::files::write $path [join $lines \n]\n
     return $path
 }

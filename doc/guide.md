@@ -36,7 +36,7 @@ The characterise stage reads the thresholds, units and operating condition of ea
 
 The pool runs one ngspice per core (set `OVENWIRE_JOBS` to use fewer), each in its own worker folder under build/char/CORNER/CELL/pool/ with a .spiceinit that loads bsimcmg.osdi and sets one thread. Every deck and its log stay in build/char/CORNER/CELL/ for inspection. A job list is plain decks, so the same decks can run on a farm.
 
-No run is limited by time. A run whose output had not settled before the next edge is run again with twice the window, at most twice.
+No run is limited by time. A run whose output had not settled before the next edge is run again with twice the window, at most twice. The fit stage, which runs in Tcl alone, fits its corners side by side in as many processes as the pool would run ngspice.
 
 ## Committed libraries
 

@@ -118,7 +118,7 @@ Every sample net is also simulated at transistor level (decks/ladder.sp): the IC
 
 ### Current source
 
-A net's figures are timed with the ICG's current source. For each driver, corner, edge and grid slew, decks/csm.sp holds the output at one of 13 levels (0, 5, 10, 20 ... 90, 95 and 100 % of the supply) and records the current that the cell drives into it over time, from the clock's ramp to the end of a window in which the internal stages settle (`make csm`, build/csm/CORNER/CELL.csv, 400 times an edge). The clock passes in the state ENA high and SE low. The held output takes no charge, so the output node's own capacitance and the Miller charge of the output stage are missing from the currents. A pin capacitance Cp is therefore fitted beside them at each slew, by golden section on the worst error over the seven grid loads as a share of the specification's allowance. It grows with the input slew, since a slow input leaves the output stage's gate moving while the output swings.
+A net's figures are timed with the ICG's current source. For each driver, corner, edge and grid slew, decks/csm.sp holds the output at one of 13 levels (0, 5, 10, 20 ... 90, 95 and 100 % of the supply) and records the current that the cell drives into it over time, from the clock's ramp to the end of a window in which the internal stages settle (`make csm`, build/csm/CORNER/CELL.csv, 400 times an edge). The clock passes in the state ENA high and SE low. The held output takes no charge, so the output node's own capacitance and the Miller charge of the output stage are missing from the currents. A pin capacitance Cp is therefore fitted beside them at each slew, by golden section on the worst error over the seven grid loads as a share of the specification's allowance. It grows with the input slew, since a slow input leaves the output stage's gate moving while the output swings: over the three corners of the CI run of commit 6ca13ac it runs from 0.31 to 0.48 fF on ICGx1 and from 1.29 to 3.24 fF on ICGx4.
 
 The source is solved in time with 1000 trapezoidal steps, each with a Newton solve of the pin's charge balance, and the window is doubled at most six times until the far node is past its last threshold. A lumped load is Cp plus the load. A net is the pi model of its hot line at the pin, and the far end is the pin voltage through the line's own cubic, 1 / (1 + a1 s + a2 s^2 + a3 s^3), taken from the same 200-section walk as the third-order form and advanced exactly over each step, so one solve gives the pin and the far end together. A net's slew lies between grid slews, so it is solved at the two around it and the figures are interpolated. tests/drive.test holds the solve of a ramp behind a resistance, written as a current table, to the closed forms: the one-pole response into a lumped load within 1e-5, the exact pi at the pin within 0.1 %, and the third-order form of the whole line at the far end within 0.5 %.
 
@@ -148,25 +148,25 @@ For a net, the ramp sees the wire as the O'Brien-Savarino pi model of its first 
 
 A net loads its driver through the wire's resistance, which a lumped load does not show the fit. `make piload` therefore drives both ICGs at every corner into the pi models of uniform wires (C1 = C/6, R = 12 R_w/25 and C2 = 5 C/6, the O'Brien-Savarino model of a wire with no load) at the netlist's transistor level, with the arc decks' options and pool, one cell a deck (decks/piload.sp). The points are the total wire capacitance (4, 12, 24 and 44 fF for ICGx1, 8, 24, 48 and 88 fF for ICGx4), the wire's r/c (67, 125 and 250 ohm/fF, which spans M2 to M7) and the input slew (10, 40 and 160 ps, grid slews of the fit), 36 points a driver and corner, each giving both edges. Each run holds ENA high and SE low, the state that passes the clock, since the ICG's three states differ by at most 0.020 % in delay. Delay and slew are measured at the driver pin and at the far node (C2). The far node settles about five R C2 after the driver, so the window is longer by that much.
 
-`make piload-report` drives the same pi loads with the present fitted source, a ramp behind Rs with Cp at the pin whose length follows the pi's effective capacitance as in the net model, solved exactly at both nodes. tests/piload.test holds that solution to ngspice on the same linear circuit within 0.1 % at both nodes. reports/piload.md gives the source's errors against the cell for each driver, corner and edge, and build/reports/piload/ the histograms. In the CI run of commit 00571ea, over the 216 points and edges of each driver:
+`make piload-report` drives the same pi loads with both sources: the fitted ramp, whose length follows the pi's effective capacitance as in the ramp forms of the model, solved exactly at both nodes, and the current source, solved in time with C2's node as the far node. Neither source was fitted on these loads. tests/piload.test holds the ramp's solution to ngspice on the same linear circuit within 0.1 % at both nodes, and tests/drive.test (pi-1) holds the time solve to it. reports/piload.md gives both sources' errors against the cell for each driver, corner and edge, and build/reports/piload/ the histograms. In the CI run of commit 3f7d706, over the 216 points and edges of each driver:
 
-| driver | figure | within 5 % or 2 ps | medians by corner and edge | worst |
-|---|---|---|---|---|
-| ICGx1 | pin delay | 179 | -1.55 to +0.43 % | -11.97 % |
-| ICGx1 | pin slew | 111 | +2.40 to +8.02 % | +30.33 % |
-| ICGx1 | far delay | 215 | +1.09 to +1.58 % | +5.10 % |
-| ICGx1 | far slew | 113 | +2.89 to +6.37 % | +11.82 % |
-| ICGx4 | pin delay | 203 | -3.07 to -2.07 % | -8.96 % |
-| ICGx4 | pin slew | 57 | +14.34 to +20.13 % | +153.13 % |
-| ICGx4 | far delay | 216 | -0.04 to +1.48 % | +3.85 % |
-| ICGx4 | far slew | 118 | +3.41 to +6.28 % | +9.72 % |
+| driver | figure | ramp within 5 % or 2 ps | ramp worst | current source within | current source worst |
+|---|---|---|---|---|---|
+| ICGx1 | pin delay | 179 | -11.97 % | 216 | -0.74 % |
+| ICGx1 | pin slew | 111 | +30.33 % | 216 | +0.86 % |
+| ICGx1 | far delay | 215 | +5.10 % | 216 | -0.72 % |
+| ICGx1 | far slew | 113 | +11.82 % | 216 | +0.93 % |
+| ICGx4 | pin delay | 203 | -8.96 % | 216 | -3.14 % |
+| ICGx4 | pin slew | 57 | +153.13 % | 215 | +5.70 % |
+| ICGx4 | far delay | 216 | +3.85 % | 216 | -1.84 % |
+| ICGx4 | far slew | 118 | +9.72 % | 216 | -2.93 % |
 
-The ramp's pin slew is far too wide where the wire shields the pin, since the transistor drives the near capacitance at its full current early in the edge and the ramp cannot.
+The ramp's pin slew is far too wide where the wire shields the pin, since the transistor drives the near capacitance at its full current early in the edge and a ramp behind one resistance cannot. The current source misses once, on ICGx4's pin slew at ss with a 160 ps input into 88 fF at 250 ohm/fF (+5.70 %), the slowest input into the largest and most resistive pi of the grid.
 
 ## Run times
 
 The model of one net at one corner, with its 2,000-panel check of eta and lambda and its effective capacitance, took 0.034 s in tclsh, and an ngspice transient of the same net (x4_m4_300 at tt: ICGx4 netlist, 40 pi sections of M4 and the DLLx1 netlist, decks/ladder.sp) took 1.07 s, a ratio of 31. Both were measured in one `make timing` run on one core (`taskset -c 0`), in the clean clone of commit e16655b that the CI run below had built.
 
-`make test` took 1517 s (about 26 minutes for the whole .ci/run) on two cores (`taskset -c 0,1`) in a clean clone of commit 6ca13ac with an empty HOME, while other work ran on the machine's other cores. To the run below it adds the current-source tables (546 ngspice runs), the fit of their pin capacitances, the pi-load runs (216), the net gate and OpenSTA's SDF round trip. In the same way the CI run of commit 00571ea, the pi loads and the third-order form, took 1124 s on cores 2 and 3, and that of commit 1331315, the net derate and the SDF, 1042 s on cores 0 and 1, the two running side by side for part of the time. `make test` took 1776 s (30 minutes for the whole .ci/run with its package installs) on two cores in a clean clone of commit 3b53fa3 on an otherwise idle machine. That run characterised the sample cells (both ICGs and DFFHQNx1) at the three corners, took the other six cells from models/, ran the unit tests, fitted the drivers, computed the 31 sample nets at three corners with their 93 thermal decks, ran 186 ladders (about 11 minutes of the run), mapped the gated-clock design, wrote and read every SPEF and derate file in OpenSTA, and ran `signoff run` on signoff/ovenwire.toml (four faults) and signoff/drivers.toml (one fault). The CI run of commit cc89946, whose ladders had a longer window and a finer step, took 1980 s with other work on the machine, of which its ladders took about 15 minutes. Shortening the window and raising the step's floor from 0.1 ps to 1 ps moved no ladder figure by more than 0.3 % on six of the slowest nets at ss, and the F check's margins by less than 0.01 of the allowance. Earlier landings took 333 s (commit 2c553a6, the ICGs alone), 359 s (commit f00752c, with the thermal model), 476 s (commit e16655b, with the driver fit) and 758 s (commit 1d33bce, under load).
+`make test` took 1473 s (about 25 minutes for the whole .ci/run) on two cores (`taskset -c 0,1`) in a clean clone of commit 3f7d706 with an empty HOME, and 1517 s for commit 6ca13ac, whose fit stage took its corners one after another, while other work ran on the machine's other cores. To the run below it adds the current-source tables (546 ngspice runs), the fit of their pin capacitances, the pi-load runs (216), the net gate and OpenSTA's SDF round trip. In the same way the CI run of commit 00571ea, the pi loads and the third-order form, took 1124 s on cores 2 and 3, and that of commit 1331315, the net derate and the SDF, 1042 s on cores 0 and 1, the two running side by side for part of the time. `make test` took 1776 s (30 minutes for the whole .ci/run with its package installs) on two cores in a clean clone of commit 3b53fa3 on an otherwise idle machine. That run characterised the sample cells (both ICGs and DFFHQNx1) at the three corners, took the other six cells from models/, ran the unit tests, fitted the drivers, computed the 31 sample nets at three corners with their 93 thermal decks, ran 186 ladders (about 11 minutes of the run), mapped the gated-clock design, wrote and read every SPEF and derate file in OpenSTA, and ran `signoff run` on signoff/ovenwire.toml (four faults) and signoff/drivers.toml (one fault). The CI run of commit cc89946, whose ladders had a longer window and a finer step, took 1980 s with other work on the machine, of which its ladders took about 15 minutes. Shortening the window and raising the step's floor from 0.1 ps to 1 ps moved no ladder figure by more than 0.3 % on six of the slowest nets at ss, and the F check's margins by less than 0.01 of the allowance. Earlier landings took 333 s (commit 2c553a6, the ICGs alone), 359 s (commit f00752c, with the thermal model), 476 s (commit e16655b, with the driver fit) and 758 s (commit 1d33bce, under load).
 
 Characterising every cell does not fit in CI. In a clean clone of commit 5dd36f6 on two cores, under the same load, the characterisation of the nine cells alone took about 28 minutes, so the Makefile's `SAMPLE` was introduced. `make models` at commit 83a6ba5 took 12 minutes on six cores (42 core-minutes). SDFHx1 is the slowest cell: its runs took 3.3 s on average at tt, 2.5 s at ss and 3.4 s at ff (115 runs a corner, at most 14 s), against 2.2 s for DFFHQNx1, 0.9 s for the latches, 0.9 to 1.3 s for the ICGs and 0.1 to 0.2 s for the logic cells, each on one thread (the ngspice logs of that run).

@@ -1,6 +1,6 @@
 # Sample nets against their ladders
 
-Written by bin/ovenwire nets-report (commit 6ca13ac, 2026-12-20 09:07 UTC, on 2 cores).
+Written by bin/ovenwire nets-report (commit 3f7d706, 2026-12-20 09:33 UTC, on 2 cores).
 
 Each net's model (build/nets/CORNER/NET.model.csv) is set against its hot ladder (build/ladder/CORNER/ladder.csv). The delay runs from the ICG input's 50 % point to the load pin, and the slew is the load pin's. The wire delay runs from the driver pin to the load pin, and the model's is its delay less its delay at the driver pin. The model's figures come from the driver's current source into the hot line, and bin/ovenwire check --part gate holds them to the bound. The earlier model's figures (the ramp source behind Rs and Cp with the second-order form of the line) and the paper's one-pole delay and slew are given beside and gate nothing. An error is the model less the ladder in percent of the ladder, and a figure is within the bound when it lies within 5 % of the ladder or 2 ps, whichever is larger.
 

@@ -1,6 +1,6 @@
 # OpenSTA's view of the sample nets
 
-Written by bin/ovenwire sta-report (commit 6ca13ac, 2026-12-20 09:08 UTC, on 2 cores).
+Written by bin/ovenwire sta-report (commit 3f7d706, 2026-12-20 09:34 UTC, on 2 cores).
 
 OpenSTA times each sample net three times (build/sta/CORNER/sta.csv): with its hot SPEF alone, with its T_ref SPEF and the corner's derate file, and with the SDF that the hot run wrote, alone. Its figures are set beside the model's (build/nets/CORNER/NET.model.csv) and the hot ladder's (build/ladder/CORNER/ladder.csv). The wire delay runs from the driver pin to the load pin, and the slew is the load pin's, from 10 % to 90 %. The arrival runs from the clock's edge at the input port to the load pin, and the ladder's from the driver input's 50 % point. An error is OpenSTA's figure less the ladder's in percent of the ladder.
 
