@@ -53,7 +53,7 @@ drivers: lib csm
 piload: netlist
 	$(OVENWIRE) piload $(corner_args)
 
-# The fitted source against the cell on the pi loads, with histograms; a report, not a gate
+# The fitted ramp and the current source against the cell on the pi loads, with histograms; a report, not a gate
 piload-report: piload drivers
 	$(OVENWIRE) piload-report $(corner_args)
 
