@@ -124,6 +124,30 @@ test fit-1 {the pin capacitance fit recovers a known capacitance, whichever side
         [expr {abs([dict get $fitted worst]) < 0.01}]
 } {1 1 1}
 
+# The same 0.8 fF sought in ranges that leave it out, above and below
+test fit-2 {a fit whose best lies outside its range fails at either end instead of taking the end} {
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    set thresholds [ovenwire::drivers::thresholds $header rise]
+    set loads {1.0 4.0 16.0}
+    set delays {}
+    set slews {}
+    foreach load $loads {
+        set found [ovenwire::fit::model {t0 12e-12 delta0 20e-12 k 0.0 rs 2000.0 cp 0.8e-15} [expr {$load * 1e-15}] $thresholds]
+        lappend delays [expr {[dict get $found delay] * 1e12}]
+        lappend slews [expr {[dict get $found slew] * 1e12}]
+    }
+    set table [ramp_table 12e-12 20e-12 2000.0]
+    set saved $ovenwire::drive::cp_range
+    set found {}
+    foreach range {{1e-15 3e-15} {0.0 0.6e-15}} {
+        set ovenwire::drive::cp_range $range
+        catch {ovenwire::drive::fit_cp $table $loads $delays $slews $thresholds} message
+        lappend found [string match "the pin capacitance's fit ran to the end of its range (*), so its best lies outside" $message]
+    }
+    set ovenwire::drive::cp_range $saved
+    set found
+} {1 1}
+
 # Shares of the allowance: a 105.1 ps delay against 100 ps is 1.02, and against 20 ps 0.5 ps is 0.25
 test share-1 {the worst share keeps its sign and is the largest in size, in either order of the loads} {
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]

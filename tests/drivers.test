@@ -185,9 +185,10 @@ proc old_build {text} {
     dict set ovenwire::cells::table ICGx1_ASAP7_75t_R slew {10 40 160}
     dict set ovenwire::cells::table ICGx1_ASAP7_75t_R load {0.72 2.88 5.76 11.52 46.08}
 
-    # A ramp source behind 4 kohm as its current source, after its netlist
+    # A ramp source behind 3.5 kohm (2.8 kohm on the fall) as its current source, after its netlist, which
+    # the made-up characterisation fits with a pin capacitance inside the fit's range
     ovenwire::files::write [file join $::build netlist ICGx1_ASAP7_75t_R.sp] "* stand-in\n"
-    set table [ramp_csm [file join $::build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 4000.0 fall 3000.0} 8.0 5.0]
+    set table [ramp_csm [file join $::build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 3500.0 fall 2800.0} 8.0 5.0]
     file mtime $table [expr {[clock seconds] + 1}]
 }
 

@@ -5,8 +5,9 @@ namespace eval ovenwire::drive {
     variable steps 1000
     variable doublings 6
     variable newton 30
-    # Pin capacitance range, golden sections and solve steps of its fit: 4 fF / 1.618^12 is 13 aF,
-    # and 500 steps move a lumped delay or slew by under 0.1 %
+    # Pin capacitance range, golden sections and solve steps of its fit: 4 fF / 1.618^12 is 13 aF.
+    # Against 8000 steps a lumped delay or slew moves by up to 0.32 of the allowance at 500 steps and
+    # 0.12 at 1000, both on ICGx4's fastest fall (10 ps after a 320 ps input, at ff into 1.44 fF).
     variable cp_range {0.0 4e-15}
     variable sections 12
     variable fit_steps 500
@@ -329,6 +330,7 @@ proc ovenwire::drive::fit_cp {table loads delays slews thresholds} {
     variable cp_range
     variable sections
     lassign $cp_range low high
+    lassign $cp_range bottom top
     set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
     set left [expr {$high - $ratio * ($high - $low)}]
     set right [expr {$low + $ratio * ($high - $low)}]
@@ -350,6 +352,13 @@ proc ovenwire::drive::fit_cp {table loads delays slews thresholds} {
         }
     }
     set cp [expr {($low + $high) / 2.0}]
+
+    # Refuse a best that the range cuts off rather than one found inside it
+    set width [expr {$high - $low}]
+    if {$cp - $bottom < 2.0 * $width || $top - $cp < 2.0 * $width} {
+        error [format "the pin capacitance's fit ran to the end of its range (%.4g fF in %.4g to %.4g fF), so its best lies outside" \
+            [expr {$cp * 1e15}] [expr {$bottom * 1e15}] [expr {$top * 1e15}]]
+    }
     return [dict create cp $cp worst [worst_share $table $cp $loads $delays $slews $thresholds]]
 }
 

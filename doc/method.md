@@ -120,7 +120,7 @@ Every sample net is also simulated at transistor level (decks/ladder.sp): the IC
 
 A net's figures are timed with the ICG's current source. For each driver, corner, edge and grid slew, decks/csm.sp holds the output at one of 13 levels (0, 5, 10, 20 ... 90, 95 and 100 % of the supply) and records the current that the cell drives into it over time, from the clock's ramp to the end of a window in which the internal stages settle (`make csm`, build/csm/CORNER/CELL.csv, 400 times an edge). The clock passes in the state ENA high and SE low. The held output takes no charge, so the output node's own capacitance and the Miller charge of the output stage are missing from the currents. A pin capacitance Cp is therefore fitted beside them at each slew, by golden section on the worst error over the seven grid loads as a share of the specification's allowance. It grows with the input slew, since a slow input leaves the output stage's gate moving while the output swings: over the three corners of the CI run of commit 6ca13ac it runs from 0.31 to 0.48 fF on ICGx1 and from 1.29 to 3.24 fF on ICGx4.
 
-The source is solved in time with 1000 trapezoidal steps, each with a Newton solve of the pin's charge balance, and the window is doubled at most six times until the far node is past its last threshold. A lumped load is Cp plus the load. A net is the pi model of its hot line at the pin, and the far end is the pin voltage through the line's own cubic, 1 / (1 + a1 s + a2 s^2 + a3 s^3), taken from the same 200-section walk as the third-order form and advanced exactly over each step, so one solve gives the pin and the far end together. A net's slew lies between grid slews, so it is solved at the two around it and the figures are interpolated. tests/drive.test holds the solve of a ramp behind a resistance, written as a current table, to the closed forms: the one-pole response into a lumped load within 1e-5, the exact pi at the pin within 0.1 %, and the third-order form of the whole line at the far end within 0.5 %.
+The source is solved in time with 1000 trapezoidal steps, each with a Newton solve of the pin's charge balance, and the window is doubled at most six times until the far node is past its last threshold. The Cp fit solves with 500 steps. Against 8000 steps, on both drivers' current-source tables at three corners (made by the csm stage with the code of commit 6ca13ac), at the slews 5, 40 and 320 ps into every grid load with a 1 fF pin capacitance, a delay or slew moved by up to 0.12 of the allowance at 1000 steps and 0.32 at 500, both on ICGx4's 10 ps fall after a 320 ps input at ff into 1.44 fF. That error is inside every figure that the gate and the signoff command judge. A lumped load is Cp plus the load. A net is the pi model of its hot line at the pin, and the far end is the pin voltage through the line's own cubic, 1 / (1 + a1 s + a2 s^2 + a3 s^3), taken from the same 200-section walk as the third-order form and advanced exactly over each step, so one solve gives the pin and the far end together. A net's slew lies between grid slews, so it is solved at the two around it and the figures are interpolated. tests/drive.test holds the solve of a ramp behind a resistance, written as a current table, to the closed forms: the one-pole response into a lumped load within 1e-5, the exact pi at the pin within 0.1 %, and the third-order form of the whole line at the far end within 0.5 %.
 
 In the CI run of commit 6ca13ac the fitted Cp missed the grid loads by at most 0.44 of the allowance (ICGx4's fall at 320 ps and ss), and `bin/ovenwire check --part gate` passed on all 186 sample net edges. The closest were x4_m4_60 at ff on the fall in delay (-2.06 %, 0.41 of its allowance), x4_m5_60 at ss on the fall in load-pin slew (-2.87 %, 0.57) and x4_m5_150 at ss on the rise in wire delay (+2.79 %, 0.56). reports/nets.md gives every net's figures.
 
