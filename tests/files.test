@@ -14,6 +14,19 @@ test write-2 {a write onto a folder fails by name and leaves no file in it} -bod
     list [catch {ovenwire::files::write $blocked "later\n"} message] $message [glob -nocomplain -directory $blocked *]
 } -match glob -result {1 {*blocked is a folder, not a file to write} {}}
 
+test update-1 {an unchanged text leaves the file and its time alone, a changed one is written whole} -body {
+    set path [ovenwire::files::write [file join $folder kept.sp] "same\n"]
+    file mtime $path 1000000000
+    set found [list [ovenwire::files::update $path "same\n"] [file mtime $path]]
+    lappend found [file tail [ovenwire::files::update $path "other\n"]] [string trim [slurp $path]] [expr {[file mtime $path] > 1000000000}]
+    lappend found [string trim [slurp [ovenwire::files::update [file join $folder new.sp] "first\n"]]] [glob -nocomplain -directory $folder *.tmp]
+} -match glob -result {*kept.sp 1000000000 kept.sp other 1 first {}}
+
+test update-2 {a folder in the way is refused as by a write} -body {
+    file mkdir [file join $folder update_blocked]
+    ovenwire::files::update [file join $folder update_blocked] "text\n"
+} -returnCodes error -match glob -result {*update_blocked is a folder, not a file to write}
+
 test fresh-1 {an output older than an input, made from one that is gone, or missing is refused} -body {
     set input [ovenwire::files::write [file join $folder input.csv] "x\n"]
     set output [ovenwire::files::write [file join $folder output.csv] "y\n"]

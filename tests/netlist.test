@@ -40,4 +40,20 @@ test netlist-7 {the kit's ICGx4 is found with its output pin} -body {
     removeDirectory netlist_out
 } -result {VSS VDD ENA SE CLK GCLK}
 
+test netlist-8 {writing the same cells again leaves their files and times alone, so their readers stay fresh} -body {
+    set folder [makeDirectory netlist_again]
+    set path [lindex [ovenwire::netlist::write_all ICGx4_ASAP7_75t_R $folder] 0]
+    set text [slurp $path]
+    file mtime $path 1000000000
+    ovenwire::netlist::write_all ICGx4_ASAP7_75t_R $folder
+    set found [list [file mtime $path] [expr {[slurp $path] eq $text}]]
+
+    # A changed file is written again
+    ovenwire::files::write $path "* stale\n"
+    ovenwire::netlist::write_all ICGx4_ASAP7_75t_R $folder
+    lappend found [expr {[slurp $path] eq $text}] [expr {[file mtime $path] > 1000000000}]
+} -cleanup {
+    removeDirectory netlist_again
+} -result {1000000000 1 1 1}
+
 cleanupTests

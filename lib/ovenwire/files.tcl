@@ -25,6 +25,23 @@ proc ovenwire::files::write {path text} {
     return $path
 }
 
+# Write only where the text differs from the file's, so that a stage run again on unchanged
+# inputs leaves its outputs' times alone and the readers that compare times do not go stale
+proc ovenwire::files::update {path text} {
+    if {[file isfile $path] && [file readable $path]} {
+        set channel [open $path]
+        try {
+            set old [read $channel]
+        } finally {
+            close $channel
+        }
+        if {$old eq $text} {
+            return $path
+        }
+    }
+    return [write $path $text]
+}
+
 # Remove a stage's old outputs before it starts
 proc ovenwire::files::remove {args} {
     foreach path $args {

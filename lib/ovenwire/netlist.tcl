@@ -118,13 +118,8 @@ proc ovenwire::netlist::write_all {cells folder} {
     set written {}
     foreach cell $cells {
         set body [extract $library $cell]
-        file mkdir $folder
         set path [file join $folder $cell.sp]
-        set channel [open $path w]
-        puts $channel "* $cell from [file tail $source], devices renamed for BSIM-CMG"
-        puts $channel $body
-        close $channel
-        lappend written $path
+        lappend written [ovenwire::files::update $path "* $cell from [file tail $source], devices renamed for BSIM-CMG\n$body\n"]
     }
     return $written
 }
