@@ -141,5 +141,128 @@ test derate-3 {the target counts from the T_ref pin arrival, not the hot one} {
         [format %.3f [dict get [ovenwire::ladder::derate_check $hot $reference 1.0] target]]
 } {1 0 70.000}
 
+# A reference rise of 50 ps at the pin: the far end a hair later reads, level with it or a hair
+# earlier fails, and a hot far end earlier than its pin fails too
+test results-3 {a far end no later than its near end fails by file, line and net, just past either side} {
+    set found {}
+    foreach far {50.001 50 49.999} {
+        set path [ladder_file far_$far.csv [lreplace $rows 2 2 a,reference,rise,50,$far,40,88]]
+        lappend found [catch {ovenwire::ladder::results $path} message] [string map [list $path PATH] $message]
+    }
+    set path [ladder_file far_hot.csv [lreplace $rows 1 1 a,hot,fall,40,39.5,35,85]]
+    lappend found [catch {ovenwire::ladder::results $path} message] [string map [list $path PATH] $message]
+} {0 {a {hot {rise {near_delay 50.0 far_delay 120.0 near_slew 40.0 far_slew 90.0} fall {near_delay 40.0 far_delay 110.0 near_slew 35.0 far_slew 85.0}} reference {rise {near_delay 50.0 far_delay 50.001 near_slew 40.0 far_slew 88.0} fall {near_delay 40.0 far_delay 100.0 near_slew 35.0 far_slew 84.0}}}} 1 {PATH line 5: net a, reference rise: the far-end delay of 50 ps is not after the near-end delay of 50 ps} 1 {PATH line 5: net a, reference rise: the far-end delay of 49.999 ps is not after the near-end delay of 50 ps} 1 {PATH line 4: net a, hot fall: the far-end delay of 39.5 ps is not after the near-end delay of 40 ps}}
+
+test inputs-1 {a corner's ladders are made from the deck template, the kit's files, each sample and each netlist once} {
+    set picked [dict filter $nets key x4_m4_300]
+    set inputs [ovenwire::ladder::inputs $picked ss $build]
+    set expected [lmap path [list [file join $root decks ladder.sp] [ovenwire::kit::model_card ss] [ovenwire::kit::osdi] [ovenwire::kit::seq_liberty ss] \
+        [ovenwire::stack::tech_lef] [ovenwire::stack::setrc] [file join $cases nets.tcl] [file join $build netlist ICGx4_ASAP7_75t_R.sp] \
+        [file join $build netlist DLLx1_ASAP7_75t_R.sp]] {file normalize $path}]
+    list [expr {$inputs eq [lsort $expected]}] [llength [ovenwire::ladder::inputs [dict replace $picked other [dict get $picked x4_m4_300]] ss $build]]
+} {1 9}
+
+test inputs-2 {a net with no sample file or with a netlist missing fails by net} -body {
+    set net [dict get $nets x4_m4_300]
+    list [catch {ovenwire::ladder::inputs [dict create x4_m4_300 [dict remove $net sample]] ss $build} one] $one \
+        [catch {ovenwire::ladder::inputs [dict filter $nets key x4_m4_60] ss $build} two] $two
+} -match glob -result {1 {net x4_m4_300 names no sample file} 1 {net x4_m4_60: *DFFHQNx1_ASAP7_75t_R.sp is missing; run the netlist stage for DFFHQNx1_ASAP7_75t_R}}
+
+# A made-up ladder file that records two inputs of its own
+proc recorded_file {name inputs} {
+    return [ovenwire::files::write [file join $::folder $name] \
+        "# made-up ladders\n[join [ovenwire::ladder::record $inputs] \n]\n$ovenwire::ladder::columns\n[join $::rows \n]\n"]
+}
+
+test fresh-1 {a file whose inputs are unchanged is read, also after one is written again alike with a later time} {
+    set one [ovenwire::files::write [file join $folder one.sp] "* one\n"]
+    set two [ovenwire::files::write [file join $folder two.sp] "* two\n"]
+    set path [recorded_file fresh.csv [list $one $two]]
+    set before [dict get [ovenwire::ladder::current $path] a hot rise far_delay]
+    ovenwire::files::write $one "* one\n"
+    file mtime $one [expr {[file mtime $path] + 10}]
+    list $before [dict get [ovenwire::ladder::current $path] a hot rise far_delay] [regexp -all -line {^# made from: } [slurp $path]]
+} {120.0 120.0 2}
+
+test fresh-2 {a file whose input has changed or is gone, or that records none, fails by its path and the input's} {
+    set one [ovenwire::files::write [file join $folder changed.sp] "* one\n"]
+    set two [ovenwire::files::write [file join $folder gone.sp] "* two\n"]
+    set path [recorded_file stale.csv [list $one $two]]
+    set found {}
+    ovenwire::files::write $one "* one, changed\n"
+    lappend found [catch {ovenwire::ladder::current $path} message] [string map [list $folder DIR] $message]
+    ovenwire::files::write $one "* one\n"
+    file delete $two
+    lappend found [catch {ovenwire::ladder::current $path} message] [string map [list $folder DIR] $message]
+    lappend found [catch {ovenwire::ladder::current [ladder_file bare.csv $rows]} message] [string map [list $folder DIR] $message]
+} {1 {DIR/stale.csv is stale: DIR/changed.sp has changed since the ladders were run; run the ladder stage again} 1 {DIR/stale.csv was made from DIR/gone.sp, which is gone; run the ladder stage again} 1 {DIR/bare.csv records no file it was made from; run the ladder stage again}}
+
+test fresh-3 {a garbled record fails by file and line} -body {
+    set one [ovenwire::files::write [file join $folder kept.sp] "* one\n"]
+    set text [slurp [recorded_file garbled_record.csv [list $one]]]
+    set path [ovenwire::files::write [file join $folder garbled_record.csv] [regsub {[0-9a-f]{8}\n} $text "1x2\n"]]
+    ovenwire::ladder::current $path
+} -returnCodes error -match glob -result {*garbled_record.csv line 2: '*kept.sp 1x2' is not a file and its checksum}
+
+# Stand in for the ngspice pool: every run gives the same figures, or at the corners named fails
+proc with_runs {script {failing {}}} {
+    set ::failing $failing
+    rename ovenwire::pool::run_jobs saved_run_jobs
+    proc ovenwire::pool::run_jobs {jobs make read pattern retries folder label} {
+        set results [dict create]
+        set failures [dict create]
+        foreach job $jobs {
+            if {[file tail $folder] in $::failing} {
+                dict set failures $job "far end not at its rail (ready 0.3 V)"
+                continue
+            }
+            dict set results $job {near_delay_rise 50e-12 far_delay_rise 120e-12 near_slew_rise 40e-12 far_slew_rise 90e-12
+                near_delay_fall 40e-12 far_delay_fall 110e-12 near_slew_fall 35e-12 far_slew_fall 85e-12}
+        }
+        return [list $results $failures]
+    }
+    try {
+        uplevel 1 $script
+    } finally {
+        rename ovenwire::pool::run_jobs {}
+        rename saved_run_jobs ovenwire::pool::run_jobs
+    }
+}
+
+test run-1 {the written ladders record what they were made from, and a netlist changed since makes them stale} {
+    set copy [file join $folder run_build]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $build netlist] [file join $copy netlist]
+    set picked [dict filter $nets key x4_m4_300]
+    set path [with_runs {ovenwire::ladder::run $stack $picked ss $copy}]
+    set read [dict get [ovenwire::ladder::current $path] x4_m4_300 hot fall far_delay]
+    set netlist [file join $copy netlist DLLx1_ASAP7_75t_R.sp]
+    ovenwire::files::write $netlist "[slurp $netlist]* changed\n"
+    list $read [regexp -all -line {^# made from: } [slurp $path]] [catch {ovenwire::ladder::current $path} message] \
+        [string map [list $copy BUILD] $message]
+} {110.0 9 1 {BUILD/ladder/ss/ladder.csv is stale: BUILD/netlist/DLLx1_ASAP7_75t_R.sp has changed since the ladders were run; run the ladder stage again}}
+
+test run-2 {runs that fail at tt leave no old ladders at any corner named, and so does a netlist missing} {
+    set copy [file join $folder failed_build]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $build netlist] [file join $copy netlist]
+    set found {}
+    foreach failing {tt {}} {
+        if {$failing eq ""} {
+            file delete [file join $copy netlist ICGx4_ASAP7_75t_R.sp]
+        }
+        foreach corner {tt ss} {
+            ovenwire::files::write [file join $copy ladder $corner ladder.csv] "# old ladders\n"
+        }
+        lappend found [catch {with_runs {ovenwire::ladder::run $stack [dict filter $nets key x4_m4_300] {tt ss} $copy} $failing} message] \
+            [string map [list $copy BUILD] $message] [file exists [file join $copy ladder tt ladder.csv]] [file exists [file join $copy ladder ss ladder.csv]]
+    }
+    set found
+} {1 {2 ladder runs gave no figures:
+net x4_m4_300 at tt, wire hot: far end not at its rail (ready 0.3 V)
+net x4_m4_300 at tt, wire reference: far end not at its rail (ready 0.3 V)} 0 0 1 {net x4_m4_300: BUILD/netlist/ICGx4_ASAP7_75t_R.sp is missing; run the netlist stage for ICGx4_ASAP7_75t_R} 0 0}
+
 removeDirectory ladder_out
 cleanupTests

@@ -364,6 +364,19 @@ proc gate_build {name {top 1.0}} {
     return $build
 }
 
+# A made-up ladder file that records the sample as what it was made from
+proc write_ladders {build sample rows} {
+    return [ovenwire::files::write [file join $build ladder tt ladder.csv] \
+        [join [concat [list "# made up"] [ovenwire::ladder::record [list $sample]] [list $ovenwire::ladder::columns] $rows] \n]\n]
+}
+
+# Output of one check of bin/ovenwire on a build, with its exit status
+proc check_run {part sample build} {
+    set status [catch {exec [info nameofexecutable] [file join $::root bin ovenwire] check --part $part --corner tt --sample $sample --build $build 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status [string map [list $build BUILD] $output]]
+}
+
 test gate-2 {the gate passes an edge within the bound and fails one past it, with a line for each} -body {
     set build [gate_build gate_out]
     set sample [write_sample gate_sample.tcl "$good_head\nset ovenwire::sample::nets {\n    a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 150 40 9.95e9\n}"]
@@ -383,7 +396,7 @@ test gate-2 {the gate passes an edge within the bound and fails one past it, wit
             lappend rows [format "a,%s,%s,%.6f,%.6f,10,%.6f" $wire $edge [expr {$pin + $shift}] [expr {$far + $shift}] $slew]
         }
     }
-    ovenwire::files::write [file join $build ladder tt ladder.csv] [join [concat [list "# made up" $ovenwire::ladder::columns] $rows] \n]\n
+    write_ladders $build $sample $rows
     set status [catch {exec [info nameofexecutable] [file join $::root bin ovenwire] check --part gate --corner tt --sample $sample --build $build 2>@1} output]
     regsub {\nchild process exited abnormally$} $output {} output
     set lines [split $output \n]
@@ -409,8 +422,7 @@ check: 1 failed}}
 test gate-4 {a net whose solve does not settle is a failed point of the gate, with its reason} -body {
     set build [gate_build gate_stuck 0.8]
     set sample [write_sample gate_stuck.tcl "$good_head\nset ovenwire::sample::nets {\n    a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9\n}"]
-    ovenwire::files::write [file join $build ladder tt ladder.csv] [join [list "# made up" $ovenwire::ladder::columns \
-        a,hot,rise,30,32,10,12 a,hot,fall,30,32,10,12 a,reference,rise,30,32,10,12 a,reference,fall,30,32,10,12] \n]\n
+    write_ladders $build $sample {a,hot,rise,30,32,10,12 a,hot,fall,30,32,10,12 a,reference,rise,30,32,10,12 a,reference,fall,30,32,10,12}
     set status [catch {exec [info nameofexecutable] [file join $::root bin ovenwire] check --part gate --corner tt --sample $sample --build $build 2>@1} output]
     regsub {\nchild process exited abnormally$} $output {} output
     list $status $output
@@ -418,6 +430,71 @@ test gate-4 {a net whose solve does not settle is a failed point of the gate, wi
     removeDirectory gate_stuck
 } -match glob -result {1 {FAIL gate a tt: the check could not run (net a rise: the current source gives no figures (the far node does not pass 0.9 in 6 doublings of the window))
 check: 2 failed}}
+
+test gate-5 {the gate and the ladder check refuse a ladder file made from a sample changed since, by its path} -body {
+    set build [gate_build gate_stale]
+    set sample [write_sample gate_stale.tcl "$good_head\nset ovenwire::sample::nets {\n    a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9\n}"]
+    write_ladders $build $sample {a,hot,rise,30,32,10,12 a,hot,fall,30,32,10,12 a,reference,rise,30,32,10,12 a,reference,fall,30,32,10,12}
+    set fresh [lindex [check_run ladder $sample $build] 1]
+    write_sample gate_stale.tcl "$good_head\nset ovenwire::sample::nets {\n    a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 26 15 9.95e9\n}"
+    list [string match "* ladder a tt rise: *\n* ladder a tt fall: *\ncheck: * failed" $fresh] \
+        {*}[string map [list $sample SAMPLE] [concat [check_run gate $sample $build] [check_run ladder $sample $build]]]
+} -cleanup {
+    removeDirectory gate_stale
+} -result {1 1 {FAIL gate tt: the check could not run (BUILD/ladder/tt/ladder.csv is stale: SAMPLE has changed since the ladders were run; run the ladder stage again)
+check: 1 failed} 1 {FAIL ladder tt: the check could not run (BUILD/ladder/tt/ladder.csv is stale: SAMPLE has changed since the ladders were run; run the ladder stage again)
+check: 1 failed}}
+
+# A T_ref far end 0.5 ps before its pin, on a wire whose 2 ps floor would have passed the derate
+test gate-6 {the ladder check refuses a row whose far end is before its near end, by file, line and net} -body {
+    set build [gate_build gate_early]
+    set sample [write_sample gate_early.tcl "$good_head\nset ovenwire::sample::nets {\n    a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9\n}"]
+    write_ladders $build $sample {a,hot,rise,30,32,10,12 a,hot,fall,30,32,10,12 a,reference,rise,30,29.5,10,12 a,reference,fall,30,32,10,12}
+    check_run ladder $sample $build
+} -cleanup {
+    removeDirectory gate_early
+} -result {1 {FAIL ladder tt: the check could not run (BUILD/ladder/tt/ladder.csv line 6: net a, reference rise: the far-end delay of 29.5 ps is not after the near-end delay of 30 ps)
+check: 1 failed}}
+
+# 20 model runs in 2 s, and a ladder run of 3.5 s, which is 35 model runs; then 25 in 1.25 s against 0.2 s
+test timing-1 {the model's and the ladder's seconds and their ratio follow the times given} {
+    lmap times {{2000000 20 3500000} {1250000 25 200000}} {
+        dict map {key value} [ovenwire::nets::timing_figures {*}$times] {format %.10g $value}
+    }
+} {{model 0.1 ladder 3.5 ratio 35} {model 0.05 ladder 0.2 ratio 4}}
+
+test timing-2 {a time or count of zero, below zero or garbled fails, naming it} {
+    lmap times {{0 20 3500000} {2000000 0 3500000} {2000000 20 -1} {2000000 20 x}} {
+        catch {ovenwire::nets::timing_figures {*}$times} message
+        set message
+    }
+} {{model time is '0', not positive} {count of model runs is '0', not positive} {ladder time is '-1', not positive} {ladder time is 'x', not a number}}
+
+# eta 0.0004 and lambda -0.0012 of the dense rule are 0.0400 % and -0.1200 %; the Elmore ratio 1.0123
+# against the dense 1.0100 is 0.0023 above, which is 23 % of the dense ratio's 0.01 over 1
+test lines-1 {the quadrature check prints its errors, the Elmore ratio's excess and its share by hand} {
+    set integrals {check {eta_error 0.0004 lambda_error -0.0012 pass 0} elmore_ratio 1.0123 elmore_ratio_dense 1.0100}
+    list [ovenwire::nets::quadrature_line a tt $integrals] \
+        [ovenwire::nets::quadrature_line b ss [dict replace $integrals elmore_ratio 1.0 elmore_ratio_dense 1.0 check {eta_error 0 lambda_error 0 pass 1}]]
+} {{FAIL quadrature a tt: eta 0.0400 %, lambda -0.1200 % from the dense rule (limit 0.1 %); Elmore ratio 0.0023 above the dense rule's, 23.000 % of its excess over 1} {PASS quadrature b ss: eta 0.0000 %, lambda 0.0000 % from the dense rule (limit 0.1 %); Elmore ratio 0 above the dense rule's, 0.000 % of its excess over 1}}
+
+test lines-2 {the thermal check prints its nodes' and its mean's shares in percent, with the rises beside} {
+    list [ovenwire::nets::thermal_line a tt {pass 1 node_share 0.00421 peak 12.5 mean_share 0.00137 model_mean 8.25}] \
+        [ovenwire::nets::thermal_line b ff {pass 0 node_share 0.0125 peak 0.75 mean_share 0.0098 model_mean 0.5}]
+} {{PASS thermal a tt: nodes 0.421 % of the peak rise 12.5 K, mean 0.137 % of the mean rise 8.25 K (limits 1 %)} {FAIL thermal b ff: nodes 1.250 % of the peak rise 0.75 K, mean 0.980 % of the mean rise 0.5 K (limits 1 %)}}
+
+test lines-3 {the profile's header gives the net's layer, length in um, density and substrate, and its model figures} -body {
+    set sample [write_sample profile_sample.tcl "$good_head\nset ovenwire::sample::nets {\n    a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M5 37.5 15 2.5e10\n}"]
+    set net [dict get [ovenwire::nets::sample $sample] a]
+    set solution [ovenwire::nets::thermal $stack $net 100.0]
+    set thermal [dict get $solution net]
+    set lines [split [slurp [ovenwire::nets::write_profile [file join [makeDirectory profile_out] a.profile.csv] a ss $net $solution]] \n]
+    list [lindex $lines 0] [lindex $lines 1] \
+        [expr {[lindex $lines 2] eq [format "# k_ins,eff %.5g W/(m K) (Andrews, base-10 logarithm), L_D %.5g um" [dict get $thermal k_eff] [expr {[dict get $thermal diffusion] * 1e6}]]}] \
+        [lindex $lines 5] [lindex $lines 6] [lindex $lines end-1] [llength $lines]
+} -cleanup {
+    removeDirectory profile_out
+} -match glob -result {{# a at ss, written by bin/ovenwire thermal} {# layer M5, length 37.5 um, current density 2.5e+10 A/m2, substrate 100 C} 1 {# extrapolated above 125 C: no} x_um,temperature_c 37.5,* 209}
 
 test load-1 {a net's load is its load cell's CLK pin in the library; eta, lambda and F take rise_capacitance, above or below fall} {
     # x1_m4_150 ends on DLLx1 (rise above fall) and x1_m4_25 on DFFHQNx1 (rise below fall), each with its own CLK pin.

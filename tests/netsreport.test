@@ -39,9 +39,11 @@ proc model_csv {path figures {skip {}} {extra {}}} {
     return [makeFile [join [concat $lines $extra] \n] $path]
 }
 
-# Ladder file of a corner, in ps, one row a net, wire and edge
-proc ladder_csv {path rows} {
-    return [makeFile [join [concat [list "# made-up ladder" net,wire,edge,near_delay_ps,far_delay_ps,near_slew_ps,far_slew_ps] $rows] \n] $path]
+# Ladder file of a corner, in ps, one row a net, wire and edge, that records the files given as
+# what it was made from
+proc ladder_csv {path rows {inputs {}}} {
+    return [makeFile [join [concat [list "# made-up ladder"] [ovenwire::ladder::record $inputs] \
+        [list net,wire,edge,near_delay_ps,far_delay_ps,near_slew_ps,far_slew_ps] $rows] \n] $path]
 }
 
 set folder [makeDirectory netsreport_out]
@@ -85,7 +87,7 @@ file copy -force [model_csv n2.model.csv {rise {60 70 61 72 50 58.5 69.5 49.2} f
 set ladder_rows {n1,hot,rise,35.5,39,50,50 n1,hot,fall,27,31,38,38 n1,reference,rise,35.5,38.9,50,50 n1,reference,fall,27,30.9,38,38
     n2,hot,rise,49,58,60,69 n2,hot,fall,45,54,60,64 n2,reference,rise,49,57.9,60,69 n2,reference,fall,45,53.9,60,64}
 file mkdir [file join $build ladder tt]
-file copy -force [ladder_csv ladder.csv $ladder_rows] [file join $build ladder tt ladder.csv]
+file copy -force [ladder_csv ladder.csv $ladder_rows [list $sample]] [file join $build ladder tt ladder.csv]
 
 # n1 rise by hand: the source's delay 39.5 against 39 ps is +1.28 %, its slew 50.5 against 50 is +1.00 %, its
 # wire delay 39.5 - 35.8 = 3.7 against 39 - 35.5 = 3.5 ps is +5.71 %, within 2 ps; the ramp's delay 40 is +2.56 %,
@@ -115,6 +117,20 @@ test report-3 {a sample net with no ladder fails by net, and the old report is r
     list [catch {ovenwire::report::nets $build $::root tt $bigger} message] $message \
         [file exists [file join $build reports nets.md]] [file exists [file join $build reports nets]]
 } -match glob -result {1 {net n3: *ladder.csv holds no ladder of this net; run the ladder stage} 0 0}
+
+test report-5 {a ladder file that records nothing it was made from, or a changed input, fails by its path} -body {
+    set stale [file join $folder stale_build]
+    file delete -force $stale
+    file mkdir [file join $stale ladder tt]
+    file copy [file join $build nets] [file join $stale nets]
+    set input [makeFile "* one" stale_input.sp]
+    file copy [ladder_csv stale_ladder.csv $ladder_rows [list $input]] [file join $stale ladder tt ladder.csv]
+    makeFile "* one, changed" stale_input.sp
+    set changed [catch {ovenwire::report::nets $stale $::root tt $nets} message]
+    lappend changed [string map [list $stale BUILD $input INPUT] $message]
+    file copy -force [ladder_csv bare_ladder.csv $ladder_rows] [file join $stale ladder tt ladder.csv]
+    lappend changed [catch {ovenwire::report::nets $stale $::root tt $nets} message] [string map [list $stale BUILD] $message]
+} -result {1 {BUILD/ladder/tt/ladder.csv is stale: INPUT has changed since the ladders were run; run the ladder stage again} 1 {BUILD/ladder/tt/ladder.csv records no file it was made from; run the ladder stage again}}
 
 test report-4 {a sample net with no model file fails by net} -body {
     file delete [file join $build nets tt n2.model.csv]
@@ -152,5 +168,64 @@ test study-3 {failed ladder runs are read by net, and a net the study did not ru
     set text "ovenwire ladder: 2 ladder runs gave no figures:\nnet a at tt, wire hot: far end not at its rail\nnet a at tt, wire reference: far end not at its rail"
     list [ovenwire::report::study_ladder_failures $text {a b}] [catch {ovenwire::report::study_ladder_failures $text {b}} message] $message
 } -result {{a {tt, wire hot: far end not at its rail}} 1 {the ladder stage names net a, which the study did not run}}
+
+# Twenty bins across the spread, none narrower than 0.5 %: a spread of 10 % is the edge
+test width-1 {a histogram's bins are a twentieth of the spread, with 0.5 % as the floor, in either order} {
+    lmap errors {{-1 4} {4 -1} {0 10} {0 9.8} {0 10.2} {10.2 0} {-30 2.5 10}} {
+        format %.6g [ovenwire::report::histogram_width $errors]
+    }
+} {0.5 0.5 0.5 0.5 0.51 0.51 2}
+
+test width-2 {no errors fail} -body {
+    ovenwire::report::histogram_width {}
+} -returnCodes error -result {no errors to draw}
+
+# A stand-in for bin/ovenwire that writes each ladder stage's arguments, and fails the run of the
+# first net it is given of those named in the study's file fail.txt
+proc fake_root {name} {
+    set root [makeDirectory $name]
+    file mkdir [file join $root bin]
+    set fake [list \
+        {set study [lindex $argv [expr {[lsearch -exact $argv --build] + 1}]]} \
+        {set channel [open [file join $study arguments.txt] a]; puts $channel $argv; close $channel} \
+        {set failing {}} \
+        {if {[file exists [file join $study fail.txt]]} {set channel [open [file join $study fail.txt]]; set failing [read -nonewline $channel]; close $channel}} \
+        {set lines {}} \
+        {foreach {key value} [lrange $argv 1 end] {if {$key eq "--net" && $value in $failing} {lappend lines "net $value at tt, wire hot: far end not at its rail"}}} \
+        {if {[llength $lines]} {puts stderr "ovenwire ladder: 1 ladder runs gave no figures:\n[lindex $lines 0]"; exit 1}}]
+    makeFile [join $fake \n] [file join $root bin ovenwire]
+    return $root
+}
+
+test study-4 {the study runs the ladders on the nets kept, then once more without a net whose run failed} -body {
+    set root [fake_root study_root]
+    set study [makeDirectory study_ladders]
+    makeFile b [file join $study fail.txt]
+    set arguments [list --sample S --build $study --kit asap7 --corner tt]
+    set result [ovenwire::report::study_ladders $root $arguments {a b c} $study]
+    list $result [string map [list $study STUDY] [slurp [file join $study arguments.txt]]]
+} -cleanup {
+    removeDirectory study_root
+    removeDirectory study_ladders
+} -errorOutput {ovenwire ladder: 1 ladder runs gave no figures:
+net b at tt, wire hot: far end not at its rail
+} -result {{{a c} {b {ladder at tt, wire hot: far end not at its rail}}} {ladder --sample S --build STUDY --kit asap7 --corner tt --net a --net b --net c
+ladder --sample S --build STUDY --kit asap7 --corner tt --net a --net c
+}}
+
+test study-5 {a second failed run, or every net's run failed, fails the study} -body {
+    set root [fake_root study_root]
+    set study [makeDirectory study_ladders]
+    set arguments [list --sample S --build $study --kit asap7 --corner tt]
+    makeFile "b c" [file join $study fail.txt]
+    set found {}
+    foreach kept {b {a b c}} {
+        lappend found [catch {ovenwire::report::study_ladders $root $arguments $kept $study} message] [string map [list $study STUDY] $message]
+    }
+    set found
+} -cleanup {
+    removeDirectory study_root
+    removeDirectory study_ladders
+} -match glob -errorOutput * -result {1 {every ladder run of the study failed; see STUDY/ladder.log} 1 {the ladder stage failed on the study; see STUDY/ladder.log}}
 
 cleanupTests

@@ -281,6 +281,39 @@ test step-9 {a triple pole, (1 + s)^3, within 1e-6 of 1 - (1 + t + t^2/2) exp(-t
     }
 } {1 1 1}
 
+# Coefficients of the cubic with the given real poles, the product of (1 - s / p)
+proc cubic_of {poles} {
+    lassign [lmap pole $poles {expr {-1.0 / $pole}}] a b c
+    return [list [expr {$a + $b + $c}] [expr {$a * $b + $a * $c + $b * $c}] [expr {$a * $b * $c}]]
+}
+
+# Real poles of the terms, and whether each neighbouring pair was set apart by exactly the spread
+# of 1e-4 of its mean, against the poles of the cubic itself
+proc spread_poles {poles} {
+    set coefficients [cubic_of $poles]
+    set found [lmap term [ovenwire::response::cubic_terms {*}$coefficients] {lindex $term 1 0}]
+    set roots [lmap pole [ovenwire::response::cubic_poles {*}$coefficients] {lindex $pole 0}]
+    set parted {}
+    foreach index {0 1} {
+        set near [lindex $found $index]
+        set far [lindex $found $index+1]
+        if {$found eq $roots} {
+            lappend parted 0
+        } else {
+            lappend parted [expr {abs(($near - $far) / abs(($near + $far) / 2.0) - 1e-4) < 1e-9}]
+        }
+    }
+    return $parted
+}
+
+# Two poles are set apart when their gap is below 1e-4 of the faster one: at a slower pole of 1,
+# a gap below 1.0001e-4, which 5e-9 either side of it tells from 1e-4 of the slower pole too; the
+# pair is the slow one or the fast one beside a third pole
+test spread-1 {real poles just inside the spread share are set apart, and just past it are left, for either pair} {
+    list [spread_poles {-1.0 -1.000100005 -5.0}] [spread_poles {-1.0 -1.000100015 -5.0}] \
+        [spread_poles {-0.2 -1.0 -1.000100005}] [spread_poles {-0.2 -1.0 -1.000100015}]
+} {{1 0} {0 0} {0 1} {0 0}}
+
 # Simpson's rule over the ramp of the bare line's step
 proc cubic_by_integral {ramp t} {
     set intervals 2000

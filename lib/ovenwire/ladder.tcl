@@ -139,10 +139,16 @@ proc ovenwire::ladder::run {stack nets corners build} {
     variable figures
     variable segments
     variable retries
+
+    # Remove every corner's old ladders first, so that a failed corner leaves none of them
+    foreach corner $corners {
+        ovenwire::files::remove [file join $build ladder $corner ladder.csv]
+    }
+
     set written {}
     foreach corner $corners {
         set path [file join $build ladder $corner ladder.csv]
-        ovenwire::files::remove $path
+        set record [record [inputs $nets $corner $build]]
         set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
         set vdd [dict get $header operating_conditions voltage]
         set folder [file join $build ladder $corner]
@@ -171,7 +177,7 @@ proc ovenwire::ladder::run {stack nets corners build} {
             }
             error "[dict size $failures] ladder runs gave no figures:\n[join $lines \n]"
         }
-        set rows [list "# Ladders at $corner, written by bin/ovenwire ladder" $columns]
+        set rows [list "# Ladders at $corner, written by bin/ovenwire ladder" {*}$record $columns]
         dict for {name net} $nets {
             foreach wire {hot reference} {
                 set found [dict get $results [list $name $wire]]
@@ -203,7 +209,90 @@ proc ovenwire::ladder::results {path} {
             }
         }
     }
+
+    # Refuse a far end that arrives no later than the driver pin
+    foreach row [ovenwire::files::rows $path $columns] {
+        lassign $row number fields
+        lassign $fields name wire edge near far
+        if {$far <= $near} {
+            error "$path line $number: net $name, $wire $edge: the far-end delay of $far ps is not after the near-end delay of $near ps"
+        }
+    }
     return $found
+}
+
+# Content checksum of a file, so that a file written again unchanged still matches
+proc ovenwire::ladder::checksum {path} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path rb]
+    try {
+        return [format %08x [zlib crc32 [read $channel]]]
+    } finally {
+        close $channel
+    }
+}
+
+# Files that a corner's ladders are made from: the deck template, the corner's models and
+# header, the stack's technology LEF and layer RC, the sample of each net, and each net's
+# driver and load netlists
+# The stack is taken as every stage loads it, from the kit's own files.
+proc ovenwire::ladder::inputs {nets corner build} {
+    set inputs [list [file join $ovenwire::deck::root ladder.sp] [ovenwire::kit::model_card $corner] [ovenwire::kit::osdi] \
+        [ovenwire::kit::seq_liberty $corner] [ovenwire::stack::tech_lef] [ovenwire::stack::setrc]]
+    dict for {name net} $nets {
+        if {![dict exists $net sample]} {
+            error "net $name names no sample file"
+        }
+        lappend inputs [dict get $net sample]
+        foreach cell [list [dict get $net driver] [dict get $net load]] {
+            set netlist [file join $build netlist $cell.sp]
+            if {![file readable $netlist]} {
+                error "net $name: $netlist is missing; run the netlist stage for $cell"
+            }
+            lappend inputs $netlist
+        }
+    }
+    return [lsort -unique [lmap input $inputs {file normalize $input}]]
+}
+
+# Comment lines that give each input with its checksum
+proc ovenwire::ladder::record {inputs} {
+    return [lmap input $inputs {string cat "# made from: " [list $input [checksum $input]]}]
+}
+
+# Refuse a ladder file that records no input, or one whose input is gone or has changed since
+proc ovenwire::ladder::fresh {path} {
+    set count 0
+    set number 0
+    foreach line [ovenwire::files::lines $path "ladder file"] {
+        incr number
+        if {![regexp {^# made from: (.*)$} $line - value]} {
+            continue
+        }
+        if {![string is list $value] || [llength $value] != 2 || ![regexp {^[0-9a-f]{8}$} [lindex $value 1]]} {
+            error "$path line $number: '$value' is not a file and its checksum"
+        }
+        lassign $value input sum
+        if {![file readable $input]} {
+            error "$path was made from $input, which is gone; run the ladder stage again"
+        }
+        if {[checksum $input] ne $sum} {
+            error "$path is stale: $input has changed since the ladders were run; run the ladder stage again"
+        }
+        incr count
+    }
+    if {!$count} {
+        error "$path records no file it was made from; run the ladder stage again"
+    }
+    return $path
+}
+
+# Ladder figures of a corner, refused when stale
+proc ovenwire::ladder::current {path} {
+    fresh $path
+    return [results $path]
 }
 
 # Pin-to-pin wire delay of one wire and edge, in ps
@@ -232,7 +321,7 @@ proc ovenwire::ladder::check {stack nets corners build} {
             set library [ovenwire::nets::library $corner $build]
             set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
             set fits [ovenwire::nets::fits $corner $build]
-            set results [results $path]
+            set results [current $path]
         } message]} {
             puts "FAIL ladder $corner: the check could not run ($message)"
             incr failed

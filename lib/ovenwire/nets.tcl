@@ -19,6 +19,7 @@ proc ovenwire::nets::sample {path} {
         error "$path defines no nets"
     }
     set nets [dict create]
+    set sample [file normalize $path]
     set fields $::ovenwire::sample::nets
     if {[llength $fields] % 7} {
         error "$path: the net list is not whole rows of seven fields"
@@ -43,7 +44,7 @@ proc ovenwire::nets::sample {path} {
             error "$path: net $name has slew $slew ps, off $driver's slew axis ([lindex $axis 0] to [lindex $axis end] ps)"
         }
         dict set nets $name [dict create name $name driver $driver load $load layer $layer \
-            length [expr {$length * 1e-6}] slew [expr {$slew * 1e-12}] density [expr {double($density)}]]
+            length [expr {$length * 1e-6}] slew [expr {$slew * 1e-12}] density [expr {double($density)}] sample $sample]
     }
     return $nets
 }
@@ -375,20 +376,24 @@ proc ovenwire::nets::check_quadrature {stack nets corners build} {
                 puts "FAIL quadrature $name $corner: the check could not run ($integrals)"
                 continue
             }
-            set check [dict get $integrals check]
-            set verdict [expr {[dict get $check pass] ? "PASS" : "FAIL"}]
-            if {$verdict eq "FAIL"} {
+            if {![dict get $integrals check pass]} {
                 incr failed
             }
-
-            # Show how far the plateau of the middle section moves the Elmore ratio
-            set excess [expr {[dict get $integrals elmore_ratio] - [dict get $integrals elmore_ratio_dense]}]
-            set share [expr {[dict get $integrals elmore_ratio_dense] != 1.0 ? 100.0 * $excess / ([dict get $integrals elmore_ratio_dense] - 1.0) : 0.0}]
-            puts [format "%s quadrature %s %s: eta %.4f %%, lambda %.4f %% from the dense rule (limit 0.1 %%); Elmore ratio %.3g above the dense rule's, %.3f %% of its excess over 1" \
-                $verdict $name $corner [expr {100 * [dict get $check eta_error]}] [expr {100 * [dict get $check lambda_error]}] $excess $share]
+            puts [quadrature_line $name $corner $integrals]
         }
     }
     return $failed
+}
+
+# Line of the quadrature check of one net, with how far the plateau of the middle section moves
+# the Elmore ratio
+proc ovenwire::nets::quadrature_line {name corner integrals} {
+    set check [dict get $integrals check]
+    set verdict [expr {[dict get $check pass] ? "PASS" : "FAIL"}]
+    set excess [expr {[dict get $integrals elmore_ratio] - [dict get $integrals elmore_ratio_dense]}]
+    set share [expr {[dict get $integrals elmore_ratio_dense] != 1.0 ? 100.0 * $excess / ([dict get $integrals elmore_ratio_dense] - 1.0) : 0.0}]
+    return [format "%s quadrature %s %s: eta %.4f %%, lambda %.4f %% from the dense rule (limit 0.1 %%); Elmore ratio %.3g above the dense rule's, %.3f %% of its excess over 1" \
+        $verdict $name $corner [expr {100 * [dict get $check eta_error]}] [expr {100 * [dict get $check lambda_error]}] $excess $share]
 }
 
 # Thermal decks of each net against Eqs. 10 and 11; returns the count that failed
@@ -418,15 +423,20 @@ proc ovenwire::nets::check_thermal {stack nets corners build} {
             puts "FAIL thermal $name $corner: the check could not run ($result)"
             continue
         }
-        set verdict [expr {[dict get $result pass] ? "PASS" : "FAIL"}]
-        if {$verdict eq "FAIL"} {
+        if {![dict get $result pass]} {
             incr failed
         }
-        puts [format "%s thermal %s %s: nodes %.3f %% of the peak rise %.4g K, mean %.3f %% of the mean rise %.4g K (limits 1 %%)" \
-            $verdict $name $corner [expr {100 * [dict get $result node_share]}] [dict get $result peak] \
-            [expr {100 * [dict get $result mean_share]}] [dict get $result model_mean]]
+        puts [thermal_line $name $corner $result]
     }
     return $failed
+}
+
+# Line of the thermal check of one net
+proc ovenwire::nets::thermal_line {name corner result} {
+    set verdict [expr {[dict get $result pass] ? "PASS" : "FAIL"}]
+    return [format "%s thermal %s %s: nodes %.3f %% of the peak rise %.4g K, mean %.3f %% of the mean rise %.4g K (limits 1 %%)" \
+        $verdict $name $corner [expr {100 * [dict get $result node_share]}] [dict get $result peak] \
+        [expr {100 * [dict get $result mean_share]}] [dict get $result model_mean]]
 }
 
 # Time of the model against one ladder run of the same net, measured in one run
@@ -440,13 +450,24 @@ proc ovenwire::nets::timing {stack net name corner build} {
     for {set k 0} {$k < $repeats} {incr k} {
         model $stack $net [thermal $stack $net $temperature] $header $fits
     }
-    set model_seconds [expr {([clock microseconds] - $start) * 1e-6 / $repeats}]
+    set model_time [expr {[clock microseconds] - $start}]
     set path [ovenwire::ladder::deck [file join $build nets $corner ladder $name.sp] $name $net $stack $corner $header $build hot]
     set start [clock microseconds]
     set statuses [ovenwire::pool::run [list $path] [file join $build nets $corner ladder pool] "ladder"]
-    set ladder_seconds [expr {([clock microseconds] - $start) * 1e-6}]
+    set ladder_time [expr {[clock microseconds] - $start}]
     set found [ovenwire::ladder::read_run [ovenwire::pool::log $path [dict get $statuses $path]] [dict get $header operating_conditions voltage]]
-    return [dict create model $model_seconds ladder $ladder_seconds ratio [expr {$ladder_seconds / $model_seconds}] measures $found]
+    return [dict replace [timing_figures $model_time $repeats $ladder_time] measures $found]
+}
+
+# Seconds of one model run and of the ladder run, and the ladder's time over the model's, from
+# the microseconds of the model's repeats and of the ladder run
+proc ovenwire::nets::timing_figures {model_time repeats ladder_time} {
+    foreach value [list $model_time $repeats $ladder_time] what {"model time" "count of model runs" "ladder time"} {
+        ovenwire::values::positive $value $what
+    }
+    set model [expr {$model_time * 1e-6 / $repeats}]
+    set ladder [expr {$ladder_time * 1e-6}]
+    return [dict create model $model ladder $ladder ratio [expr {$ladder / $model}]]
 }
 
 # One figure of the gate: the model within 5 % or 2 ps of the ladder
@@ -469,7 +490,7 @@ proc ovenwire::nets::gate {stack nets corners build} {
             set library [library $corner $build]
             set fits [fits $corner $build]
             set sources [sources $corner $build [lmap {name net} $nets {dict get $net driver}]]
-            set results [ovenwire::ladder::results $path]
+            set results [ovenwire::ladder::current $path]
         } message]} {
             puts "FAIL gate $corner: the check could not run ($message)"
             incr failed

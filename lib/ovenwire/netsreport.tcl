@@ -87,7 +87,7 @@ proc ovenwire::report::model_figures {path name} {
     return $figures
 }
 
-# Hot ladder figures of one net by edge, in ps, from the results of ovenwire::ladder::results
+# Hot ladder figures of one net by edge, in ps, from the results of ovenwire::ladder::current
 proc ovenwire::report::ladder_figures {results path name} {
     if {![dict exists $results $name]} {
         error "net $name: $path holds no ladder of this net; run the ladder stage"
@@ -127,7 +127,7 @@ proc ovenwire::report::net_rows {build corners nets} {
         if {![file readable $path]} {
             error "$path is missing; run the ladder stage"
         }
-        set results [ovenwire::ladder::results $path]
+        set results [ovenwire::ladder::current $path]
         dict for {name net} $nets {
             set model [model_figures [file join $build nets $corner $name.model.csv] $name]
             set ladder [ladder_figures $results $path $name]
@@ -140,6 +140,15 @@ proc ovenwire::report::net_rows {build corners nets} {
     return $rows
 }
 
+# Width of a histogram's bins: the spread of the errors in about twenty bins, none narrower than 0.5 %
+proc ovenwire::report::histogram_width {errors} {
+    if {![llength $errors]} {
+        error "no errors to draw"
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$errors] - [tcl::mathfunc::min {*}$errors]}]
+    return [expr {max(0.5, $spread / 20.0)}]
+}
+
 # One PNG with each figure's error distribution, drawn by gnuplot
 proc ovenwire::report::error_histogram {stem title series {against {the hot ladder}}} {
     set plots {}
@@ -150,9 +159,7 @@ proc ovenwire::report::error_histogram {stem title series {against {the hot ladd
         lappend errors {*}$values
     }
 
-    # Bin the spread into about twenty bins, none narrower than 0.5 %
-    set spread [expr {[tcl::mathfunc::max {*}$errors] - [tcl::mathfunc::min {*}$errors]}]
-    set width [expr {max(0.5, $spread / 20.0)}]
+    set width [histogram_width $errors]
     set script [join [list \
         "set terminal png truecolor size 900,500 noenhanced" \
         "set output '$stem.png'" \
@@ -371,6 +378,30 @@ proc ovenwire::report::study_ladder_failures {text names} {
     return $failed
 }
 
+# Run the ladders on the nets kept, once more without any net whose run failed; returns the nets
+# kept and each net left out with its reason
+proc ovenwire::report::study_ladders {root arguments kept study} {
+    set refused [dict create]
+    foreach attempt {1 2} {
+        set log [file join $study ladder.log]
+        if {![study_stage $root ladder [study_picked $arguments $kept] $log]} {
+            break
+        }
+        set failed [study_ladder_failures [ovenwire::files::text $log] $kept]
+        if {$attempt == 2 || ![dict size $failed]} {
+            error "the ladder stage failed on the study; see $log"
+        }
+        dict for {name message} $failed {
+            dict set refused $name "ladder at $message"
+        }
+        set kept [lmap name $kept {if {[dict exists $failed $name]} continue; set name}]
+        if {![llength $kept]} {
+            error "every ladder run of the study failed; see $log"
+        }
+    }
+    return [list $kept $refused]
+}
+
 # Run one stage of bin/ovenwire on the study, its errors kept in a log
 proc ovenwire::report::study_stage {root stage arguments log} {
     set status [catch {exec [info nameofexecutable] [file join $root bin ovenwire] $stage {*}$arguments >@stdout 2> $log}]
@@ -416,24 +447,9 @@ proc ovenwire::report::study_nets {build root corners kit} {
         error "every drawn net was refused; see [file join $study delay.log]"
     }
 
-    # Run the ladders on the nets kept, once more without any net whose run failed
-    foreach attempt {1 2} {
-        set log [file join $study ladder.log]
-        if {![study_stage $root ladder [study_picked $arguments $kept] $log]} {
-            break
-        }
-        set failed [study_ladder_failures [ovenwire::files::text $log] $kept]
-        if {$attempt == 2 || ![dict size $failed]} {
-            error "the ladder stage failed on the study; see $log"
-        }
-        dict for {name message} $failed {
-            dict set refused $name "ladder at $message"
-        }
-        set kept [lmap name $kept {if {[dict exists $failed $name]} continue; set name}]
-        if {![llength $kept]} {
-            error "every ladder run of the study failed; see $log"
-        }
-    }
+    # Run the ladders, and the report on the nets they kept
+    lassign [study_ladders $root $arguments $kept $study] kept failed
+    set refused [dict merge $refused $failed]
     if {[study_stage $root nets-report [study_picked $arguments $kept] [file join $study nets-report.log]]} {
         error "the nets-report stage failed on the study; see [file join $study nets-report.log]"
     }
