@@ -153,14 +153,14 @@ test results-3 {a far end no later than its near end fails by file, line and net
     lappend found [catch {ovenwire::ladder::results $path} message] [string map [list $path PATH] $message]
 } {0 {a {hot {rise {near_delay 50.0 far_delay 120.0 near_slew 40.0 far_slew 90.0} fall {near_delay 40.0 far_delay 110.0 near_slew 35.0 far_slew 85.0}} reference {rise {near_delay 50.0 far_delay 50.001 near_slew 40.0 far_slew 88.0} fall {near_delay 40.0 far_delay 100.0 near_slew 35.0 far_slew 84.0}}}} 1 {PATH line 5: net a, reference rise: the far-end delay of 50 ps is not after the near-end delay of 50 ps} 1 {PATH line 5: net a, reference rise: the far-end delay of 49.999 ps is not after the near-end delay of 50 ps} 1 {PATH line 4: net a, hot fall: the far-end delay of 39.5 ps is not after the near-end delay of 40 ps}}
 
-test inputs-1 {a corner's ladders are made from the deck template, the kit's files, each sample and each netlist once} {
+test inputs-1 {a corner's ladders are made from the deck template, the kit's files, the declared stack, each sample and each netlist once} {
     set picked [dict filter $nets key x4_m4_300]
     set inputs [ovenwire::ladder::inputs $picked ss $build]
     set expected [lmap path [list [file join $root decks ladder.sp] [ovenwire::kit::model_card ss] [ovenwire::kit::osdi] [ovenwire::kit::seq_liberty ss] \
-        [ovenwire::stack::tech_lef] [ovenwire::stack::setrc] [file join $cases nets.tcl] [file join $build netlist ICGx4_ASAP7_75t_R.sp] \
-        [file join $build netlist DLLx1_ASAP7_75t_R.sp]] {file normalize $path}]
+        [ovenwire::stack::tech_lef] [ovenwire::stack::setrc] [file join $root tech asap7 stack.tcl] [file join $cases nets.tcl] \
+        [file join $build netlist ICGx4_ASAP7_75t_R.sp] [file join $build netlist DLLx1_ASAP7_75t_R.sp]] {file normalize $path}]
     list [expr {$inputs eq [lsort $expected]}] [llength [ovenwire::ladder::inputs [dict replace $picked other [dict get $picked x4_m4_300]] ss $build]]
-} {1 9}
+} {1 10}
 
 test inputs-2 {a net with no sample file or with a netlist missing fails by net} -body {
     set net [dict get $nets x4_m4_300]
@@ -241,7 +241,7 @@ test run-1 {the written ladders record what they were made from, and a netlist c
     ovenwire::files::write $netlist "[slurp $netlist]* changed\n"
     list $read [regexp -all -line {^# made from: } [slurp $path]] [catch {ovenwire::ladder::current $path} message] \
         [string map [list $copy BUILD] $message]
-} {110.0 9 1 {BUILD/ladder/ss/ladder.csv is stale: BUILD/netlist/DLLx1_ASAP7_75t_R.sp has changed since the ladders were run; run the ladder stage again}}
+} {110.0 10 1 {BUILD/ladder/ss/ladder.csv is stale: BUILD/netlist/DLLx1_ASAP7_75t_R.sp has changed since the ladders were run; run the ladder stage again}}
 
 test run-2 {runs that fail at tt leave no old ladders at any corner named, and so does a netlist missing} {
     set copy [file join $folder failed_build]

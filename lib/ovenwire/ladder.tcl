@@ -235,12 +235,13 @@ proc ovenwire::ladder::checksum {path} {
 }
 
 # Files that a corner's ladders are made from: the deck template, the corner's models and
-# header, the stack's technology LEF and layer RC, the sample of each net, and each net's
-# driver and load netlists
-# The stack is taken as every stage loads it, from the kit's own files.
+# header, the stack's technology LEF, layer RC and declared sizes, the sample of each net, and
+# each net's driver and load netlists
+# The stack is taken as every stage loads it, from the kit's own files and the declared sizes.
 proc ovenwire::ladder::inputs {nets corner build} {
+    set declared [file join [file dirname $ovenwire::deck::root] tech asap7 stack.tcl]
     set inputs [list [file join $ovenwire::deck::root ladder.sp] [ovenwire::kit::model_card $corner] [ovenwire::kit::osdi] \
-        [ovenwire::kit::seq_liberty $corner] [ovenwire::stack::tech_lef] [ovenwire::stack::setrc]]
+        [ovenwire::kit::seq_liberty $corner] [ovenwire::stack::tech_lef] [ovenwire::stack::setrc] $declared]
     dict for {name net} $nets {
         if {![dict exists $net sample]} {
             error "net $name names no sample file"
