@@ -85,6 +85,30 @@ test read-3 {a garbled, missing, short or unsettled waveform fails by file and l
     lappend found [catch {ovenwire::csm::read_run [file join $folder none.data] $marks} message] [string map [list $folder DIR] $message]
 } {{DIR/garbled.data line 12: current is '-1.0x000000e-06', not a number} {DIR/extra.data line 12: expected a time and a current, found '1.00000000e-11 -1.00000000e-06 3'} {DIR/short.data ends at 2.49e-10 s, before the fall window ends at 2.9e-10 s} {output not settled after the fall edge (0.61 uA change over the last tenth of the window, peak 60 uA)} read 1 {waveform DIR/none.data is missing}}
 
+# One sample of the made-up run moved by 5 uA, far more than 1 % of the peak, on either side of the
+# start of a window's last tenth: 141.5 ps on the rise (20 to 155 ps) and 276.5 ps on the fall
+# (155 to 290 ps)
+proc spiked_text {at} {
+    set lines [split [string trimright [wave_text] \n] \n]
+    set current [expr {$at < 175e-12 ? 45e-6 : -55e-6}]
+    return [join [linsert $lines [expr {int(ceil($at * 1e12)) + 1}] [format " %.8e %.8e" $at $current]] \n]\n
+}
+
+test settle-1 {a change just before a window's last tenth has settled and one just inside it has not, on either edge} {
+    set found {}
+    foreach at {141.49e-12 141.51e-12 276.49e-12 276.51e-12} {
+        if {[catch {ovenwire::csm::read_run [ovenwire::files::write [file join $folder spiked.data] [spiked_text $at]] $marks} message]} {
+            lappend found $message
+        } else {
+            lappend found read
+        }
+    }
+    join $found \n
+} {read
+output not settled after the rise edge (5 uA change over the last tenth of the window, peak 50 uA)
+read
+output not settled after the fall edge (5 uA change over the last tenth of the window, peak 60 uA)}
+
 # A made-up ICGx1 table at tt with three points an edge: the current falls with the level, from
 # 100 uA a V at the crossing to 200 uA a V at the end
 proc table_rows {} {
@@ -144,6 +168,56 @@ test table-3 {a level off the set and another cell are refused by line} {
     set found
 } {{DIR/offset.csv line 6: level 0.01 V is not one of the levels at vdd 0.7 V} {DIR/other.csv line 6: cell 'ICGx4_ASAP7_75t_R' is not ICGx1_ASAP7_75t_R}}
 
+# The first rows are rise at 5 ps and 0 V, at -5, 0 and 20 ps, on lines 6 to 8. A time written the
+# same as the one above it is a second row, so the order check sees an equal time only as -0.0 after 0.
+proc timed {row time} {
+    return [join [lreplace [split $row ,] 4 4 $time] ,]
+}
+
+test table-4 {a time equal to the one above it or before it fails by file and line, and one just after it reads} {
+    set rows [table_rows]
+    set found {}
+    foreach {name text} [list \
+            equal [lreplace $rows 0 1 [timed [lindex $rows 0] 0] [timed [lindex $rows 1] -0.0]] \
+            repeated [lreplace $rows 1 1 [timed [lindex $rows 1] -5.0]] \
+            before [lreplace $rows 1 1 [timed [lindex $rows 1] -6]] \
+            after [lmap row $rows {expr {[string match ICGx1_ASAP7_75t_R,rise,5,*,0,* $row] ? [timed $row -4.999999] : $row}}]] {
+        if {[catch {ovenwire::csm::read_table [write_table [file join $folder $name.csv] $text] $icg} message]} {
+            lappend found [string map [list $folder DIR] $message]
+        } else {
+            lappend found [dict get $message grid rise 5]
+        }
+    }
+    join $found \n
+} {DIR/equal.csv line 7: time -0.0 ps does not follow 0.0 ps
+DIR/repeated.csv line 7: a second row for rise at slew 5 ps, level 0 V, time -5.0 ps
+DIR/before.csv line 7: time -6.0 ps does not follow -5.0 ps
+-5.0 -4.999999 20.0}
+
+# Rise at 20 ps holds lines 84 to 122, three a level: 0.35 V on lines 102 to 104 and 0.42 V on 105 to
+# 107. Its currents at 0.35 V turned negative give 28 uA at 0.42 V against -35 uA at 0.35 V at 0 ps,
+# 45 % of the peak of 140 uA. Rise at 5 ps ends at 0.7 V on line 44, and fall at 320 ps is last.
+test table-5 {a table whose currents fail the check is refused by file, rows, edge, slew and level} {
+    set rows [table_rows]
+    set found {}
+    foreach {name text} [list \
+            negated [lmap row $rows {
+                if {[string match ICGx1_ASAP7_75t_R,rise,20,0.35,* $row]} {
+                    set fields [split $row ,]
+                    set row [join [lreplace $fields end end [expr {-[lindex $fields end]}]] ,]
+                }
+                set row
+            }] \
+            leak [lreplace $rows 38 38 [regsub {,0$} [lindex $rows 38] {,0.2}]] \
+            none [lmap row $rows {expr {[string match ICGx1_ASAP7_75t_R,fall,320,* $row] ? [regsub {,[^,]+$} $row {,0}] : $row}}]] {
+        catch {ovenwire::csm::read_table [write_table [file join $folder $name.csv] $text] $icg} message
+        lappend found [string map [list $folder DIR] $message]
+    }
+    join $found \n
+} {DIR/negated.csv lines 103 and 106: rise at slew 20 ps, level 0.42 V, 0.0 ps: current 28 uA exceeds -35 uA at level 0.35 V by 45 % of the peak, above 2 %
+DIR/leak.csv line 44: rise at slew 5 ps, level 0.7 V: final current 0.2 uA is 0.143 % of the peak 140 uA, above 0.1 %
+DIR/none.csv: fall at slew 320 ps has no current at any level}
+
 # The peak of rise at 5 ps is 140 uA: a final 0.2 uA at vdd is 0.14 % of it, above 0.1 %, and
 # 143 uA at 0.035 V against 140 uA at 0 V is 2.1 % of the new peak of 143 uA, above 2 %
 test check-1 {a final current at the reached rail above leakage, or a current that grows with the level, fails the check} {
@@ -156,7 +230,7 @@ test check-1 {a final current at the reached rail above leakage, or a current th
         lappend found $message
     }
     set found
-} {{rise at slew 5 ps: final current 0.2 uA at 0.7 V is 0.143 % of the peak 140 uA, above 0.1 %} {rise at slew 5 ps, 20.0 ps: current 143 uA at 0.035 V exceeds 140 uA at 0 V by 2.1 % of the peak, above 2 %}}
+} {{rise at slew 5 ps, level 0.7 V: final current 0.2 uA is 0.143 % of the peak 140 uA, above 0.1 %} {rise at slew 5 ps, level 0.035 V, 20.0 ps: current 143 uA exceeds 140 uA at level 0 V by 2.1 % of the peak, above 2 %}}
 
 # The second run holds GCLK at 0.35 V behind a clock pulse of its own and reads the current with
 # .meas, sharing only the models and the netlist with the deck under test

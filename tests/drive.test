@@ -148,6 +148,60 @@ test fit-2 {a fit whose best lies outside its range fails at either end instead 
     set found
 } {1 1}
 
+# The 0.8 fF ramp's delays made 6.5 % and 7.5 % long with its slews kept: no pin capacitance fits
+# both, and the best leaves a worst error of -0.94 and then 1.08 times the allowance
+test fit-3 {a fit whose best still misses the allowance fails, and one just inside it passes} {
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    set thresholds [ovenwire::drivers::thresholds $header rise]
+    set loads {1.0 4.0 16.0}
+    set table [ramp_table 12e-12 20e-12 2000.0]
+    set found {}
+    foreach scale {1.065 1.075} {
+        set delays {}
+        set slews {}
+        foreach load $loads {
+            set figures [ovenwire::fit::model {t0 12e-12 delta0 20e-12 k 0.0 rs 2000.0 cp 0.8e-15} [expr {$load * 1e-15}] $thresholds]
+            lappend delays [expr {[dict get $figures delay] * 1e12 * $scale}]
+            lappend slews [expr {[dict get $figures slew] * 1e12}]
+        }
+        if {[catch {ovenwire::drive::fit_cp $table $loads $delays $slews $thresholds} fit]} {
+            lappend found $fit
+        } else {
+            puts [format "fit with delays %.3f times: %.4f fF, worst share %.4f" $scale [expr {[dict get $fit cp] * 1e15}] [dict get $fit worst]]
+            lappend found [format %.2f [dict get $fit worst]]
+        }
+    }
+    set found
+} {-0.94 {the best pin capacitance, 1.384 fF, leaves a worst error of 1.078 times the allowance on the grid loads, beyond 1}}
+
+# A ramp behind 2 kohm with 0.8 fF at its pin as both the table and the characterisation, fitted in
+# a range that leaves 0.8 fF out
+test fit-4 {a failed fit of a driver names the driver, edge, slew and current table} -body {
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    set folder [makeDirectory drive_cell]
+    set arc [ovenwire::characterise::only_arc ICGx1_ASAP7_75t_R]
+    set saved $ovenwire::drive::cp_range
+    with_axes ICGx1_ASAP7_75t_R {10 40 160} {1 4 16} {
+        set data [ovenwire::csm::read_table [ramp_csm [file join $folder ramp.csv] ICGx1_ASAP7_75t_R 0.7 {rise 2000.0 fall 2000.0} 4.0 3.0] ICGx1_ASAP7_75t_R]
+        set characterisation [dict create]
+        foreach edge {rise fall} {
+            foreach slew {10 40 160} {
+                foreach load {1 4 16} {
+                    set figures [ovenwire::fit::model {t0 4e-12 delta0 3e-12 k 0.0 rs 2000.0 cp 0.8e-15} [expr {$load * 1e-15}] \
+                        [ovenwire::drivers::thresholds $header $edge]]
+                    dict set characterisation delay [dict get $arc pin] [dict get $arc related] $edge [list $slew $load] [expr {[dict get $figures delay] * 1e12}]
+                    dict set characterisation transition [dict get $arc pin] [dict get $arc related] $edge [list $slew $load] [expr {[dict get $figures slew] * 1e12}]
+                }
+            }
+        }
+        set ovenwire::drive::cp_range {2e-15 4e-15}
+        catch {ovenwire::drive::fit_cell ICGx1_ASAP7_75t_R $characterisation $data $header} message
+        set ovenwire::drive::cp_range $saved
+    }
+    removeDirectory drive_cell
+    string map [list $folder DIR] $message
+} -match glob -result {ICGx1_ASAP7_75t_R rise at slew 10 ps, from DIR/ramp.csv: the pin capacitance's fit ran to the end of its range (* fF in 2 to 4 fF), so its best lies outside}
+
 # Shares of the allowance: a 105.1 ps delay against 100 ps is 1.02, and against 20 ps 0.5 ps is 0.25
 test share-1 {the worst share keeps its sign and is the largest in size, in either order of the loads} {
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
@@ -192,6 +246,44 @@ test fits-1 {written fits read back, and a garbled, repeated, off-axis or missin
     removeDirectory drive_fits
     set found
 } {1.32e-15 0.25 {DIR/garbled.csv line 6: cp_ff is '1.0x5', not a number} {DIR/twice.csv line 7: a second row for ICGx4_ASAP7_75t_R rise at slew 5 ps} {DIR/off.csv line 6: slew 6 ps is not on ICGx4_ASAP7_75t_R's axis} {DIR/short.csv holds 13 rows where its row count gives '14'; the file is cut short or garbled} {DIR/missing.csv holds no fall row for ICGx4_ASAP7_75t_R at slew 320 ps}}
+
+# The fit's range is 0 to 4 fF and its bound 1 in size: a cp at an end or past it and a share past
+# the bound fail by file and line, and a value just inside passes. Row 5 is the rise at 5 ps.
+test fits-2 {a cp at or past an end of the fit's range, or a share beyond the bound, fails by file and line} {
+    set folder [makeDirectory drive_bounds]
+    set fits [dict create]
+    foreach edge {rise fall} {
+        foreach slew [dict get $ovenwire::cells::table ICGx4_ASAP7_75t_R slew] {
+            dict set fits $edge $slew {cp 1e-15 worst 0.5}
+        }
+    }
+    set path [ovenwire::drive::write_fits [dict create ICGx4_ASAP7_75t_R $fits] [file join $folder source.csv] tt {a.csv b.csv}]
+    set lines [split [string trimright [slurp $path] \n] \n]
+    set found {}
+    foreach {cp worst} {0 0.5 0.000001 0.5 -0.000001 0.5 4 0.5 3.999999 0.5 4.000001 0.5 400 0.5
+            1 1.0000 1 1.0001 1 -1.0000 1 -1.0001 1 57.3} {
+        set text [lreplace $lines 5 5 "ICGx4_ASAP7_75t_R,rise,5,$cp,$worst"]
+        if {[catch {ovenwire::drive::read_fits [ovenwire::files::write [file join $folder bound.csv] [join $text \n]\n]} message]} {
+            lappend found [string map [list $folder DIR] $message]
+        } else {
+            set fit [dict get $message ICGx4_ASAP7_75t_R rise 5]
+            lappend found [list [format %.7g [expr {[dict get $fit cp] * 1e15}]] [dict get $fit worst]]
+        }
+    }
+    removeDirectory drive_bounds
+    join $found \n
+} {DIR/bound.csv line 6: cp_ff is 0.0, not inside the fit's range of 0.0 to 4.0 fF
+1e-06 0.5
+DIR/bound.csv line 6: cp_ff is -1e-6, not inside the fit's range of 0.0 to 4.0 fF
+DIR/bound.csv line 6: cp_ff is 4.0, not inside the fit's range of 0.0 to 4.0 fF
+3.999999 0.5
+DIR/bound.csv line 6: cp_ff is 4.000001, not inside the fit's range of 0.0 to 4.0 fF
+DIR/bound.csv line 6: cp_ff is 400.0, not inside the fit's range of 0.0 to 4.0 fF
+1 1.0
+DIR/bound.csv line 6: worst_share is 1.0001, beyond the fit's bound of 1.0 in size
+1 -1.0
+DIR/bound.csv line 6: worst_share is -1.0001, beyond the fit's bound of 1.0 in size
+DIR/bound.csv line 6: worst_share is 57.3, beyond the fit's bound of 1.0 in size}
 
 # Two grid slews of the same ramp at different pin capacitances: a slew between them interpolates
 # the figures, here in the first interval and in the last

@@ -75,6 +75,44 @@ test read-2 {a far node that has not settled, a missing or garbled measure and a
     set found
 } {{output not settled before the next edge (settled_first 0.6 V)} {measurement far_delay_fall is missing} {measurement far_transition_rise is '3e-1x', not a number} {far_delay_fall is 0.0 s, not positive} read {output not settled before the next edge (settled_second 0.0141 V)}}
 
+# The measures of an ngspice run of ICGx4 at tt, slew 40 ps, into 24 fF at 125 ohm/fF (its node list
+# cut out). By hand: C1 = 24 / 6 = 4 fF, R = 12 x 125 x 24 / 25 = 1440 ohm, C2 = 5 x 24 / 6 = 20 fF,
+# and each figure is the log's time in ps to six digits (delay_rise 3.621464e-11 s is 36.2146 ps).
+test row-1 {the rows of a run hold its pi and its log's delays and slews in ps, as a hand calculation gives} {
+    set found [ovenwire::piload::read_run [slurp [file join $cases piload_icgx4_tt_s40_c24_r125.log]] {rise fall} 0.7]
+    join [lmap edge {rise fall} {ovenwire::piload::row ICGx4_ASAP7_75t_R $edge {40 24 125} [dict get $found $edge]}] \n
+} {ICGx4_ASAP7_75t_R,rise,40,24,125,4,1440,20,36.2146,68.9818,65.9751,103.299
+ICGx4_ASAP7_75t_R,fall,40,24,125,4,1440,20,34.8031,53.2137,62.3033,92.241}
+
+# The stage on a grid cut to that one point: each written figure is the measure in the run's own
+# log, read here by a pattern of its own, in ps
+test run-1 {the stage writes each point's figures as its ngspice log gives them, in ps} -setup {
+    set saved [list $ovenwire::piload::slews $ovenwire::piload::totals $ovenwire::piload::ratios]
+    set ovenwire::piload::slews 40
+    set ovenwire::piload::totals {ICGx4_ASAP7_75t_R 24}
+    set ovenwire::piload::ratios 125
+} -body {
+    set build [file join $folder stage]
+    ovenwire::netlist::write_all ICGx4_ASAP7_75t_R [file join $build netlist]
+    puts "running the pi-load stage of ICGx4 at tt on one point"
+    set rows [lrange [split [string trim [slurp [ovenwire::piload::run ICGx4_ASAP7_75t_R tt $build]]] \n] end-1 end]
+    set log [slurp [file join $build piload tt ICGx4_ASAP7_75t_R ICGx4_ASAP7_75t_R_s40_c24_r125.log]]
+    set found {}
+    foreach row $rows edge {rise fall} {
+        set measured {}
+        foreach name [list delay_$edge transition_$edge far_delay_$edge far_transition_$edge] {
+            regexp -line "^$name\\s*=\\s*(\\S+)" $log - value
+            lappend measured [format %.6g [expr {$value * 1e12}]]
+        }
+        puts "$edge: $row"
+        lappend found [expr {[lrange [split $row ,] 0 7] eq [list ICGx4_ASAP7_75t_R $edge 40 24 125 4 1440 20]}] \
+            [expr {[lrange [split $row ,] 8 end] eq $measured}]
+    }
+    set found
+} -cleanup {
+    lassign $saved ovenwire::piload::slews ovenwire::piload::totals ovenwire::piload::ratios
+} -result {1 1 1 1}
+
 # A whole table of ICGx1, every figure made up and unequal
 proc table_rows {name} {
     set rows {}

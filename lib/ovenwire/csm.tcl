@@ -292,8 +292,9 @@ proc ovenwire::csm::run {name corner build} {
     return [ovenwire::files::write $csv $text\n]
 }
 
-# A driver's table: vdd, grid by edge and slew (times in ps) and data by edge, slew and level
-# (currents in uA), with every edge, slew and level of the set once on one grid
+# A driver's table: its path, vdd, grid by edge and slew (times in ps) and data by edge, slew and
+# level (currents in uA), with every edge, slew and level of the set once on one grid, and passing
+# the check
 proc ovenwire::csm::read_table {path name} {
     variable columns
     driver $name
@@ -319,6 +320,7 @@ proc ovenwire::csm::read_table {path name} {
     set grid [dict create]
     set data [dict create]
     set seen [dict create]
+    set numbers [dict create]
     set count 0
     foreach row [ovenwire::files::rows $path $columns] {
         lassign $row number fields
@@ -367,6 +369,7 @@ proc ovenwire::csm::read_table {path name} {
             dict lappend grid [list $edge $slew] $time
         }
         dict lappend data [list $edge $slew $level] $current
+        dict lappend numbers [list $edge $slew $level] $number
         incr count
     }
 
@@ -387,19 +390,35 @@ proc ovenwire::csm::read_table {path name} {
             }
         }
     }
-    set table [dict create vdd $vdd grid {} data {}]
+    set table [dict create path $path vdd $vdd grid {} data {}]
     dict for {key times} $grid {
         dict set table grid {*}$key $times
     }
     dict for {key currents} $data {
         dict set table data {*}$key $currents
     }
+
+    # Check the currents, naming the rows of a refusal
+    if {[catch {check $table} message options]} {
+        lassign [dict get $options -errorcode] system kind edge slew levels index
+        if {"$system $kind" ne "OVENWIRE CSM"} {
+            error "$path: $message"
+        }
+        set rows [lsort -integer [lmap level $levels {lindex [dict get $numbers [list $edge $slew $level]] $index}]]
+        switch -- [llength $rows] {
+            0 {error "$path: $message"}
+            1 {error "$path line $rows: $message"}
+            default {error "$path lines [join $rows { and }]: $message"}
+        }
+    }
     return $table
 }
 
 # Check a table without a solver: the final current at the rail that an edge reaches is leakage,
 # and at every time the current does not grow with the output level. Limits are shares of the
-# largest current of the edge and slew. The worst of each, as those shares, is returned.
+# largest current of the edge and slew. The worst of each, as those shares, is returned. A refusal
+# carries the error code {OVENWIRE CSM edge slew levels index}: the levels and time index of the
+# currents at fault.
 proc ovenwire::csm::check {table} {
     variable leak_share
     variable order_share
@@ -416,7 +435,7 @@ proc ovenwire::csm::check {table} {
                 }
             }
             if {$peak <= 0.0} {
-                error "$edge at slew $slew ps has no current at any level"
+                return -code error -errorcode [list OVENWIRE CSM $edge $slew {} {}] "$edge at slew $slew ps has no current at any level"
             }
             set times [dict get $table grid $edge $slew]
 
@@ -425,19 +444,23 @@ proc ovenwire::csm::check {table} {
             set share [expr {abs($final) / $peak}]
             dict set worst leak [expr {max([dict get $worst leak], $share)}]
             if {$share > $leak_share} {
-                error [format "%s at slew %s ps: final current %.4g uA at %s V is %.3g %% of the peak %.4g uA, above %.3g %%" \
-                    $edge $slew $final $rail [expr {100.0 * $share}] $peak [expr {100.0 * $leak_share}]]
+                return -code error -errorcode [list OVENWIRE CSM $edge $slew [list $rail] end] \
+                    [format "%s at slew %s ps, level %s V: final current %.4g uA is %.3g %% of the peak %.4g uA, above %.3g %%" \
+                        $edge $slew $rail $final [expr {100.0 * $share}] $peak [expr {100.0 * $leak_share}]]
             }
 
             # Order in level at every time
             foreach lower [lrange $levels 0 end-1] upper [lrange $levels 1 end] {
+                set index 0
                 foreach time $times below [dict get $currents $lower] above [dict get $currents $upper] {
                     set share [expr {($above - $below) / $peak}]
                     dict set worst order [expr {max([dict get $worst order], $share)}]
                     if {$share > $order_share} {
-                        error [format "%s at slew %s ps, %s ps: current %.4g uA at %s V exceeds %.4g uA at %s V by %.3g %% of the peak, above %.3g %%" \
-                            $edge $slew $time $above $upper $below $lower [expr {100.0 * $share}] [expr {100.0 * $order_share}]]
+                        return -code error -errorcode [list OVENWIRE CSM $edge $slew [list $lower $upper] $index] \
+                            [format "%s at slew %s ps, level %s V, %s ps: current %.4g uA exceeds %.4g uA at level %s V by %.3g %% of the peak, above %.3g %%" \
+                                $edge $slew $upper $time $above $below $lower [expr {100.0 * $share}] [expr {100.0 * $order_share}]]
                     }
+                    incr index
                 }
             }
         }

@@ -11,6 +11,8 @@ namespace eval ovenwire::drive {
     variable cp_range {0.0 4e-15}
     variable sections 12
     variable fit_steps 500
+    # A fitted source misses the characterisation by at most the allowance on its own grid loads
+    variable share_bound 1.0
     variable columns cell,edge,slew_ps,cp_ff,worst_share
 }
 
@@ -329,6 +331,7 @@ proc ovenwire::drive::worst_share {table cp loads delays slews thresholds} {
 proc ovenwire::drive::fit_cp {table loads delays slews thresholds} {
     variable cp_range
     variable sections
+    variable share_bound
     lassign $cp_range low high
     lassign $cp_range bottom top
     set ratio [expr {(sqrt(5.0) - 1.0) / 2.0}]
@@ -359,7 +362,14 @@ proc ovenwire::drive::fit_cp {table loads delays slews thresholds} {
         error [format "the pin capacitance's fit ran to the end of its range (%.4g fF in %.4g to %.4g fF), so its best lies outside" \
             [expr {$cp * 1e15}] [expr {$bottom * 1e15}] [expr {$top * 1e15}]]
     }
-    return [dict create cp $cp worst [worst_share $table $cp $loads $delays $slews $thresholds]]
+
+    # Refuse a best that still misses the allowance
+    set worst [worst_share $table $cp $loads $delays $slews $thresholds]
+    if {abs($worst) > $share_bound} {
+        error [format "the best pin capacitance, %.4g fF, leaves a worst error of %.4g times the allowance on the grid loads, beyond %g" \
+            [expr {$cp * 1e15}] $worst $share_bound]
+    }
+    return [dict create cp $cp worst $worst]
 }
 
 # Fitted pin capacitance of a driver by edge and grid slew, from its characterisation and its data
@@ -379,7 +389,10 @@ proc ovenwire::drive::fit_cell {name characterisation data header} {
                 lappend slews [expr {[dict get $characterisation transition [dict get $arc pin] [dict get $arc related] $edge $point] \
                     * [dict get $header slew_derate_from_library]}]
             }
-            dict set fits $edge $slew [fit_cp [from_csm $data $edge $slew] $loads $delays $slews $thresholds]
+            if {[catch {fit_cp [from_csm $data $edge $slew] $loads $delays $slews $thresholds} fit]} {
+                error "$name $edge at slew $slew ps, from [dict get $data path]: $fit"
+            }
+            dict set fits $edge $slew $fit
         }
     }
     return $fits
@@ -412,9 +425,13 @@ proc ovenwire::drive::write_fits {fits_by_cell path corner sources} {
     return [ovenwire::files::write $path [join $lines \n]\n]
 }
 
-# Fits of the source by cell, edge and slew, each with cp in F and its worst share
+# Fits of the source by cell, edge and slew, each with cp in F and its worst share. A cp at an end
+# of the fit's range or past it, or a share beyond the bound, is one that the fit would refuse.
 proc ovenwire::drive::read_fits {path} {
     variable columns
+    variable cp_range
+    variable share_bound
+    lassign [lmap end $cp_range {expr {$end * 1e15}}] bottom top
     set lines [ovenwire::files::lines $path "source fits"]
     set fits [dict create]
     set count 0
@@ -436,10 +453,14 @@ proc ovenwire::drive::read_fits {path} {
             error "$where: a second row for $cell $edge at slew $key ps"
         }
         set cp [ovenwire::values::finite $cp "$where: cp_ff"]
-        if {$cp < 0} {
-            error "$where: cp_ff is $cp, below zero"
+        if {$cp <= $bottom || $cp >= $top} {
+            error "$where: cp_ff is $cp, not inside the fit's range of $bottom to $top fF"
         }
-        dict set fits $cell $edge $key [dict create cp [expr {$cp * 1e-15}] worst [ovenwire::values::finite $worst "$where: worst_share"]]
+        set worst [ovenwire::values::finite $worst "$where: worst_share"]
+        if {abs($worst) > $share_bound} {
+            error "$where: worst_share is $worst, beyond the fit's bound of $share_bound in size"
+        }
+        dict set fits $cell $edge $key [dict create cp [expr {$cp * 1e-15}] worst $worst]
         incr count
     }
     set expected [ovenwire::drivers::comment $path $lines rows]

@@ -109,6 +109,17 @@ proc ovenwire::piload::read_run {log edges vdd} {
     return $figures
 }
 
+# Row of one point {slew total ratio} and edge from the figures of its run, the pi in fF and ohm
+# and the figures in ps
+proc ovenwire::piload::row {name edge point found} {
+    lassign $point slew total ratio
+    set pi [pi_of $total $ratio]
+    return [format "%s,%s,%g,%g,%g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g" $name $edge $slew $total $ratio \
+        [expr {[dict get $pi c1] * 1e15}] [dict get $pi r] [expr {[dict get $pi c2] * 1e15}] \
+        [expr {[dict get $found pin_delay] * 1e12}] [expr {[dict get $found pin_slew] * 1e12}] \
+        [expr {[dict get $found far_delay] * 1e12}] [expr {[dict get $found far_slew] * 1e12}]]
+}
+
 # Run every point of a driver at a corner into build/piload/CORNER/CELL.csv, or CELL.failed
 proc ovenwire::piload::run {name corner build} {
     variable columns
@@ -146,14 +157,8 @@ proc ovenwire::piload::run {name corner build} {
 
     set rows {}
     foreach job [grid $name] {
-        lassign $job slew total ratio
-        set pi [pi_of $total $ratio]
         foreach edge {rise fall} {
-            set found [dict get $results $job $edge]
-            lappend rows [format "%s,%s,%g,%g,%g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g" $name $edge $slew $total $ratio \
-                [expr {[dict get $pi c1] * 1e15}] [dict get $pi r] [expr {[dict get $pi c2] * 1e15}] \
-                [expr {[dict get $found pin_delay] * 1e12}] [expr {[dict get $found pin_slew] * 1e12}] \
-                [expr {[dict get $found far_delay] * 1e12}] [expr {[dict get $found far_slew] * 1e12}]]
+            lappend rows [row $name $edge $job [dict get $results $job $edge]]
         }
     }
     set text [join [concat [list "# $name at $corner into pi loads, written by bin/ovenwire piload" \
