@@ -351,7 +351,21 @@ proc gate_build {name {top 1.0}} {
     set characterisation [ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
     ovenwire::files::write [file join $build fit tt drivers.csv] \
         [string map [list tests/cases/fit_icg.csv $characterisation] [slurp [file join $::cases drivers_fits.csv]]]
-    set table [ramp_csm [file join $build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 4000.0 fall 3000.0} 8.0 5.0 $top]
+    set table [ramp_csm [file join $build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 4000.0 fall 3000.0} 8.0 5.0]
+
+    # Stall the rise at the given share of the swing: no current at or above it, so the final
+    # current at the rail is still leakage and the table passes its check
+    if {$top < 1.0} {
+        set lines {}
+        foreach line [split [string trimright [slurp $table] \n] \n] {
+            set fields [split $line ,]
+            if {[lindex $fields 1] eq "rise" && [lindex $fields 3] >= $top * 0.7 - 1e-9} {
+                lset fields 5 [format %.9g [expr {min([lindex $fields 5], 0.0)}]]
+            }
+            lappend lines [join $fields ,]
+        }
+        ovenwire::files::write $table [join $lines \n]\n
+    }
     set source [dict create]
     foreach edge {rise fall} {
         foreach slew [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R slew] {
@@ -418,7 +432,7 @@ test gate-3 {a corner whose driver has no current source cannot run, and fails} 
 } -result {1 {FAIL gate tt: the check could not run (BUILD/fit/tt/source.csv is missing; run the fit stage first (make drivers))
 check: 1 failed}}
 
-# A source that stops at 80 % of the swing never brings the far node past 90 % in the window's doublings
+# A source that drives nothing above 80 % of the swing never brings the far node past 90 % in the window's doublings
 test gate-4 {a net whose solve does not settle is a failed point of the gate, with its reason} -body {
     set build [gate_build gate_stuck 0.8]
     set sample [write_sample gate_stuck.tcl "$good_head\nset ovenwire::sample::nets {\n    a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9\n}"]
