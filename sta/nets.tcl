@@ -3,11 +3,12 @@
 read_liberty @LIBRARY@
 set_cmd_units -time ps -capacitance fF
 
-# Time one net three ways, each on a fresh link: its hot SPEF alone, its T_ref SPEF with the
-# corner's derate file, and the SDF that the hot view wrote, alone. report_dcalc passes over wire
-# arcs, so the wire's delay and load-pin slew come from the path reports.
+# Time one net four ways, each on a fresh link: its hot SPEF alone, its T_ref SPEF with the
+# corner's derate file, the SDF that the hot view wrote, alone, and its T_ref SPEF alone.
+# report_dcalc passes over wire arcs, so the wire's delay and load-pin slew come from the path
+# reports.
 proc time_net {name slew} {
-    foreach view {hot derated sdf} {
+    foreach view {hot derated sdf tref} {
         read_verilog [file join @NETLISTS@ $name.v]
         link_design $name
         create_clock -name clk -period @PERIOD@ [get_ports clk]
@@ -24,6 +25,9 @@ proc time_net {name slew} {
             }
             sdf {
                 read_sdf [file join @SDF@ $name.sdf]
+            }
+            tref {
+                read_spef [file join @SPEF@ $name.tref.spef]
             }
         }
         if {$view eq "sdf"} {

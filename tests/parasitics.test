@@ -200,6 +200,40 @@ test spef-5 {a mean of 125 C is not flagged as extrapolated, and one just above 
     }
 } {no yes}
 
+test spef-8 {the *CAP entries are numbered 1 to 41 and the *RES entries 1 to 40, in order} {
+    set section ""
+    set numbers [dict create cap {} res {}]
+    foreach line [split [slurp [file join $spef x1_m3_100.spef]] \n] {
+        if {$line in {*CAP *RES *END}} {
+            set section [string tolower [string range $line 1 end]]
+        } elseif {$section in {cap res} && $line ne ""} {
+            dict lappend numbers $section [lindex $line 0]
+        }
+    }
+    set expected [dict create cap {} res {}]
+    for {set k 1} {$k <= 41} {incr k} {
+        dict lappend expected cap $k
+        if {$k <= 40} {
+            dict lappend expected res $k
+        }
+    }
+    list [expr {[dict get $numbers cap] eq [dict get $expected cap]}] [expr {[dict get $numbers res] eq [dict get $expected res]}]
+} {1 1}
+
+# setRC.tcl gives M4 2.03083e-2 kohm/um and 1.89434e-1 fF/um, M3 3.63251e-2 kohm/um and 1.53955e-1 fF/um
+test spef-9 {the layer comment gives setRC.tcl's resistance in ohm/um and capacitance in fF/um, the length, T_ref and beta} {
+    list [regexp -inline -line {^// Layer .*$} [slurp [file join $spef x4_m4_300.spef]]] \
+        [regexp -inline -line {^// Layer .*$} [slurp [file join $spef x1_m3_100.tref.spef]]]
+} {{{// Layer M4, 300 um, 20.3083 ohm/um and 0.189434 fF/um at 25 C, beta 0.0043 per C; pin capacitances are left to the Liberty}} {{// Layer M3, 100 um, 36.3251 ohm/um and 0.153955 fF/um at 25 C, beta 0.0043 per C; pin capacitances are left to the Liberty}}}
+
+# Two sections of 1 kohm and 2 kohm over nodes of 1, 2 and 3 fF with a 0.5 fF pin:
+# 1 x (2 + 3 + 0.5) + 2 x (3 + 0.5) = 12.5 ps, and the driver node's 1 fF counts for nothing
+test elmore-1 {the Elmore delay to the load pin sums each resistance times the capacitance beyond it, the pin's with it} {
+    list [ovenwire::parasitics::elmore {resistances {1 2} capacitances {1 2 3}} 0.5] \
+        [ovenwire::parasitics::elmore {resistances {1 2} capacitances {9 2 3}} 0.5] \
+        [ovenwire::parasitics::elmore {resistances {2 1} capacitances {1 2 3}} 0.5]
+} {12.5 12.5 14.5}
+
 # Node names, node capacitances in fF and section resistances in kohm of a one-net SPEF whose
 # resistors run in *CAP order from the first node to the last
 proc spef_line {path} {
@@ -373,7 +407,7 @@ test derate-1 {each edge's factor of x4_m4_300 in the ss derate file is the mode
     lappend checks [expr {[dict get $found late rise] != [dict get $found late fall]}]
 } {1 1 1 1 1}
 
-test derate-2 {every sample net has a -late and an -early line for each edge, the same factor in both, and the closing check lists every net} {
+test derate-2 {every sample net has a -late and an -early line for each edge, the same factor in both, and the closing check lists every net with its driver cell and Elmore delays} {
     set path [file join $build derate ss.tcl]
     set found [derate_lines $path]
     set uneven {}
@@ -383,22 +417,55 @@ test derate-2 {every sample net has a -late and an -early line for each edge, th
             lappend uneven $name
         }
     }
-    regexp {\}\} \{([^\}]*)\} \{([^\}]*)\}\n$} [slurp $path] - listed drivers
+    regexp -line {^\}\} (.*)$} [slurp $path] - arguments
+    lassign $arguments listed drivers share
+    set wrong {}
+    dict for {name entry} $listed {
+        if {[dict get $entry driver] ne [dict get $sample $name driver] || [lsort [dict keys $entry]] ne {driver elmore_fall elmore_rise}} {
+            lappend wrong $name
+        }
+    }
     set text [slurp $path]
-    list [expr {[lsort [dict keys $found]] eq [lsort [dict keys $sample]]}] $uneven [expr {[lsort $listed] eq [lsort [dict keys $sample]]}] \
-        [lsort $drivers] \
+    list [expr {[lsort [dict keys $found]] eq [lsort [dict keys $sample]]}] $uneven [expr {[lsort [dict keys $listed]] eq [lsort [dict keys $sample]]}] \
+        $wrong [lsort $drivers] $share \
         [regexp -line "^# Load this file only with the nets' NET.tref.spef files in $spef, whose sections are all at T_ref.$" $text] \
         [regexp -line {^# Never load it with NET.spef, whose sections are already hot} $text]
-} {1 {} 1 {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} 1 1}
+} {1 {} 1 {} {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} 1e-5 1 1}
 
-test derate-3 {a factor that is not a positive finite number, or a missing edge, is refused, naming the net} -body {
+test derate-3 {a factor or Elmore delay that is not a positive finite number, a missing edge or a driver that is not a gating driver is refused, naming the net} -body {
+    set good {driver ICGx4_ASAP7_75t_R elmore {rise 10.5 fall 10.6}}
     set found [lmap factor {NaN 0 -1.2 1.2x} {
-        catch {ovenwire::parasitics::derate_text ss $build [dict create x4_m4_300 {rise 1.29 fall 1.28} a [list rise 1.2 fall $factor]]} message
+        catch {ovenwire::parasitics::derate_text ss $build [dict create x4_m4_300 [dict merge $good {rise 1.29 fall 1.28}] \
+            a [dict merge $good [list rise 1.2 fall $factor]]]} message
         set message
     }]
-    catch {ovenwire::parasitics::derate_text ss $build [dict create a {rise 1.2}]} message
-    lappend found $message
-} -result {{net a: fall derate is 'NaN', not a finite number} {net a: fall derate is '0', not positive} {net a: fall derate is '-1.2', not positive} {net a: fall derate is '1.2x', not a number} {net a: no fall derate}}
+    foreach derate [list [dict merge $good {rise 1.2}] [dict merge $good {rise 1.2 fall 1.2 elmore {rise 10.5}}] \
+            [dict merge $good {rise 1.2 fall 1.2 elmore {rise 10.5 fall 0}}] [dict merge $good {rise 1.2 fall 1.2 driver DFFHQNx1_ASAP7_75t_R}] \
+            [dict remove [dict merge $good {rise 1.2 fall 1.2}] driver]] {
+        catch {ovenwire::parasitics::derate_text ss $build [dict create a $derate]} message
+        lappend found $message
+    }
+    set found
+} -result {{net a: fall derate is 'NaN', not a finite number} {net a: fall derate is '0', not positive} {net a: fall derate is '-1.2', not positive} {net a: fall derate is '1.2x', not a number} {net a: no fall derate} {net a: no fall Elmore delay} {net a: fall Elmore delay is '0', not positive} {net a: driver DFFHQNx1_ASAP7_75t_R is not a gating driver} {net a: no driver cell}}
+
+# The T_ref SPEF's Elmore delay with the Liberty's CLK capacitance of DLLx1 for each edge
+test derate-4 {the closing check carries each net's T_ref Elmore delay to the load pin with the load's pin capacitance of each edge} {
+    set path [file join $build derate ss.tcl]
+    regexp -line {^\}\} (.*)$} [slurp $path] - arguments
+    set entry [dict get [lindex $arguments 0] x4_m4_300]
+    set network [spef_line [file join $spef x4_m4_300.tref.spef]]
+    set net [ovenwire::nets::loaded [dict get $sample x4_m4_300] [ovenwire::nets::library ss $build]]
+    lmap edge {rise fall} {
+        set pin [expr {[dict get $net load_capacitance $edge] * 1e15}]
+        set hand 0.0
+        set k 0
+        foreach resistance [dict get $network resistances] {
+            incr k
+            set hand [expr {$hand + $resistance * ([total [lrange [dict get $network capacitances] $k end]] + $pin)}]
+        }
+        expr {abs([dict get $entry elmore_$edge] - $hand) <= 1e-8 * $hand}
+    }
+} {1 1}
 
 test verilog-1 {the netlist of x1_m3_100 ties ENA high and the other inputs low, and leaves the load's output open} {
     lrange [split [slurp [file join $build sta ss x1_m3_100.v]] \n] 2 end
@@ -418,9 +485,9 @@ test verilog-3 {a netlist port that the cells table does not list is refused, na
     ovenwire::parasitics::verilog_text x4_m4_300 ss [dict get $sample x4_m4_300] $odd
 } -returnCodes error -match glob -result {net x4_m4_300: */odd/netlist/DLLx1_ASAP7_75t_R.sp gives DLLx1_ASAP7_75t_R the port RN, which the cells table lists as neither input nor output}
 
-test refuse-1 {nets with no thermal solution fail the stage by name, and no file of the corner is left} -body {
+test refuse-1 {nets with no thermal solution fail the stage by name, and no file of the corner is left, nor the SDF of an earlier sta run} -body {
     set failing [make_build failing $cells tt]
-    foreach path {spef/tt/a.spef spef/tt/a.tref.spef sta/tt/a.v derate/tt.tcl} {
+    foreach path {spef/tt/a.spef spef/tt/a.tref.spef sta/tt/a.v sta/tt/sta.csv derate/tt.tcl sdf/tt/a.sdf} {
         ovenwire::files::write [file join $failing $path] "an earlier run\n"
     }
     set rows {
@@ -429,8 +496,9 @@ test refuse-1 {nets with no thermal solution fail the stage by name, and no file
         runaway ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 1e13
     }
     lassign [stage $failing [write_sample failing.tcl $rows] --corner tt] status output
-    list $status [files_under [file join $failing spef]] [files_under [file join $failing sta]] [files_under [file join $failing derate]] $output
-} -match glob -result {1 {} {} {} {parasitics: 2 of 3 nets at tt have no parasitics, so no file of tt is written:
+    list $status [files_under [file join $failing spef]] [files_under [file join $failing sta]] [files_under [file join $failing derate]] \
+        [files_under [file join $failing sdf]] $output
+} -match glob -result {1 {} {} {} {} {parasitics: 2 of 3 nets at tt have no parasitics, so no file of tt is written:
 net on_m8 at tt: a net cannot run on M8: the platform gives M8 no layer RC
 net runaway at tt: thermal runaway on M4 at 1e+13 A/m2: *
 ovenwire parasitics: 1 corners could not be written}}
@@ -555,6 +623,44 @@ test sta-6 {a session whose mode serves two corners is refused before any line i
     lassign [sta_run two_corners $script] status log
     list $status [warnings $log]
 } -match glob -result {1 {{Error: *derate/ss.tcl holds one corner's derates, but mode default serves the scenes ss, ff; give each corner its own mode before sourcing its derate file}}}
+
+test sta-7 {a listed net driven by another ICG cell than the one its factors are for is refused, naming the net and both cells} -constraints sta -body {
+    set path [ovenwire::files::write [file join $folder recelled.v] [string map {ICGx4_ASAP7_75t_R ICGx1_ASAP7_75t_R} [slurp [file join $build sta ss x4_m4_300.v]]]]
+    set script [join [list [list read_liberty $tiny] [list read_verilog $path] "link_design x4_m4_300" \
+        [list read_spef [file join $spef x4_m4_300.tref.spef]] [list source [file join $build derate ss.tcl]] "puts loaded"] \n]
+    lassign [sta_run recelled $script] status log
+    list $status [warnings $log] [string match *loaded* $log]
+} -match glob -result {1 {{Error: *derate/ss.tcl holds the factors of other driver cells: x4_m4_300 is driven by ICGx1_ASAP7_75t_R, not ICGx4_ASAP7_75t_R}} 0}
+
+# At tt the hot SPEF of x1_m2_40 is the nearest to its T_ref one, 2.2e-4 of the Elmore delay above it
+test sta-8 {the derate file sourced on a net's hot SPEF is refused at ss and tt, naming the net and edge, and on its T_ref SPEF is not} -constraints sta -body {
+    set warm [make_build warm $cells tt]
+    puts "running the parasitics stage on the sample at tt, and OpenSTA on each net's hot and T_ref SPEF with the derate file at ss and tt"
+    lassign [stage $warm $sample_path --corner tt] status output
+    if {$status} {
+        error "the parasitics stage failed at tt: $output"
+    }
+    set found [dict create]
+    foreach {corner folder_of} [list ss $build tt $warm] {
+        dict for {name net} $sample {
+            foreach {file pattern} [list $name.spef "*Error: *derate/$corner.tcl pairs with each net's T_ref SPEF only, and on a hot SPEF counts the heating twice: $name rise: an Elmore delay of * ps, against the T_ref SPEF's * ps; $name fall: *" \
+                    $name.tref.spef "*Found 0 partially unannotated drivers.*"] {
+                set script [join [list [list read_liberty [file join $folder_of lib $corner ovenwire_$corner.lib]] \
+                    [list read_verilog [file join $folder_of sta $corner $name.v]] [list link_design $name] \
+                    [list read_spef [file join $folder_of spef $corner $file]] [list source [file join $folder_of derate $corner.tcl]] \
+                    "report_parasitic_annotation"] \n]
+                lassign [sta_run ${corner}_$file $script] status log
+                if {$file eq "$name.spef"} {
+                    set verdict [expr {$status != 0 && [string match $pattern $log] ? "hot refused" : "hot passed"}]
+                } else {
+                    set verdict [expr {$status == 0 && ![llength [warnings $log]] && [string match $pattern $log] ? "tref passed" : "tref refused"}]
+                }
+                dict incr found "$corner $verdict"
+            }
+        }
+    }
+    set found
+} -result {{ss hot refused} 31 {ss tref passed} 31 {tt hot refused} 31 {tt tref passed} 31}
 
 removeDirectory parasitics_out
 cleanupTests

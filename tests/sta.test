@@ -3,11 +3,16 @@ source [file join [file dirname [info script]] common.tcl]
 
 set folder [file normalize [makeDirectory sta_out]]
 set recorded [file join $cases sta_x1_m4_25.log]
-set one [dict create x1_m4_25 {}]
+set sample [ovenwire::nets::sample [file join $cases nets.tcl]]
+set one [ovenwire::nets::pick $sample x1_m4_25]
 set good_head "namespace eval ovenwire::sample {}"
 testConstraint sta [expr {[auto_execok sta] ne ""}]
 
-# The recorded log is OpenSTA 3.1.0's report of x1_m4_25 at ss, hot, derated and from the SDF, from the sta stage.
+# The recorded log is OpenSTA 3.1.0's report of x1_m4_25 at ss, hot, derated, from the SDF and at
+# T_ref. It was made by `bin/ovenwire sta --corner ss --net x1_m4_25` on a copy of the make test
+# build of commit 7367cee, after the parasitics and sta stages were run again there by the code
+# that added the T_ref view. That run's derate file gave x1_m4_25 the factors 1.18937012 (rise)
+# and 1.15569612 (fall).
 # Each edit replaces lines first to last of it by the given lines, so {N N-1 lines} inserts before line N.
 proc variant {name args} {
     set lines [split [string trimright [slurp $::recorded] \n] \n]
@@ -31,7 +36,7 @@ proc log_error {path {nets ""}} {
 
 proc figures {results} {
     set found {}
-    foreach view {hot derated sdf} {
+    foreach view {hot derated sdf tref} {
         foreach edge {rise fall} {
             set figures [dict get $results x1_m4_25 $view $edge]
             lappend found [format "%.4f %.4f %.4f" [dict get $figures wire_delay] [dict get $figures load_slew] [dict get $figures arrival]]
@@ -42,7 +47,7 @@ proc figures {results} {
 
 test log-1 {the recorded log reads to the load pin's wire delay, slew and arrival from each clock edge, as printed} {
     figures [ovenwire::sta::read_log $recorded $one]
-} {{1.8367 85.1550 53.8968} {1.8330 63.7206 46.7844} {1.6940 84.8846 53.9209} {1.6442 63.4158 46.7822} {1.8367 12.2411 53.8968} {1.8330 9.3660 46.7844}}
+} {{1.8367 85.1550 53.8968} {1.8330 63.7206 46.7844} {1.6927 84.8846 53.9195} {1.6422 63.4158 46.7803} {1.8367 12.2411 53.8968} {1.8330 9.3660 46.7844} {1.4232 84.8846 53.6500} {1.4211 63.4158 46.5591}}
 
 test log-2 {a Warning or Error line anywhere fails the log, naming the file and line} {
     list [log_error [variant warning {6 5 {{Warning 168: nets.tcl line 1, unknown field nets.}}}]] \
@@ -51,7 +56,7 @@ test log-2 {a Warning or Error line anywhere fails the log, naming the file and 
 
 test log-3 {a missing log, a missing view and a missing net fail by name} {
     list [log_error [file join $folder absent.log]] [log_error [variant no_derated {93 184 {}}]] \
-        [log_error $recorded [dict create x1_m4_25 {} x4_m4_300 {}]]
+        [log_error $recorded [ovenwire::nets::pick $sample {x1_m4_25 x4_m4_300}]]
 } [list "OpenSTA log DIR/absent.log is missing" "DIR/no_derated.log holds no derated report of net x1_m4_25" \
     "[file join $cases sta_x1_m4_25.log] holds no hot report of net x4_m4_300"]
 
@@ -62,9 +67,9 @@ test log-4 {a line that is not one of OpenSTA's known lines fails, inside a repo
 } {{DIR/odd_line.log line 21 (net x1_m4_25 hot): cannot parse 'Delay calculation skipped'} {DIR/garbled.log line 21 (net x1_m4_25 hot): cannot parse 'Delay = 52.05x94'} {DIR/no_number.log line 71 (net x1_m4_25 hot): cannot parse '  85.1550       nan   53.8968 ^ load/CLK (DFFHQNx1_ASAP7_75t_R)'} {DIR/stray.log line 93: cannot parse 'stray text' outside any net's report}}
 
 test log-5 {a log cut short, a report of a net not asked for and a second report of a view fail} {
-    list [log_error [variant cut {225 225 {}}]] [log_error [variant other {93 93 {{ovenwire view x4_m4_300 derated}}} {184 184 {{ovenwire end x4_m4_300 derated}}}]] \
+    list [log_error [variant cut {317 317 {}}]] [log_error [variant other {93 93 {{ovenwire view x4_m4_300 derated}}} {184 184 {{ovenwire end x4_m4_300 derated}}}]] \
         [log_error [variant twice {93 93 {{ovenwire view x1_m4_25 hot}}} {184 184 {{ovenwire end x1_m4_25 hot}}}]]
-} {{DIR/cut.log ends inside the report of net x1_m4_25 sdf} {DIR/other.log line 93: a report of net x4_m4_300 derated, which is not a sample net and view} {DIR/twice.log line 93: a second report of net x1_m4_25 hot}}
+} {{DIR/cut.log ends inside the report of net x1_m4_25 tref} {DIR/other.log line 93: a report of net x4_m4_300 derated, which is not a sample net and view} {DIR/twice.log line 93: a second report of net x1_m4_25 hot}}
 
 test log-6 {one partially unannotated driver fails, and so does a driver pin with no parasitics} {
     list [log_error [variant partial {5 5 {{Found 1 partially unannotated drivers.}}}]] \
@@ -97,6 +102,24 @@ test log-10 {a second rise path, a missing fall path and a missing driver slew f
         [log_error [variant no_slew {57 57 {}}]]
 } {{DIR/second.log line 87 (net x1_m4_25 hot): a second rise path to load/CLK} {DIR/no_fall.log, net x1_m4_25 hot: no fall path to load/CLK} {DIR/no_slew.log, net x1_m4_25 hot: report_dcalc gives no slew for the fall driver arc}}
 
+test log-11 {a driver or load cell that is not the sample net's fails in any view, naming the file, line and net} {
+    set other [dict create x1_m4_25 [dict replace [dict get $one x1_m4_25] driver ICGx4_ASAP7_75t_R]]
+    list [log_error [variant cell {7 7 {{Cell: ICGx4_ASAP7_75t_R}}}]] \
+        [log_error [variant gate {70 70 {{  85.0384   52.0601   52.0601 ^ gate/GCLK (ICGx4_ASAP7_75t_R)}}}]] \
+        [log_error [variant load {296 296 {{  84.8846    1.4232   53.6500 ^ load/CLK (DLLx1_ASAP7_75t_R)}}}]] \
+        [log_error $recorded $other]
+} [list {DIR/cell.log line 7 (net x1_m4_25 hot): report_dcalc times the driver cell ICGx4_ASAP7_75t_R, but the sample gives ICGx1_ASAP7_75t_R} \
+    {DIR/gate.log line 72 (net x1_m4_25 hot): the path gives gate/GCLK as a pin of ICGx4_ASAP7_75t_R, but the sample gives ICGx1_ASAP7_75t_R} \
+    {DIR/load.log line 297 (net x1_m4_25 tref): the path gives load/CLK as a pin of DLLx1_ASAP7_75t_R, but the sample gives DFFHQNx1_ASAP7_75t_R} \
+    "[file join $cases sta_x1_m4_25.log] line 7 (net x1_m4_25 hot): report_dcalc times the driver cell ICGx1_ASAP7_75t_R, but the sample gives ICGx4_ASAP7_75t_R"]
+
+test log-12 {a view that reads a SPEF with its report_parasitic_annotation section missing, cut or miscounted fails, naming the file, net and view} {
+    list [log_error [variant no_annotation_hot {2 5 {}}]] [log_error [variant no_annotation_derated {94 97 {}}]] \
+        [log_error [variant no_annotation_tref {227 230 {}}]] [log_error [variant no_partial {5 5 {}}]] \
+        [log_error [variant miscounted {2 2 {{Found 3 unannotated drivers.}}}]] \
+        [log_error [variant annotated_sdf {186 185 {{Found 0 unannotated drivers.} {Found 0 partially unannotated drivers.}}}]]
+} {{DIR/no_annotation_hot.log, net x1_m4_25 hot: report_parasitic_annotation gives no count of unannotated drivers} {DIR/no_annotation_derated.log, net x1_m4_25 derated: report_parasitic_annotation gives no count of unannotated drivers} {DIR/no_annotation_tref.log, net x1_m4_25 tref: report_parasitic_annotation gives no count of unannotated drivers} {DIR/no_partial.log, net x1_m4_25 hot: report_parasitic_annotation gives no count of partially unannotated drivers} {DIR/miscounted.log, net x1_m4_25 hot: report_parasitic_annotation counts 3 unannotated drivers and lists 2} {DIR/annotated_sdf.log, net x1_m4_25 sdf: a report_parasitic_annotation section in the view that reads no SPEF}}
+
 # The limit is 1 % of the hot arrival or 0.5 ps, whichever is larger
 proc verdicts {hot values} {
     lmap value $values {dict get [ovenwire::sta::compare $hot $value] pass}
@@ -114,10 +137,22 @@ test compare-3 {the 1 % is of the hot arrival, so the two views in either order 
     list [verdicts 100.0 101.005] [verdicts 101.005 100.0] [format %.5f [dict get [ovenwire::sta::compare 101.005 100.0] allowed]]
 } {0 1 1.01005}
 
-# A build with empty stand-ins for every file the check's freshness test names, and a table
-proc table_build {name names rows} {
+# A build with the committed library of a corner and the made-up driver fits, from which the
+# model gives each net's derate
+proc fitted_build {name corner} {
     set build [file join $::folder $name]
-    foreach path [list lib/ss/ovenwire_ss.lib derate/ss.tcl sta/ss/nets.tcl] {
+    file mkdir [file join $build lib $corner]
+    file copy -force [file join $::root models $corner ovenwire_$corner.lib] [file join $build lib $corner]
+    set characterisation [ovenwire::files::write [file join $build char $corner ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
+    set fits [string map [list CHARACTERISATION $characterisation] [slurp [file join $::cases parasitics_fits.csv]]]
+    file mtime [ovenwire::files::write [file join $build fit $corner drivers.csv] $fits] [expr {[file mtime $characterisation] + 1}]
+    return $build
+}
+
+# A fitted build at ss with empty stand-ins for every other file the check's freshness test names, and a table
+proc table_build {name names rows} {
+    set build [fitted_build $name ss]
+    foreach path [list derate/ss.tcl sta/ss/nets.tcl] {
         ovenwire::files::write [file join $build $path] "stand-in\n"
     }
     foreach net $names {
@@ -129,9 +164,14 @@ proc table_build {name names rows} {
     return $build
 }
 
-proc table_rows {name hot_rise hot_fall derated_rise derated_fall} {
+# Rows of one net whose derated wire delay is 10.1 ps and whose T_ref one is 10.1 ps over the
+# model's factor at ss, to 4 decimals, less a given offset on the rising edge
+proc table_rows {name hot_rise hot_fall derated_rise derated_fall {offset 0.0}} {
+    set rise [format %.4f [expr {10.1 / [dict get $::pair_factors $name rise] - $offset}]]
+    set fall [format %.4f [expr {10.1 / [dict get $::pair_factors $name fall]}]]
     list "$name,hot,rise,10,50,$hot_rise" "$name,hot,fall,10,50,$hot_fall" "$name,derated,rise,10.1,49,$derated_rise" \
-        "$name,derated,fall,10.1,49,$derated_fall" "$name,sdf,rise,10,12,$hot_rise" "$name,sdf,fall,10,12,$hot_fall"
+        "$name,derated,fall,10.1,49,$derated_fall" "$name,sdf,rise,10,12,$hot_rise" "$name,sdf,fall,10,12,$hot_fall" \
+        "$name,tref,rise,$rise,49,[expr {$derated_rise - 0.2}]" "$name,tref,fall,$fall,49,[expr {$derated_fall - 0.2}]"
 }
 
 proc write_sample {name rows} {
@@ -149,6 +189,7 @@ set pair [write_sample pair.tcl {
     a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9
     b ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 300 120 9.95e9
 }]
+set pair_factors [ovenwire::sta::factors [ovenwire::stack::load] [ovenwire::nets::sample $pair] ss [fitted_build factors ss]]
 
 test table-1 {a garbled, duplicated, non-finite or missing row fails, naming the file and line or net} {
     set path [file join $folder table sta.csv]
@@ -161,20 +202,24 @@ test table-1 {a garbled, duplicated, non-finite or missing row fails, naming the
         lappend found [string map [list $folder DIR] $message]
     }
     set found
-} {{DIR/table/sta.csv line 4: expected 6 fields, found 5} {DIR/table/sta.csv line 9: a second row for a hot rise} {DIR/table/sta.csv line 5: load_slew is 'nan', not a finite number} {DIR/table/sta.csv line 6: edge 'sideways' is neither rise nor fall} {DIR/table/sta.csv holds no derated fall row for net a; run the sta stage}}
+} {{DIR/table/sta.csv line 4: expected 6 fields, found 5} {DIR/table/sta.csv line 11: a second row for a hot rise} {DIR/table/sta.csv line 5: load_slew is 'nan', not a finite number} {DIR/table/sta.csv line 6: edge 'sideways' is neither rise nor fall} {DIR/table/sta.csv holds no derated fall row for net a; run the sta stage}}
 
-test check-1 {the check part passes a net within the limit and fails one past it, with a line for each edge and view} {
-    set build [table_build checked {a b} [concat [table_rows a 50 40 50.5 40.4] [table_rows b 200 190 202.001 188.2]]]
+test check-1 {the check part passes a net within the limits and fails one past them, with a line for each edge and view} -body {
+    set build [table_build checked {a b} [concat [table_rows a 50 40 50.5 40.4] [table_rows b 200 190 202.001 188.2 0.01]]]
     stage check --part sta --corner ss --build $build --sample $pair
-} {1 {PASS sta a ss rise: T_ref SPEF with the derate gives an arrival of 50.500 ps at load/CLK, the hot SPEF 50.000 ps, off by +0.500 ps (limit 0.500 ps); wire delay 10.100 against 10.000 ps, load slew 49.000 against 50.000 ps
+} -match glob -result {1 {PASS sta a ss rise: T_ref SPEF with the derate gives an arrival of 50.500 ps at load/CLK, the hot SPEF 50.000 ps, off by +0.500 ps (limit 0.500 ps); wire delay 10.100 against 10.000 ps, load slew 49.000 against 50.000 ps
 PASS sdf a ss rise: the SDF alone gives an arrival of 50.0000 ps at load/CLK and a wire delay of 10.0000 ps, off the hot SPEF's by +0.0000 and +0.0000 ps (limit 0.0010 ps)
+PASS derate a ss rise: the derated wire delay of 10.1000 ps against the T_ref wire delay times the model's factor 1.18*, 10.1000 ps, off by +0.0000* ps (limit 0.00012 ps)
 PASS sta a ss fall: T_ref SPEF with the derate gives an arrival of 40.400 ps at load/CLK, the hot SPEF 40.000 ps, off by +0.400 ps (limit 0.500 ps); wire delay 10.100 against 10.000 ps, load slew 49.000 against 50.000 ps
 PASS sdf a ss fall: the SDF alone gives an arrival of 40.0000 ps at load/CLK and a wire delay of 10.0000 ps, off the hot SPEF's by +0.0000 and +0.0000 ps (limit 0.0010 ps)
+PASS derate a ss fall: the derated wire delay of 10.1000 ps against the T_ref wire delay times the model's factor 1.16*, 10.1000 ps, off by +0.0000* ps (limit 0.00037 ps)
 FAIL sta b ss rise: T_ref SPEF with the derate gives an arrival of 202.001 ps at load/CLK, the hot SPEF 200.000 ps, off by +2.001 ps (limit 2.000 ps); wire delay 10.100 against 10.000 ps, load slew 49.000 against 50.000 ps
 PASS sdf b ss rise: the SDF alone gives an arrival of 200.0000 ps at load/CLK and a wire delay of 10.0000 ps, off the hot SPEF's by +0.0000 and +0.0000 ps (limit 0.0010 ps)
+FAIL derate b ss rise: the derated wire delay of 10.1000 ps against the T_ref wire delay times the model's factor 1.23*, 10.08* ps, off by +0.012* ps (limit 0.00013 ps)
 PASS sta b ss fall: T_ref SPEF with the derate gives an arrival of 188.200 ps at load/CLK, the hot SPEF 190.000 ps, off by -1.800 ps (limit 1.900 ps); wire delay 10.100 against 10.000 ps, load slew 49.000 against 50.000 ps
 PASS sdf b ss fall: the SDF alone gives an arrival of 190.0000 ps at load/CLK and a wire delay of 10.0000 ps, off the hot SPEF's by +0.0000 and +0.0000 ps (limit 0.0010 ps)
-check: 1 failed}}
+PASS derate b ss fall: the derated wire delay of 10.1000 ps against the T_ref wire delay times the model's factor 1.24*, 10.1000 ps, off by +0.0000* ps (limit 0.00039 ps)
+check: 2 failed}}
 
 # Net a at ss: OpenSTA's hot rise arrival 50 ps against the ladder's 48 ps is +4.17 %, the
 # derated one 0.5 ps later; its hot wire delay 10 ps against the ladder's 48 - 36 = 12 ps is -16.67 %
@@ -201,21 +246,81 @@ test report-1 {a row of each table of the written report matches the hand calcul
         [expr {[string first "| b | ss | fall | 44.00 | 50.00 | +13.64 % | 49.00 | +11.36 % | 46.00 |" $text] > 0}]
 } {1 1 1}
 
-# The SDF view must give the hot arrival and wire delay within 0.001 ps, whichever is the larger
+# The SDF view must give the hot arrival and wire delay within 0.001 ps, whichever is the larger.
+# Two figures of 4 decimals lie exactly 0.001 ps apart in double precision only near zero, so the
+# cases at the bound are there.
 test sdf-1 {an SDF arrival or wire delay just inside 0.001 ps of the hot one passes, just past fails, in either direction} {
     set hot {arrival 250.0 wire_delay 50.0}
     set found {}
-    foreach {arrival wire} {250.0009 50.0 249.9991 50.0 250.0011 50.0 249.9989 50.0 250.0 50.0011 250.0 49.9989 250.0 50.0009} {
+    foreach {arrival wire} {250.0009 50.0 249.9991 50.0 250.0011 50.0 249.9989 50.0 250.0 50.0011 250.0 49.9989 250.0 50.0009 250.0 49.9991} {
         lappend found [dict get [ovenwire::sta::compare_sdf $hot [dict create arrival $arrival wire_delay $wire]] pass]
     }
     set found
-} {1 1 0 0 0 0 1}
+} {1 1 0 0 0 0 1 1}
+
+test sdf-3 {an SDF arrival or wire delay exactly 0.001 ps off the hot one passes, in either direction} {
+    set found {}
+    foreach {hot sdf} {
+        {arrival 0.0001 wire_delay 0.0008} {arrival 0.0011 wire_delay 0.0008}
+        {arrival 0.0011 wire_delay 0.0008} {arrival 0.0001 wire_delay 0.0008}
+        {arrival 0.0001 wire_delay 0.0008} {arrival 0.0001 wire_delay 0.0018}
+        {arrival 0.0001 wire_delay 0.0018} {arrival 0.0001 wire_delay 0.0008}
+    } {
+        set result [ovenwire::sta::compare_sdf $hot $sdf]
+        lappend found [list [expr {abs([dict get $result error]) == 0.001 || abs([dict get $result wire_error]) == 0.001}] [dict get $result pass]]
+    }
+    set found
+} {{1 1} {1 1} {1 1} {1 1}}
 
 test sdf-2 {an SDF view with an arc left unannotated, a row missing, or no table at all fails, naming the file and line} {
     list [log_error [variant unannotated {189 189 {{cell arcs                             2           1           1}}}]] \
         [log_error [variant total {194 194 {{                                      4           4           1}}}]] \
         [log_error [variant row_missing {190 190 {}}]] [log_error [variant no_table {186 194 {}}]]
 } {{DIR/unannotated.log line 189 (net x1_m4_25 sdf): 1 of 2 cell arcs have no delay from the SDF} {DIR/total.log line 194 (net x1_m4_25 sdf): 1 of 4 arcs have no delay from the SDF} {DIR/row_missing.log, net x1_m4_25 sdf: report_annotated_delay gives no whole table of the SDF's arcs} {DIR/no_table.log, net x1_m4_25 sdf: report_annotated_delay gives no whole table of the SDF's arcs}}
+
+test sdf-4 {a total row of no arcs fails the SDF view, and one of a single arc reads} {
+    set single [variant single {189 194 {{cell arcs                             1           1           0} {internal net arcs                     0           0           0} {net arcs from primary inputs          0           0           0} {net arcs to primary outputs           0           0           0} ---------------------------------------------------------------- {                                      1           1           0}}}]
+    list [log_error [variant empty {194 194 {{                                      0           0           0}}}]] \
+        [lindex [figures [ovenwire::sta::read_log $single $one]] 4]
+} {{DIR/empty.log line 194 (net x1_m4_25 sdf): the SDF annotates no arc} {1.8367 12.2411 53.8968}}
+
+# Half a step of single precision is 2^-19 ps from 32 to 64 ps and 2^-13 ps from 2048 to 4096 ps
+test derate-1 {half a step of single precision changes at a power of two and not before} {
+    lmap time {63.999 64.0 2047.999 2048.0 3060.0} {expr {[ovenwire::sta::half_step $time] * 2.0 ** 24}}
+} {32.0 64.0 1024.0 2048.0 2048.0}
+
+# Derated wire 12 ps against 10 ps at T_ref times 1.2, arriving at 60 and 58 ps on the rising edge:
+# 2^-19 + 5e-5 + 1.2 (2^-19 + 5e-5) + 2^-22 x 12 = 1.170572e-4 ps. On the falling edge both
+# arrive after 3000 ps, where half a step is 2^-13 ps: 2.2 (2^-13 + 5e-5) + 2^-22 x 12 = 3.814157e-4 ps.
+test derate-2 {a derated wire delay just inside its bound of the T_ref one times the factor passes, just past fails, in either direction} {
+    set derated {wire_delay 12.0 arrival 60.0}
+    set tref {wire_delay 10.0 arrival 58.0}
+    set found {}
+    foreach edge {rise fall} {
+        set allowed [dict get [ovenwire::sta::compare_derate $edge 1.2 $derated $tref] allowed]
+        lappend found [format %.6e $allowed]
+        foreach step [list [expr {$allowed - 1e-9}] [expr {$allowed + 1e-9}]] {
+            foreach sign {1 -1} {
+                set wire [expr {12.0 + $sign * $step}]
+                lappend found [dict get [ovenwire::sta::compare_derate $edge 1.2 [dict replace $derated wire_delay $wire] $tref] pass]
+            }
+        }
+    }
+    set found
+} {1.170572e-04 1 1 0 0 3.814157e-04 1 1 0 0}
+
+test derate-3 {in the recorded log each derated wire delay is the T_ref one times the run's factor, and with no factor or the two swapped it is not} {
+    set results [dict get [ovenwire::sta::read_log $recorded $one] x1_m4_25]
+    set run {rise 1.18937012 fall 1.15569612}
+    set found {}
+    foreach {form factors} [list recorded $run missing {rise 1.0 fall 1.0} swapped [list rise [dict get $run fall] fall [dict get $run rise]]] {
+        lappend found $form [lmap edge {rise fall} {
+            set result [ovenwire::sta::compare_derate $edge [dict get $factors $edge] [dict get $results derated $edge] [dict get $results tref $edge]]
+            format "%s %+.5f %.5f" [dict get $result pass] [dict get $result error] [dict get $result allowed]
+        }]
+    }
+    set found
+} {recorded {{1 -0.00001 0.00011} {1 -0.00016 0.00037}} missing {{0 +0.26950 0.00010} {0 +0.22110 0.00034}} swapped {{0 +0.04791 0.00011} {0 -0.04801 0.00038}}}
 
 test check-2 {a table older than a SPEF it was made from, or none at all, fails the check by its path} {
     set stale [table_build stale {a b} [concat [table_rows a 50 40 50 40] [table_rows b 200 190 200 190]]]
@@ -235,24 +340,20 @@ test stage-1 {the stage refuses a corner with a SPEF missing, by its path, and l
 } {1 {sta: ss: DIR/refused/spef/ss/a.spef is missing; run the parasitics stage for ss
 ovenwire sta: 1 corners could not be timed} 0}
 
-# A build with the committed library of a corner, the kit's netlists and made-up driver fits, and
-# the parasitics stage run on it
-proc parasitics_build {name corner sample} {
-    set build [file join $::folder $name]
-    file mkdir [file join $build lib $corner]
-    file copy -force [file join $::root models $corner ovenwire_$corner.lib] [file join $build lib $corner]
+# A fitted build at each of some corners with the kit's netlists, and the parasitics stage run on it
+proc parasitics_build {name corners sample} {
+    foreach corner $corners {
+        set build [fitted_build $name $corner]
+    }
     ovenwire::netlist::write_all {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R} [file join $build netlist]
-    set characterisation [ovenwire::files::write [file join $build char $corner ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
-    set fits [string map [list CHARACTERISATION $characterisation] [slurp [file join $::cases parasitics_fits.csv]]]
-    file mtime [ovenwire::files::write [file join $build fit $corner drivers.csv] $fits] [expr {[file mtime $characterisation] + 1}]
-    lassign [stage parasitics --corner $corner --build $build --sample $sample] status output
+    lassign [stage parasitics {*}[concat {*}[lmap corner $corners {list --corner $corner}]] --build $build --sample $sample] status output
     if {$status} {
         error "the parasitics stage failed: $output"
     }
     return $build
 }
 
-test stage-2 {OpenSTA times both sample nets at ss in the three views, writes their SDF, and the check gives a line for each edge and view} -constraints sta -body {
+test stage-2 {OpenSTA times both sample nets at ss in the four views, writes their SDF, and the check gives a line for each edge and view} -constraints sta -body {
     puts "running the parasitics and sta stages on two nets at ss"
     set build [parasitics_build timed ss $pair]
     lassign [stage sta --corner ss --build $build --sample $pair] status output
@@ -262,21 +363,66 @@ test stage-2 {OpenSTA times both sample nets at ss in the three views, writes th
     set lines [split $check_output \n]
     set failed [llength [lsearch -all $lines FAIL*]]
     list $status $output [dict size $table] [llength [lsearch -all -regexp $lines {^(PASS|FAIL) sta [ab] ss (rise|fall): }]] \
-        [lsearch -all -inline $lines "* a ss *"] [lindex $lines end] [expr {$check_status == ($failed > 0)}] $failed \
-        [lsort [glob -tails -directory [file join $build sdf ss] *]]
+        [lsearch -all -inline $lines "* a ss *"] [lsearch -all -inline $lines "* derate b ss *"] [lindex $lines end] \
+        [expr {$check_status == ($failed > 0)}] $failed [lsort [glob -tails -directory [file join $build sdf ss] *]]
 } -match glob -result {0 {sta: DIR/timed/sta/ss/nets.tcl
 sta: DIR/timed/sta/ss/sta.log
-sta: DIR/timed/sta/ss/sta.csv} 2 4 {{PASS sta a ss rise: *} {PASS sdf a ss rise: *} {PASS sta a ss fall: *} {PASS sdf a ss fall: *}} {check: * failed} 1 * {a.sdf b.sdf}}
+sta: DIR/timed/sta/ss/sta.csv} 2 4 {{PASS sta a ss rise: *} {PASS sdf a ss rise: *} {PASS derate a ss rise: *} {PASS sta a ss fall: *} {PASS sdf a ss fall: *} {PASS derate a ss fall: *}} {{PASS derate b ss rise: *} {PASS derate b ss fall: *}} {check: * failed} 1 * {a.sdf b.sdf}}
 
 test stage-3 {an Error from OpenSTA fails the stage with its line quoted, and leaves no table and no SDF} -constraints sta -body {
     set build [parasitics_build erred ss $pair]
     set derate [file join $build derate ss.tcl]
     set text [regsub -all -line {^set_timing_derate .* a\]$} [slurp $derate] {}]
-    ovenwire::files::write $derate [regsub {\}\} \{a b\} \{} $text "\}\} \{b\} \{"]
+    ovenwire::files::write $derate [regsub {\}\} \{a \{[^\}]*\} } $text "\}\} \{"]
     lassign [stage sta --corner ss --build $build --sample $pair] status output
     list $status $output [file exists [file join $build sta ss sta.csv]] [file exists [file join $build sdf ss]]
 } -match glob -result {1 {sta: ss: OpenSTA exited with status 1 on DIR/erred/sta/ss/nets.tcl: DIR/erred/sta/ss/sta.log line *: OpenSTA says 'Error: *derate/ss.tcl has no derate line for a, which OpenSTA would time at 1.0'
 ovenwire sta: 1 corners could not be timed} 0 0}
+
+test stage-4 {a netlist whose gate or load is not the sample net's cell fails the stage by net and file before OpenSTA runs, and leaves no table and no SDF} -constraints sta -body {
+    set build [parasitics_build recelled ss $pair]
+    set netlist [file join $build sta ss a.v]
+    set found {}
+    foreach {from to} {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R DLLx1_ASAP7_75t_R} {
+        set text [slurp $netlist]
+        ovenwire::files::write $netlist [string map [list $from $to] $text]
+        lappend found {*}[stage sta --corner ss --build $build --sample $pair] [file exists [file join $build sta ss sta.log]] \
+            [file exists [file join $build sta ss sta.csv]] [file exists [file join $build sdf ss]]
+        ovenwire::files::write $netlist $text
+    }
+    set found
+} -result {1 {sta: ss: DIR/recelled/sta/ss/a.v line 7: the gate of net a is ICGx4_ASAP7_75t_R, but the sample gives ICGx1_ASAP7_75t_R
+ovenwire sta: 1 corners could not be timed} 0 0 0 1 {sta: ss: DIR/recelled/sta/ss/a.v line 8: the load of net a is DLLx1_ASAP7_75t_R, but the sample gives DFFHQNx1_ASAP7_75t_R
+ovenwire sta: 1 corners could not be timed} 0 0 0}
+
+# At tt the factors of nets a and b lie within 5e-4 of 1, so with no set_timing_derate line their
+# arrivals move by less than the arrival check's 0.5 ps floor, and that check alone passes them
+test stage-5 {with every set_timing_derate line deleted, or the rise and fall factors swapped, the check fails net b's derated wire delays at every corner} -constraints sta -body {
+    puts "running the parasitics stage on two nets at tt, ss and ff, and the sta stage and check on three forms of their derate files"
+    set build [parasitics_build varied {tt ss ff} $pair]
+    set corners {tt ss ff}
+    set texts [dict create]
+    foreach corner $corners {
+        dict set texts $corner [slurp [file join $build derate $corner.tcl]]
+    }
+    set found {}
+    foreach form {intact deleted swapped} {
+        foreach corner $corners {
+            set text [dict get $texts $corner]
+            switch $form {
+                deleted {set text [regsub -all -line {^set_timing_derate .*$} $text {}]}
+                swapped {set text [string map {" -rise " " -fall " " -fall " " -rise "} $text]}
+            }
+            ovenwire::files::write [file join $build derate $corner.tcl] $text
+        }
+        lassign [stage sta --corner tt --corner ss --corner ff --build $build --sample $pair] status output
+        lassign [stage check --part sta --corner tt --corner ss --corner ff --build $build --sample $pair] check_status check_output
+        set lines [split $check_output \n]
+        puts "$form: [join [lsearch -all -inline $lines {FAIL derate *}] \n]"
+        lappend found $form $status $check_status [lmap corner $corners {lsearch -all -inline $lines "FAIL derate b $corner *"}]
+    }
+    set found
+} -match glob -result {intact 0 * {{} {} {}} deleted 0 1 {{{FAIL derate b tt rise: *} {FAIL derate b tt fall: *}} {{FAIL derate b ss rise: *} {FAIL derate b ss fall: *}} {{FAIL derate b ff rise: *} {FAIL derate b ff fall: *}}} swapped 0 1 {{{FAIL derate b tt rise: *} {FAIL derate b tt fall: *}} {{FAIL derate b ss rise: *} {FAIL derate b ss fall: *}} {{FAIL derate b ff rise: *} {FAIL derate b ff fall: *}}}}
 
 # The two-flop case at ff: ICGx4 drives each flop over 300 um of M4 at the same temperature,
 # so both clock wires are one T_ref SPEF with one factor F for the rising edge, here from the
@@ -313,7 +459,12 @@ proc two_flops {name source} {
         ovenwire::files::write [file join $build $flop.spef] [string map [list gate:GCLK ${flop}_gate:GCLK load:CLK $flop:CLK] $text]
     }
 
-    set factors [dict create rise $derate fall [dict get $model edges fall derate]]
+    set reference [ovenwire::parasitics::network clock $net $layer [dict get $solution net] reference]
+    set elmore [dict create]
+    foreach edge {rise fall} {
+        dict set elmore $edge [ovenwire::parasitics::elmore $reference [expr {[dict get $net load_capacitance $edge] * 1e15}]]
+    }
+    set factors [dict create rise $derate fall [dict get $model edges fall derate] driver ICGx4_ASAP7_75t_R elmore $elmore]
     set derates [dict create launch_clock $factors capture_clock $factors]
     ovenwire::files::write [file join $build derate.tcl] [derate_text_from $source $build $derates]
     set script [ovenwire::files::write [file join $build two_flops.tcl] [join [list [list read_liberty $library] \

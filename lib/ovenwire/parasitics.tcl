@@ -2,6 +2,10 @@
 
 namespace eval ovenwire::parasitics {
     variable supplies {VDD VSS}
+    # OpenSTA holds each resistance and capacitance in single precision and sums the Elmore delay
+    # in it, which came within 1.1e-7 of this kit's sum on every sample net and corner. The hot
+    # SPEF of every sample net lies 2.2e-4 or more from its T_ref one, at tt, where the heating is least.
+    variable elmore_share 1e-5
 }
 
 # Refuse a net name that SPEF, Verilog and OpenSTA's Tcl would not all read unescaped
@@ -42,9 +46,10 @@ proc ovenwire::parasitics::node {name k} {
     return $name:$k
 }
 
-# SPEF of one net in the ladder's pi sections, hot or at T_ref, in kohm and fF
-# The sections are the ladder deck's own, so that a SPEF and its ladder hold the same wire.
-proc ovenwire::parasitics::spef_text {name corner net layer thermal wire build} {
+# Section resistances in kohm and node capacitances in fF of one net, hot or at T_ref, each as
+# the SPEF prints it. The sections are the ladder deck's own, so that a SPEF and its ladder hold
+# the same wire.
+proc ovenwire::parasitics::network {name net layer thermal wire} {
     set sections $ovenwire::ladder::segments
     plain_name $name
     if {$wire ni {hot reference}} {
@@ -55,15 +60,39 @@ proc ovenwire::parasitics::spef_text {name corner net layer thermal wire build} 
     set beta $ovenwire::constants::beta
     set step [expr {[dict get $net length] / $sections}]
     set resistances [lmap temperature $temperatures {
-        expr {[dict get $layer r] * $step * (1.0 + $beta * $temperature) / (1.0 + $beta * $reference) * 1e-3}
+        format %.9g [expr {[dict get $layer r] * $step * (1.0 + $beta * $temperature) / (1.0 + $beta * $reference) * 1e-3}]
     }]
 
     # Put half of each section's capacitance on either end node
     set half [expr {[dict get $layer c] * $step / 2.0 * 1e15}]
     set capacitances {}
     for {set k 0} {$k <= $sections} {incr k} {
-        lappend capacitances [expr {$k == 0 || $k == $sections ? $half : 2.0 * $half}]
+        lappend capacitances [format %.9g [expr {$k == 0 || $k == $sections ? $half : 2.0 * $half}]]
     }
+    return [dict create resistances $resistances capacitances $capacitances]
+}
+
+# Elmore delay in ps from the driver pin to the load pin of a network, with the load pin's capacitance in fF
+proc ovenwire::parasitics::elmore {network pin} {
+    set resistances [dict get $network resistances]
+    set capacitances [dict get $network capacitances]
+    set downstream $pin
+    set delay 0.0
+    for {set k [llength $resistances]} {$k > 0} {incr k -1} {
+        set downstream [expr {$downstream + [lindex $capacitances $k]}]
+        set delay [expr {$delay + [lindex $resistances $k-1] * $downstream}]
+    }
+    return $delay
+}
+
+# SPEF of one net in the ladder's pi sections, hot or at T_ref, in kohm and fF
+proc ovenwire::parasitics::spef_text {name corner net layer thermal wire build} {
+    set sections $ovenwire::ladder::segments
+    set network [network $name $net $layer $thermal $wire]
+    set reference $ovenwire::stack::reference_temperature
+    set beta $ovenwire::constants::beta
+    set resistances [dict get $network resistances]
+    set capacitances [dict get $network capacitances]
 
     # Name the partner file, and warn off the other
     set mean [dict get $thermal mean]
@@ -194,10 +223,13 @@ proc ovenwire::parasitics::driver_cells {} {
     return $found
 }
 
-# Derate file of a corner: OpenSTA's check of the session, a -late and an -early line for each edge
-# of a net, then its check of the design. get_nets -quiet passes over a net that the loaded design
-# lacks, because each design in build/sta holds one net of the sample.
+# Derate file of a corner: OpenSTA's check of the session, its check of the design, then a -late
+# and an -early line for each edge of a net, so that a refused file sets no derate. get_nets -quiet
+# passes over a net that the loaded design lacks, because each design in build/sta holds one net
+# of the sample. Each net's entry holds its factor of each edge, its driver cell and the Elmore
+# delay of its T_ref SPEF to the load pin for each edge, in ps.
 proc ovenwire::parasitics::derate_text {corner build derates} {
+    variable elmore_share
     set spef [file join $build spef $corner]
     set lines [list "# Wire derates at $corner, written by bin/ovenwire parasitics" \
         "# Load this file only with the nets' NET.tref.spef files in $spef, whose sections are all at T_ref." \
@@ -219,38 +251,61 @@ apply {{} {
 }
     lappend lines [string trim $session] ""
 
+    set listed [dict create]
+    set factors {}
     dict for {name derate} $derates {
         plain_name $name
+        if {![dict exists $derate driver]} {
+            error "net $name: no driver cell"
+        }
+        if {[dict get $derate driver] ni [driver_cells]} {
+            error "net $name: driver [dict get $derate driver] is not a gating driver"
+        }
+        dict set listed $name driver [dict get $derate driver]
         foreach edge {rise fall} {
+            if {![dict exists $derate elmore $edge]} {
+                error "net $name: no $edge Elmore delay"
+            }
+            dict set listed $name elmore_$edge [format %.9g [ovenwire::values::positive [dict get $derate elmore $edge] "net $name: $edge Elmore delay"]]
             if {![dict exists $derate $edge]} {
                 error "net $name: no $edge derate"
             }
             set factor [ovenwire::values::positive [dict get $derate $edge] "net $name: $edge derate"]
             foreach analysis {late early} {
-                lappend lines [format "set_timing_derate -net_delay -%s -%s %.9g \[get_nets -quiet %s\]" $analysis $edge $factor $name]
+                lappend factors [format "set_timing_derate -net_delay -%s -%s %.9g \[get_nets -quiet %s\]" $analysis $edge $factor $name]
             }
         }
     }
 
     # Refuse a net that a gating driver drives and no line names, so that none is timed at 1.0,
-    # and a listed net with more than one load, whose loads would each want their own factor
+    # a listed net with more than one load, whose loads would each want their own factor, a listed
+    # net driven by another cell than the one its factors are for, and a listed net whose
+    # parasitics are not its T_ref SPEF's. OpenSTA reads no SPEF header back, so the Elmore delay
+    # of its reduced net tells the T_ref SPEF from the hot one.
     set check {
-apply {{derated drivers} {
+apply {{listed drivers share} {
     set missing {}
     set branched {}
+    set foreign {}
+    set timed {}
     foreach net [get_nets -hierarchical *] {
         set name [get_full_name $net]
-        set driven 0
-        foreach pin [get_pins -quiet -of_objects $net -filter "direction == output"] {
-            if {[get_property [get_cells -of_objects $pin] ref_name] in $drivers} {
-                set driven 1
+        set outputs [get_pins -quiet -of_objects $net -filter "direction == output"]
+        set cells [lmap pin $outputs {get_property [get_cells -of_objects $pin] ref_name}]
+        set inputs [get_pins -quiet -of_objects $net -filter "direction == input"]
+        if {![dict exists $listed $name]} {
+            foreach cell $cells {
+                if {$cell in $drivers} {
+                    lappend missing $name
+                    break
+                }
             }
-        }
-        if {$driven && $name ni $derated} {
-            lappend missing $name
-        }
-        if {$name in $derated && [llength [get_pins -quiet -of_objects $net -filter "direction == input"]] > 1} {
+        } elseif {[llength $inputs] > 1} {
             lappend branched $name
+        } elseif {$cells ne [list [dict get $listed $name driver]]} {
+            lappend foreign "$name is driven by [expr {[llength $cells] ? [join $cells { and }] : {no cell}}], not [dict get $listed $name driver]"
+        } elseif {[llength $inputs] == 1} {
+            lappend timed $name $outputs $inputs
         }
     }
     if {[llength $missing]} {
@@ -259,9 +314,30 @@ apply {{derated drivers} {
     if {[llength $branched]} {
         error "[info script] holds one factor for [join [lsort $branched] {, }], which drives more than one load"
     }
-}} NAMES DRIVERS
+    if {[llength $foreign]} {
+        error "[info script] holds the factors of other driver cells: [join [lsort $foreign] {; }]"
+    }
+    if {[llength $timed]} {
+        sta::find_delays
+    }
+    set heated {}
+    foreach {name driver load} $timed {
+        foreach edge {rise fall} {
+            set wanted [dict get $listed $name elmore_$edge]
+            set found [sta::find_elmore $driver $load $edge max]
+            if {$found eq ""} {
+                lappend heated "$name $edge: no Elmore delay from OpenSTA, against the T_ref SPEF's $wanted ps"
+            } elseif {abs($found * 1e12 - $wanted) > $share * $wanted} {
+                lappend heated [format "%s %s: an Elmore delay of %.6f ps, against the T_ref SPEF's %s ps" $name $edge [expr {$found * 1e12}] $wanted]
+            }
+        }
+    }
+    if {[llength $heated]} {
+        error "[info script] pairs with each net's T_ref SPEF only, and on a hot SPEF counts the heating twice: [join $heated {; }]"
+    }
+}} LISTED DRIVERS SHARE
 }
-    lappend lines "" [string trim [string map [list NAMES [list [dict keys $derates]] DRIVERS [list [driver_cells]]] $check]]
+    lappend lines [string trim [string map [list LISTED [list $listed] DRIVERS [list [driver_cells]] SHARE $elmore_share] $check]] "" {*}$factors
     return [join $lines \n]\n
 }
 
@@ -270,7 +346,8 @@ proc ovenwire::parasitics::write_corner {stack nets corner build} {
     set spef [file join $build spef $corner]
     set netlists [file join $build sta $corner]
     set derate_path [file join $build derate $corner.tcl]
-    ovenwire::files::remove $spef $netlists $derate_path
+    set sdf [file join $build sdf $corner]
+    ovenwire::files::remove $spef $netlists $derate_path $sdf
 
     set library [ovenwire::nets::library $corner $build]
     set temperature [ovenwire::nets::corner_temperature $corner]
@@ -286,11 +363,20 @@ proc ovenwire::parasitics::write_corner {stack nets corner build} {
             plain_name $name
             set solution [ovenwire::nets::thermal $stack $net $temperature]
             set layer [ovenwire::stack::net_layer $stack [dict get $net layer]]
-            set model [ovenwire::nets::model $stack [ovenwire::nets::loaded $net $library] $solution $header $fits]
-            dict set derates $name [dict create rise [dict get $model edges rise derate] fall [dict get $model edges fall derate]]
+            set loaded [ovenwire::nets::loaded $net $library]
+            set model [ovenwire::nets::model $stack $loaded $solution $header $fits]
             foreach {file wire} {spef hot tref.spef reference} {
                 dict set texts [file join $spef $name.$file] [spef_text $name $corner $net $layer [dict get $solution net] $wire $build]
             }
+
+            # Elmore delay of the T_ref SPEF with each edge's load pin capacitance, as OpenSTA reduces it
+            set reference [network $name $net $layer [dict get $solution net] reference]
+            set elmore [dict create]
+            foreach edge {rise fall} {
+                dict set elmore $edge [elmore $reference [expr {[dict get $loaded load_capacitance $edge] * 1e15}]]
+            }
+            dict set derates $name [dict create rise [dict get $model edges rise derate] fall [dict get $model edges fall derate] \
+                driver [dict get $net driver] elmore $elmore]
             dict set texts [file join $netlists $name.v] [verilog_text $name $corner $net $build]
         } message]} {
             set prefix "net $name: "
@@ -311,7 +397,7 @@ proc ovenwire::parasitics::write_corner {stack nets corner build} {
             ovenwire::files::write $path $text
         }
     } on error {message options} {
-        ovenwire::files::remove $spef $netlists $derate_path
+        ovenwire::files::remove $spef $netlists $derate_path $sdf
         return -options $options $message
     }
     return [dict keys $texts]

@@ -5,17 +5,19 @@ namespace eval ovenwire::sta {
     # x4_m4_480 at ss, arrives at 0.54 ns with a 1.46 ns slew. OpenSTA keeps arrivals in single
     # precision, which at 3 ns still resolves 2.5e-4 ps.
     variable period_ps 6000.0
-    variable views {hot derated sdf}
+    variable views {hot derated sdf tref}
     variable columns net,view,edge,wire_delay_ps,load_slew_ps,arrival_ps
     variable share 0.01
     variable floor_ps 0.5
     # The SDF view must give the hot view's arrival: four steps of OpenSTA's single precision at 3 ns
     variable sdf_ps 0.001
+    # Half the last digit of a figure that OpenSTA prints with -digits 4
+    variable printed_ps 5e-5
 
     # Lines of OpenSTA's reports that carry nothing the check reads
     variable number {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
     variable passed [list \
-        {^$} {^Found [0-9]+ unannotated drivers\.$} {^Library: \S+$} {^Cell: \S+$} {^Arc sense: \S+$} {^Arc type: \S+$} \
+        {^$} {^Library: \S+$} {^Arc sense: \S+$} {^Arc type: \S+$} \
         "^Pi model C2=$number Rpi=$number C1=$number, Ceff=$number\$" "^P = $number V = $number T = $number\$" \
         "^------- input_net_transition = $number\$" "^\\|\\s+total_output_net_capacitance = $number\$" \
         "^\\|(\\s+$number)+\$" {^v\s+-+$} "^$number \\|(\\s+$number)+\$" "^Table value = $number\$" \
@@ -45,6 +47,32 @@ proc ovenwire::sta::inputs {nets corner build} {
     return $found
 }
 
+# Refuse a net's netlist whose gate or load instance is not of the sample net's cell, or is
+# missing or repeated
+proc ovenwire::sta::netlist_cells {path name net} {
+    set found [dict create]
+    set line 0
+    foreach text [ovenwire::files::lines $path "netlist of net $name"] {
+        incr line
+        if {![regexp {^\s*(\S+)\s+(gate|load)\s*\(} $text - cell instance]} {
+            continue
+        }
+        if {[dict exists $found $instance]} {
+            error "$path line $line: a second $instance instance in the netlist of net $name"
+        }
+        set wanted [dict get $net [expr {$instance eq "gate" ? "driver" : "load"}]]
+        if {$cell ne $wanted} {
+            error "$path line $line: the $instance of net $name is $cell, but the sample gives $wanted"
+        }
+        dict set found $instance $cell
+    }
+    foreach instance {gate load} {
+        if {![dict exists $found $instance]} {
+            error "$path holds no $instance instance for net $name"
+        }
+    }
+}
+
 # Script of a corner from the template sta/nets.tcl
 proc ovenwire::sta::script_text {root nets corner build} {
     variable period_ps
@@ -65,8 +93,9 @@ proc ovenwire::sta::value {text where what} {
     return [ovenwire::values::finite $text "$where: $what"]
 }
 
-# Wire delay, load-pin slew and arrival of each edge in one net's report of one view
-proc ovenwire::sta::read_section {path name view entries} {
+# Wire delay, load-pin slew and arrival of each edge in one net's report of one view, whose
+# driver and load must be the sample net's cells
+proc ovenwire::sta::read_section {path name view entries net} {
     variable number
     variable passed
     variable annotated
@@ -77,6 +106,8 @@ proc ovenwire::sta::read_section {path name view entries} {
     set inside 0
     set counted {}
     set totals 0
+    set annotation [dict create]
+    set unannotated 0
     foreach entry $entries {
         lassign $entry line text
         set at "$path line $line (net $name $view)"
@@ -93,7 +124,10 @@ proc ovenwire::sta::read_section {path name view entries} {
             continue
         }
         if {[regexp {^\s+([0-9]+)\s+([0-9]+)\s+([0-9]+)\s*$} $text - total done missing]} {
-            if {$missing != 0 || $done != $total || $total == 0} {
+            if {$total == 0} {
+                error "$at: the SDF annotates no arc"
+            }
+            if {$missing != 0 || $done != $total} {
                 error "$at: $missing of $total arcs have no delay from the SDF"
             }
             incr totals
@@ -101,15 +135,31 @@ proc ovenwire::sta::read_section {path name view entries} {
         }
 
         # Annotation: the driver pin must have its parasitics
-        if {[regexp {^Found ([0-9]+) partially unannotated drivers\.$} $text - count]} {
-            if {$count != 0} {
+        if {[regexp {^Found ([0-9]+) (unannotated|partially unannotated) drivers\.$} $text - count kind]} {
+            if {[dict exists $annotation $kind]} {
+                error "$at: a second count of $kind drivers"
+            }
+            if {$kind eq "partially unannotated" && $count != 0} {
                 error "$at: OpenSTA finds $count partially unannotated drivers"
             }
+            dict set annotation $kind $count
             continue
         }
         if {[regexp {^ (\S+)$} $text - pin]} {
+            if {![dict exists $annotation unannotated] || [dict exists $annotation "partially unannotated"]} {
+                error "$at: the pin $pin is listed outside the unannotated drivers"
+            }
             if {$pin ne "clk" && ![string match load/* $pin]} {
                 error "$at: OpenSTA finds no parasitics for the driver $pin"
+            }
+            incr unannotated
+            continue
+        }
+
+        # Driver cell of report_dcalc
+        if {[regexp {^Cell: (\S+)$} $text - cell]} {
+            if {$cell ne [dict get $net driver]} {
+                error "$at: report_dcalc times the driver cell $cell, but the sample gives [dict get $net driver]"
             }
             continue
         }
@@ -150,14 +200,14 @@ proc ovenwire::sta::read_section {path name view entries} {
                 error "$at: a second row for $pin"
             }
             dict set rows $pin [dict create slew [value $slew $at slew] delay [value $delay $at delay] time [value $time $at time] \
-                edge [expr {$edge eq "^" ? "rise" : "fall"}]]
+                edge [expr {$edge eq "^" ? "rise" : "fall"}] cell $cell]
             continue
         }
         if {[regexp "^\\s*($number)\\s+data arrival time\$" $text - arrival]} {
             if {!$inside} {
                 error "$at: a data arrival time outside a path report"
             }
-            lappend paths [list $line {*}[path_figures $at $rows [value $arrival $at "data arrival time"]]]
+            lappend paths [list $line {*}[path_figures $at $rows [value $arrival $at "data arrival time"] $net]]
             set inside 0
             continue
         }
@@ -178,12 +228,24 @@ proc ovenwire::sta::read_section {path name view entries} {
         error "$where: a path report has no data arrival time"
     }
 
-    # Both edges of the driver, or in the SDF view the whole annotation table, and both edges of the path
+    # Both edges of the driver and the whole parasitic annotation, or in the SDF view the whole
+    # annotation table, and both edges of the path
     if {$view eq "sdf"} {
         if {[llength $counted] != [llength $annotated] || $totals != 1} {
             error "$where: report_annotated_delay gives no whole table of the SDF's arcs"
         }
+        if {[dict size $annotation]} {
+            error "$where: a report_parasitic_annotation section in the view that reads no SPEF"
+        }
     } else {
+        foreach kind {unannotated "partially unannotated"} {
+            if {![dict exists $annotation $kind]} {
+                error "$where: report_parasitic_annotation gives no count of $kind drivers"
+            }
+        }
+        if {[dict get $annotation unannotated] != $unannotated} {
+            error "$where: report_parasitic_annotation counts [dict get $annotation unannotated] unannotated drivers and lists $unannotated"
+        }
         foreach edge {rise fall} {
             foreach kind {delay slew} {
                 if {![dict exists $arcs $edge $kind]} {
@@ -208,12 +270,15 @@ proc ovenwire::sta::read_section {path name view entries} {
     return $figures
 }
 
-# Edge and figures of one path from the clock port to load/CLK
-proc ovenwire::sta::path_figures {at rows arrival} {
+# Edge and figures of one path from the clock port through the sample net's driver to its load's CLK
+proc ovenwire::sta::path_figures {at rows arrival net} {
     variable period_ps
-    foreach pin {clk load/CLK} {
+    foreach pin {clk gate/GCLK load/CLK} cell [list in [dict get $net driver] [dict get $net load]] {
         if {![dict exists $rows $pin]} {
             error "$at: the path has no row for $pin"
+        }
+        if {[dict get $rows $pin cell] ne $cell} {
+            error "$at: the path gives $pin as a pin of [dict get $rows $pin cell], but the sample gives $cell"
         }
     }
     set port [dict get $rows clk]
@@ -299,7 +364,7 @@ proc ovenwire::sta::read_log {path nets} {
             if {![dict exists $sections $name $view]} {
                 error "$path holds no $view report of net $name"
             }
-            dict set results $name $view [read_section $path $name $view [dict get $sections $name $view]]
+            dict set results $name $view [read_section $path $name $view [dict get $sections $name $view] $net]
         }
     }
     return $results
@@ -308,7 +373,7 @@ proc ovenwire::sta::read_log {path nets} {
 proc ovenwire::sta::csv_text {corner log results} {
     variable columns
     set lines [list "# OpenSTA views of the sample nets at $corner, written by bin/ovenwire sta from $log" \
-        "# hot: the hot SPEF alone; derated: the T_ref SPEF with the corner's derate file; sdf: the SDF that the hot view wrote, alone" \
+        "# hot: the hot SPEF alone; derated: the T_ref SPEF with the corner's derate file; sdf: the SDF that the hot view wrote, alone; tref: the T_ref SPEF alone" \
         "# arrivals count from the clock's edge at the input port; the sdf view's load slew is OpenSTA's own with no parasitics" \
         $columns]
     dict for {name views} $results {
@@ -333,6 +398,9 @@ proc ovenwire::sta::run_corner {nets corner build root} {
     ovenwire::files::remove $script $log $table $sdf
 
     inputs $nets $corner $build
+    dict for {name net} $nets {
+        netlist_cells [file join $folder $name.v] $name $net
+    }
     file mkdir $sdf
     ovenwire::files::write $script [script_text $root $nets $corner $build]
     set status [ovenwire::mapping::execute $log [list sta -no_init -no_splash -exit $script]]
@@ -395,13 +463,67 @@ proc ovenwire::sta::compare_sdf {hot sdf} {
     return [dict create error $error wire_error $wire allowed $sdf_ps pass [expr {abs($error) <= $sdf_ps && abs($wire) <= $sdf_ps}]]
 }
 
-# Load-pin arrivals of the derated and SDF views against the hot one on every net, corner and edge;
-# returns the count that failed
+# Half the spacing of single-precision numbers at a positive time in ps
+proc ovenwire::sta::half_step {time} {
+    set exponent [expr {int(floor(log($time) / log(2.0)))}]
+    if {2.0 ** ($exponent + 1) <= $time} {
+        incr exponent
+    } elseif {2.0 ** $exponent > $time} {
+        incr exponent -1
+    }
+    return [expr {2.0 ** ($exponent - 24)}]
+}
+
+# The derated view's wire delay against the T_ref view's times the edge's factor, within OpenSTA's
+# arithmetic. Both views time the same T_ref SPEF behind the same driver, so OpenSTA computes one
+# wire delay in both and the derate multiplies it in single precision, after the factor itself is
+# rounded to single precision from its printed digits (2^-22 of the product covers the three
+# roundings). Each printed wire delay is the load pin's single-precision arrival less the driver
+# pin's, off by up to half a step of single precision at the load pin's arrival, and printed to
+# 4 decimals. The fall arrivals count from the clock's fall edge at half the period.
+proc ovenwire::sta::compare_derate {edge factor derated tref} {
+    variable period_ps
+    variable printed_ps
+    set start [expr {$edge eq "rise" ? 0.0 : $period_ps / 2.0}]
+    set wire [dict get $derated wire_delay]
+    set scaled [expr {[dict get $tref wire_delay] * $factor}]
+    set allowed [expr {[half_step [expr {[dict get $derated arrival] + $start}]] + $printed_ps \
+        + $factor * ([half_step [expr {[dict get $tref arrival] + $start}]] + $printed_ps) + 2.0 ** -22 * $wire}]
+    set error [expr {$wire - $scaled}]
+    return [dict create derated $wire scaled $scaled error $error allowed $allowed pass [expr {abs($error) <= $allowed}]]
+}
+
+# Each net's derate of each edge at a corner from the model, the factor that its derate file must carry
+proc ovenwire::sta::factors {stack nets corner build} {
+    set library [ovenwire::nets::library $corner $build]
+    set temperature [ovenwire::nets::corner_temperature $corner]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+    set fits [ovenwire::nets::fits $corner $build]
+    set found [dict create]
+    dict for {name net} $nets {
+        set model [ovenwire::nets::model $stack [ovenwire::nets::loaded $net $library] \
+            [ovenwire::nets::thermal $stack $net $temperature] $header $fits]
+        foreach edge {rise fall} {
+            dict set found $name $edge [dict get $model edges $edge derate]
+        }
+    }
+    return $found
+}
+
+# Load-pin arrivals of the derated and SDF views against the hot one, and the derated wire delay
+# against the T_ref one times the model's factor, on every net, corner and edge; returns the count
+# that failed
 proc ovenwire::sta::check {nets corners build} {
     set failed 0
     foreach corner $corners {
-        if {[catch {results $nets $corner $build} results]} {
-            puts "FAIL sta $corner: the check could not run ($results)"
+        if {[catch {
+            if {![info exists stack]} {
+                set stack [ovenwire::stack::load]
+            }
+            set results [results $nets $corner $build]
+            set factors [factors $stack $nets $corner $build]
+        } message]} {
+            puts "FAIL sta $corner: the check could not run ($message)"
             incr failed
             continue
         }
@@ -428,6 +550,16 @@ proc ovenwire::sta::check {nets corners build} {
                 puts [format "%s sdf %s %s %s: the SDF alone gives an arrival of %.4f ps at load/CLK and a wire delay of %.4f ps, off the hot SPEF's by %+.4f and %+.4f ps (limit %.4f ps)" \
                     $verdict $name $corner $edge [dict get $sdf arrival] [dict get $sdf wire_delay] [dict get $result error] \
                     [dict get $result wire_error] [dict get $result allowed]]
+
+                set factor [dict get $factors $name $edge]
+                set result [compare_derate $edge $factor $derated [dict get $results $name tref $edge]]
+                set verdict [expr {[dict get $result pass] ? "PASS" : "FAIL"}]
+                if {$verdict eq "FAIL"} {
+                    incr failed
+                }
+                puts [format "%s derate %s %s %s: the derated wire delay of %.4f ps against the T_ref wire delay times the model's factor %.9g, %.4f ps, off by %+.5f ps (limit %.5f ps)" \
+                    $verdict $name $corner $edge [dict get $result derated] $factor [dict get $result scaled] [dict get $result error] \
+                    [dict get $result allowed]]
             }
         }
     }
@@ -465,8 +597,8 @@ proc ovenwire::sta::report {build root corners nets} {
 
     set lines [list "# OpenSTA's view of the sample nets" "" \
         "Written by bin/ovenwire sta-report ([ovenwire::report::run_name $root])." "" \
-        "OpenSTA times each sample net three times (build/sta/CORNER/sta.csv): with its hot SPEF alone, with its T_ref SPEF and the corner's derate file, and with the SDF that the hot run wrote, alone. Its figures are set beside the model's (build/nets/CORNER/NET.model.csv) and the hot ladder's (build/ladder/CORNER/ladder.csv). The wire delay runs from the driver pin to the load pin, and the slew is the load pin's, from 10 % to 90 %. The arrival runs from the clock's edge at the input port to the load pin, and the ladder's from the driver input's 50 % point. An error is OpenSTA's figure less the ladder's in percent of the ladder." "" \
-        "The check of make test (bin/ovenwire check --part sta) holds the derated arrival to the hot one within 1 % or 0.5 ps, and the SDF's to the hot one within 0.001 ps. The derate carries the driver's speed-up into the hotter wire as well as the wire's own slow-down, so the derated wire delay differs from the hot one while the arrival agrees. OpenSTA's errors against the ladder are a report and gate nothing." "" \
+        "OpenSTA times each sample net four times (build/sta/CORNER/sta.csv): with its hot SPEF alone, with its T_ref SPEF and the corner's derate file, with the SDF that the hot run wrote, alone, and with its T_ref SPEF alone. The tables leave out the last. Its figures are set beside the model's (build/nets/CORNER/NET.model.csv) and the hot ladder's (build/ladder/CORNER/ladder.csv). The wire delay runs from the driver pin to the load pin, and the slew is the load pin's, from 10 % to 90 %. The arrival runs from the clock's edge at the input port to the load pin, and the ladder's from the driver input's 50 % point. An error is OpenSTA's figure less the ladder's in percent of the ladder." "" \
+        "The check of make test (bin/ovenwire check --part sta) holds the derated arrival to the hot one within 1 % or 0.5 ps, the SDF's to the hot one within 0.001 ps, and the derated wire delay to the T_ref one times the model's factor within OpenSTA's single-precision arithmetic. The derate carries the driver's speed-up into the hotter wire as well as the wire's own slow-down, so the derated wire delay differs from the hot one while the arrival agrees. OpenSTA's errors against the ladder are a report and gate nothing." "" \
         "## Load-pin arrival" "" \
         "| net | corner | edge | ladder (ps) | hot SPEF (ps) | error | T_ref SPEF and derate (ps) | against hot | SDF (ps) |" \
         "|---|---|---|---|---|---|---|---|---|"]
