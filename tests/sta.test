@@ -223,7 +223,7 @@ check: 2 failed}}
 
 # Net a at ss: OpenSTA's hot rise arrival 50 ps against the ladder's 48 ps is +4.17 %, the
 # derated one 0.5 ps later; its hot wire delay 10 ps against the ladder's 48 - 36 = 12 ps is -16.67 %
-test report-1 {a row of each table of the written report matches the hand calculation} {
+test report-1 {a row of each table of the written report matches the hand calculation, and a stale ladder file is refused} {
     set build [table_build reported {a b} [concat [table_rows a 50 40 50.5 40.4] [table_rows b 200 190 202.001 188.2]]]
     set ladder {}
     foreach name {a b} {
@@ -239,12 +239,16 @@ test report-1 {a row of each table of the written report matches the hand calcul
         }
         ovenwire::files::write [file join $build nets ss $name.model.csv] [join $model \n]\n
     }
-    ovenwire::files::write [file join $build ladder ss ladder.csv] [join [concat [list "# made up" net,wire,edge,near_delay_ps,far_delay_ps,near_slew_ps,far_slew_ps] $ladder] \n]\n
+    set source [ovenwire::files::write [file join $build ladder ss source.sp] "* made up\n"]
+    ovenwire::files::write [file join $build ladder ss ladder.csv] [join [concat [list "# made up"] [ovenwire::ladder::record [list $source]] \
+        [list net,wire,edge,near_delay_ps,far_delay_ps,near_slew_ps,far_slew_ps] $ladder] \n]\n
     set text [slurp [ovenwire::sta::report $build $root ss [dict create a {} b {}]]]
     list [expr {[string first "| a | ss | rise | 48.00 | 50.00 | +4.17 % | 50.50 | +0.50 ps | 50.0000 |" $text] > 0}] \
         [expr {[string first "| a | ss | rise | 12.00 | 10.00 | -16.67 % | 10.10 | -15.83 % | 11.00 |" $text] > 0}] \
-        [expr {[string first "| b | ss | fall | 44.00 | 50.00 | +13.64 % | 49.00 | +11.36 % | 46.00 |" $text] > 0}]
-} {1 1 1}
+        [expr {[string first "| b | ss | fall | 44.00 | 50.00 | +13.64 % | 49.00 | +11.36 % | 46.00 |" $text] > 0}] \
+        [catch {ovenwire::files::write $source "* changed\n"; ovenwire::sta::report $build $root ss [dict create a {} b {}]} message] \
+        [string match "*ladder.csv is stale: *source.sp has changed since the ladders were run*" $message]
+} {1 1 1 1 1}
 
 # The SDF view must give the hot arrival and wire delay within 0.001 ps, whichever is the larger.
 # Two figures of 4 decimals lie exactly 0.001 ps apart in double precision only near zero, so the
