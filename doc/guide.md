@@ -21,11 +21,11 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 | drivers-report | the fit, and the signoff command's report on the fitted view | build/reports/drivers.md and a histogram for each driver and corner |
 | piload | driver netlist, model card, kit Liberty header | build/piload/CORNER/CELL.csv: each ICG into the pi loads of uniform wires, delay and slew at the pin and at the far node |
 | piload-report | the pi-load tables and the driver fit | build/reports/piload.md and a histogram of the fitted source's errors for each driver and corner |
-| ladder | net sample, stack, cell netlists, kit Liberty header | build/ladder/CORNER/ladder.csv, hot and at T_ref |
+| ladder | net sample, stack, cell netlists, kit Liberty header | build/ladder/CORNER/ladder.csv, hot and at T_ref, with a checksum of each file that it was made from |
 | nets-report | the model files and the ladders | build/reports/nets.md and a histogram of the model's errors for each driver and corner |
 | map | the written library, tests/cases/gated_counter.v | build/map/CORNER/ (Yosys script and log, mapped netlist, OpenSTA link log, summary.csv) |
 | parasitics | net sample, stack, profile, the written library, driver fit, kit Liberty header | build/spef/CORNER/NET.spef (hot) and NET.tref.spef (at T_ref), build/sta/CORNER/NET.v, build/derate/CORNER.tcl |
-| sta | the written library and the files of the parasitics stage | build/sta/CORNER/nets.tcl, sta.log and sta.csv: OpenSTA's wire delay, load slew and arrival of each net, hot, with the derate and from the SDF; build/sdf/CORNER/NET.sdf, written by OpenSTA from the hot SPEF |
+| sta | the written library and the files of the parasitics stage | build/sta/CORNER/nets.tcl, sta.log and sta.csv: OpenSTA's wire delay, load slew and arrival of each net, hot, with the derate, from the SDF and at T_ref; build/sdf/CORNER/NET.sdf, written by OpenSTA from the hot SPEF |
 | sta-report | sta.csv, the model files and the ladders | build/reports/sta.md |
 
 The netlist stage copies each cell's subcircuit and the PM_ parasitic subcircuits that it calls, renames the devices from M to N and drops W, because BSIM-CMG in ngspice takes neither. A cell that the kit lacks stops the stage with its name.
@@ -48,7 +48,7 @@ A run that ngspice cannot finish, or whose measurement is missing, garbled, not 
 
 ## Refused inputs
 
-Every stage checks what it reads and stops with a message that names the file and line, or the net and corner, and exits non-zero. It refuses a row that is garbled, given twice, not a finite number, or off the cell's axes, and a characterisation that is cut short. Each stage removes its own old outputs before it starts and writes every file under a temporary name that is renamed when the file is whole, so a failed stage leaves nothing behind that a later stage could take as current. The delay stage also refuses a driver fit that is older than the characterisation it was made from (rerun `make drivers`).
+Every stage checks what it reads and stops with a message that names the file and line, or the net and corner, and exits non-zero. It refuses a row that is garbled, given twice, not a finite number, or off the cell's axes, and a characterisation that is cut short. Each stage removes its own old outputs before it starts and writes every file under a temporary name that is renamed when the file is whole, so a failed stage leaves nothing behind that a later stage could take as current. The delay stage also refuses a driver fit that is older than the characterisation it was made from (rerun `make drivers`). A ladder file records a checksum of each file that its runs were made from (the deck template, the kit's model card, header, LEF and layer RC, the declared stack, the net sample and the cell netlists), and the checks and reports refuse it once any of them has changed. A stage that is run again on unchanged inputs, such as the netlist stage, leaves files whose text is unchanged as they are, so the readers that compare file times do not take them as newer.
 
 ## Nets
 
