@@ -231,6 +231,26 @@ test write_corner-4 {a driver listed twice fails and leaves no old output} -setu
     list $message [lmap path $outputs {file exists $path}]
 } -cleanup restore -result {{cell ICGx1_ASAP7_75t_R is listed twice for the fit at tt} {0 0 0 0}}
 
+test write_corner-5 {the residuals of a fit of both drivers carry every grid point of each, as the drivers report reads them} -setup {
+    old_build [slurp [file join $cases fit_icg.csv]]
+    set saved_x4 [dict get $ovenwire::cells::table ICGx4_ASAP7_75t_R]
+    dict set ovenwire::cells::table ICGx4_ASAP7_75t_R slew {10 40 160}
+    dict set ovenwire::cells::table ICGx4_ASAP7_75t_R load {0.72 2.88 5.76 11.52 46.08}
+    ovenwire::files::write [file join $build char tt ICGx4_ASAP7_75t_R.csv] [slurp [file join $cases fit_icg.csv]]
+    ovenwire::files::write [file join $build netlist ICGx4_ASAP7_75t_R.sp] "* stand-in\n"
+    set table [ramp_csm [file join $build csm tt ICGx4_ASAP7_75t_R.csv] ICGx4_ASAP7_75t_R 0.7 {rise 3500.0 fall 2800.0} 8.0 5.0]
+    file mtime $table [expr {[clock seconds] + 1}]
+} -body {
+    ovenwire::drivers::write_corner tt $build {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R}
+    set source [lindex $outputs 3]
+    set residuals [ovenwire::report::residuals [lindex $outputs 1] $source [ovenwire::drive::read_fits $source]]
+    list [expr {[ovenwire::drivers::view $build tt] eq [lindex $outputs 2]}] [file exists [lindex $outputs 2]] \
+        [lsort [dict keys $residuals]] [llength [dict get $residuals ICGx1_ASAP7_75t_R]] [llength [dict get $residuals ICGx4_ASAP7_75t_R]]
+} -cleanup {
+    dict set ovenwire::cells::table ICGx4_ASAP7_75t_R $saved_x4
+    restore
+} -result {1 1 {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} 60 60}
+
 test stage-1 {the fit stage fits corners side by side, and a corner that fails makes the stage fail, naming it} -body {
     set bare [file join $folder bare]
     file mkdir $bare

@@ -62,8 +62,246 @@ test playback-4 {an item with no ngspice value fails} -body {
 
 test playback-5 {a delay item with no table value fails rather than drops out} -body {
     ovenwire::report::playback [write_report broken.json {{"checks": {"arcs": {"items": [
-        {"name": "X/tt/delay/CLK-GCLK/rise", "status": "error", "text": "ngspice failed"}]}}}}]
-} -returnCodes error -match glob -result {*X/tt/delay/CLK-GCLK/rise has no table value (error)}
+        {"name": "X/tt/delay/CLK-GCLK/rise", "status": "fail", "text": "no crossing"}]}}}}]
+} -returnCodes error -match glob -result {*X/tt/delay/CLK-GCLK/rise has no table value}
+
+# Error of reading the playback of one arcs item, with the report's path taken off
+proc item_refusal {name item} {
+    set path [write_report $name "{\"checks\": {\"arcs\": {\"items\": \[$item\]}}}"]
+    if {[catch {ovenwire::report::playback $path} message]} {
+        return [string map [list $path REPORT] $message]
+    }
+    return [list taken [dict get $message "X tt"]]
+}
+
+test playback-6 {an item in error fails, naming it, even where it holds figures} -body {
+    list [item_refusal error.json {{"name": "X/tt/delay/CLK-GCLK/rise", "status": "error", "text": "ngspice failed"}}] \
+        [item_refusal error_figures.json {{"name": "X/tt/slew/CLK-GCLK/rise", "status": "error", "text": "cut short", "table_ps": 1.0, "ngspice_ps": [1.0]}}] \
+        [item_refusal error_other.json {{"name": "X/tt/leakage/run", "status": "error", "text": "ngspice failed"}}]
+} -result {{REPORT: X/tt/delay/CLK-GCLK/rise is in error (ngspice failed); run signoff again once it runs} {REPORT: X/tt/slew/CLK-GCLK/rise is in error (cut short); run signoff again once it runs} {REPORT: X/tt/leakage/run is in error (ngspice failed); run signoff again once it runs}}
+
+test playback-7 {a table value that is null, NaN or too large to be finite fails, naming the item} -body {
+    lmap value {null {"NaN"} {"Infinity"} 1e999 {"101"}} {
+        item_refusal nonfinite.json "{\"name\": \"X/tt/delay/CLK-GCLK/rise\", \"status\": \"pass\", \"table_ps\": $value, \"ngspice_ps\": \[100.0, 102.0\]}"
+    }
+} -result {{REPORT: X/tt/delay/CLK-GCLK/rise: table_ps is 'null', not a number} {REPORT: X/tt/delay/CLK-GCLK/rise: table_ps is 'NaN', not a finite number} {REPORT: X/tt/delay/CLK-GCLK/rise: table_ps is 'Infinity', not a finite number} {REPORT: X/tt/delay/CLK-GCLK/rise: table_ps is '1e999', not a finite number} {taken 0.0}}
+
+test playback-8 {an ngspice value that is null, NaN or not above zero fails, naming the item, and one just above zero is taken} -body {
+    lmap values {null {[null]} {[100.0, "NaN"]} {[0.0, 102.0]} {[-1.0, 102.0]} {[1e-9, 102.0]}} {
+        item_refusal ngspice.json "{\"name\": \"X/tt/slew/CLK-GCLK/rise\", \"status\": \"pass\", \"table_ps\": 101.0, \"ngspice_ps\": $values}"
+    }
+} -result {{REPORT: X/tt/slew/CLK-GCLK/rise: ngspice_ps is 'null', not a number} {REPORT: X/tt/slew/CLK-GCLK/rise: ngspice_ps is 'null', not a number} {REPORT: X/tt/slew/CLK-GCLK/rise: ngspice_ps is 'NaN', not a finite number} {REPORT: X/tt/slew/CLK-GCLK/rise: ngspice_ps holds 0.0, not above zero} {REPORT: X/tt/slew/CLK-GCLK/rise: ngspice_ps holds -1.0, not above zero} {taken 0.0}}
+
+test playback-9 {a NaN literal, a file cut short, an empty file, a list and an item that is no object fail, naming the file} -body {
+    set whole {{"checks": {"arcs": {"items": [{"name": "X/tt/delay/CLK-GCLK/rise", "status": "pass", "table_ps": 101.0, "ngspice_ps": [100.0, 102.0]}]}}}}
+    set short [write_report short.json [string range $whole 0 end-20]]
+    list [item_refusal literal.json {{"name": "X/tt/delay/CLK-GCLK/rise", "status": "pass", "table_ps": NaN, "ngspice_ps": [100.0]}}] \
+        [catch {ovenwire::report::playback $short} message] [string match "$short is not JSON that can be read (*); run signoff on the fitted view again" $message] \
+        [catch {ovenwire::report::playback [write_report empty.json ""]} message] [string match "*empty.json is not JSON that can be read (*" $message] \
+        [catch {ovenwire::report::playback [write_report list.json {[{"checks": 1}]}]} message] [string match "*list.json holds no JSON object" $message] \
+        [item_refusal bare_item.json {"X/tt/delay"}] [item_refusal nameless.json {{"status": "pass"}}] \
+        [dict get [ovenwire::report::playback [write_report whole.json $whole]] "X tt"]
+} -result {{REPORT is not JSON that can be read (unexpected token "," at position 22; expecting VALUE); run signoff on the fitted view again} 1 1 1 1 1 1 {REPORT: arcs item 1 is not a JSON object} {REPORT: arcs item 1 has no name} 0.0}
+
+# A made-up build of one driver at tt in a temporary folder, from the drivers_report fixtures
+proc drivers_build {} {
+    close [file tempfile stub ovenwire_report]
+    file delete $stub
+    set build [file join $stub build]
+    foreach {fixture path} {
+        drivers_report_view.lib drivers/tt/ovenwire_drivers_tt.lib
+        drivers_report.json signoff/drivers/report.json
+        drivers_report_reference.csv signoff/drivers/models/reference.tt.csv
+        drivers_report_source.csv fit/tt/source.csv
+        drivers_report_residuals.csv fit/tt/drivers_residuals.csv
+        drivers_report_drivers.csv fit/tt/drivers.csv
+    } {
+        ovenwire::files::write [file join $build $path] [slurp [file join $::cases $fixture]]
+    }
+    return $build
+}
+
+# Replace text in one file of a build
+proc edit {build path map} {
+    set path [file join $build $path]
+    set text [slurp $path]
+    set edited [string map $map $text]
+    if {$edited eq $text} {
+        error "the edit $map changes nothing in $path"
+    }
+    ovenwire::files::write $path $edited
+}
+
+# CSV text with its data rows in reverse order, comments and header kept first
+proc reverse_rows {text} {
+    set lines [split [string trimright $text \n] \n]
+    set head [lsearch -all -inline -regexp $lines {^#}]
+    set rows [lsearch -all -inline -not -regexp $lines {^#}]
+    return [join [concat $head [lrange $rows 0 0] [lreverse [lrange $rows 1 end]]] \n]\n
+}
+
+# Report JSON with the arcs items, one a line, in reverse order
+proc reverse_items {text} {
+    set lines [split $text \n]
+    set places [lsearch -all -regexp $lines {^   \{"name": "[^"]+/tt/}]
+    set items [lreverse [lmap place $places {string trimright [lindex $lines $place] ,}]]
+    foreach place $places item $items {
+        lset lines $place [expr {$place == [lindex $places end] ? $item : "$item,"}]
+    }
+    return [join $lines \n]
+}
+
+# Run the drivers report on a build at tt with small axes for both drivers, and return its error with the build's path
+# taken off, or its text
+proc drivers_report {build} {
+    with_axes ICGx1_ASAP7_75t_R {10 40} {1 2} {
+        with_axes ICGx4_ASAP7_75t_R {10 40} {1 2} {
+            set status [catch {ovenwire::report::drivers $build $::root tt} result]
+        }
+    }
+    if {$status} {
+        return [string map [list $build BUILD] $result]
+    }
+    return [slurp $result]
+}
+
+# The one table row of ICGx1 at tt, and whether the report's outputs exist
+proc drivers_row {build} {
+    set text [drivers_report $build]
+    set row [lsearch -all -inline -regexp [split $text \n] {^\| tt \| ICGx1_ASAP7_75t_R \| [0-9.]+ \|}]
+    return [list $row [file exists [file join $build reports drivers ICGx1_ASAP7_75t_R_tt.png]]]
+}
+
+proc drop_build {build} {
+    file delete -force [file dirname $build]
+}
+
+# By hand: the largest source share is 0.45 of 0.20, 0.45, 0.30, 0.10; the ramp's 16 errors have
+# sizes 0.05 to 1.50 with 0.40 and 0.46 in the middle (median 0.43) and -1.50 the largest in size
+# (+1.20 the largest); the playback errors are 0, -10 (90 below 100), +5 (105 above 100) and -1 (99
+# below 100), so 10 in size; the kit errors of ICGx1 are +10, -5, +4, -4 and -25 % (the DFF's row is
+# another cell's), median size 5
+set drivers_expected {{{| tt | ICGx1_ASAP7_75t_R | 0.45 | 16 | 0.43 | 1.50 | 4 | 10.00 | 5 | 5.00 |}} 1}
+
+test drivers-1 {a row of the drivers report matches the hand calculation, with the Rs table and a histogram of the signed errors} -setup {
+    set build [drivers_build]
+} -body {
+    set found [drivers_row $build]
+    set text [slurp [file join $build reports drivers.md]]
+    set stem [file join $build reports drivers ICGx1_ASAP7_75t_R_tt]
+    list [expr {$found eq $drivers_expected}] [lindex $found 0] \
+        [expr {[string first "| tt | ICGx1_ASAP7_75t_R | fall | 40 | 4150 | 3050 | 0.290 |" $text] > 0}] \
+        [regexp -all -line {^\| tt \| ICGx1_ASAP7_75t_R \| (rise|fall) \| } $text] \
+        [lmap value [slurp $stem.playback.dat] {format %.2f $value}] [lmap value [slurp $stem.kit.dat] {format %.2f $value}] \
+        [lmap value [lrange [slurp $stem.fit.dat] 4 7] {format %.2f $value}]
+} -cleanup {
+    drop_build $build
+} -result [list 1 [lindex $drivers_expected 0] 1 4 {0.00 -10.00 5.00 -1.00} {10.00 -5.00 4.00 -4.00 -25.00} {-1.50 0.05 0.25 -0.35}]
+
+test drivers-2 {the figures do not depend on the order of the rows and items, so each largest is found in both orders} -setup {
+    set build [drivers_build]
+    foreach path {fit/tt/source.csv fit/tt/drivers_residuals.csv signoff/drivers/models/reference.tt.csv} {
+        ovenwire::files::write [file join $build $path] [reverse_rows [slurp [file join $build $path]]]
+    }
+    set report [file join $build signoff drivers report.json]
+    ovenwire::files::write $report [reverse_items [slurp $report]]
+} -body {
+    set names [regexp -all -inline {"name": "[^"]+"} [slurp $report]]
+    list [lrange $names 1 2] [lindex $names end] [drivers_row $build]
+} -cleanup {
+    drop_build $build
+} -result [list {{"name": "ICGx1_ASAP7_75t_R/tt/capacitance/CLK"} {"name": "ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/fall/between"}} {"name": "tt/plain"} $drivers_expected]
+
+test drivers-3 {the report of another view, or one made before the view was rebuilt, fails and leaves no old report} -setup {
+    set build [drivers_build]
+    set report [file join $build signoff drivers report.json]
+    set old [file join $build reports drivers.md]
+} -body {
+    set results {}
+    ovenwire::files::write $old "old\n"
+    edit $build signoff/drivers/report.json {{"name": "drivers"} {"name": "ovenwire"} build/drivers/tt/ovenwire_drivers_tt.lib build/lib/tt/ovenwire_tt.lib}
+    lappend results [drivers_report $build] [file exists $old]
+    set build_second [drivers_build]
+    ovenwire::files::write [file join $build_second drivers tt ovenwire_drivers_tt.lib] "[slurp [file join $build_second drivers tt ovenwire_drivers_tt.lib]]/* rebuilt */\n"
+    lappend results [regexp {^BUILD/signoff/drivers/report.json judged another drivers/tt/ovenwire_drivers_tt.lib than BUILD/drivers/tt/ovenwire_drivers_tt.lib \(sha256 34b48ff1[0-9a-f]+, now [0-9a-f]{64}\); run signoff on the current view$} [drivers_report $build_second]]
+    drop_build $build_second
+    set results
+} -cleanup {
+    drop_build $build
+} -result {{BUILD/signoff/drivers/report.json judged no drivers/tt/ovenwire_drivers_tt.lib; it is the report of signoff run 'ovenwire' on another view} 0 1}
+
+test drivers-4 {a missing view, or a report with no inputs, fails} -setup {
+    set build [drivers_build]
+} -body {
+    file delete [file join $build drivers tt ovenwire_drivers_tt.lib]
+    set first [drivers_report $build]
+    drop_build $build
+    set build [drivers_build]
+    edit $build signoff/drivers/report.json [list {"inputs": } {"unread": }]
+    list $first [drivers_report $build]
+} -cleanup {
+    drop_build $build
+} -result {{BUILD/drivers/tt/ovenwire_drivers_tt.lib is missing; run the fit stage first} {BUILD/signoff/drivers/report.json has no inputs}}
+
+# Error of the drivers report on a made-up build with one edit
+proc edited_report {path map} {
+    set build [drivers_build]
+    try {
+        edit $build $path $map
+        return [drivers_report $build]
+    } finally {
+        drop_build $build
+    }
+}
+
+test drivers-5 {a table value of null, NaN or a NaN literal, or a report cut short, fails naming the item or the file} -body {
+    set item {"table_ps": 90.0, "ngspice_ps": [100.0, 100.0]}
+    list [edited_report signoff/drivers/report.json [list $item {"table_ps": null, "ngspice_ps": [100.0, 100.0]}]] \
+        [edited_report signoff/drivers/report.json [list $item {"table_ps": "NaN", "ngspice_ps": [100.0, 100.0]}]] \
+        [string match {BUILD/signoff/drivers/report.json is not JSON that can be read (*)*} [edited_report signoff/drivers/report.json [list $item {"table_ps": NaN, "ngspice_ps": [100.0, 100.0]}]]] \
+        [string match {BUILD/signoff/drivers/report.json is not JSON that can be read (*)*} [edited_report signoff/drivers/report.json [list "\n  \"reference\"" ""]]]
+} -result {{BUILD/signoff/drivers/report.json: ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/fall: table_ps is 'null', not a number} {BUILD/signoff/drivers/report.json: ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/fall: table_ps is 'NaN', not a finite number} 1 1}
+
+test drivers-6 {an arcs or reference item in error fails, naming it} -body {
+    list [edited_report signoff/drivers/report.json {{"status": "fail", "text": "made-up"} {"status": "error", "text": "ngspice failed"}}] \
+        [edited_report signoff/drivers/report.json {{"name": "tt/plain", "status": "pass"} {"name": "run", "status": "error"}}]
+} -result {{BUILD/signoff/drivers/report.json: ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/fall is in error (ngspice failed); run signoff again once it runs} {BUILD/signoff/drivers/report.json: run is in error (made-up); run signoff again once it runs}}
+
+test drivers-7 {a kit value of 0 or NaN, or an own value of NaN, fails naming the line, and a kit value just off 0 is taken, its error of 3e12 % above the median} -body {
+    set row ICGx1_ASAP7_75t_R,CLK-GCLK,combinational,cell_rise,1\ 1,30,40
+    list [edited_report signoff/drivers/models/reference.tt.csv [list $row ICGx1_ASAP7_75t_R,CLK-GCLK,combinational,cell_rise,1\ 1,30,0]] \
+        [edited_report signoff/drivers/models/reference.tt.csv [list $row ICGx1_ASAP7_75t_R,CLK-GCLK,combinational,cell_rise,1\ 1,30,nan]] \
+        [edited_report signoff/drivers/models/reference.tt.csv [list $row ICGx1_ASAP7_75t_R,CLK-GCLK,combinational,cell_rise,1\ 1,NaN,40]] \
+        [regexp {\| tt \| ICGx1_ASAP7_75t_R \| 0\.45 \| 16 \| 0\.43 \| 1\.50 \| 4 \| 10\.00 \| 5 \| 5\.00 \|} \
+            [edited_report signoff/drivers/models/reference.tt.csv [list $row ICGx1_ASAP7_75t_R,CLK-GCLK,combinational,cell_rise,1\ 1,30,1e-9]]]
+} -result {{BUILD/signoff/drivers/models/reference.tt.csv line 7: kit_ps is 0, which gives no relative error} {BUILD/signoff/drivers/models/reference.tt.csv line 7: kit_ps is 'nan', not a finite number} {BUILD/signoff/drivers/models/reference.tt.csv line 7: own_ps is 'NaN', not a finite number} 1}
+
+test drivers-8 {a residual of nan, a missing or repeated point, a point off the axes and another driver's rows fail, naming file and line or driver} -body {
+    set row ICGx1_ASAP7_75t_R,fall,40,1,1.2000,-0.8000
+    list [edited_report fit/tt/drivers_residuals.csv [list $row ICGx1_ASAP7_75t_R,fall,40,1,nan,-0.8000]] \
+        [edited_report fit/tt/drivers_residuals.csv [list $row\n ""]] \
+        [edited_report fit/tt/drivers_residuals.csv [list $row ICGx1_ASAP7_75t_R,fall,40,2,1.2000,-0.8000]] \
+        [edited_report fit/tt/drivers_residuals.csv [list $row ICGx1_ASAP7_75t_R,fall,40,4,1.2000,-0.8000]] \
+        [edited_report fit/tt/drivers_residuals.csv [list $row ICGx4_ASAP7_75t_R,fall,40,1,1.2000,-0.8000]]
+} -result {{BUILD/fit/tt/drivers_residuals.csv line 9: delay_error_pct is 'nan', not a finite number} {BUILD/fit/tt/drivers_residuals.csv holds no fall residual of ICGx1_ASAP7_75t_R at slew 40 ps, load 1 fF} {BUILD/fit/tt/drivers_residuals.csv line 10 repeats ICGx1_ASAP7_75t_R fall at slew 40 ps, load 2 fF, first given at line 9} {BUILD/fit/tt/drivers_residuals.csv line 9: load 4 fF is not on ICGx1_ASAP7_75t_R's axis} {BUILD/fit/tt/drivers_residuals.csv line 9: 'ICGx4_ASAP7_75t_R' is not a driver that BUILD/fit/tt/source.csv fits}}
+
+test drivers-9 {a residuals file that lacks a driver that the current source fits fails, naming the driver} -body {
+    with_axes ICGx1_ASAP7_75t_R {10 40} {1 2} {
+        with_axes ICGx4_ASAP7_75t_R {10 40} {1 2} {
+            set path [file join $cases drivers_report_residuals.csv]
+            set sources [dict create ICGx1_ASAP7_75t_R {} ICGx4_ASAP7_75t_R {}]
+            list [catch {ovenwire::report::residuals $path source.csv $sources} message] [string map [list $path RESIDUALS] $message] \
+                [llength [dict get [ovenwire::report::residuals $path source.csv [dict create ICGx1_ASAP7_75t_R {}]] ICGx1_ASAP7_75t_R]]
+        }
+    }
+} -result {1 {RESIDUALS holds no residual of ICGx4_ASAP7_75t_R, which source.csv fits} 16}
+
+test drivers-10 {ramp parameters that lack a driver of the current source, or hold a NaN, fail} -body {
+    list [edited_report fit/tt/source.csv [list "# rows: 4" "# rows: 8" ICGx1_ASAP7_75t_R,fall,40,0.29,0.1000 [join {
+            ICGx1_ASAP7_75t_R,fall,40,0.29,0.1000 ICGx4_ASAP7_75t_R,rise,10,0.3,0.1 ICGx4_ASAP7_75t_R,rise,40,0.3,0.1
+            ICGx4_ASAP7_75t_R,fall,10,0.3,0.1 ICGx4_ASAP7_75t_R,fall,40,0.3,0.1} \n]]] \
+        [edited_report fit/tt/drivers.csv {,5300, ,NaN,}]
+} -result {{BUILD/fit/tt/drivers.csv fits ICGx1_ASAP7_75t_R but BUILD/fit/tt/source.csv fits ICGx1_ASAP7_75t_R, ICGx4_ASAP7_75t_R; run the fit stage again} {BUILD/fit/tt/drivers.csv line 6: paper_rs_ohm is 'NaN', not a finite number}}
 
 test probes-1 {probe delays are read by arc, state and point for the edge asked, and a file with none fails} -body {
     set path [write_report probes.csv "# made-up\nrecord,pin,related,edge,slew_ps,load_ff,value,state\nprobe,GCLK,CLK,rise,5,1,10.5,ENA=1 SE=0\nprobe,GCLK,CLK,fall,5,1,9.5,ENA=1 SE=0\nprobe,GCLK,ENA,rise,5,1,7.5,ENA=1 SE=0"]

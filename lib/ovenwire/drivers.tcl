@@ -29,11 +29,16 @@ proc ovenwire::drivers::view_data {cell data fits characterisation header} {
     return $view
 }
 
+# Path of the driver view of one corner
+proc ovenwire::drivers::view {build corner} {
+    return [file join $build drivers $corner ovenwire_drivers_$corner.lib]
+}
+
 # Fit the drivers of a cell list at one corner and write their view and their figures
 proc ovenwire::drivers::write_corner {corner build cells} {
     set name ovenwire_drivers_$corner
     set folder [file join $build fit $corner]
-    set library [file join $build drivers $corner $name.lib]
+    set library [view $build $corner]
 
     # Remove the old outputs first, so that a failed fit leaves none that looks current
     ovenwire::files::remove [file join $folder drivers.csv] [file join $folder drivers_residuals.csv] [file join $folder source.csv] $library

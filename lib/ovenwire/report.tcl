@@ -252,34 +252,107 @@ proc ovenwire::report::largest {values} {
     return [tcl::mathfunc::max {*}[lmap value $values {expr {abs($value)}}]]
 }
 
-# Playback errors of the signoff command's arcs items, in percent, by cell and corner
-proc ovenwire::report::playback {report} {
+# The signoff command's report.json as a dict, refusing a file that is not a JSON object
+proc ovenwire::report::read_report {report} {
     package require json
     if {![file readable $report]} {
         error "$report is missing; run signoff on the fitted view first"
     }
-    set channel [open $report]
-    set data [json::json2dict [read $channel]]
-    close $channel
-    if {![dict exists $data checks arcs items]} {
-        error "$report has no arcs items"
+    set text [ovenwire::files::text $report]
+    if {[catch {json::json2dict $text} data]} {
+        error "$report is not JSON that can be read ($data); run signoff on the fitted view again"
     }
+    if {[string index [string trimleft $text] 0] ne "\{"} {
+        error "$report holds no JSON object"
+    }
+    return $data
+}
+
+# A dict, or an error that names what it is
+proc ovenwire::report::object {value what keys} {
+    if {[catch {dict size $value}]} {
+        error "$what is not a JSON object"
+    }
+    foreach key $keys {
+        if {![dict exists $value $key]} {
+            error "$what has no $key"
+        }
+    }
+    return $value
+}
+
+# Refuse a report that did not judge the build's driver view of every corner, as it now stands
+proc ovenwire::report::judged {report build corners} {
+    package require sha256
+    set data [object [read_report $report] $report {name inputs}]
+    set inputs [object [dict get $data inputs] "$report: its inputs" {}]
+    foreach corner $corners {
+        set view [ovenwire::drivers::view $build $corner]
+        if {![file readable $view]} {
+            error "$view is missing; run the fit stage first"
+        }
+
+        # Find the view among the inputs by its last three parts, since signoff names them from its own root
+        set tail [lrange [file split $view] end-2 end]
+        set sums [dict values [dict filter $inputs script {path sum} {expr {[lrange [file split $path] end-2 end] eq $tail}}]]
+        if {![llength $sums]} {
+            error "$report judged no [file join {*}$tail]; it is the report of signoff run '[dict get $data name]' on another view"
+        }
+        set own [sha2::sha256 -hex -filename $view]
+        foreach sum $sums {
+            if {$sum ne $own} {
+                error "$report judged another [file join {*}$tail] than $view (sha256 $sum, now $own); run signoff on the current view"
+            }
+        }
+    }
+
+    # Refuse a comparison with the kit that did not run whole
+    items $report $data reference
+    return $data
+}
+
+# Items of one check of the signoff command's report, refusing any in error
+proc ovenwire::report::items {report data check} {
+    if {[catch {dict exists $data checks $check items} found] || !$found} {
+        error "$report has no $check items"
+    }
+    set items {}
+    set number 0
+    foreach item [dict get $data checks $check items] {
+        incr number
+        set item [object $item "$report: $check item $number" {name status}]
+        if {[dict get $item status] eq "error"} {
+            set text [expr {[dict exists $item text] ? [dict get $item text] : "no text"}]
+            error "$report: [dict get $item name] is in error ($text); run signoff again once it runs"
+        }
+        lappend items $item
+    }
+    return $items
+}
+
+# Playback errors of the signoff command's arcs items, in percent, by cell and corner
+proc ovenwire::report::playback {report} {
     set found [dict create]
-    foreach item [dict get $data checks arcs items] {
+    foreach item [items $report [read_report $report] arcs] {
+        set name [dict get $item name]
+        set where "$report: $name"
         if {![dict exists $item table_ps]} {
-            if {[regexp {/(delay|slew)/} [dict get $item name]]} {
-                error "$report: [dict get $item name] has no table value ([dict get $item status])"
+            if {[regexp {/(delay|slew)/} $name]} {
+                error "$where has no table value"
             }
             continue
         }
-        lassign [split [dict get $item name] /] cell corner
-        set table [dict get $item table_ps]
-        set values [dict get $item ngspice_ps]
-        if {![llength $values]} {
-            error "$report: [dict get $item name] has no ngspice value"
+        lassign [split $name /] cell corner
+        set table [ovenwire::values::finite [dict get $item table_ps] "$where: table_ps"]
+        if {![dict exists $item ngspice_ps] || ![llength [dict get $item ngspice_ps]]} {
+            error "$where has no ngspice value"
         }
+        set values [lmap value [dict get $item ngspice_ps] {ovenwire::values::finite $value "$where: ngspice_ps"}]
         set low [tcl::mathfunc::min {*}$values]
         set high [tcl::mathfunc::max {*}$values]
+        if {$low <= 0} {
+            error "$where: ngspice_ps holds $low, not above zero"
+        }
         set error 0.0
         if {$table < $low} {
             set error [expr {100.0 * ($table - $low) / $low}]
@@ -291,42 +364,116 @@ proc ovenwire::report::playback {report} {
     return $found
 }
 
+# Errors of the view against the kit's tables, in percent, by cell
+proc ovenwire::report::kit_errors {path} {
+    set found [dict create]
+    foreach row [ovenwire::files::rows $path "cell,arc,timing_type,table,index,own_ps,kit_ps"] {
+        lassign $row number fields
+        set where "$path line $number"
+        lassign $fields cell arc type table index own kit
+        set own [ovenwire::values::finite $own "$where: own_ps"]
+        set kit [ovenwire::values::finite $kit "$where: kit_ps"]
+        if {$kit == 0} {
+            error "$where: kit_ps is 0, which gives no relative error"
+        }
+        dict lappend found $cell [expr {100.0 * ($own - $kit) / $kit}]
+    }
+    return $found
+}
+
+# Errors of the ramp fit at every grid point of every driver that the current source fits, by cell
+proc ovenwire::report::residuals {path source sources} {
+    set found [dict create]
+    set seen [dict create]
+    foreach row [ovenwire::files::rows $path "cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct"] {
+        lassign $row number fields
+        set where "$path line $number"
+        lassign $fields cell edge slew load delay_error slew_error
+        if {![dict exists $sources $cell]} {
+            error "$where: '$cell' is not a driver that $source fits"
+        }
+        if {$edge ni {rise fall}} {
+            error "$where: edge '$edge' is neither rise nor fall"
+        }
+
+        # Refuse a point off the cell's axes, or given twice
+        set entry [ovenwire::characterise::cell $cell]
+        set slew [format %g [ovenwire::values::finite $slew "$where: slew_ps"]]
+        set load [format %g [ovenwire::values::finite $load "$where: load_ff"]]
+        if {$slew ni [lmap value [dict get $entry slew] {format %g $value}]} {
+            error "$where: slew $slew ps is not on ${cell}'s axis"
+        }
+        if {$load ni [lmap value [dict get $entry load] {format %g $value}]} {
+            error "$where: load $load fF is not on ${cell}'s axis"
+        }
+        set key [list $cell $edge $slew $load]
+        if {[dict exists $seen $key]} {
+            error "$where repeats $cell $edge at slew $slew ps, load $load fF, first given at line [dict get $seen $key]"
+        }
+        dict set seen $key $number
+        dict lappend found $cell [ovenwire::values::finite $delay_error "$where: delay_error_pct"] \
+            [ovenwire::values::finite $slew_error "$where: slew_error_pct"]
+    }
+
+    # Require every grid point of every fitted driver
+    foreach cell [dict keys $sources] {
+        if {![dict exists $found $cell]} {
+            error "$path holds no residual of $cell, which $source fits"
+        }
+        set entry [ovenwire::characterise::cell $cell]
+        foreach edge {rise fall} {
+            foreach slew [dict get $entry slew] {
+                foreach load [dict get $entry load] {
+                    if {![dict exists $seen [list $cell $edge [format %g $slew] [format %g $load]]]} {
+                        error "$path holds no $edge residual of $cell at slew $slew ps, load $load fF"
+                    }
+                }
+            }
+        }
+    }
+    return $found
+}
+
 # Error histograms of the fitted drivers, and their table
 proc ovenwire::report::drivers {build root corners} {
     set folder [file join $build reports drivers]
     set path [file join $build reports drivers.md]
     ovenwire::files::remove $folder $path
-    file mkdir $folder
     set signoff [file join $build signoff drivers]
-    set playback [playback [file join $signoff report.json]]
+    set report [file join $signoff report.json]
+    judged $report $build $corners
+    set playback [playback $report]
+    file mkdir $folder
     set lines [list "# Driver views" "" \
         "Written by bin/ovenwire drivers-report ([run_name $root]). The driver view is the current source. Its worst error on the grid loads of each slew, as a share of the specification's allowance of 5 % or 2 ps, is the largest in size over the slews and edges of build/fit/CORNER/source.csv. Ramp errors are the fitted ramp source, which gives the paper's Rs and the net derate, against the characterisation at every grid point. Playback errors are the view's distance from the range that the signoff command's ngspice runs spanned at its own points (over side states and the ways into them), zero inside it, and kit errors are the view against the kit's tables at every entry inside the kit's axes. The errors are in percent." "" \
         "| corner | cell | current source worst share | ramp points | ramp median | ramp worst | playback points | playback worst | kit entries | kit median |" \
         "|---|---|---|---|---|---|---|---|---|---|"]
+    set ramps {}
     foreach corner $corners {
-        set sources [ovenwire::drive::read_fits [file join $build fit $corner source.csv]]
-        set residuals [csv_rows [file join $build fit $corner drivers_residuals.csv] "cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct"]
-        set kit [csv_rows [file join $signoff models reference.$corner.csv] "cell,arc,timing_type,table,index,own_ps,kit_ps"]
-        foreach cell [lsort -unique [lmap row $residuals {lindex $row 0}]] {
-            set fit_errors {}
-            foreach row $residuals {
-                if {[lindex $row 0] eq $cell} {
-                    lappend fit_errors [lindex $row 4] [lindex $row 5]
-                }
+        set source [file join $build fit $corner source.csv]
+        set sources [ovenwire::drive::read_fits $source]
+
+        # Require the ramp fit of every driver that the current source fits, and of no other
+        set parameters [file join $build fit $corner drivers.csv]
+        set fitted [lsort [dict keys [ovenwire::drivers::read_fits $parameters]]]
+        if {$fitted ne [lsort [dict keys $sources]]} {
+            error "$parameters fits [join $fitted {, }] but $source fits [join [lsort [dict keys $sources]] {, }]; run the fit stage again"
+        }
+        lappend ramps $corner $parameters
+
+        set residuals [residuals [file join $build fit $corner drivers_residuals.csv] $source $sources]
+        set reference [file join $signoff models reference.$corner.csv]
+        set kit [kit_errors $reference]
+        foreach cell [lsort [dict keys $sources]] {
+            set fit_errors [dict get $residuals $cell]
+            if {![dict exists $playback "$cell $corner"]} {
+                error "$report has no playback entry of $cell at $corner"
             }
-            set kit_errors {}
-            foreach row $kit {
-                if {[lindex $row 0] eq $cell} {
-                    lappend kit_errors [expr {100.0 * ([lindex $row 5] - [lindex $row 6]) / [lindex $row 6]}]
-                }
-            }
-            if {![dict exists $playback "$cell $corner"] || ![llength $kit_errors]} {
-                error "the signoff command's report has no playback or kit entries for $cell at $corner"
+            if {![dict exists $kit $cell]} {
+                error "$reference has no kit entry of $cell"
             }
             set back [dict get $playback "$cell $corner"]
-            if {![dict exists $sources $cell]} {
-                error "[file join $build fit $corner source.csv] holds no current source of $cell"
-            }
+            set kit_errors [dict get $kit $cell]
             set shares {}
             dict for {edge slews} [dict get $sources $cell] {
                 dict for {slew fit} $slews {
@@ -344,8 +491,8 @@ proc ovenwire::report::drivers {build root corners} {
     lappend lines "" "## Source resistance" "" \
         "The paper's Rs is the large-load slope of the characterised delay over ln 2. The ramp's Rs and Cp are its fitted values (build/fit/CORNER/drivers.csv)." "" \
         "| corner | cell | edge | slew (ps) | paper's Rs (ohm) | ramp Rs (ohm) | ramp Cp (fF) |" "|---|---|---|---|---|---|---|"
-    foreach corner $corners {
-        foreach row [csv_rows [file join $build fit $corner drivers.csv] $ovenwire::fit::columns] {
+    foreach {corner parameters} $ramps {
+        foreach row [csv_rows $parameters $ovenwire::fit::columns] {
             lassign $row cell edge slew t0 delta0 k rs cp paper_rs
             lappend lines [format "| %s | %s | %s | %g | %.0f | %.0f | %.3f |" $corner $cell $edge $slew $paper_rs $rs $cp]
         }
