@@ -192,6 +192,34 @@ proc old_build {text} {
     file mtime $table [expr {[clock seconds] + 1}]
 }
 
+# A characterisation of ICGx1's axes made from the ramp source behind the resistances of old_build's
+# current source, with its 8 ps start and 5 ps ramp lengthened by 1 ps/pF and a 0.3 fF pin, so that
+# both the ramp fit and the current source's pin capacitance fit it inside their bounds
+proc ramp_characterisation {} {
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
+    set derate [dict get $header slew_derate_from_library]
+    set lines [list "# Made-up ICGx1_ASAP7_75t_R characterisation from a ramp source behind 3.5 kohm (2.8 kohm on the fall)" \
+        record,pin,related,edge,slew_ps,load_ff,value,state]
+    set rows {}
+    foreach edge {rise fall} rs {3500.0 2800.0} {
+        set params [dict create t0 8e-12 delta0 5e-12 k 1.0 rs $rs cp 0.3e-15]
+        foreach slew {10 40 160} {
+            foreach load {0.72 2.88 5.76 11.52 46.08} {
+                set found [ovenwire::fit::model $params [expr {$load * 1e-15}] [ovenwire::drivers::thresholds $header $edge]]
+                lappend lines [format "delay,GCLK,CLK,%s,%s,%s,%.6g," $edge $slew $load [expr {[dict get $found delay] * 1e12}]]
+                lappend rows [format "transition,GCLK,CLK,%s,%s,%s,%.6g," $edge $slew $load [expr {[dict get $found slew] * 1e12 / $derate}]]
+            }
+        }
+    }
+    lappend lines {*}$rows "state,GCLK,CLK,rise,,,,ENA=1 SE=0" "state,GCLK,CLK,fall,,,,ENA=1 SE=0"
+    foreach pin {CLK ENA SE} value {2.0 0.4 0.41} {
+        foreach edge {rise fall} {
+            lappend lines "capacitance,$pin,,$edge,,,$value,"
+        }
+    }
+    return [join $lines \n]\n
+}
+
 proc restore {} {
     dict set ovenwire::cells::table ICGx1_ASAP7_75t_R $::saved_cell
     file delete -force $::build
@@ -212,7 +240,7 @@ test write_corner-2 {a garbled characterisation fails, naming its file, and leav
 } -cleanup restore -result {1 {0 0 0 0}}
 
 test write_corner-3 {the fit writes its view and parameters, which name the characterisation they came from} -setup {
-    old_build [slurp [file join $cases fit_icg.csv]]
+    old_build [ramp_characterisation]
 } -body {
     set written [ovenwire::drivers::write_corner tt $build ICGx1_ASAP7_75t_R]
     set back [ovenwire::drivers::read_fits [lindex $outputs 0]]
@@ -232,11 +260,12 @@ test write_corner-4 {a driver listed twice fails and leaves no old output} -setu
 } -cleanup restore -result {{cell ICGx1_ASAP7_75t_R is listed twice for the fit at tt} {0 0 0 0}}
 
 test write_corner-5 {the residuals of a fit of both drivers carry every grid point of each, as the drivers report reads them} -setup {
-    old_build [slurp [file join $cases fit_icg.csv]]
+    old_build [ramp_characterisation]
     set saved_x4 [dict get $ovenwire::cells::table ICGx4_ASAP7_75t_R]
     dict set ovenwire::cells::table ICGx4_ASAP7_75t_R slew {10 40 160}
     dict set ovenwire::cells::table ICGx4_ASAP7_75t_R load {0.72 2.88 5.76 11.52 46.08}
-    ovenwire::files::write [file join $build char tt ICGx4_ASAP7_75t_R.csv] [slurp [file join $cases fit_icg.csv]]
+    ovenwire::files::write [file join $build char tt ICGx4_ASAP7_75t_R.csv] \
+        [string map {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} [ramp_characterisation]]
     ovenwire::files::write [file join $build netlist ICGx4_ASAP7_75t_R.sp] "* stand-in\n"
     set table [ramp_csm [file join $build csm tt ICGx4_ASAP7_75t_R.csv] ICGx4_ASAP7_75t_R 0.7 {rise 3500.0 fall 2800.0} 8.0 5.0]
     file mtime $table [expr {[clock seconds] + 1}]
