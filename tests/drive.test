@@ -249,7 +249,7 @@ test fits-1 {written fits read back, and a garbled, repeated, off-axis or missin
 
 # The fit's range is 0 to 4 fF and its bound 1 in size: a cp at an end or past it and a share past
 # the bound fail by file and line, and a value just inside passes. Row 5 is the rise at 5 ps.
-test fits-2 {a cp at or past an end of the fit's range, or a share beyond the bound, fails by file and line} {
+test fits-2 {a cp within the fit's margin of an end of its range, or a share beyond the bound, fails by file and line} {
     set folder [makeDirectory drive_bounds]
     set fits [dict create]
     foreach edge {rise fall} {
@@ -260,7 +260,7 @@ test fits-2 {a cp at or past an end of the fit's range, or a share beyond the bo
     set path [ovenwire::drive::write_fits [dict create ICGx4_ASAP7_75t_R $fits] [file join $folder source.csv] tt {a.csv b.csv}]
     set lines [split [string trimright [slurp $path] \n] \n]
     set found {}
-    foreach {cp worst} {0 0.5 0.000001 0.5 -0.000001 0.5 4 0.5 3.999999 0.5 4.000001 0.5 400 0.5
+    foreach {cp worst} {0 0.5 0.0249 0.5 0.0248 0.5 -0.000001 0.5 4 0.5 3.9751 0.5 3.9752 0.5 4.000001 0.5 400 0.5
             1 1.0000 1 1.0001 1 -1.0000 1 -1.0001 1 57.3} {
         set text [lreplace $lines 5 5 "ICGx4_ASAP7_75t_R,rise,5,$cp,$worst"]
         if {[catch {ovenwire::drive::read_fits [ovenwire::files::write [file join $folder bound.csv] [join $text \n]\n]} message]} {
@@ -271,14 +271,17 @@ test fits-2 {a cp at or past an end of the fit's range, or a share beyond the bo
         }
     }
     removeDirectory drive_bounds
-    join $found \n
-} {DIR/bound.csv line 6: cp_ff is 0.0, not inside the fit's range of 0.0 to 4.0 fF
-1e-06 0.5
-DIR/bound.csv line 6: cp_ff is -1e-6, not inside the fit's range of 0.0 to 4.0 fF
-DIR/bound.csv line 6: cp_ff is 4.0, not inside the fit's range of 0.0 to 4.0 fF
-3.999999 0.5
-DIR/bound.csv line 6: cp_ff is 4.000001, not inside the fit's range of 0.0 to 4.0 fF
-DIR/bound.csv line 6: cp_ff is 400.0, not inside the fit's range of 0.0 to 4.0 fF
+    join [linsert $found 0 [format %.6f [expr {[ovenwire::drive::cp_margin] * 1e15}]]] \n
+} {0.024845
+DIR/bound.csv line 6: cp_ff is 0.0, not inside the fit's range of 0 to 4 fF by its margin of 0.02484 fF
+0.0249 0.5
+DIR/bound.csv line 6: cp_ff is 0.0248, not inside the fit's range of 0 to 4 fF by its margin of 0.02484 fF
+DIR/bound.csv line 6: cp_ff is -1e-6, not inside the fit's range of 0 to 4 fF by its margin of 0.02484 fF
+DIR/bound.csv line 6: cp_ff is 4.0, not inside the fit's range of 0 to 4 fF by its margin of 0.02484 fF
+3.9751 0.5
+DIR/bound.csv line 6: cp_ff is 3.9752, not inside the fit's range of 0 to 4 fF by its margin of 0.02484 fF
+DIR/bound.csv line 6: cp_ff is 4.000001, not inside the fit's range of 0 to 4 fF by its margin of 0.02484 fF
+DIR/bound.csv line 6: cp_ff is 400.0, not inside the fit's range of 0 to 4 fF by its margin of 0.02484 fF
 1 1.0
 DIR/bound.csv line 6: worst_share is 1.0001, beyond the fit's bound of 1.0 in size
 1 -1.0

@@ -325,6 +325,15 @@ proc ovenwire::drive::worst_share {table cp loads delays slews thresholds} {
     return $worst
 }
 
+# Least distance of a fitted pin capacitance from either end of its range, in F: twice the last
+# bracket of the golden sections, since a best closer to an end may lie outside the range
+proc ovenwire::drive::cp_margin {} {
+    variable cp_range
+    variable sections
+    lassign $cp_range bottom top
+    return [expr {2.0 * ($top - $bottom) * ((sqrt(5.0) - 1.0) / 2.0) ** $sections}]
+}
+
 # The pin capacitance that the held-output currents leave out, fitted at one slew over the loads by
 # golden section on the size of the worst share. It holds the output node's own capacitance and the
 # Miller charge of the output stage, which grows with the input slew.
@@ -357,8 +366,8 @@ proc ovenwire::drive::fit_cp {table loads delays slews thresholds} {
     set cp [expr {($low + $high) / 2.0}]
 
     # Refuse a best that the range cuts off rather than one found inside it
-    set width [expr {$high - $low}]
-    if {$cp - $bottom < 2.0 * $width || $top - $cp < 2.0 * $width} {
+    set margin [cp_margin]
+    if {$cp - $bottom < $margin || $top - $cp < $margin} {
         error [format "the pin capacitance's fit ran to the end of its range (%.4g fF in %.4g to %.4g fF), so its best lies outside" \
             [expr {$cp * 1e15}] [expr {$bottom * 1e15}] [expr {$top * 1e15}]]
     }
@@ -432,6 +441,7 @@ proc ovenwire::drive::read_fits {path} {
     variable cp_range
     variable share_bound
     lassign [lmap end $cp_range {expr {$end * 1e15}}] bottom top
+    set margin [expr {[cp_margin] * 1e15}]
     set lines [ovenwire::files::lines $path "source fits"]
     set fits [dict create]
     set count 0
@@ -453,8 +463,8 @@ proc ovenwire::drive::read_fits {path} {
             error "$where: a second row for $cell $edge at slew $key ps"
         }
         set cp [ovenwire::values::finite $cp "$where: cp_ff"]
-        if {$cp <= $bottom || $cp >= $top} {
-            error "$where: cp_ff is $cp, not inside the fit's range of $bottom to $top fF"
+        if {$cp - $bottom < $margin || $top - $cp < $margin} {
+            error [format "%s: cp_ff is %s, not inside the fit's range of %g to %g fF by its margin of %.4g fF" $where $cp $bottom $top $margin]
         }
         set worst [ovenwire::values::finite $worst "$where: worst_share"]
         if {abs($worst) > $share_bound} {
