@@ -407,7 +407,7 @@ test derate-1 {each edge's factor of x4_m4_300 in the ss derate file is the mode
     lappend checks [expr {[dict get $found late rise] != [dict get $found late fall]}]
 } {1 1 1 1 1}
 
-test derate-2 {every sample net has a -late and an -early line for each edge, the same factor in both, and the closing check lists every net with its driver cell and Elmore delays} {
+test derate-2 {every sample net has a -late and an -early line for each edge, the same factor in both, and the closing check lists every net with its driver and load cells and Elmore delays} {
     set path [file join $build derate ss.tcl]
     set found [derate_lines $path]
     set uneven {}
@@ -421,7 +421,8 @@ test derate-2 {every sample net has a -late and an -early line for each edge, th
     lassign $arguments listed drivers share
     set wrong {}
     dict for {name entry} $listed {
-        if {[dict get $entry driver] ne [dict get $sample $name driver] || [lsort [dict keys $entry]] ne {driver elmore_fall elmore_rise}} {
+        if {[dict get $entry driver] ne [dict get $sample $name driver] || [dict get $entry load] ne [dict get $sample $name load]
+                || [lsort [dict keys $entry]] ne {driver elmore_fall elmore_rise load}} {
             lappend wrong $name
         }
     }
@@ -432,8 +433,8 @@ test derate-2 {every sample net has a -late and an -early line for each edge, th
         [regexp -line {^# Never load it with NET.spef, whose sections are already hot} $text]
 } {1 {} 1 {} {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} 1e-5 1 1}
 
-test derate-3 {a factor or Elmore delay that is not a positive finite number, a missing edge or a driver that is not a gating driver is refused, naming the net} -body {
-    set good {driver ICGx4_ASAP7_75t_R elmore {rise 10.5 fall 10.6}}
+test derate-3 {a factor or Elmore delay that is not a positive finite number, a missing edge, or a driver or load missing or of the wrong role is refused, naming the net} -body {
+    set good {driver ICGx4_ASAP7_75t_R load DLLx1_ASAP7_75t_R elmore {rise 10.5 fall 10.6}}
     set found [lmap factor {NaN 0 -1.2 1.2x} {
         catch {ovenwire::parasitics::derate_text ss $build [dict create x4_m4_300 [dict merge $good {rise 1.29 fall 1.28}] \
             a [dict merge $good [list rise 1.2 fall $factor]]]} message
@@ -441,12 +442,13 @@ test derate-3 {a factor or Elmore delay that is not a positive finite number, a 
     }]
     foreach derate [list [dict merge $good {rise 1.2}] [dict merge $good {rise 1.2 fall 1.2 elmore {rise 10.5}}] \
             [dict merge $good {rise 1.2 fall 1.2 elmore {rise 10.5 fall 0}}] [dict merge $good {rise 1.2 fall 1.2 driver DFFHQNx1_ASAP7_75t_R}] \
-            [dict remove [dict merge $good {rise 1.2 fall 1.2}] driver]] {
+            [dict remove [dict merge $good {rise 1.2 fall 1.2}] driver] [dict merge $good {rise 1.2 fall 1.2 load ICGx1_ASAP7_75t_R}] \
+            [dict merge $good {rise 1.2 fall 1.2 load INVx1_ASAP7_75t_R}] [dict remove [dict merge $good {rise 1.2 fall 1.2}] load]] {
         catch {ovenwire::parasitics::derate_text ss $build [dict create a $derate]} message
         lappend found $message
     }
     set found
-} -result {{net a: fall derate is 'NaN', not a finite number} {net a: fall derate is '0', not positive} {net a: fall derate is '-1.2', not positive} {net a: fall derate is '1.2x', not a number} {net a: no fall derate} {net a: no fall Elmore delay} {net a: fall Elmore delay is '0', not positive} {net a: driver DFFHQNx1_ASAP7_75t_R is not a gating driver} {net a: no driver cell}}
+} -result {{net a: fall derate is 'NaN', not a finite number} {net a: fall derate is '0', not positive} {net a: fall derate is '-1.2', not positive} {net a: fall derate is '1.2x', not a number} {net a: no fall derate} {net a: no fall Elmore delay} {net a: fall Elmore delay is '0', not positive} {net a: driver DFFHQNx1_ASAP7_75t_R is not a gating driver} {net a: no driver cell} {net a: load ICGx1_ASAP7_75t_R is not a load cell} {net a: load INVx1_ASAP7_75t_R is not a load cell} {net a: no load cell}}
 
 # The T_ref SPEF's Elmore delay with the Liberty's CLK capacitance of DLLx1 for each edge
 test derate-4 {the closing check carries each net's T_ref Elmore delay to the load pin with the load's pin capacitance of each edge} {
@@ -630,7 +632,26 @@ test sta-7 {a listed net driven by another ICG cell than the one its factors are
         [list read_spef [file join $spef x4_m4_300.tref.spef]] [list source [file join $build derate ss.tcl]] "puts loaded"] \n]
     lassign [sta_run recelled $script] status log
     list $status [warnings $log] [string match *loaded* $log]
-} -match glob -result {1 {{Error: *derate/ss.tcl holds the factors of other driver cells: x4_m4_300 is driven by ICGx1_ASAP7_75t_R, not ICGx4_ASAP7_75t_R}} 0}
+} -match glob -result {1 {{Error: *derate/ss.tcl holds the factors of other driver or load cells: x4_m4_300 is driven by ICGx1_ASAP7_75t_R, not ICGx4_ASAP7_75t_R}} 0}
+
+test sta-9 {a listed net loaded by another cell than the one its factors are for is refused, naming the net and both cells} -constraints sta -body {
+    set path [ovenwire::files::write [file join $folder reloaded.v] [string map {DLLx1_ASAP7_75t_R DHLx1_ASAP7_75t_R} [slurp [file join $build sta ss x4_m4_300.v]]]]
+    set script [join [list [list read_liberty $tiny] [list read_verilog $path] "link_design x4_m4_300" \
+        [list read_spef [file join $spef x4_m4_300.tref.spef]] [list source [file join $build derate ss.tcl]] "puts derate_sourced"] \n]
+    lassign [sta_run reloaded $script] status log
+    list $status [warnings $log] [string match *derate_sourced* $log]
+} -match glob -result {1 {{Error: *derate/ss.tcl holds the factors of other driver or load cells: x4_m4_300 is loaded by DHLx1_ASAP7_75t_R, not DLLx1_ASAP7_75t_R}} 0}
+
+test sta-10 {the derate file sourced before any SPEF, or under a delay calculator that keeps no Elmore model, says so rather than blaming a hot SPEF} -constraints sta -body {
+    set found {}
+    foreach {label lines} [list bare {} two_pole [list "set_delay_calculator dmp_ceff_two_pole" [list read_spef [file join $spef x4_m4_300.tref.spef]]]] {
+        set script [join [list [list read_liberty [file join $build lib ss ovenwire_ss.lib]] [list read_verilog [file join $build sta ss x4_m4_300.v]] \
+            "link_design x4_m4_300" {*}$lines [list source [file join $build derate ss.tcl]] "puts derate_sourced"] \n]
+        lassign [sta_run unreduced_$label $script] status log
+        lappend found $status [warnings $log] [string match *derate_sourced* $log]
+    }
+    set found
+} -match glob -result {1 {{Error: *derate/ss.tcl finds no Elmore delay in OpenSTA for x4_m4_300 rise, x4_m4_300 fall; read each net's T_ref SPEF before this file, and time with a delay calculator that keeps the Elmore model of each net, such as the default dmp_ceff_elmore}} 0 1 {{Error: *derate/ss.tcl finds no Elmore delay in OpenSTA for x4_m4_300 rise, x4_m4_300 fall; read each net's T_ref SPEF before this file, *}} 0}
 
 # At tt the hot SPEF of x1_m2_40 is the nearest to its T_ref one, 2.2e-4 of the Elmore delay above it
 test sta-8 {the derate file sourced on a net's hot SPEF is refused at ss and tt, naming the net and edge, and on its T_ref SPEF is not} -constraints sta -body {

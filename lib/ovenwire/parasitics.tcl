@@ -262,6 +262,13 @@ apply {{} {
             error "net $name: driver [dict get $derate driver] is not a gating driver"
         }
         dict set listed $name driver [dict get $derate driver]
+        if {![dict exists $derate load]} {
+            error "net $name: no load cell"
+        }
+        if {![dict exists $ovenwire::cells::table [dict get $derate load]] || [dict get $ovenwire::cells::table [dict get $derate load] role] ne "load"} {
+            error "net $name: load [dict get $derate load] is not a load cell"
+        }
+        dict set listed $name load [dict get $derate load]
         foreach edge {rise fall} {
             if {![dict exists $derate elmore $edge]} {
                 error "net $name: no $edge Elmore delay"
@@ -279,9 +286,10 @@ apply {{} {
 
     # Refuse a net that a gating driver drives and no line names, so that none is timed at 1.0,
     # a listed net with more than one load, whose loads would each want their own factor, a listed
-    # net driven by another cell than the one its factors are for, and a listed net whose
+    # net driven or loaded by other cells than the ones its factors are for, and a listed net whose
     # parasitics are not its T_ref SPEF's. OpenSTA reads no SPEF header back, so the Elmore delay
-    # of its reduced net tells the T_ref SPEF from the hot one.
+    # of its reduced net tells the T_ref SPEF from the hot one. OpenSTA gives an Elmore delay of 0
+    # where a net has no parasitics or its delay calculator keeps no Elmore model.
     set check {
 apply {{listed drivers share} {
     set missing {}
@@ -304,6 +312,8 @@ apply {{listed drivers share} {
             lappend branched $name
         } elseif {$cells ne [list [dict get $listed $name driver]]} {
             lappend foreign "$name is driven by [expr {[llength $cells] ? [join $cells { and }] : {no cell}}], not [dict get $listed $name driver]"
+        } elseif {[llength $inputs] == 1 && [set load [get_property [get_cells -of_objects $inputs] ref_name]] ne [dict get $listed $name load]} {
+            lappend foreign "$name is loaded by $load, not [dict get $listed $name load]"
         } elseif {[llength $inputs] == 1} {
             lappend timed $name $outputs $inputs
         }
@@ -315,22 +325,26 @@ apply {{listed drivers share} {
         error "[info script] holds one factor for [join [lsort $branched] {, }], which drives more than one load"
     }
     if {[llength $foreign]} {
-        error "[info script] holds the factors of other driver cells: [join [lsort $foreign] {; }]"
+        error "[info script] holds the factors of other driver or load cells: [join [lsort $foreign] {; }]"
     }
     if {[llength $timed]} {
         sta::find_delays
     }
     set heated {}
+    set unreduced {}
     foreach {name driver load} $timed {
         foreach edge {rise fall} {
             set wanted [dict get $listed $name elmore_$edge]
             set found [sta::find_elmore $driver $load $edge max]
-            if {$found eq ""} {
-                lappend heated "$name $edge: no Elmore delay from OpenSTA, against the T_ref SPEF's $wanted ps"
+            if {$found eq "" || $found == 0.0} {
+                lappend unreduced "$name $edge"
             } elseif {abs($found * 1e12 - $wanted) > $share * $wanted} {
                 lappend heated [format "%s %s: an Elmore delay of %.6f ps, against the T_ref SPEF's %s ps" $name $edge [expr {$found * 1e12}] $wanted]
             }
         }
+    }
+    if {[llength $unreduced]} {
+        error "[info script] finds no Elmore delay in OpenSTA for [join $unreduced {, }]; read each net's T_ref SPEF before this file, and time with a delay calculator that keeps the Elmore model of each net, such as the default dmp_ceff_elmore"
     }
     if {[llength $heated]} {
         error "[info script] pairs with each net's T_ref SPEF only, and on a hot SPEF counts the heating twice: [join $heated {; }]"
@@ -376,7 +390,7 @@ proc ovenwire::parasitics::write_corner {stack nets corner build} {
                 dict set elmore $edge [elmore $reference [expr {[dict get $loaded load_capacitance $edge] * 1e15}]]
             }
             dict set derates $name [dict create rise [dict get $model edges rise derate] fall [dict get $model edges fall derate] \
-                driver [dict get $net driver] elmore $elmore]
+                driver [dict get $net driver] load [dict get $net load] elmore $elmore]
             dict set texts [file join $netlists $name.v] [verilog_text $name $corner $net $build]
         } message]} {
             set prefix "net $name: "

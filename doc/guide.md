@@ -65,9 +65,9 @@ The parasitics stage writes two SPEF files for each net and corner and one derat
 | hot | build/spef/CORNER/NET.spef alone | the wire with each section at its own temperature |
 | derated | build/spef/CORNER/NET.tref.spef, then `source build/derate/CORNER.tcl` | the wire at the 25 C of the flow's layer RC, with each net's wire delay scaled by its derate for the edge |
 
-NET.spef already holds the hot resistances, so sourcing the derate file on top of it counts the heating twice. OpenSTA reads no SPEF header or comment back, so the derate file tells the two SPEFs apart by their resistance. For each listed net it holds the Elmore delay of NET.tref.spef from the driver pin to the load pin, with the Liberty's CLK capacitance of the load for each edge. The file's check runs OpenSTA's delay calculation and stops with a Tcl error, naming the net and edge, when OpenSTA's Elmore delay of the reduced net (`sta::find_elmore`, at max) differs from it by more than 1e-5 of it. OpenSTA sums it in single precision, within 1.1e-7 of the file's figure on every sample net and corner, while the hot SPEF of every sample net lies 2.2e-4 or more away at tt, where the heating is least. The check therefore needs OpenSTA's default delay calculator, which keeps the reduced pi and Elmore model of each net.
+NET.spef already holds the hot resistances, so sourcing the derate file on top of it counts the heating twice. OpenSTA reads no SPEF header or comment back, so the derate file tells the two SPEFs apart by their resistance. For each listed net it holds the Elmore delay of NET.tref.spef from the driver pin to the load pin, with the Liberty's CLK capacitance of the load for each edge. The file's check runs OpenSTA's delay calculation and stops with a Tcl error, naming the net and edge, when OpenSTA's Elmore delay of the reduced net (`sta::find_elmore`, at max) differs from it by more than 1e-5 of it. OpenSTA sums it in single precision, within 1.1e-7 of the file's figure on every sample net and corner, while the hot SPEF of every sample net lies 2.2e-4 or more away at tt, where the heating is least. The check therefore needs a delay calculator that keeps the reduced pi and Elmore model of each net, such as OpenSTA's default. Where OpenSTA gives no Elmore delay (no SPEF read yet, or a calculator such as dmp_ceff_two_pole), the file stops with an error that says so.
 
-Each net has a derate for the rising and one for the falling edge at the load pin, and each is given as a `-late` and an `-early` line with the same factor, so that a launch and a capture clock on equal wires keep their skew at zero. A derate is not the ratio of the wire's resistance hot and at T_ref. It is the model's change of the load-pin arrival from T_ref to hot, divided by the model's T_ref wire delay, so that OpenSTA's derated wire delay carries the whole change. That change is smaller than the wire's own, because the more resistive wire shields its driver, whose pin then moves faster. doc/method.md gives the figures. The file ends with a check that stops with a Tcl error on any net driven by an ICG of the loaded design that it has no line for, since OpenSTA would time such a net at 1.0. The check names the driver cell that each listed net's factors were made for, and it also stops on a listed net that another cell drives, naming the net and both cells. The derate depends on the driver's fit as well as the profile, so a net whose model cannot be computed stops the parasitics stage, and no file of that corner is written.
+Each net has a derate for the rising and one for the falling edge at the load pin, and each is given as a `-late` and an `-early` line with the same factor, so that a launch and a capture clock on equal wires keep their skew at zero. A derate is not the ratio of the wire's resistance hot and at T_ref. It is the model's change of the load-pin arrival from T_ref to hot, divided by the model's T_ref wire delay, so that OpenSTA's derated wire delay carries the whole change. That change is smaller than the wire's own, because the more resistive wire shields its driver, whose pin then moves faster. doc/method.md gives the figures. The file ends with a check that stops with a Tcl error on any net driven by an ICG of the loaded design that it has no line for, since OpenSTA would time such a net at 1.0. The check names the driver and load cells that each listed net's factors were made for, and it also stops on a listed net that another cell drives or loads, naming the net and both cells. The derate depends on the driver's fit as well as the profile, so a net whose model cannot be computed stops the parasitics stage, and no file of that corner is written.
 
 OpenSTA derates delays and never slews, so the load-pin slew of the derated sequence is the T_ref wire's. The derated sequence therefore gives the clock arrival at the load pin, and nothing past it: the load's clock-to-output delay and its setup and hold checks depend on that slew, so time them with the hot sequence. Keep these rules when you load the derate file in a flow of your own:
 
