@@ -468,7 +468,7 @@ proc two_flops {name source} {
     foreach edge {rise fall} {
         dict set elmore $edge [ovenwire::parasitics::elmore $reference [expr {[dict get $net load_capacitance $edge] * 1e15}]]
     }
-    set factors [dict create rise $derate fall [dict get $model edges fall derate] driver ICGx4_ASAP7_75t_R elmore $elmore]
+    set factors [dict create rise $derate fall [dict get $model edges fall derate] driver ICGx4_ASAP7_75t_R load DFFHQNx1_ASAP7_75t_R elmore $elmore]
     set derates [dict create launch_clock $factors capture_clock $factors]
     ovenwire::files::write [file join $build derate.tcl] [derate_text_from $source $build $derates]
     set script [ovenwire::files::write [file join $build two_flops.tcl] [join [list [list read_liberty $library] \
