@@ -206,3 +206,33 @@ The change above was reviewed with only the specification and a description of t
      - low
      - The SDF is written from the hot session only, with -digits 6, and the guide says so.
      - bin/ovenwire check --part sta in make test (the SDF alone within 0.001 ps of the hot arrival and wire delay) and tests/sta.test (stage-2, sdf-1, sdf-2).
+
+Cases of the review of the refusals
+-----------------------------------
+
+The change that made the stages refuse stale and garbled inputs (the ladder file's record of its inputs, the derate file's cell and Elmore checks, the T_ref view of the sta stage, and the bounds of the source fits) was reviewed with the specification, the plan and the change. The reviewer ran each case on a copy of a full build of the sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ladder file recorded its inputs by absolute path, and its readers checked only those files. In a copy of the tree whose sample gave x4_m4_300 600 um in place of 300 um, the ladder check read the 300 um ladders as current and passed, a tree that was moved refused its own current ladders as made from files that were gone, and the ss file copied to tt was read as a tt ladder.
+     - medium
+     - LADDER_FIX
+     - LADDER_TESTS
+   * - The check of each derated wire delay against the T_ref one times the factor takes its limit from OpenSTA's single precision at the load-pin arrival, which is about 3000 ps on the fall edge. At tt, where a factor is about 1.0003, a 25 um net's wire of about 1 ps moves by about 1e-4 ps when its factor is dropped or its rise and fall are swapped, inside the fall limit of 3.4e-4 ps, so four short nets with their factors swapped passed at tt.
+     - low
+     - None. The check fails at every corner when the file's lines are dropped or swapped as a whole (60 and 47 of 62 edges at tt, all 62 at ss and ff), and the difference it misses on a short net at tt is below 1e-4 ps. The fall edge starts at half the clock period, which must leave room for the slowest rising edge at a load pin, and reading the wire delay with more digits would not move that limit.
+     - tests/sta.test (derate-1 to derate-3, stage-5).
+   * - The reader of the source fits refused a pin capacitance only at or past the ends of the fit's 0 to 4 fF range, while the fit refuses a best within 0.0248 fF of an end. An ICGx4 source at ss edited to 3.999 fF was read, and its x4_m4_300 delay moved from 291.9 to 297.5 ps with the gate still passing.
+     - low
+     - The fit and the reader take one end margin, twice the last bracket of the golden sections (0.0248 fF), and the reader refuses a value within it, naming the file and line.
+     - tests/drive.test (fits-2: 0.0249 and 3.9751 fF read, 0.0248 and 3.9752 fF refused, and the margin against a hand calculation).
+   * - OpenSTA's find_elmore gives 0, not an empty value, where a net has no Elmore model, so the derate file sourced before any SPEF or under dmp_ceff_two_pole blamed a hot SPEF. A net with another load cell was also blamed on a hot SPEF, since the load's pin capacitance moves the Elmore delay.
+     - low
+     - The file's check names the load cell of each listed net and refuses another load before it compares the Elmore delay, and an Elmore delay of 0 stops the file with a message that asks for the T_ref SPEF and a calculator that keeps the Elmore model.
+     - tests/parasitics.test (sta-9: a DHLx1 load on x4_m4_300; sta-10: no SPEF read, and dmp_ceff_two_pole).
