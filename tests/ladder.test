@@ -153,56 +153,24 @@ test results-3 {a far end no later than its near end fails by file, line and net
     lappend found [catch {ovenwire::ladder::results $path} message] [string map [list $path PATH] $message]
 } {0 {a {hot {rise {near_delay 50.0 far_delay 120.0 near_slew 40.0 far_slew 90.0} fall {near_delay 40.0 far_delay 110.0 near_slew 35.0 far_slew 85.0}} reference {rise {near_delay 50.0 far_delay 50.001 near_slew 40.0 far_slew 88.0} fall {near_delay 40.0 far_delay 100.0 near_slew 35.0 far_slew 84.0}}}} 1 {PATH line 5: net a, reference rise: the far-end delay of 50 ps is not after the near-end delay of 50 ps} 1 {PATH line 5: net a, reference rise: the far-end delay of 49.999 ps is not after the near-end delay of 50 ps} 1 {PATH line 4: net a, hot fall: the far-end delay of 39.5 ps is not after the near-end delay of 40 ps}}
 
-test inputs-1 {a corner's ladders are made from the deck template, the kit's files, the declared stack, each sample and each netlist once} {
+test inputs-1 {a corner's ladders are made from the deck template, the kit's files, the declared stack and each netlist once, by key} {
     set picked [dict filter $nets key x4_m4_300]
     set inputs [ovenwire::ladder::inputs $picked ss $build]
-    set expected [lmap path [list [file join $root decks ladder.sp] [ovenwire::kit::model_card ss] [ovenwire::kit::osdi] [ovenwire::kit::seq_liberty ss] \
-        [ovenwire::stack::tech_lef] [ovenwire::stack::setrc] [file join $root tech asap7 stack.tcl] [file join $cases nets.tcl] \
-        [file join $build netlist ICGx4_ASAP7_75t_R.sp] [file join $build netlist DLLx1_ASAP7_75t_R.sp]] {file normalize $path}]
-    list [expr {$inputs eq [lsort $expected]}] [llength [ovenwire::ladder::inputs [dict replace $picked other [dict get $picked x4_m4_300]] ss $build]]
-} {1 10}
+    set expected [dict create deck [file join $root decks ladder.sp] models [ovenwire::kit::model_card ss] osdi [ovenwire::kit::osdi] \
+        header [ovenwire::kit::seq_liberty ss] lef [ovenwire::stack::tech_lef] setrc [ovenwire::stack::setrc] stack [file join $root tech asap7 stack.tcl] \
+        "netlist ICGx4_ASAP7_75t_R" [file join $build netlist ICGx4_ASAP7_75t_R.sp] "netlist DLLx1_ASAP7_75t_R" [file join $build netlist DLLx1_ASAP7_75t_R.sp]]
+    set same [expr {[dict keys $inputs] eq [dict keys $expected]}]
+    dict for {key path} $expected {
+        if {[file normalize [dict get $inputs $key]] ne [file normalize $path]} {
+            set same 0
+        }
+    }
+    list $same [dict size [ovenwire::ladder::inputs [dict replace $picked other [dict get $picked x4_m4_300]] ss $build]]
+} {1 9}
 
-test inputs-2 {a net with no sample file or with a netlist missing fails by net} -body {
-    set net [dict get $nets x4_m4_300]
-    list [catch {ovenwire::ladder::inputs [dict create x4_m4_300 [dict remove $net sample]] ss $build} one] $one \
-        [catch {ovenwire::ladder::inputs [dict filter $nets key x4_m4_60] ss $build} two] $two
-} -match glob -result {1 {net x4_m4_300 names no sample file} 1 {net x4_m4_60: *DFFHQNx1_ASAP7_75t_R.sp is missing; run the netlist stage for DFFHQNx1_ASAP7_75t_R}}
-
-# A made-up ladder file that records two inputs of its own
-proc recorded_file {name inputs} {
-    return [ovenwire::files::write [file join $::folder $name] \
-        "# made-up ladders\n[join [ovenwire::ladder::record $inputs] \n]\n$ovenwire::ladder::columns\n[join $::rows \n]\n"]
-}
-
-test fresh-1 {a file whose inputs are unchanged is read, also after one is written again alike with a later time} {
-    set one [ovenwire::files::write [file join $folder one.sp] "* one\n"]
-    set two [ovenwire::files::write [file join $folder two.sp] "* two\n"]
-    set path [recorded_file fresh.csv [list $one $two]]
-    set before [dict get [ovenwire::ladder::current $path] a hot rise far_delay]
-    ovenwire::files::write $one "* one\n"
-    file mtime $one [expr {[file mtime $path] + 10}]
-    list $before [dict get [ovenwire::ladder::current $path] a hot rise far_delay] [regexp -all -line {^# made from: } [slurp $path]]
-} {120.0 120.0 2}
-
-test fresh-2 {a file whose input has changed or is gone, or that records none, fails by its path and the input's} {
-    set one [ovenwire::files::write [file join $folder changed.sp] "* one\n"]
-    set two [ovenwire::files::write [file join $folder gone.sp] "* two\n"]
-    set path [recorded_file stale.csv [list $one $two]]
-    set found {}
-    ovenwire::files::write $one "* one, changed\n"
-    lappend found [catch {ovenwire::ladder::current $path} message] [string map [list $folder DIR] $message]
-    ovenwire::files::write $one "* one\n"
-    file delete $two
-    lappend found [catch {ovenwire::ladder::current $path} message] [string map [list $folder DIR] $message]
-    lappend found [catch {ovenwire::ladder::current [ladder_file bare.csv $rows]} message] [string map [list $folder DIR] $message]
-} {1 {DIR/stale.csv is stale: DIR/changed.sp has changed since the ladders were run; run the ladder stage again} 1 {DIR/stale.csv was made from DIR/gone.sp, which is gone; run the ladder stage again} 1 {DIR/bare.csv records no file it was made from; run the ladder stage again}}
-
-test fresh-3 {a garbled record fails by file and line} -body {
-    set one [ovenwire::files::write [file join $folder kept.sp] "* one\n"]
-    set text [slurp [recorded_file garbled_record.csv [list $one]]]
-    set path [ovenwire::files::write [file join $folder garbled_record.csv] [regsub {[0-9a-f]{8}\n} $text "1x2\n"]]
-    ovenwire::ladder::current $path
-} -returnCodes error -match glob -result {*garbled_record.csv line 2: '*kept.sp 1x2' is not a file and its checksum}
+test inputs-2 {a net with a netlist missing fails by net} -body {
+    ovenwire::ladder::inputs [dict filter $nets key x4_m4_60] ss $build
+} -returnCodes error -match glob -result {net x4_m4_60: *DFFHQNx1_ASAP7_75t_R.sp is missing; run the netlist stage for DFFHQNx1_ASAP7_75t_R}
 
 # Stand in for the ngspice pool: every run gives the same figures, or at the corners named fails
 proc with_runs {script {failing {}}} {
@@ -229,19 +197,172 @@ proc with_runs {script {failing {}}} {
     }
 }
 
-test run-1 {the written ladders record what they were made from, and a netlist changed since makes them stale} {
-    set copy [file join $folder run_build]
-    file delete -force $copy
-    file mkdir $copy
-    file copy [file join $build netlist] [file join $copy netlist]
-    set picked [dict filter $nets key x4_m4_300]
-    set path [with_runs {ovenwire::ladder::run $stack $picked ss $copy}]
-    set read [dict get [ovenwire::ladder::current $path] x4_m4_300 hot fall far_delay]
-    set netlist [file join $copy netlist DLLx1_ASAP7_75t_R.sp]
+# A folder laid out like a tree: a build with the two netlists, and a sample of its own
+proc tree_folder {name} {
+    set tree [file join $::folder $name]
+    file delete -force $tree
+    file mkdir [file join $tree build]
+    file copy [file join $::build netlist] [file join $tree build netlist]
+    file copy [file join $::cases nets.tcl] [file join $tree nets.tcl]
+    return $tree
+}
+
+# Nets that a reader of the folder asks for, from its own sample
+proc tree_nets {tree {names x4_m4_300}} {
+    return [ovenwire::nets::pick [ovenwire::nets::sample [file join $tree nets.tcl]] $names]
+}
+
+# Ladders of x4_m4_300 written in the folder by the ladder stage at a corner
+proc tree_run {tree corner} {
+    set nets [tree_nets $tree]
+    return [with_runs {ovenwire::ladder::run $::stack $nets $corner [file join $tree build]}]
+}
+
+# A reader's verdict on the folder's ladder file of a corner: the hot fall far-end delay, or the
+# refusal with the folder's path shortened to TREE
+proc tree_read {tree corner {nets ""}} {
+    if {$nets eq ""} {
+        set nets [tree_nets $tree]
+    }
+    set build [file join $tree build]
+    if {[catch {ovenwire::ladder::current [file join $build ladder $corner ladder.csv] $nets $corner $build} found]} {
+        return [list 1 [string map [list $tree TREE] $found]]
+    }
+    return [list 0 [dict get $found x4_m4_300 hot fall far_delay]]
+}
+
+# Write a file again with its text changed by a map
+proc edit_file {path map} {
+    ovenwire::files::write $path [string map $map [slurp $path]]
+}
+
+test run-1 {the written ladders record the corner, each input by key with its checksum and each net's fields} {
+    set tree [tree_folder recorded]
+    set path [tree_run $tree ss]
+    set lines [regexp -all -inline -line {^# (?:corner|made from|net): .*$} [slurp $path]]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 8] [lindex $lines 9] [lindex $lines 10] \
+        [string first $tree [slurp $path]]
+} [list 11 {# corner: ss} "# made from: deck [ovenwire::ladder::checksum [file join $root decks ladder.sp]]" \
+    "# made from: netlist ICGx4_ASAP7_75t_R [ovenwire::ladder::checksum [file join $build netlist ICGx4_ASAP7_75t_R.sp]]" \
+    "# made from: netlist DLLx1_ASAP7_75t_R [ovenwire::ladder::checksum [file join $build netlist DLLx1_ASAP7_75t_R.sp]]" \
+    {# net: x4_m4_300 ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 0.0003 1.2e-10 9950000000.0} -1]
+
+test fresh-1 {a file whose inputs and net are unchanged is read, also after a netlist is written again alike with a later time} {
+    set tree [tree_folder unchanged]
+    set path [tree_run $tree ss]
+    set before [tree_read $tree ss]
+    set netlist [file join $tree build netlist DLLx1_ASAP7_75t_R.sp]
+    ovenwire::files::write $netlist [slurp $netlist]
+    file mtime $netlist [expr {[file mtime $path] + 10}]
+    list $before [tree_read $tree ss]
+} {{0 110.0} {0 110.0}}
+
+test fresh-2 {a netlist changed since fails by file and key, and so does one gone} {
+    set tree [tree_folder changed]
+    tree_run $tree ss
+    set netlist [file join $tree build netlist DLLx1_ASAP7_75t_R.sp]
     ovenwire::files::write $netlist "[slurp $netlist]* changed\n"
-    list $read [regexp -all -line {^# made from: } [slurp $path]] [catch {ovenwire::ladder::current $path} message] \
-        [string map [list $copy BUILD] $message]
-} {110.0 10 1 {BUILD/ladder/ss/ladder.csv is stale: BUILD/netlist/DLLx1_ASAP7_75t_R.sp has changed since the ladders were run; run the ladder stage again}}
+    set found [tree_read $tree ss]
+    file delete $netlist
+    concat $found [tree_read $tree ss]
+} {1 {TREE/build/ladder/ss/ladder.csv is stale: its netlist DLLx1_ASAP7_75t_R (TREE/build/netlist/DLLx1_ASAP7_75t_R.sp) has changed since the ladders were run; run the ladder stage again} 1 {net x4_m4_300: TREE/build/netlist/DLLx1_ASAP7_75t_R.sp is missing; run the netlist stage for DLLx1_ASAP7_75t_R}}
+
+test fresh-3 {a copy of the folder reads its ladders, and refuses them by net once its own sample gives the net longer or shorter} {
+    set tree [tree_folder original]
+    tree_run $tree ss
+    set found {}
+    foreach {name length} {copy_same 300 copy_longer 600 copy_shorter 150} {
+        set copy [file join $folder $name]
+        file delete -force $copy
+        file copy $tree $copy
+        edit_file [file join $copy nets.tcl] [list "DLLx1_ASAP7_75t_R M4 300 120" "DLLx1_ASAP7_75t_R M4 $length 120"]
+        lappend found {*}[tree_read $copy ss]
+    }
+    set found
+} {0 110.0 1 {TREE/build/ladder/ss/ladder.csv is stale: net x4_m4_300 was run as 'ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 0.0003 1.2e-10 9950000000.0', but is now 'ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 0.0006 1.2e-10 9950000000.0'; run the ladder stage again} 1 {TREE/build/ladder/ss/ladder.csv is stale: net x4_m4_300 was run as 'ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 0.0003 1.2e-10 9950000000.0', but is now 'ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 0.00015 1.2e-10 9950000000.0'; run the ladder stage again}}
+
+test fresh-4 {a net whose driver, load, layer, slew or density has changed, or whose length is one step of a double longer or shorter, fails by net} {
+    set tree [tree_folder fields]
+    tree_run $tree ss
+    foreach cell {ICGx1_ASAP7_75t_R DHLx1_ASAP7_75t_R} {
+        ovenwire::files::write [file join $tree build netlist $cell.sp] "* stand-in netlist of $cell\n"
+    }
+    set net [dict get [tree_nets $tree] x4_m4_300]
+    set found {}
+    binary scan [binary format Q [dict get $net length]] w bits
+    binary scan [binary format w [expr {$bits + 1}]] Q above
+    binary scan [binary format w [expr {$bits - 1}]] Q below
+    foreach {key value} [list driver ICGx1_ASAP7_75t_R load DHLx1_ASAP7_75t_R layer M5 slew 8e-11 density 9.96e9 length $above length $below] {
+        set nets [dict create x4_m4_300 [dict replace $net $key $value]]
+        lappend found [string match "1 {TREE/build/ladder/ss/ladder.csv is stale: net x4_m4_300 was run as *; run the ladder stage again}" [tree_read $tree ss $nets]]
+    }
+    set found
+} {1 1 1 1 1 1 1}
+
+test fresh-5 {a moved folder still reads its ladders} {
+    set tree [tree_folder before_move]
+    tree_run $tree ss
+    set moved [file join $folder after_move]
+    file delete -force $moved
+    file rename $tree $moved
+    list [file exists $tree] [tree_read $moved ss]
+} {0 {0 110.0}}
+
+test fresh-6 {a file of another corner, or of none, is refused by its path and corner} {
+    set tree [tree_folder corners]
+    tree_run $tree ss
+    set ss [file join $tree build ladder ss ladder.csv]
+    file mkdir [file join $tree build ladder tt]
+    file copy $ss [file join $tree build ladder tt ladder.csv]
+    set found [tree_read $tree tt]
+    tree_run $tree tt
+    file copy -force [file join $tree build ladder tt ladder.csv] $ss
+    lappend found {*}[tree_read $tree ss]
+    edit_file $ss {"# corner: tt\n" ""}
+    lappend found {*}[tree_read $tree ss]
+} {1 {TREE/build/ladder/tt/ladder.csv holds the ladders of corner ss, not tt; run the ladder stage again} 1 {TREE/build/ladder/ss/ladder.csv holds the ladders of corner tt, not ss; run the ladder stage again} 1 {TREE/build/ladder/ss/ladder.csv records no corner; run the ladder stage again}}
+
+test fresh-7 {a file that lacks a key or the net asked for is refused by the key or net} {
+    set tree [tree_folder lacking]
+    set path [tree_run $tree ss]
+    set text [slurp $path]
+    set found {}
+    foreach pattern {{^# made from: osdi .*\n} {^# made from: netlist ICGx4_ASAP7_75t_R .*\n} {^# net: x4_m4_300 .*\n}} {
+        ovenwire::files::write $path [regsub -line $pattern $text ""]
+        lappend found {*}[tree_read $tree ss]
+    }
+    set found
+} {1 {TREE/build/ladder/ss/ladder.csv records no checksum of its osdi; run the ladder stage again} 1 {TREE/build/ladder/ss/ladder.csv records no checksum of its netlist ICGx4_ASAP7_75t_R; run the ladder stage again} 1 {TREE/build/ladder/ss/ladder.csv records no net x4_m4_300; run the ladder stage again}}
+
+test fresh-8 {nets and netlists recorded beyond those asked for are fine} {
+    set tree [tree_folder extra]
+    ovenwire::files::write [file join $tree build netlist DFFHQNx1_ASAP7_75t_R.sp] "* stand-in netlist\n"
+    set two [tree_nets $tree {x4_m4_300 x4_m4_60}]
+    with_runs {ovenwire::ladder::run $stack $two ss [file join $tree build]}
+    list [tree_read $tree ss] [lindex [tree_read $tree ss [dict filter $two key x4_m4_60]] 0]
+} {{0 110.0} 0}
+
+test fresh-9 {a garbled or repeated record line fails by file and line} {
+    set tree [tree_folder garbled]
+    set path [tree_run $tree ss]
+    set text [slurp $path]
+    set found {}
+    foreach {pattern replacement} {
+        {(# made from: deck )[0-9a-f]{8}} {\11x2}
+        {(# made from: deck) [0-9a-f]{8}} {\1}
+        {(# corner: )ss} {\1s s}
+        {(# net: x4_m4_300 \S+ \S+ \S+) \S+} {\1 nan}
+        {(# net: x4_m4_300 \S+ \S+ \S+) \S+} {\1}
+        {(# net: x4_m4_300) } {\1 "}
+        {(# made from: lef [^\n]*\n)} {\1\1}
+        {(# net: [^\n]*\n)} {\1\1}
+        {(# corner: ss\n)} {\1\1}
+    } {
+        ovenwire::files::write $path [regsub $pattern $text $replacement]
+        lappend found [lindex [tree_read $tree ss] 1]
+    }
+    set found
+} {{TREE/build/ladder/ss/ladder.csv line 3: 'deck 1x2' is not an input and its checksum} {TREE/build/ladder/ss/ladder.csv line 3: 'deck' is not an input and its checksum} {TREE/build/ladder/ss/ladder.csv line 2: 's s' is not a corner} {TREE/build/ladder/ss/ladder.csv line 12: net x4_m4_300 has 'nan', not a finite number} {TREE/build/ladder/ss/ladder.csv line 12: 'x4_m4_300 ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 1.2e-10 9950000000.0' is not a net's name, driver, load, layer, length, slew and density} {TREE/build/ladder/ss/ladder.csv line 12: 'x4_m4_300 "ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 0.0003 1.2e-10 9950000000.0' is not a net's name, driver, load, layer, length, slew and density} {TREE/build/ladder/ss/ladder.csv line 8: lef is recorded twice} {TREE/build/ladder/ss/ladder.csv line 13: net x4_m4_300 is recorded twice} {TREE/build/ladder/ss/ladder.csv line 3: a second corner, ss}}
 
 test run-2 {runs that fail at tt leave no old ladders at any corner named, and so does a netlist missing} {
     set copy [file join $folder failed_build]

@@ -375,13 +375,19 @@ proc gate_build {name {top 1.0}} {
     ovenwire::drive::write_fits [dict create ICGx1_ASAP7_75t_R $source] [file join $build fit tt source.csv] tt [list $characterisation $table]
     file mkdir [file join $build lib tt]
     file copy [write_library ${name}.lib {DFFHQNx1_ASAP7_75t_R {0.5874 0.6128}}] [file join $build lib tt ovenwire_tt.lib]
+
+    # Write stand-in netlists, which the ladder file's record only checksums
+    foreach cell {ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R} {
+        ovenwire::files::write [file join $build netlist $cell.sp] "* stand-in netlist of $cell\n"
+    }
     return $build
 }
 
-# A made-up ladder file that records the sample as what it was made from
+# A made-up ladder file at tt that records the sample's nets and the build's inputs as the ladder stage does
 proc write_ladders {build sample rows} {
+    set record [ovenwire::ladder::record [ovenwire::nets::sample $sample] tt $build]
     return [ovenwire::files::write [file join $build ladder tt ladder.csv] \
-        [join [concat [list "# made up"] [ovenwire::ladder::record [list $sample]] [list $ovenwire::ladder::columns] $rows] \n]\n]
+        [join [concat [list "# made up"] $record [list $ovenwire::ladder::columns] $rows] \n]\n]
 }
 
 # Output of one check of bin/ovenwire on a build, with its exit status
@@ -445,18 +451,18 @@ test gate-4 {a net whose solve does not settle is a failed point of the gate, wi
 } -match glob -result {1 {FAIL gate a tt: the check could not run (net a rise: the current source gives no figures (the far node does not pass 0.9 in 6 doublings of the window))
 check: 2 failed}}
 
-test gate-5 {the gate and the ladder check refuse a ladder file made from a sample changed since, by its path} -body {
+test gate-5 {the gate and the ladder check refuse a ladder file of a net changed since, by the net} -body {
     set build [gate_build gate_stale]
     set sample [write_sample gate_stale.tcl "$good_head\nset ovenwire::sample::nets {\n    a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 25 15 9.95e9\n}"]
     write_ladders $build $sample {a,hot,rise,30,32,10,12 a,hot,fall,30,32,10,12 a,reference,rise,30,32,10,12 a,reference,fall,30,32,10,12}
     set fresh [lindex [check_run ladder $sample $build] 1]
     write_sample gate_stale.tcl "$good_head\nset ovenwire::sample::nets {\n    a ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 26 15 9.95e9\n}"
-    list [string match "* ladder a tt rise: *\n* ladder a tt fall: *\ncheck: * failed" $fresh] \
-        {*}[string map [list $sample SAMPLE] [concat [check_run gate $sample $build] [check_run ladder $sample $build]]]
+    list [string match "PASS ladder a tt rise: *\nPASS ladder a tt fall: *\ncheck: 0 failed" $fresh] \
+        {*}[concat [check_run gate $sample $build] [check_run ladder $sample $build]]
 } -cleanup {
     removeDirectory gate_stale
-} -result {1 1 {FAIL gate tt: the check could not run (BUILD/ladder/tt/ladder.csv is stale: SAMPLE has changed since the ladders were run; run the ladder stage again)
-check: 1 failed} 1 {FAIL ladder tt: the check could not run (BUILD/ladder/tt/ladder.csv is stale: SAMPLE has changed since the ladders were run; run the ladder stage again)
+} -result {1 1 {FAIL gate tt: the check could not run (BUILD/ladder/tt/ladder.csv is stale: net a was run as 'ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 2.4999999999999998e-5 1.5e-11 9950000000.0', but is now 'ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 2.6e-5 1.5e-11 9950000000.0'; run the ladder stage again)
+check: 1 failed} 1 {FAIL ladder tt: the check could not run (BUILD/ladder/tt/ladder.csv is stale: net a was run as 'ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 2.4999999999999998e-5 1.5e-11 9950000000.0', but is now 'ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R M4 2.6e-5 1.5e-11 9950000000.0'; run the ladder stage again)
 check: 1 failed}}
 
 # A T_ref far end 0.5 ps before its pin, on a wire whose 2 ps floor would have passed the derate
@@ -467,7 +473,7 @@ test gate-6 {the ladder check refuses a row whose far end is before its near end
     check_run ladder $sample $build
 } -cleanup {
     removeDirectory gate_early
-} -result {1 {FAIL ladder tt: the check could not run (BUILD/ladder/tt/ladder.csv line 6: net a, reference rise: the far-end delay of 29.5 ps is not after the near-end delay of 30 ps)
+} -result {1 {FAIL ladder tt: the check could not run (BUILD/ladder/tt/ladder.csv line 16: net a, reference rise: the far-end delay of 29.5 ps is not after the near-end delay of 30 ps)
 check: 1 failed}}
 
 # 20 model runs in 2 s, and a ladder run of 3.5 s, which is 35 model runs; then 25 in 1.25 s against 0.2 s

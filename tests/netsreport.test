@@ -39,10 +39,14 @@ proc model_csv {path figures {skip {}} {extra {}}} {
     return [makeFile [join [concat $lines $extra] \n] $path]
 }
 
-# Ladder file of a corner, in ps, one row a net, wire and edge, that records the files given as
-# what it was made from
-proc ladder_csv {path rows {inputs {}}} {
-    return [makeFile [join [concat [list "# made-up ladder"] [ovenwire::ladder::record $inputs] \
+# Ladder file of a corner, in ps, one row a net, wire and edge, that records the nets given and
+# the build's inputs at tt as the ladder stage does, or no record without nets
+proc ladder_csv {path rows {nets {}} {build ""}} {
+    set record {}
+    if {[dict size $nets]} {
+        set record [ovenwire::ladder::record $nets tt $build]
+    }
+    return [makeFile [join [concat [list "# made-up ladder"] $record \
         [list net,wire,edge,near_delay_ps,far_delay_ps,near_slew_ps,far_slew_ps] $rows] \n] $path]
 }
 
@@ -86,8 +90,11 @@ file copy -force [model_csv n1.model.csv $n1] [file join $build nets tt n1.model
 file copy -force [model_csv n2.model.csv {rise {60 70 61 72 50 58.5 69.5 49.2} fall {55 65 56 66 46 54.3 64.2 45.1}}] [file join $build nets tt n2.model.csv]
 set ladder_rows {n1,hot,rise,35.5,39,50,50 n1,hot,fall,27,31,38,38 n1,reference,rise,35.5,38.9,50,50 n1,reference,fall,27,30.9,38,38
     n2,hot,rise,49,58,60,69 n2,hot,fall,45,54,60,64 n2,reference,rise,49,57.9,60,69 n2,reference,fall,45,53.9,60,64}
+foreach cell {ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R} {
+    ovenwire::files::write [file join $build netlist $cell.sp] "* stand-in netlist of $cell\n"
+}
 file mkdir [file join $build ladder tt]
-file copy -force [ladder_csv ladder.csv $ladder_rows [list $sample]] [file join $build ladder tt ladder.csv]
+file copy -force [ladder_csv ladder.csv $ladder_rows $nets $build] [file join $build ladder tt ladder.csv]
 
 # n1 rise by hand: the source's delay 39.5 against 39 ps is +1.28 %, its slew 50.5 against 50 is +1.00 %, its
 # wire delay 39.5 - 35.8 = 3.7 against 39 - 35.5 = 3.5 ps is +5.71 %, within 2 ps; the ramp's delay 40 is +2.56 %,
@@ -116,21 +123,24 @@ test report-3 {a sample net with no ladder fails by net, and the old report is r
     file copy -force [file join $build nets tt n1.model.csv] [file join $build nets tt n3.model.csv]
     list [catch {ovenwire::report::nets $build $::root tt $bigger} message] $message \
         [file exists [file join $build reports nets.md]] [file exists [file join $build reports nets]]
-} -match glob -result {1 {net n3: *ladder.csv holds no ladder of this net; run the ladder stage} 0 0}
+} -match glob -result {1 {*/ladder/tt/ladder.csv records no net n3; run the ladder stage again} 0 0}
 
-test report-5 {a ladder file that records nothing it was made from, or a changed input, fails by its path} -body {
+test report-5 {a ladder file that records nothing, another net or a changed netlist fails by its path and the net or netlist} -body {
     set stale [file join $folder stale_build]
     file delete -force $stale
     file mkdir [file join $stale ladder tt]
     file copy [file join $build nets] [file join $stale nets]
-    set input [makeFile "* one" stale_input.sp]
-    file copy [ladder_csv stale_ladder.csv $ladder_rows [list $input]] [file join $stale ladder tt ladder.csv]
-    makeFile "* one, changed" stale_input.sp
-    set changed [catch {ovenwire::report::nets $stale $::root tt $nets} message]
-    lappend changed [string map [list $stale BUILD $input INPUT] $message]
+    file copy [file join $build netlist] [file join $stale netlist]
+    set found {}
+    set longer [dict replace $nets n2 [dict replace [dict get $nets n2] length 1.5e-4]]
+    file copy -force [ladder_csv other_ladder.csv $ladder_rows $longer $stale] [file join $stale ladder tt ladder.csv]
+    lappend found [catch {ovenwire::report::nets $stale $::root tt $nets} message] [string map [list $stale BUILD] $message]
+    file copy -force [ladder_csv stale_ladder.csv $ladder_rows $nets $stale] [file join $stale ladder tt ladder.csv]
+    ovenwire::files::write [file join $stale netlist DLLx1_ASAP7_75t_R.sp] "* changed\n"
+    lappend found [catch {ovenwire::report::nets $stale $::root tt $nets} message] [string map [list $stale BUILD] $message]
     file copy -force [ladder_csv bare_ladder.csv $ladder_rows] [file join $stale ladder tt ladder.csv]
-    lappend changed [catch {ovenwire::report::nets $stale $::root tt $nets} message] [string map [list $stale BUILD] $message]
-} -result {1 {BUILD/ladder/tt/ladder.csv is stale: INPUT has changed since the ladders were run; run the ladder stage again} 1 {BUILD/ladder/tt/ladder.csv records no file it was made from; run the ladder stage again}}
+    lappend found [catch {ovenwire::report::nets $stale $::root tt $nets} message] [string map [list $stale BUILD] $message]
+} -result {1 {BUILD/ladder/tt/ladder.csv is stale: net n2 was run as 'ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M5 0.00015 4e-11 9950000000.0', but is now 'ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M5 9.999999999999999e-5 4e-11 9950000000.0'; run the ladder stage again} 1 {BUILD/ladder/tt/ladder.csv is stale: its netlist DLLx1_ASAP7_75t_R (BUILD/netlist/DLLx1_ASAP7_75t_R.sp) has changed since the ladders were run; run the ladder stage again} 1 {BUILD/ladder/tt/ladder.csv records no corner; run the ladder stage again}}
 
 test report-4 {a sample net with no model file fails by net} -body {
     file delete [file join $build nets tt n2.model.csv]

@@ -239,16 +239,21 @@ test report-1 {a row of each table of the written report matches the hand calcul
         }
         ovenwire::files::write [file join $build nets ss $name.model.csv] [join $model \n]\n
     }
-    set source [ovenwire::files::write [file join $build ladder ss source.sp] "* made up\n"]
-    ovenwire::files::write [file join $build ladder ss ladder.csv] [join [concat [list "# made up"] [ovenwire::ladder::record [list $source]] \
+    set nets [ovenwire::nets::sample $pair]
+    foreach cell {ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R} {
+        ovenwire::files::write [file join $build netlist $cell.sp] "* stand-in netlist of $cell\n"
+    }
+    ovenwire::files::write [file join $build ladder ss ladder.csv] [join [concat [list "# made up"] [ovenwire::ladder::record $nets ss $build] \
         [list net,wire,edge,near_delay_ps,far_delay_ps,near_slew_ps,far_slew_ps] $ladder] \n]\n
-    set text [slurp [ovenwire::sta::report $build $root ss [dict create a {} b {}]]]
+    set text [slurp [ovenwire::sta::report $build $root ss $nets]]
     list [expr {[string first "| a | ss | rise | 48.00 | 50.00 | +4.17 % | 50.50 | +0.50 ps | 50.0000 |" $text] > 0}] \
         [expr {[string first "| a | ss | rise | 12.00 | 10.00 | -16.67 % | 10.10 | -15.83 % | 11.00 |" $text] > 0}] \
         [expr {[string first "| b | ss | fall | 44.00 | 50.00 | +13.64 % | 49.00 | +11.36 % | 46.00 |" $text] > 0}] \
-        [catch {ovenwire::files::write $source "* changed\n"; ovenwire::sta::report $build $root ss [dict create a {} b {}]} message] \
-        [string match "*ladder.csv is stale: *source.sp has changed since the ladders were run*" $message]
-} {1 1 1 1 1}
+        [catch {ovenwire::sta::report $build $root ss [dict replace $nets a [dict replace [dict get $nets a] slew 2e-11]]} message] \
+        [string match "*ladder.csv is stale: net a was run as *, but is now *" $message] \
+        [catch {ovenwire::files::write [file join $build netlist DLLx1_ASAP7_75t_R.sp] "* changed\n"; ovenwire::sta::report $build $root ss $nets} message] \
+        [string match "*ladder.csv is stale: its netlist DLLx1_ASAP7_75t_R (*) has changed since the ladders were run*" $message]
+} {1 1 1 1 1 1 1}
 
 # The SDF view must give the hot arrival and wire delay within 0.001 ps, whichever is the larger.
 # Two figures of 4 decimals lie exactly 0.001 ps apart in double precision only near zero, so the

@@ -148,7 +148,7 @@ proc ovenwire::ladder::run {stack nets corners build} {
     set written {}
     foreach corner $corners {
         set path [file join $build ladder $corner ladder.csv]
-        set record [record [inputs $nets $corner $build]]
+        set record [record $nets $corner $build]
         set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
         set vdd [dict get $header operating_conditions voltage]
         set folder [file join $build ladder $corner]
@@ -234,65 +234,144 @@ proc ovenwire::ladder::checksum {path} {
     }
 }
 
-# Files that a corner's ladders are made from: the deck template, the corner's models and
-# header, the stack's technology LEF, layer RC and declared sizes, the sample of each net, and
-# each net's driver and load netlists
+# Files that a corner's ladders are made from, by key: the deck template, the corner's models,
+# the BSIM-CMG library, the corner's header, the stack's technology LEF, layer RC and declared
+# sizes, and each net's driver and load netlists
 # The stack is taken as every stage loads it, from the kit's own files and the declared sizes.
+# The model's constants (lib/ovenwire/constants.tcl) are left out on purpose: no ladder deck reads
+# them, and the beta fault patches them in a copy of the tree to hold the changed model against
+# the unchanged ladders.
 proc ovenwire::ladder::inputs {nets corner build} {
     set declared [file join [file dirname $ovenwire::deck::root] tech asap7 stack.tcl]
-    set inputs [list [file join $ovenwire::deck::root ladder.sp] [ovenwire::kit::model_card $corner] [ovenwire::kit::osdi] \
-        [ovenwire::kit::seq_liberty $corner] [ovenwire::stack::tech_lef] [ovenwire::stack::setrc] $declared]
+    set inputs [dict create deck [file join $ovenwire::deck::root ladder.sp] models [ovenwire::kit::model_card $corner] \
+        osdi [ovenwire::kit::osdi] header [ovenwire::kit::seq_liberty $corner] lef [ovenwire::stack::tech_lef] \
+        setrc [ovenwire::stack::setrc] stack $declared]
     dict for {name net} $nets {
-        if {![dict exists $net sample]} {
-            error "net $name names no sample file"
-        }
-        lappend inputs [dict get $net sample]
         foreach cell [list [dict get $net driver] [dict get $net load]] {
             set netlist [file join $build netlist $cell.sp]
             if {![file readable $netlist]} {
                 error "net $name: $netlist is missing; run the netlist stage for $cell"
             }
-            lappend inputs $netlist
+            dict set inputs "netlist $cell" $netlist
         }
     }
-    return [lsort -unique [lmap input $inputs {file normalize $input}]]
+    return $inputs
 }
 
-# Comment lines that give each input with its checksum
-proc ovenwire::ladder::record {inputs} {
-    return [lmap input $inputs {string cat "# made from: " [list $input [checksum $input]]}]
+# Fields of one net as its ladders are run, each number in Tcl's own shortest form, which reads
+# back to the same double
+proc ovenwire::ladder::net_fields {name net} {
+    set fields [list $name [dict get $net driver] [dict get $net load] [dict get $net layer]]
+    foreach key {length slew density} {
+        lappend fields [expr {double([dict get $net $key])}]
+    }
+    return $fields
 }
 
-# Refuse a ladder file that records no input, or one whose input is gone or has changed since
-proc ovenwire::ladder::fresh {path} {
-    set count 0
+# Comment lines that give the corner, each input's key with its checksum, and each net's fields
+# The keys name no path, so that a copy or a move of the tree still reads its ladders.
+proc ovenwire::ladder::record {nets corner build} {
+    set lines [list "# corner: $corner"]
+    dict for {key input} [inputs $nets $corner $build] {
+        lappend lines "# made from: $key [checksum $input]"
+    }
+    dict for {name net} $nets {
+        lappend lines "# net: [net_fields $name $net]"
+    }
+    return $lines
+}
+
+# Corner, input checksums by key and net fields by name that a ladder file records, each line checked
+proc ovenwire::ladder::recorded {path} {
+    set corner ""
+    set sums [dict create]
+    set defined [dict create]
     set number 0
     foreach line [ovenwire::files::lines $path "ladder file"] {
         incr number
-        if {![regexp {^# made from: (.*)$} $line - value]} {
-            continue
+        if {[regexp {^# corner: (.*)$} $line - value]} {
+            if {![regexp {^[a-z]+$} $value]} {
+                error "$path line $number: '$value' is not a corner"
+            }
+            if {$corner ne ""} {
+                error "$path line $number: a second corner, $value"
+            }
+            set corner $value
+        } elseif {[regexp {^# made from: (.*)$} $line - value]} {
+            if {![regexp {^([a-z]+|netlist \S+) ([0-9a-f]{8})$} $value - key sum]} {
+                error "$path line $number: '$value' is not an input and its checksum"
+            }
+            if {[dict exists $sums $key]} {
+                error "$path line $number: $key is recorded twice"
+            }
+            dict set sums $key $sum
+        } elseif {[regexp {^# net: (.*)$} $line - value]} {
+            if {![string is list $value] || [llength $value] != 7} {
+                error "$path line $number: '$value' is not a net's name, driver, load, layer, length, slew and density"
+            }
+            set name [lindex $value 0]
+            foreach field [lrange $value 4 end] {
+                if {[catch {ovenwire::values::finite $field "a field"}]} {
+                    error "$path line $number: net $name has '$field', not a finite number"
+                }
+            }
+            if {[dict exists $defined $name]} {
+                error "$path line $number: net $name is recorded twice"
+            }
+            dict set defined $name $value
         }
-        if {![string is list $value] || [llength $value] != 2 || ![regexp {^[0-9a-f]{8}$} [lindex $value 1]]} {
-            error "$path line $number: '$value' is not a file and its checksum"
-        }
-        lassign $value input sum
-        if {![file readable $input]} {
-            error "$path was made from $input, which is gone; run the ladder stage again"
-        }
-        if {[checksum $input] ne $sum} {
-            error "$path is stale: $input has changed since the ladders were run; run the ladder stage again"
-        }
-        incr count
     }
-    if {!$count} {
-        error "$path records no file it was made from; run the ladder stage again"
+    return [dict create corner $corner sums $sums nets $defined]
+}
+
+# Refuse a ladder file of another corner, or one whose record lacks or differs from an input of
+# the nets under the build and kit read now, or from a net's own fields
+proc ovenwire::ladder::fresh {path nets corner build} {
+    set again "run the ladder stage again"
+    set record [recorded $path]
+    set found [dict get $record corner]
+    if {$found eq ""} {
+        error "$path records no corner; $again"
+    }
+    if {$found ne $corner} {
+        error "$path holds the ladders of corner $found, not $corner; $again"
+    }
+
+    # Compare each net asked for, the numbers as numbers
+    set defined [dict get $record nets]
+    dict for {name net} $nets {
+        if {![dict exists $defined $name]} {
+            error "$path records no net $name; $again"
+        }
+        set was [dict get $defined $name]
+        set now [net_fields $name $net]
+        set same [expr {[lrange $was 0 3] eq [lrange $now 0 3]}]
+        foreach old [lrange $was 4 end] new [lrange $now 4 end] {
+            if {$old != $new} {
+                set same 0
+            }
+        }
+        if {!$same} {
+            error "$path is stale: net $name was run as '[lrange $was 1 end]', but is now '[lrange $now 1 end]'; $again"
+        }
+    }
+
+    # Compare each input under the current build and kit
+    set sums [dict get $record sums]
+    dict for {key input} [inputs $nets $corner $build] {
+        if {![dict exists $sums $key]} {
+            error "$path records no checksum of its $key; $again"
+        }
+        if {[checksum $input] ne [dict get $sums $key]} {
+            error "$path is stale: its $key ($input) has changed since the ladders were run; $again"
+        }
     }
     return $path
 }
 
-# Ladder figures of a corner, refused when stale
-proc ovenwire::ladder::current {path} {
-    fresh $path
+# Ladder figures of a corner, refused when not made from the nets, corner and build given
+proc ovenwire::ladder::current {path nets corner build} {
+    fresh $path $nets $corner $build
     return [results $path]
 }
 
@@ -322,7 +401,7 @@ proc ovenwire::ladder::check {stack nets corners build} {
             set library [ovenwire::nets::library $corner $build]
             set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
             set fits [ovenwire::nets::fits $corner $build]
-            set results [current $path]
+            set results [current $path $nets $corner $build]
         } message]} {
             puts "FAIL ladder $corner: the check could not run ($message)"
             incr failed

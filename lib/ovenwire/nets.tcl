@@ -19,7 +19,6 @@ proc ovenwire::nets::sample {path} {
         error "$path defines no nets"
     }
     set nets [dict create]
-    set sample [file normalize $path]
     set fields $::ovenwire::sample::nets
     if {[llength $fields] % 7} {
         error "$path: the net list is not whole rows of seven fields"
@@ -44,7 +43,7 @@ proc ovenwire::nets::sample {path} {
             error "$path: net $name has slew $slew ps, off $driver's slew axis ([lindex $axis 0] to [lindex $axis end] ps)"
         }
         dict set nets $name [dict create name $name driver $driver load $load layer $layer \
-            length [expr {$length * 1e-6}] slew [expr {$slew * 1e-12}] density [expr {double($density)}] sample $sample]
+            length [expr {$length * 1e-6}] slew [expr {$slew * 1e-12}] density [expr {double($density)}]]
     }
     return $nets
 }
@@ -490,7 +489,7 @@ proc ovenwire::nets::gate {stack nets corners build} {
             set library [library $corner $build]
             set fits [fits $corner $build]
             set sources [sources $corner $build [lmap {name net} $nets {dict get $net driver}]]
-            set results [ovenwire::ladder::current $path]
+            set results [ovenwire::ladder::current $path $nets $corner $build]
         } message]} {
             puts "FAIL gate $corner: the check could not run ($message)"
             incr failed

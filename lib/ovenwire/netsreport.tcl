@@ -127,7 +127,7 @@ proc ovenwire::report::net_rows {build corners nets} {
         if {![file readable $path]} {
             error "$path is missing; run the ladder stage"
         }
-        set results [ovenwire::ladder::current $path]
+        set results [ovenwire::ladder::current $path $nets $corner $build]
         dict for {name net} $nets {
             set model [model_figures [file join $build nets $corner $name.model.csv] $name]
             set ladder [ladder_figures $results $path $name]

@@ -584,7 +584,7 @@ proc ovenwire::sta::report {build root corners nets} {
         if {![file readable $ladder_path]} {
             error "$ladder_path is missing; run the ladder stage"
         }
-        set ladders [ovenwire::ladder::current $ladder_path]
+        set ladders [ovenwire::ladder::current $ladder_path $nets $corner $build]
         dict for {name net} $nets {
             set model [ovenwire::report::model_figures [file join $build nets $corner $name.model.csv] $name]
             set ladder [ovenwire::report::ladder_figures $ladders $ladder_path $name]

@@ -48,7 +48,7 @@ A run that ngspice cannot finish, or whose measurement is missing, garbled, not 
 
 ## Refused inputs
 
-Every stage checks what it reads and stops with a message that names the file and line, or the net and corner, and exits non-zero. It refuses a row that is garbled, given twice, not a finite number, or off the cell's axes, and a characterisation that is cut short. Each stage removes its own old outputs before it starts and writes every file under a temporary name that is renamed when the file is whole, so a failed stage leaves nothing behind that a later stage could take as current. The delay stage also refuses a driver fit that is older than the characterisation it was made from (rerun `make drivers`). A ladder file records a checksum of each file that its runs were made from (the deck template, the kit's model card, header, LEF and layer RC, the declared stack, the net sample and the cell netlists), and the checks and reports refuse it once any of them has changed. The netlist stage leaves a cell netlist whose text is unchanged as it is, so running it again (as `make timing` does) does not make the csm and pi-load tables, whose readers compare file times, look older than their netlists.
+Every stage checks what it reads and stops with a message that names the file and line, or the net and corner, and exits non-zero. It refuses a row that is garbled, given twice, not a finite number, or off the cell's axes, and a characterisation that is cut short. Each stage removes its own old outputs before it starts and writes every file under a temporary name that is renamed when the file is whole, so a failed stage leaves nothing behind that a later stage could take as current. The delay stage also refuses a driver fit that is older than the characterisation it was made from (rerun `make drivers`). A ladder file records its corner, a checksum of each file that its runs were made from (the deck template, the kit's model card, BSIM-CMG library, header, LEF and layer RC, the declared stack and the cell netlists) under a name rather than a path, and each net's driver, load, layer, length, slew and density. The checks and reports hold that record to the files and nets they read, so they refuse a ladder file of another corner or one whose input or net has changed since, and a copied or moved tree still reads its own ladders. The netlist stage leaves a cell netlist whose text is unchanged as it is, so running it again (as `make timing` does) does not make the csm and pi-load tables, whose readers compare file times, look older than their netlists.
 
 ## Nets
 
