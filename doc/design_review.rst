@@ -222,8 +222,8 @@ The change that made the stages refuse stale and garbled inputs (the ladder file
      - Covered by
    * - The ladder file recorded its inputs by absolute path, and its readers checked only those files. In a copy of the tree whose sample gave x4_m4_300 600 um in place of 300 um, the ladder check read the 300 um ladders as current and passed, a tree that was moved refused its own current ladders as made from files that were gone, and the ss file copied to tt was read as a tt ladder.
      - medium
-     - LADDER_FIX
-     - LADDER_TESTS
+     - The ladder file records its corner, each input under a name (deck, model card, BSIM-CMG library, header, LEF, layer RC, declared stack and each cell's netlist) with its checksum, and each net's driver, load, layer, length, slew and density. Its readers work the inputs out again from the build, kit and nets that they read, and refuse another corner, a changed checksum or a changed net, naming it.
+     - tests/ladder.test (fresh-3: the copy's net 600 um long; fresh-4: each field of a net changed; fresh-5: a moved tree; fresh-6: another corner's file) and tests/nets.test (gate-5: the gate and ladder checks of bin/ovenwire on a changed sample).
    * - The check of each derated wire delay against the T_ref one times the factor takes its limit from OpenSTA's single precision at the load-pin arrival, which is about 3000 ps on the fall edge. At tt, where a factor is about 1.0003, a 25 um net's wire of about 1 ps moves by about 1e-4 ps when its factor is dropped or its rise and fall are swapped, inside the fall limit of 3.4e-4 ps, so four short nets with their factors swapped passed at tt.
      - low
      - None. The check fails at every corner when the file's lines are dropped or swapped as a whole (60 and 47 of 62 edges at tt, all 62 at ss and ff), and the difference it misses on a short net at tt is below 1e-4 ps. The fall edge starts at half the clock period, which must leave room for the slowest rising edge at a load pin, and reading the wire delay with more digits would not move that limit.

@@ -238,9 +238,9 @@ proc ovenwire::ladder::checksum {path} {
 # the BSIM-CMG library, the corner's header, the stack's technology LEF, layer RC and declared
 # sizes, and each net's driver and load netlists
 # The stack is taken as every stage loads it, from the kit's own files and the declared sizes.
-# The model's constants (lib/ovenwire/constants.tcl) are left out on purpose: no ladder deck reads
-# them, and the beta fault patches them in a copy of the tree to hold the changed model against
-# the unchanged ladders.
+# The model's constants (lib/ovenwire/constants.tcl) are left out on purpose, though the hot
+# profile in each deck is computed with them: the beta fault patches them in a copy of the tree to
+# hold the changed model against the unchanged ladders.
 proc ovenwire::ladder::inputs {nets corner build} {
     set declared [file join [file dirname $ovenwire::deck::root] tech asap7 stack.tcl]
     set inputs [dict create deck [file join $ovenwire::deck::root ladder.sp] models [ovenwire::kit::model_card $corner] \

@@ -21,7 +21,7 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 | drivers-report | the fit, and the signoff command's report on the fitted view | build/reports/drivers.md and a histogram for each driver and corner |
 | piload | driver netlist, model card, kit Liberty header | build/piload/CORNER/CELL.csv: each ICG into the pi loads of uniform wires, delay and slew at the pin and at the far node |
 | piload-report | the pi-load tables and the driver fit | build/reports/piload.md and a histogram of the fitted source's errors for each driver and corner |
-| ladder | net sample, stack, cell netlists, kit Liberty header | build/ladder/CORNER/ladder.csv, hot and at T_ref, with a checksum of each file that it was made from |
+| ladder | net sample, stack, cell netlists, kit Liberty header | build/ladder/CORNER/ladder.csv, hot and at T_ref, with its corner, its nets and a checksum of each file that it was made from |
 | nets-report | the model files and the ladders | build/reports/nets.md and a histogram of the model's errors for each driver and corner |
 | map | the written library, tests/cases/gated_counter.v | build/map/CORNER/ (Yosys script and log, mapped netlist, OpenSTA link log, summary.csv) |
 | parasitics | net sample, stack, profile, the written library, driver fit, kit Liberty header | build/spef/CORNER/NET.spef (hot) and NET.tref.spef (at T_ref), build/sta/CORNER/NET.v, build/derate/CORNER.tcl |
