@@ -1,10 +1,10 @@
 # OpenSTA's view of the sample nets
 
-Written by bin/ovenwire sta-report (commit 3f7d706, 2026-12-20 09:34 UTC, on 2 cores).
+Written by bin/ovenwire sta-report (commit 68a6905, 2026-12-20 18:58 UTC, on 2 cores).
 
-OpenSTA times each sample net three times (build/sta/CORNER/sta.csv): with its hot SPEF alone, with its T_ref SPEF and the corner's derate file, and with the SDF that the hot run wrote, alone. Its figures are set beside the model's (build/nets/CORNER/NET.model.csv) and the hot ladder's (build/ladder/CORNER/ladder.csv). The wire delay runs from the driver pin to the load pin, and the slew is the load pin's, from 10 % to 90 %. The arrival runs from the clock's edge at the input port to the load pin, and the ladder's from the driver input's 50 % point. An error is OpenSTA's figure less the ladder's in percent of the ladder.
+OpenSTA times each sample net four times (build/sta/CORNER/sta.csv): with its hot SPEF alone, with its T_ref SPEF and the corner's derate file, with the SDF that the hot run wrote, alone, and with its T_ref SPEF alone. The tables leave out the last. Its figures are set beside the model's (build/nets/CORNER/NET.model.csv) and the hot ladder's (build/ladder/CORNER/ladder.csv). The wire delay runs from the driver pin to the load pin, and the slew is the load pin's, from 10 % to 90 %. The arrival runs from the clock's edge at the input port to the load pin, and the ladder's from the driver input's 50 % point. An error is OpenSTA's figure less the ladder's in percent of the ladder.
 
-The check of make test (bin/ovenwire check --part sta) holds the derated arrival to the hot one within 1 % or 0.5 ps, and the SDF's to the hot one within 0.001 ps. The derate carries the driver's speed-up into the hotter wire as well as the wire's own slow-down, so the derated wire delay differs from the hot one while the arrival agrees. OpenSTA's errors against the ladder are a report and gate nothing.
+The check of make test (bin/ovenwire check --part sta) holds the derated arrival to the hot one within 1 % or 0.5 ps, the SDF's to the hot one within 0.001 ps, and the derated wire delay to the T_ref one times the model's factor within OpenSTA's single-precision arithmetic. The derate carries the driver's speed-up into the hotter wire as well as the wire's own slow-down, so the derated wire delay differs from the hot one while the arrival agrees. OpenSTA's errors against the ladder are a report and gate nothing.
 
 ## Load-pin arrival
 
