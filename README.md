@@ -9,7 +9,7 @@ This release characterises nine cells at the tt, ss and ff corners and writes bu
 | command | what it does |
 |---|---|
 | `make` | runs the main job: netlists, ngspice characterisation and the Liberty library at the three corners, the drivers' current sources and their view, then the thermal profile and delay model of every sample net, with reports in build/reports/ |
-| `make test` | passes the tests: the unit tests, the same flow, the sample ladders, the model's own checks (quadrature, thermal decks, the derate against the ladders, and the gate of the model's net figures against the ladders), the Yosys mapping and OpenSTA link of a small gated-clock design with each corner's library, the SPEF, derate and SDF files read in OpenSTA with the derated and SDF arrivals held to the hot SPEF's, both ICGs into the pi loads of uniform wires at transistor level with both sources' errors on them, the pending list, `signoff run` on signoff/ovenwire.toml and signoff/drivers.toml, and the reports with their histograms |
+| `make test` | passes the tests: the unit tests, the same flow, the sample ladders, the model's own checks (quadrature, thermal decks, the derate against the ladders, and the gate of the model's net figures against the ladders), the Yosys mapping and OpenSTA link of a small gated-clock design with each corner's library, the SPEF, derate and SDF files read in OpenSTA with the derated and SDF arrivals held to the hot SPEF's and each derated wire delay to the T_ref SPEF's times its factor, both ICGs into the pi loads of uniform wires at transistor level with both sources' errors on them, the pending list, `signoff run` on signoff/ovenwire.toml and signoff/drivers.toml, and the reports with their histograms |
 
 .ci/run installs the Debian packages that these use and then calls `make test`. To stay within CI's time, `make test` characterises a sample of the cells again (the Makefile's `SAMPLE`: both ICGs and DFFHQNx1_ASAP7_75t_R, at every corner) and takes the other cells of each library from models/CORNER/ovenwire_CORNER.lib, the committed output of `make models`, which characterises every cell. The signoff command's rebuilt check holds the committed libraries to the cells just rebuilt, and its arcs check simulates every table of the library again.
 
