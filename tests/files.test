@@ -27,6 +27,11 @@ test update-2 {a folder in the way is refused as by a write} -body {
     ovenwire::files::update [file join $folder update_blocked] "text\n"
 } -returnCodes error -match glob -result {*update_blocked is a folder, not a file to write}
 
+test update-3 {a folder that takes no new file is named, and no temporary file is} -body {
+    # /proc takes no new file even for root, whom a read-only mode would not stop
+    list [catch {ovenwire::files::update /proc/ovenwire_update.csv "text\n"} message] $message [string match *.tmp* $message]
+} -result {1 {/proc/ovenwire_update.csv cannot be written, because folder /proc takes no new file (no such file or directory)} 0}
+
 test fresh-1 {an output older than an input, made from one that is gone, or missing is refused} -body {
     set input [ovenwire::files::write [file join $folder input.csv] "x\n"]
     set output [ovenwire::files::write [file join $folder output.csv] "y\n"]
@@ -56,6 +61,57 @@ test allowance-1 {the allowance is 5 % of the reference or 2 ps, whichever is la
         format %.6g [ovenwire::values::allowance {*}$arguments]
     }
 } {5 5 2 2.05 1 0.5}
+
+test record-1 {a sealed text reads back without its checksum line, in CSV and in SPEF comments} -body {
+    set found {}
+    foreach {name prefix text} [list sealed.csv # "# corner: tt\na,b\n1,2\n" sealed.spef // "*SPEF \"IEEE 1481-1998\"\n*END"] {
+        set path [ovenwire::files::write [file join $folder $name] [ovenwire::record::seal $text $prefix]]
+        lappend found [expr {[ovenwire::record::opened $path $prefix "write it again"] eq "[string trimright $text \n]\n"}]
+    }
+    set found
+} -result {1 1}
+
+test record-2 {an edited row, a cut end, a garbled checksum and a text with none are refused by file} -body {
+    set text [ovenwire::record::seal "# corner: tt\na,b\n1,2\n" #]
+    set path [file join $folder edited.csv]
+    set found {}
+    foreach changed [list [string map {1,2 1,3} $text] [string range $text 0 end-12] [regsub {[0-9a-f]{8}\n$} $text "12345678x\n"] "a,b\n1,2\n"] {
+        ovenwire::files::write $path $changed
+        catch {ovenwire::record::opened $path # "write it again"} message
+        lappend found [string map [list $path FILE] $message]
+    }
+    set found
+} -result {{FILE was changed after it was written: its text no longer gives its checksum d366ede0; write it again} {FILE has no checksum line at its end, so it was cut short or edited; write it again} {FILE: '12345678x' is not a checksum; write it again} {FILE has no checksum line at its end, so it was cut short or edited; write it again}}
+
+test record-3 {a record gives its corner, its inputs and its own labels, and a garbled or repeated line fails by line} -body {
+    set lines [ovenwire::record::lines # ss {deck 0123abcd char/ss/ICGx1_ASAP7_75t_R.csv 89abcdef} {supply {0.63 V}}]
+    set record [ovenwire::record::read FILE [join $lines \n] # supply]
+    set found [list $lines [dict get $record corner] [dict get $record sums] [dict get $record values]]
+    foreach {pattern replacement} {
+        {(# made from: deck )[0-9a-f]{8}} {\11x2}
+        {(# corner: )ss} {\1s s}
+        {(# made from: deck [^\n]*\n)} {\1\1}
+        {(# corner: ss\n)} {\1\1}
+        {(# supply: [^\n]*\n)} {\1\1}
+    } {
+        catch {ovenwire::record::read FILE [regsub $pattern [join $lines \n]\n $replacement] # supply} message
+        lappend found $message
+    }
+    set found
+} -result {{{# corner: ss} {# supply: 0.63 V} {# made from: deck 0123abcd} {# made from: char/ss/ICGx1_ASAP7_75t_R.csv 89abcdef}} ss {deck 0123abcd char/ss/ICGx1_ASAP7_75t_R.csv 89abcdef} {supply {{2 {0.63 V}}}} {FILE line 3: 'deck 1x2' is not an input and its checksum} {FILE line 1: 's s' is not a corner} {FILE line 4: deck is recorded twice} {FILE line 2: a second corner, ss} {FILE line 3: a second supply line}}
+
+test record-4 {another corner, none, a missing key and a changed input are refused, the input named by its path} -body {
+    set record [ovenwire::record::read FILE [join [ovenwire::record::lines # ss {deck 0123abcd table 89abcdef}] \n] #]
+    set found {}
+    foreach {corner sums} {tt {deck 0123abcd} ss {deck 0123abcd osdi 00000000} ss {deck 0123abcd table 89abcdee}} {
+        catch {ovenwire::record::check FILE $record $corner $sums {table build/csm/ss/T.csv} fits "run the fit stage again"} message
+        lappend found $message
+    }
+    lappend found [ovenwire::record::check FILE $record ss {table 89abcdef} {} fits again]
+    dict set record corner ""
+    catch {ovenwire::record::check FILE $record ss {} {} fits again} message
+    lappend found $message
+} -result {{FILE holds the fits of corner ss, not tt; run the fit stage again} {FILE records no checksum of its osdi; run the fit stage again} {FILE is stale: its table (build/csm/ss/T.csv) has changed since it was written; run the fit stage again} FILE {FILE records no corner; again}}
 
 removeDirectory files_out
 cleanupTests

@@ -8,10 +8,15 @@ proc ovenwire::files::write {path text} {
     if {[file isdirectory $path]} {
         error "$path is a folder, not a file to write"
     }
-    file mkdir [file dirname $path]
+    set folder [file dirname $path]
+    file mkdir $folder
+
+    # Name the folder, not the temporary file, when it takes no new file
     set temporary $path.[pid].tmp
+    if {[catch {open $temporary w} channel]} {
+        error "$path cannot be written, because folder $folder takes no new file ([string trim [lindex [split $channel :] end]])"
+    }
     try {
-        set channel [open $temporary w]
         try {
             puts -nonewline $channel $text
         } finally {
@@ -171,4 +176,134 @@ proc ovenwire::values::positive {value what} {
         error "$what is '$value', not positive"
     }
     return $number
+}
+
+namespace eval ovenwire::record {}
+
+# Content checksum of a text or a file, so that a file written again unchanged still matches
+proc ovenwire::record::text_checksum {text} {
+    return [format %08x [zlib crc32 [encoding convertto utf-8 $text]]]
+}
+
+proc ovenwire::record::checksum {path} {
+    if {![file readable $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path rb]
+    try {
+        return [format %08x [zlib crc32 [read $channel]]]
+    } finally {
+        close $channel
+    }
+}
+
+# Checksums of files by key
+proc ovenwire::record::sums {inputs} {
+    set found [dict create]
+    dict for {key path} $inputs {
+        dict set found $key [checksum $path]
+    }
+    return $found
+}
+
+# Record lines of a build file: its corner, its own fields in the order given, and each input by
+# key with its checksum. A key names no absolute path, so that a moved build still reads.
+proc ovenwire::record::lines {prefix corner sums {fields {}}} {
+    set lines [list "$prefix corner: $corner"]
+    foreach {label value} $fields {
+        lappend lines "$prefix $label: $value"
+    }
+    dict for {key sum} $sums {
+        lappend lines "$prefix made from: $key $sum"
+    }
+    return $lines
+}
+
+# Text closed by a line that holds the checksum of everything above it
+proc ovenwire::record::seal {text prefix} {
+    if {$text ne "" && [string index $text end] ne "\n"} {
+        append text \n
+    }
+    return "$text$prefix checksum: [text_checksum $text]\n"
+}
+
+# Text of a sealed file without its checksum line, refused when the line is missing or when the
+# text above it has changed since it was written
+proc ovenwire::record::opened {path prefix again {what file}} {
+    set text [ovenwire::files::text $path $what]
+    set pattern "(?n)^[regsub -all {[][\\/*+?.(){}|^$]} $prefix {\\&}] checksum: (\[^\\n\]*)\\n?\\Z"
+    if {![regexp -indices $pattern $text line sum]} {
+        error "$path has no checksum line at its end, so it was cut short or edited; $again"
+    }
+    set body [string range $text 0 [lindex $line 0]-1]
+    set written [string range $text {*}$sum]
+    if {![regexp {^[0-9a-f]{8}$} $written]} {
+        error "$path: '$written' is not a checksum; $again"
+    }
+    if {[text_checksum $body] ne $written} {
+        error "$path was changed after it was written: its text no longer gives its checksum $written; $again"
+    }
+    return $body
+}
+
+# Corner, input checksums by key, and the values of the labels given by line, of a file's record.
+# A label's value may repeat only where the label is listed as repeated.
+proc ovenwire::record::read {path text prefix {labels {}} {repeated {}}} {
+    set corner ""
+    set sums [dict create]
+    set values [dict create]
+    set number 0
+    set quoted [regsub -all {[][\\/*+?.(){}|^$]} $prefix {\\&}]
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp "^$quoted (\[a-z\]\[a-z \]*\[a-z\]): (.*)\$" $line - label value]} {
+            continue
+        }
+        if {$label eq "corner"} {
+            if {![regexp {^[a-z]+$} $value]} {
+                error "$path line $number: '$value' is not a corner"
+            }
+            if {$corner ne ""} {
+                error "$path line $number: a second corner, $value"
+            }
+            set corner $value
+        } elseif {$label eq "made from"} {
+            if {![regexp {^(\S(?:.*\S)?) ([0-9a-f]{8})$} $value - key sum]} {
+                error "$path line $number: '$value' is not an input and its checksum"
+            }
+            if {[dict exists $sums $key]} {
+                error "$path line $number: $key is recorded twice"
+            }
+            dict set sums $key $sum
+        } elseif {$label in $labels || $label in $repeated} {
+            if {$label in $labels && [dict exists $values $label]} {
+                error "$path line $number: a second $label line"
+            }
+            dict lappend values $label [list $number $value]
+        }
+    }
+    return [dict create corner $corner sums $sums values $values]
+}
+
+# Refuse a record of another corner or none, or one that lacks or differs from a checksum given
+# by key; the paths by key name the inputs in the message
+proc ovenwire::record::check {path record corner sums paths what again} {
+    set found [dict get $record corner]
+    if {$found eq ""} {
+        error "$path records no corner; $again"
+    }
+    if {$found ne $corner} {
+        error "$path holds the $what of corner $found, not $corner; $again"
+    }
+    set recorded [dict get $record sums]
+    dict for {key sum} $sums {
+        if {![dict exists $recorded $key]} {
+            error "$path records no checksum of its $key; $again"
+        }
+        if {[dict get $recorded $key] ne $sum} {
+            set where [expr {[dict exists $paths $key] ? " ([dict get $paths $key])" : ""}]
+            error "$path is stale: its $key$where has changed since it was written; $again"
+        }
+    }
+    return $path
 }
