@@ -85,7 +85,7 @@ test record-2 {an edited row, a cut end, a garbled checksum and a text with none
 
 test record-3 {a record gives its corner, its inputs and its own labels, and a garbled or repeated line fails by line} -body {
     set lines [ovenwire::record::lines # ss {deck 0123abcd char/ss/ICGx1_ASAP7_75t_R.csv 89abcdef} {supply {0.63 V}}]
-    set record [ovenwire::record::read FILE [join $lines \n] # supply]
+    set record [ovenwire::record::parse FILE [join $lines \n] # supply]
     set found [list $lines [dict get $record corner] [dict get $record sums] [dict get $record values]]
     foreach {pattern replacement} {
         {(# made from: deck )[0-9a-f]{8}} {\11x2}
@@ -94,14 +94,14 @@ test record-3 {a record gives its corner, its inputs and its own labels, and a g
         {(# corner: ss\n)} {\1\1}
         {(# supply: [^\n]*\n)} {\1\1}
     } {
-        catch {ovenwire::record::read FILE [regsub $pattern [join $lines \n]\n $replacement] # supply} message
+        catch {ovenwire::record::parse FILE [regsub $pattern [join $lines \n]\n $replacement] # supply} message
         lappend found $message
     }
     set found
 } -result {{{# corner: ss} {# supply: 0.63 V} {# made from: deck 0123abcd} {# made from: char/ss/ICGx1_ASAP7_75t_R.csv 89abcdef}} ss {deck 0123abcd char/ss/ICGx1_ASAP7_75t_R.csv 89abcdef} {supply {{2 {0.63 V}}}} {FILE line 3: 'deck 1x2' is not an input and its checksum} {FILE line 1: 's s' is not a corner} {FILE line 4: deck is recorded twice} {FILE line 2: a second corner, ss} {FILE line 3: a second supply line}}
 
 test record-4 {another corner, none, a missing key and a changed input are refused, the input named by its path} -body {
-    set record [ovenwire::record::read FILE [join [ovenwire::record::lines # ss {deck 0123abcd table 89abcdef}] \n] #]
+    set record [ovenwire::record::parse FILE [join [ovenwire::record::lines # ss {deck 0123abcd table 89abcdef}] \n] #]
     set found {}
     foreach {corner sums} {tt {deck 0123abcd} ss {deck 0123abcd osdi 00000000} ss {deck 0123abcd table 89abcdee}} {
         catch {ovenwire::record::check FILE $record $corner $sums {table build/csm/ss/T.csv} fits "run the fit stage again"} message

@@ -181,6 +181,7 @@ proc ovenwire::values::positive {value what} {
 namespace eval ovenwire::record {}
 
 # Content checksum of a text or a file, so that a file written again unchanged still matches
+# (record::parse is not named read, which would hide the channel command in this namespace)
 proc ovenwire::record::text_checksum {text} {
     return [format %08x [zlib crc32 [encoding convertto utf-8 $text]]]
 }
@@ -248,7 +249,7 @@ proc ovenwire::record::opened {path prefix again {what file}} {
 
 # Corner, input checksums by key, and the values of the labels given by line, of a file's record.
 # A label's value may repeat only where the label is listed as repeated.
-proc ovenwire::record::read {path text prefix {labels {}} {repeated {}}} {
+proc ovenwire::record::parse {path text prefix {labels {}} {repeated {}}} {
     set corner ""
     set sums [dict create]
     set values [dict create]
