@@ -50,3 +50,56 @@ proc ramp_csm {path name vdd resistances t0 ramp {top 1.0}} {
     set lines [list "# made-up ramp source" "# vdd: $vdd V" "# points: 4 an edge" "# rows: [llength $rows]" $ovenwire::csm::columns {*}$rows]
     return [ovenwire::files::write $path [join $lines \n]\n]
 }
+
+# Write a made-up build file again with the record that its stage writes: the corner and the
+# checksums of its inputs under the build after the title lines, closed by its checksum. A fit
+# file's inputs are the characterisations of the cells in its rows (and their current tables
+# with tables), a current table's are those of its driver.
+proc record_file {path corner inputs} {
+    set lines [split [string trimright [regsub {# checksum: [0-9a-f]{8}\n$} [slurp $path] ""] \n] \n]
+    set lines [lsearch -all -inline -not -regexp $lines {^# (corner|made from|fitted from): }]
+    set first 0
+    while {$first < [llength $lines] && [string match "#*" [lindex $lines $first]] && ![regexp {^# (vdd|rows|points): } [lindex $lines $first]]} {
+        incr first
+    }
+    set record [ovenwire::record::lines # $corner [ovenwire::record::sums $inputs]]
+    ovenwire::files::write $path [ovenwire::record::seal [join [concat [lrange $lines 0 $first-1] $record [lrange $lines $first end]] \n]\n #]
+    return $path
+}
+
+proc record_fits {path corner build {tables 0}} {
+    set cells {}
+    foreach line [split [slurp $path] \n] {
+        if {[regexp {^(ICG\w+),} $line - cell] && $cell ni $cells} {
+            lappend cells $cell
+        }
+    }
+    set inputs [ovenwire::drivers::fit_inputs $corner $build $cells $tables]
+    dict for {key input} $inputs {
+        if {[string match */* $key] && ![file exists $input]} {
+            ovenwire::files::write $input "# stand-in of $key\n"
+        }
+    }
+    return [record_file $path $corner $inputs]
+}
+
+proc record_csm {path name corner build} {
+    return [record_file $path $corner [ovenwire::csm::inputs $name $corner $build]]
+}
+
+# Write a made-up model file again with the record that the delay stage writes: the corner, the
+# net's fields and the checksums of its inputs, each input made as a stand-in where the build lacks
+# it, closed by its checksum
+proc record_model {path name net corner build} {
+    set inputs [ovenwire::nets::model_inputs $net $corner $build]
+    dict for {key input} $inputs {
+        if {[string match */* $key] && ![file exists $input]} {
+            ovenwire::files::write $input "# stand-in of $key\n"
+        }
+    }
+    set lines [split [string trimright [regsub {# checksum: [0-9a-f]{8}\n$} [slurp $path] ""] \n] \n]
+    set lines [lsearch -all -inline -not -regexp $lines {^# (corner|made from|net): }]
+    set record [ovenwire::record::lines # $corner [ovenwire::record::sums $inputs] [list net [ovenwire::ladder::net_fields $name $net]]]
+    ovenwire::files::write $path [ovenwire::record::seal [join [concat [lrange $lines 0 0] $record [lrange $lines 1 end]] \n]\n #]
+    return $path
+}

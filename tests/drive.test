@@ -230,9 +230,10 @@ test fits-1 {written fits read back, and a garbled, repeated, off-axis or missin
             dict set fits $edge $slew [dict create cp [expr {1e-15 + $slew * 1e-18}] worst [expr {$edge eq "rise" ? 0.25 : -0.3}]]
         }
     }
-    set path [ovenwire::drive::write_fits [dict create ICGx4_ASAP7_75t_R $fits] [file join $folder source.csv] tt {a.csv b.csv}]
+    set path [ovenwire::drive::write_fits [dict create ICGx4_ASAP7_75t_R $fits] [file join $folder source.csv] tt [dict create header [ovenwire::kit::seq_liberty tt]]]
     set back [ovenwire::drive::read_fits $path]
-    set lines [split [string trimright [slurp $path] \n] \n]
+    # Keep the corner line and drop the rest of the record, so that the rows stand where they did
+    set lines [lsearch -all -inline -not -regexp [split [string trimright [slurp $path] \n] \n] {^# (made from|checksum): }]
     set found [list [format %.4g [dict get $back ICGx4_ASAP7_75t_R fall 320 cp]] [dict get $back ICGx4_ASAP7_75t_R rise 5 worst]]
     foreach {name text} [list \
             garbled [lreplace $lines 5 5 [string map {,1.005, ,1.0x5,} [lindex $lines 5]]] \
@@ -257,8 +258,9 @@ test fits-2 {a cp within the fit's margin of an end of its range, or a share bey
             dict set fits $edge $slew {cp 1e-15 worst 0.5}
         }
     }
-    set path [ovenwire::drive::write_fits [dict create ICGx4_ASAP7_75t_R $fits] [file join $folder source.csv] tt {a.csv b.csv}]
-    set lines [split [string trimright [slurp $path] \n] \n]
+    set path [ovenwire::drive::write_fits [dict create ICGx4_ASAP7_75t_R $fits] [file join $folder source.csv] tt [dict create header [ovenwire::kit::seq_liberty tt]]]
+    # Keep the corner line and drop the rest of the record, so that the rows stand where they did
+    set lines [lsearch -all -inline -not -regexp [split [string trimright [slurp $path] \n] \n] {^# (made from|checksum): }]
     set found {}
     foreach {cp worst} {0 0.5 0.0249 0.5 0.0248 0.5 -0.000001 0.5 4 0.5 3.9751 0.5 3.9752 0.5 4.000001 0.5 400 0.5
             1 1.0000 1 1.0001 1 -1.0000 1 -1.0001 1 57.3} {

@@ -6,7 +6,7 @@ set fits [with_axes ICGx1_ASAP7_75t_R {*}$fit_icg_axes {
     ovenwire::fit::fit_cell [file join $cases fit_icg.csv] $header ICGx1_ASAP7_75t_R
 }]
 set folder [makeDirectory drivers_out]
-lassign [ovenwire::fit::write_csv [dict create ICGx1_ASAP7_75t_R $fits] $folder tt [list [file join $cases fit_icg.csv]]] table residuals
+lassign [ovenwire::fit::write_csv [dict create ICGx1_ASAP7_75t_R $fits] $folder tt [dict create char/tt/ICGx1_ASAP7_75t_R.csv [file join $cases fit_icg.csv]]] table residuals
 
 # Lines of the small case, and a copy of them written into the test folder
 proc case_lines {} {
@@ -122,18 +122,6 @@ test read-17 {a row with a field too many fails} -body {
     ovenwire::drivers::read_fits [write_case wide [lreplace $lines 6 6 [lindex $lines 6],1]]
 } -returnCodes error -match glob -result {*wide.csv line 7: expected 12 fields, found 13}
 
-test sources-1 {the characterisations a file was fitted from read back as a list} {
-    ovenwire::drivers::sources [file join $cases drivers_fits.csv]
-} tests/cases/fit_icg.csv
-
-test sources-2 {a file that names no characterisation fails} -body {
-    ovenwire::drivers::sources [write_case unsourced [lreplace [case_lines] 1 1]]
-} -returnCodes error -match glob -result {*unsourced.csv has no '# fitted from:' line; run the fit stage again}
-
-test sources-3 {an empty list of characterisations fails} -body {
-    ovenwire::drivers::sources [write_case empty [lreplace [case_lines] 1 1 {# fitted from: }]]
-} -returnCodes error -match glob -result {*empty.csv: '# fitted from: ' names no characterisation file}
-
 # One-pole output after a ramp of length D: 1 - tau/D exp(-t/tau) (exp(D/tau) - 1), which reaches
 # the level y at t = tau ln(tau (exp(D/tau) - 1) / (D (1 - y)))
 proc after_ramp {tau ramp level} {
@@ -189,7 +177,7 @@ proc old_build {text} {
     # the made-up characterisation fits with a pin capacitance inside the fit's range
     ovenwire::files::write [file join $::build netlist ICGx1_ASAP7_75t_R.sp] "* stand-in\n"
     set table [ramp_csm [file join $::build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 3500.0 fall 2800.0} 8.0 5.0]
-    file mtime $table [expr {[clock seconds] + 1}]
+    record_csm $table ICGx1_ASAP7_75t_R tt $::build
 }
 
 # A characterisation of ICGx1's axes made from the ramp source behind the resistances of old_build's
@@ -239,18 +227,60 @@ test write_corner-2 {a garbled characterisation fails, naming its file, and leav
     list [string match "$characterisation line 4: *" $message] [lmap path $outputs {file exists $path}]
 } -cleanup restore -result {1 {0 0 0 0}}
 
-test write_corner-3 {the fit writes its view and parameters, which name the characterisation they came from} -setup {
+test write_corner-3 {the fit writes its view and parameters, which record their corner and the files they came from by path under the build} -setup {
     old_build [ramp_characterisation]
 } -body {
     set written [ovenwire::drivers::write_corner tt $build ICGx1_ASAP7_75t_R]
     set back [ovenwire::drivers::read_fits [lindex $outputs 0]]
+    set records [lmap path [list [lindex $outputs 0] [lindex $outputs 3]] {ovenwire::record::parse $path [slurp $path] #}]
     list [expr {$written eq [list [lindex $outputs 2] [lindex $outputs 0] [lindex $outputs 1] [lindex $outputs 3]]}] \
-        [expr {[ovenwire::drivers::sources [lindex $outputs 0]] eq [list [file normalize $characterisation]]}] \
+        [lmap record $records {dict get $record corner}] [lmap record $records {dict keys [dict get $record sums]}] \
+        [expr {[dict get [lindex $records 1] sums csm/tt/ICGx1_ASAP7_75t_R.csv] eq [ovenwire::record::checksum [file join $build csm tt ICGx1_ASAP7_75t_R.csv]]}] \
         [dict keys $back] [dict keys [dict get $back ICGx1_ASAP7_75t_R rise]] \
         [string match "*cell (ICGx1_ASAP7_75t_R)*" [slurp [lindex $outputs 2]]] \
         [lsort [dict keys [dict get [ovenwire::drive::read_fits [lindex $outputs 3]] ICGx1_ASAP7_75t_R fall]]] \
-        [llength [ovenwire::drivers::sources [lindex $outputs 3]]]
-} -cleanup restore -result {1 1 ICGx1_ASAP7_75t_R {10 40 160} 1 {10 160 40} 2}
+        [dict keys [ovenwire::nets::fits tt $build]] [dict keys [ovenwire::nets::sources tt $build ICGx1_ASAP7_75t_R]]
+} -cleanup restore -result {1 {tt tt} {{header char/tt/ICGx1_ASAP7_75t_R.csv} {header char/tt/ICGx1_ASAP7_75t_R.csv csm/tt/ICGx1_ASAP7_75t_R.csv}} 1 ICGx1_ASAP7_75t_R {10 40 160} 1 {10 160 40} ICGx1_ASAP7_75t_R ICGx1_ASAP7_75t_R}
+
+test write_corner-6 {the written fits read in a moved build, and another corner's fits, a changed or gone input, a key of another corner and a cell with no recorded characterisation are refused by file} -setup {
+    old_build [ramp_characterisation]
+} -body {
+    ovenwire::drivers::write_corner tt $build ICGx1_ASAP7_75t_R
+    set moved [file join $folder moved]
+    file delete -force $moved
+    file rename $build $moved
+    set found [list [dict keys [ovenwire::nets::fits tt $moved]] [dict keys [ovenwire::nets::sources tt $moved ICGx1_ASAP7_75t_R]]]
+    file rename $moved $build
+    set drivers [lindex $outputs 0]
+    set source [lindex $outputs 3]
+    set text [slurp $drivers]
+    proc attempt {script} {
+        catch {uplevel 1 $script} message
+        return [string map [list $::build BUILD] $message]
+    }
+
+    # Another corner's file in tt's folder, and one whose corner line says tt
+    file mkdir [file join $build fit ss]
+    ovenwire::files::write [file join $build fit ss drivers.csv] $text
+    lappend found [attempt {ovenwire::nets::fits ss $build}]
+    ovenwire::files::write [file join $build fit ss drivers.csv] [ovenwire::record::seal [regsub {# checksum: \S+\n$} [string map {"# corner: tt" "# corner: ss"} $text] ""] #]
+    lappend found [attempt {ovenwire::nets::fits ss $build}]
+
+    # A current table changed; a characterisation changed since the fit, then gone
+    set table [file join $build csm tt ICGx1_ASAP7_75t_R.csv]
+    ovenwire::files::write $table "[slurp $table]# edited\n"
+    lappend found [attempt {ovenwire::nets::sources tt $build ICGx1_ASAP7_75t_R}]
+    ovenwire::files::write $characterisation "[slurp $characterisation]# run again\n"
+    lappend found [attempt {ovenwire::nets::fits tt $build}]
+    file delete $characterisation
+    lappend found [attempt {ovenwire::nets::fits tt $build}]
+
+    # A record that names an ss characterisation, or none for a cell of its rows
+    ovenwire::files::write $drivers [ovenwire::record::seal [regsub {# checksum: \S+\n$} [string map {"made from: char/tt/" "made from: char/ss/"} $text] ""] #]
+    lappend found [attempt {ovenwire::nets::fits tt $build}]
+    ovenwire::files::write $drivers [ovenwire::record::seal [regsub -line {^# made from: char/.*\n} [regsub {# checksum: \S+\n$} $text ""] ""] #]
+    lappend found [attempt {ovenwire::nets::fits tt $build}]
+} -cleanup restore -result {ICGx1_ASAP7_75t_R ICGx1_ASAP7_75t_R {BUILD/fit/ss/drivers.csv holds the fits of corner tt, not ss; run the fit stage again (make drivers)} {BUILD/fit/ss/drivers.csv says corner ss but holds the fits of corner tt, whose header it was made from; run the fit stage again (make drivers)} {BUILD/fit/tt/source.csv is stale: its csm/tt/ICGx1_ASAP7_75t_R.csv (BUILD/csm/tt/ICGx1_ASAP7_75t_R.csv) has changed since it was written; run the fit stage again (make drivers)} {BUILD/fit/tt/drivers.csv is stale: its char/tt/ICGx1_ASAP7_75t_R.csv (BUILD/char/tt/ICGx1_ASAP7_75t_R.csv) has changed since it was written; run the fit stage again (make drivers)} {BUILD/fit/tt/drivers.csv was made from its char/tt/ICGx1_ASAP7_75t_R.csv (BUILD/char/tt/ICGx1_ASAP7_75t_R.csv), which is gone; run the fit stage again (make drivers)} {BUILD/fit/tt/drivers.csv records char/ss/ICGx1_ASAP7_75t_R.csv, which is not a characterisation or a current table of corner tt; run the fit stage again (make drivers)} {BUILD/fit/tt/drivers.csv records no char/tt/ICGx1_ASAP7_75t_R.csv, from which its ICGx1_ASAP7_75t_R rows must come; run the fit stage again (make drivers)}}
 
 test write_corner-4 {a driver listed twice fails and leaves no old output} -setup {
     old_build [slurp [file join $cases fit_icg.csv]]
@@ -268,7 +298,7 @@ test write_corner-5 {the residuals of a fit of both drivers carry every grid poi
         [string map {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R} [ramp_characterisation]]
     ovenwire::files::write [file join $build netlist ICGx4_ASAP7_75t_R.sp] "* stand-in\n"
     set table [ramp_csm [file join $build csm tt ICGx4_ASAP7_75t_R.csv] ICGx4_ASAP7_75t_R 0.7 {rise 3500.0 fall 2800.0} 8.0 5.0]
-    file mtime $table [expr {[clock seconds] + 1}]
+    record_csm $table ICGx4_ASAP7_75t_R tt $build
 } -body {
     ovenwire::drivers::write_corner tt $build {ICGx1_ASAP7_75t_R ICGx4_ASAP7_75t_R}
     set source [lindex $outputs 3]

@@ -318,19 +318,36 @@ test fit_cell-3 {a slew that falls with load fails, naming the file, edge and sl
     }
 } -returnCodes error -match glob -result {*falling.csv: fall fit at slew 40 ps: slew does not grow with load (slope -1000 s/F)}
 
-test write_csv-1 {both drivers go into one file per corner, every point into the residuals} {
+# Inputs of a made-up fit: the tt header and the test case as each cell's characterisation
+proc fit_inputs {cells} {
+    set inputs [dict create header [ovenwire::kit::seq_liberty tt]]
+    foreach cell $cells {
+        dict set inputs char/tt/$cell.csv [file join $::cases fit_icg.csv]
+    }
+    return $inputs
+}
+
+test write_csv-1 {both drivers go into one file per corner, recording the corner and each input's checksum, every point into the residuals} {
     lassign [generate $known $loads $rising] delays slews
     set fit [ovenwire::fit::fit_points $loads $delays $slews $rising]
     dict set fit paper_rs 5000.0
     set cell [dict create rise [dict create 5 $fit 10 $fit] fall [dict create 5 $fit]]
-    lassign [ovenwire::fit::write_csv [dict create ICGx1 $cell ICGx4 $cell] $folder tt {/char/ICGx1.csv /char/ICGx4.csv}] drivers residuals
-    set lines [split [string trim [slurp $drivers]] \n]
+    lassign [ovenwire::fit::write_csv [dict create ICGx1 $cell ICGx4 $cell] $folder tt [fit_inputs {ICGx1 ICGx4}]] drivers residuals
+    set text [slurp $drivers]
+    set lines [split [string trim $text] \n]
     set points [split [string trim [slurp $residuals]] \n]
-    list [string match {#*bin/ovenwire fit*} [lindex $lines 0]] [lrange $lines 1 3] [llength $lines] \
-        [lrange [split [lindex $lines 4] ,] 0 8] [llength $points] [lindex $points 1]
-} [list 1 [list {# fitted from: /char/ICGx1.csv /char/ICGx4.csv} {# rows: 6} \
-    cell,edge,slew_ps,t0_ps,delta0_ps,k_ps_per_ff,rs_ohm,cp_ff,paper_rs_ohm,worst_delay_pct,worst_slew_pct,iterations] 10 \
-    {ICGx1 rise 5 8 3 2.6 3900 0.3 5000} 44 cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct]
+    set sum [ovenwire::record::checksum [file join $cases fit_icg.csv]]
+    list [string match {#*bin/ovenwire fit*} [lindex $lines 0]] [lrange $lines 1 6] [llength $lines] \
+        [lrange [split [lindex $lines 7] ,] 0 8] \
+        [expr {[lindex $lines end] eq "# checksum: [ovenwire::record::text_checksum [string range $text 0 [string last "# checksum" $text]-1]]"}] \
+        [expr {[ovenwire::record::opened $drivers # again] eq [string range $text 0 [string last "# checksum" $text]-1]}] \
+        [llength $points] [lindex $points 1]
+} [list 1 [list {# corner: tt} "# made from: header [ovenwire::record::checksum [ovenwire::kit::seq_liberty tt]]" \
+    "# made from: char/tt/ICGx1.csv [ovenwire::record::checksum [file join $cases fit_icg.csv]]" \
+    "# made from: char/tt/ICGx4.csv [ovenwire::record::checksum [file join $cases fit_icg.csv]]" {# rows: 6} \
+    cell,edge,slew_ps,t0_ps,delta0_ps,k_ps_per_ff,rs_ohm,cp_ff,paper_rs_ohm,worst_delay_pct,worst_slew_pct,iterations] 14 \
+    {ICGx1 rise 5 8 3 2.6 3900 0.3 5000} 1 1 \
+    44 cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct]
 
 test write_csv-2 {every column of both files carries its own unit, from a fit set by hand} {
     set rise {params {t0 8.5e-12 delta0 3.25e-12 k 2.6e3 rs 3900.0 cp 0.3e-15} paper_rs 5100.0
@@ -338,13 +355,12 @@ test write_csv-2 {every column of both files carries its own unit, from a fit se
     set fall {params {t0 -1.5e-12 delta0 2.75e-12 k 3.1e3 rs 2900.0 cp 0.45e-15} paper_rs 4200.0
         worst {delay 0.0087 slew 0.0021} iterations 9 residuals {{0.72e-15 0.0005 0.0007}}}
     set cell [dict create rise [dict create 10 $rise] fall [dict create 10 $fall]]
-    lassign [ovenwire::fit::write_csv [dict create ICGx1 $cell] $folder tt {{/char folder/ICGx1.csv}}] drivers residuals
+    lassign [ovenwire::fit::write_csv [dict create ICGx1 $cell] $folder tt [fit_inputs ICGx1]] drivers residuals
     set lines [split [string trim [slurp $drivers]] \n]
     set points [split [string trim [slurp $residuals]] \n]
-    list [lrange $lines 1 2] [lrange $lines 4 end] [lrange $points 2 end] [ovenwire::drivers::sources $drivers]
-} [list {{# fitted from: {/char folder/ICGx1.csv}} {# rows: 2}} \
+    list [lindex $lines 4] [lrange $lines 6 end-1] [lrange $points 2 end]
+} [list {# rows: 2} \
     {ICGx1,rise,10,8.5,3.25,2.6,3900,0.3,5100,1.2300,4.5600,17 ICGx1,fall,10,-1.5,2.75,3.1,2900,0.45,4200,0.8700,0.2100,9} \
-    {ICGx1,rise,10,0.72,0.1000,-0.2000 ICGx1,rise,10,1.44,-0.3000,0.4000 ICGx1,fall,10,0.72,0.0500,0.0700} \
-    {{/char folder/ICGx1.csv}}]
+    {ICGx1,rise,10,0.72,0.1000,-0.2000 ICGx1,rise,10,1.44,-0.3000,0.4000 ICGx1,fall,10,0.72,0.0500,0.0700}]
 
 cleanupTests

@@ -153,12 +153,13 @@ test results-3 {a far end no later than its near end fails by file, line and net
     lappend found [catch {ovenwire::ladder::results $path} message] [string map [list $path PATH] $message]
 } {0 {a {hot {rise {near_delay 50.0 far_delay 120.0 near_slew 40.0 far_slew 90.0} fall {near_delay 40.0 far_delay 110.0 near_slew 35.0 far_slew 85.0}} reference {rise {near_delay 50.0 far_delay 50.001 near_slew 40.0 far_slew 88.0} fall {near_delay 40.0 far_delay 100.0 near_slew 35.0 far_slew 84.0}}}} 1 {PATH line 5: net a, reference rise: the far-end delay of 50 ps is not after the near-end delay of 50 ps} 1 {PATH line 5: net a, reference rise: the far-end delay of 49.999 ps is not after the near-end delay of 50 ps} 1 {PATH line 4: net a, hot fall: the far-end delay of 39.5 ps is not after the near-end delay of 40 ps}}
 
-test inputs-1 {a corner's ladders are made from the deck template, the kit's files, the declared stack and each netlist once, by key} {
+test inputs-1 {a corner's ladders are made from the deck template, the kit's files, the declared stack, the model's constants, the profile code and each netlist once, by key} {
     set picked [dict filter $nets key x4_m4_300]
     set inputs [ovenwire::ladder::inputs $picked ss $build]
     set expected [dict create deck [file join $root decks ladder.sp] models [ovenwire::kit::model_card ss] osdi [ovenwire::kit::osdi] \
         header [ovenwire::kit::seq_liberty ss] lef [ovenwire::stack::tech_lef] setrc [ovenwire::stack::setrc] stack [file join $root tech asap7 stack.tcl] \
-        "netlist ICGx4_ASAP7_75t_R" [file join $build netlist ICGx4_ASAP7_75t_R.sp] "netlist DLLx1_ASAP7_75t_R" [file join $build netlist DLLx1_ASAP7_75t_R.sp]]
+        constants [file join $root lib ovenwire constants.tcl] profile [file join $root lib ovenwire thermal.tcl] \
+        netlist/ICGx4_ASAP7_75t_R.sp [file join $build netlist ICGx4_ASAP7_75t_R.sp] netlist/DLLx1_ASAP7_75t_R.sp [file join $build netlist DLLx1_ASAP7_75t_R.sp]]
     set same [expr {[dict keys $inputs] eq [dict keys $expected]}]
     dict for {key path} $expected {
         if {[file normalize [dict get $inputs $key]] ne [file normalize $path]} {
@@ -166,7 +167,7 @@ test inputs-1 {a corner's ladders are made from the deck template, the kit's fil
         }
     }
     list $same [dict size [ovenwire::ladder::inputs [dict replace $picked other [dict get $picked x4_m4_300]] ss $build]]
-} {1 9}
+} {1 11}
 
 test inputs-2 {a net with a netlist missing fails by net} -body {
     ovenwire::ladder::inputs [dict filter $nets key x4_m4_60] ss $build
@@ -236,16 +237,46 @@ proc edit_file {path map} {
     ovenwire::files::write $path [string map $map [slurp $path]]
 }
 
-test run-1 {the written ladders record the corner, each input by key with its checksum and each net's fields} {
+# Write a ladder file again with its text changed by a pattern, and closed by a new checksum as
+# its writer would close it, so that a reader must find the change by what the record says
+proc reseal {path pattern replacement} {
+    set text [regsub {# checksum: [0-9a-f]{8}\n$} [slurp $path] ""]
+    ovenwire::files::write $path [ovenwire::record::seal [regsub -line $pattern $text $replacement] #]
+}
+
+test run-1 {the written ladders record the corner, each input by key with its checksum, each net's fields and each deck's checksum, and close with the file's checksum} {
     set tree [tree_folder recorded]
     set path [tree_run $tree ss]
-    set lines [regexp -all -inline -line {^# (?:corner|made from|net): .*$} [slurp $path]]
-    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 8] [lindex $lines 9] [lindex $lines 10] \
-        [string first $tree [slurp $path]]
-} [list 11 {# corner: ss} "# made from: deck [ovenwire::ladder::checksum [file join $root decks ladder.sp]]" \
-    "# made from: netlist ICGx4_ASAP7_75t_R [ovenwire::ladder::checksum [file join $build netlist ICGx4_ASAP7_75t_R.sp]]" \
-    "# made from: netlist DLLx1_ASAP7_75t_R [ovenwire::ladder::checksum [file join $build netlist DLLx1_ASAP7_75t_R.sp]]" \
-    {# net: x4_m4_300 ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 0.0003 1.2e-10 9950000000.0} -1]
+    set text [slurp $path]
+    set lines [regexp -all -inline -line {^# (?:corner|made from|net|deck of net|checksum): .*$} $text]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty ss]]
+    set net [dict get [tree_nets $tree] x4_m4_300]
+    set body [string range $text 0 [string last "# checksum: " $text]-1]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines 8] [lindex $lines 9] [lindex $lines 10] [lindex $lines 11] \
+        [lindex $lines 12] [lindex $lines 13] [expr {[lindex $lines 14] eq "# deck of net: x4_m4_300 reference [ovenwire::ladder::deck_checksum x4_m4_300 $net $stack ss $header [file join $tree build] reference]"}] \
+        [expr {[lindex $lines end] eq "# checksum: [ovenwire::record::text_checksum $body]"}] [string first $tree $text]
+} [list 16 {# corner: ss} "# made from: deck [ovenwire::record::checksum [file join $root decks ladder.sp]]" \
+    "# made from: constants [ovenwire::record::checksum [file join $root lib ovenwire constants.tcl]]" \
+    "# made from: profile [ovenwire::record::checksum [file join $root lib ovenwire thermal.tcl]]" \
+    "# made from: netlist/ICGx4_ASAP7_75t_R.sp [ovenwire::record::checksum [file join $build netlist ICGx4_ASAP7_75t_R.sp]]" \
+    "# made from: netlist/DLLx1_ASAP7_75t_R.sp [ovenwire::record::checksum [file join $build netlist DLLx1_ASAP7_75t_R.sp]]" \
+    {# net: x4_m4_300 ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 0.0003 1.2e-10 9950000000.0} \
+    "# deck of net: x4_m4_300 hot [ovenwire::ladder::deck_checksum x4_m4_300 [dict get $nets x4_m4_300] $stack ss $header $build hot]" 1 1 -1]
+
+test deck-7 {a deck's checksum holds its profile and thresholds but no path, and is the written deck's with its files named by key} {
+    set net [dict get $nets x4_m4_300]
+    set sum [ovenwire::ladder::deck_checksum x4_m4_300 $net $stack ss $header $build hot]
+    set written [deck_text hot]
+    set map [list [file normalize [file join $build netlist ICGx4_ASAP7_75t_R.sp]] netlist/ICGx4_ASAP7_75t_R.sp \
+        [file normalize [file join $build netlist DLLx1_ASAP7_75t_R.sp]] netlist/DLLx1_ASAP7_75t_R.sp [ovenwire::kit::model_card ss] models \
+        "xdriver vss vdd ena se clk near " "xdriver ports of netlist/ICGx4_ASAP7_75t_R.sp " \
+        "xload vss vdd far data load_q " "xload ports of netlist/DLLx1_ASAP7_75t_R.sp "]
+    set found [list [expr {[ovenwire::record::text_checksum [string map $map $written]] eq $sum}] \
+        [expr {$sum eq [ovenwire::ladder::deck_checksum x4_m4_300 $net $stack ss $header [file join $folder elsewhere] hot]}] \
+        [expr {$sum eq [ovenwire::ladder::deck_checksum x4_m4_300 $net $stack ss $header $build reference]}]]
+    dict set header input_threshold_pct_rise 49.0
+    lappend found [expr {$sum eq [ovenwire::ladder::deck_checksum x4_m4_300 $net $stack ss $header $build hot]}]
+} {1 1 0 0}
 
 test fresh-1 {a file whose inputs and net are unchanged is read, also after a netlist is written again alike with a later time} {
     set tree [tree_folder unchanged]
@@ -265,7 +296,7 @@ test fresh-2 {a netlist changed since fails by file and key, and so does one gon
     set found [tree_read $tree ss]
     file delete $netlist
     concat $found [tree_read $tree ss]
-} {1 {TREE/build/ladder/ss/ladder.csv is stale: its netlist DLLx1_ASAP7_75t_R (TREE/build/netlist/DLLx1_ASAP7_75t_R.sp) has changed since the ladders were run; run the ladder stage again} 1 {net x4_m4_300: TREE/build/netlist/DLLx1_ASAP7_75t_R.sp is missing; run the netlist stage for DLLx1_ASAP7_75t_R}}
+} {1 {TREE/build/ladder/ss/ladder.csv is stale: its netlist/DLLx1_ASAP7_75t_R.sp (TREE/build/netlist/DLLx1_ASAP7_75t_R.sp) has changed since it was written; run the ladder stage again} 1 {net x4_m4_300: TREE/build/netlist/DLLx1_ASAP7_75t_R.sp is missing; run the netlist stage for DLLx1_ASAP7_75t_R}}
 
 test fresh-3 {a copy of the folder reads its ladders, and refuses them by net once its own sample gives the net longer or shorter} {
     set tree [tree_folder original]
@@ -327,12 +358,13 @@ test fresh-7 {a file that lacks a key or the net asked for is refused by the key
     set path [tree_run $tree ss]
     set text [slurp $path]
     set found {}
-    foreach pattern {{^# made from: osdi .*\n} {^# made from: netlist ICGx4_ASAP7_75t_R .*\n} {^# net: x4_m4_300 .*\n}} {
-        ovenwire::files::write $path [regsub -line $pattern $text ""]
+    foreach pattern {{^# made from: osdi .*\n} {^# made from: netlist/ICGx4_ASAP7_75t_R.sp .*\n} {^# net: x4_m4_300 .*\n} {^# deck of net: x4_m4_300 reference .*\n}} {
+        ovenwire::files::write $path $text
+        reseal $path $pattern ""
         lappend found {*}[tree_read $tree ss]
     }
     set found
-} {1 {TREE/build/ladder/ss/ladder.csv records no checksum of its osdi; run the ladder stage again} 1 {TREE/build/ladder/ss/ladder.csv records no checksum of its netlist ICGx4_ASAP7_75t_R; run the ladder stage again} 1 {TREE/build/ladder/ss/ladder.csv records no net x4_m4_300; run the ladder stage again}}
+} {1 {TREE/build/ladder/ss/ladder.csv records no checksum of its osdi; run the ladder stage again} 1 {TREE/build/ladder/ss/ladder.csv records no checksum of its netlist/ICGx4_ASAP7_75t_R.sp; run the ladder stage again} 1 {TREE/build/ladder/ss/ladder.csv records no net x4_m4_300; run the ladder stage again} 1 {TREE/build/ladder/ss/ladder.csv records no reference deck of net x4_m4_300; run the ladder stage again}}
 
 test fresh-8 {nets and netlists recorded beyond those asked for are fine} {
     set tree [tree_folder extra]
@@ -357,12 +389,54 @@ test fresh-9 {a garbled or repeated record line fails by file and line} {
         {(# made from: lef [^\n]*\n)} {\1\1}
         {(# net: [^\n]*\n)} {\1\1}
         {(# corner: ss\n)} {\1\1}
+        {(# deck of net: x4_m4_300) hot \S+} {\1 warm 0123abcd}
+        {(# deck of net: x4_m4_300 hot [^\n]*\n)} {\1\1}
     } {
         ovenwire::files::write $path [regsub $pattern $text $replacement]
         lappend found [lindex [tree_read $tree ss] 1]
     }
     set found
-} {{TREE/build/ladder/ss/ladder.csv line 3: 'deck 1x2' is not an input and its checksum} {TREE/build/ladder/ss/ladder.csv line 3: 'deck' is not an input and its checksum} {TREE/build/ladder/ss/ladder.csv line 2: 's s' is not a corner} {TREE/build/ladder/ss/ladder.csv line 12: net x4_m4_300 has 'nan', not a finite number} {TREE/build/ladder/ss/ladder.csv line 12: 'x4_m4_300 ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 1.2e-10 9950000000.0' is not a net's name, driver, load, layer, length, slew and density} {TREE/build/ladder/ss/ladder.csv line 12: 'x4_m4_300 "ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 0.0003 1.2e-10 9950000000.0' is not a net's name, driver, load, layer, length, slew and density} {TREE/build/ladder/ss/ladder.csv line 8: lef is recorded twice} {TREE/build/ladder/ss/ladder.csv line 13: net x4_m4_300 is recorded twice} {TREE/build/ladder/ss/ladder.csv line 3: a second corner, ss}}
+} {{TREE/build/ladder/ss/ladder.csv line 3: 'deck 1x2' is not an input and its checksum} {TREE/build/ladder/ss/ladder.csv line 3: 'deck' is not an input and its checksum} {TREE/build/ladder/ss/ladder.csv line 2: 's s' is not a corner} {TREE/build/ladder/ss/ladder.csv line 14: net x4_m4_300 has 'nan', not a finite number} {TREE/build/ladder/ss/ladder.csv line 14: 'x4_m4_300 ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 1.2e-10 9950000000.0' is not a net's name, driver, load, layer, length, slew and density} {TREE/build/ladder/ss/ladder.csv line 14: 'x4_m4_300 "ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M4 0.0003 1.2e-10 9950000000.0' is not a net's name, driver, load, layer, length, slew and density} {TREE/build/ladder/ss/ladder.csv line 8: lef is recorded twice} {TREE/build/ladder/ss/ladder.csv line 15: net x4_m4_300 is recorded twice} {TREE/build/ladder/ss/ladder.csv line 3: a second corner, ss} {TREE/build/ladder/ss/ladder.csv line 15: 'x4_m4_300 warm 0123abcd' is not a net, a wire and the checksum of its deck} {TREE/build/ladder/ss/ladder.csv line 16: the hot deck of net x4_m4_300 is recorded twice}}
+
+test fresh-10 {a data row or a net line edited after the run, here to a density ten times higher in the sample and the record alike, is refused by the file's checksum} {
+    set tree [tree_folder edited]
+    set path [tree_run $tree ss]
+    set text [slurp $path]
+    set found {}
+    edit_file $path {x4_m4_300,hot,fall,40,110 x4_m4_300,hot,fall,40,111}
+    lappend found {*}[regsub {checksum [0-9a-f]{8}} [tree_read $tree ss] checksum]
+    ovenwire::files::write $path $text
+    edit_file [file join $tree nets.tcl] {"DLLx1_ASAP7_75t_R M4 300 120 9.95e9" "DLLx1_ASAP7_75t_R M4 300 120 9.95e10"}
+    edit_file $path {"M4 0.0003 1.2e-10 9950000000.0" "M4 0.0003 1.2e-10 99500000000.0"}
+    lappend found {*}[regsub {checksum [0-9a-f]{8}} [tree_read $tree ss] checksum]
+} {1 {TREE/build/ladder/ss/ladder.csv was changed after it was written: its text no longer gives its checksum; run the ladder stage again} 1 {TREE/build/ladder/ss/ladder.csv was changed after it was written: its text no longer gives its checksum; run the ladder stage again}}
+
+test fresh-11 {a changed constant of the model or a changed profile makes the ladders stale, since each hot deck carries the profile} -setup {
+    set saved [list $ovenwire::constants::k_insulator $ovenwire::constants::beta]
+} -body {
+    set tree [tree_folder constants]
+    tree_run $tree ss
+    set found [tree_read $tree ss]
+    set ovenwire::constants::k_insulator 0.125
+    lappend found {*}[tree_read $tree ss]
+    lassign $saved ovenwire::constants::k_insulator
+    set ovenwire::constants::beta [expr {4.3e-3 * 1000}]
+    lappend found {*}[tree_read $tree ss]
+} -cleanup {
+    lassign $saved ovenwire::constants::k_insulator ovenwire::constants::beta
+} -result {0 110.0 1 {TREE/build/ladder/ss/ladder.csv is stale: the hot deck of net x4_m4_300 is not the one that was run, so the code or an input that writes it has changed; run the ladder stage again} 1 {TREE/build/ladder/ss/ladder.csv is stale: the hot deck of net x4_m4_300 is not the one that was run, so the code or an input that writes it has changed; run the ladder stage again}}
+
+test fresh-12 {an ss file whose corner line was changed to tt is named as another corner's ladders, before its checksum is read} {
+    set tree [tree_folder relabelled]
+    set ss [tree_run $tree ss]
+    file mkdir [file join $tree build ladder tt]
+    set tt [file join $tree build ladder tt ladder.csv]
+    file copy $ss $tt
+    edit_file $tt {"# corner: ss" "# corner: tt"}
+    set found [tree_read $tree tt]
+    reseal $tt {^# corner: ss$} {# corner: tt}
+    lappend found {*}[tree_read $tree tt]
+} {1 {TREE/build/ladder/tt/ladder.csv says corner tt but holds the ladders of corner ss, whose header and models it was made from; run the ladder stage again} 1 {TREE/build/ladder/tt/ladder.csv says corner tt but holds the ladders of corner ss, whose header and models it was made from; run the ladder stage again}}
 
 test run-2 {runs that fail at tt leave no old ladders at any corner named, and so does a netlist missing} {
     set copy [file join $folder failed_build]

@@ -279,12 +279,23 @@ test third-1 {the third-order b1 and b2 agree with Eqs. 18 and 19, b3 is positiv
     set found
 } {1 1 1 third_order 1 1 1 1 third_order 1}
 
+# A build holding a stand-in of each file that a net's model records
+proc model_inputs_build {build net} {
+    dict for {key path} [ovenwire::nets::model_inputs $net tt $build] {
+        if {[string match */* $key] && ![file exists $path]} {
+            ovenwire::files::write $path "# stand-in of $key\n"
+        }
+    }
+    return $build
+}
+
 test third-2 {the model file holds the third-order coefficients and figures of each edge beside the second-order ones} {
     set net [ovenwire::nets::loaded [dict get $nets x1_m4_60] [file join $cases parasitics_tiny.lib]]
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty tt]]
     set solution [ovenwire::nets::thermal $stack $net 25.0]
     set path [file join [makeDirectory third_out] x1_m4_60.model.csv]
-    ovenwire::nets::write_model $path x1_m4_60 tt $net $solution [ovenwire::nets::model $stack $net $solution $header $fits]
+    ovenwire::nets::write_model $path x1_m4_60 tt $net $solution [ovenwire::nets::model $stack $net $solution $header $fits] \
+        [model_inputs_build [file join [file dirname $path] build] $net]
     set keys [lmap line [split [slurp $path] \n] {lindex [split $line ,] 0}]
     removeDirectory third_out
     lmap key {b1_third_rise b2_third_rise b3_third_fall delay_third_order_rise slew_third_order_fall delay_second_order_rise delay_one_pole_fall derate_rise} {
@@ -319,23 +330,46 @@ test model-4 {a driver with no fit fails} -body {
     ovenwire::nets::model $stack $net [ovenwire::nets::thermal $stack $net 25.0] $header [dict remove $fits ICGx1_ASAP7_75t_R]
 } -returnCodes error -result {net x1_m4_25: driver ICGx1_ASAP7_75t_R has no fit}
 
-# A fit whose characterisation was run again, or has gone, after the fit was written
-test fits-1 {the delay stage refuses a fit older than its characterisation, or made from one that is gone} -body {
+# Fits of ICGx1 at tt in a build: a stand-in characterisation and netlist, the made-up ramp fits of
+# drivers_fits.csv, and a ramp behind 4 kohm with 0.3 fF at its pin as its current source, each with
+# the record that its stage writes
+proc icgx1_fits {build} {
+    ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.csv] "# characterisation\n"
+    ovenwire::files::write [file join $build netlist ICGx1_ASAP7_75t_R.sp] "* stand-in netlist of ICGx1_ASAP7_75t_R\n"
+    file mkdir [file join $build fit tt]
+    file copy -force [file join $::cases drivers_fits.csv] [file join $build fit tt drivers.csv]
+    record_fits [file join $build fit tt drivers.csv] tt $build
+    set table [ramp_csm [file join $build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 4000.0 fall 3000.0} 8.0 5.0]
+    record_csm $table ICGx1_ASAP7_75t_R tt $build
+    set source [dict create]
+    foreach edge {rise fall} {
+        foreach slew [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R slew] {
+            dict set source $edge $slew {cp 0.3e-15 worst 0.1}
+        }
+    }
+    ovenwire::drive::write_fits [dict create ICGx1_ASAP7_75t_R $source] [file join $build fit tt source.csv] tt \
+        [ovenwire::drivers::fit_inputs tt $build ICGx1_ASAP7_75t_R 1]
+    return $table
+}
+
+# A copied build whose characterisation was run again after the fit, while the original's was not
+test fits-1 {a fit reads in a copy of its build, and a copy whose characterisation or current table changed after the fit is refused by its own file, whatever the times} -body {
     set folder [makeDirectory fits_out]
     set build [file join $folder build]
-    set characterisation [ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
-    set text [string map [list tests/cases/fit_icg.csv $characterisation] [slurp [file join $cases drivers_fits.csv]]]
-    set fit [ovenwire::files::write [file join $build fit tt drivers.csv] $text]
-    set fresh [dict keys [ovenwire::nets::fits tt $build]]
-    file mtime $characterisation [expr {[file mtime $fit] + 1}]
-    catch {ovenwire::nets::fits tt $build} newer
-    file delete $characterisation
-    catch {ovenwire::nets::fits tt $build} gone
-    list $fresh [string match "*drivers.csv is older than *ICGx1_ASAP7_75t_R.csv; run the fit stage again" $newer] \
-        [string match "*drivers.csv was made from *ICGx1_ASAP7_75t_R.csv, which is gone; run the fit stage again" $gone]
+    icgx1_fits $build
+    set copy [file join $folder copy]
+    file copy $build $copy
+    set found [list [dict keys [ovenwire::nets::fits tt $copy]] [dict keys [ovenwire::nets::sources tt $copy ICGx1_ASAP7_75t_R]]]
+    set characterisation [file join $copy char tt ICGx1_ASAP7_75t_R.csv]
+    ovenwire::files::write $characterisation "# characterisation run again\n"
+    file mtime $characterisation [expr {[file mtime [file join $copy fit tt drivers.csv]] - 100}]
+    catch {ovenwire::nets::fits tt $copy} message
+    lappend found [string map [list $folder DIR] $message] [dict keys [ovenwire::nets::fits tt $build]]
+    catch {ovenwire::nets::sources tt $copy ICGx1_ASAP7_75t_R} message
+    lappend found [string map [list $folder DIR] $message]
 } -cleanup {
     removeDirectory fits_out
-} -result {ICGx1_ASAP7_75t_R 1 1}
+} -result {ICGx1_ASAP7_75t_R ICGx1_ASAP7_75t_R {DIR/copy/fit/tt/drivers.csv is stale: its char/tt/ICGx1_ASAP7_75t_R.csv (DIR/copy/char/tt/ICGx1_ASAP7_75t_R.csv) has changed since it was written; run the fit stage again (make drivers)} ICGx1_ASAP7_75t_R {DIR/copy/fit/tt/source.csv is stale: its char/tt/ICGx1_ASAP7_75t_R.csv (DIR/copy/char/tt/ICGx1_ASAP7_75t_R.csv) has changed since it was written; run the fit stage again (make drivers)}}
 
 # The gate's bound: 5 % of the ladder or 2 ps, whichever is larger, on either side
 test gate-1 {a figure just inside the bound passes and just past fails, above and below, at 5 % and at the 2 ps floor} {
@@ -348,10 +382,7 @@ test gate-1 {a figure just inside the bound passes and just past fails, above an
 # from the model's own figures: the rise 4 % late in delay, the fall 6 % late
 proc gate_build {name {top 1.0}} {
     set build [file join [makeDirectory $name] build]
-    set characterisation [ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
-    ovenwire::files::write [file join $build fit tt drivers.csv] \
-        [string map [list tests/cases/fit_icg.csv $characterisation] [slurp [file join $::cases drivers_fits.csv]]]
-    set table [ramp_csm [file join $build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 4000.0 fall 3000.0} 8.0 5.0]
+    set table [icgx1_fits $build]
 
     # Stall the rise at the given share of the swing: no current at or above it, so the final
     # current at the rail is still leakage and the table passes its check
@@ -365,14 +396,10 @@ proc gate_build {name {top 1.0}} {
             lappend lines [join $fields ,]
         }
         ovenwire::files::write $table [join $lines \n]\n
+        record_csm $table ICGx1_ASAP7_75t_R tt $build
+        ovenwire::drive::write_fits [ovenwire::drive::read_fits [file join $build fit tt source.csv]] [file join $build fit tt source.csv] tt \
+            [ovenwire::drivers::fit_inputs tt $build ICGx1_ASAP7_75t_R 1]
     }
-    set source [dict create]
-    foreach edge {rise fall} {
-        foreach slew [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R slew] {
-            dict set source $edge $slew {cp 0.3e-15 worst 0.1}
-        }
-    }
-    ovenwire::drive::write_fits [dict create ICGx1_ASAP7_75t_R $source] [file join $build fit tt source.csv] tt [list $characterisation $table]
     file mkdir [file join $build lib tt]
     file copy [write_library ${name}.lib {DFFHQNx1_ASAP7_75t_R {0.5874 0.6128}}] [file join $build lib tt ovenwire_tt.lib]
 
@@ -385,9 +412,8 @@ proc gate_build {name {top 1.0}} {
 
 # A made-up ladder file at tt that records the sample's nets and the build's inputs as the ladder stage does
 proc write_ladders {build sample rows} {
-    set record [ovenwire::ladder::record [ovenwire::nets::sample $sample] tt $build]
-    return [ovenwire::files::write [file join $build ladder tt ladder.csv] \
-        [join [concat [list "# made up"] $record [list $ovenwire::ladder::columns] $rows] \n]\n]
+    set record [ovenwire::ladder::record $::stack [ovenwire::nets::sample $sample] tt $build]
+    return [ovenwire::files::write [file join $build ladder tt ladder.csv] [ovenwire::ladder::file_text tt $record $rows]]
 }
 
 # Output of one check of bin/ovenwire on a build, with its exit status
@@ -473,7 +499,7 @@ test gate-6 {the ladder check refuses a row whose far end is before its near end
     check_run ladder $sample $build
 } -cleanup {
     removeDirectory gate_early
-} -result {1 {FAIL ladder tt: the check could not run (BUILD/ladder/tt/ladder.csv line 16: net a, reference rise: the far-end delay of 29.5 ps is not after the near-end delay of 30 ps)
+} -result {1 {FAIL ladder tt: the check could not run (BUILD/ladder/tt/ladder.csv line 20: net a, reference rise: the far-end delay of 29.5 ps is not after the near-end delay of 30 ps)
 check: 1 failed}}
 
 # 20 model runs in 2 s, and a ladder run of 3.5 s, which is 35 model runs; then 25 in 1.25 s against 0.2 s
@@ -529,7 +555,8 @@ test load-1 {a net's load is its load cell's CLK pin in the library; eta, lambda
         set model [ovenwire::nets::model $stack $net $solution $header $fits]
         set rise_only [ovenwire::nets::integrals $stack [dict replace $net load_capacitance [list rise $rise fall $rise]] $solution]
         set fall_only [ovenwire::nets::integrals $stack [dict replace $net load_capacitance [list rise $fall fall $fall]] $solution]
-        set text [slurp [ovenwire::nets::write_model [file join $folder $name.model.csv] $name tt $net $solution $model]]
+        set text [slurp [ovenwire::nets::write_model [file join $folder $name.model.csv] $name tt $net $solution $model \
+            [model_inputs_build [file join $folder build] $net]]]
         lappend found [list [expr {abs([dict get $net load_capacitance rise] - $rise) <= 1e-12 * $rise}] \
             [expr {[dict get $model edges rise load] == [dict get $net load_capacitance rise]}] \
             [expr {[dict get $model three lambda] == [dict get $rise_only three lambda]}] \
@@ -550,19 +577,7 @@ test load-2 {a net whose load cell is missing from the library is refused by net
 test stage-2 {the delay stage refuses by name a net whose load cell the library lacks, and writes the others} -body {
     set folder [makeDirectory delay_out]
     set build [file join $folder build]
-    set characterisation [ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
-    set text [string map [list tests/cases/fit_icg.csv $characterisation] [slurp [file join $cases drivers_fits.csv]]]
-    ovenwire::files::write [file join $build fit tt drivers.csv] $text
-
-    # A ramp behind 4 kohm as ICGx1's current source, with 0.3 fF at its pin
-    set table [ramp_csm [file join $build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 4000.0 fall 3000.0} 8.0 5.0]
-    set source [dict create]
-    foreach edge {rise fall} {
-        foreach slew [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R slew] {
-            dict set source $edge $slew {cp 0.3e-15 worst 0.1}
-        }
-    }
-    ovenwire::drive::write_fits [dict create ICGx1_ASAP7_75t_R $source] [file join $build fit tt source.csv] tt [list $characterisation $table]
+    icgx1_fits $build
     set path [file join $build lib tt ovenwire_tt.lib]
     file mkdir [file dirname $path]
     file copy [write_library no_dll.lib {DFFHQNx1_ASAP7_75t_R {0.5874 0.6128}}] $path

@@ -42,12 +42,11 @@ proc model_csv {path figures {skip {}} {extra {}}} {
 # Ladder file of a corner, in ps, one row a net, wire and edge, that records the nets given and
 # the build's inputs at tt as the ladder stage does, or no record without nets
 proc ladder_csv {path rows {nets {}} {build ""}} {
-    set record {}
     if {[dict size $nets]} {
-        set record [ovenwire::ladder::record $nets tt $build]
+        set record [ovenwire::ladder::record [ovenwire::stack::load] $nets tt $build]
+        return [makeFile [string trimright [ovenwire::ladder::file_text tt $record $rows] \n] $path]
     }
-    return [makeFile [join [concat [list "# made-up ladder"] $record \
-        [list net,wire,edge,near_delay_ps,far_delay_ps,near_slew_ps,far_slew_ps] $rows] \n] $path]
+    return [makeFile [join [concat [list "# made-up ladder"] [list net,wire,edge,near_delay_ps,far_delay_ps,near_slew_ps,far_slew_ps] $rows] \n] $path]
 }
 
 set folder [makeDirectory netsreport_out]
@@ -88,6 +87,9 @@ set nets [ovenwire::nets::sample $sample]
 file mkdir [file join $build nets tt]
 file copy -force [model_csv n1.model.csv $n1] [file join $build nets tt n1.model.csv]
 file copy -force [model_csv n2.model.csv {rise {60 70 61 72 50 58.5 69.5 49.2} fall {55 65 56 66 46 54.3 64.2 45.1}}] [file join $build nets tt n2.model.csv]
+foreach name {n1 n2} {
+    record_model [file join $build nets tt $name.model.csv] $name [dict get $nets $name] tt $build
+}
 set ladder_rows {n1,hot,rise,35.5,39,50,50 n1,hot,fall,27,31,38,38 n1,reference,rise,35.5,38.9,50,50 n1,reference,fall,27,30.9,38,38
     n2,hot,rise,49,58,60,69 n2,hot,fall,45,54,60,64 n2,reference,rise,49,57.9,60,69 n2,reference,fall,45,53.9,60,64}
 foreach cell {ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R} {
@@ -140,7 +142,33 @@ test report-5 {a ladder file that records nothing, another net or a changed netl
     lappend found [catch {ovenwire::report::nets $stale $::root tt $nets} message] [string map [list $stale BUILD] $message]
     file copy -force [ladder_csv bare_ladder.csv $ladder_rows] [file join $stale ladder tt ladder.csv]
     lappend found [catch {ovenwire::report::nets $stale $::root tt $nets} message] [string map [list $stale BUILD] $message]
-} -result {1 {BUILD/ladder/tt/ladder.csv is stale: net n2 was run as 'ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M5 0.00015 4e-11 9950000000.0', but is now 'ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M5 9.999999999999999e-5 4e-11 9950000000.0'; run the ladder stage again} 1 {BUILD/ladder/tt/ladder.csv is stale: its netlist DLLx1_ASAP7_75t_R (BUILD/netlist/DLLx1_ASAP7_75t_R.sp) has changed since the ladders were run; run the ladder stage again} 1 {BUILD/ladder/tt/ladder.csv records no corner; run the ladder stage again}}
+} -result {1 {BUILD/ladder/tt/ladder.csv is stale: net n2 was run as 'ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M5 0.00015 4e-11 9950000000.0', but is now 'ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M5 9.999999999999999e-5 4e-11 9950000000.0'; run the ladder stage again} 1 {BUILD/ladder/tt/ladder.csv is stale: its netlist/DLLx1_ASAP7_75t_R.sp (BUILD/netlist/DLLx1_ASAP7_75t_R.sp) has changed since it was written; run the ladder stage again} 1 {BUILD/ladder/tt/ladder.csv records no corner; run the ladder stage again}}
+
+test report-6 {a model file of a net changed in the sample since, of another corner, or changed after it was written, and a changed input, fail by file} -body {
+    set copy [file join $folder model_build]
+    file delete -force $copy
+    file copy $build $copy
+    set found {}
+    proc attempt {nets} {
+        catch {ovenwire::report::nets $::copy $::root tt $nets} message
+        return [regsub {checksum [0-9a-f]{8}} [string map [list $::copy BUILD] $message] {checksum *}]
+    }
+    set model [file join $copy nets tt n2.model.csv]
+    set text [slurp $model]
+
+    # The sample's n2 driven at 20 ps in place of 40, its ladder run again
+    set faster [dict replace $nets n2 [dict replace [dict get $nets n2] slew 2e-11]]
+    file copy -force [ladder_csv faster_ladder.csv $ladder_rows $faster $copy] [file join $copy ladder tt ladder.csv]
+    lappend found [attempt $faster]
+    file copy -force [ladder_csv same_ladder.csv $ladder_rows $nets $copy] [file join $copy ladder tt ladder.csv]
+    ovenwire::files::write $model [ovenwire::record::seal [regsub {# checksum: \S+\n$} [string map {"# corner: tt" "# corner: ss"} $text] ""] #]
+    lappend found [attempt $nets]
+    ovenwire::files::write $model [regsub -line {^delay_source_rise,.*$} $text {delay_source_rise,59.5e-12,s}]
+    lappend found [attempt $nets]
+    ovenwire::files::write $model $text
+    ovenwire::files::write [file join $copy fit tt source.csv] "# another fit\n"
+    lappend found [attempt $nets]
+} -result {{BUILD/nets/tt/n2.model.csv line 3: the model is of net 'n2 ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M5 9.999999999999999e-5 4e-11 9950000000.0', but the sample's net is 'n2 ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R M5 9.999999999999999e-5 2e-11 9950000000.0'; run the delay stage again} {BUILD/nets/tt/n2.model.csv holds the model of corner ss, not tt; run the delay stage again} {BUILD/nets/tt/n2.model.csv was changed after it was written: its text no longer gives its checksum *; run the delay stage again} {BUILD/nets/tt/n1.model.csv is stale: its fit/tt/source.csv (BUILD/fit/tt/source.csv) has changed since it was written; run the delay stage again}}
 
 test report-4 {a sample net with no model file fails by net} -body {
     file delete [file join $build nets tt n2.model.csv]

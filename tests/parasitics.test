@@ -25,7 +25,7 @@ proc make_build {name cells corners} {
         file copy -force $::tiny [file join $build lib $corner ovenwire_$corner.lib]
         set characterisation [ovenwire::files::write [file join $build char $corner ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
         set fits [string map [list CHARACTERISATION $characterisation] [slurp [file join $::cases parasitics_fits.csv]]]
-        file mtime [ovenwire::files::write [file join $build fit $corner drivers.csv] $fits] [expr {[file mtime $characterisation] + 1}]
+        record_fits [ovenwire::files::write [file join $build fit $corner drivers.csv] $fits] $corner $build
     }
     return $build
 }

@@ -205,17 +205,18 @@ test report-1 {a row of the report holds the source's error against the cell, an
     ovenwire::files::write [file join $build netlist ICGx1_ASAP7_75t_R.sp] "* stand-in\n"
     set characterisation [ovenwire::files::write [file join $build char tt ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
     set fits [string map [list CHARACTERISATION $characterisation] [slurp [file join $cases parasitics_fits.csv]]]
-    ovenwire::files::write [file join $build fit tt drivers.csv] $fits
+    record_fits [ovenwire::files::write [file join $build fit tt drivers.csv] $fits] tt $build
 
     # The current source: a ramp behind 4 kohm, with 0.3 fF at the pin
     set csm [ramp_csm [file join $build csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 4000.0 fall 3000.0} 8.0 5.0]
+    record_csm $csm ICGx1_ASAP7_75t_R tt $build
     set cps [dict create]
     foreach edge {rise fall} {
         foreach slew [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R slew] {
             dict set cps $edge $slew {cp 0.3e-15 worst 0.1}
         }
     }
-    ovenwire::drive::write_fits [dict create ICGx1_ASAP7_75t_R $cps] [file join $build fit tt source.csv] tt [list $characterisation $csm]
+    ovenwire::drive::write_fits [dict create ICGx1_ASAP7_75t_R $cps] [file join $build fit tt source.csv] tt [ovenwire::drivers::fit_inputs tt $build ICGx1_ASAP7_75t_R 1]
     set table [write_table [file join $build piload tt ICGx1_ASAP7_75t_R.csv] [table_rows ICGx1_ASAP7_75t_R]]
     file mtime $table [expr {[clock seconds] + 1}]
     set text [slurp [ovenwire::piload::report $build $root tt ICGx1_ASAP7_75t_R]]

@@ -145,7 +145,7 @@ proc fitted_build {name corner} {
     file copy -force [file join $::root models $corner ovenwire_$corner.lib] [file join $build lib $corner]
     set characterisation [ovenwire::files::write [file join $build char $corner ICGx1_ASAP7_75t_R.csv] "# characterisation\n"]
     set fits [string map [list CHARACTERISATION $characterisation] [slurp [file join $::cases parasitics_fits.csv]]]
-    file mtime [ovenwire::files::write [file join $build fit $corner drivers.csv] $fits] [expr {[file mtime $characterisation] + 1}]
+    record_fits [ovenwire::files::write [file join $build fit $corner drivers.csv] $fits] $corner $build
     return $build
 }
 
@@ -240,11 +240,13 @@ test report-1 {a row of each table of the written report matches the hand calcul
         ovenwire::files::write [file join $build nets ss $name.model.csv] [join $model \n]\n
     }
     set nets [ovenwire::nets::sample $pair]
+    foreach name {a b} {
+        record_model [file join $build nets ss $name.model.csv] $name [dict get $nets $name] ss $build
+    }
     foreach cell {ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R ICGx4_ASAP7_75t_R DLLx1_ASAP7_75t_R} {
         ovenwire::files::write [file join $build netlist $cell.sp] "* stand-in netlist of $cell\n"
     }
-    ovenwire::files::write [file join $build ladder ss ladder.csv] [join [concat [list "# made up"] [ovenwire::ladder::record $nets ss $build] \
-        [list net,wire,edge,near_delay_ps,far_delay_ps,near_slew_ps,far_slew_ps] $ladder] \n]\n
+    ovenwire::files::write [file join $build ladder ss ladder.csv] [ovenwire::ladder::file_text ss [ovenwire::ladder::record [ovenwire::stack::load] $nets ss $build] $ladder]
     set text [slurp [ovenwire::sta::report $build $root ss $nets]]
     list [expr {[string first "| a | ss | rise | 48.00 | 50.00 | +4.17 % | 50.50 | +0.50 ps | 50.0000 |" $text] > 0}] \
         [expr {[string first "| a | ss | rise | 12.00 | 10.00 | -16.67 % | 10.10 | -15.83 % | 11.00 |" $text] > 0}] \
@@ -252,7 +254,7 @@ test report-1 {a row of each table of the written report matches the hand calcul
         [catch {ovenwire::sta::report $build $root ss [dict replace $nets a [dict replace [dict get $nets a] slew 2e-11]]} message] \
         [string match "*ladder.csv is stale: net a was run as *, but is now *" $message] \
         [catch {ovenwire::files::write [file join $build netlist DLLx1_ASAP7_75t_R.sp] "* changed\n"; ovenwire::sta::report $build $root ss $nets} message] \
-        [string match "*ladder.csv is stale: its netlist DLLx1_ASAP7_75t_R (*) has changed since the ladders were run*" $message]
+        [string match "*ladder.csv is stale: its netlist/DLLx1_ASAP7_75t_R.sp (*) has changed since it was written*" $message]
 } {1 1 1 1 1 1 1}
 
 # The SDF view must give the hot arrival and wire delay within 0.001 ps, whichever is the larger.

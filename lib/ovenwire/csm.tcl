@@ -287,9 +287,35 @@ proc ovenwire::csm::run {name corner build} {
         error "$name at $corner: $message, see $failed"
     }
     set text [join [concat [list "# $name at $corner, output current into GCLK held at each level, written by ovenwire::csm::run" \
-        "# state: [ovenwire::characterise::state_text $state]; CLK rises then falls, times from its 50 % point in ps, current from the cell into GCLK in uA" \
-        "# vdd: $vdd V" "# points: $points an edge" "# rows: [llength $rows]" $columns] $rows] \n]
-    return [ovenwire::files::write $csv $text\n]
+        "# state: [ovenwire::characterise::state_text $state]; CLK rises then falls, times from its 50 % point in ps, current from the cell into GCLK in uA"] \
+        [ovenwire::record::lines # $corner [ovenwire::record::sums [inputs $name $corner $build]]] \
+        [list "# vdd: $vdd V" "# points: $points an edge" "# rows: [llength $rows]" $columns] $rows] \n]
+    return [ovenwire::files::write $csv [ovenwire::record::seal $text\n #]]
+}
+
+# Files that a driver's table is made from, by key: the deck template, the corner's models and
+# header, the BSIM-CMG library and the driver's netlist by its path under the build
+proc ovenwire::csm::inputs {name corner build} {
+    return [dict create deck [file join $ovenwire::deck::root csm.sp] models [ovenwire::kit::model_card $corner] \
+        osdi [ovenwire::kit::osdi] header [ovenwire::kit::seq_liberty $corner] netlist/$name.sp [file join $build netlist $name.sp]]
+}
+
+# A driver's table of a corner, refused when it is another corner's, holds another supply than the
+# corner's header, or was made from files that have changed or are gone
+proc ovenwire::csm::table {name corner build} {
+    set path [file join $build csm $corner $name.csv]
+    set again "run the csm stage again (make csm)"
+    if {![file readable $path]} {
+        error "$path is missing; run the csm stage first (make csm)"
+    }
+    ovenwire::record::verify $path # $corner [inputs $name $corner $build] "current table" $again
+    set table [read_table $path $name]
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+    set supply [dict get $header operating_conditions voltage]
+    if {abs([dict get $table vdd] - $supply) > 1e-9 * $supply} {
+        error "$path holds currents at a supply of [dict get $table vdd] V, not the $supply V of corner $corner; $again"
+    }
+    return $table
 }
 
 # A driver's table: its path, vdd, grid by edge and slew (times in ps) and data by edge, slew and

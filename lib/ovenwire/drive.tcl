@@ -417,7 +417,7 @@ proc ovenwire::drive::edge_source {data fits edge slew} {
 }
 
 # Written fits of the source: cell, edge, grid slew, pin capacitance and worst share on the lumped loads
-proc ovenwire::drive::write_fits {fits_by_cell path corner sources} {
+proc ovenwire::drive::write_fits {fits_by_cell path corner inputs} {
     variable columns
     set rows {}
     dict for {cell fits} $fits_by_cell {
@@ -428,10 +428,9 @@ proc ovenwire::drive::write_fits {fits_by_cell path corner sources} {
             }
         }
     }
-    set lines [list "# Ovenwire current sources at $corner, written by bin/ovenwire fit" \
-        "# cp_ff: the pin capacitance fitted beside the held-output currents; worst_share: the worst error on the lumped loads over the specification's allowance" \
-        "# fitted from: [list {*}$sources]" "# rows: [llength $rows]" $columns {*}$rows]
-    return [ovenwire::files::write $path [join $lines \n]\n]
+    set titles [list "# Ovenwire current sources at $corner, written by bin/ovenwire fit" \
+        "# cp_ff: the pin capacitance fitted beside the held-output currents; worst_share: the worst error on the lumped loads over the specification's allowance"]
+    return [ovenwire::files::write $path [ovenwire::drivers::fit_text $titles $corner $inputs $columns $rows]]
 }
 
 # Fits of the source by cell, edge and slew, each with cp in F and its worst share. A cp at an end

@@ -62,30 +62,24 @@ proc ovenwire::drivers::write_corner {corner build cells} {
     set fits_by_cell [dict create]
     set sources_by_cell [dict create]
     set views {}
-    set sources {}
-    set tables {}
-    foreach {cell characterisation} [ovenwire::liberty::characterised $corner $build $drivers] {
-        set source [file normalize [file join $build char $corner $cell.csv]]
-        set table [file normalize [file join $build csm $corner $cell.csv]]
-        if {![file readable $table]} {
-            error "$table is missing; run the csm stage first (make csm)"
-        }
-        ovenwire::files::fresh $table [list [file join $build netlist $cell.sp]] csm
-        set data [ovenwire::csm::read_table $table $cell]
+    set characterised [ovenwire::liberty::characterised $corner $build $drivers]
+    set ramp_inputs [fit_inputs $corner $build [dict keys $characterised]]
+    set source_inputs [fit_inputs $corner $build [dict keys $characterised] 1]
+    foreach {cell characterisation} $characterised {
+        set source [file join $build char $corner $cell.csv]
+        set data [ovenwire::csm::table $cell $corner $build]
         dict set fits_by_cell $cell [ovenwire::fit::fit_cell $source $header $cell]
         set fitted [ovenwire::drive::fit_cell $cell $characterisation $data $header]
         dict set sources_by_cell $cell $fitted
         lappend views $cell [view_data $cell $data $fitted $characterisation $header]
-        lappend sources $source
-        lappend tables $table
     }
 
     # Write the view, then the parameters that the delay stage reads
     set text [ovenwire::liberty::library_text $name $header $views \
         "Ovenwire driver views at $corner, written by bin/ovenwire fit: each table is the driver's current source (its output current with the output held, from ngspice, and a fitted pin capacitance) into the grid load"]
     ovenwire::files::write $library $text
-    set figures [ovenwire::fit::write_csv $fits_by_cell $folder $corner $sources]
-    lappend figures [ovenwire::drive::write_fits $sources_by_cell [file join $folder source.csv] $corner [concat $sources $tables]]
+    set figures [ovenwire::fit::write_csv $fits_by_cell $folder $corner $ramp_inputs]
+    lappend figures [ovenwire::drive::write_fits $sources_by_cell [file join $folder source.csv] $corner $source_inputs]
     return [list $library {*}$figures]
 }
 
@@ -101,13 +95,56 @@ proc ovenwire::drivers::comment {path lines key} {
     error "$path has no '# $key:' line; run the fit stage again"
 }
 
-# Characterisation files that a parameter file was fitted from
-proc ovenwire::drivers::sources {path} {
-    set value [comment $path [ovenwire::files::lines $path] "fitted from"]
-    if {![string is list $value] || ![llength $value]} {
-        error "$path: '# fitted from: $value' names no characterisation file"
+# Files that a corner's fits are made from, by key: the corner's header and each driver's
+# characterisation, and for the current source also its held-output currents, each by its path
+# under the build, so that a moved build still reads its fits
+proc ovenwire::drivers::fit_inputs {corner build cells {tables 0}} {
+    set inputs [dict create header [ovenwire::kit::seq_liberty $corner]]
+    foreach cell $cells {
+        dict set inputs char/$corner/$cell.csv [file join $build char $corner $cell.csv]
+        if {$tables} {
+            dict set inputs csm/$corner/$cell.csv [file join $build csm $corner $cell.csv]
+        }
     }
-    return $value
+    return $inputs
+}
+
+# Text of a fit file: its titles, its record, its row count, columns and rows, closed by its checksum
+proc ovenwire::drivers::fit_text {titles corner inputs columns rows} {
+    set lines [concat $titles [ovenwire::record::lines # $corner [ovenwire::record::sums $inputs]] \
+        [list "# rows: [llength $rows]" $columns] $rows]
+    return [ovenwire::record::seal [join $lines \n]\n #]
+}
+
+# Path of a corner's fit file, refused unless it holds that corner's fits whole, made from the
+# header and the files under the build that it records as they are now, with every cell of its
+# rows among them; tables asks for the held-output currents too
+proc ovenwire::drivers::verified {path corner build cells_of {tables 0}} {
+    set again "run the fit stage again (make drivers)"
+    if {![file readable $path]} {
+        error "$path is missing; run the fit stage first (make drivers)"
+    }
+    set record [ovenwire::record::parse $path [ovenwire::files::text $path] #]
+    set inputs [dict create header [ovenwire::kit::seq_liberty $corner]]
+    foreach key [ovenwire::record::build_keys $record] {
+        dict set inputs $key [file join $build $key]
+    }
+    set keys [list apply {{corner again path record} {
+        foreach key [ovenwire::record::build_keys $record] {
+            if {![regexp "^(char|csm)/$corner/\[^/\]+\\.csv\$" $key]} {
+                error "$path records $key, which is not a characterisation or a current table of corner $corner; $again"
+            }
+        }
+    }} $corner $again]
+    set record [ovenwire::record::verify $path # $corner $inputs fits $again kit header inspect $keys]
+    foreach cell [{*}$cells_of $path] {
+        foreach kind [expr {$tables ? {char csm} : {char}}] {
+            if {![dict exists $record sums $kind/$corner/$cell.csv]} {
+                error "$path records no $kind/$corner/$cell.csv, from which its $cell rows must come; $again"
+            }
+        }
+    }
+    return $path
 }
 
 # Fitted parameters of a corner, by cell, edge and slew, in SI

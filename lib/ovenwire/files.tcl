@@ -308,3 +308,79 @@ proc ovenwire::record::check {path record corner sums paths what again} {
     }
     return $path
 }
+
+# Kit files of a corner by key, which tell one corner's build file from another's
+proc ovenwire::record::corner_inputs {corner keys} {
+    set found [dict create]
+    foreach key $keys {
+        switch -- $key {
+            header {dict set found header [ovenwire::kit::seq_liberty $corner]}
+            models {dict set found models [ovenwire::kit::model_card $corner]}
+            default {error "no kit file of a corner is known by the key $key"}
+        }
+    }
+    return $found
+}
+
+# Keys of a record that are files under the build, by their path relative to it
+proc ovenwire::record::build_keys {record} {
+    return [lsearch -all -inline -glob [dict keys [dict get $record sums]] */*]
+}
+
+# Record and text of a build file, refused unless it holds the corner asked for, is whole as
+# written, and was made from the inputs given by key as they are now. A file whose corner line was
+# changed is told by its kit files, which match another corner's. Options: labels and repeated
+# (the file's own record lines, as parse takes them), kit (the keys that differ by corner) and
+# inspect (a command given the path and the record, run before the checksum is read so that a
+# garbled line is named by its number).
+proc ovenwire::record::verify {path prefix corner inputs what again args} {
+    set options [dict merge {labels {} repeated {} kit {header models} inspect {}} $args]
+    set text [ovenwire::files::text $path $what]
+    set record [parse $path $text $prefix [dict get $options labels] [dict get $options repeated]]
+    set found [dict get $record corner]
+    if {$found eq ""} {
+        error "$path records no corner; $again"
+    }
+    if {$found ne $corner} {
+        error "$path holds the $what of corner $found, not $corner; $again"
+    }
+
+    # Tell another corner's file by its kit files
+    set recorded [dict get $record sums]
+    set keys [lmap key [dict get $options kit] {expr {[dict exists $recorded $key] ? $key : [continue]}}]
+    if {[llength $keys]} {
+        foreach other [ovenwire::kit::corner_names] {
+            if {$other eq $corner} {
+                continue
+            }
+            set same 1
+            dict for {key input} [corner_inputs $other $keys] {
+                if {[checksum $input] ne [dict get $recorded $key]} {
+                    set same 0
+                }
+            }
+            if {$same} {
+                error "$path says corner $corner but holds the $what of corner $other, whose [join $keys { and }] it was made from; $again"
+            }
+        }
+    }
+
+    if {[dict get $options inspect] ne ""} {
+        {*}[dict get $options inspect] $path $record
+    }
+    set body [opened $path $prefix $again $what]
+    inputs $path $record $corner $inputs $what $again
+    return [dict replace $record body $body]
+}
+
+# Refuse a record that lacks or differs from an input given by key as it is now, or one gone
+proc ovenwire::record::inputs {path record corner inputs what again} {
+    set sums [dict create]
+    dict for {key input} $inputs {
+        if {![file readable $input]} {
+            error "$path was made from its $key ($input), which is gone; $again"
+        }
+        dict set sums $key [checksum $input]
+    }
+    return [check $path $record $corner $sums $inputs $what $again]
+}

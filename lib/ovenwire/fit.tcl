@@ -425,9 +425,9 @@ proc ovenwire::fit::at_slew {fits slew} {
 }
 
 # Driver parameters and every residual of the cells at one corner
-# The parameter file names the characterisations it was fitted from, for a later freshness check,
-# and its row count, so that a file cut short is refused.
-proc ovenwire::fit::write_csv {fits_by_cell folder corner sources} {
+# The parameter file records the characterisations it was fitted from, for a later freshness
+# check, and its row count, so that a file cut short is refused.
+proc ovenwire::fit::write_csv {fits_by_cell folder corner inputs} {
     variable columns
     set title "# Ovenwire drivers at $corner, written by bin/ovenwire fit"
     set rows {}
@@ -456,8 +456,7 @@ proc ovenwire::fit::write_csv {fits_by_cell folder corner sources} {
             }
         }
     }
-    set lines [list $title "# fitted from: [list {*}$sources]" "# rows: [llength $rows]" $columns {*}$rows]
-    set drivers [ovenwire::files::write [file join $folder drivers.csv] [join $lines \n]\n]
+    set drivers [ovenwire::files::write [file join $folder drivers.csv] [ovenwire::drivers::fit_text [list $title] $corner $inputs $columns $rows]]
     set residuals [ovenwire::files::write [file join $folder drivers_residuals.csv] [join $points \n]\n]
     return [list $drivers $residuals]
 }

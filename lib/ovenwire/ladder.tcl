@@ -43,8 +43,10 @@ proc ovenwire::ladder::temperatures {net thermal wire count} {
     return $found
 }
 
-# Ladder deck of one net: driver netlist, the wire hot or at T_ref, load netlist
-proc ovenwire::ladder::deck {path name net stack corner header build wire {count ""} {stretch 1}} {
+# Values of one net's ladder deck: driver netlist, the wire hot or at T_ref, load netlist
+# Neutral values name each file by its record key in place of its path and its ports, so that the
+# checksum of a deck filled with them is the same in a moved build and needs no netlist read.
+proc ovenwire::ladder::deck_values {name net stack corner header build wire {count ""} {stretch 1} {neutral 0}} {
     variable segments
     if {$count eq ""} {
         set count $segments
@@ -60,24 +62,33 @@ proc ovenwire::ladder::deck {path name net stack corner header build wire {count
     set netlists {}
     foreach cell [list $driver $load] {
         set netlist [file join $build netlist $cell.sp]
-        if {![file readable $netlist]} {
+        if {!$neutral && ![file readable $netlist]} {
             error "net $name: $netlist is missing; run the netlist stage for $cell"
         }
         lappend netlists $netlist
     }
 
     # Connect the driver to the wire and hold every data pin of the load low
-    set ports [dict create VSS vss VDD vdd ENA ena SE se CLK clk GCLK near]
-    set driver_ports [lmap port [ovenwire::netlist::ports [lindex $netlists 0] $driver] {dict get $ports $port}]
-    set load_ports [lmap port [ovenwire::netlist::ports [lindex $netlists 1] $load] {
-        switch -- $port {
-            VSS {string cat vss}
-            VDD {string cat vdd}
-            CLK {string cat far}
-            D - SE - SI {string cat data}
-            default {string cat load_[string tolower $port]}
-        }
-    }]
+    if {$neutral} {
+        set models models
+        set netlists [list netlist/$driver.sp netlist/$load.sp]
+        set driver_ports "ports of netlist/$driver.sp"
+        set load_ports "ports of netlist/$load.sp"
+    } else {
+        set models [ovenwire::kit::model_card $corner]
+        set netlists [lmap netlist $netlists {file normalize $netlist}]
+        set ports [dict create VSS vss VDD vdd ENA ena SE se CLK clk GCLK near]
+        set driver_ports [join [lmap port [ovenwire::netlist::ports [lindex $netlists 0] $driver] {dict get $ports $port}] " "]
+        set load_ports [join [lmap port [ovenwire::netlist::ports [lindex $netlists 1] $load] {
+            switch -- $port {
+                VSS {string cat vss}
+                VDD {string cat vdd}
+                CLK {string cat far}
+                D - SE - SI {string cat data}
+                default {string cat load_[string tolower $port]}
+            }
+        }] " "]
+    }
 
     # Time the window from the input ramp, the edge expected from the wire and a load, and
     # twice the wire's own RC, which sets how long the far end takes to settle on a long line.
@@ -89,14 +100,14 @@ proc ovenwire::ladder::deck {path name net stack corner header build wire {count
         + 2.5 * [ovenwire::characterise::guess $driver $corner [expr {([dict get $layer c] * [dict get $net length] + 10e-15) * 1e15}]])}]
     set lead 20e-12
     set values [dict create net $name driver $driver load $load layer [dict get $layer name] corner $corner wire $wire \
-        segments $count models [ovenwire::kit::model_card $corner] driver_netlist [file normalize [lindex $netlists 0]] \
-        load_netlist [file normalize [lindex $netlists 1]] temp [dict get $condition temperature] \
+        segments $count models $models driver_netlist [lindex $netlists 0] load_netlist [lindex $netlists 1] \
+        temp [dict get $condition temperature] \
         reference $ovenwire::stack::reference_temperature vdd [dict get $condition voltage] \
         ramp [ovenwire::deck::seconds $ramp] ramp_fall [ovenwire::deck::seconds [ovenwire::characterise::ramp $header [dict get $net slew] fall]] \
         lead [ovenwire::deck::seconds $lead] first [ovenwire::deck::seconds [expr {$lead + 2.0 * $window}]] \
         second [ovenwire::deck::seconds [expr {$lead + 3.0 * $window}]] stop [ovenwire::deck::seconds [expr {$lead + 4.0 * $window}]] \
         settled [ovenwire::deck::seconds [expr {$lead + 3.99 * $window}]] \
-        driver_ports [join $driver_ports " "] load_ports [join $load_ports " "] \
+        driver_ports $driver_ports load_ports $load_ports \
         wire_lines [wire_lines $net $layer [temperatures $net $thermal $wire $count]] \
         print_step [ovenwire::deck::seconds [expr {$window / 2000.0}]] max_step [ovenwire::deck::seconds [expr {max($ramp, 20e-12) / 20.0}]]]
     foreach edge {rise fall} {
@@ -105,8 +116,20 @@ proc ovenwire::ladder::deck {path name net stack corner header build wire {count
         dict set values lower_$edge [expr {[dict get $header slew_lower_threshold_pct_$edge] / 100.0}]
         dict set values upper_$edge [expr {[dict get $header slew_upper_threshold_pct_$edge] / 100.0}]
     }
+    return $values
+}
+
+# Ladder deck of one net, written
+proc ovenwire::ladder::deck {path name net stack corner header build wire {count ""} {stretch 1}} {
+    set values [deck_values $name $net $stack $corner $header $build $wire $count $stretch]
     ovenwire::files::write $path [ovenwire::deck::fill [ovenwire::deck::template ladder] $values]
     return $path
+}
+
+# Checksum of one net's deck as the ladder stage first runs it, with its files named by key
+proc ovenwire::ladder::deck_checksum {name net stack corner header build wire} {
+    set values [deck_values $name $net $stack $corner $header $build $wire "" 1 1]
+    return [ovenwire::record::text_checksum [ovenwire::deck::fill [ovenwire::deck::template ladder] $values]]
 }
 
 # Figures of one ladder run in s, with the far end low before the rise and settled after each edge
@@ -148,7 +171,7 @@ proc ovenwire::ladder::run {stack nets corners build} {
     set written {}
     foreach corner $corners {
         set path [file join $build ladder $corner ladder.csv]
-        set record [record $nets $corner $build]
+        set record [record $stack $nets $corner $build]
         set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
         set vdd [dict get $header operating_conditions voltage]
         set folder [file join $build ladder $corner]
@@ -177,7 +200,7 @@ proc ovenwire::ladder::run {stack nets corners build} {
             }
             error "[dict size $failures] ladder runs gave no figures:\n[join $lines \n]"
         }
-        set rows [list "# Ladders at $corner, written by bin/ovenwire ladder" {*}$record $columns]
+        set rows {}
         dict for {name net} $nets {
             foreach wire {hot reference} {
                 set found [dict get $results [list $name $wire]]
@@ -190,7 +213,7 @@ proc ovenwire::ladder::run {stack nets corners build} {
                 }
             }
         }
-        lappend written [ovenwire::files::write $path [join $rows \n]\n]
+        lappend written [ovenwire::files::write $path [file_text $corner $record $rows]]
     }
     return $written
 }
@@ -221,38 +244,24 @@ proc ovenwire::ladder::results {path} {
     return $found
 }
 
-# Content checksum of a file, so that a file written again unchanged still matches
-proc ovenwire::ladder::checksum {path} {
-    if {![file readable $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path rb]
-    try {
-        return [format %08x [zlib crc32 [read $channel]]]
-    } finally {
-        close $channel
-    }
-}
-
 # Files that a corner's ladders are made from, by key: the deck template, the corner's models,
 # the BSIM-CMG library, the corner's header, the stack's technology LEF, layer RC and declared
-# sizes, and each net's driver and load netlists
+# sizes, the model's constants and the code of the profile that sets each hot section, and each
+# net's driver and load netlists by their path under the build
 # The stack is taken as every stage loads it, from the kit's own files and the declared sizes.
-# The model's constants (lib/ovenwire/constants.tcl) are left out on purpose, though the hot
-# profile in each deck is computed with them: the beta fault patches them in a copy of the tree to
-# hold the changed model against the unchanged ladders.
 proc ovenwire::ladder::inputs {nets corner build} {
-    set declared [file join [file dirname $ovenwire::deck::root] tech asap7 stack.tcl]
+    set root [file dirname $ovenwire::deck::root]
     set inputs [dict create deck [file join $ovenwire::deck::root ladder.sp] models [ovenwire::kit::model_card $corner] \
         osdi [ovenwire::kit::osdi] header [ovenwire::kit::seq_liberty $corner] lef [ovenwire::stack::tech_lef] \
-        setrc [ovenwire::stack::setrc] stack $declared]
+        setrc [ovenwire::stack::setrc] stack [file join $root tech asap7 stack.tcl] \
+        constants [file join $root lib ovenwire constants.tcl] profile [file join $root lib ovenwire thermal.tcl]]
     dict for {name net} $nets {
         foreach cell [list [dict get $net driver] [dict get $net load]] {
             set netlist [file join $build netlist $cell.sp]
             if {![file readable $netlist]} {
                 error "net $name: $netlist is missing; run the netlist stage for $cell"
             }
-            dict set inputs "netlist $cell" $netlist
+            dict set inputs netlist/$cell.sp $netlist
         }
     }
     return $inputs
@@ -268,77 +277,87 @@ proc ovenwire::ladder::net_fields {name net} {
     return $fields
 }
 
-# Comment lines that give the corner, each input's key with its checksum, and each net's fields
-# The keys name no path, so that a copy or a move of the tree still reads its ladders.
-proc ovenwire::ladder::record {nets corner build} {
-    set lines [list "# corner: $corner"]
-    dict for {key input} [inputs $nets $corner $build] {
-        lappend lines "# made from: $key [checksum $input]"
+# Checksum of every deck of the nets, by net and wire
+proc ovenwire::ladder::deck_sums {stack nets corner build} {
+    set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
+    set sums [dict create]
+    dict for {name net} $nets {
+        foreach wire {hot reference} {
+            dict set sums $name $wire [deck_checksum $name $net $stack $corner $header $build $wire]
+        }
     }
+    return $sums
+}
+
+# Comment lines that give the corner, each input's key with its checksum, each net's fields and
+# the checksum of each deck, which holds what the code made of them
+# The keys name no absolute path, so that a copy or a move of the tree still reads its ladders.
+proc ovenwire::ladder::record {stack nets corner build} {
+    set lines [ovenwire::record::lines # $corner [ovenwire::record::sums [inputs $nets $corner $build]]]
     dict for {name net} $nets {
         lappend lines "# net: [net_fields $name $net]"
+    }
+    dict for {name wires} [deck_sums $stack $nets $corner $build] {
+        dict for {wire sum} $wires {
+            lappend lines "# deck of net: $name $wire $sum"
+        }
     }
     return $lines
 }
 
-# Corner, input checksums by key and net fields by name that a ladder file records, each line checked
-proc ovenwire::ladder::recorded {path} {
-    set corner ""
-    set sums [dict create]
-    set defined [dict create]
-    set number 0
-    foreach line [ovenwire::files::lines $path "ladder file"] {
-        incr number
-        if {[regexp {^# corner: (.*)$} $line - value]} {
-            if {![regexp {^[a-z]+$} $value]} {
-                error "$path line $number: '$value' is not a corner"
-            }
-            if {$corner ne ""} {
-                error "$path line $number: a second corner, $value"
-            }
-            set corner $value
-        } elseif {[regexp {^# made from: (.*)$} $line - value]} {
-            if {![regexp {^([a-z]+|netlist \S+) ([0-9a-f]{8})$} $value - key sum]} {
-                error "$path line $number: '$value' is not an input and its checksum"
-            }
-            if {[dict exists $sums $key]} {
-                error "$path line $number: $key is recorded twice"
-            }
-            dict set sums $key $sum
-        } elseif {[regexp {^# net: (.*)$} $line - value]} {
-            if {![string is list $value] || [llength $value] != 7} {
-                error "$path line $number: '$value' is not a net's name, driver, load, layer, length, slew and density"
-            }
-            set name [lindex $value 0]
-            foreach field [lrange $value 4 end] {
-                if {[catch {ovenwire::values::finite $field "a field"}]} {
-                    error "$path line $number: net $name has '$field', not a finite number"
-                }
-            }
-            if {[dict exists $defined $name]} {
-                error "$path line $number: net $name is recorded twice"
-            }
-            dict set defined $name $value
-        }
-    }
-    return [dict create corner $corner sums $sums nets $defined]
+# Whole text of a corner's ladder file, closed by the checksum of all of it
+proc ovenwire::ladder::file_text {corner record rows} {
+    variable columns
+    set lines [list "# Ladders at $corner, written by bin/ovenwire ladder" {*}$record $columns {*}$rows]
+    return [ovenwire::record::seal [join $lines \n]\n #]
 }
 
-# Refuse a ladder file of another corner, or one whose record lacks or differs from an input of
-# the nets under the build and kit read now, or from a net's own fields
-proc ovenwire::ladder::fresh {path nets corner build} {
+# Net fields and deck checksums by name that a ladder file records, each line checked
+proc ovenwire::ladder::recorded {path values} {
+    set defined [dict create]
+    foreach entry [expr {[dict exists $values net] ? [dict get $values net] : {}}] {
+        lassign $entry number value
+        if {![string is list $value] || [llength $value] != 7} {
+            error "$path line $number: '$value' is not a net's name, driver, load, layer, length, slew and density"
+        }
+        set name [lindex $value 0]
+        foreach field [lrange $value 4 end] {
+            if {[catch {ovenwire::values::finite $field "a field"}]} {
+                error "$path line $number: net $name has '$field', not a finite number"
+            }
+        }
+        if {[dict exists $defined $name]} {
+            error "$path line $number: net $name is recorded twice"
+        }
+        dict set defined $name $value
+    }
+    set decks [dict create]
+    foreach entry [expr {[dict exists $values "deck of net"] ? [dict get $values "deck of net"] : {}}] {
+        lassign $entry number value
+        if {![regexp {^(\S+) (hot|reference) ([0-9a-f]{8})$} $value - name wire sum]} {
+            error "$path line $number: '$value' is not a net, a wire and the checksum of its deck"
+        }
+        if {[dict exists $decks $name $wire]} {
+            error "$path line $number: the $wire deck of net $name is recorded twice"
+        }
+        dict set decks $name $wire $sum
+    }
+    return [dict create nets $defined decks $decks]
+}
+
+# Refuse a ladder file of another corner, one changed since it was written, or one whose record
+# lacks or differs from an input of the nets under the build and kit read now, a net's own
+# fields or the deck that the code makes of them now
+proc ovenwire::ladder::fresh {path nets corner build {stack ""}} {
     set again "run the ladder stage again"
-    set record [recorded $path]
-    set found [dict get $record corner]
-    if {$found eq ""} {
-        error "$path records no corner; $again"
-    }
-    if {$found ne $corner} {
-        error "$path holds the ladders of corner $found, not $corner; $again"
-    }
+    set inputs [inputs $nets $corner $build]
+    set netlists [dict filter $inputs key netlist/*]
+    set record [ovenwire::record::verify $path # $corner [dict remove $inputs {*}[dict keys $netlists]] ladders $again \
+        repeated {net {deck of net}} inspect {apply {{path record} {ovenwire::ladder::recorded $path [dict get $record values]}}}]
+    set found [recorded $path [dict get $record values]]
 
     # Compare each net asked for, the numbers as numbers
-    set defined [dict get $record nets]
+    set defined [dict get $found nets]
     dict for {name net} $nets {
         if {![dict exists $defined $name]} {
             error "$path records no net $name; $again"
@@ -356,22 +375,29 @@ proc ovenwire::ladder::fresh {path nets corner build} {
         }
     }
 
-    # Compare each input under the current build and kit
-    set sums [dict get $record sums]
-    dict for {key input} [inputs $nets $corner $build] {
-        if {![dict exists $sums $key]} {
-            error "$path records no checksum of its $key; $again"
-        }
-        if {[checksum $input] ne [dict get $sums $key]} {
-            error "$path is stale: its $key ($input) has changed since the ladders were run; $again"
+    ovenwire::record::inputs $path $record $corner $netlists ladders $again
+
+    # Make each deck again, which holds every change of the code that writes it
+    if {$stack eq ""} {
+        set stack [ovenwire::stack::load]
+    }
+    set decks [dict get $found decks]
+    dict for {name wires} [deck_sums $stack $nets $corner $build] {
+        dict for {wire sum} $wires {
+            if {![dict exists $decks $name $wire]} {
+                error "$path records no $wire deck of net $name; $again"
+            }
+            if {[dict get $decks $name $wire] ne $sum} {
+                error "$path is stale: the $wire deck of net $name is not the one that was run, so the code or an input that writes it has changed; $again"
+            }
         }
     }
     return $path
 }
 
 # Ladder figures of a corner, refused when not made from the nets, corner and build given
-proc ovenwire::ladder::current {path nets corner build} {
-    fresh $path $nets $corner $build
+proc ovenwire::ladder::current {path nets corner build {stack ""}} {
+    fresh $path $nets $corner $build $stack
     return [results $path]
 }
 
@@ -401,7 +427,7 @@ proc ovenwire::ladder::check {stack nets corners build} {
             set library [ovenwire::nets::library $corner $build]
             set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
             set fits [ovenwire::nets::fits $corner $build]
-            set results [current $path $nets $corner $build]
+            set results [current $path $nets $corner $build $stack]
         } message]} {
             puts "FAIL ladder $corner: the check could not run ($message)"
             incr failed

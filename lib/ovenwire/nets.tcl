@@ -107,13 +107,11 @@ proc ovenwire::nets::r_zero {layer} {
     return [expr {[dict get $layer r] / (1.0 + $ovenwire::constants::beta * $ovenwire::stack::reference_temperature)}]
 }
 
-# Fitted drivers of a corner, refused when a characterisation they came from is gone or newer
+# Fitted drivers of a corner, refused when the file is another corner's, or a characterisation
+# it came from has changed or is gone
 proc ovenwire::nets::fits {corner build} {
     set path [file join $build fit $corner drivers.csv]
-    if {![file readable $path]} {
-        error "$path is missing; run the fit stage first (make drivers)"
-    }
-    ovenwire::files::fresh $path [ovenwire::drivers::sources $path] fit
+    ovenwire::drivers::verified $path $corner $build {apply {{path} {dict keys [ovenwire::drivers::read_fits $path]}}}
     return [ovenwire::drivers::read_fits $path]
 }
 
@@ -243,21 +241,17 @@ proc ovenwire::nets::wire_derate {hot_delay reference_delay reference_pin where}
 }
 
 # Current sources of a corner's drivers, each its data and fitted pin capacitances, refused when
-# older than what they were made from
+# the file is another corner's, or what it was made from has changed or is gone
 proc ovenwire::nets::sources {corner build drivers} {
     set path [file join $build fit $corner source.csv]
-    if {![file readable $path]} {
-        error "$path is missing; run the fit stage first (make drivers)"
-    }
-    ovenwire::files::fresh $path [ovenwire::drivers::sources $path] fit
+    ovenwire::drivers::verified $path $corner $build {apply {{path} {dict keys [ovenwire::drive::read_fits $path]}}} 1
     set fits [ovenwire::drive::read_fits $path]
     set found [dict create]
     foreach driver [lsort -unique $drivers] {
         if {![dict exists $fits $driver]} {
             error "$path holds no source of $driver"
         }
-        set table [file join $build csm $corner $driver.csv]
-        dict set found $driver [dict create data [ovenwire::csm::read_table $table $driver] fits [dict get $fits $driver]]
+        dict set found $driver [dict create data [ovenwire::csm::table $driver $corner $build] fits [dict get $fits $driver]]
     }
     return $found
 }
@@ -305,10 +299,50 @@ proc ovenwire::nets::model {stack net solution header fits {sources {}}} {
     return $model
 }
 
-proc ovenwire::nets::write_model {path name corner net solution model} {
+# Files that a net's model is made from, by key: the corner's header, and the fits, current table
+# and library under the build
+proc ovenwire::nets::model_inputs {net corner build} {
+    set driver [dict get $net driver]
+    return [dict create header [ovenwire::kit::seq_liberty $corner] \
+        fit/$corner/drivers.csv [file join $build fit $corner drivers.csv] fit/$corner/source.csv [file join $build fit $corner source.csv] \
+        csm/$corner/$driver.csv [file join $build csm $corner $driver.csv] \
+        lib/$corner/ovenwire_$corner.lib [file join $build lib $corner ovenwire_$corner.lib]]
+}
+
+# Path of a net's model file, refused when it is another corner's, was changed after it was
+# written, holds another net than the sample's, or was made from files that changed since
+proc ovenwire::nets::model_file {name net corner build} {
+    set path [file join $build nets $corner $name.model.csv]
+    set again "run the delay stage again"
+    if {![file readable $path]} {
+        error "net $name: $path is missing; run the delay stage"
+    }
+    set record [ovenwire::record::verify $path # $corner [model_inputs $net $corner $build] model $again labels net kit header]
+    if {![dict exists $record values net]} {
+        error "$path records no net; $again"
+    }
+    lassign [lindex [dict get $record values net] 0] number value
+    set now [ovenwire::ladder::net_fields $name $net]
+    set same [expr {[string is list $value] && [llength $value] == 7 && [lrange $value 0 3] eq [lrange $now 0 3]}]
+    if {$same} {
+        foreach old [lrange $value 4 end] new [lrange $now 4 end] {
+            if {![string is double -strict $old] || $old != $new} {
+                set same 0
+            }
+        }
+    }
+    if {!$same} {
+        error "$path line $number: the model is of net '$value', but the sample's net is '$now'; $again"
+    }
+    return $path
+}
+
+proc ovenwire::nets::write_model {path name corner net solution model build} {
     set thermal [dict get $solution net]
     set rise [dict get $model edges rise]
     set rows [list "# $name at $corner, written by bin/ovenwire delay" \
+        {*}[ovenwire::record::lines # $corner [ovenwire::record::sums [model_inputs $net $corner $build]] \
+            [list net [ovenwire::ladder::net_fields $name $net]]] \
         "# driver: the fitted source of [dict get $net driver] at the net's input slew of [format %g [expr {[dict get $net slew] * 1e12}]] ps" \
         "# load: the CLK pin of [dict get $net load], each edge's own capacitance, read from [dict get $net library]" \
         "# eta, lambda and the Elmore ratio at the rise edge's load; the fall edge's moments and pi model at its own" \
@@ -359,7 +393,7 @@ proc ovenwire::nets::write_model {path name corner net solution model} {
             }
         }
     }
-    ovenwire::files::write $path [join $rows \n]\n
+    ovenwire::files::write $path [ovenwire::record::seal [join $rows \n]\n #]
     return $path
 }
 
@@ -489,7 +523,7 @@ proc ovenwire::nets::gate {stack nets corners build} {
             set library [library $corner $build]
             set fits [fits $corner $build]
             set sources [sources $corner $build [lmap {name net} $nets {dict get $net driver}]]
-            set results [ovenwire::ladder::current $path $nets $corner $build]
+            set results [ovenwire::ladder::current $path $nets $corner $build $stack]
         } message]} {
             puts "FAIL gate $corner: the check could not run ($message)"
             incr failed

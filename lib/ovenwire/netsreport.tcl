@@ -129,7 +129,7 @@ proc ovenwire::report::net_rows {build corners nets} {
         }
         set results [ovenwire::ladder::current $path $nets $corner $build]
         dict for {name net} $nets {
-            set model [model_figures [file join $build nets $corner $name.model.csv] $name]
+            set model [model_figures [ovenwire::nets::model_file $name $net $corner $build] $name]
             set ladder [ladder_figures $results $path $name]
             foreach edge {rise fall} {
                 lappend rows [dict create net $name driver [dict get $net driver] corner $corner edge $edge \
@@ -313,7 +313,9 @@ proc ovenwire::report::study_sample {rows path} {
     return [ovenwire::files::write $path [join $lines \n]\n]
 }
 
-# Copy the main build's library, fit and netlists into the study's build
+# Copy the main build's library, fit, current tables and netlists into the study's build, and
+# every file under the build that a copied file's record names, so that the study's readers find
+# each input that the records hold them to
 proc ovenwire::report::study_inputs {build study corners cells} {
     set inputs {}
     foreach corner $corners {
@@ -328,14 +330,35 @@ proc ovenwire::report::study_inputs {build study corners cells} {
     foreach cell $cells {
         lappend inputs [file join netlist $cell.sp] netlist
     }
-    foreach {input stage} $inputs {
-        set source [file join $build $input]
-        if {![file readable $source]} {
-            error "$source is missing; run the $stage stage first"
+    set copied [dict create]
+    while {[llength $inputs]} {
+        set named {}
+        foreach {input stage} $inputs {
+            if {[dict exists $copied $input]} {
+                continue
+            }
+            set source [file join $build $input]
+            if {![file readable $source]} {
+                if {[string match "record of *" $stage]} {
+                    error "$source is missing, though the $stage names it"
+                }
+                error "$source is missing; run the $stage stage first"
+            }
+            file mkdir [file dirname [file join $study $input]]
+            file copy -force $source [file join $study $input]
+            dict set copied $input 1
+
+            # Follow the record of a build file that has one
+            set text [ovenwire::files::text $source]
+            foreach prefix {# //} {
+                foreach key [ovenwire::record::build_keys [ovenwire::record::parse $source $text $prefix]] {
+                    lappend named $key "record of $input"
+                }
+            }
         }
-        file mkdir [file dirname [file join $study $input]]
-        file copy -force $source [file join $study $input]
+        set inputs $named
     }
+    return [lsort [dict keys $copied]]
 }
 
 # Nets with no output of a stage at some corner, each with the stage's own refusal from its log

@@ -586,7 +586,7 @@ proc ovenwire::sta::report {build root corners nets} {
         }
         set ladders [ovenwire::ladder::current $ladder_path $nets $corner $build]
         dict for {name net} $nets {
-            set model [ovenwire::report::model_figures [file join $build nets $corner $name.model.csv] $name]
+            set model [ovenwire::report::model_figures [ovenwire::nets::model_file $name $net $corner $build] $name]
             set ladder [ovenwire::report::ladder_figures $ladders $ladder_path $name]
             foreach edge {rise fall} {
                 lappend rows [dict create net $name corner $corner edge $edge sta [dict get $results $name] \
