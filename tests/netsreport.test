@@ -238,4 +238,103 @@ test study-5 {a second failed run, or every net's run failed, fails the study} -
     removeDirectory study_ladders
 } -match glob -errorOutput * -result {1 {every ladder run of the study failed; see STUDY/ladder.log} 1 {the ladder stage failed on the study; see STUDY/ladder.log}}
 
+# Stand-ins for the study's stages and input copy: each stage call is kept as its stage, picked nets and
+# log, and thermal and delay write every output but the refused nets' with a refusal in their log
+proc study_stand_ins {root build refusals ladder_failures} {
+    set ::study_calls {}
+    set ::study_expected [list $root [file join $build study] $refusals $ladder_failures]
+    rename ovenwire::report::study_stage saved_study_stage
+    rename ovenwire::report::study_inputs saved_study_inputs
+    proc ovenwire::report::study_inputs {args} {}
+    proc ovenwire::report::study_stage {root stage arguments log} {
+        lassign $::study_expected own study refusals ladder_failures
+        if {$root ne $own} {
+            error "stand-in: $stage called with root '$root'"
+        }
+        if {[file dirname $log] ne $study} {
+            error "stand-in: $stage called with log '$log' outside the study"
+        }
+        set options [dict create]
+        set nets {}
+        set corners {}
+        foreach {key value} $arguments {
+            switch -- $key {
+                --net {lappend nets $value}
+                --corner {lappend corners $value}
+                default {dict set options $key $value}
+            }
+        }
+        if {[dict keys $options] ne {--sample --build --kit} || [dict get $options --build] ne $study} {
+            error "stand-in: $stage called with arguments '$arguments'"
+        }
+        lappend ::study_calls [list $stage $nets $corners [file tail $log]]
+
+        set lines {}
+        switch -- $stage {
+            thermal - delay {
+                set suffix [dict get {thermal profile delay model} $stage]
+                foreach corner $corners {
+                    file mkdir [file join $study nets $corner]
+                    foreach name [dict keys [ovenwire::nets::sample [dict get $options --sample]]] {
+                        if {[dict exists $refusals $stage $corner $name]} {
+                            lappend lines "$stage: net $name at $corner: [dict get $refusals $stage $corner $name]"
+                        } else {
+                            ovenwire::files::write [file join $study nets $corner $name.$suffix.csv] "stand-in\n"
+                        }
+                    }
+                }
+            }
+            ladder {
+                foreach name $nets {
+                    if {[dict exists $ladder_failures $name]} {
+                        lappend lines "net $name at [dict get $ladder_failures $name]"
+                    }
+                }
+                if {[llength $lines]} {
+                    set lines [linsert $lines 0 "ovenwire ladder: [llength $lines] ladder runs gave no figures:"]
+                }
+            }
+        }
+        ovenwire::files::write $log [expr {[llength $lines] ? "[join $lines \n]\n" : ""}]
+        return [expr {[llength $lines] > 0}]
+    }
+}
+
+proc drop_study_stand_ins {} {
+    rename ovenwire::report::study_stage {}
+    rename ovenwire::report::study_inputs {}
+    rename saved_study_stage ovenwire::report::study_stage
+    rename saved_study_inputs ovenwire::report::study_inputs
+}
+
+# The drawn net of a given place in the draw
+proc drawn {place} {
+    return [lindex [ovenwire::report::study_draw [ovenwire::stack::load]] $place 0]
+}
+
+test study-6 {the study passes each stage its nets and log, counts the refusals of thermal at ss and delay at tt, and runs the ladders and the report without them} -setup {
+    set study_build [makeDirectory study_build]
+    set refusals [dict create thermal [dict create ss [dict create [drawn 2] {too hot}]] \
+        delay [dict create tt [dict create [drawn 5] {effective capacitance is off the axis}]]]
+    set failures [dict create [drawn 9] {tt, wire hot: far end not at its rail}]
+    study_stand_ins $::root $study_build $refusals $failures
+} -body {
+    set path [ovenwire::report::study_nets $study_build $::root {tt ss} asap7]
+    set names [lmap row [ovenwire::report::study_draw [ovenwire::stack::load]] {lindex $row 0}]
+    set passed [lsearch -all -inline -not -regexp $names "^([drawn 2]|[drawn 5])\$"]
+    set kept [lsearch -all -inline -not -exact $passed [drawn 9]]
+    set calls {}
+    foreach call $::study_calls {
+        lassign $call stage nets corners log
+        lappend calls [list $stage [expr {$nets eq $passed ? "passed" : $nets eq $kept ? "kept" : $nets}] $corners $log]
+    }
+    list $path $calls [lsearch -all -inline -regexp [split [slurp $path] \n] {^\| }] [llength $kept]
+} -cleanup {
+    drop_study_stand_ins
+    removeDirectory study_build
+} -match glob -output "study-nets: 32 drawn, 29 kept, 3 refused ([drawn 2], [drawn 5], [drawn 9])\n" -result [list */study_build/study/reports/study.md \
+    {{thermal {} {tt ss} thermal.log} {delay {} {tt ss} delay.log} {ladder passed {tt ss} ladder.log} {ladder kept {tt ss} ladder.log} {nets-report kept {tt ss} nets-report.log}} \
+    [list {| refused net | stage and reason |} "| [drawn 2] | thermal at ss: too hot |" "| [drawn 5] | delay at tt: effective capacitance is off the axis |" \
+        "| [drawn 9] | ladder at tt, wire hot: far end not at its rail |"] 29]
+
 cleanupTests
