@@ -178,10 +178,10 @@ proc drop_build {build} {
 
 # By hand: the largest source share is 0.45 of 0.20, 0.45, 0.30, 0.10; the ramp's 16 errors have
 # sizes 0.05 to 1.50 with 0.40 and 0.46 in the middle (median 0.43) and -1.50 the largest in size
-# (+1.20 the largest); the playback errors are 0, -10 (90 below 100), +5 (105 above 100) and -1 (99
-# below 100), so 10 in size; the kit errors of ICGx1 are +10, -5, +4, -4 and -25 % (the DFF's row is
+# (+1.20 the largest); the playback errors of the eight items are 0, -10 (90 below 100), +5 (105 above
+# 100), 0, -1 (99 below 100) and three times 0, so 10 in size; the kit errors of ICGx1 are +10, -5, +4, -4 and -25 % (the DFF's row is
 # another cell's), median size 5
-set drivers_expected {{{| tt | ICGx1_ASAP7_75t_R | 0.45 | 16 | 0.43 | 1.50 | 4 | 10.00 | 5 | 5.00 |}} 1}
+set drivers_expected {{{| tt | ICGx1_ASAP7_75t_R | 0.45 | 16 | 0.43 | 1.50 | 8 | 10.00 | 5 | 5.00 |}} 1}
 
 test drivers-1 {a row of the drivers report matches the hand calculation, with the Rs table and a histogram of the signed errors} -setup {
     set build [drivers_build]
@@ -196,7 +196,7 @@ test drivers-1 {a row of the drivers report matches the hand calculation, with t
         [lmap value [lrange [slurp $stem.fit.dat] 4 7] {format %.2f $value}]
 } -cleanup {
     drop_build $build
-} -result [list 1 [lindex $drivers_expected 0] 1 4 {0.00 -10.00 5.00 -1.00} {10.00 -5.00 4.00 -4.00 -25.00} {-1.50 0.05 0.25 -0.35}]
+} -result [list 1 [lindex $drivers_expected 0] 1 4 {0.00 -10.00 5.00 0.00 -1.00 0.00 0.00 0.00} {10.00 -5.00 4.00 -4.00 -25.00} {-1.50 0.05 0.25 -0.35}]
 
 test drivers-2 {the figures do not depend on the order of the rows and items, so each largest is found in both orders} -setup {
     set build [drivers_build]
@@ -210,7 +210,7 @@ test drivers-2 {the figures do not depend on the order of the rows and items, so
     list [lrange $names 1 2] [lindex $names end] [drivers_row $build]
 } -cleanup {
     drop_build $build
-} -result [list {{"name": "ICGx1_ASAP7_75t_R/tt/capacitance/CLK"} {"name": "ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/fall/between"}} {"name": "tt/plain"} $drivers_expected]
+} -result [list {{"name": "ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/fall"} {"name": "ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise/between"}} {"name": "tt/plain"} $drivers_expected]
 
 test drivers-3 {the report of another view, or one made before the view was rebuilt, fails and leaves no old report} -setup {
     set build [drivers_build]
@@ -223,7 +223,7 @@ test drivers-3 {the report of another view, or one made before the view was rebu
     lappend results [drivers_report $build] [file exists $old]
     set build_second [drivers_build]
     ovenwire::files::write [file join $build_second drivers tt ovenwire_drivers_tt.lib] "[slurp [file join $build_second drivers tt ovenwire_drivers_tt.lib]]/* rebuilt */\n"
-    lappend results [regexp {^BUILD/signoff/drivers/report.json judged another drivers/tt/ovenwire_drivers_tt.lib than BUILD/drivers/tt/ovenwire_drivers_tt.lib \(sha256 34b48ff1[0-9a-f]+, now [0-9a-f]{64}\); run signoff on the current view$} [drivers_report $build_second]]
+    lappend results [regexp {^BUILD/signoff/drivers/report.json judged another drivers/tt/ovenwire_drivers_tt.lib than BUILD/drivers/tt/ovenwire_drivers_tt.lib \(sha256 31c1d4f1[0-9a-f]+, now [0-9a-f]{64}\); run signoff on the current view$} [drivers_report $build_second]]
     drop_build $build_second
     set results
 } -cleanup {
@@ -272,7 +272,7 @@ test drivers-7 {a kit value of 0 or NaN, or an own value of NaN, fails naming th
     list [edited_report signoff/drivers/models/reference.tt.csv [list $row ICGx1_ASAP7_75t_R,CLK-GCLK,combinational,cell_rise,1\ 1,30,0]] \
         [edited_report signoff/drivers/models/reference.tt.csv [list $row ICGx1_ASAP7_75t_R,CLK-GCLK,combinational,cell_rise,1\ 1,30,nan]] \
         [edited_report signoff/drivers/models/reference.tt.csv [list $row ICGx1_ASAP7_75t_R,CLK-GCLK,combinational,cell_rise,1\ 1,NaN,40]] \
-        [regexp {\| tt \| ICGx1_ASAP7_75t_R \| 0\.45 \| 16 \| 0\.43 \| 1\.50 \| 4 \| 10\.00 \| 5 \| 5\.00 \|} \
+        [regexp {\| tt \| ICGx1_ASAP7_75t_R \| 0\.45 \| 16 \| 0\.43 \| 1\.50 \| 8 \| 10\.00 \| 5 \| 5\.00 \|} \
             [edited_report signoff/drivers/models/reference.tt.csv [list $row ICGx1_ASAP7_75t_R,CLK-GCLK,combinational,cell_rise,1\ 1,30,1e-9]]]
 } -result {{BUILD/signoff/drivers/models/reference.tt.csv line 7: kit_ps is 0, which gives no relative error} {BUILD/signoff/drivers/models/reference.tt.csv line 7: kit_ps is 'nan', not a finite number} {BUILD/signoff/drivers/models/reference.tt.csv line 7: own_ps is 'NaN', not a finite number} 1}
 
@@ -302,6 +302,102 @@ test drivers-10 {ramp parameters that lack a driver of the current source, or ho
             ICGx4_ASAP7_75t_R,fall,10,0.3,0.1 ICGx4_ASAP7_75t_R,fall,40,0.3,0.1} \n]]] \
         [edited_report fit/tt/drivers.csv {,5300, ,NaN,}]
 } -result {{BUILD/fit/tt/drivers.csv fits ICGx1_ASAP7_75t_R but BUILD/fit/tt/source.csv fits ICGx1_ASAP7_75t_R, ICGx4_ASAP7_75t_R; run the fit stage again} {BUILD/fit/tt/drivers.csv line 6: paper_rs_ohm is 'NaN', not a finite number}}
+
+# Drivers report on a made-up build whose arcs items, one line each, are rewritten by a command given
+# their list; returns its error with the build's path taken off, or the playback cells of its row
+proc items_report {command} {
+    set build [drivers_build]
+    try {
+        set path [file join $build signoff drivers report.json]
+        set lines [split [slurp $path] \n]
+        set places [lsearch -all -regexp $lines {^   \{"name": "[^"]+/tt/}]
+        set items [lmap place $places {string trimright [lindex $lines $place] ,}]
+        set items [{*}$command $items]
+        set lines [lreplace $lines [lindex $places 0] [lindex $places end] [join $items ",\n"]]
+        ovenwire::files::write $path [join $lines \n]
+        set text [drivers_report $build]
+        if {[regexp -line {^\| tt \| ICGx1_ASAP7_75t_R \| [^|]+\| [^|]+\| [^|]+\| [^|]+\| ([^|]+)\| ([^|]+)\|} $text - points worst]} {
+            return [list taken [string trim $points] [string trim $worst]]
+        }
+        return $text
+    } finally {
+        drop_build $build
+    }
+}
+
+# The item of a name, from a list of item lines
+proc item_line {items name} {
+    return [lsearch -inline -glob $items "*\"name\": \"$name\"*"]
+}
+
+test drivers-11 {an arcs item repeated with its table value raised 30 %, after or before the first, fails naming the file and the item} -body {
+    set name ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/fall
+    list [items_report [list apply {{name items} {
+            linsert $items 2 [string map {90.0 117.0} [item_line $items $name]]
+        }} $name]] \
+        [items_report [list apply {{name items} {
+            linsert $items 1 [string map {90.0 117.0} [item_line $items $name]]
+        }} $name]] \
+        [edited_report signoff/drivers/report.json [list {{"name": "tt/plain", "status": "pass", "text": "made-up"}} \
+            {{"name": "tt/plain", "status": "pass", "text": "made-up"}, {"name": "tt/plain", "status": "fail", "text": "made-up"}}]]
+} -result {{BUILD/signoff/drivers/report.json: arcs item 3 repeats ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/fall, first given as item 2; run signoff again} {BUILD/signoff/drivers/report.json: arcs item 3 repeats ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/fall, first given as item 2; run signoff again} {BUILD/signoff/drivers/report.json: reference item 2 repeats tt/plain, first given as item 1; run signoff again}}
+
+test drivers-12 {an item at a corner that the kit does not have fails naming the file and the item, and one at another corner of the kit is taken} -body {
+    list [edited_report signoff/drivers/report.json {ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/fall ICGx1_ASAP7_75t_R/tx/delay/CLK-GCLK/fall}] \
+        [edited_report signoff/drivers/report.json {ICGx1_ASAP7_75t_R/tt/capacitance/CLK ICGx1_ASAP7_75t_R/TT/capacitance/CLK}] \
+        [items_report {apply {items {
+            lappend items [string map {/tt/ /ss/ 90.0 300.0} [item_line $items ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/fall]]
+        }}}]
+} -result {{BUILD/signoff/drivers/report.json: ICGx1_ASAP7_75t_R/tx/delay/CLK-GCLK/fall names corner 'tx', which is not one of tt, ss, ff} {BUILD/signoff/drivers/report.json: ICGx1_ASAP7_75t_R/TT/capacitance/CLK names corner 'TT', which is not one of tt, ss, ff} {taken 8 10.00}}
+
+test drivers-13 {a report that lacks the on-grid or the between item of any table fails naming the item and the table, and all but one item gone fails too} -body {
+    set found {}
+    foreach name {delay/CLK-GCLK/rise delay/CLK-GCLK/rise/between delay/CLK-GCLK/fall slew/CLK-GCLK/rise/between slew/CLK-GCLK/fall} {
+        lappend found [items_report [list apply {{name items} {
+            lsearch -all -inline -not -exact $items [item_line $items ICGx1_ASAP7_75t_R/tt/$name]
+        }} $name]]
+    }
+    lappend found [items_report {apply {items {lrange $items 4 4}}}]
+} -result {{BUILD/signoff/drivers/report.json has no item ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/rise, which signoff writes for the cell_rise table of ICGx1_ASAP7_75t_R from CLK to GCLK in BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view} {BUILD/signoff/drivers/report.json has no item ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/rise/between, which signoff writes for the cell_rise table of ICGx1_ASAP7_75t_R from CLK to GCLK in BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view} {BUILD/signoff/drivers/report.json has no item ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/fall, which signoff writes for the cell_fall table of ICGx1_ASAP7_75t_R from CLK to GCLK in BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view} {BUILD/signoff/drivers/report.json has no item ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise/between, which signoff writes for the rise_transition table of ICGx1_ASAP7_75t_R from CLK to GCLK in BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view} {BUILD/signoff/drivers/report.json has no item ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/fall, which signoff writes for the fall_transition table of ICGx1_ASAP7_75t_R from CLK to GCLK in BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view} {BUILD/signoff/drivers/report.json has no item ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/rise, which signoff writes for the cell_rise table of ICGx1_ASAP7_75t_R from CLK to GCLK in BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view}}
+
+test drivers-14 {an item of a table or cell that the view does not hold, or a name that is not CELL/CORNER/KIND/ARC/EDGE, fails naming it, and an item at a bend is taken} -body {
+    set line [string trimright [item_line [split [slurp [file join $cases drivers_report.json]] \n] ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise/between] ,]
+    set found {}
+    foreach name {ICGx1_ASAP7_75t_R/tt/delay/ENA-GCLK/rise DFFHQNx1_ASAP7_75t_R/tt/delay/CLK-QN/rise DFFHQNx1_ASAP7_75t_R/tt/capacitance/CLK
+            ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise/middle ICGx1_ASAP7_75t_R/tt ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise/bend1} {
+        lappend found [items_report [list apply {{line name items} {
+            lappend items [string map [list ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise/between $name 120.0 121.0] $line]
+        }} $line $name]]
+    }
+    set found
+} -result {{BUILD/signoff/drivers/report.json: ICGx1_ASAP7_75t_R/tt/delay/ENA-GCLK/rise is of no table of BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view} {BUILD/signoff/drivers/report.json: DFFHQNx1_ASAP7_75t_R/tt/delay/CLK-QN/rise is of cell DFFHQNx1_ASAP7_75t_R, which BUILD/drivers/tt/ovenwire_drivers_tt.lib does not hold; run signoff on the current view} {BUILD/signoff/drivers/report.json: DFFHQNx1_ASAP7_75t_R/tt/capacitance/CLK is of cell DFFHQNx1_ASAP7_75t_R, which BUILD/drivers/tt/ovenwire_drivers_tt.lib does not hold; run signoff on the current view} {BUILD/signoff/drivers/report.json: ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK is not a delay item of the form CELL/CORNER/delay/ARC/EDGE, with /between or /bendN after it where it lies off the grid} {BUILD/signoff/drivers/report.json: ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise/middle is not a slew item of the form CELL/CORNER/slew/ARC/EDGE, with /between or /bendN after it where it lies off the grid} {BUILD/signoff/drivers/report.json: ICGx1_ASAP7_75t_R/tt is not an arcs item of the form CELL/CORNER/...} {taken 9 10.00}}
+
+# Text of the made-up view with one edit
+proc edited_view {map} {
+    set text [slurp [file join $::cases drivers_report_view.lib]]
+    set edited [string map $map $text]
+    if {$edited eq $text} {
+        error "the edit $map changes nothing in the view"
+    }
+    return [makeFile $edited view.lib]
+}
+
+test view-1 {the tables of a view are named as the signoff command names their items, a condition too, and a table given twice, a garbled view or one with no table fails} -body {
+    set plain [ovenwire::report::view_tables [file join $cases drivers_report_view.lib] tt]
+    set conditional [ovenwire::report::view_tables [edited_view {{timing_type : combinational;} {timing_type : combinational;
+        when : "ENA & !SE";}}] ss]
+    set twice [catch {ovenwire::report::view_tables [edited_view {{fall_transition (} {cell_rise (}}] tt} message]
+    set found [list $plain [lindex [dict keys [lindex $conditional 0]] 0] $twice [string map [list [file join [temporaryDirectory] view.lib] VIEW] $message]]
+    set garbled [edited_view [list "    \}\n  \}\n\}" "    \}\n  \}"]]
+    lappend found [catch {ovenwire::report::view_tables $garbled tt} message] [string map [list $garbled VIEW] $message]
+    set build [drivers_build]
+    set view [file join $build drivers tt ovenwire_drivers_tt.lib]
+    ovenwire::files::write $view [regsub -all {(cell_|_transition)} [slurp $view] {other\1}]
+    set empty [dict create checks [dict create arcs [dict create items {}]]]
+    lappend found [catch {ovenwire::report::covered REPORT $empty $build tt} message] [string map [list $build BUILD] $message]
+    drop_build $build
+    set found
+} -result {{{ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/rise {cell_rise table of ICGx1_ASAP7_75t_R from CLK to GCLK} ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/fall {cell_fall table of ICGx1_ASAP7_75t_R from CLK to GCLK} ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise {rise_transition table of ICGx1_ASAP7_75t_R from CLK to GCLK} ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/fall {fall_transition table of ICGx1_ASAP7_75t_R from CLK to GCLK}} ICGx1_ASAP7_75t_R} ICGx1_ASAP7_75t_R/ss/delay/CLK-GCLK@ENA&!SE/rise 1 {VIEW line 32: ICGx1_ASAP7_75t_R gives cell_rise of CLK to GCLK a second time; run the fit stage again} 1 {VIEW line 2: the group opened here is not closed; run the fit stage again} 1 {BUILD/drivers/tt/ovenwire_drivers_tt.lib holds no delay or transition table; run the fit stage again}}
 
 test probes-1 {probe delays are read by arc, state and point for the edge asked, and a file with none fails} -body {
     set path [write_report probes.csv "# made-up\nrecord,pin,related,edge,slew_ps,load_ff,value,state\nprobe,GCLK,CLK,rise,5,1,10.5,ENA=1 SE=0\nprobe,GCLK,CLK,fall,5,1,9.5,ENA=1 SE=0\nprobe,GCLK,ENA,rise,5,1,7.5,ENA=1 SE=0"]

@@ -317,17 +317,126 @@ proc ovenwire::report::items {report data check} {
         error "$report has no $check items"
     }
     set items {}
+    set seen [dict create]
     set number 0
     foreach item [dict get $data checks $check items] {
         incr number
         set item [object $item "$report: $check item $number" {name status}]
+        set name [dict get $item name]
+        if {[dict exists $seen $name]} {
+            error "$report: $check item $number repeats $name, first given as item [dict get $seen $name]; run signoff again"
+        }
+        dict set seen $name $number
         if {[dict get $item status] eq "error"} {
             set text [expr {[dict exists $item text] ? [dict get $item text] : "no text"}]
-            error "$report: [dict get $item name] is in error ($text); run signoff again once it runs"
+            error "$report: $name is in error ($text); run signoff again once it runs"
         }
         lappend items $item
     }
     return $items
+}
+
+# Cell, corner, and for a delay or slew item its table's name, of an arcs item CELL/CORNER/..., refusing a
+# corner that the kit does not have
+proc ovenwire::report::item_place {report name} {
+    set parts [split $name /]
+    if {[llength $parts] < 3} {
+        error "$report: $name is not an arcs item of the form CELL/CORNER/..."
+    }
+    lassign $parts cell corner kind
+    if {$corner ni [ovenwire::kit::corner_names]} {
+        error "$report: $name names corner '$corner', which is not one of [join [ovenwire::kit::corner_names] {, }]"
+    }
+    set table ""
+    if {$kind in {delay slew}} {
+        if {![regexp {^([^/]+/[^/]+/(?:delay|slew)/[^/]+/(?:rise|fall))(?:/between|/bend[0-9]+)?$} $name - table]} {
+            error "$report: $name is not a $kind item of the form CELL/CORNER/$kind/ARC/EDGE, with /between or /bendN after it where it lies off the grid"
+        }
+    }
+    return [list $cell $corner $table]
+}
+
+# The tables of a driver view, each by the name of the signoff command's item on a grid point, and its cells
+# The signoff command names an arc RELATED-PIN, with @WHEN after it where the group has a condition, and
+# the items of its cell_EDGE table CELL/CORNER/delay/ARC/EDGE and of its EDGE_transition table CELL/CORNER/slew/ARC/EDGE.
+proc ovenwire::report::view_tables {view corner} {
+    set text [ovenwire::files::text $view "driver view"]
+    set index 0
+    if {[catch {ovenwire::liberty::reader::statements [ovenwire::liberty::reader::tokens $text] index} top]} {
+        error "$view $top; run the fit stage again"
+    }
+    set libraries [ovenwire::liberty::reader::matching $top group library]
+    if {[llength $libraries] != 1 || [llength $top] != 1} {
+        error "$view does not hold exactly one library group; run the fit stage again"
+    }
+
+    set tables [dict create]
+    set cells {}
+    foreach group [ovenwire::liberty::reader::matching [dict get [lindex $libraries 0] body] group cell] {
+        set cell [lindex [dict get $group arguments] 0]
+        if {$cell in $cells} {
+            error "$view line [dict get $group line] gives cell $cell a second time; run the fit stage again"
+        }
+        lappend cells $cell
+        foreach pin [ovenwire::liberty::reader::matching [dict get $group body] group pin] {
+            set output [lindex [dict get $pin arguments] 0]
+            foreach timing [ovenwire::liberty::reader::matching [dict get $pin body] group timing] {
+                set body [dict get $timing body]
+                set related [ovenwire::liberty::reader::matching $body simple related_pin]
+                if {[llength $related] != 1} {
+                    error "$view line [dict get $timing line]: a timing group of $cell pin $output gives [llength $related] related_pin attributes, not one"
+                }
+                set condition ""
+                foreach when [ovenwire::liberty::reader::matching $body simple when] {
+                    set condition "@[regsub -all {\s+} [string map {* &} [regsub -all {\s*([^\w\s])\s*} [dict get $when value] {\1}]] _]"
+                }
+                foreach from [dict get [lindex $related 0] value] {
+                    foreach {form kind edge} {cell_rise delay rise cell_fall delay fall rise_transition slew rise fall_transition slew fall} {
+                        foreach table [ovenwire::liberty::reader::matching $body group $form] {
+                            set name $cell/$corner/$kind/$from-$output$condition/$edge
+                            if {[dict exists $tables $name]} {
+                                error "$view line [dict get $table line]: $cell gives $form of $from to $output a second time; run the fit stage again"
+                            }
+                            dict set tables $name "$form table of $cell from $from to $output"
+                        }
+                    }
+                }
+            }
+        }
+    }
+    return [list $tables $cells]
+}
+
+# Refuse an arcs item of no table or cell of the view, and require the signoff command's items of every
+# table, on a grid point and between grid points
+proc ovenwire::report::covered {report data build corners} {
+    set names [lmap item [items $report $data arcs] {dict get $item name}]
+    foreach corner $corners {
+        set view [ovenwire::drivers::view $build $corner]
+        lassign [view_tables $view $corner] tables cells
+        if {![dict size $tables]} {
+            error "$view holds no delay or transition table; run the fit stage again"
+        }
+        foreach name $names {
+            lassign [item_place $report $name] cell place table
+            if {$place ne $corner} {
+                continue
+            }
+            if {$cell ni $cells} {
+                error "$report: $name is of cell $cell, which $view does not hold; run signoff on the current view"
+            }
+            if {$table ne "" && ![dict exists $tables $table]} {
+                error "$report: $name is of no table of $view; run signoff on the current view"
+            }
+        }
+        dict for {table what} $tables {
+            foreach name [list $table $table/between] {
+                if {$name ni $names} {
+                    error "$report has no item $name, which signoff writes for the $what in $view; run signoff on the current view"
+                }
+            }
+        }
+    }
 }
 
 # Playback errors of the signoff command's arcs items, in percent, by cell and corner
@@ -336,13 +445,13 @@ proc ovenwire::report::playback {report} {
     foreach item [items $report [read_report $report] arcs] {
         set name [dict get $item name]
         set where "$report: $name"
+        lassign [item_place $report $name] cell corner tabled
         if {![dict exists $item table_ps]} {
-            if {[regexp {/(delay|slew)/} $name]} {
+            if {$tabled ne ""} {
                 error "$where has no table value"
             }
             continue
         }
-        lassign [split $name /] cell corner
         set table [ovenwire::values::finite [dict get $item table_ps] "$where: table_ps"]
         if {![dict exists $item ngspice_ps] || ![llength [dict get $item ngspice_ps]]} {
             error "$where has no ngspice value"
@@ -441,8 +550,9 @@ proc ovenwire::report::drivers {build root corners} {
     ovenwire::files::remove $folder $path
     set signoff [file join $build signoff drivers]
     set report [file join $signoff report.json]
-    judged $report $build $corners
+    set data [judged $report $build $corners]
     set playback [playback $report]
+    covered $report $data $build $corners
     file mkdir $folder
     set lines [list "# Driver views" "" \
         "Written by bin/ovenwire drivers-report ([run_name $root]). The driver view is the current source. Its worst error on the grid loads of each slew, as a share of the specification's allowance of 5 % or 2 ps, is the largest in size over the slews and edges of build/fit/CORNER/source.csv. Ramp errors are the fitted ramp source, which gives the paper's Rs and the net derate, against the characterisation at every grid point. Playback errors are the view's distance from the range that the signoff command's ngspice runs spanned at its own points (over side states and the ways into them), zero inside it, and kit errors are the view against the kit's tables at every entry inside the kit's axes. The errors are in percent." "" \

@@ -18,7 +18,7 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 | table3 | the paper's tables | build/reports/table3.md |
 | csm | driver netlist, model card, kit Liberty header | build/csm/CORNER/CELL.csv: each ICG's output current with the output held at each level, over time, at every grid slew |
 | fit | characterisation, kit Liberty header, the csm tables | build/fit/CORNER/drivers.csv and drivers_residuals.csv (the ramp source), source.csv (the current source's pin capacitances), build/drivers/CORNER/ovenwire_drivers_CORNER.lib (the current source's view) |
-| drivers-report | the fit, and the signoff command's report on the fitted view, which must name each corner's view with the sha256 of the view as it stands | build/reports/drivers.md and a histogram for each driver and corner |
+| drivers-report | the fit, and the signoff command's report on the fitted view, which must name each corner's view with the sha256 of the view as it stands and give each arcs item once, at a corner of the kit, for a table or cell of that view, with the item on a grid point and the one between grid points of every delay and transition table | build/reports/drivers.md and a histogram for each driver and corner |
 | piload | driver netlist, model card, kit Liberty header | build/piload/CORNER/CELL.csv: each ICG into the pi loads of uniform wires, delay and slew at the pin and at the far node |
 | piload-report | the pi-load tables and the driver fit | build/reports/piload.md and a histogram of the fitted source's errors for each driver and corner |
 | ladder | net sample, stack, cell netlists, kit Liberty header | build/ladder/CORNER/ladder.csv, hot and at T_ref, with its corner, its nets and a checksum of each file that it was made from |
