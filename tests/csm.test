@@ -258,5 +258,33 @@ test run-1 {one real level of ICGx1 at tt: a rising output drives current into t
         [expr {abs($fall - [dict get $static low]) <= 0.1 * abs([dict get $static low])}]
 } {1 1 1 1}
 
+# A build with ICGx1's netlist and a ramp table of each corner, at that corner's supply and with its record
+test table-6 {the stages read a table through its record: another corner's table in tt's place, one whose corner line says tt, one at another supply, and one changed after it was written are refused by file} -body {
+    set build [file join $folder table_build]
+    file delete -force $build
+    ovenwire::files::write [file join $build netlist $icg.sp] "* stand-in netlist of $icg\n"
+    foreach corner {tt ss} vdd {0.7 0.63} {
+        record_csm [ramp_csm [file join $build csm $corner $icg.csv] $icg $vdd {rise 4000.0 fall 3000.0} 8.0 5.0] $icg $corner $build
+    }
+    set tt [file join $build csm tt $icg.csv]
+    set ss [file join $build csm ss $icg.csv]
+    set found [list [dict get [ovenwire::csm::table $icg tt $build] vdd] [dict get [ovenwire::csm::table $icg ss $build] vdd]]
+    set good [slurp $tt]
+    proc attempt {} {
+        catch {ovenwire::csm::table $::icg tt $::build} message
+        return [regsub {checksum [0-9a-f]{8}} [string map [list $::build BUILD] $message] {checksum *}]
+    }
+    file copy -force $ss $tt
+    lappend found [attempt]
+    ovenwire::files::write $tt [ovenwire::record::seal [regsub {# checksum: \S+\n$} [string map {"# corner: ss" "# corner: tt"} [slurp $ss]] ""] #]
+    lappend found [attempt]
+    ovenwire::files::write $tt [string map {"# vdd: 0.7 V" "# vdd: 0.63 V"} $good]
+    lappend found [attempt]
+    record_csm [ramp_csm $tt $icg 0.63 {rise 4000.0 fall 3000.0} 8.0 5.0] $icg tt $build
+    lappend found [attempt]
+    ovenwire::files::write [file join $build netlist $icg.sp] "* another netlist of $icg\n"
+    lappend found [attempt]
+} -result {0.7 0.63 {BUILD/csm/tt/ICGx1_ASAP7_75t_R.csv holds the current table of corner ss, not tt; run the csm stage again (make csm)} {BUILD/csm/tt/ICGx1_ASAP7_75t_R.csv says corner tt but holds the current table of corner ss, whose header and models it was made from; run the csm stage again (make csm)} {BUILD/csm/tt/ICGx1_ASAP7_75t_R.csv was changed after it was written: its text no longer gives its checksum *; run the csm stage again (make csm)} {BUILD/csm/tt/ICGx1_ASAP7_75t_R.csv holds currents at a supply of 0.63 V, not the 0.7 V of corner tt; run the csm stage again (make csm)} {BUILD/csm/tt/ICGx1_ASAP7_75t_R.csv is stale: its netlist/ICGx1_ASAP7_75t_R.sp (BUILD/netlist/ICGx1_ASAP7_75t_R.sp) has changed since it was written; run the csm stage again (make csm)}}
+
 removeDirectory csm_out
 cleanupTests

@@ -327,7 +327,7 @@ proc fit_inputs {cells} {
     return $inputs
 }
 
-test write_csv-1 {both drivers go into one file per corner, recording the corner and each input's checksum, every point into the residuals} {
+test write_csv-1 {both drivers go into one file per corner, every point into the residuals, each file recording the corner and each input's checksum} {
     lassign [generate $known $loads $rising] delays slews
     set fit [ovenwire::fit::fit_points $loads $delays $slews $rising]
     dict set fit paper_rs 5000.0
@@ -341,13 +341,16 @@ test write_csv-1 {both drivers go into one file per corner, recording the corner
         [lrange [split [lindex $lines 7] ,] 0 8] \
         [expr {[lindex $lines end] eq "# checksum: [ovenwire::record::text_checksum [string range $text 0 [string last "# checksum" $text]-1]]"}] \
         [expr {[ovenwire::record::opened $drivers # again] eq [string range $text 0 [string last "# checksum" $text]-1]}] \
-        [llength $points] [lindex $points 1]
+        [llength $points] [lrange $points 1 5] [string match "# checksum: *" [lindex $points end]]
 } [list 1 [list {# corner: tt} "# made from: header [ovenwire::record::checksum [ovenwire::kit::seq_liberty tt]]" \
     "# made from: char/tt/ICGx1.csv [ovenwire::record::checksum [file join $cases fit_icg.csv]]" \
     "# made from: char/tt/ICGx4.csv [ovenwire::record::checksum [file join $cases fit_icg.csv]]" {# rows: 6} \
     cell,edge,slew_ps,t0_ps,delta0_ps,k_ps_per_ff,rs_ohm,cp_ff,paper_rs_ohm,worst_delay_pct,worst_slew_pct,iterations] 14 \
     {ICGx1 rise 5 8 3 2.6 3900 0.3 5000} 1 1 \
-    44 cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct]
+    49 [list {# corner: tt} "# made from: header [ovenwire::record::checksum [ovenwire::kit::seq_liberty tt]]" \
+        "# made from: char/tt/ICGx1.csv [ovenwire::record::checksum [file join $cases fit_icg.csv]]" \
+        "# made from: char/tt/ICGx4.csv [ovenwire::record::checksum [file join $cases fit_icg.csv]]" \
+        cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct] 1]
 
 test write_csv-2 {every column of both files carries its own unit, from a fit set by hand} {
     set rise {params {t0 8.5e-12 delta0 3.25e-12 k 2.6e3 rs 3900.0 cp 0.3e-15} paper_rs 5100.0
@@ -358,7 +361,7 @@ test write_csv-2 {every column of both files carries its own unit, from a fit se
     lassign [ovenwire::fit::write_csv [dict create ICGx1 $cell] $folder tt [fit_inputs ICGx1]] drivers residuals
     set lines [split [string trim [slurp $drivers]] \n]
     set points [split [string trim [slurp $residuals]] \n]
-    list [lindex $lines 4] [lrange $lines 6 end-1] [lrange $points 2 end]
+    list [lindex $lines 4] [lrange $lines 6 end-1] [lrange $points 5 end-1]
 } [list {# rows: 2} \
     {ICGx1,rise,10,8.5,3.25,2.6,3900,0.3,5100,1.2300,4.5600,17 ICGx1,fall,10,-1.5,2.75,3.1,2900,0.45,4200,0.8700,0.2100,9} \
     {ICGx1,rise,10,0.72,0.1000,-0.2000 ICGx1,rise,10,1.44,-0.3000,0.4000 ICGx1,fall,10,0.72,0.0500,0.0700}]

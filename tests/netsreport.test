@@ -202,6 +202,37 @@ test study-2 {a drawn net with no model file is counted with the delay stage's r
         [catch {ovenwire::report::study_refused $study tt {a b c} delay model $log} message] $message
 } -match glob -result {{b {{tt: effective capacitance is off the axis}}} 1 {net c at tt has no model file and no refusal in *delay.log}}
 
+test study-7 {the study's copy of a build holds every file that the copied records name, so that its fits and current sources read there, and the copy refuses a record whose named file is missing} -body {
+    set main [file join $folder study_main]
+    set study [file join $folder study_copy]
+    file delete -force $main $study
+    foreach cell {ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R} {
+        ovenwire::files::write [file join $main netlist $cell.sp] "* stand-in netlist of $cell\n"
+    }
+    ovenwire::files::write [file join $main lib tt ovenwire_tt.lib] "library (stand_in) {}\n"
+    ovenwire::files::write [file join $main char tt ICGx1_ASAP7_75t_R.csv] "# characterisation\n"
+    ovenwire::files::write [file join $main fit tt drivers.csv] [slurp [file join $cases drivers_fits.csv]]
+    record_fits [file join $main fit tt drivers.csv] tt $main
+    record_csm [ramp_csm [file join $main csm tt ICGx1_ASAP7_75t_R.csv] ICGx1_ASAP7_75t_R 0.7 {rise 4000.0 fall 3000.0} 8.0 5.0] ICGx1_ASAP7_75t_R tt $main
+    set source [dict create]
+    foreach edge {rise fall} {
+        foreach slew [dict get $ovenwire::cells::table ICGx1_ASAP7_75t_R slew] {
+            dict set source $edge $slew {cp 0.3e-15 worst 0.1}
+        }
+    }
+    ovenwire::drive::write_fits [dict create ICGx1_ASAP7_75t_R $source] [file join $main fit tt source.csv] tt \
+        [ovenwire::drivers::fit_inputs tt $main ICGx1_ASAP7_75t_R 1]
+    set copied [ovenwire::report::study_inputs $main $study tt {ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}]
+
+    # Move the main build away, so that nothing of it can be read
+    file rename $main $main.away
+    set found [list $copied [dict keys [ovenwire::nets::fits tt $study]] [dict keys [ovenwire::nets::sources tt $study ICGx1_ASAP7_75t_R]]]
+    file rename $main.away $main
+    file delete [file join $main char tt ICGx1_ASAP7_75t_R.csv]
+    catch {ovenwire::report::study_inputs $main [file join $folder study_short] tt {ICGx1_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R}} message
+    lappend found [string map [list $main MAIN] $message]
+} -result {{char/tt/ICGx1_ASAP7_75t_R.csv csm/tt/ICGx1_ASAP7_75t_R.csv fit/tt/drivers.csv fit/tt/source.csv lib/tt/ovenwire_tt.lib netlist/DFFHQNx1_ASAP7_75t_R.sp netlist/ICGx1_ASAP7_75t_R.sp} ICGx1_ASAP7_75t_R ICGx1_ASAP7_75t_R {MAIN/char/tt/ICGx1_ASAP7_75t_R.csv is missing, though the record of fit/tt/drivers.csv names it}}
+
 test study-3 {failed ladder runs are read by net, and a net the study did not run fails} -body {
     set text "ovenwire ladder: 2 ladder runs gave no figures:\nnet a at tt, wire hot: far end not at its rail\nnet a at tt, wire reference: far end not at its rail"
     list [ovenwire::report::study_ladder_failures $text {a b}] [catch {ovenwire::report::study_ladder_failures $text {b}} message] $message

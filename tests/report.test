@@ -118,7 +118,15 @@ proc drivers_build {} {
     } {
         ovenwire::files::write [file join $build $path] [slurp [file join $::cases $fixture]]
     }
+    record_build $build
     return $build
+}
+
+# Give the build's fit files the records that the fit stage writes, as after a fit of that text
+proc record_build {build} {
+    foreach {path tables} {fit/tt/source.csv 1 fit/tt/drivers_residuals.csv 0 fit/tt/drivers.csv 0} {
+        record_fits [file join $build $path] tt $build $tables
+    }
 }
 
 # Replace text in one file of a build
@@ -130,6 +138,7 @@ proc edit {build path map} {
         error "the edit $map changes nothing in $path"
     }
     ovenwire::files::write $path $edited
+    record_build $build
 }
 
 # CSV text with its data rows in reverse order, comments and header kept first
@@ -203,6 +212,7 @@ test drivers-2 {the figures do not depend on the order of the rows and items, so
     foreach path {fit/tt/source.csv fit/tt/drivers_residuals.csv signoff/drivers/models/reference.tt.csv} {
         ovenwire::files::write [file join $build $path] [reverse_rows [slurp [file join $build $path]]]
     }
+    record_build $build
     set report [file join $build signoff drivers report.json]
     ovenwire::files::write $report [reverse_items [slurp $report]]
 } -body {
@@ -283,7 +293,7 @@ test drivers-8 {a residual of nan, a missing or repeated point, a point off the 
         [edited_report fit/tt/drivers_residuals.csv [list $row ICGx1_ASAP7_75t_R,fall,40,2,1.2000,-0.8000]] \
         [edited_report fit/tt/drivers_residuals.csv [list $row ICGx1_ASAP7_75t_R,fall,40,4,1.2000,-0.8000]] \
         [edited_report fit/tt/drivers_residuals.csv [list $row ICGx4_ASAP7_75t_R,fall,40,1,1.2000,-0.8000]]
-} -result {{BUILD/fit/tt/drivers_residuals.csv line 9: delay_error_pct is 'nan', not a finite number} {BUILD/fit/tt/drivers_residuals.csv holds no fall residual of ICGx1_ASAP7_75t_R at slew 40 ps, load 1 fF} {BUILD/fit/tt/drivers_residuals.csv line 10 repeats ICGx1_ASAP7_75t_R fall at slew 40 ps, load 2 fF, first given at line 9} {BUILD/fit/tt/drivers_residuals.csv line 9: load 4 fF is not on ICGx1_ASAP7_75t_R's axis} {BUILD/fit/tt/drivers_residuals.csv line 9: 'ICGx4_ASAP7_75t_R' is not a driver that BUILD/fit/tt/source.csv fits}}
+} -result {{BUILD/fit/tt/drivers_residuals.csv line 12: delay_error_pct is 'nan', not a finite number} {BUILD/fit/tt/drivers_residuals.csv holds no fall residual of ICGx1_ASAP7_75t_R at slew 40 ps, load 1 fF} {BUILD/fit/tt/drivers_residuals.csv line 13 repeats ICGx1_ASAP7_75t_R fall at slew 40 ps, load 2 fF, first given at line 12} {BUILD/fit/tt/drivers_residuals.csv line 12: load 4 fF is not on ICGx1_ASAP7_75t_R's axis} {BUILD/fit/tt/drivers_residuals.csv line 13: 'ICGx4_ASAP7_75t_R' is not a driver that BUILD/fit/tt/source.csv fits}}
 
 test drivers-9 {a residuals file that lacks a driver that the current source fits fails, naming the driver} -body {
     with_axes ICGx1_ASAP7_75t_R {10 40} {1 2} {
@@ -301,7 +311,7 @@ test drivers-10 {ramp parameters that lack a driver of the current source, or ho
             ICGx1_ASAP7_75t_R,fall,40,0.29,0.1000 ICGx4_ASAP7_75t_R,rise,10,0.3,0.1 ICGx4_ASAP7_75t_R,rise,40,0.3,0.1
             ICGx4_ASAP7_75t_R,fall,10,0.3,0.1 ICGx4_ASAP7_75t_R,fall,40,0.3,0.1} \n]]] \
         [edited_report fit/tt/drivers.csv {,5300, ,NaN,}]
-} -result {{BUILD/fit/tt/drivers.csv fits ICGx1_ASAP7_75t_R but BUILD/fit/tt/source.csv fits ICGx1_ASAP7_75t_R, ICGx4_ASAP7_75t_R; run the fit stage again} {BUILD/fit/tt/drivers.csv line 6: paper_rs_ohm is 'NaN', not a finite number}}
+} -result {{BUILD/fit/tt/drivers.csv fits ICGx1_ASAP7_75t_R but BUILD/fit/tt/source.csv fits ICGx1_ASAP7_75t_R, ICGx4_ASAP7_75t_R; run the fit stage again} {BUILD/fit/tt/drivers.csv line 8: paper_rs_ohm is 'NaN', not a finite number}}
 
 # Drivers report on a made-up build whose arcs items, one line each, are rewritten by a command given
 # their list; returns its error with the build's path taken off, or the playback cells of its row
@@ -359,6 +369,23 @@ test drivers-13 {a report that lacks the on-grid or the between item of any tabl
     }
     lappend found [items_report {apply {items {lrange $items 4 4}}}]
 } -result {{BUILD/signoff/drivers/report.json has no item ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/rise, which signoff writes for the cell_rise table of ICGx1_ASAP7_75t_R from CLK to GCLK in BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view} {BUILD/signoff/drivers/report.json has no item ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/rise/between, which signoff writes for the cell_rise table of ICGx1_ASAP7_75t_R from CLK to GCLK in BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view} {BUILD/signoff/drivers/report.json has no item ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/fall, which signoff writes for the cell_fall table of ICGx1_ASAP7_75t_R from CLK to GCLK in BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view} {BUILD/signoff/drivers/report.json has no item ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise/between, which signoff writes for the rise_transition table of ICGx1_ASAP7_75t_R from CLK to GCLK in BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view} {BUILD/signoff/drivers/report.json has no item ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/fall, which signoff writes for the fall_transition table of ICGx1_ASAP7_75t_R from CLK to GCLK in BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view} {BUILD/signoff/drivers/report.json has no item ICGx1_ASAP7_75t_R/tt/delay/CLK-GCLK/rise, which signoff writes for the cell_rise table of ICGx1_ASAP7_75t_R from CLK to GCLK in BUILD/drivers/tt/ovenwire_drivers_tt.lib; run signoff on the current view}}
+
+test drivers-15 {a fit file edited after the fit, or another corner's, fails naming the file, before any figure is read} -body {
+    set found {}
+    foreach {path map} {
+        fit/tt/drivers_residuals.csv {ICGx1_ASAP7_75t_R,rise,10,1,0.1000 ICGx1_ASAP7_75t_R,rise,10,1,0.0100}
+        fit/tt/source.csv {"# corner: tt" "# corner: ss"}
+        fit/tt/drivers.csv {"# corner: tt" "# corner: ff"}
+    } {
+        set build [drivers_build]
+        set text [slurp [file join $build $path]]
+        ovenwire::files::write [file join $build $path] [string map $map $text]
+        catch {drivers_report $build} message
+        lappend found [regsub {checksum [0-9a-f]{8}} [string map [list $build BUILD] $message] {checksum *}]
+        drop_build $build
+    }
+    set found
+} -result {{BUILD/fit/tt/drivers_residuals.csv was changed after it was written: its text no longer gives its checksum *; run the fit stage again (make drivers)} {BUILD/fit/tt/source.csv holds the fits of corner ss, not tt; run the fit stage again (make drivers)} {BUILD/fit/tt/drivers.csv holds the fits of corner ff, not tt; run the fit stage again (make drivers)}}
 
 test drivers-14 {an item of a table or cell that the view does not hold, or a name that is not CELL/CORNER/KIND/ARC/EDGE, fails naming it, and an item at a bend is taken} -body {
     set line [string trimright [item_line [split [slurp [file join $cases drivers_report.json]] \n] ICGx1_ASAP7_75t_R/tt/slew/CLK-GCLK/rise/between] ,]

@@ -431,7 +431,7 @@ proc ovenwire::fit::write_csv {fits_by_cell folder corner inputs} {
     variable columns
     set title "# Ovenwire drivers at $corner, written by bin/ovenwire fit"
     set rows {}
-    set points [list $title "cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct"]
+    set points {}
     dict for {cell fits} $fits_by_cell {
         foreach edge {rise fall} {
             foreach slew [lsort -real [dict keys [dict get $fits $edge]]] {
@@ -457,6 +457,8 @@ proc ovenwire::fit::write_csv {fits_by_cell folder corner inputs} {
         }
     }
     set drivers [ovenwire::files::write [file join $folder drivers.csv] [ovenwire::drivers::fit_text [list $title] $corner $inputs $columns $rows]]
-    set residuals [ovenwire::files::write [file join $folder drivers_residuals.csv] [join $points \n]\n]
+    set lines [concat [list $title] [ovenwire::record::lines # $corner [ovenwire::record::sums $inputs]] \
+        [list cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct] $points]
+    set residuals [ovenwire::files::write [file join $folder drivers_residuals.csv] [ovenwire::record::seal [join $lines \n]\n #]]
     return [list $drivers $residuals]
 }

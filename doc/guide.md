@@ -48,7 +48,18 @@ A run that ngspice cannot finish, or whose measurement is missing, garbled, not 
 
 ## Refused inputs
 
-Every stage checks what it reads and stops with a message that names the file and line, or the net and corner, and exits non-zero. It refuses a row that is garbled, given twice, not a finite number, or off the cell's axes, and a characterisation that is cut short. Each stage removes its own old outputs before it starts and writes every file under a temporary name that is renamed when the file is whole, so a failed stage leaves nothing behind that a later stage could take as current. The delay stage also refuses a driver fit that is older than the characterisation it was made from (rerun `make drivers`). A ladder file records its corner, a checksum of each file that its runs were made from (the deck template, the kit's model card, BSIM-CMG library, header, LEF and layer RC, the declared stack and the cell netlists) under a name rather than a path, and each net's driver, load, layer, length, slew and density. The checks and reports hold that record to the files and nets they read, so they refuse a ladder file of another corner or one whose input or net has changed since, and a copied or moved tree still reads its own ladders. The netlist stage leaves a cell netlist whose text is unchanged as it is, so running it again (as `make timing` does) does not make the csm and pi-load tables, whose readers compare file times, look older than their netlists.
+Every stage checks what it reads and stops with a message that names the file and line, or the net and corner, and exits non-zero. It refuses a row that is garbled, given twice, not a finite number, or off the cell's axes, and a characterisation that is cut short. Each stage removes its own old outputs before it starts and writes every file under a temporary name that is renamed when the file is whole, so a failed stage leaves nothing behind that a later stage could take as current.
+
+The files that the later stages read carry a record of what they were made from, and their readers hold it to the build and kit as they are now. The record gives the file's corner, the checksum of each input under a key, and a last line with the checksum of the file itself, so a file edited after it was written is refused as well.
+
+| file | records |
+|---|---|
+| build/csm/CORNER/CELL.csv | its supply (held to the corner's header), the deck template, model card, BSIM-CMG library, header and the driver's netlist |
+| build/fit/CORNER/drivers.csv, drivers_residuals.csv, source.csv | the header and each driver's characterisation, and for source.csv each driver's csm table |
+| build/nets/CORNER/NET.model.csv | the net's driver, load, layer, length, slew and density, the header, both fit files, the driver's csm table and the written library |
+| build/ladder/CORNER/ladder.csv | each net's fields, the deck template, model card, BSIM-CMG library, header, LEF, layer RC, declared stack, the model's constants (lib/ovenwire/constants.tcl), the profile code (lib/ovenwire/thermal.tcl), the cell netlists, and the checksum of each net's hot and T_ref deck as the code writes it now |
+
+A key is a name (such as `header`) for a kit or project file and a path under the build (such as `char/tt/ICGx1_ASAP7_75t_R.csv`) for a build file, so a copied or moved build reads its own files and never those of the build it was copied from. A reader refuses a file of another corner by that corner, and one whose corner line was changed by its model card and header, which are another corner's. It refuses a changed or missing input by its key and path, and a net whose fields differ from the sample's by the net. Because a ladder file records the deck of every net, any change of the constants, the profile, the thresholds or the code that writes the decks makes the ladders stale, and you run `make ladder` again. The netlist stage leaves a cell netlist whose text is unchanged as it is, and the pi-load tables, whose readers still compare file times, therefore stay current when it runs again.
 
 ## Nets
 
