@@ -476,19 +476,23 @@ test gate-6 {the ladder check refuses a row whose far end is before its near end
 } -result {1 {FAIL ladder tt: the check could not run (BUILD/ladder/tt/ladder.csv line 16: net a, reference rise: the far-end delay of 29.5 ps is not after the near-end delay of 30 ps)
 check: 1 failed}}
 
-# 20 model runs in 2 s, and a ladder run of 3.5 s, which is 35 model runs; then 25 in 1.25 s against 0.2 s
-test timing-1 {the model's and the ladder's seconds and their ratio follow the times given} {
-    lmap times {{2000000 20 3500000} {1250000 25 200000}} {
-        dict map {key value} [ovenwire::nets::timing_figures {*}$times] {format %.10g $value}
-    }
-} {{model 0.1 ladder 3.5 ratio 35} {model 0.05 ladder 0.2 ratio 4}}
+# 20 model runs, their profile and ramp forms in 3 s and their source solves in 5 s, are 0.15 s and
+# 0.25 s a run, 0.4 s in all with the source solve 62.5 % of it; a ladder run of 1.6 s is 4 model runs
+test timing-1 {the parts, the model's and the ladder's seconds, the source's share and the ratio follow the times given} {
+    dict map {key value} [ovenwire::nets::timing_figures 3000000 5000000 20 1600000] {format %.10g $value}
+} {forms 0.15 source 0.25 model 0.4 share 0.625 ladder 1.6 ratio 4}
 
-test timing-2 {a time or count of zero, below zero or garbled fails, naming it} {
-    lmap times {{0 20 3500000} {2000000 0 3500000} {2000000 20 -1} {2000000 20 x}} {
+# One microsecond and one run in each place is the least that is taken
+test timing-2 {a time or count of one, just past zero, is taken} {
+    dict map {key value} [ovenwire::nets::timing_figures 1 1 1 1] {format %.10g $value}
+} {forms 1e-06 source 1e-06 model 2e-06 share 0.5 ladder 1e-06 ratio 0.5}
+
+test timing-3 {a time or count of zero, below zero, garbled or part of a run fails, naming it} {
+    lmap times {{0 1 1 1} {1 0 1 1} {1 1 0 1} {1 1 1 0} {-1 1 1 1} {1 1 1 x} {1 1 1.5 1}} {
         catch {ovenwire::nets::timing_figures {*}$times} message
         set message
     }
-} {{model time is '0', not positive} {count of model runs is '0', not positive} {ladder time is '-1', not positive} {ladder time is 'x', not a number}}
+} {{profile and ramp forms time is '0', not positive} {source solve time is '0', not positive} {count of model runs is '0', not positive} {ladder time is '0', not positive} {profile and ramp forms time is '-1', not positive} {ladder time is 'x', not a number} {count of model runs is '1.5', not a whole number}}
 
 # eta 0.0004 and lambda -0.0012 of the dense rule are 0.0400 % and -0.1200 %; the Elmore ratio 1.0123
 # against the dense 1.0100 is 0.0023 above, which is 23 % of the dense ratio's 0.01 over 1

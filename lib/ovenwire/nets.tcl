@@ -438,35 +438,55 @@ proc ovenwire::nets::thermal_line {name corner result} {
         [expr {100 * [dict get $result mean_share]}] [dict get $result model_mean]]
 }
 
-# Time of the model against one ladder run of the same net, measured in one run
+# Time of the model as its published figures use it, against one ladder run of the same net
 proc ovenwire::nets::timing {stack net name corner build} {
     set header [ovenwire::header::read [ovenwire::kit::seq_liberty $corner]]
     set temperature [dict get $header operating_conditions temperature]
     set fits [fits $corner $build]
+    set sources [sources $corner $build [list [dict get $net driver]]]
     set net [loaded $net [library $corner $build]]
     set repeats 20
+
+    # Time the profile and both ramp forms, hot and at T_ref
     set start [clock microseconds]
     for {set k 0} {$k < $repeats} {incr k} {
-        model $stack $net [thermal $stack $net $temperature] $header $fits
+        set model [model $stack $net [thermal $stack $net $temperature] $header $fits]
     }
-    set model_time [expr {[clock microseconds] - $start}]
+    set forms_time [expr {[clock microseconds] - $start}]
+
+    # Time the current-source solve of both edges
+    set start [clock microseconds]
+    for {set k 0} {$k < $repeats} {incr k} {
+        source_figures $net [dict get $model edges] $sources $header
+    }
+    set source_time [expr {[clock microseconds] - $start}]
+
+    # Time one ladder run
     set path [ovenwire::ladder::deck [file join $build nets $corner ladder $name.sp] $name $net $stack $corner $header $build hot]
     set start [clock microseconds]
     set statuses [ovenwire::pool::run [list $path] [file join $build nets $corner ladder pool] "ladder"]
     set ladder_time [expr {[clock microseconds] - $start}]
     set found [ovenwire::ladder::read_run [ovenwire::pool::log $path [dict get $statuses $path]] [dict get $header operating_conditions voltage]]
-    return [dict replace [timing_figures $model_time $repeats $ladder_time] measures $found]
+    return [dict replace [timing_figures $forms_time $source_time $repeats $ladder_time] measures $found]
 }
 
-# Seconds of one model run and of the ladder run, and the ladder's time over the model's, from
-# the microseconds of the model's repeats and of the ladder run
-proc ovenwire::nets::timing_figures {model_time repeats ladder_time} {
-    foreach value [list $model_time $repeats $ladder_time] what {"model time" "count of model runs" "ladder time"} {
+# Seconds of one model run in its two parts and in all, the source solve's share of it, the
+# ladder run's seconds and the ladder's time over the model's, from the microseconds of the
+# repeats of each part and of the ladder run
+proc ovenwire::nets::timing_figures {forms_time source_time repeats ladder_time} {
+    foreach value [list $forms_time $source_time $repeats $ladder_time] \
+            what {"profile and ramp forms time" "source solve time" "count of model runs" "ladder time"} {
         ovenwire::values::positive $value $what
     }
-    set model [expr {$model_time * 1e-6 / $repeats}]
+    if {![string is entier -strict $repeats]} {
+        error "count of model runs is '$repeats', not a whole number"
+    }
+    set forms [expr {$forms_time * 1e-6 / $repeats}]
+    set source [expr {$source_time * 1e-6 / $repeats}]
+    set model [expr {$forms + $source}]
     set ladder [expr {$ladder_time * 1e-6}]
-    return [dict create model $model ladder $ladder ratio [expr {$ladder / $model}]]
+    return [dict create forms $forms source $source model $model share [expr {$source / $model}] \
+        ladder $ladder ratio [expr {$ladder / $model}]]
 }
 
 # One figure of the gate: the model within 5 % or 2 ps of the ladder
