@@ -106,6 +106,9 @@ proc ovenwire::parasitics::spef_text {name corner net layer thermal wire build} 
             "// T_ref wire: every one of the $sections pi sections has its resistance at T_ref = [format %g $reference] C." \
             "// Pairs with $derate only, which scales this net's delay by its derate factor of each edge."]
     }
+
+    # Record the corner, the net and the wire, which the sta stage holds to the sample
+    lappend lines {*}[ovenwire::record::lines // $corner {} [list net [ovenwire::ladder::net_fields $name $net] wire $wire]]
     lappend lines [format "// Profile mean %.6f C, maximum %.6f C; mean above %g C (extrapolated): %s" $mean [dict get $thermal maximum] \
             $ovenwire::thermal::extrapolation_limit [expr {$mean > $ovenwire::thermal::extrapolation_limit ? "yes" : "no"}]] \
         [format "// Layer %s, %g um, %.9g ohm/um and %.9g fF/um at %g C, beta %g per C; pin capacitances are left to the Liberty" \
@@ -131,11 +134,7 @@ proc ovenwire::parasitics::spef_text {name corner net layer thermal wire build} 
         lappend lines [format "%d %s %s %.9g" $k [node $name [expr {$k - 1}]] [node $name $k] $resistance]
     }
     lappend lines "*END"
-    return [join $lines \n]\n
-}
-
-proc ovenwire::parasitics::write_spef {path name corner net layer thermal wire build} {
-    return [ovenwire::files::write $path [spef_text $name $corner $net $layer $thermal $wire $build]]
+    return [ovenwire::record::seal [join $lines \n] //]
 }
 
 # Signal ports of a cell in its netlist's order, each an input or output of the cells table
@@ -208,10 +207,6 @@ proc ovenwire::parasitics::verilog_text {name corner net build} {
     return [join $lines \n]\n
 }
 
-proc ovenwire::parasitics::write_verilog {path name corner net build} {
-    return [ovenwire::files::write $path [verilog_text $name $corner $net $build]]
-}
-
 # Cells whose output nets the derate file must list
 proc ovenwire::parasitics::driver_cells {} {
     set found {}
@@ -223,38 +218,47 @@ proc ovenwire::parasitics::driver_cells {} {
     return $found
 }
 
-# Derate file of a corner: OpenSTA's check of the session, its check of the design, then a -late
-# and an -early line for each edge of a net, so that a refused file sets no derate. get_nets -quiet
-# passes over a net that the loaded design lacks, because each design in build/sta holds one net
-# of the sample. Each net's entry holds its factor of each edge, its driver cell and the Elmore
-# delay of its T_ref SPEF to the load pin for each edge, in ps.
-proc ovenwire::parasitics::derate_text {corner build derates} {
+# Name of the check that a corner's derate file defines
+proc ovenwire::parasitics::check_name {corner} {
+    if {![regexp {^[a-z]+$} $corner]} {
+        error "'$corner' is not a corner name"
+    }
+    return check_wire_derate_$corner
+}
+
+# Derate file of a corner: its record, a check of the session, the design and its parasitics that
+# the file defines and runs once, then a -late and an -early line for each edge of a net, so that a
+# refused file sets no derate. A script that reads a SPEF after sourcing the file calls the check
+# again. get_nets -quiet passes over a net that the loaded design lacks, because each design in
+# build/sta holds one net of the sample. Each net's entry holds its fields, its factor of each
+# edge, its driver and load cells and, for each edge, the Elmore delays in ps of its T_ref and hot
+# SPEFs to the load pin. The condition holds the corner's voltage and temperature.
+proc ovenwire::parasitics::derate_text {corner build derates condition} {
     variable elmore_share
     set spef [file join $build spef $corner]
+    set check [check_name $corner]
+    set voltage [ovenwire::values::positive [dict get $condition voltage] "$corner voltage"]
+    set temperature [ovenwire::values::finite [dict get $condition temperature] "$corner temperature"]
     set lines [list "# Wire derates at $corner, written by bin/ovenwire parasitics" \
         "# Load this file only with the nets' NET.tref.spef files in $spef, whose sections are all at T_ref." \
         "# Never load it with NET.spef, whose sections are already hot, because that counts the heating twice." \
+        "# Read each SPEF before you source this file, and call $check after the last read_spef of the session," \
+        "# since the file checks only the parasitics that OpenSTA holds when it is sourced or the check is called." \
         "# Each edge's factor moves the T_ref wire delay by the model's change of the load-pin arrival from T_ref to hot," \
         "# which holds the driver's speed-up into the more resistive wire as well as the wire's own slow-down." \
         "# The same factors serve -late and -early, since both see the one hot wire of the corner." \
-        "# A line here replaces any design-wide -net_delay derate on its net, so fold a flow margin into these factors." \
-        ""]
-
-    # Refuse a session whose mode serves another corner too, since a derate belongs to the mode
-    set session {
-apply {{} {
-    set scenes [get_scenes -modes [sta::cmd_mode]]
-    if {[llength $scenes] > 1} {
-        error "[info script] holds one corner's derates, but mode [sta::cmd_mode] serves the scenes [join $scenes {, }]; give each corner its own mode before sourcing its derate file"
-    }
-}}
-}
-    lappend lines [string trim $session] ""
+        "# A line here replaces any design-wide -net_delay derate on its net, so fold a flow margin into these factors."]
 
     set listed [dict create]
+    set fields [list voltage [format %g $voltage] temperature [format %g $temperature]]
     set factors {}
     dict for {name derate} $derates {
         plain_name $name
+        if {![dict exists $derate fields] || ![string is list [dict get $derate fields]] || [llength [dict get $derate fields]] != 7
+                || [lindex [dict get $derate fields] 0] ne $name} {
+            error "net $name: no fields of the sample net"
+        }
+        lappend fields net [dict get $derate fields]
         if {![dict exists $derate driver]} {
             error "net $name: no driver cell"
         }
@@ -270,10 +274,12 @@ apply {{} {
         }
         dict set listed $name load [dict get $derate load]
         foreach edge {rise fall} {
-            if {![dict exists $derate elmore $edge]} {
-                error "net $name: no $edge Elmore delay"
+            foreach {key label} {elmore "Elmore delay" hot_elmore "hot Elmore delay"} {
+                if {![dict exists $derate $key $edge]} {
+                    error "net $name: no $edge $label"
+                }
+                dict set listed $name ${key}_$edge [format %.9g [ovenwire::values::positive [dict get $derate $key $edge] "net $name: $edge $label"]]
             }
-            dict set listed $name elmore_$edge [format %.9g [ovenwire::values::positive [dict get $derate elmore $edge] "net $name: $edge Elmore delay"]]
             if {![dict exists $derate $edge]} {
                 error "net $name: no $edge derate"
             }
@@ -283,15 +289,25 @@ apply {{} {
             }
         }
     }
+    lappend lines {*}[ovenwire::record::lines # $corner {} $fields] ""
 
-    # Refuse a net that a gating driver drives and no line names, so that none is timed at 1.0,
-    # a listed net with more than one load, whose loads would each want their own factor, a listed
-    # net driven or loaded by other cells than the ones its factors are for, and a listed net whose
-    # parasitics are not its T_ref SPEF's. OpenSTA reads no SPEF header back, so the Elmore delay
-    # of its reduced net tells the T_ref SPEF from the hot one. OpenSTA gives an Elmore delay of 0
-    # where a net has no parasitics or its delay calculator keeps no Elmore model.
-    set check {
-apply {{listed drivers share} {
+    # Refuse a session whose mode serves another corner too, since a derate belongs to the mode,
+    # a net that a gating driver drives and no line names, so that none is timed at 1.0, a listed
+    # net with more than one load, whose loads would each want their own factor, a listed net
+    # driven or loaded by other cells than the ones its factors are for, a library of another
+    # corner, and a listed net whose parasitics are not its T_ref SPEF's. OpenSTA reads no SPEF
+    # header back, so the Elmore delay of its reduced net tells the T_ref SPEF from the hot one.
+    # The hot one is named only when it matches, because below T_ref (ff) the hot wire is the
+    # faster one. OpenSTA gives an Elmore delay of 0 where a net has no parasitics or its delay
+    # calculator keeps no Elmore model.
+    set body {
+apply {{script corner listed drivers share voltage temperature} {
+    set scenes [get_scenes -modes [sta::cmd_mode]]
+    if {[llength $scenes] > 1} {
+        error "$script holds one corner's derates, but mode [sta::cmd_mode] serves the scenes [join $scenes {, }]; give each corner its own mode before sourcing its derate file"
+    }
+
+    # Sort the design's nets
     set missing {}
     set branched {}
     set foreign {}
@@ -319,40 +335,73 @@ apply {{listed drivers share} {
         }
     }
     if {[llength $missing]} {
-        error "[info script] has no derate line for [join [lsort $missing] {, }], which OpenSTA would time at 1.0"
+        error "$script has no derate line for [join [lsort $missing] {, }], which OpenSTA would time at 1.0"
     }
     if {[llength $branched]} {
-        error "[info script] holds one factor for [join [lsort $branched] {, }], which drives more than one load"
+        error "$script holds one factor for [join [lsort $branched] {, }], which drives more than one load"
     }
     if {[llength $foreign]} {
-        error "[info script] holds the factors of other driver or load cells: [join [lsort $foreign] {; }]"
+        error "$script holds the factors of other driver or load cells: [join [lsort $foreign] {; }]"
     }
+
+    # Hold each timed cell's library to the corner's operating condition
+    set libraries {}
+    foreach {name driver load} $timed {
+        foreach pin [concat $driver $load] {
+            set library [[[lindex [get_cells -of_objects $pin] 0] liberty_cell] liberty_library]
+            set condition [$library default_operating_conditions]
+            if {$condition eq "NULL"} {
+                lappend libraries "[$library name], which names no default operating conditions"
+            } elseif {abs([$condition voltage] - $voltage) > 1e-6 * $voltage || abs([$condition temperature] - $temperature) > 1e-3} {
+                lappend libraries [format "%s at %g V and %g C" [$library name] [$condition voltage] [$condition temperature]]
+            }
+        }
+    }
+    if {[llength $libraries]} {
+        error "$script holds the derates of corner $corner at $voltage V and $temperature C, but the design is timed with [join [lsort -unique $libraries] {, }]; source the derate file of the library's corner"
+    }
+
+    # Hold each net's Elmore delay in OpenSTA to its T_ref SPEF's
     if {[llength $timed]} {
         sta::find_delays
     }
-    set heated {}
     set unreduced {}
+    set heated {}
+    set other {}
     foreach {name driver load} $timed {
         foreach edge {rise fall} {
-            set wanted [dict get $listed $name elmore_$edge]
+            set reference [dict get $listed $name elmore_$edge]
+            set hot [dict get $listed $name hot_elmore_$edge]
             set found [sta::find_elmore $driver $load $edge max]
             if {$found eq "" || $found == 0.0} {
                 lappend unreduced "$name $edge"
-            } elseif {abs($found * 1e12 - $wanted) > $share * $wanted} {
-                lappend heated [format "%s %s: an Elmore delay of %.6f ps, against the T_ref SPEF's %s ps" $name $edge [expr {$found * 1e12}] $wanted]
+                continue
+            }
+            set found [expr {$found * 1e12}]
+            if {abs($found - $reference) <= $share * $reference} {
+                continue
+            }
+            set figures [format "%s %s: an Elmore delay of %.6f ps in OpenSTA, against %s ps from the T_ref SPEF and %s ps from the hot SPEF" $name $edge $found $reference $hot]
+            if {abs($found - $hot) <= $share * $hot} {
+                lappend heated $figures
+            } else {
+                lappend other $figures
             }
         }
     }
     if {[llength $unreduced]} {
-        error "[info script] finds no Elmore delay in OpenSTA for [join $unreduced {, }]; read each net's T_ref SPEF before this file, and time with a delay calculator that keeps the Elmore model of each net, such as the default dmp_ceff_elmore"
+        error "$script finds no Elmore delay in OpenSTA for [join $unreduced {, }]; read each net's T_ref SPEF before this file, and time with a delay calculator that keeps the Elmore model of each net, such as the default dmp_ceff_elmore"
     }
     if {[llength $heated]} {
-        error "[info script] pairs with each net's T_ref SPEF only, and on a hot SPEF counts the heating twice: [join $heated {; }]"
+        error "$script pairs with each net's T_ref SPEF only, and on its hot SPEF counts the heating twice: [join $heated {; }]"
     }
-}} LISTED DRIVERS SHARE
-}
-    lappend lines [string trim [string map [list LISTED [list $listed] DRIVERS [list [driver_cells]] SHARE $elmore_share] $check]] "" {*}$factors
-    return [join $lines \n]\n
+    if {[llength $other]} {
+        error "$script was written for the T_ref SPEFs of corner $corner, and OpenSTA holds parasitics that are neither those nor the hot ones, so the SPEF or the corner is not the one the file was written for: [join $other {; }]"
+    }
+}}}
+    lappend lines "proc $check {} \[list [string trim $body] \[info script\] $corner [list $listed] [list [driver_cells]] $elmore_share [format %g $voltage] [format %g $temperature]\]" \
+        $check "" {*}$factors
+    return [ovenwire::record::seal [join $lines \n] #]
 }
 
 # Every net's SPEF at both temperatures, its netlist, and the corner's derate file, or none of them
@@ -383,14 +432,16 @@ proc ovenwire::parasitics::write_corner {stack nets corner build} {
                 dict set texts [file join $spef $name.$file] [spef_text $name $corner $net $layer [dict get $solution net] $wire $build]
             }
 
-            # Elmore delay of the T_ref SPEF with each edge's load pin capacitance, as OpenSTA reduces it
-            set reference [network $name $net $layer [dict get $solution net] reference]
-            set elmore [dict create]
-            foreach edge {rise fall} {
-                dict set elmore $edge [elmore $reference [expr {[dict get $loaded load_capacitance $edge] * 1e15}]]
+            # Elmore delays of both SPEFs with each edge's load pin capacitance, as OpenSTA reduces them
+            set derate [dict create rise [dict get $model edges rise derate] fall [dict get $model edges fall derate] \
+                fields [ovenwire::ladder::net_fields $name $net] driver [dict get $net driver] load [dict get $net load]]
+            foreach {key wire} {elmore reference hot_elmore hot} {
+                set network [network $name $net $layer [dict get $solution net] $wire]
+                foreach edge {rise fall} {
+                    dict set derate $key $edge [elmore $network [expr {[dict get $loaded load_capacitance $edge] * 1e15}]]
+                }
             }
-            dict set derates $name [dict create rise [dict get $model edges rise derate] fall [dict get $model edges fall derate] \
-                driver [dict get $net driver] load [dict get $net load] elmore $elmore]
+            dict set derates $name $derate
             dict set texts [file join $netlists $name.v] [verilog_text $name $corner $net $build]
         } message]} {
             set prefix "net $name: "
@@ -405,7 +456,7 @@ proc ovenwire::parasitics::write_corner {stack nets corner build} {
     }
 
     # Write the derate file after every SPEF that it pairs with
-    dict set texts $derate_path [derate_text $corner $build $derates]
+    dict set texts $derate_path [derate_text $corner $build $derates [dict get $header operating_conditions]]
     try {
         dict for {path text} $texts {
             ovenwire::files::write $path $text

@@ -2,17 +2,18 @@
 
 namespace eval ovenwire::sta {
     # Half a period is 3 ns, so each load pin's edge ends before the next clock edge: the longest,
-    # x4_m4_480 at ss, arrives at 0.54 ns with a 1.46 ns slew. OpenSTA keeps arrivals in single
-    # precision, which at 3 ns still resolves 2.5e-4 ps.
+    # x4_m4_480 at ss, arrives at 0.54 ns with a 1.46 ns slew. Both edges reach the input port at
+    # 0 ps, the fall edge through a source latency of minus half the period, because OpenSTA keeps
+    # arrivals in single precision, which resolves 6e-5 ps below 1 ns and only 2.4e-4 ps at 3 ns.
     variable period_ps 6000.0
     variable views {hot derated sdf tref}
     variable columns net,view,edge,wire_delay_ps,load_slew_ps,arrival_ps
     variable share 0.01
     variable floor_ps 0.5
-    # The SDF view must give the hot view's arrival: four steps of OpenSTA's single precision at 3 ns
+    # The SDF view must give the hot view's arrival within the last digit of write_sdf -digits 6 in ns
     variable sdf_ps 0.001
-    # Half the last digit of a figure that OpenSTA prints with -digits 4
-    variable printed_ps 5e-5
+    # Half the last digit of a path figure that OpenSTA prints with -digits 6
+    variable printed_ps 5e-7
 
     # Lines of OpenSTA's reports that carry nothing the check reads
     variable number {-?[0-9]+(?:\.[0-9]+)?(?:[eE][-+]?[0-9]+)?}
@@ -73,6 +74,160 @@ proc ovenwire::sta::netlist_cells {path name net} {
     }
 }
 
+# Whether a record's net fields are the sample net's, the numbers compared as numbers
+proc ovenwire::sta::same_fields {was now} {
+    if {![string is list $was] || [llength $was] != [llength $now] || [lrange $was 0 3] ne [lrange $now 0 3]} {
+        return 0
+    }
+    foreach old [lrange $was 4 end] new [lrange $now 4 end] {
+        if {![string is double -strict $old] || $old != $new} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# The one value of a record's label, refused when missing
+proc ovenwire::sta::recorded {path record label again} {
+    if {![dict exists $record values $label]} {
+        error "$path records no $label; $again"
+    }
+    return [lindex [dict get $record values $label] 0]
+}
+
+# Refuse a SPEF with a resistance or capacitance that is not a positive finite number, naming its
+# entry, then hold it to the record that the parasitics stage sealed it with: the corner, the
+# sample net's fields and the wire that the file's name gives. The values come first, so that an
+# edited value is named as such rather than as a changed checksum.
+proc ovenwire::sta::spef_check {path name net corner wire} {
+    set again "run the parasitics stage for $corner"
+    set text [ovenwire::files::text $path SPEF]
+    set section ""
+    set line 0
+    set counts [dict create *CAP 0 *RES 0]
+    foreach row [split $text \n] {
+        incr line
+        set fields [regexp -all -inline {\S+} $row]
+        if {![llength $fields] || [string match //* [lindex $fields 0]]} {
+            continue
+        }
+        if {[string index [lindex $fields 0] 0] eq "*"} {
+            set section [lindex $fields 0]
+            continue
+        }
+        if {$section ni {*CAP *RES}} {
+            continue
+        }
+        set width [expr {$section eq "*CAP" ? 3 : 4}]
+        set kind [expr {$section eq "*CAP" ? "capacitance" : "resistance"}]
+        if {[llength $fields] != $width || ![string is digit -strict [lindex $fields 0]]} {
+            error "$path line $line: '[string trim $row]' is not a $section entry of the form the parasitics stage writes; $again"
+        }
+        set nodes [join [lrange $fields 1 end-1] " to "]
+        ovenwire::values::positive [lindex $fields end] "$path line $line: $section entry [lindex $fields 0] ($nodes), a $kind,"
+        dict incr counts $section
+    }
+    dict for {key count} $counts {
+        if {$count == 0} {
+            error "$path holds no $key entry; $again"
+        }
+    }
+
+    # Hold the record to the corner, the net and the wire
+    set body [ovenwire::record::opened $path // $again SPEF]
+    set record [ovenwire::record::parse $path $body // {net wire}]
+    ovenwire::record::check $path $record $corner {} {} "parasitics" $again
+    lassign [recorded $path $record net $again] number fields
+    set now [ovenwire::ladder::net_fields $name $net]
+    if {![same_fields $fields $now]} {
+        error "$path line $number: the SPEF is of net '$fields', but the sample gives '$now'; $again"
+    }
+    lassign [recorded $path $record wire $again] number found
+    if {$found ne $wire} {
+        error "$path line $number: the SPEF holds the $found wire, but its name gives the $wire one; $again"
+    }
+    return $path
+}
+
+# Refuse a derate file that sets a net's factor twice for one analysis and edge, naming both
+# lines, or holds a derate line of another form than the parasitics stage writes, then hold the
+# file to the record that the stage sealed it with: the corner and each net's fields. OpenSTA
+# keeps the last of two factors without a message, so the repeat is named before the checksum.
+proc ovenwire::sta::derate_check {path nets corner} {
+    set again "run the parasitics stage for $corner"
+    set text [ovenwire::files::text $path "derate file"]
+    set given [dict create]
+    set line 0
+    foreach row [split $text \n] {
+        incr line
+        if {[string first timing_derate $row] < 0} {
+            continue
+        }
+        set shown [string trim $row]
+        if {![regexp {^\s*set_timing_derate((?:\s+-[a-z_]+)*)\s+(\S+)\s+\[get_nets(?:\s+-quiet)?\s+([A-Za-z_][A-Za-z0-9_]*)\]\s*$} $row - options factor name]} {
+            error "$path line $line: '$shown' is not a derate of one net in the form the parasitics stage writes; $again"
+        }
+        set analyses {}
+        set edges {}
+        set kinds {}
+        foreach option $options {
+            switch -- $option {
+                -early - -late {lappend analyses [string range $option 1 end]}
+                -rise - -fall {lappend edges [string range $option 1 end]}
+                -net_delay - -cell_delay - -cell_check {lappend kinds $option}
+                default {error "$path line $line: '$shown' has the option $option, which the parasitics stage never writes; $again"}
+            }
+        }
+        if {$kinds ne "-net_delay"} {
+            error "$path line $line: '$shown' is not a -net_delay derate; $again"
+        }
+        ovenwire::values::positive $factor "$path line $line: the factor of net $name"
+        if {![llength $analyses]} {
+            set analyses {late early}
+        }
+        if {![llength $edges]} {
+            set edges {rise fall}
+        }
+        foreach analysis $analyses {
+            foreach edge $edges {
+                if {[dict exists $given $name $analysis $edge]} {
+                    error "$path sets the $analysis $edge factor of net $name twice, at lines [dict get $given $name $analysis $edge] and $line, and OpenSTA would time the net with the last; $again"
+                }
+                dict set given $name $analysis $edge $line
+            }
+        }
+    }
+
+    # Hold the record to the corner and the nets
+    set body [ovenwire::record::opened $path # $again "derate file"]
+    set record [ovenwire::record::parse $path $body # {voltage temperature} net]
+    ovenwire::record::check $path $record $corner {} {} "derates" $again
+    set defined [dict create]
+    if {[dict exists $record values net]} {
+        foreach entry [dict get $record values net] {
+            lassign $entry number fields
+            if {![string is list $fields] || [llength $fields] != 7} {
+                error "$path line $number: '$fields' is not a net's name, driver, load, layer, length, slew and density; $again"
+            }
+            if {[dict exists $defined [lindex $fields 0]]} {
+                error "$path line $number: net [lindex $fields 0] is recorded twice; $again"
+            }
+            dict set defined [lindex $fields 0] $entry
+        }
+    }
+    dict for {name net} $nets {
+        if {![dict exists $defined $name]} {
+            error "$path records no net $name; $again"
+        }
+        lassign [dict get $defined $name] number fields
+        set now [ovenwire::ladder::net_fields $name $net]
+        if {![same_fields $fields $now]} {
+            error "$path line $number: the derates are of net '$fields', but the sample gives '$now'; $again"
+        }
+    }
+    return $path
+}
+
 # Script of a corner from the template sta/nets.tcl
 proc ovenwire::sta::script_text {root nets corner build} {
     variable period_ps
@@ -85,7 +240,9 @@ proc ovenwire::sta::script_text {root nets corner build} {
     }
     return [string map [list @CORNER@ $corner @LIBRARY@ [list [ovenwire::nets::library $corner $build]] \
         @NETLISTS@ [list [file join $build sta $corner]] @SPEF@ [list [file join $build spef $corner]] \
-        @DERATE@ [list [file join $build derate $corner.tcl]] @SDF@ [list [file join $build sdf $corner]] @PERIOD@ [format %g $period_ps] @NETS@ [join $calls \n]] $text]
+        @DERATE@ [list [file join $build derate $corner.tcl]] @CHECK@ [ovenwire::parasitics::check_name $corner] \
+        @SDF@ [list [file join $build sdf $corner]] @PERIOD@ [format %g $period_ps] @HALF@ [format %g [expr {$period_ps / 2.0}]] \
+        @NETS@ [join $calls \n]] $text]
 }
 
 # A number of a report line, checked
@@ -289,14 +446,13 @@ proc ovenwire::sta::path_figures {at rows arrival net} {
             error "$at: $pin is on the [dict get $row edge] edge in a $edge path"
         }
     }
-    set start [expr {$edge eq "rise" ? 0.0 : $period_ps / 2.0}]
-    if {[dict get $port time] != $start} {
-        error "$at: the clock's $edge edge at the input port is at [dict get $port time] ps, not $start ps"
+    if {[dict get $port time] != 0.0} {
+        error "$at: the clock's $edge edge at the input port is at [dict get $port time] ps, not 0.0 ps"
     }
     if {$arrival != [dict get $load time]} {
         error "$at: the data arrival time $arrival ps is not load/CLK's [dict get $load time] ps"
     }
-    set found [dict create wire_delay [dict get $load delay] load_slew [dict get $load slew] arrival [expr {$arrival - $start}]]
+    set found [dict create wire_delay [dict get $load delay] load_slew [dict get $load slew] arrival $arrival]
     foreach {key label} {wire_delay "wire delay" load_slew "load-pin slew" arrival arrival} {
         if {[dict get $found $key] <= 0.0} {
             error "$at: the $edge $label is [dict get $found $key] ps, not positive"
@@ -374,13 +530,13 @@ proc ovenwire::sta::csv_text {corner log results} {
     variable columns
     set lines [list "# OpenSTA views of the sample nets at $corner, written by bin/ovenwire sta from $log" \
         "# hot: the hot SPEF alone; derated: the T_ref SPEF with the corner's derate file; sdf: the SDF that the hot view wrote, alone; tref: the T_ref SPEF alone" \
-        "# arrivals count from the clock's edge at the input port; the sdf view's load slew is OpenSTA's own with no parasitics" \
+        "# arrivals count from the clock's edge at the input port, where both edges arrive at 0 ps; the sdf view's load slew is OpenSTA's own with no parasitics" \
         $columns]
     dict for {name views} $results {
         dict for {view edges} $views {
             foreach edge {rise fall} {
                 set figures [dict get $edges $edge]
-                lappend lines [format "%s,%s,%s,%.4f,%.4f,%.4f" $name $view $edge \
+                lappend lines [format "%s,%s,%s,%.6f,%.6f,%.6f" $name $view $edge \
                     [dict get $figures wire_delay] [dict get $figures load_slew] [dict get $figures arrival]]
             }
         }
@@ -398,8 +554,12 @@ proc ovenwire::sta::run_corner {nets corner build root} {
     ovenwire::files::remove $script $log $table $sdf
 
     inputs $nets $corner $build
+    derate_check [file join $build derate $corner.tcl] $nets $corner
     dict for {name net} $nets {
         netlist_cells [file join $folder $name.v] $name $net
+        foreach {file wire} {spef hot tref.spef reference} {
+            spef_check [file join $build spef $corner $name.$file] $name $net $corner $wire
+        }
     }
     file mkdir $sdf
     ovenwire::files::write $script [script_text $root $nets $corner $build]
@@ -480,15 +640,13 @@ proc ovenwire::sta::half_step {time} {
 # rounded to single precision from its printed digits (2^-22 of the product covers the three
 # roundings). Each printed wire delay is the load pin's single-precision arrival less the driver
 # pin's, off by up to half a step of single precision at the load pin's arrival, and printed to
-# 4 decimals. The fall arrivals count from the clock's fall edge at half the period.
-proc ovenwire::sta::compare_derate {edge factor derated tref} {
-    variable period_ps
+# 6 decimals. Both edges reach the input port at 0 ps.
+proc ovenwire::sta::compare_derate {factor derated tref} {
     variable printed_ps
-    set start [expr {$edge eq "rise" ? 0.0 : $period_ps / 2.0}]
     set wire [dict get $derated wire_delay]
     set scaled [expr {[dict get $tref wire_delay] * $factor}]
-    set allowed [expr {[half_step [expr {[dict get $derated arrival] + $start}]] + $printed_ps \
-        + $factor * ([half_step [expr {[dict get $tref arrival] + $start}]] + $printed_ps) + 2.0 ** -22 * $wire}]
+    set allowed [expr {[half_step [dict get $derated arrival]] + $printed_ps \
+        + $factor * ([half_step [dict get $tref arrival]] + $printed_ps) + 2.0 ** -22 * $wire}]
     set error [expr {$wire - $scaled}]
     return [dict create derated $wire scaled $scaled error $error allowed $allowed pass [expr {abs($error) <= $allowed}]]
 }
@@ -552,12 +710,12 @@ proc ovenwire::sta::check {nets corners build} {
                     [dict get $result wire_error] [dict get $result allowed]]
 
                 set factor [dict get $factors $name $edge]
-                set result [compare_derate $edge $factor $derated [dict get $results $name tref $edge]]
+                set result [compare_derate $factor $derated [dict get $results $name tref $edge]]
                 set verdict [expr {[dict get $result pass] ? "PASS" : "FAIL"}]
                 if {$verdict eq "FAIL"} {
                     incr failed
                 }
-                puts [format "%s derate %s %s %s: the derated wire delay of %.4f ps against the T_ref wire delay times the model's factor %.9g, %.4f ps, off by %+.5f ps (limit %.5f ps)" \
+                puts [format "%s derate %s %s %s: the derated wire delay of %.6f ps against the T_ref wire delay times the model's factor %.9g, %.6f ps, off by %+.7f ps (limit %.7f ps)" \
                     $verdict $name $corner $edge [dict get $result derated] $factor [dict get $result scaled] [dict get $result error] \
                     [dict get $result allowed]]
             }

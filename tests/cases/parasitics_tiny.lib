@@ -1,6 +1,7 @@
 /* Made up for tests/parasitics.test, not taken from any kit: every figure here is invented, to give
    OpenSTA and the load-pin reader the cell and pin names of Ovenwire's drivers and loads. The CLK
-   rise and fall capacitances of the loads differ between cells and edges. */
+   rise and fall capacitances of the loads differ between cells and edges. The tests give each
+   corner's copy that corner's voltage and temperature. */
 library (parasitics_tiny) {
   delay_model : table_lookup;
   time_unit : "1ps";
@@ -20,6 +21,12 @@ library (parasitics_tiny) {
   nom_process : 1;
   nom_temperature : 25;
   nom_voltage : 0.7;
+  operating_conditions (PVT_0P7V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 0.7;
+  }
+  default_operating_conditions : PVT_0P7V_25C;
   cell (ICGx1_ASAP7_75t_R) {
     area : 0.26;
     pin (CLK) {
