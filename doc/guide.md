@@ -24,7 +24,7 @@ Ovenwire runs as a chain of stages. Each stage reads files and writes files unde
 | ladder | net sample, stack, cell netlists, kit Liberty header | build/ladder/CORNER/ladder.csv, hot and at T_ref, with its corner, its nets and a checksum of each file that it was made from |
 | nets-report | the model files and the ladders | build/reports/nets.md and a histogram of the model's errors for each driver and corner |
 | map | the written library, tests/cases/gated_counter.v | build/map/CORNER/ (Yosys script and log, mapped netlist, OpenSTA link log, summary.csv) |
-| parasitics | net sample, stack, profile, the written library, driver fit, kit Liberty header | build/spef/CORNER/NET.spef (hot) and NET.tref.spef (at T_ref), build/sta/CORNER/NET.v, build/derate/CORNER.tcl |
+| parasitics | net sample, stack, profile, the written library, driver fit, kit Liberty header | build/spef/CORNER/NET.spef (hot) and NET.tref.spef (at T_ref), build/sta/CORNER/NET.v, build/derate/CORNER.tcl, each SPEF and derate file sealed with its record |
 | sta | the written library and the files of the parasitics stage | build/sta/CORNER/nets.tcl, sta.log and sta.csv: OpenSTA's wire delay, load slew and arrival of each net, hot, with the derate, from the SDF and at T_ref; build/sdf/CORNER/NET.sdf, written by OpenSTA from the hot SPEF |
 | sta-report | sta.csv, the model files and the ladders | build/reports/sta.md |
 
@@ -60,25 +60,46 @@ A net is one driver, one straight wire on one layer and one load cell, listed in
 
 The parasitics stage writes two SPEF files for each net and corner and one derate file for each corner. You load one of two pairings, never both:
 
-| sequence | files | use |
+| sequence | files, in this order | use |
 |---|---|---|
 | hot | build/spef/CORNER/NET.spef alone | the wire with each section at its own temperature |
-| derated | build/spef/CORNER/NET.tref.spef, then `source build/derate/CORNER.tcl` | the wire at the 25 C of the flow's layer RC, with each net's wire delay scaled by its derate for the edge |
+| derated | every NET.tref.spef of build/spef/CORNER, then `source build/derate/CORNER.tcl`, then `check_wire_derate_CORNER` after the last `read_spef` of the session | the wire at the 25 C of the flow's layer RC, with each net's wire delay scaled by its derate for the edge |
 
-NET.spef already holds the hot resistances, so sourcing the derate file on top of it counts the heating twice. OpenSTA reads no SPEF header or comment back, so the derate file tells the two SPEFs apart by their resistance. For each listed net it holds the Elmore delay of NET.tref.spef from the driver pin to the load pin, with the Liberty's CLK capacitance of the load for each edge. The file's check runs OpenSTA's delay calculation and stops with a Tcl error, naming the net and edge, when OpenSTA's Elmore delay of the reduced net (`sta::find_elmore`, at max) differs from it by more than 1e-5 of it. OpenSTA sums it in single precision, within 1.1e-7 of the file's figure on every sample net and corner, while the hot SPEF of every sample net lies 2.2e-4 or more away at tt, where the heating is least. The check therefore needs a delay calculator that keeps the reduced pi and Elmore model of each net, such as OpenSTA's default. Where OpenSTA gives no Elmore delay (no SPEF read yet, or a calculator such as dmp_ceff_two_pole), the file stops with an error that says so.
+Read every SPEF before you source the derate file. The file checks the parasitics that OpenSTA holds when it is sourced, and it defines `check_wire_derate_CORNER` (for example `check_wire_derate_ss`), which runs the same check again. Call it after the last `read_spef`, and before you report, whenever your script reads a SPEF after sourcing the file. A SPEF read later replaces the parasitics that the file was checked against and keeps its factors: reading x4_m4_300's hot SPEF after the ss derate file moves its load-pin arrival to 317.58 ps, against 275.87 ps derated and 276.80 ps from the hot SPEF alone, and the check then stops with the error below.
 
-Each net has a derate for the rising and one for the falling edge at the load pin, and each is given as a `-late` and an `-early` line with the same factor, so that a launch and a capture clock on equal wires keep their skew at zero. A derate is not the ratio of the wire's resistance hot and at T_ref. It is the model's change of the load-pin arrival from T_ref to hot, divided by the model's T_ref wire delay, so that OpenSTA's derated wire delay carries the whole change. That change is smaller than the wire's own, because the more resistive wire shields its driver, whose pin then moves faster. doc/method.md gives the figures. The file ends with a check that stops with a Tcl error on any net driven by an ICG of the loaded design that it has no line for, since OpenSTA would time such a net at 1.0. The check names the driver and load cells that each listed net's factors were made for, and it also stops on a listed net that another cell drives or loads, naming the net and both cells. The derate depends on the driver's fit as well as the profile, so a net whose model cannot be computed stops the parasitics stage, and no file of that corner is written.
+NET.spef already holds the hot resistances, so sourcing the derate file on top of it counts the heating twice. OpenSTA reads no SPEF header or comment back, so the derate file tells the SPEFs apart by their resistance. For each listed net it holds the Elmore delays of NET.tref.spef and of NET.spef from the driver pin to the load pin, with the Liberty's CLK capacitance of the load for each edge. The check runs OpenSTA's delay calculation and compares OpenSTA's Elmore delay of the reduced net (`sta::find_elmore`, at max) with both. Within 1e-5 of the T_ref figure the net passes. Within 1e-5 of the hot figure the check stops with a Tcl error that names the net and edge and says that the hot SPEF counts the heating twice. Otherwise it stops, prints all three figures and says that the SPEF or the corner is not the one the file was written for (a T_ref SPEF of x4_m4_300 at tt with its `*RES` entry 35 set to 0 gives 174.72 ps in OpenSTA, against 175.98 ps for the T_ref SPEF and 176.07 ps for the hot one). OpenSTA sums the Elmore delay in single precision, within 1.1e-7 of the file's figure on every sample net and corner, while the hot SPEF of every sample net lies 2.2e-4 or more away at tt, where the heating is least. Note that the hot wire is the faster one at ff (0 C, below T_ref), so a hot SPEF may lie on either side of the T_ref one. The check needs a delay calculator that keeps the reduced pi and Elmore model of each net, such as OpenSTA's default. Where OpenSTA gives no Elmore delay (no SPEF read yet, or a calculator such as dmp_ceff_two_pole), the check stops with an error that says so.
+
+Each net has a derate for the rising and one for the falling edge at the load pin, and each is given as a `-late` and an `-early` line with the same factor, so that a launch and a capture clock on equal wires keep their skew at zero. A derate is not the ratio of the wire's resistance hot and at T_ref. It is the model's change of the load-pin arrival from T_ref to hot, divided by the model's T_ref wire delay, so that OpenSTA's derated wire delay carries the whole change. That change is smaller than the wire's own, because the more resistive wire shields its driver, whose pin then moves faster. doc/method.md gives the figures. The derate depends on the driver's fit as well as the profile, so a net whose model cannot be computed stops the parasitics stage, and no file of that corner is written.
+
+The check runs before the file sets any factor, and it stops with a Tcl error on:
+
+- a mode that serves more than one scene,
+- a net driven by an ICG of the loaded design that the file has no line for, since OpenSTA would time it at 1.0,
+- a listed net that drives more than one load pin,
+- a listed net that another cell drives or loads than the ones its factors were made for, naming the net and both cells,
+- a driver or load whose library has another voltage or temperature than the file's corner (its default operating conditions), naming the library, so that the ss file sourced at tt is named as another corner's,
+- a listed net whose Elmore delay is not its T_ref SPEF's, as above.
 
 OpenSTA derates delays and never slews, so the load-pin slew of the derated sequence is the T_ref wire's. The derated sequence therefore gives the clock arrival at the load pin, and nothing past it: the load's clock-to-output delay and its setup and hold checks depend on that slew, so time them with the hot sequence. Keep these rules when you load the derate file in a flow of your own:
 
-- A derate in OpenSTA belongs to the mode, not the corner. Give each corner its own mode (`set_mode`) before you source its derate file. The file stops with a Tcl error when its mode serves more than one scene.
-- A line of the file replaces any design-wide `-net_delay` derate on its net, so a flow's on-chip-variation margin for clock nets must be multiplied into the factors.
-- Each factor holds for a net with one load. The file stops with a Tcl error on a listed net that drives more than one load pin.
+- A derate in OpenSTA belongs to the mode, not the corner. Give each corner its own mode (`set_mode`) before you source its derate file.
+- A line of the file replaces any design-wide `-net_delay` derate on its net, so a flow's on-chip-variation margin for clock nets must be multiplied into the factors. Edit a copy, because the sta stage refuses an edited file.
+- Each factor holds for a net with one load.
 - Write an SDF from the hot sequence only. `write_sdf` leaves derates out, so an SDF written from the derated sequence holds the T_ref delays.
 
-sta/nets.tcl runs both sequences for every sample net in the sta stage of `make test`, each on a fresh `read_verilog` and `link_design`, and then writes the hot sequence's delays as build/sdf/CORNER/NET.sdf with OpenSTA's `write_sdf` and reads that SDF back alone. Last, it times NET.tref.spef alone. The stage refuses a netlist whose gate or load is not the sample net's cell before OpenSTA runs, and a log whose `report_dcalc` cell or path rows name another cell, or whose view of a SPEF has no whole `report_parasitic_annotation` section. `bin/ovenwire check --part sta` then holds the derated load-pin arrival to the hot one within 1 % or 0.5 ps, and the SDF's arrival and wire delay to the hot ones within 0.001 ps, on every net, corner and edge. It also holds each derated wire delay to the T_ref SPEF's wire delay times the model's factor for the edge, which the check computes again from the model rather than reading it from the derate file. The limit is OpenSTA's own arithmetic: half a step of single precision at each load-pin arrival and half the fourth printed decimal on each wire delay, the T_ref one scaled by the factor, and 2^-22 of the derated wire delay for the single-precision factor and product. The limit lies between 1e-4 and 4e-4 ps, so a derate file without its `-late` lines or with the rise and fall factors swapped fails at every corner, even at tt, where the arrival check alone passes it.
+Each SPEF and each derate file carries a record in its comments, closed by a checksum line over the text above it (`// checksum:` after `*END` in a SPEF, `# checksum:` at the end of a derate file). A SPEF records its corner, the net's driver, load, layer, length, input slew and current density, and its wire (`hot` or `reference`). A derate file records its corner, the corner's voltage and temperature, and the same fields of each net. The SPEF's `*DATE` line changes on every run, so its checksum does too.
 
-OpenSTA's `report_dcalc` reports the driver arc, with the pi model of the net and the effective capacitance that it drove, and passes over the wire arc by design (its report_edge_dcalc skips every edge whose role is wire). The wire's delay and load-pin slew come from `report_checks`, and `report_edges -from gate/GCLK -to load/CLK` gives the same wire delays when you want them alone.
+sta/nets.tcl runs both sequences for every sample net in the sta stage of `make test`, each on a fresh `read_verilog` and `link_design`, calls the derate file's check in the derated sequence before it reports, and then writes the hot sequence's delays as build/sdf/CORNER/NET.sdf with OpenSTA's `write_sdf` and reads that SDF back alone. Last, it times NET.tref.spef alone. Before OpenSTA runs, the stage refuses, naming the file and line:
+
+- a SPEF `*RES` or `*CAP` entry whose value is not a positive finite number, naming the entry's number and nodes, or an entry of another form,
+- a SPEF or derate file whose checksum line is missing or no longer matches its text, or whose record gives another corner or net fields other than the sample's,
+- a SPEF whose recorded wire is not the one its name gives (NET.spef hot, NET.tref.spef reference),
+- a derate file that sets one net's factor twice for one analysis and edge, naming the net and both lines (OpenSTA would keep the last without a message), or a `set_timing_derate` line of another form than the stage writes,
+- a netlist whose gate or load is not the sample net's cell.
+
+It also refuses a log whose `report_dcalc` cell or path rows name another cell, or whose view of a SPEF has no whole `report_parasitic_annotation` section. `bin/ovenwire check --part sta` then holds the derated load-pin arrival to the hot one within 1 % or 0.5 ps, and the SDF's arrival and wire delay to the hot ones within 0.001 ps, on every net, corner and edge. It also holds each derated wire delay to the T_ref SPEF's wire delay times the model's factor for the edge, which the check computes again from the model rather than reading it from the derate file. OpenSTA keeps arrivals in single precision, so the script gives the clock's fall edge a source latency of minus half the period, and both edges reach the input port at 0 ps, where the arrivals of the sample lie below 0.54 ns. The path reports print 6 decimals. The limit is OpenSTA's own arithmetic: half a step of single precision at each load-pin arrival and half the sixth printed decimal on each wire delay, the T_ref one scaled by the factor, and 2^-22 of the derated wire delay for the single-precision factor and product. The limit lies between 3e-6 and 1.6e-4 ps on the sample, at most 7e-6 of the wire delay at tt and ff and 1.2e-5 at ss, so a derate file without its `-late` lines or with the rise and fall factors swapped fails at every corner, even on the 25 um nets at tt, whose rise and fall factors differ by 4e-5 to 8e-5.
+
+OpenSTA's `report_dcalc` reports the driver arc, with the pi model of the net and the effective capacitance that it drove, and passes over the wire arc by design (its report_edge_dcalc skips every edge whose role is wire). The wire's delay and load-pin slew come from `report_checks`, and `report_edges -from gate/GCLK -to load/CLK` gives the wire's own delay before any derate when you want it alone.
 
 ## Mapping
 
