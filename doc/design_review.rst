@@ -226,8 +226,8 @@ The change that made the stages refuse stale and garbled inputs (the ladder file
      - tests/ladder.test (fresh-3: the copy's net 600 um long; fresh-4: each field of a net changed; fresh-5: a moved tree; fresh-6: another corner's file) and tests/nets.test (gate-5: the gate and ladder checks of bin/ovenwire on a changed sample).
    * - The check of each derated wire delay against the T_ref one times the factor takes its limit from OpenSTA's single precision at the load-pin arrival, which is about 3000 ps on the fall edge. At tt, where a factor is about 1.0003, a 25 um net's wire of about 1 ps moves by about 1e-4 ps when its factor is dropped or its rise and fall are swapped, inside the fall limit of 3.4e-4 ps, so four short nets with their factors swapped passed at tt.
      - low
-     - None. The check fails at every corner when the file's lines are dropped or swapped as a whole (60 and 47 of 62 edges at tt, all 62 at ss and ff), and the difference it misses on a short net at tt is below 1e-4 ps. The fall edge starts at half the clock period, which must leave room for the slowest rising edge at a load pin, and reading the wire delay with more digits would not move that limit.
-     - tests/sta.test (derate-1 to derate-3, stage-5).
+     - The fall edge takes a source latency of minus half the period, so both edges reach the clock port at 0 ps and each arrival stays near the wire's own delay, and the paths are read with six decimals. The limit falls to the printed digit and the factor's rounding, and a rise and fall swap on the 25 um nets at tt fails.
+     - tests/sta.test (stage-5: the factors of a 25 um net swapped at tt; derate-1 to derate-3, check-1).
    * - The reader of the source fits refused a pin capacitance only at or past the ends of the fit's 0 to 4 fF range, while the fit refuses a best within 0.0248 fF of an end. An ICGx4 source at ss edited to 3.999 fF was read, and its x4_m4_300 delay moved from 291.9 to 297.5 ps with the gate still passing.
      - low
      - The fit and the reader take one end margin, twice the last bracket of the golden sections (0.0248 fF), and the reader refuses a value within it, naming the file and line.
@@ -236,3 +236,30 @@ The change that made the stages refuse stale and garbled inputs (the ladder file
      - low
      - The file's check names the load cell of each listed net and refuses another load before it compares the Elmore delay, and an Elmore delay of 0 stops the file with a message that asks for the T_ref SPEF and a calculator that keeps the Elmore model.
      - tests/parasitics.test (sta-9: a DHLx1 load on x4_m4_300; sta-10: no SPEF read, and dmp_ceff_two_pole).
+
+Cases of the sixth review
+-------------------------
+
+The repair that gives every build file a record of its corner and inputs, puts the model's constants into the ladder record, and lets the beta fault rebuild its net's ladders was reviewed with the CI budget by one reviewer given the specification, the plan and the repair's text, who read the stages' code and worked figures from a build without running ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The ladder file left the model's constants out of its record, so that the beta fault could hold a patched model to unchanged ladders, though every hot section's temperature is computed with them. With k_insulator 0.125 in place of 0.12, the ladder check of x4_m4_300 at tt still passed.
+     - medium
+     - The record holds the model's constants and the profile code by checksum, and the checksum of every net's hot and T_ref deck as the code writes it now, so any change that moves a deck makes the ladders stale. The beta fault rebuilds x4_m4_300's model and ladders at ss under the patch. The deck keeps copper's own coefficient, so the rebuilt ladders move the net's mean only from 100.1205 to 100.1234 C, and the patched derate of 3.18 still misses them (554.9 ps against 209.97 ps).
+     - tests/ladder.test (fresh-11: k_insulator 0.125 and beta times 1000; deck-7; run-1; fresh-10: an edited row or net line; fresh-12: an ss file relabelled tt), and the fault beta_scaled_by_1000 of signoff/ovenwire.toml.
+   * - A rule of "a higher Elmore delay means a hot SPEF" names the wrong cause. At ff (0 C, below T_ref) the hot Elmore delay of x4_m4_300 rise is 159.216 ps against 176.240 ps at T_ref, and the T_ref SPEF is one file at every corner, so the ss derate file sourced at tt sees 175.983 ps against its 175.817 ps and looks hot.
+     - medium
+     - The derate file lists each net's hot Elmore delay beside its T_ref one, names a hot SPEF only when OpenSTA's figure matches the hot one, and otherwise prints all three figures and says that the SPEF or corner is not the one it was written for. It also holds the linked library's operating conditions to its corner.
+     - tests/parasitics.test (sta-8: the ss file at tt; derate-4: the ff hot SPEF with the ff file; sta-12: a T_ref SPEF with a resistance set to 0).
+   * - With fit records relative to the build, the net study, which copies the library, fit files, current tables and netlists into build/study but no characterisation, would refuse its own fits before any net.
+     - medium
+     - The study copies every file under the build that a copied file's record names, and stops, naming the record, when one is missing.
+     - tests/netsreport.test (study-7: nets::fits and nets::sources read on a study copy with the main build moved away).
+
