@@ -85,6 +85,21 @@ proc ovenwire::parasitics::elmore {network pin} {
     return $delay
 }
 
+# Files that a corner's SPEF is made from, by key: the corner's header, the stack's technology LEF,
+# layer RC and declared sizes, the model's constants and the profile code; the derate file is
+# made from these, the written library and the drivers' fits as well
+proc ovenwire::parasitics::inputs {corner build {derate 0}} {
+    set root [file dirname $ovenwire::deck::root]
+    set inputs [dict create header [ovenwire::kit::seq_liberty $corner] lef [ovenwire::stack::tech_lef] \
+        setrc [ovenwire::stack::setrc] stack [file join $root tech asap7 stack.tcl] \
+        constants [file join $root lib ovenwire constants.tcl] profile [file join $root lib ovenwire thermal.tcl]]
+    if {$derate} {
+        dict set inputs lib/$corner/ovenwire_$corner.lib [file join $build lib $corner ovenwire_$corner.lib]
+        dict set inputs fit/$corner/drivers.csv [file join $build fit $corner drivers.csv]
+    }
+    return $inputs
+}
+
 # SPEF of one net in the ladder's pi sections, hot or at T_ref, in kohm and fF
 proc ovenwire::parasitics::spef_text {name corner net layer thermal wire build} {
     set sections $ovenwire::ladder::segments
@@ -108,7 +123,8 @@ proc ovenwire::parasitics::spef_text {name corner net layer thermal wire build} 
     }
 
     # Record the corner, the net and the wire, which the sta stage holds to the sample
-    lappend lines {*}[ovenwire::record::lines // $corner {} [list net [ovenwire::ladder::net_fields $name $net] wire $wire]]
+    lappend lines {*}[ovenwire::record::lines // $corner [ovenwire::record::sums [inputs $corner $build]] \
+        [list net [ovenwire::ladder::net_fields $name $net] wire $wire]]
     lappend lines [format "// Profile mean %.6f C, maximum %.6f C; mean above %g C (extrapolated): %s" $mean [dict get $thermal maximum] \
             $ovenwire::thermal::extrapolation_limit [expr {$mean > $ovenwire::thermal::extrapolation_limit ? "yes" : "no"}]] \
         [format "// Layer %s, %g um, %.9g ohm/um and %.9g fF/um at %g C, beta %g per C; pin capacitances are left to the Liberty" \
@@ -289,7 +305,7 @@ proc ovenwire::parasitics::derate_text {corner build derates condition} {
             }
         }
     }
-    lappend lines {*}[ovenwire::record::lines # $corner {} $fields] ""
+    lappend lines {*}[ovenwire::record::lines # $corner [ovenwire::record::sums [inputs $corner $build 1]] $fields] ""
 
     # Refuse a session whose mode serves another corner too, since a derate belongs to the mode,
     # a net that a gating driver drives and no line names, so that none is timed at 1.0, a listed

@@ -99,7 +99,7 @@ proc ovenwire::sta::recorded {path record label again} {
 # entry, then hold it to the record that the parasitics stage sealed it with: the corner, the
 # sample net's fields and the wire that the file's name gives. The values come first, so that an
 # edited value is named as such rather than as a changed checksum.
-proc ovenwire::sta::spef_check {path name net corner wire} {
+proc ovenwire::sta::spef_check {path name net corner wire build} {
     set again "run the parasitics stage for $corner"
     set text [ovenwire::files::text $path SPEF]
     set section ""
@@ -136,7 +136,7 @@ proc ovenwire::sta::spef_check {path name net corner wire} {
     # Hold the record to the corner, the net and the wire
     set body [ovenwire::record::opened $path // $again SPEF]
     set record [ovenwire::record::parse $path $body // {net wire}]
-    ovenwire::record::check $path $record $corner {} {} "parasitics" $again
+    ovenwire::record::inputs $path $record $corner [ovenwire::parasitics::inputs $corner $build] "parasitics" $again
     lassign [recorded $path $record net $again] number fields
     set now [ovenwire::ladder::net_fields $name $net]
     if {![same_fields $fields $now]} {
@@ -153,7 +153,7 @@ proc ovenwire::sta::spef_check {path name net corner wire} {
 # lines, or holds a derate line of another form than the parasitics stage writes, then hold the
 # file to the record that the stage sealed it with: the corner and each net's fields. OpenSTA
 # keeps the last of two factors without a message, so the repeat is named before the checksum.
-proc ovenwire::sta::derate_check {path nets corner} {
+proc ovenwire::sta::derate_check {path nets corner build} {
     set again "run the parasitics stage for $corner"
     set text [ovenwire::files::text $path "derate file"]
     set given [dict create]
@@ -201,7 +201,7 @@ proc ovenwire::sta::derate_check {path nets corner} {
     # Hold the record to the corner and the nets
     set body [ovenwire::record::opened $path # $again "derate file"]
     set record [ovenwire::record::parse $path $body # {voltage temperature} net]
-    ovenwire::record::check $path $record $corner {} {} "derates" $again
+    ovenwire::record::inputs $path $record $corner [ovenwire::parasitics::inputs $corner $build 1] "derates" $again
     set defined [dict create]
     if {[dict exists $record values net]} {
         foreach entry [dict get $record values net] {
@@ -554,11 +554,11 @@ proc ovenwire::sta::run_corner {nets corner build root} {
     ovenwire::files::remove $script $log $table $sdf
 
     inputs $nets $corner $build
-    derate_check [file join $build derate $corner.tcl] $nets $corner
+    derate_check [file join $build derate $corner.tcl] $nets $corner $build
     dict for {name net} $nets {
         netlist_cells [file join $folder $name.v] $name $net
         foreach {file wire} {spef hot tref.spef reference} {
-            spef_check [file join $build spef $corner $name.$file] $name $net $corner $wire
+            spef_check [file join $build spef $corner $name.$file] $name $net $corner $wire $build
         }
     }
     file mkdir $sdf

@@ -98,12 +98,12 @@ OpenSTA derates delays and never slews, so the load-pin slew of the derated sequ
 - Each factor holds for a net with one load.
 - Write an SDF from the hot sequence only. `write_sdf` leaves derates out, so an SDF written from the derated sequence holds the T_ref delays.
 
-Each SPEF and each derate file carries a record in its comments, closed by a checksum line over the text above it (`// checksum:` after `*END` in a SPEF, `# checksum:` at the end of a derate file). A SPEF records its corner, the net's driver, load, layer, length, input slew and current density, and its wire (`hot` or `reference`). A derate file records its corner, the corner's voltage and temperature, and the same fields of each net. The SPEF's `*DATE` line changes on every run, so its checksum does too.
+Each SPEF and each derate file carries a record in its comments, closed by a checksum line over the text above it (`// checksum:` after `*END` in a SPEF, `# checksum:` at the end of a derate file). A SPEF records its corner, the net's driver, load, layer, length, input slew and current density, its wire (`hot` or `reference`), and the checksums of the header, LEF, layer RC, declared stack, the model's constants and the profile code. A derate file records its corner, the corner's voltage and temperature, the same fields of each net, and the checksums of those files, the written library and the drivers' fit. The SPEF's `*DATE` line changes on every run, so its checksum does too.
 
 sta/nets.tcl runs both sequences for every sample net in the sta stage of `make test`, each on a fresh `read_verilog` and `link_design`, calls the derate file's check in the derated sequence before it reports, and then writes the hot sequence's delays as build/sdf/CORNER/NET.sdf with OpenSTA's `write_sdf` and reads that SDF back alone. Last, it times NET.tref.spef alone. Before OpenSTA runs, the stage refuses, naming the file and line:
 
 - a SPEF `*RES` or `*CAP` entry whose value is not a positive finite number, naming the entry's number and nodes, or an entry of another form,
-- a SPEF or derate file whose checksum line is missing or no longer matches its text, or whose record gives another corner or net fields other than the sample's,
+- a SPEF or derate file whose checksum line is missing or no longer matches its text, or whose record gives another corner, net fields other than the sample's, or an input that has changed since,
 - a SPEF whose recorded wire is not the one its name gives (NET.spef hot, NET.tref.spef reference),
 - a derate file that sets one net's factor twice for one analysis and edge, naming the net and both lines (OpenSTA would keep the last without a message), or a `set_timing_derate` line of another form than the stage writes,
 - a netlist whose gate or load is not the sample net's cell.
