@@ -425,13 +425,13 @@ proc ovenwire::fit::at_slew {fits slew} {
 }
 
 # Driver parameters and every residual of the cells at one corner
-# The parameter file names the characterisations it was fitted from, for a later freshness check,
-# and its row count, so that a file cut short is refused.
-proc ovenwire::fit::write_csv {fits_by_cell folder corner sources} {
+# The parameter file records the characterisations it was fitted from, for a later freshness
+# check, and its row count, so that a file cut short is refused.
+proc ovenwire::fit::write_csv {fits_by_cell folder corner inputs} {
     variable columns
     set title "# Ovenwire drivers at $corner, written by bin/ovenwire fit"
     set rows {}
-    set points [list $title "cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct"]
+    set points {}
     dict for {cell fits} $fits_by_cell {
         foreach edge {rise fall} {
             foreach slew [lsort -real [dict keys [dict get $fits $edge]]] {
@@ -456,8 +456,9 @@ proc ovenwire::fit::write_csv {fits_by_cell folder corner sources} {
             }
         }
     }
-    set lines [list $title "# fitted from: [list {*}$sources]" "# rows: [llength $rows]" $columns {*}$rows]
-    set drivers [ovenwire::files::write [file join $folder drivers.csv] [join $lines \n]\n]
-    set residuals [ovenwire::files::write [file join $folder drivers_residuals.csv] [join $points \n]\n]
+    set drivers [ovenwire::files::write [file join $folder drivers.csv] [ovenwire::drivers::fit_text [list $title] $corner $inputs $columns $rows]]
+    set lines [concat [list $title] [ovenwire::record::lines # $corner [ovenwire::record::sums $inputs]] \
+        [list cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct] $points]
+    set residuals [ovenwire::files::write [file join $folder drivers_residuals.csv] [ovenwire::record::seal [join $lines \n]\n #]]
     return [list $drivers $residuals]
 }
