@@ -113,5 +113,27 @@ test record-4 {another corner, none, a missing key and a changed input are refus
     lappend found $message
 } -result {{FILE holds the fits of corner ss, not tt; run the fit stage again} {FILE records no checksum of its osdi; run the fit stage again} {FILE is stale: its table (build/csm/ss/T.csv) has changed since it was written; run the fit stage again} FILE {FILE records no corner; again}}
 
+test record-5 {the kit files of a corner are known by key, an unknown key fails, and the keys of build files are their paths under the build} -body {
+    set record [ovenwire::record::parse FILE [join [ovenwire::record::lines # ss {header 0123abcd char/ss/A.csv 89abcdef netlist/A.sp 01234567}] \n] #]
+    list [expr {[ovenwire::record::corner_inputs ss {header models}] eq [dict create header [ovenwire::kit::seq_liberty ss] models [ovenwire::kit::model_card ss]]}] \
+        [catch {ovenwire::record::corner_inputs ss {osdi}} message] $message [ovenwire::record::build_keys $record]
+} -result {1 1 {no kit file of a corner is known by the key osdi} {char/ss/A.csv netlist/A.sp}}
+
+test record-6 {a file is read through its record: the garbled line is named before the checksum, another corner's file relabelled is told by its header, and a gone input by its key} -body {
+    set input [ovenwire::files::write [file join $folder input.txt] "input\n"]
+    set header [ovenwire::kit::seq_liberty ss]
+    set text [join [concat [list "# a file"] [ovenwire::record::lines # ss [ovenwire::record::sums [dict create header $header input.txt $input]]] [list "# size: 3"]] \n]
+    set path [ovenwire::files::write [file join $folder recorded.txt] [ovenwire::record::seal $text\n #]]
+    set inspect {apply {{path record} {if {![string is digit [lindex [dict get $record values size] 0 1]]} {error "$path: size is not a number"}}}}
+    set found [dict get [ovenwire::record::verify $path # ss [dict create input.txt $input] file again labels size inspect $inspect] values]
+    ovenwire::files::write $path [string map {"size: 3" "size: x"} [slurp $path]]
+    lappend found [catch {ovenwire::record::verify $path # ss {} file again labels size inspect $inspect} message] [string map [list $folder DIR] $message]
+    ovenwire::files::write $path [string map {"size: x" "size: 3" "corner: ss" "corner: tt"} [slurp $path]]
+    lappend found [catch {ovenwire::record::verify $path # tt {} file again kit header} message] [string map [list $folder DIR] $message]
+    ovenwire::files::write $path [ovenwire::record::seal $text\n #]
+    file delete $input
+    lappend found [catch {ovenwire::record::verify $path # ss [dict create input.txt $input] file again} message] [string map [list $folder DIR] $message]
+} -result {size {{5 3}} 1 {DIR/recorded.txt: size is not a number} 1 {DIR/recorded.txt says corner tt but holds the file of corner ss, whose header it was made from; again} 1 {DIR/recorded.txt was made from its input.txt (DIR/input.txt), which is gone; again}}
+
 removeDirectory files_out
 cleanupTests

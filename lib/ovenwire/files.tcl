@@ -286,9 +286,8 @@ proc ovenwire::record::parse {path text prefix {labels {}} {repeated {}}} {
     return [dict create corner $corner sums $sums values $values]
 }
 
-# Refuse a record of another corner or none, or one that lacks or differs from a checksum given
-# by key; the paths by key name the inputs in the message
-proc ovenwire::record::check {path record corner sums paths what again} {
+# Refuse a record of another corner or of none
+proc ovenwire::record::corner {path record corner what again} {
     set found [dict get $record corner]
     if {$found eq ""} {
         error "$path records no corner; $again"
@@ -296,6 +295,12 @@ proc ovenwire::record::check {path record corner sums paths what again} {
     if {$found ne $corner} {
         error "$path holds the $what of corner $found, not $corner; $again"
     }
+}
+
+# Refuse a record of another corner or none, or one that lacks or differs from a checksum given
+# by key; the paths by key name the inputs in the message
+proc ovenwire::record::check {path record corner sums paths what again} {
+    corner $path $record $corner $what $again
     set recorded [dict get $record sums]
     dict for {key sum} $sums {
         if {![dict exists $recorded $key]} {
@@ -337,13 +342,7 @@ proc ovenwire::record::verify {path prefix corner inputs what again args} {
     set options [dict merge {labels {} repeated {} kit {header models} inspect {}} $args]
     set text [ovenwire::files::text $path $what]
     set record [parse $path $text $prefix [dict get $options labels] [dict get $options repeated]]
-    set found [dict get $record corner]
-    if {$found eq ""} {
-        error "$path records no corner; $again"
-    }
-    if {$found ne $corner} {
-        error "$path holds the $what of corner $found, not $corner; $again"
-    }
+    corner $path $record $corner $what $again
 
     # Tell another corner's file by its kit files
     set recorded [dict get $record sums]
