@@ -76,9 +76,9 @@ The parasitics stage writes two SPEF files for each net and corner and one derat
 | hot | build/spef/CORNER/NET.spef alone | the wire with each section at its own temperature |
 | derated | every NET.tref.spef of build/spef/CORNER, then `source build/derate/CORNER.tcl`, then `check_wire_derate_CORNER` after the last `read_spef` of the session | the wire at the 25 C of the flow's layer RC, with each net's wire delay scaled by its derate for the edge |
 
-Read every SPEF before you source the derate file. The file checks the parasitics that OpenSTA holds when it is sourced, and it defines `check_wire_derate_CORNER` (for example `check_wire_derate_ss`), which runs the same check again. Call it after the last `read_spef`, and before you report, whenever your script reads a SPEF after sourcing the file. A SPEF read later replaces the parasitics that the file was checked against and keeps its factors: reading x4_m4_300's hot SPEF after the ss derate file moves its load-pin arrival to 317.58 ps, against 275.87 ps derated and 276.80 ps from the hot SPEF alone, and the check then stops with the error below.
+Read every SPEF before you source the derate file. The file checks the parasitics that OpenSTA holds when it is sourced, and it defines `check_wire_derate_CORNER` (for example `check_wire_derate_ss`), which runs the same check again. Call it after the last `read_spef`, and before you report, whenever your script reads a SPEF after sourcing the file. A SPEF read later replaces the parasitics that the file was checked against and keeps its factors: on the build of the CI run of commit c4af59e, reading x4_m4_300's hot SPEF after the ss derate file moves its load-pin arrival to 317.58 ps, against 275.87 ps derated and 276.80 ps from the hot SPEF alone, and the check then stops with the error below.
 
-NET.spef already holds the hot resistances, so sourcing the derate file on top of it counts the heating twice. OpenSTA reads no SPEF header or comment back, so the derate file tells the SPEFs apart by their resistance. For each listed net it holds the Elmore delays of NET.tref.spef and of NET.spef from the driver pin to the load pin, with the Liberty's CLK capacitance of the load for each edge. The check runs OpenSTA's delay calculation and compares OpenSTA's Elmore delay of the reduced net (`sta::find_elmore`, at max) with both. Within 1e-5 of the T_ref figure the net passes. Within 1e-5 of the hot figure the check stops with a Tcl error that names the net and edge and says that the hot SPEF counts the heating twice. Otherwise it stops, prints all three figures and says that the SPEF or the corner is not the one the file was written for (a T_ref SPEF of x4_m4_300 at tt with its `*RES` entry 35 set to 0 gives 174.72 ps in OpenSTA, against 175.98 ps for the T_ref SPEF and 176.07 ps for the hot one). OpenSTA sums the Elmore delay in single precision, within 1.1e-7 of the file's figure on every sample net and corner, while the hot SPEF of every sample net lies 2.2e-4 or more away at tt, where the heating is least. Note that the hot wire is the faster one at ff (0 C, below T_ref), so a hot SPEF may lie on either side of the T_ref one. The check needs a delay calculator that keeps the reduced pi and Elmore model of each net, such as OpenSTA's default. Where OpenSTA gives no Elmore delay (no SPEF read yet, or a calculator such as dmp_ceff_two_pole), the check stops with an error that says so.
+NET.spef already holds the hot resistances, so sourcing the derate file on top of it counts the heating twice. OpenSTA reads no SPEF header or comment back, so the derate file tells the SPEFs apart by their resistance. For each listed net it holds the Elmore delays of NET.tref.spef and of NET.spef from the driver pin to the load pin, with the Liberty's CLK capacitance of the load for each edge. The check runs OpenSTA's delay calculation and compares OpenSTA's Elmore delay of the reduced net (`sta::find_elmore`, at max) with both. Within 1e-5 of the T_ref figure the net passes. Within 1e-5 of the hot figure the check stops with a Tcl error that names the net and edge and says that the hot SPEF counts the heating twice. Otherwise it stops, prints all three figures and says that the SPEF or the corner is not the one the file was written for (on the same build, a T_ref SPEF of x4_m4_300 at tt with its `*RES` entry 35 set to 0 gives 174.72 ps in OpenSTA, against 175.98 ps for the T_ref SPEF and 176.07 ps for the hot one). OpenSTA sums the Elmore delay in single precision, within 1.1e-7 of the file's figure on every sample net and corner, while the hot SPEF of every sample net lies 2.2e-4 or more away at tt, where the heating is least. Note that the hot wire is the faster one at ff (0 C, below T_ref), so a hot SPEF may lie on either side of the T_ref one. The check needs a delay calculator that keeps the reduced pi and Elmore model of each net, such as OpenSTA's default. Where OpenSTA gives no Elmore delay (no SPEF read yet, or a calculator such as dmp_ceff_two_pole), the check stops with an error that says so.
 
 Each net has a derate for the rising and one for the falling edge at the load pin, and each is given as a `-late` and an `-early` line with the same factor, so that a launch and a capture clock on equal wires keep their skew at zero. A derate is not the ratio of the wire's resistance hot and at T_ref. It is the model's change of the load-pin arrival from T_ref to hot, divided by the model's T_ref wire delay, so that OpenSTA's derated wire delay carries the whole change. That change is smaller than the wire's own, because the more resistive wire shields its driver, whose pin then moves faster. doc/method.md gives the figures. The derate depends on the driver's fit as well as the profile, so a net whose model cannot be computed stops the parasitics stage, and no file of that corner is written.
 
@@ -108,7 +108,7 @@ sta/nets.tcl runs both sequences for every sample net in the sta stage of `make 
 - a derate file that sets one net's factor twice for one analysis and edge, naming the net and both lines (OpenSTA would keep the last without a message), or a `set_timing_derate` line of another form than the stage writes,
 - a netlist whose gate or load is not the sample net's cell.
 
-It also refuses a log whose `report_dcalc` cell or path rows name another cell, or whose view of a SPEF has no whole `report_parasitic_annotation` section. `bin/ovenwire check --part sta` then holds the derated load-pin arrival to the hot one within 1 % or 0.5 ps, and the SDF's arrival and wire delay to the hot ones within 0.001 ps, on every net, corner and edge. It also holds each derated wire delay to the T_ref SPEF's wire delay times the model's factor for the edge, which the check computes again from the model rather than reading it from the derate file. OpenSTA keeps arrivals in single precision, so the script gives the clock's fall edge a source latency of minus half the period, and both edges reach the input port at 0 ps, where the arrivals of the sample lie below 0.54 ns. The path reports print 6 decimals. The limit is OpenSTA's own arithmetic: half a step of single precision at each load-pin arrival and half the sixth printed decimal on each wire delay, the T_ref one scaled by the factor, and 2^-22 of the derated wire delay for the single-precision factor and product. The limit lies between 3e-6 and 1.6e-4 ps on the sample, at most 7e-6 of the wire delay at tt and ff and 1.2e-5 at ss, so a derate file without its `-late` lines or with the rise and fall factors swapped fails at every corner, even on the 25 um nets at tt, whose rise and fall factors differ by 4e-5 to 8e-5.
+It also refuses a log whose `report_dcalc` cell or path rows name another cell, or whose view of a SPEF has no whole `report_parasitic_annotation` section. `bin/ovenwire check --part sta` then holds the derated load-pin arrival to the hot one within 1 % or 0.5 ps, and the SDF's arrival and wire delay to the hot ones within 0.001 ps, on every net, corner and edge. It also holds each derated wire delay to the T_ref SPEF's wire delay times the model's factor for the edge, which the check computes again from the model rather than reading it from the derate file. OpenSTA keeps arrivals in single precision, so the script gives the clock's fall edge a source latency of minus half the period, and both edges reach the input port at 0 ps, where the arrivals of the sample lie below 0.54 ns. The path reports print 6 decimals. The limit is OpenSTA's own arithmetic: half a step of single precision at each load-pin arrival and half the sixth printed decimal on each wire delay, the T_ref one scaled by the factor, and 2^-22 of the derated wire delay for the single-precision factor and product. In the CI run of commit c4af59e the limit lay between 3.0e-6 and 1.6e-4 ps, at most 7.0e-6 of the wire delay at tt and ff and 1.15e-5 at ss (x1_m7_25 on the rise, whose 0.84 ps wire arrives at 64.6 ps), so a derate file without its `-late` lines or with the rise and fall factors swapped fails at every corner, even on the 25 um nets at tt, whose rise and fall factors differ by 4e-5 to 8e-5.
 
 OpenSTA's `report_dcalc` reports the driver arc, with the pi model of the net and the effective capacitance that it drove, and passes over the wire arc by design (its report_edge_dcalc skips every edge whose role is wire). The wire's delay and load-pin slew come from `report_checks`, and `report_edges -from gate/GCLK -to load/CLK` gives the wire's own delay before any derate when you want it alone.
 

@@ -102,7 +102,7 @@ The model of each net is also computed with every section at T_ref (the same dri
 
 F = 1 + (D_hot - D_ref) / (D_ref - P_ref)
 
-where D is the third-order delay from the driver's input to the load pin and P_ref the delay to the driver pin, both from the model, so D_ref - P_ref is the T_ref wire delay. OpenSTA's `-net_delay` derate scales the wire delay alone, while a hotter wire also shields its driver: the effective capacitance falls and the driver pin moves earlier. F therefore carries the whole change of the load-pin arrival on the wire delay. The first design took F as the Elmore ratio, which is the wire's own resistance ratio (1.29 at ss). In the CI run of commit 3b53fa3 the T_ref SPEF with that F gave load-pin arrivals in OpenSTA later than the hot SPEF's by up to 19.5 ps (x4_m4_480 at ss, 3.6 times the 1 % allowance), and missed on 46 of 62 net edges at ss and 26 at ff. The ladders show the same: in the CI run of commit 3f7d706 the hot ladder's driver pin arrived earlier than the T_ref ladder's on all 62 net edges at ss. F depends on the driver's fit, so it is written only where the net's model can be computed, and the parasitics stage stops otherwise. Each edge's F is also written in the net's model file, with the T_ref figures it came from. In the CI run of commit 00571ea the derated arrival came within 1 % or 0.5 ps of the hot SPEF's on all 186 net edges, the closest being x1_m4_150 at ff on the fall (0.52 ps off, 0.54 of its allowance), and the SDF alone gave the hot arrival within 0.001 ps on all of them. On x1_m4_150 at ss, whose resistance rises by 29 %, the derate is 1.157 on the rise and 1.120 on the fall. The same check also times each net's T_ref SPEF alone and holds the derated wire delay to that wire delay times the model's factor of the edge, within OpenSTA's single-precision arithmetic (the user guide gives the limit, 1e-4 to 4e-4 ps). In the CI run of commit 68a6905 all 186 net edges passed it, the closest at 0.91 of its limit (x4_m7_150 at tt on the rise, 0.00010 ps against 0.00011 ps), because the limit is set by the printed digits and the factor's own rounding. reports/sta.md gives every net's figures.
+where D is the third-order delay from the driver's input to the load pin and P_ref the delay to the driver pin, both from the model, so D_ref - P_ref is the T_ref wire delay. OpenSTA's `-net_delay` derate scales the wire delay alone, while a hotter wire also shields its driver: the effective capacitance falls and the driver pin moves earlier. F therefore carries the whole change of the load-pin arrival on the wire delay. The first design took F as the Elmore ratio, which is the wire's own resistance ratio (1.29 at ss). In the CI run of commit 3b53fa3 the T_ref SPEF with that F gave load-pin arrivals in OpenSTA later than the hot SPEF's by up to 19.5 ps (x4_m4_480 at ss, 3.6 times the 1 % allowance), and missed on 46 of 62 net edges at ss and 26 at ff. The ladders show the same: in the CI run of commit 3f7d706 the hot ladder's driver pin arrived earlier than the T_ref ladder's on all 62 net edges at ss. F depends on the driver's fit, so it is written only where the net's model can be computed, and the parasitics stage stops otherwise. Each edge's F is also written in the net's model file, with the T_ref figures it came from. In the CI run of commit 00571ea the derated arrival came within 1 % or 0.5 ps of the hot SPEF's on all 186 net edges, the closest being x1_m4_150 at ff on the fall (0.52 ps off, 0.54 of its allowance), and the SDF alone gave the hot arrival within 0.001 ps on all of them. On x1_m4_150 at ss, whose resistance rises by 29 %, the derate is 1.157 on the rise and 1.120 on the fall. The same check also times each net's T_ref SPEF alone and holds the derated wire delay to that wire delay times the model's factor of the edge, within OpenSTA's single-precision arithmetic (the user guide gives the limit). In the CI run of commit c4af59e all 186 net edges passed it, the closest at 0.89 of its limit (x1_m4_60 at ss on the rise, 0.0000102 ps against 0.0000114 ps), because the limit is set by the printed digits and the factor's own rounding. reports/sta.md gives every net's figures.
 
 ### The paper's Table 3
 
