@@ -119,7 +119,7 @@ proc ovenwire::drivers::fit_text {titles corner inputs columns rows} {
 # Path of a corner's fit file, refused unless it holds that corner's fits whole, made from the
 # header and the files under the build that it records as they are now, with every cell of its
 # rows among them; tables asks for the held-output currents too
-proc ovenwire::drivers::verified {path corner build cells_of {tables 0}} {
+proc ovenwire::drivers::fresh {path corner build cells_of {tables 0}} {
     set again "run the fit stage again (make drivers)"
     if {![file readable $path]} {
         error "$path is missing; run the fit stage first (make drivers)"

@@ -111,7 +111,7 @@ proc ovenwire::nets::r_zero {layer} {
 # it came from has changed or is gone
 proc ovenwire::nets::fits {corner build} {
     set path [file join $build fit $corner drivers.csv]
-    ovenwire::drivers::verified $path $corner $build {apply {{path} {dict keys [ovenwire::drivers::read_fits $path]}}}
+    ovenwire::drivers::fresh $path $corner $build {apply {{path} {dict keys [ovenwire::drivers::read_fits $path]}}}
     return [ovenwire::drivers::read_fits $path]
 }
 
@@ -244,7 +244,7 @@ proc ovenwire::nets::wire_derate {hot_delay reference_delay reference_pin where}
 # the file is another corner's, or what it was made from has changed or is gone
 proc ovenwire::nets::sources {corner build drivers} {
     set path [file join $build fit $corner source.csv]
-    ovenwire::drivers::verified $path $corner $build {apply {{path} {dict keys [ovenwire::drive::read_fits $path]}}} 1
+    ovenwire::drivers::fresh $path $corner $build {apply {{path} {dict keys [ovenwire::drive::read_fits $path]}}} 1
     set fits [ovenwire::drive::read_fits $path]
     set found [dict create]
     foreach driver [lsort -unique $drivers] {

@@ -561,12 +561,12 @@ proc ovenwire::report::drivers {build root corners} {
     set ramps {}
     foreach corner $corners {
         set source [file join $build fit $corner source.csv]
-        ovenwire::drivers::verified $source $corner $build {apply {{path} {dict keys [ovenwire::drive::read_fits $path]}}} 1
+        ovenwire::drivers::fresh $source $corner $build {apply {{path} {dict keys [ovenwire::drive::read_fits $path]}}} 1
         set sources [ovenwire::drive::read_fits $source]
 
         # Require the ramp fit of every driver that the current source fits, and of no other
         set parameters [file join $build fit $corner drivers.csv]
-        ovenwire::drivers::verified $parameters $corner $build {apply {{path} {dict keys [ovenwire::drivers::read_fits $path]}}}
+        ovenwire::drivers::fresh $parameters $corner $build {apply {{path} {dict keys [ovenwire::drivers::read_fits $path]}}}
         set fitted [lsort [dict keys [ovenwire::drivers::read_fits $parameters]]]
         if {$fitted ne [lsort [dict keys $sources]]} {
             error "$parameters fits [join $fitted {, }] but $source fits [join [lsort [dict keys $sources]] {, }]; run the fit stage again"
@@ -574,7 +574,7 @@ proc ovenwire::report::drivers {build root corners} {
         lappend ramps $corner $parameters
 
         set points [file join $build fit $corner drivers_residuals.csv]
-        ovenwire::drivers::verified $points $corner $build {apply {{path} {
+        ovenwire::drivers::fresh $points $corner $build {apply {{path} {
             lsort -unique [lmap row [ovenwire::files::rows $path "cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct"] {lindex $row 1 0}]
         }}}
         set residuals [residuals $points $source $sources]

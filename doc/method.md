@@ -175,6 +175,6 @@ The ramp's pin slew is far too wide where the wire shields the pin, since the tr
 
 The source solve takes 43 to 54 % of the model's time, so the model is 2.4 to 4.8 times faster than one ladder run, against 5.2 to 9.3 times for the first part alone. One run of commit 18a0875 on the same core just before, which timed the first part only, gave 0.279 s against 1.80 s for the ladder. In one run of commit e16655b on an idle core, before the third-order walk and the model's second run at T_ref were added, the model had taken 0.034 s against 1.07 s, a ratio of 31.
 
-`make test` took 1473 s (about 25 minutes for the whole .ci/run) on two cores (`taskset -c 0,1`) in a clean clone of commit 3f7d706 with an empty HOME, and 1517 s for commit 6ca13ac, whose fit stage took its corners one after another, while other work ran on the machine's other cores. To the run below it adds the current-source tables (546 ngspice runs), the fit of their pin capacitances, the pi-load runs (216), the net gate and OpenSTA's SDF round trip. In the same way the CI run of commit 00571ea, the pi loads and the third-order form, took 1124 s on cores 2 and 3, and that of commit 1331315, the net derate and the SDF, 1042 s on cores 0 and 1, the two running side by side for part of the time. `make test` took 1776 s (30 minutes for the whole .ci/run with its package installs) on two cores in a clean clone of commit 3b53fa3 on an otherwise idle machine. That run characterised the sample cells (both ICGs and DFFHQNx1) at the three corners, took the other six cells from models/, ran the unit tests, fitted the drivers, computed the 31 sample nets at three corners with their 93 thermal decks, ran 186 ladders (about 11 minutes of the run), mapped the gated-clock design, wrote and read every SPEF and derate file in OpenSTA, and ran `signoff run` on signoff/ovenwire.toml (four faults) and signoff/drivers.toml (one fault). The CI run of commit cc89946, whose ladders had a longer window and a finer step, took 1980 s with other work on the machine, of which its ladders took about 15 minutes. Shortening the window and raising the step's floor from 0.1 ps to 1 ps moved no ladder figure by more than 0.3 % on six of the slowest nets at ss, and the F check's margins by less than 0.01 of the allowance. Earlier landings took 333 s (commit 2c553a6, the ICGs alone), 359 s (commit f00752c, with the thermal model), 476 s (commit e16655b, with the driver fit) and 758 s (commit 1d33bce, under load).
+`make test` took 2590 s (43 minutes) on two cores (`taskset -c 0,1`) in a clean clone of commit c4af59e with an empty HOME, while other work ran on some of the machine's other cores. It was the first run in which every build file carried its record, and the signoff command rebuilt x4_m4_300's model and ladders at ss under the beta fault. `make test` took 1473 s (about 25 minutes for the whole .ci/run) on two cores (`taskset -c 0,1`) in a clean clone of commit 3f7d706 with an empty HOME, and 1517 s for commit 6ca13ac, whose fit stage took its corners one after another, while other work ran on the machine's other cores. To the run below it adds the current-source tables (546 ngspice runs), the fit of their pin capacitances, the pi-load runs (216), the net gate and OpenSTA's SDF round trip. In the same way the CI run of commit 00571ea, the pi loads and the third-order form, took 1124 s on cores 2 and 3, and that of commit 1331315, the net derate and the SDF, 1042 s on cores 0 and 1, the two running side by side for part of the time. `make test` took 1776 s (30 minutes for the whole .ci/run with its package installs) on two cores in a clean clone of commit 3b53fa3 on an otherwise idle machine. That run characterised the sample cells (both ICGs and DFFHQNx1) at the three corners, took the other six cells from models/, ran the unit tests, fitted the drivers, computed the 31 sample nets at three corners with their 93 thermal decks, ran 186 ladders (about 11 minutes of the run), mapped the gated-clock design, wrote and read every SPEF and derate file in OpenSTA, and ran `signoff run` on signoff/ovenwire.toml (four faults) and signoff/drivers.toml (one fault). The CI run of commit cc89946, whose ladders had a longer window and a finer step, took 1980 s with other work on the machine, of which its ladders took about 15 minutes. Shortening the window and raising the step's floor from 0.1 ps to 1 ps moved no ladder figure by more than 0.3 % on six of the slowest nets at ss, and the F check's margins by less than 0.01 of the allowance. Earlier landings took 333 s (commit 2c553a6, the ICGs alone), 359 s (commit f00752c, with the thermal model), 476 s (commit e16655b, with the driver fit) and 758 s (commit 1d33bce, under load).
 
 Characterising every cell does not fit in CI. In a clean clone of commit 5dd36f6 on two cores, under the same load, the characterisation of the nine cells alone took about 28 minutes, so the Makefile's `SAMPLE` was introduced. `make models` at commit 83a6ba5 took 12 minutes on six cores (42 core-minutes). SDFHx1 is the slowest cell: its runs took 3.3 s on average at tt, 2.5 s at ss and 3.4 s at ff (115 runs a corner, at most 14 s), against 2.2 s for DFFHQNx1, 0.9 s for the latches, 0.9 to 1.3 s for the ICGs and 0.1 to 0.2 s for the logic cells, each on one thread (the ngspice logs of that run).
