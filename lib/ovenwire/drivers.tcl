@@ -116,10 +116,10 @@ proc ovenwire::drivers::fit_text {titles corner inputs columns rows} {
     return [ovenwire::record::seal [join $lines \n]\n #]
 }
 
-# Path of a corner's fit file, refused unless it holds that corner's fits whole, made from the
-# header and the files under the build that it records as they are now, with every cell of its
-# rows among them; tables asks for the held-output currents too
-proc ovenwire::drivers::fresh {path corner build cells_of {tables 0}} {
+# Data of a corner's fit file as its reader gives it by cell, refused unless the file holds that
+# corner's fits whole, made from the header and the files under the build that it records as they
+# are now, with every cell of the data among them; tables asks for the held-output currents too
+proc ovenwire::drivers::fresh {path corner build reader {tables 0}} {
     set again "run the fit stage again (make drivers)"
     if {![file readable $path]} {
         error "$path is missing; run the fit stage first (make drivers)"
@@ -137,14 +137,15 @@ proc ovenwire::drivers::fresh {path corner build cells_of {tables 0}} {
         }
     }} $corner $again]
     set record [ovenwire::record::verify $path # $corner $inputs fits $again kit header inspect $keys]
-    foreach cell [{*}$cells_of $path] {
+    set data [{*}$reader $path]
+    foreach cell [dict keys $data] {
         foreach kind [expr {$tables ? {char csm} : {char}}] {
             if {![dict exists $record sums $kind/$corner/$cell.csv]} {
                 error "$path records no $kind/$corner/$cell.csv, from which its $cell rows must come; $again"
             }
         }
     }
-    return $path
+    return $data
 }
 
 # Fitted parameters of a corner, by cell, edge and slew, in SI

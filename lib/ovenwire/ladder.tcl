@@ -244,17 +244,21 @@ proc ovenwire::ladder::results {path} {
     return $found
 }
 
-# Files that a corner's ladders are made from, by key: the deck template, the corner's models,
-# the BSIM-CMG library, the corner's header, the stack's technology LEF, layer RC and declared
-# sizes, the model's constants and the code of the profile that sets each hot section, and each
-# net's driver and load netlists by their path under the build
+# Files that every hot profile is made from, by key: the stack's technology LEF, layer RC and
+# declared sizes, the model's constants and the profile code
 # The stack is taken as every stage loads it, from the kit's own files and the declared sizes.
-proc ovenwire::ladder::inputs {nets corner build} {
+proc ovenwire::ladder::profile_inputs {} {
     set root [file dirname $ovenwire::deck::root]
-    set inputs [dict create deck [file join $ovenwire::deck::root ladder.sp] models [ovenwire::kit::model_card $corner] \
-        osdi [ovenwire::kit::osdi] header [ovenwire::kit::seq_liberty $corner] lef [ovenwire::stack::tech_lef] \
-        setrc [ovenwire::stack::setrc] stack [file join $root tech asap7 stack.tcl] \
+    return [dict create lef [ovenwire::stack::tech_lef] setrc [ovenwire::stack::setrc] stack [file join $root tech asap7 stack.tcl] \
         constants [file join $root lib ovenwire constants.tcl] profile [file join $root lib ovenwire thermal.tcl]]
+}
+
+# Files that a corner's ladders are made from, by key: the deck template, the corner's models,
+# the BSIM-CMG library, the corner's header, the files of the hot profile, and each net's driver
+# and load netlists by their path under the build
+proc ovenwire::ladder::inputs {nets corner build} {
+    set inputs [dict merge [dict create deck [file join $ovenwire::deck::root ladder.sp] models [ovenwire::kit::model_card $corner] \
+        osdi [ovenwire::kit::osdi] header [ovenwire::kit::seq_liberty $corner]] [profile_inputs]]
     dict for {name net} $nets {
         foreach cell [list [dict get $net driver] [dict get $net load]] {
             set netlist [file join $build netlist $cell.sp]
@@ -312,8 +316,9 @@ proc ovenwire::ladder::file_text {corner record rows} {
     return [ovenwire::record::seal [join $lines \n]\n #]
 }
 
-# Net fields and deck checksums by name that a ladder file records, each line checked
-proc ovenwire::ladder::recorded {path values} {
+# Net lines of a record by net name, each as its line number and fields, every line a net's name,
+# driver, load, layer and three finite numbers, and no net given twice
+proc ovenwire::ladder::net_lines {path values} {
     set defined [dict create]
     foreach entry [expr {[dict exists $values net] ? [dict get $values net] : {}}] {
         lassign $entry number value
@@ -329,8 +334,27 @@ proc ovenwire::ladder::recorded {path values} {
         if {[dict exists $defined $name]} {
             error "$path line $number: net $name is recorded twice"
         }
-        dict set defined $name $value
+        dict set defined $name [list $number $value]
     }
+    return $defined
+}
+
+# Whether recorded net fields are those of the net as it is now, the numbers compared as numbers
+proc ovenwire::ladder::same_fields {was now} {
+    if {[llength $was] != [llength $now] || [lrange $was 0 3] ne [lrange $now 0 3]} {
+        return 0
+    }
+    foreach old [lrange $was 4 end] new [lrange $now 4 end] {
+        if {$old != $new} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Net fields and deck checksums by name that a ladder file records, each line checked
+proc ovenwire::ladder::recorded {path values} {
+    set defined [dict map {name entry} [net_lines $path $values] {lindex $entry 1}]
     set decks [dict create]
     foreach entry [expr {[dict exists $values "deck of net"] ? [dict get $values "deck of net"] : {}}] {
         lassign $entry number value
@@ -364,13 +388,7 @@ proc ovenwire::ladder::fresh {path nets corner build {stack ""}} {
         }
         set was [dict get $defined $name]
         set now [net_fields $name $net]
-        set same [expr {[lrange $was 0 3] eq [lrange $now 0 3]}]
-        foreach old [lrange $was 4 end] new [lrange $now 4 end] {
-            if {$old != $new} {
-                set same 0
-            }
-        }
-        if {!$same} {
+        if {![same_fields $was $now]} {
             error "$path is stale: net $name was run as '[lrange $was 1 end]', but is now '[lrange $now 1 end]'; $again"
         }
     }

@@ -111,8 +111,7 @@ proc ovenwire::nets::r_zero {layer} {
 # it came from has changed or is gone
 proc ovenwire::nets::fits {corner build} {
     set path [file join $build fit $corner drivers.csv]
-    ovenwire::drivers::fresh $path $corner $build {apply {{path} {dict keys [ovenwire::drivers::read_fits $path]}}}
-    return [ovenwire::drivers::read_fits $path]
+    return [ovenwire::drivers::fresh $path $corner $build ovenwire::drivers::read_fits]
 }
 
 # Written library of a corner, which gives the clock pin of each load cell
@@ -244,8 +243,7 @@ proc ovenwire::nets::wire_derate {hot_delay reference_delay reference_pin where}
 # the file is another corner's, or what it was made from has changed or is gone
 proc ovenwire::nets::sources {corner build drivers} {
     set path [file join $build fit $corner source.csv]
-    ovenwire::drivers::fresh $path $corner $build {apply {{path} {dict keys [ovenwire::drive::read_fits $path]}}} 1
-    set fits [ovenwire::drive::read_fits $path]
+    set fits [ovenwire::drivers::fresh $path $corner $build ovenwire::drive::read_fits 1]
     set found [dict create]
     foreach driver [lsort -unique $drivers] {
         if {![dict exists $fits $driver]} {
@@ -317,21 +315,15 @@ proc ovenwire::nets::model_file {name net corner build} {
     if {![file readable $path]} {
         error "net $name: $path is missing; run the delay stage"
     }
-    set record [ovenwire::record::verify $path # $corner [model_inputs $net $corner $build] model $again labels net kit header]
-    if {![dict exists $record values net]} {
+    set record [ovenwire::record::verify $path # $corner [model_inputs $net $corner $build] model $again labels net kit header \
+        inspect {apply {{path record} {ovenwire::ladder::net_lines $path [dict get $record values]}}}]
+    set lines [ovenwire::ladder::net_lines $path [dict get $record values]]
+    if {![dict size $lines]} {
         error "$path records no net; $again"
     }
-    lassign [lindex [dict get $record values net] 0] number value
+    lassign [lindex [dict values $lines] 0] number value
     set now [ovenwire::ladder::net_fields $name $net]
-    set same [expr {[string is list $value] && [llength $value] == 7 && [lrange $value 0 3] eq [lrange $now 0 3]}]
-    if {$same} {
-        foreach old [lrange $value 4 end] new [lrange $now 4 end] {
-            if {![string is double -strict $old] || $old != $new} {
-                set same 0
-            }
-        }
-    }
-    if {!$same} {
+    if {![ovenwire::ladder::same_fields $value $now]} {
         error "$path line $number: the model is of net '$value', but the sample's net is '$now'; $again"
     }
     return $path

@@ -89,10 +89,7 @@ proc ovenwire::parasitics::elmore {network pin} {
 # layer RC and declared sizes, the model's constants and the profile code; the derate file is
 # made from these, the written library and the drivers' fits as well
 proc ovenwire::parasitics::inputs {corner build {derate 0}} {
-    set root [file dirname $ovenwire::deck::root]
-    set inputs [dict create header [ovenwire::kit::seq_liberty $corner] lef [ovenwire::stack::tech_lef] \
-        setrc [ovenwire::stack::setrc] stack [file join $root tech asap7 stack.tcl] \
-        constants [file join $root lib ovenwire constants.tcl] profile [file join $root lib ovenwire thermal.tcl]]
+    set inputs [dict merge [dict create header [ovenwire::kit::seq_liberty $corner]] [ovenwire::ladder::profile_inputs]]
     if {$derate} {
         dict set inputs lib/$corner/ovenwire_$corner.lib [file join $build lib $corner ovenwire_$corner.lib]
         dict set inputs fit/$corner/drivers.csv [file join $build fit $corner drivers.csv]

@@ -561,23 +561,20 @@ proc ovenwire::report::drivers {build root corners} {
     set ramps {}
     foreach corner $corners {
         set source [file join $build fit $corner source.csv]
-        ovenwire::drivers::fresh $source $corner $build {apply {{path} {dict keys [ovenwire::drive::read_fits $path]}}} 1
-        set sources [ovenwire::drive::read_fits $source]
+        set sources [ovenwire::drivers::fresh $source $corner $build ovenwire::drive::read_fits 1]
 
         # Require the ramp fit of every driver that the current source fits, and of no other
         set parameters [file join $build fit $corner drivers.csv]
-        ovenwire::drivers::fresh $parameters $corner $build {apply {{path} {dict keys [ovenwire::drivers::read_fits $path]}}}
-        set fitted [lsort [dict keys [ovenwire::drivers::read_fits $parameters]]]
+        set fitted [lsort [dict keys [ovenwire::drivers::fresh $parameters $corner $build ovenwire::drivers::read_fits]]]
         if {$fitted ne [lsort [dict keys $sources]]} {
             error "$parameters fits [join $fitted {, }] but $source fits [join [lsort [dict keys $sources]] {, }]; run the fit stage again"
         }
         lappend ramps $corner $parameters
 
         set points [file join $build fit $corner drivers_residuals.csv]
-        ovenwire::drivers::fresh $points $corner $build {apply {{path} {
-            lsort -unique [lmap row [ovenwire::files::rows $path "cell,edge,slew_ps,load_ff,delay_error_pct,slew_error_pct"] {lindex $row 1 0}]
-        }}}
-        set residuals [residuals $points $source $sources]
+        set residuals [ovenwire::drivers::fresh $points $corner $build [list apply {{source sources path} {
+            ovenwire::report::residuals $path $source $sources
+        }} $source $sources]]
         set reference [file join $signoff models reference.$corner.csv]
         set kit [kit_errors $reference]
         foreach cell [lsort [dict keys $sources]] {

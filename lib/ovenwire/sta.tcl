@@ -74,19 +74,6 @@ proc ovenwire::sta::netlist_cells {path name net} {
     }
 }
 
-# Whether a record's net fields are the sample net's, the numbers compared as numbers
-proc ovenwire::sta::same_fields {was now} {
-    if {![string is list $was] || [llength $was] != [llength $now] || [lrange $was 0 3] ne [lrange $now 0 3]} {
-        return 0
-    }
-    foreach old [lrange $was 4 end] new [lrange $now 4 end] {
-        if {![string is double -strict $old] || $old != $new} {
-            return 0
-        }
-    }
-    return 1
-}
-
 # The one value of a record's label, refused when missing
 proc ovenwire::sta::recorded {path record label again} {
     if {![dict exists $record values $label]} {
@@ -95,17 +82,12 @@ proc ovenwire::sta::recorded {path record label again} {
     return [lindex [dict get $record values $label] 0]
 }
 
-# Refuse a SPEF with a resistance or capacitance that is not a positive finite number, naming its
-# entry, then hold it to the record that the parasitics stage sealed it with: the corner, the
-# sample net's fields and the wire that the file's name gives. The values come first, so that an
-# edited value is named as such rather than as a changed checksum.
-proc ovenwire::sta::spef_check {path name net corner wire build} {
-    set again "run the parasitics stage for $corner"
-    set text [ovenwire::files::text $path SPEF]
+# Refuse a SPEF entry of *CAP or *RES whose value is not a positive finite number, naming it
+proc ovenwire::sta::spef_entries {path again} {
     set section ""
     set line 0
     set counts [dict create *CAP 0 *RES 0]
-    foreach row [split $text \n] {
+    foreach row [ovenwire::files::lines $path SPEF] {
         incr line
         set fields [regexp -all -inline {\S+} $row]
         if {![llength $fields] || [string match //* [lindex $fields 0]]} {
@@ -132,14 +114,21 @@ proc ovenwire::sta::spef_check {path name net corner wire build} {
             error "$path holds no $key entry; $again"
         }
     }
+}
 
-    # Hold the record to the corner, the net and the wire
-    set body [ovenwire::record::opened $path // $again SPEF]
-    set record [ovenwire::record::parse $path $body // {net wire}]
-    ovenwire::record::inputs $path $record $corner [ovenwire::parasitics::inputs $corner $build] "parasitics" $again
+# Hold a SPEF to the record that the parasitics stage sealed it with: the corner, the files it was
+# made from, the sample net's fields and the wire that the file's name gives. Its values are read
+# before the checksum, so that an edited value is named as such rather than as a changed checksum.
+proc ovenwire::sta::spef_check {path name net corner wire build} {
+    set again "run the parasitics stage for $corner"
+    set record [ovenwire::record::verify $path // $corner [ovenwire::parasitics::inputs $corner $build] parasitics $again \
+        labels {net wire} kit header inspect [list apply {{again path record} {
+            ovenwire::ladder::net_lines $path [dict get $record values]
+            ovenwire::sta::spef_entries $path $again
+        }} $again]]
     lassign [recorded $path $record net $again] number fields
     set now [ovenwire::ladder::net_fields $name $net]
-    if {![same_fields $fields $now]} {
+    if {![ovenwire::ladder::same_fields $fields $now]} {
         error "$path line $number: the SPEF is of net '$fields', but the sample gives '$now'; $again"
     }
     lassign [recorded $path $record wire $again] number found
@@ -150,15 +139,12 @@ proc ovenwire::sta::spef_check {path name net corner wire build} {
 }
 
 # Refuse a derate file that sets a net's factor twice for one analysis and edge, naming both
-# lines, or holds a derate line of another form than the parasitics stage writes, then hold the
-# file to the record that the stage sealed it with: the corner and each net's fields. OpenSTA
-# keeps the last of two factors without a message, so the repeat is named before the checksum.
-proc ovenwire::sta::derate_check {path nets corner build} {
-    set again "run the parasitics stage for $corner"
-    set text [ovenwire::files::text $path "derate file"]
+# lines, or holds a derate line of another form than the parasitics stage writes. OpenSTA keeps
+# the last of two factors without a message.
+proc ovenwire::sta::derate_lines {path again} {
     set given [dict create]
     set line 0
-    foreach row [split $text \n] {
+    foreach row [ovenwire::files::lines $path "derate file"] {
         incr line
         if {[string first timing_derate $row] < 0} {
             continue
@@ -197,31 +183,26 @@ proc ovenwire::sta::derate_check {path nets corner build} {
             }
         }
     }
+}
 
-    # Hold the record to the corner and the nets
-    set body [ovenwire::record::opened $path # $again "derate file"]
-    set record [ovenwire::record::parse $path $body # {voltage temperature} net]
-    ovenwire::record::inputs $path $record $corner [ovenwire::parasitics::inputs $corner $build 1] "derates" $again
-    set defined [dict create]
-    if {[dict exists $record values net]} {
-        foreach entry [dict get $record values net] {
-            lassign $entry number fields
-            if {![string is list $fields] || [llength $fields] != 7} {
-                error "$path line $number: '$fields' is not a net's name, driver, load, layer, length, slew and density; $again"
-            }
-            if {[dict exists $defined [lindex $fields 0]]} {
-                error "$path line $number: net [lindex $fields 0] is recorded twice; $again"
-            }
-            dict set defined [lindex $fields 0] $entry
-        }
-    }
+# Hold a derate file to the record that the parasitics stage sealed it with: the corner, the files
+# it was made from and each net's fields. Its derate lines are read before the checksum, so that a
+# factor set twice is named as such.
+proc ovenwire::sta::derate_check {path nets corner build} {
+    set again "run the parasitics stage for $corner"
+    set record [ovenwire::record::verify $path # $corner [ovenwire::parasitics::inputs $corner $build 1] derates $again \
+        labels {voltage temperature} repeated net kit header inspect [list apply {{again path record} {
+            ovenwire::ladder::net_lines $path [dict get $record values]
+            ovenwire::sta::derate_lines $path $again
+        }} $again]]
+    set defined [ovenwire::ladder::net_lines $path [dict get $record values]]
     dict for {name net} $nets {
         if {![dict exists $defined $name]} {
             error "$path records no net $name; $again"
         }
         lassign [dict get $defined $name] number fields
         set now [ovenwire::ladder::net_fields $name $net]
-        if {![same_fields $fields $now]} {
+        if {![ovenwire::ladder::same_fields $fields $now]} {
             error "$path line $number: the derates are of net '$fields', but the sample gives '$now'; $again"
         }
     }
