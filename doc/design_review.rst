@@ -168,6 +168,10 @@ These cases were found in the project's own runs after the reviews, and changed 
      - high
      - Each edge gets its own derate, the model's change of the load-pin arrival from T_ref to hot over its T_ref wire delay, so that the wire delay carries the driver's change as well. The model is run a second time with every section at T_ref for it.
      - bin/ovenwire check --part sta in make test (the derated arrival within 1 % or 0.5 ps of the hot one on every net, corner and edge), bin/ovenwire check --part ladder (each edge's derate against the ladders), tests/nets.test (derate-1 to derate-3) and tests/parasitics.test (derate-1).
+   * - Method said the source follows the transistor where the wire shields the pin; there it gives the pi's: x4_m2_300, tt rise, 27.92 ps, ladder 22.25 ps.
+     - low
+     - Method names the held figures; no check holds the pin figures.
+     - No check.
 
 Cases of the review of the net derate
 -------------------------------------

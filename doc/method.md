@@ -94,7 +94,7 @@ b1 and b2 (Eqs. 14 and 15) use the layer RC at its reference temperature, which 
 
 The truncated second-order form runs late on long, resistive lines, so each model file also carries the third-order form. The 200 pi sections of the heated line (the same pieces that give the pi model), the load, Cp and Rs are walked from the load to the source with polynomials in s truncated at s^3, which gives V_source / V_far = 1 + b1 s + b2 s^2 + b3 s^3. b1 and b2 of the walk equal Eqs. 18 and 19 on the sample's profiles, which are symmetric. On a profile whose ends differ Eq. 19 is not exact, and tests/line3.test (walk-3) holds the walk's b2 to the exact double integral instead. The cubic has a complex pole pair on every sample net, so it is solved as one real pole and a damped pair, and the ramp response sums the conjugate residues. A net whose cubic fails the Hurwitz check (b1, b2 and b3 positive and b1 b2 > b3) fails, with no fallback to another form. The response can ring, so each crossing is bracketed by a forward scan of 200 samples a window before the bisection, and the first crossing is kept. The walk also gives the driver pin's numerator 1 + a1 s + a2 s^2 + a3 s^3. tests/line3.test (ngspice-1) drives 300 um of M4 through a 20 ps ramp behind 975 ohm and 1.2 fF and runs the same 200 sections in ngspice. In the CI run of commit 00571ea the third-order form was 0.042 % early in delay and 0.056 % narrow in slew at the far end, and the second-order form 2.46 % late and 1.63 % wide.
 
-The ramp forms drive each net with the fitted ramp source of its driver at the net's input slew, with the ramp of its effective capacitance, and count from the driver's input. The model's published figures come from the driver's current source (Driver fit below). The load is the CLK pin of the net's load cell in the corner's written library, build/lib/CORNER/ovenwire_CORNER.lib, with rise_capacitance on the rising edge and fall_capacitance on the falling one. Each model file names the library it read and gives both loads, and a net whose load cell the library lacks is refused. eta, lambda and the Elmore ratio take the rising edge's load, and the falling edge's moments scale lambda to its own load, which is exact because lambda is linear in C_L. `bin/ovenwire check --part gate` holds the model's delay from the ICG input to the load pin, its load-pin slew and its pin-to-pin wire delay to the hot ladder within 5 % or 2 ps on every sample net, corner and edge, in `make test`, and reports/nets.md gives every figure beside the ramp forms'.
+The ramp forms drive each net with the fitted ramp source of its driver at the net's input slew, with the ramp of its effective capacitance, and count from the driver's input. The model's published figures, the delay from the ICG input to the load pin, the load-pin slew and the pin-to-pin wire delay, come from the driver's current source (Driver fit below). The model file's driver-pin delay and slew (delay_pin_source, slew_pin_source) are the source's into the line's pi model, not the line's. No check holds them; the held wire delay is the load-pin delay less this pin delay. The pin delay misses the transistor's on the long ICGx4 nets: in the CI run of commit 3f7d706 (the report Sample nets against their ladders, delay less wire delay) the model puts x4_m2_300's pin at 27.92 ps at tt on the rise, against the ladder's 22.25 ps, and the pin delay misses by more than 5 % and 2 ps at some corner and edge of x4_m2_300, x4_m4_480, x4_m5_300, x4_m7_600 and stress_x4_m4_300. No report sets the pin slew beside the ladder's. The load is the CLK pin of the net's load cell in the corner's written library, build/lib/CORNER/ovenwire_CORNER.lib, with rise_capacitance on the rising edge and fall_capacitance on the falling one. Each model file names the library it read and gives both loads, and a net whose load cell the library lacks is refused. eta, lambda and the Elmore ratio take the rising edge's load, and the falling edge's moments scale lambda to its own load, which is exact because lambda is linear in C_L. `bin/ovenwire check --part gate` holds the model's delay from the ICG input to the load pin, its load-pin slew and its pin-to-pin wire delay to the hot ladder within 5 % or 2 ps on every sample net, corner and edge, in `make test`, and the report Sample nets against their ladders gives every figure beside the ramp forms'.
 
 ### Net derate
 
@@ -132,7 +132,7 @@ The source was chosen by measurement on the sample ladders of that run:
 | ramp, third-order form | 186 | 119 | 156 |
 | current source, pi and the line's cubic | 186 | 186 | 186 |
 
-The first and last rows are the counts of reports/nets.md, and the middle row counts the third-order figures of the same model files against the same ladders. The ramp's slew and wire delay miss because its pin waveform is too slow where the wire shields the pin (Pi loads below). The current source follows the transistor there, since it holds the cell's current at each output level and time.
+The first and last rows are the counts of the report Sample nets against their ladders, and the middle row counts the third-order figures of the same model files against the same ladders. The ramp's slew and wire delay miss because its pin waveform is too slow where the wire shields the pin (Pi loads below). The current source follows the transistor into a pi load (Pi loads below), since it holds the cell's current at each output level and time.
 
 `make study-nets` on the build of commit 6ca13ac drew 32 nets of its own (seed 20261220: ICGx1 and ICGx4 on M2 to M7 from 10 to 429 um, input slews from 6 to 267 ps, one net in eight above the paper's current density), which no fit or choice of this section saw. The current source was within 5 % or 2 ps on all 192 net edges of the three corners in delay, load-pin slew and wire delay. The largest errors lay on the shortest nets, inside the 2 ps floor: -6.12 % in slew and +6.38 % in wire delay on s18_x4_m6_18 (18 um of M6). The ramp with the second-order form met the bound at 183, 58 and 76 of the 192. reports/study-nets.md gives that run's figures.
 
